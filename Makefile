@@ -1,0 +1,39 @@
+PYTHON ?= python3
+DESIGN ?= designs/cascode_quad.toml
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CELLS = cascode_quad
+
+.PHONY: all views layout benches summary test pytest signoff clean
+
+all: views layout benches summary
+
+# VIEWS
+views:
+	$(PYTHON) -m nisot views $(DESIGN)
+
+# LAYOUT
+layout: $(CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.magic.log 2>&1 || (tail -20 $*.magic.log; exit 1)
+	@test -s $@ || (echo "magic wrote no $@"; exit 1)
+
+# SHORT BENCHES AT TT
+benches:
+	signoff sim signoff/nisot.toml dc --corner tt --schematic
+
+summary:
+	$(PYTHON) -m nisot summary
+
+# TESTS AND SIGN-OFF
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	signoff run signoff/nisot.toml
+
+clean:
+	rm -rf build

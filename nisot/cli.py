@@ -1,0 +1,37 @@
+import argparse
+import sys
+from pathlib import Path
+
+from . import design
+from .errors import NisotError
+
+DEFAULT_DESIGN = "designs/cascode_quad.toml"
+
+
+def _views(arguments):
+    from . import views
+    mirror = design.load(arguments.design)
+    for path in views.write_views(mirror, Path(arguments.root)):
+        print(f"wrote {path}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="nisot", description="NMOS cascode quad mirror on sky130")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    views = commands.add_parser("views", help="xschem schematic, SPICE netlist and Magic Tcl from a design file")
+    views.add_argument("design", nargs="?", default=DEFAULT_DESIGN)
+    views.add_argument("--root", default=".", help="project folder that receives xschem/, netlist/ and layout/")
+    views.set_defaults(run=_views)
+
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except NisotError as error:
+        print(f"nisot: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
