@@ -3,18 +3,24 @@ DESIGN ?= designs/cascode_quad.toml
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = cascode_quad
 
-.PHONY: all views layout benches summary test pytest signoff clean
+build/views/layout/%.tcl: views ;
+
+.PHONY: all views refresh layout benches summary test pytest signoff clean
 
 all: views layout benches summary
 
 # VIEWS
+# CI builds every view into build/views, and sign-off holds the committed copies equal to it.
 views:
-	$(PYTHON) -m nisot views $(DESIGN)
+	$(PYTHON) -m nisot views $(DESIGN) --root build/views
+
+refresh:
+	$(PYTHON) -m nisot views $(DESIGN) --root .
 
 # LAYOUT
 layout: $(CELLS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: build/views/layout/%.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.magic.log 2>&1 || (tail -20 $*.magic.log; exit 1)
 	@test -s $@ || (echo "magic wrote no $@"; exit 1)
