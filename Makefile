@@ -1,3 +1,4 @@
+SHELL := bash
 PYTHON ?= python3
 DESIGN ?= designs/cascode_quad.toml
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -35,11 +36,12 @@ summary:
 # TESTS AND SIGN-OFF
 test: pytest signoff
 
+# Each recipe prints its own wall time for the CI log.
 pytest:
-	$(PYTHON) -m pytest -q
+	@start=$$SECONDS; $(PYTHON) -m pytest -q -p no:cacheprovider && echo "pytest took $$((SECONDS - start)) s"
 
 signoff:
-	signoff run signoff/nisot.toml
+	@start=$$SECONDS; signoff run signoff/nisot.toml && echo "signoff took $$((SECONDS - start)) s"
 
 clean:
 	rm -rf build

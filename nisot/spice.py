@@ -88,6 +88,12 @@ def header(corner, seed=None):
     return "\n".join(lines) + "\n"
 
 
+def with_header(deck_text, header_text):
+    """Puts a corner header after the deck's title line, which ngspice never reads as a card."""
+    title, _, body = deck_text.partition("\n")
+    return f"{title}\n{header_text}{body}"
+
+
 def ngspice_binary():
     found = shutil.which("ngspice")
     if not found:
