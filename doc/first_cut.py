@@ -17,6 +17,12 @@ corner = spice.corner("fs", vdd=3.0, temp=-40)
 with tempfile.TemporaryDirectory() as folder:
     found = spice.figures(spice.run(spice.with_header(deck, spice.header(corner)), folder))
 
+# LONGER BOTTOM PAIR
+# The same op with each half at W/L = 10/20, to show what a longer bottom pair costs in V(iin).
+longer = deck.replace(".param wh=10 lh=10", ".param wh=10 lh=20")
+with tempfile.TemporaryDirectory() as folder:
+    longer_found = spice.figures(spice.run(spice.with_header(longer, spice.header(corner)), folder))
+
 # PELGROM
 # Devices 1 and 2 are each two halves in parallel, so each holds twice the half's gate area.
 pair_sigma_mv = math.sqrt(2) * PELGROM_MV_UM / math.sqrt(2 * HALF_AREA_UM2)
@@ -29,3 +35,5 @@ for name in ("half_gm_id", "cascode_gm_id", "half_vgs", "cascode_vgs", "half_vth
 print(f"pair_sigma_mv = {pair_sigma_mv:.4g}")
 print(f"bottom_sigma_pct = {bottom_sigma_pct:.4g}")
 print(f"three_sigma_pct = {three_sigma_pct:.4g}")
+print(f"v_iin_longer = {longer_found['v_iin']:.4g}")
+print(f"headroom_longer = {longer_found['headroom']:.4g}")

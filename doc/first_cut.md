@@ -23,7 +23,7 @@ doc/first_cut.py puts the `fs` header (-40 °C, VDD = 3.0 V) in front of doc/fir
 
 ## Input headroom
 
-V(iin) is the sum of the bottom pair's and the cascode's VGS. Each cascode sits in its own p-well with the body on its source, so it carries no body effect. The bottom pair is held at W/L = 2, because a lower W/L raises VGS with little gain in matching. At L = 16 um and W/L = 1 we saw V(iin) near 2.5 V, which leaves no margin on the 0.5 V headroom row. The cascode is short and wide (W/L = 15) to keep its VGS near its threshold. The 0.65 V of headroom leaves 0.15 V for the extracted wiring and for the model's spread.
+V(iin) is the sum of the bottom pair's and the cascode's VGS. Each cascode sits in its own p-well with the body on its source, so it carries no body effect. The bottom pair is held at W/L = 2, because a lower W/L raises VGS faster than it helps matching. The same run with each half at 10/20 um (W/L = 1 for the whole device) gives V(iin) = 2.51 V, a headroom of 0.49 V, which misses the 0.5 V row. The cascode is short and wide (W/L = 15) to keep its VGS near its threshold. The 0.65 V of headroom leaves 0.15 V for the extracted wiring and for the model's spread.
 
 ## Mismatch
 
@@ -35,7 +35,7 @@ The current error of the pair is gm/ID times this, 5.14 x 0.82 mV = 0.42 %. We t
 
 3 x 1.22 x 0.42 % = 1.54 %,
 
-against the limit of 2 %. The mean at VDD - 0.5 V is the systematic error, which the planning runs put under 0.01 %. The sample count of the sign-off run is 40, so the true 3 sigma of about 1.26 % may read as high as the 1.54 % above.
+against the limit of 2 %. The mean at VDD - 0.5 V is the systematic error, which the planning runs of the NISOT architecture (section "Why the cascodes are isolated") put under 0.01 %. The sample count of the sign-off run is 40, so the true 3 sigma of about 1.26 % may read as high as the 1.54 % above.
 
 ## Area
 

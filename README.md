@@ -1,0 +1,44 @@
+# NISOT
+
+NISOT sizes an NMOS cascode current mirror on sky130 with temperature gradients built into the sizing, lays its bottom pair out as a cross-coupled quad, and proves the block over corners, mismatch and gradients, clean in DRC and LVS and after extraction. It is meant for fuse and OTP read paths that sit beside hot output drivers.
+
+The mirror is the cascode mirror of "Quad configuration for improved thermal design of a cascode current mirror". The two bottom devices are each split into two halves on the corners of a square (1 and 2 in the upper row, 2' and 1' below), and the cascodes 3 and 4 each sit in their own isolated p-well over deep n-well with the body on their source. Every device is a `sky130_fd_pr__nfet_g5v0d10v5`, and the block runs from 3.0 V to 5.5 V.
+
+| cell | state |
+|---|---|
+| `cascode_quad` | schematic, netlist and Magic layout, signed off against the specification table |
+| `cascode_plain` | not built yet |
+| `otp_read` | not built yet |
+
+## Tools
+
+| tool | used for |
+|---|---|
+| ngspice | every simulation |
+| xschem | schematics, and the netlists made from them |
+| Magic | the layout, its DRC and its extraction |
+| netgen | LVS |
+| KLayout | the kit's DRC deck |
+| `signoff` | the project's sign-off |
+| Python 3.11 with numpy and scipy | the tool itself |
+
+The sky130A kit must lie under `$PDK_ROOT`. `signoff run signoff/nisot.toml` runs the kit's DRC, LVS, extraction and the project's benches on the extracted netlists at every corner, and holds each figure against the locked specification table. Its last line is the verdict, and only SIGNOFF PASS means that the block is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+
+## Use
+
+On a fresh machine with the tools above, these two commands do all the set-up:
+
+```
+make          # views, layout, the short benches at tt, a summary table
+make test     # pytest, then signoff run signoff/nisot.toml
+```
+
+`nisot views [DESIGN] --root DIR` writes the xschem schematic, the SPICE netlist and the Magic Tcl of the design file (by default designs/cascode_quad.toml). `make refresh` writes the committed copies, and DEVELOPERS.md says how the locked specification is copied in.
+
+## Open items
+
+signoff/pending lists every row that is not met yet and every part of the requirements that is not built yet, with its reason. CI prints it on every run, and no release is cut while it holds a row.
+
+## CI
+
+`.ci/run` installs what is missing, builds every view and layout from source, prints signoff/pending and runs `make test`. It prints the wall time of each step.
