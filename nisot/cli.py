@@ -15,6 +15,11 @@ def _views(arguments):
         print(f"wrote {path}")
 
 
+def _summary(arguments):
+    from . import summary
+    summary.print_summary(arguments.folder)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="nisot", description="NMOS cascode quad mirror on sky130")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -23,6 +28,10 @@ def main(argv=None):
     views.add_argument("design", nargs="?", default=DEFAULT_DESIGN)
     views.add_argument("--root", default=".", help="project folder that receives xschem/, netlist/ and layout/")
     views.set_defaults(run=_views)
+
+    summary = commands.add_parser("summary", help="table of the figures that the last signoff sim left")
+    summary.add_argument("folder", nargs="?", default="build/signoff/nisot.sim.dc/spec")
+    summary.set_defaults(run=_summary)
 
     arguments = parser.parse_args(argv)
     try:
