@@ -22,3 +22,10 @@ Every ngspice run has its own folder under build/ and one thread. Runs with mism
 ## Open items
 
 signoff/pending holds every row of the specification and every part of the requirements that is not met or not built yet, with its reason. Rows of the project's own tests and studies use the key prefix `own:`. A row is removed as soon as nothing under it fails.
+
+## Rules for parts not built yet
+
+These rules come from the second reading of the plan (doc/design_review.rst, rows R7.1 and R7.2) and bind the parts named when they are built.
+
+- The gradient bench reads the extracted netlist, where a net split by resistance extraction appears as NET and NET__1, NET__2 and so on. It matches each device to its group by the base name, so that 1 and 1' still form one group.
+- The gradient study (`nisot gradient`) keeps the centroid field of the sign-off row, and adds runs that set each device's temperature to the paper's values: Table I with 1, 2, 3 and 4 on the corners of a square, Table II with the quad halves on the square and 3 and 4 at 25 °C. Each of those runs prints its error beside the paper's printed figure. Until then the row own:paper_temperatures stays in signoff/pending.
