@@ -25,7 +25,13 @@ signoff/pending holds every row of the specification and every part of the requi
 
 ## Rules for parts not built yet
 
-These rules come from the second reading of the plan (doc/design_review.rst, rows R7.1 and R7.2) and bind the parts named when they are built.
+These rules come from the second reading of the plan and from the review of the change to resistance extraction (doc/design_review.rst, rows R7.1, R7.2 and RC1 to RC15). They bind the parts named when those are built.
 
-- The gradient bench reads the extracted netlist, where a net split by resistance extraction appears as NET and NET__1, NET__2 and so on. It matches each device to its group by the base name, so that 1 and 1' still form one group.
-- The gradient study (`nisot gradient`) keeps the centroid field of the sign-off row, and adds runs that set each device's temperature to the paper's values: Table I with 1, 2, 3 and 4 on the corners of a square, Table II with the quad halves on the square and 3 and 4 at 25 °C. Each of those runs prints its error beside the paper's printed figure. Until then the row own:paper_temperatures stays in signoff/pending.
+- The gradient bench reads the extracted netlist, where a net split by resistance extraction appears as NET and NET__1, NET__2 and so on. Only a trailing `__` and digits are stripped, and a net with no bare piece fails the bench. Devices are matched to the layout by position, not only by group, because under "rc" the halves of one group are no longer exactly in parallel.
+- `cascode_plain` is extracted with "rc" like the quad, so the plain-against-quad study compares one extraction mode.
+- `cascode_plain` places 1, 2, 3 and 4 on a true square (equal pitch between 1 and 2 and between 3 and 4, dummies filling the gaps), so that the centroid field itself gives the case of Table I of the paper.
+- The gradient study (`nisot gradient`) keeps the centroid field of the sign-off row, and adds runs at the paper's device temperatures: Table I with 1, 2, 3 and 4 on the corners of a square, Table II with the quad halves on the square and 3 and 4 at the run's own temperature (no step), at `tt` and 27 °C. The corner map and the arrow convention follow the paper's figures, cited by title and number. These runs are held to a pattern and to the model, not to the printed values: for the plain mirror, directions d and d+4 have opposite signs and sizes within 1 ± 0.2, and directions 1 and 5 stay under a tenth of the worst; for the quad, d and d+4 have the same sign. The 1 °C runs and one asymmetric case are included.
+- The paper-temperature mode exists only in the study. The sign-off bench refuses it, so that `adjacent_quad_pair` still tests the placement.
+- For the quad, the study prints the sign-off field case beside the paper case, split into the cascode share and the bottom-pair share.
+
+Until these parts are built, the rows own:gradient_study, own:paper_temperatures and own:cascode_plain stay in signoff/pending.
