@@ -44,8 +44,38 @@ let low_i = out_i[0, points - 11]
 let high_i = out_i[10, points - 1]
 let conductance = (high_i - low_i) / (high_v - low_v)
 let secant_window = low_v ge 1.4999
-let peak = vecmax(secant_window * conductance - (1 - secant_window) * 1)
+let falling = secant_window * (conductance le 0)
+let peak = vecmax(secant_window * conductance - (1 - secant_window) * 1e30)
+
+* A secant on which Iout falls has a negative dVout / dIout, which is then the least one.
+if vecmax(falling) gt 0
+  let peak = vecmax(falling * conductance - (1 - falling) * 1e30)
+end
 let rout_mohm = 1e-6 / peak
 print rout_mohm
+
+* IOUT AT VOUT = V(IIN)
+let below = out_v le in_v
+let step = vecmax(below * index)
+let ref_i = out_i[step]
+if step lt points - 1
+  let ref_i = out_i[step] + (out_i[step + 1] - out_i[step]) * (in_v - out_v[step]) / (out_v[step + 1] - out_v[step])
+end
+
+* COMPLIANCE
+* The last sweep point below V(iin) that lies outside the 1 % band sets the figure, and the
+* crossing is interpolated towards the next point, or towards V(iin) itself where that is nearer.
+let deviation = abs(out_i - ref_i) / ref_i - 0.01
+let outside = below * (deviation gt 0)
+let last = vecmax(outside * index)
+let compliance_v = out_v[0]
+if outside[last] gt 0
+  if last lt step
+    let compliance_v = out_v[last] + (out_v[last + 1] - out_v[last]) * deviation[last] / (deviation[last] - deviation[last + 1])
+  else
+    let compliance_v = out_v[last] + (in_v - out_v[last]) * deviation[last] / (deviation[last] + 0.01)
+  end
+end
+print compliance_v
 .endc
 .end
