@@ -9,6 +9,13 @@ xdut iin iout vdd 0 cascode_quad
 
 .control
 op
+
+* As in the dc bench, an input pushed above VDD by the ideal source voids the run.
+if v(iin) > v(vdd)
+  echo Error: V(iin) lies above VDD
+  quit 1
+end
+
 let in_i = iin_ua * 1e-6
 let mirror_error_pct = 100 * (-i(vout) - in_i) / in_i
 print mirror_error_pct

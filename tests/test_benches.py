@@ -113,6 +113,11 @@ def test_mc_error_at_vdd_less_half(tmp_path, error_pct):
     assert figures["mirror_error_pct"] == pytest.approx(error_pct, rel=1e-4)
 
 
+def test_mc_input_above_supply_fails(tmp_path):
+    with pytest.raises(NisotError, match=r"V\(iin\) lies above VDD"):
+        run_bench("mc", standin(standin_viin=VDD + 0.06), tmp_path)
+
+
 # BROKEN INPUTS
 @pytest.mark.parametrize("bench", ["dc", "mc"])
 def test_missing_cell_fails(tmp_path, bench):
