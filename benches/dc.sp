@@ -37,14 +37,14 @@ let window = out_v ge 1.4999
 let systematic_error_pct = 100 * vecmax(window * abs(out_i - in_i)) / in_i
 print systematic_error_pct
 
-* LEAST ROUT OVER 100 MV SECANTS
+* LEAST ROUT OVER 100 MV SECANTS, TEN SWEEP STEPS
 let low_v = out_v[0, points - 11]
 let high_v = out_v[10, points - 1]
 let low_i = out_i[0, points - 11]
 let high_i = out_i[10, points - 1]
 let conductance = (high_i - low_i) / (high_v - low_v)
 let secant_window = low_v ge 1.4999
-let falling = secant_window * (conductance le 0)
+let falling = secant_window * (conductance lt 0)
 let peak = vecmax(secant_window * conductance - (1 - secant_window) * 1e30)
 
 * A secant on which Iout falls has a negative dVout / dIout, which is then the least one.
