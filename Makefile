@@ -28,7 +28,8 @@ build/layout/%.gds: build/views/layout/%.tcl
 
 # SHORT BENCHES AT TT
 benches:
-	signoff sim signoff/nisot.toml dc --corner tt --schematic
+	signoff sim signoff/nisot.toml dc --corner tt
+	signoff sim signoff/nisot.toml mc --corner tt --samples 40
 
 summary:
 	$(PYTHON) -m nisot summary

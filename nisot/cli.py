@@ -17,7 +17,8 @@ def _views(arguments):
 
 def _summary(arguments):
     from . import summary
-    summary.print_summary(arguments.folder)
+    for folder in arguments.folders:
+        summary.print_summary(folder)
 
 
 def main(argv=None):
@@ -30,7 +31,7 @@ def main(argv=None):
     views.set_defaults(run=_views)
 
     summary = commands.add_parser("summary", help="table of the figures that the last signoff sim left")
-    summary.add_argument("folder", nargs="?", default="build/signoff/nisot.sim.dc/spec")
+    summary.add_argument("folders", nargs="*", default=["build/signoff/nisot.sim.dc/spec", "build/signoff/nisot.sim.mc/spec"])
     summary.set_defaults(run=_summary)
 
     arguments = parser.parse_args(argv)

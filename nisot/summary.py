@@ -50,4 +50,4 @@ def summarise(values):
 def print_summary(folder=DEFAULT_FOLDER):
     folder = Path(folder)
     print(summarise(read_values(folder / "values.csv")))
-    print(f"\nLimits and the verdict of each row are in signoff's own table, {folder / 'table.md'}.")
+    print(f"Limits and the verdict of each row are in signoff's own table, {folder / 'table.md'}.\n")
