@@ -6,7 +6,7 @@ CELLS = cascode_quad
 
 build/views/layout/%.tcl: views ;
 
-.PHONY: all views refresh layout benches summary test pytest signoff clean
+.PHONY: all views refresh layout benches summary datasheet test pytest signoff clean
 
 all: views layout benches summary
 
@@ -33,6 +33,10 @@ benches:
 
 summary:
 	$(PYTHON) -m nisot summary
+
+# The datasheet is made from the last full signoff run, then committed.
+datasheet:
+	$(PYTHON) -m nisot datasheet
 
 # TESTS AND SIGN-OFF
 test: pytest signoff

@@ -21,6 +21,11 @@ def _summary(arguments):
         summary.print_summary(folder)
 
 
+def _datasheet(arguments):
+    from . import datasheet
+    print(f"wrote {datasheet.write_datasheet(arguments.design, arguments.run_folder, arguments.limits, arguments.output)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="nisot", description="NMOS cascode quad mirror on sky130")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -33,6 +38,13 @@ def main(argv=None):
     summary = commands.add_parser("summary", help="table of the figures that the last signoff sim left")
     summary.add_argument("folders", nargs="*", default=["build/signoff/nisot.sim.dc/spec", "build/signoff/nisot.sim.mc/spec"])
     summary.set_defaults(run=_summary)
+
+    sheet = commands.add_parser("datasheet", help="datasheet of the block from the last signoff run")
+    sheet.add_argument("design", nargs="?", default=DEFAULT_DESIGN)
+    sheet.add_argument("--run", dest="run_folder", default="build/signoff/nisot", help="folder of the signoff run")
+    sheet.add_argument("--limits", default="signoff/nisot.limits.toml")
+    sheet.add_argument("--output", default="doc/datasheet.md")
+    sheet.set_defaults(run=_datasheet)
 
     arguments = parser.parse_args(argv)
     try:
