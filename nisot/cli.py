@@ -9,10 +9,12 @@ DEFAULT_DESIGN = "designs/cascode_quad.toml"
 
 
 def _views(arguments):
-    from . import views
+    from . import layout, views
     mirror = design.load(arguments.design)
-    for path in views.write_views(mirror, Path(arguments.root)):
+    root = Path(arguments.root)
+    for path in views.write_views(mirror, root):
         print(f"wrote {path}")
+    print(f"wrote {layout.write_layout(mirror, root)}")
 
 
 def main(argv=None):

@@ -1,0 +1,563 @@
+import os
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+from .design import Mirror
+from .errors import NisotError
+
+KIT_DEVICE = "sky130::sky130_fd_pr__nfet_g5v0d10v5"
+GRID_UM = 0.005
+
+# PLACEMENT
+# Rows run from the top of the cell down. In the quad, 1 and 2 sit in the upper row and
+# 2' and 1' below, so 1 and 1' share a diagonal as in Table II of the paper.
+CASCODE_ROW = (("D3", "M3", "D3"), ("D4", "M4", "D4"))
+QUAD_ROWS = (("D", "M1", "M2", "D"), ("D", "M2p", "M1p", "D"))
+
+# Nets of the main devices: drain, gate, source. The body is the well net below.
+NETS = {
+    "M1": ("bias", "bias", "vss"),
+    "M1p": ("bias", "bias", "vss"),
+    "M2": ("mid", "bias", "vss"),
+    "M2p": ("mid", "bias", "vss"),
+    "M3": ("iin", "iin", "bias"),
+    "M4": ("iout", "iin", "mid"),
+}
+WELLS = {"M3": "bias", "M4": "mid"}     # isolated p-well of each cascode, tied to its source
+LABELS = ("iin", "iout", "vdd", "vss", "bias", "mid")
+PINS = ("iin", "iout", "vdd", "vss")
+
+# GENERATOR GEOMETRY
+# Offsets of the kit generator's nfet_g5v0d10v5 cell (guard 0, gate contact on top only),
+# read from the GDS it writes. The cell origin is the middle of the gate array, and the
+# diffusion sits 0.155 um below it because the bottom poly contact is left out.
+DIFF_DROP = 0.155
+CONTACT_PITCH_EXTRA = 0.29      # finger pitch is L + 0.29
+DIFF_BEYOND_STRIP = 0.145       # diffusion edge past the outer contact centre
+STRIP_HALF = 0.115              # half width of the generator's source and drain metal 1
+GATE_STRIP = (0.16, 0.39)       # gate metal 1 above the top of the diffusion
+GATE_STRIP_INSET = 0.02
+POLY_BEYOND_DIFF = 0.13
+
+# RULES USED BY THE WIRING
+SLOT_GAP = 0.82                 # diffusion to diffusion across a slot edge
+TAP = 0.53                      # tap strip of a ring
+TAP_CONTACT = 0.17
+TAP_INSET = 0.18
+LI = 0.33
+WIRE = 0.5                      # metal 1 track
+COLUMN = 0.38                   # metal 2 column
+VIA = 0.26
+VIA_PAD = 0.38
+NWELL_RING = 1.6
+NWELL_OUTSIDE_DNW = 0.45
+DIFF_TO_PTAP = 0.4
+PTAP_TO_NWELL = 0.2
+STRIPE = 1.0
+PIN_OFFSET = 0.17                # a label on a via pad, clear of the cut
+WELL_TAP = 0.3                  # p+ strip beside each device in an isolated p-well
+
+
+@dataclass(frozen=True)
+class Slot:
+    name: str             # instance name in the layout
+    device: str           # main device this slot holds or flanks
+    kind: str             # "half", "cascode" or "dummy"
+    row: int              # 0 is the cascode row, 1 and 2 the quad rows
+    column: int
+    drain: str
+    gate: str
+    source: str
+    body: str
+
+    @property
+    def nets(self):
+        return (self.drain, self.gate, self.source, self.body)
+
+
+def placement():
+    slots = []
+    for group, names in enumerate(CASCODE_ROW):
+        main = next(name for name in names if name in NETS)
+        well = WELLS[main]
+        for index, name in enumerate(names):
+            column = group * len(names) + index
+            if name in NETS:
+                slots.append(Slot(name, name, "cascode", 0, column, *NETS[name], well))
+            else:
+                slots.append(Slot(f"{name}{'ab'[index // 2]}", main, "dummy", 0, column, well, well, well, well))
+
+    for row, names in enumerate(QUAD_ROWS, start=1):
+        for column, name in enumerate(names):
+            if name in NETS:
+                slots.append(Slot(name, name, "half", row, column, *NETS[name], "vss"))
+            else:
+                side = "l" if column == 0 else "r"
+                neighbour = names[1] if column == 0 else names[-2]
+                slots.append(Slot(f"D{row}{side}", neighbour, "dummy", row, column, "vss", "vss", "vss", "vss"))
+    return tuple(slots)
+
+
+# GEOMETRY HELPERS
+def _snap(value):
+    return round(round(value / GRID_UM) * GRID_UM, 3)
+
+
+@dataclass(frozen=True)
+class Shape:
+    fingers: int
+    length: float
+    width: float          # one finger
+
+    @property
+    def pitch(self):
+        return self.length + CONTACT_PITCH_EXTRA
+
+    def strips(self):
+        return [(k - self.fingers / 2) * self.pitch for k in range(self.fingers + 1)]
+
+    def gates(self):
+        return [(k - (self.fingers - 1) / 2) * self.pitch for k in range(self.fingers)]
+
+    @property
+    def half_span(self):
+        return self.fingers * self.pitch / 2 + DIFF_BEYOND_STRIP
+
+    @property
+    def diff_low(self):
+        return -self.width / 2 - DIFF_DROP
+
+    @property
+    def diff_high(self):
+        return self.width / 2 - DIFF_DROP
+
+    @property
+    def gate_low(self):
+        return self.diff_high + GATE_STRIP[0]
+
+    @property
+    def gate_high(self):
+        return self.diff_high + GATE_STRIP[1]
+
+
+def _shapes(mirror):
+    half, cascode = mirror.half, mirror.cascode
+    return {
+        "half": Shape(half.fingers, half.l_um, half.finger_w_um),
+        "cascode": Shape(cascode.fingers, cascode.l_um, cascode.finger_w_um),
+        "quad_dummy": Shape(1, half.l_um, half.finger_w_um),
+        "cascode_dummy": Shape(1, cascode.l_um, cascode.finger_w_um),
+    }
+
+
+def _check(mirror):
+    if not isinstance(mirror, Mirror):
+        raise NisotError(f"the layout needs a loaded design, got {type(mirror).__name__}")
+    for label, device in (("bottom half", mirror.half), ("cascode", mirror.cascode)):
+        count = device.w_um / mirror.finger_w_um
+        if device.fingers < 1 or abs(count - device.fingers) > 1e-9:
+            raise NisotError(f"{label}: W = {device.w_um:g} um is not {device.fingers} fingers of {mirror.finger_w_um:g} um")
+        if abs(device.finger_w_um - mirror.finger_w_um) > 1e-9:
+            raise NisotError(f"{label}: finger width {device.finger_w_um:g} um differs from the design's {mirror.finger_w_um:g} um")
+        for value in (device.l_um, device.finger_w_um):
+            if abs(value / GRID_UM - round(value / GRID_UM)) > 1e-6:
+                raise NisotError(f"{label}: {value:g} um is off the {GRID_UM:g} um grid")
+
+
+class Drawing:
+    def __init__(self):
+        self.paint = []       # (layer, x0, y0, x1, y1)
+        self.cells = []       # (kind, name, orientation, x, y)
+        self.labels = []      # (text, layer, x0, y0, x1, y1, port)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        self.paint.append((layer, _snap(x0), _snap(y0), _snap(x1), _snap(y1)))
+
+    def via(self, x, y):
+        pad, cut = VIA_PAD / 2, VIA / 2
+        self.rect("metal1", x - pad, y - pad, x + pad, y + pad)
+        self.rect("metal2", x - pad, y - pad, x + pad, y + pad)
+        self.rect("via1", x - cut, y - cut, x + cut, y + cut)
+
+    def column(self, x, y0, y1):
+        self.rect("metal2", x - COLUMN / 2, y0, x + COLUMN / 2, y1)
+
+    def track(self, y0, y1, x0, x1):
+        self.rect("metal1", x0, y0, x1, y1)
+
+    def ring(self, box, diff, contact, metal_sides="nsew"):
+        """A tap ring whose inner edge is box; metal 1 and mcon only on metal_sides."""
+        x0, y0, x1, y1 = box
+        outer = (x0 - TAP, y0 - TAP, x1 + TAP, y1 + TAP)
+        sides = {
+            "s": (outer[0], outer[1], outer[2], y0),
+            "n": (outer[0], y1, outer[2], outer[3]),
+            "w": (outer[0], outer[1], x0, outer[3]),
+            "e": (x1, outer[1], outer[2], outer[3]),
+        }
+        for side, (a, b, c, d) in sides.items():
+            self.rect(diff, a, b, c, d)
+            horizontal = side in "ns"
+            middle = (b + d) / 2 if horizontal else (a + c) / 2
+            if horizontal:
+                li = (a + TAP_INSET - 0.08, middle - LI / 2, c - TAP_INSET + 0.08, middle + LI / 2)
+                cut = (a + TAP_INSET, middle - TAP_CONTACT / 2, c - TAP_INSET, middle + TAP_CONTACT / 2)
+            else:
+                li = (middle - LI / 2, b + TAP_INSET - 0.08, middle + LI / 2, d - TAP_INSET + 0.08)
+                cut = (middle - TAP_CONTACT / 2, b + TAP_INSET, middle + TAP_CONTACT / 2, d - TAP_INSET)
+            self.rect("locali", *li)
+            if side in metal_sides:
+                self.rect("metal1", a, b, c, d)
+                self.rect("mcon", *cut)
+            self.rect(contact, *cut)
+        return outer
+
+    def label(self, text, layer, x, y, port=False):
+        self.labels.append((text, layer, _snap(x), _snap(y), port))
+
+
+# DRAWING
+def _slot_size(shapes):
+    width = 2 * max(shape.half_span for shape in shapes.values()) + SLOT_GAP
+    return _snap(width)
+
+
+def _device(drawing, shapes, slot, x, y, rotated):
+    """Places one generator device and returns its strip x positions and levels in cell coordinates."""
+    if slot.kind == "dummy":
+        shape = shapes["quad_dummy" if slot.row else "cascode_dummy"]
+        kind = "quad_dummy" if slot.row else "cascode_dummy"
+    else:
+        shape = shapes[slot.kind]
+        kind = slot.kind
+    drawing.cells.append((kind, slot.name, 180 if rotated else 0, _snap(x), _snap(y)))
+    return shape
+
+
+def _extend(drawing, x, y0, y1):
+    drawing.rect("metal1", x - STRIP_HALF, y0, x + STRIP_HALF, y1)
+
+
+def _dummy_ties(drawing, shape, x, y, sign, rail_y):
+    """Gate, drain and source of a dummy tied together and run to the rail at rail_y."""
+    strips = [x + sign * offset for offset in shape.strips()]
+    outer = min(strips) if sign > 0 else max(strips)
+    for strip in strips:
+        _extend(drawing, strip, y + sign * shape.diff_low + sign * 0.1, rail_y)
+    gate_top = y + sign * shape.gate_high
+    gate_edge = x + sign * (shape.gates()[0] - shape.length / 2 + GATE_STRIP_INSET + 0.3)
+    drawing.rect("metal1", outer - sign * STRIP_HALF, y + sign * (shape.diff_high - 0.3), gate_edge, gate_top)
+
+
+def _quad(drawing, shapes, slots, pitch):
+    """The quad on the substrate, centred on the origin. The lower row is the upper row turned by 180 degrees."""
+    half = shapes["half"]
+    dummy = shapes["quad_dummy"]
+    row_y = _snap(-half.diff_low + 0.845)
+    columns = [(column - 1.5) * pitch for column in range(4)]
+
+    gate_low = row_y + half.gate_low
+    bias_bar = (gate_low, gate_low + 0.43)
+    mid_track = (bias_bar[1] + 0.3, bias_bar[1] + 0.3 + WIRE)
+    ring_inner_y = mid_track[1] + 0.4
+    dummy_outer = columns[-1] + dummy.half_span
+    ring_inner_x = dummy_outer + DIFF_TO_PTAP + 0.01
+    upper = [slot for slot in slots if slot.row == 1]
+    lower = [slot for slot in slots if slot.row == 2]
+
+    # Upper row first, then every wire of it turned about the origin for the lower row
+    start = len(drawing.paint)
+    drain_strip = {}
+    for slot, x in zip(upper, columns):
+        shape = _device(drawing, shapes, slot, x, row_y, False)
+        if slot.kind == "dummy":
+            _dummy_ties(drawing, shape, x, row_y, 1, 0.0)
+            continue
+        strips = [x + offset for offset in shape.strips()]
+        drains, sources = strips[0::2], strips[1::2]
+        for strip in sources:
+            _extend(drawing, strip, row_y + shape.diff_low + 0.1, 0.0)
+        drain_strip[slot.name] = drains
+        if slot.drain == "bias":
+            for strip in drains:
+                _extend(drawing, strip, row_y + shape.diff_high - 0.3, bias_bar[0] + 0.1)
+        else:
+            for strip in drains:
+                y = row_y + shape.diff_high - 0.2 - VIA_PAD / 2
+                drawing.via(strip, y)
+                drawing.column(strip, y, (mid_track[0] + mid_track[1]) / 2)
+                drawing.via(strip, (mid_track[0] + mid_track[1]) / 2)
+
+    m1 = drain_strip["M1"][0]
+    right_gate = columns[2] + half.gates()[-1] + half.length / 2 - GATE_STRIP_INSET
+    drawing.track(*bias_bar, m1 - STRIP_HALF, right_gate)
+    drawing.track(*mid_track, columns[0] - COLUMN, columns[-1] + COLUMN)
+    drawing.via(0.0, sum(bias_bar) / 2)
+    for x in (columns[0], columns[-1]):
+        drawing.via(x, sum(mid_track) / 2)
+
+    for layer, x0, y0, x1, y1 in drawing.paint[start:]:
+        if layer in ("metal1", "metal2", "via1"):
+            drawing.rect(layer, -x1, -y1, -x0, -y0)
+    for slot, x in zip(lower, columns):
+        _device(drawing, shapes, slot, -x, -row_y, True)
+
+    # Shared wiring on the centre lines
+    drawing.track(-WIRE / 2 - 0.15, WIRE / 2 + 0.15, -ring_inner_x - TAP, ring_inner_x + TAP)
+    drawing.column(0.0, -sum(bias_bar) / 2, sum(bias_bar) / 2)
+    for x in (columns[0], columns[-1]):
+        drawing.column(x, -sum(mid_track) / 2, sum(mid_track) / 2)
+
+    # Guard ring
+    outer = drawing.ring((-ring_inner_x, -ring_inner_y, ring_inner_x, ring_inner_y), "mvpsd", "mvpsc")
+    drawing.label("bias", "metal1", m1 + 1.0, sum(bias_bar) / 2)
+    drawing.label("mid", "metal1", columns[1], sum(mid_track) / 2)
+    return {
+        "outer": outer,
+        "bias_y": sum(bias_bar) / 2,
+        "mid_y": sum(mid_track) / 2,
+        "columns": columns,
+    }
+
+
+def _well_ties(drawing, shape, x, low, high):
+    """p+ strips beside a device in an isolated p-well, joined to the well's tap ring."""
+    for sign in (-1, 1):
+        edge = x + sign * (shape.half_span + DIFF_TO_PTAP)
+        drawing.rect("mvpsd", edge, low, edge + sign * WELL_TAP, high)
+
+
+def _cascodes(drawing, shapes, slots, pitch, quad):
+    cascode = shapes["cascode"]
+    row = [slot for slot in slots if slot.row == 0]
+    per_well = len(CASCODE_ROW[0])
+
+    nwell_outer_low = quad["outer"][3] + 0.3
+    nwell_inner_low = nwell_outer_low + NWELL_RING
+    ptap_inner_low = nwell_inner_low + PTAP_TO_NWELL + TAP
+    row_y = _snap(ptap_inner_low + DIFF_TO_PTAP - cascode.diff_low)
+    gate_low = row_y + cascode.gate_low
+    iin_track = (gate_low + 0.6, gate_low + 0.6 + WIRE)
+    ptap_inner_high = iin_track[0] - 0.05
+    nwell_inner_high = ptap_inner_high + TAP + PTAP_TO_NWELL
+    nwell_outer_high = nwell_inner_high + NWELL_RING
+
+    well_inner = STRIPE / 2 + PTAP_TO_NWELL + TAP
+    block = per_well * pitch
+    wells = [(-well_inner - block, -well_inner), (well_inner, well_inner + block)]
+    nwell_inner_x = well_inner + block + TAP + PTAP_TO_NWELL
+    nwell_outer_x = nwell_inner_x + NWELL_RING
+
+    # Wells
+    dnw = (-nwell_outer_x + NWELL_OUTSIDE_DNW, nwell_outer_low + NWELL_OUTSIDE_DNW,
+           nwell_outer_x - NWELL_OUTSIDE_DNW, nwell_outer_high - NWELL_OUTSIDE_DNW)
+    drawing.rect("dnwell", *dnw)
+    drawing.rect("nwell", -nwell_outer_x, nwell_outer_low, nwell_outer_x, nwell_inner_low)
+    drawing.rect("nwell", -nwell_outer_x, nwell_inner_high, nwell_outer_x, nwell_outer_high)
+    drawing.rect("nwell", -nwell_outer_x, nwell_outer_low, -nwell_inner_x, nwell_outer_high)
+    drawing.rect("nwell", nwell_inner_x, nwell_outer_low, nwell_outer_x, nwell_outer_high)
+    drawing.rect("nwell", -STRIPE / 2, nwell_outer_low, STRIPE / 2, nwell_outer_high)
+    for x0, x1 in wells:
+        drawing.rect("pwell", x0 - TAP, ptap_inner_low - TAP, x1 + TAP, ptap_inner_high + TAP)
+
+    # n-tap ring at vdd
+    middle = NWELL_RING / 2 - TAP / 2
+    drawing.ring((-nwell_outer_x + middle + TAP, nwell_outer_low + middle + TAP,
+                  nwell_outer_x - middle - TAP, nwell_outer_high - middle - TAP), "mvnsd", "mvnsc")
+    vdd_y = nwell_outer_high - NWELL_RING / 2
+
+    # p-well tap rings, metal 1 on the lower side only, which carries the source
+    rails = []
+    for x0, x1 in wells:
+        drawing.ring((x0, ptap_inner_low, x1, ptap_inner_high), "mvpsd", "mvpsc", metal_sides="s")
+        rails.append(ptap_inner_low - TAP / 2)
+
+    # Devices
+    iin_x = []
+    iout_x = []
+    for index, slot in enumerate(row):
+        well = index // per_well
+        x = wells[well][0] + (index % per_well + 0.5) * pitch
+        shape = _device(drawing, shapes, slot, x, row_y, False)
+        _well_ties(drawing, shape, x, ptap_inner_low, ptap_inner_high)
+        rail = rails[well]
+        if slot.kind == "dummy":
+            _dummy_ties(drawing, shape, x, row_y, 1, rail)
+            continue
+        strips = [x + offset for offset in shape.strips()]
+        drains, sources = strips[0::2], strips[1::2]
+        for strip in sources:
+            _extend(drawing, strip, row_y + shape.diff_low + 0.1, rail)
+        bar_left = min(drains[0], x + shape.gates()[0] - shape.length / 2) - STRIP_HALF
+        bar_right = x + shape.gates()[-1] + shape.length / 2 - GATE_STRIP_INSET
+        drawing.rect("metal1", bar_left, gate_low, bar_right, iin_track[1])
+        iin_x += [bar_left, bar_right]
+        if slot.drain == "iin":
+            for strip in drains:
+                _extend(drawing, strip, row_y + shape.diff_high - 0.3, gate_low + 0.1)
+        else:
+            for strip in drains:
+                y = row_y + shape.diff_high - 0.2 - VIA_PAD / 2
+                drawing.via(strip, y)
+                drawing.column(strip, y, nwell_outer_high + 1.0)
+                iout_x.append(strip)
+
+    # Signal wiring and pins
+    top = nwell_outer_high + 1.0
+    drawing.track(*iin_track, min(iin_x), max(iin_x))
+    drawing.via(0.0, sum(iin_track) / 2)
+    drawing.column(0.0, sum(iin_track) / 2, top + 0.5)
+    drawing.rect("metal2", min(iout_x) - COLUMN / 2, top - 0.5, max(iout_x) + COLUMN / 2, top)
+    drawing.label("iin", "metal2", 0.0, top + 0.5 - COLUMN / 2, port=True)
+    drawing.label("iout", "metal2", (min(iout_x) + max(iout_x)) / 2, top - 0.25, port=True)
+    drawing.via(-nwell_outer_x + NWELL_RING / 2, vdd_y)
+    drawing.label("vdd", "metal2", -nwell_outer_x + NWELL_RING / 2, vdd_y + PIN_OFFSET, port=True)
+    drawing.label("bias", "metal1", wells[0][1] - pitch / 2, rails[0] + PIN_OFFSET)
+    drawing.label("mid", "metal1", wells[1][0] + pitch / 2, rails[1] + PIN_OFFSET)
+
+    # bias and mid up from the quad
+    bias_x = -quad["columns"][-1]
+    mid_x = quad["columns"][-1]
+    jog = (quad["outer"][3] + nwell_outer_low) / 2
+    drawing.column(0.0, quad["bias_y"], jog + COLUMN / 2)
+    drawing.rect("metal2", bias_x - COLUMN / 2, jog - COLUMN / 2, 0.0, jog + COLUMN / 2)
+    drawing.column(bias_x, jog - COLUMN / 2, rails[0])
+    drawing.via(bias_x, rails[0])
+    drawing.column(mid_x, quad["mid_y"], rails[1])
+    drawing.via(mid_x, rails[1])
+    return (-nwell_outer_x, quad["outer"][1], nwell_outer_x, top + 0.5)
+
+
+def draw(mirror):
+    _check(mirror)
+    shapes = _shapes(mirror)
+    pitch = _slot_size(shapes)
+    drawing = Drawing()
+    slots = placement()
+    quad = _quad(drawing, shapes, slots, pitch)
+    bound = _cascodes(drawing, shapes, slots, pitch, quad)
+
+    # vss pin on the guard ring
+    outer = quad["outer"]
+    vss_y = outer[1] + TAP / 2
+    drawing.via(0.0, vss_y)
+    drawing.label("vss", "metal2", 0.0, vss_y + PIN_OFFSET, port=True)
+    return drawing, bound
+
+
+# TCL
+def _parameters(shape):
+    return (f"w {shape.width:g} l {shape.length:g} nf {shape.fingers} guard 0 topc 1 botc 0 "
+            "viasrc 100 viadrn 100 viagate 100")
+
+
+def _source_name(mirror):
+    path = Path(mirror.source)
+    if path.is_absolute():
+        try:
+            path = path.relative_to(Path.cwd())
+        except ValueError:
+            path = Path(path.name)
+    return path.as_posix()
+
+
+def layout_text(mirror):
+    drawing, bound = draw(mirror)
+    shapes = _shapes(mirror)
+    cell = mirror.cell
+    lines = [
+        f"# Generated by nisot views from {_source_name(mirror)}",
+        "",
+        "proc rect {layer x0 y0 x1 y1} {",
+        "    box values ${x0}um ${y0}um ${x1}um ${y1}um",
+        "    paint $layer",
+        "}",
+        "",
+        "proc place {def name orientation x y} {",
+        "    getcell $def $orientation child 0 0 parent ${x}um ${y}um",
+        "    identify $name",
+        "}",
+        "",
+        "proc pin {text layer x y port} {",
+        "    box values ${x}um ${y}um ${x}um ${y}um",
+        "    label $text c $layer",
+        "    if {$port} {port make}",
+        "}",
+        "",
+        "proc draw {} {",
+        "    drc off",
+        f"    load {cell} -silent",
+        "    snap internal",
+        "",
+        "    # DEVICES",
+        "    set defs [dict create]",
+    ]
+    for kind, shape in shapes.items():
+        lines += [
+            "    box 0 0 0 0",
+            f"    magic::gencell {KIT_DEVICE} seed_{kind} {_parameters(shape)}",
+            f"    dict set defs {kind} [instance list celldef seed_{kind}]",
+            f"    select cell seed_{kind}",
+            "    delete",
+        ]
+    lines.append("")
+    for kind, name, orientation, x, y in drawing.cells:
+        lines.append(f"    place [dict get $defs {kind}] {name} {orientation} {x:g} {y:g}")
+    lines += ["", "    # WELLS, RINGS AND WIRING"]
+    order = ("dnwell", "nwell", "pwell", "mvpsd", "mvnsd", "locali", "metal1", "metal2", "mcon", "mvpsc", "mvnsc", "via1")
+    for layer in order:
+        for shape_layer, x0, y0, x1, y1 in drawing.paint:
+            if shape_layer == layer:
+                lines.append(f"    rect {layer} {x0:g} {y0:g} {x1:g} {y1:g}")
+    lines += ["", "    # LABELS"]
+    for text, layer, x, y, port in drawing.labels:
+        lines.append(f"    pin {text} {layer} {x:g} {y:g} {int(port)}")
+    lines += [
+        "    select clear",
+        "",
+        "    # The generator cells are flattened into the top cell, because a hierarchy makes",
+        "    # Magic write thick-oxide marker slivers where parent and child disagree.",
+        f"    flatten {cell}_flat",
+        f"    load {cell}_flat",
+        f"    cellname delete {cell}",
+        f"    cellname rename {cell}_flat {cell}",
+        "}",
+        "",
+        "# Any failed step exits non-zero, and the GDS is renamed into place only once written whole.",
+        f"file delete -force {cell}.gds {cell}.partial.gds",
+        f"if {{[catch {{draw; gds write {cell}.partial.gds; file rename -force {cell}.partial.gds {cell}.gds}} message]}} {{",
+        "    puts stderr \"layout error: $message\"",
+        "    exit 1",
+        "}",
+        "quit -noprompt",
+    ]
+    unknown = {layer for layer, *_ in drawing.paint} - set(order)
+    if unknown:
+        raise NisotError(f"layout uses layers with no paint order: {sorted(unknown)}")
+    return "\n".join(lines) + "\n", bound
+
+
+def bounding_box(mirror):
+    return draw(mirror)[1]
+
+
+def write_layout(mirror, root):
+    _check(mirror)
+    text, _ = layout_text(mirror)
+    target = Path(root, "layout", f"{mirror.cell}.tcl")
+    try:
+        target.parent.mkdir(parents=True, exist_ok=True)
+        handle, temporary = tempfile.mkstemp(prefix=f".{target.name}.", dir=target.parent)
+        try:
+            with os.fdopen(handle, "w") as stream:
+                stream.write(text)
+            os.replace(temporary, target)
+        except BaseException:
+            Path(temporary).unlink(missing_ok=True)
+            raise
+    except OSError as error:
+        raise NisotError(f"cannot write {target} ({error})") from None
+    return target
