@@ -55,6 +55,7 @@ NWELL_OUTSIDE_DNW = 0.45
 DIFF_TO_PTAP = 0.4
 PTAP_TO_NWELL = 0.25
 STRIPE = 1.0
+PIN_INSET = 0.1                 # pins end just inside the n-well ring
 PIN_OFFSET = 0.17                # a label on a via pad, clear of the cut
 WELL_TAP = 0.3                  # p+ strip beside each device in an isolated p-well
 
@@ -402,16 +403,16 @@ def _cascodes(drawing, shapes, slots, pitch, quad):
             for strip in drains:
                 y = row_y + shape.diff_high - 0.2 - VIA_PAD / 2
                 drawing.via(strip, y)
-                drawing.column(strip, y, nwell_outer_high + 1.0)
+                drawing.column(strip, y, nwell_outer_high - PIN_INSET)
                 iout_x.append(strip)
 
     # Signal wiring and pins
-    top = nwell_outer_high + 1.0
+    top = nwell_outer_high - PIN_INSET
     drawing.track(*iin_track, min(iin_x), max(iin_x))
     drawing.via(0.0, sum(iin_track) / 2)
-    drawing.column(0.0, sum(iin_track) / 2, top + 0.5)
+    drawing.column(0.0, sum(iin_track) / 2, top)
     drawing.rect("metal2", min(iout_x) - COLUMN / 2, top - 0.5, max(iout_x) + COLUMN / 2, top)
-    drawing.label("iin", "metal2", 0.0, top + 0.5 - COLUMN / 2, port=True)
+    drawing.label("iin", "metal2", 0.0, top - COLUMN / 2, port=True)
     drawing.label("iout", "metal2", (min(iout_x) + max(iout_x)) / 2, top - 0.25, port=True)
     drawing.via(-nwell_outer_x + NWELL_RING / 2, vdd_y)
     drawing.label("vdd", "metal2", -nwell_outer_x + NWELL_RING / 2, vdd_y + PIN_OFFSET, port=True)
@@ -428,7 +429,7 @@ def _cascodes(drawing, shapes, slots, pitch, quad):
     drawing.via(bias_x, rails[0])
     drawing.column(mid_x, quad["mid_y"], rails[1])
     drawing.via(mid_x, rails[1])
-    return (-nwell_outer_x, quad["outer"][1], nwell_outer_x, top + 0.5)
+    return (-nwell_outer_x, quad["outer"][1], nwell_outer_x, nwell_outer_high)
 
 
 def draw(mirror):
