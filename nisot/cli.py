@@ -17,6 +17,11 @@ def _views(arguments):
     print(f"wrote {layout.write_layout(mirror, root)}")
 
 
+def _wiring(arguments):
+    from . import wiring
+    print(wiring.report(arguments.netlist))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="nisot", description="NMOS cascode quad mirror on sky130")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -25,6 +30,10 @@ def main(argv=None):
     views.add_argument("design", nargs="?", default=DEFAULT_DESIGN)
     views.add_argument("--root", default=".", help="project folder that receives xschem/, netlist/ and layout/")
     views.set_defaults(run=_views)
+
+    wiring = commands.add_parser("wiring", help="resistance from each transistor's channel ends to its net's named node")
+    wiring.add_argument("netlist", help="flat netlist extracted with parasitics = \"rc\"")
+    wiring.set_defaults(run=_wiring)
 
     arguments = parser.parse_args(argv)
     try:
