@@ -48,10 +48,10 @@ proc draw {} {
     place [dict get $defs half] M1 0 -5.7 6
     place [dict get $defs half] M2 0 5.7 6
     place [dict get $defs quad_dummy] D1r 0 17.1 6
-    place [dict get $defs quad_dummy] D2l 180 17.1 -6
-    place [dict get $defs half] M2p 180 5.7 -6
-    place [dict get $defs half] M1p 180 -5.7 -6
-    place [dict get $defs quad_dummy] D2r 180 -17.1 -6
+    place [dict get $defs quad_dummy] D2l 180 -17.1 -6
+    place [dict get $defs half] M2p 180 -5.7 -6
+    place [dict get $defs half] M1p 180 5.7 -6
+    place [dict get $defs quad_dummy] D2r 180 17.1 -6
     place [dict get $defs cascode_dummy] D3a 0 -29.78 21.4
     place [dict get $defs cascode] M3 0 -18.38 21.4
     place [dict get $defs cascode_dummy] D3b 0 -6.98 21.4

@@ -304,7 +304,7 @@ def _quad(drawing, shapes, slots, pitch):
         if layer in ("metal1", "metal2", "via1"):
             drawing.rect(layer, -x1, -y1, -x0, -y0)
     for slot, x in zip(lower, columns):
-        _device(drawing, shapes, slot, -x, -row_y, True)
+        _device(drawing, shapes, slot, x, -row_y, True)
 
     # Shared wiring on the centre lines
     drawing.track(-WIRE / 2 - 0.15, WIRE / 2 + 0.15, -ring_inner_x - TAP, ring_inner_x + TAP)
