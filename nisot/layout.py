@@ -7,6 +7,10 @@ from .design import Mirror
 from .errors import NisotError
 
 KIT_DEVICE = "sky130::sky130_fd_pr__nfet_g5v0d10v5"
+
+# Magic's own names for the thick-oxide taps and their contacts
+P_TAP, P_TAP_CONTACT = "mvpsubstratepdiff", "mvpsubstratepcontact"
+N_TAP, N_TAP_CONTACT = "mvnsubstratendiff", "mvnsubstratencontact"
 GRID_UM = 0.005
 
 # PLACEMENT
@@ -38,10 +42,15 @@ DIFF_BEYOND_STRIP = 0.145       # diffusion edge past the outer contact centre
 STRIP_HALF = 0.115              # half width of the generator's source and drain metal 1
 GATE_STRIP = (0.16, 0.39)       # gate metal 1 above the top of the diffusion
 GATE_STRIP_INSET = 0.02
-POLY_BEYOND_DIFF = 0.13
 
 # RULES USED BY THE WIRING
 SLOT_GAP = 0.82                 # diffusion to diffusion across a slot edge
+ROW_CLEARANCE = 0.845           # quad diffusion to the vss track on the centre line
+BIAS_BAR = 0.43
+TRACK_GAP = 0.3
+RING_CLEARANCE = 0.4            # top metal 1 track of the quad to the guard ring
+STRIP_OVERLAP = 0.1
+DRAIN_VIA_DROP = 0.2            # drain via pad below the top of the diffusion, clear of the gate metal
 TAP = 0.53                      # tap strip of a ring
 TAP_CONTACT = 0.17
 TAP_INSET = 0.18
@@ -170,7 +179,8 @@ class Drawing:
     def __init__(self):
         self.paint = []       # (layer, x0, y0, x1, y1)
         self.cells = []       # (kind, name, orientation, x, y)
-        self.labels = []      # (text, layer, x0, y0, x1, y1, port)
+        self.labels = []      # (text, layer, x, y, port)
+        self.rings = []       # (diffusion, inner box, outer box, sides with metal 1)
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((x0, x1))
@@ -181,7 +191,7 @@ class Drawing:
         pad, cut = VIA_PAD / 2, VIA / 2
         self.rect("metal1", x - pad, y - pad, x + pad, y + pad)
         self.rect("metal2", x - pad, y - pad, x + pad, y + pad)
-        self.rect("via1", x - cut, y - cut, x + cut, y + cut)
+        self.rect("m2contact", x - cut, y - cut, x + cut, y + cut)
 
     def column(self, x, y0, y1):
         self.rect("metal2", x - COLUMN / 2, y0, x + COLUMN / 2, y1)
@@ -193,6 +203,7 @@ class Drawing:
         """A tap ring whose inner edge is box; metal 1 and mcon only on metal_sides."""
         x0, y0, x1, y1 = box
         outer = (x0 - TAP, y0 - TAP, x1 + TAP, y1 + TAP)
+        self.rings.append((diff, box, outer, metal_sides))
         sides = {
             "s": (outer[0], outer[1], outer[2], y0),
             "n": (outer[0], y1, outer[2], outer[3]),
@@ -212,7 +223,7 @@ class Drawing:
             self.rect("locali", *li)
             if side in metal_sides:
                 self.rect("metal1", a, b, c, d)
-                self.rect("mcon", *cut)
+                self.rect("viali", *cut)
             self.rect(contact, *cut)
         return outer
 
@@ -227,7 +238,7 @@ def _slot_size(shapes):
 
 
 def _device(drawing, shapes, slot, x, y, rotated):
-    """Places one generator device and returns its strip x positions and levels in cell coordinates."""
+    """Places one generator device and returns its shape."""
     if slot.kind == "dummy":
         shape = shapes["quad_dummy" if slot.row else "cascode_dummy"]
         kind = "quad_dummy" if slot.row else "cascode_dummy"
@@ -242,28 +253,26 @@ def _extend(drawing, x, y0, y1):
     drawing.rect("metal1", x - STRIP_HALF, y0, x + STRIP_HALF, y1)
 
 
-def _dummy_ties(drawing, shape, x, y, sign, rail_y):
-    """Gate, drain and source of a dummy tied together and run to the rail at rail_y."""
-    strips = [x + sign * offset for offset in shape.strips()]
-    outer = min(strips) if sign > 0 else max(strips)
+def _dummy_ties(drawing, shape, x, y, rail_y):
+    """Gate, drain and source of a dummy tied together and run down to the rail at rail_y."""
+    strips = [x + offset for offset in shape.strips()]
     for strip in strips:
-        _extend(drawing, strip, y + sign * shape.diff_low + sign * 0.1, rail_y)
-    gate_top = y + sign * shape.gate_high
-    gate_edge = x + sign * (shape.gates()[0] - shape.length / 2 + GATE_STRIP_INSET + 0.3)
-    drawing.rect("metal1", outer - sign * STRIP_HALF, y + sign * (shape.diff_high - 0.3), gate_edge, gate_top)
+        _extend(drawing, strip, y + shape.diff_low + STRIP_OVERLAP, rail_y)
+    gate_edge = x + shape.gates()[0] - shape.length / 2 + GATE_STRIP_INSET + 0.3
+    drawing.rect("metal1", strips[0] - STRIP_HALF, y + shape.diff_high - 0.3, gate_edge, y + shape.gate_high)
 
 
 def _quad(drawing, shapes, slots, pitch):
     """The quad on the substrate, centred on the origin. The lower row is the upper row turned by 180 degrees."""
     half = shapes["half"]
     dummy = shapes["quad_dummy"]
-    row_y = _snap(-half.diff_low + 0.845)
+    row_y = _snap(-half.diff_low + ROW_CLEARANCE)
     columns = [(column - 1.5) * pitch for column in range(4)]
 
     gate_low = row_y + half.gate_low
-    bias_bar = (gate_low, gate_low + 0.43)
-    mid_track = (bias_bar[1] + 0.3, bias_bar[1] + 0.3 + WIRE)
-    ring_inner_y = mid_track[1] + 0.4
+    bias_bar = (gate_low, gate_low + BIAS_BAR)
+    mid_track = (bias_bar[1] + TRACK_GAP, bias_bar[1] + TRACK_GAP + WIRE)
+    ring_inner_y = mid_track[1] + RING_CLEARANCE
     dummy_outer = columns[-1] + dummy.half_span
     ring_inner_x = dummy_outer + DIFF_TO_PTAP + 0.01
     upper = [slot for slot in slots if slot.row == 1]
@@ -275,33 +284,33 @@ def _quad(drawing, shapes, slots, pitch):
     for slot, x in zip(upper, columns):
         shape = _device(drawing, shapes, slot, x, row_y, False)
         if slot.kind == "dummy":
-            _dummy_ties(drawing, shape, x, row_y, 1, 0.0)
+            _dummy_ties(drawing, shape, x, row_y, 0.0)
             continue
         strips = [x + offset for offset in shape.strips()]
         drains, sources = strips[0::2], strips[1::2]
         for strip in sources:
-            _extend(drawing, strip, row_y + shape.diff_low + 0.1, 0.0)
+            _extend(drawing, strip, row_y + shape.diff_low + STRIP_OVERLAP, 0.0)
         drain_strip[slot.name] = drains
         if slot.drain == "bias":
             for strip in drains:
-                _extend(drawing, strip, row_y + shape.diff_high - 0.3, bias_bar[0] + 0.1)
+                _extend(drawing, strip, row_y + shape.diff_high - 0.3, bias_bar[0] + STRIP_OVERLAP)
         else:
             for strip in drains:
-                y = row_y + shape.diff_high - 0.2 - VIA_PAD / 2
+                y = row_y + shape.diff_high - DRAIN_VIA_DROP - VIA_PAD / 2
                 drawing.via(strip, y)
                 drawing.column(strip, y, (mid_track[0] + mid_track[1]) / 2)
                 drawing.via(strip, (mid_track[0] + mid_track[1]) / 2)
 
-    m1 = drain_strip["M1"][0]
+    diode_drain = drain_strip["M1"][0]
     right_gate = columns[2] + half.gates()[-1] + half.length / 2 - GATE_STRIP_INSET
-    drawing.track(*bias_bar, m1 - STRIP_HALF, right_gate)
+    drawing.track(*bias_bar, diode_drain - STRIP_HALF, right_gate)
     drawing.track(*mid_track, columns[0] - COLUMN, columns[-1] + COLUMN)
     drawing.via(0.0, sum(bias_bar) / 2)
     for x in (columns[0], columns[-1]):
         drawing.via(x, sum(mid_track) / 2)
 
     for layer, x0, y0, x1, y1 in drawing.paint[start:]:
-        if layer in ("metal1", "metal2", "via1"):
+        if layer in ("metal1", "metal2", "m2contact"):
             drawing.rect(layer, -x1, -y1, -x0, -y0)
     for slot, x in zip(lower, columns):
         _device(drawing, shapes, slot, x, -row_y, True)
@@ -313,8 +322,8 @@ def _quad(drawing, shapes, slots, pitch):
         drawing.column(x, -sum(mid_track) / 2, sum(mid_track) / 2)
 
     # Guard ring
-    outer = drawing.ring((-ring_inner_x, -ring_inner_y, ring_inner_x, ring_inner_y), "mvpsd", "mvpsc")
-    drawing.label("bias", "metal1", m1 + 1.0, sum(bias_bar) / 2)
+    outer = drawing.ring((-ring_inner_x, -ring_inner_y, ring_inner_x, ring_inner_y), P_TAP, P_TAP_CONTACT)
+    drawing.label("bias", "metal1", diode_drain + 1.0, sum(bias_bar) / 2)
     drawing.label("mid", "metal1", columns[1], sum(mid_track) / 2)
     return {
         "outer": outer,
@@ -328,7 +337,7 @@ def _well_ties(drawing, shape, x, low, high):
     """p+ strips beside a device in an isolated p-well, joined to the well's tap ring."""
     for sign in (-1, 1):
         edge = x + sign * (shape.half_span + DIFF_TO_PTAP)
-        drawing.rect("mvpsd", edge, low, edge + sign * WELL_TAP, high)
+        drawing.rect(P_TAP, edge, low, edge + sign * WELL_TAP, high)
 
 
 def _cascodes(drawing, shapes, slots, pitch, quad):
@@ -336,7 +345,7 @@ def _cascodes(drawing, shapes, slots, pitch, quad):
     row = [slot for slot in slots if slot.row == 0]
     per_well = len(CASCODE_ROW[0])
 
-    nwell_outer_low = quad["outer"][3] + 0.3
+    nwell_outer_low = quad["outer"][3] + TRACK_GAP
     nwell_inner_low = nwell_outer_low + NWELL_RING
     ptap_inner_low = nwell_inner_low + PTAP_TO_NWELL + TAP
     row_y = _snap(ptap_inner_low + DIFF_TO_PTAP - cascode.diff_low)
@@ -367,13 +376,13 @@ def _cascodes(drawing, shapes, slots, pitch, quad):
     # n-tap ring at vdd
     middle = NWELL_RING / 2 - TAP / 2
     drawing.ring((-nwell_outer_x + middle + TAP, nwell_outer_low + middle + TAP,
-                  nwell_outer_x - middle - TAP, nwell_outer_high - middle - TAP), "mvnsd", "mvnsc")
+                  nwell_outer_x - middle - TAP, nwell_outer_high - middle - TAP), N_TAP, N_TAP_CONTACT)
     vdd_y = nwell_outer_high - NWELL_RING / 2
 
     # p-well tap rings, metal 1 on the lower side only, which carries the source
     rails = []
     for x0, x1 in wells:
-        drawing.ring((x0, ptap_inner_low, x1, ptap_inner_high), "mvpsd", "mvpsc", metal_sides="s")
+        drawing.ring((x0, ptap_inner_low, x1, ptap_inner_high), P_TAP, P_TAP_CONTACT, metal_sides="s")
         rails.append(ptap_inner_low - TAP / 2)
 
     # Devices
@@ -386,22 +395,22 @@ def _cascodes(drawing, shapes, slots, pitch, quad):
         _well_ties(drawing, shape, x, ptap_inner_low, ptap_inner_high)
         rail = rails[well]
         if slot.kind == "dummy":
-            _dummy_ties(drawing, shape, x, row_y, 1, rail)
+            _dummy_ties(drawing, shape, x, row_y, rail)
             continue
         strips = [x + offset for offset in shape.strips()]
         drains, sources = strips[0::2], strips[1::2]
         for strip in sources:
-            _extend(drawing, strip, row_y + shape.diff_low + 0.1, rail)
+            _extend(drawing, strip, row_y + shape.diff_low + STRIP_OVERLAP, rail)
         bar_left = min(drains[0], x + shape.gates()[0] - shape.length / 2) - STRIP_HALF
         bar_right = x + shape.gates()[-1] + shape.length / 2 - GATE_STRIP_INSET
         drawing.rect("metal1", bar_left, gate_low, bar_right, iin_track[1])
         iin_x += [bar_left, bar_right]
         if slot.drain == "iin":
             for strip in drains:
-                _extend(drawing, strip, row_y + shape.diff_high - 0.3, gate_low + 0.1)
+                _extend(drawing, strip, row_y + shape.diff_high - 0.3, gate_low + STRIP_OVERLAP)
         else:
             for strip in drains:
-                y = row_y + shape.diff_high - 0.2 - VIA_PAD / 2
+                y = row_y + shape.diff_high - DRAIN_VIA_DROP - VIA_PAD / 2
                 drawing.via(strip, y)
                 drawing.column(strip, y, nwell_outer_high - PIN_INSET)
                 iout_x.append(strip)
@@ -472,7 +481,10 @@ def layout_text(mirror):
     lines = [
         f"# Generated by nisot views from {_source_name(mirror)}",
         "",
+        "# Magic reports a bad layer or cell on the console and carries on, so these procedures",
+        "# raise a Tcl error themselves.",
         "proc rect {layer x0 y0 x1 y1} {",
+        "    if {[lsearch -exact [tech layers *] $layer] < 0} {error \"unknown layer $layer\"}",
         "    box values ${x0}um ${y0}um ${x1}um ${y1}um",
         "    paint $layer",
         "}",
@@ -480,9 +492,11 @@ def layout_text(mirror):
         "proc place {def name orientation x y} {",
         "    getcell $def $orientation child 0 0 parent ${x}um ${y}um",
         "    identify $name",
+        "    if {[instance list celldef $name] ne $def} {error \"instance $name of $def was not placed\"}",
         "}",
         "",
         "proc pin {text layer x y port} {",
+        "    if {[lsearch -exact [tech layers *] $layer] < 0} {error \"unknown layer $layer\"}",
         "    box values ${x}um ${y}um ${x}um ${y}um",
         "    label $text c $layer",
         "    if {$port} {port make}",
@@ -508,7 +522,8 @@ def layout_text(mirror):
     for kind, name, orientation, x, y in drawing.cells:
         lines.append(f"    place [dict get $defs {kind}] {name} {orientation} {x:g} {y:g}")
     lines += ["", "    # WELLS, RINGS AND WIRING"]
-    order = ("dnwell", "nwell", "pwell", "mvpsd", "mvnsd", "locali", "metal1", "metal2", "mcon", "mvpsc", "mvnsc", "via1")
+    order = ("dnwell", "nwell", "pwell", P_TAP, N_TAP, "locali", "metal1", "metal2",
+             "viali", P_TAP_CONTACT, N_TAP_CONTACT, "m2contact")
     for layer in order:
         for shape_layer, x0, y0, x1, y1 in drawing.paint:
             if shape_layer == layer:
