@@ -6,7 +6,7 @@ CELLS = cascode_quad
 
 build/views/layout/%.tcl: views ;
 
-.PHONY: all views refresh layout benches summary test pytest signoff clean
+.PHONY: all views refresh layout ringcheck benches summary test pytest signoff clean
 
 all: views layout benches summary
 
@@ -26,6 +26,10 @@ build/layout/%.gds: build/views/layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.magic.log 2>&1 || (tail -20 $*.magic.log; exit 1)
 	@test -s $@ || (echo "magic wrote no $@"; exit 1)
 
+# The kit's DRC and LVS do not see a guard ring that is open on one side.
+ringcheck:
+	$(PYTHON) -m nisot ringcheck $(CELLS:%=build/layout/%.gds)
+
 # SHORT BENCHES AT TT
 benches:
 	signoff sim signoff/nisot.toml dc --corner tt --schematic
@@ -34,7 +38,7 @@ summary:
 	$(PYTHON) -m nisot summary
 
 # TESTS AND SIGN-OFF
-test: pytest signoff
+test: pytest ringcheck signoff
 
 # Each recipe prints its own wall time for the CI log.
 pytest:

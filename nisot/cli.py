@@ -22,6 +22,16 @@ def _wiring(arguments):
     print(wiring.report(arguments.netlist))
 
 
+def _ringcheck(arguments):
+    from . import ringcheck
+    failed = False
+    for path in arguments.gds:
+        passed, text = ringcheck.report(path)
+        print(f"{path}:\n{text}")
+        failed |= not passed
+    return 1 if failed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="nisot", description="NMOS cascode quad mirror on sky130")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -35,13 +45,16 @@ def main(argv=None):
     wiring.add_argument("netlist", help="flat netlist extracted with parasitics = \"rc\"")
     wiring.set_defaults(run=_wiring)
 
+    ring = commands.add_parser("ringcheck", help="every substrate transistor inside a closed p+ tap ring")
+    ring.add_argument("gds", nargs="+")
+    ring.set_defaults(run=_ringcheck)
+
     arguments = parser.parse_args(argv)
     try:
-        arguments.run(arguments)
+        return arguments.run(arguments) or 0
     except NisotError as error:
         print(f"nisot: error: {error}", file=sys.stderr)
         return 1
-    return 0
 
 
 if __name__ == "__main__":
