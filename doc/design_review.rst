@@ -84,7 +84,7 @@ The plan was broken by reviewers who got only the requirements and the plan. Eac
      - low
      - 1 and 2 in the upper row, 2' and 1' below.
      - the placement test in tests/test_layout.py; the Table II study later.
-     - see signoff/pending
+     - placement test passes; study not built
    * - DR13
      - The systematic-error proof could not see a factor of 2 at small figures.
      - low
@@ -102,7 +102,7 @@ The plan was broken by reviewers who got only the requirements and the plan. Eac
      - medium
      - A dummy in an isolated p-well ties to that p-well's source net.
      - LVS of the drawn dummies and the dc bench on the extracted netlist, in ``signoff run``.
-     - see signoff/pending
+     - LVS passes with the dummies on ``bias`` and ``mid``; dc bench not built
    * - DR16
      - ``[[rebuilt]]`` on the design file cannot hold unless the sizing runs again.
      - low

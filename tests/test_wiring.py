@@ -1,3 +1,6 @@
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -85,3 +88,20 @@ def test_report_is_a_table(capsys):
     lines = capsys.readouterr().out.splitlines()
     assert lines[0] == "| device | node | net | ohm |"
     assert "| X0 | vss__label1xt0 | vss | 15.00 |" in lines
+
+
+def test_two_point_resistance_matches_ngspice(tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    resistors, _ = wiring.parse(SMALL)
+    deck = ["two-point resistance of the small case"]
+    deck += [f"R{index} {a} {b} {ohms}" for index, (a, b, ohms) in enumerate(resistors)]
+    deck += ["Vground vss 0 0", "Vother a 0 0", "Idrive 0 vss__label1xn0 1", ".op", ".control", "run",
+             "print v(vss__label1xn0)", ".endc", ".end"]
+    (tmp_path / "check.sp").write_text("\n".join(deck) + "\n")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    done = subprocess.run([ngspice, "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, timeout=60)
+    match = re.search(r"v\(vss__label1xn0\)\s*=\s*(\S+)", done.stdout)
+    assert done.returncode == 0 and match, done.stdout + done.stderr
+    assert float(match.group(1)) == pytest.approx(wiring.resistance(resistors, "vss__label1xn0", "vss"), rel=1e-6)

@@ -30,10 +30,14 @@ On a fresh machine with the tools above, these two commands do all the set-up:
 
 ```
 make          # views, layout, the short benches at tt, a summary table
-make test     # pytest, then signoff run signoff/nisot.toml
+make test     # pytest, the ring check, then signoff run signoff/nisot.toml
 ```
 
-`nisot views [DESIGN] --root DIR` writes the xschem schematic, the SPICE netlist and the Magic Tcl of the design file (by default designs/cascode_quad.toml). `make refresh` writes the committed copies, and DEVELOPERS.md says how the locked specification is copied in.
+`nisot views [DESIGN] --root DIR` writes the xschem schematic, the SPICE netlist and the Magic Tcl of the design file (by default designs/cascode_quad.toml). `make refresh` writes the committed copies, and DEVELOPERS.md says how the locked specification is copied in. `make layout` runs Magic on the Tcl and writes build/layout/cascode_quad.gds, and doc/layout.md describes the layout.
+
+Two commands of the tool read the build products:
+- `nisot ringcheck GDS` (run by `make ringcheck`) fails when a transistor on the substrate lies outside a closed p+ tap ring, which the kit's DRC and LVS do not see.
+- `nisot wiring NETLIST` lists the wiring resistance from both channel ends of every transistor to its net's named node, from a netlist extracted with `parasitics = "rc"` (for example build/extracted/cascode_quad.spice from `signoff extract signoff/nisot.toml cascode_quad`).
 
 ## Open items
 
