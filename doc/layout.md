@@ -1,0 +1,100 @@
+# Layout of cascode_quad
+
+The layout is written by `nisot views` as Magic Tcl (layout/cascode_quad.tcl) from the design file, and `make layout` runs it in Magic to give build/layout/cascode_quad.gds. Magic's own sky130 generator draws every transistor (`sky130_fd_pr__nfet_g5v0d10v5`, no guard ring, gate contact on one side only). The generator in nisot/layout.py draws the wells, rings, dummies, wiring and labels, and the cell is flattened before the GDS is written.
+
+## Placement
+
+Every device sits in a slot of 11.4 um, set by the widest device (a bottom half, L = 10 um) plus 0.82 um between diffusions. The placement table in nisot/layout.py holds the rows below, from the top of the cell down.
+
+| row | slots | well |
+|---|---|---|
+| cascodes | D3, 3, D3, n-well stripe, D4, 4, D4 | an isolated p-well for each cascode, one deep n-well |
+| quad, upper | D, 1, 2, D | substrate |
+| quad, lower | D, 2', 1', D | substrate |
+
+1 and 1' share one diagonal and 2 and 2' the other, with 1 and 2 in the upper row as in Table II of the paper. Each dummy has the L of its neighbour and one 10 um finger.
+
+| dummy | gate, drain, source and body |
+|---|---|
+| D (quad) | `vss` |
+| D3 | `bias`, the source and well of 3 |
+| D4 | `mid`, the source and well of 4 |
+
+Note that a cascode-row dummy sits in the middle of its slot, about 4.4 um from the cascode it flanks. It fills the slot and ties the well, but it is too far away to act as an etch dummy for the cascode.
+
+## Wells and rings
+
+- One deep n-well holds both cascodes. The n-well ring over its edge is 1.6 um wide (0.45 um outside the deep n-well, 1.15 um inside) and carries a thick-oxide n-tap ring at `vdd` in li and metal 1. A 1 um n-well stripe separates the two p-wells.
+- Each p-well has its own p+ tap ring. The ring has li on all four sides and metal 1 only on its lower side, which is the source rail (`bias` or `mid`). The gate track `iin` crosses the other sides in metal 1.
+- A 0.3 um p+ strip runs beside every device in a p-well, 0.4 um from its diffusion, from the lower side of the tap ring to the upper. We added the strips because Magic reads a p-well back from GDS only 0.13 um around each diffusion and tap and closes gaps under 0.84 um, so a device more than about 1.1 um from a tap could read back on a well island of its own. The layout without the strips was not extracted.
+- The guard ring is a closed thick-oxide p+ tap ring, 0.53 um wide, around the quad and its dummies at `vss`, with contacts, li and metal 1 on all four sides. Its inner edge is 0.41 um from the dummies' diffusion.
+
+## Wiring
+
+Metal 1 runs across the rows and metal 2 up the columns. The lower quad row is the upper row turned by 180 degrees about the centre of the quad, wiring included, so 1 and 1' (and 2 and 2') see the same wires.
+
+- The sources of the quad run in metal 1 to a `vss` track on the centre line, which ends on the guard ring at both sides.
+- The gate contacts of 1 and 2 are joined by a `bias` bar, and the drain of 1 runs up into it. The bars of the two rows meet through a metal 2 column on the centre line, which continues up and over to the tap rail of 3.
+- The drains of 2 and 2' go up through metal 2 to a `mid` track beyond the bias bar. Metal 2 columns over the dummies join the two `mid` tracks and run up to the tap rail of 4.
+- In the cascode row the drains of 3 run up into its gate bar, and an `iin` track joins the gate bars of 3 and 4. The drains of 4 go up in metal 2 to the `iout` pin.
+
+| net | label | pin |
+|---|---|---|
+| `iin` | metal 2, on the column above the n-well stripe | yes |
+| `iout` | metal 2, on the bar joining the drains of 4 | yes |
+| `vdd` | metal 2, on a via pad over the n-tap ring | yes |
+| `vss` | metal 2, on a via pad over the lower side of the guard ring | yes |
+| `bias` | metal 1, on the upper bias bar and on the tap rail of 3 | no |
+| `mid` | metal 1, on the upper mid track and on the tap rail of 4 | no |
+
+Magic prints an error for an unknown layer and carries on, so the Tcl checks every layer name and every placed instance itself. Any error ends Magic with exit status 1, and the GDS is written under a temporary name and renamed only when complete.
+
+## What Magic extracts for the wells
+
+We read the extraction rules in the kit's Magic tech file and then the netlist that `signoff extract signoff/nisot.toml cascode_quad` writes.
+
+- Each isolated p-well is a node of its own, because Magic treats the well plane over deep n-well as apart from the substrate. The p+ taps join it to `bias` or `mid`, so 3, 4 and their dummies come out with their bodies on their own sources, as in the schematic.
+- No device is extracted for the p-well to deep n-well junction or for the deep n-well to substrate junction. The extraction rules of the tech file define no such diode.
+- The deep n-well joins the n-well ring, so it is part of `vdd`, and no device terminal lies on `vdd`.
+- The quad and its dummies have their bodies on `vss` through the guard ring.
+
+The schematic therefore needs no change. `vdd` is a port with no device in both netlists, and LVS matches it. The two junctions exist on silicon, though. Their capacitance and their leakage into `bias` and `mid` at 125 °C are not in the extracted netlist, and nothing in the project models them yet.
+
+## Results
+
+The figures below come from `make views layout` followed by `signoff run signoff/nisot.toml --only drc,lvs,pex,rebuilt`.
+
+| check | result |
+|---|---|
+| Magic DRC, full rules | no error |
+| KLayout DRC, the kit's deck | no error |
+| LVS | 6 devices and 4 ports match, port order as configured; the 18 extracted transistors include the 8 dummies, which LVS drops as shorted dummies, and the three fingers of each cascode |
+| extraction, `parasitics = "rc"` | 337.4 fF and 802 resistors of wiring |
+| rebuilt | the committed layout/cascode_quad.tcl equals a fresh build |
+
+The bounding box drawn by the generator is 75.72 um by 42.50 um (3218 um^2). Sign-off reports `cascode_quad.area_um2` = 3232.1 um^2 from Magic's box, which includes the implant and marker layers. The stretch row asks for at most 2500 um^2, so it is not met. The cascode row sets the width, with six slots of 11.4 um for devices of 7.2 um and 2.6 um. With cascode-row slots sized by the cascode (8 um), the width would be about 55 um and the area about 2350 um^2, but that breaks the rule of equal slots and was not drawn.
+
+## Wiring resistance
+
+With `parasitics = "rc"` Magic splits every net at the device terminals. A piece is named NET__labelKxtN at a device terminal and NET__labelKxnN inside the wiring, and the node NET itself is where Magic put the net's label. Extraction and LVS still pass, and the pieces per net are `bias` 35, `mid` 33, `vss` 29, `iin` 13, `iout` 4 and `vdd` 4. The reduced network holds some resistors of up to 2.7 MOhm beside paths of a few ohms, and the two-point figures below include them.
+
+The table comes from `signoff extract signoff/nisot.toml cascode_quad` and `python3 -m nisot wiring build/extracted/cascode_quad.spice`, which gives the two-point resistance through the wiring resistors alone. Which extracted device is which half was read from the device positions in Magic's .res.ext file.
+
+| device | place | source to the `vss` pin (ohm) | drain to the net's label node (ohm) |
+|---|---|---|---|
+| 1 | upper left | 20.67 | 10.69 (`bias`) |
+| 1' | lower right | 20.67 | 32.78 (`bias`) |
+| 2 | upper right | 20.48 | 21.08 (`mid`) |
+| 2' | lower left | 20.48 | 32.24 (`mid`) |
+
+A separate ngspice run of the `vss` resistors, with 1 A driven into the source of 1 and the pin grounded, gave 20.667 V, which matches the first row. The sources of 1 and 1' see the same resistance, and so do 2 and 2', as the turned wiring intends. At 10 uA a half, 20.6 ohm is 0.2 mV of source degeneration, and the 0.19 ohm between 1 and 2 is 2 uV. The drain figures differ between the rows only because each net's label node lies in the upper row. A drain resistance moves the drain voltage alone, by 0.2 mV at most. The gates of 1' and 2' sit on the lower bias bar, which is about 0.1 mV below the upper one because the current of 1' flows down the centre column. Both halves of each row share their bar, so the ratio of the mirror is not moved to first order.
+
+## Faults
+
+| fault | patch | caught by |
+|---|---|---|
+| `missing_guard_ring` | the guard ring is not drawn, and the `vss` pin moves onto the `vss` track | LVS: the quad's bodies land on an untied substrate net. Magic's latch-up rule LU.2 flags it too. |
+| `open_guard_ring` | the east side of the guard ring is not drawn | `make ringcheck`. Kit DRC and LVS both pass this layout, because three sides still tie the substrate. |
+| `halved_quad_width` | 1' drawn and netlisted at W = 5 um | the patch applies and builds, and DRC, LVS (W = 5 um on both sides) and extraction pass. The row `spec:systematic_error` needs the dc bench, which is not built yet, so the fault stands in signoff/pending. |
+
+`nisot ringcheck` reads the GDS with KLayout, takes every gate (poly over diffusion) outside n-well and deep n-well, and fails unless each lies inside a hole of a p+ tap polygon, that is, inside a closed ring.
