@@ -12,6 +12,9 @@ def _views(arguments):
     from . import layout, views
     mirror = design.load(arguments.design)
     root = Path(arguments.root)
+
+    # A design the layout cannot draw stops here, before any view is written
+    layout.draw(mirror)
     for path in views.write_views(mirror, root):
         print(f"wrote {path}")
     print(f"wrote {layout.write_layout(mirror, root)}")

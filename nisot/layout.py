@@ -455,6 +455,11 @@ def draw(mirror):
     vss_y = outer[1] + TAP / 2
     drawing.via(0.0, vss_y)
     drawing.label("vss", "metal2", 0.0, vss_y + PIN_OFFSET, port=True)
+
+    labels = {text for text, *_ in drawing.labels}
+    ports = {text for text, _, _, _, port in drawing.labels if port}
+    if labels != set(LABELS) or ports != set(PINS):
+        raise NisotError(f"layout labels {sorted(labels)} with pins {sorted(ports)}, expected {LABELS} with pins {PINS}")
     return drawing, bound
 
 

@@ -160,3 +160,12 @@ def test_magic_error_gives_no_gds(tcl, tmp_path):
                           stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)
     assert done.returncode != 0
     assert not (tmp_path / "cascode_quad.gds").exists()
+
+
+def test_layout_error_stops_before_any_view_is_written(monkeypatch, tmp_path):
+    def refuse(mirror):
+        raise NisotError("layout refused")
+    monkeypatch.setattr(layout, "draw", refuse)
+    root = tmp_path / "views"
+    assert cli.main(["views", str(DESIGN), "--root", str(root)]) == 1
+    assert not root.exists()
