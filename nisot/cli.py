@@ -9,10 +9,30 @@ DEFAULT_DESIGN = "designs/cascode_quad.toml"
 
 
 def _views(arguments):
-    from . import views
+    from . import layout, views
     mirror = design.load(arguments.design)
-    for path in views.write_views(mirror, Path(arguments.root)):
+    root = Path(arguments.root)
+
+    # A design the layout cannot draw stops here, before any view is written
+    layout.draw(mirror)
+    for path in views.write_views(mirror, root):
         print(f"wrote {path}")
+    print(f"wrote {layout.write_layout(mirror, root)}")
+
+
+def _wiring(arguments):
+    from . import wiring
+    print(wiring.report(arguments.netlist))
+
+
+def _ringcheck(arguments):
+    from . import ringcheck
+    failed = False
+    for path in arguments.gds:
+        passed, text = ringcheck.report(path)
+        print(f"{path}:\n{text}")
+        failed |= not passed
+    return 1 if failed else 0
 
 
 def _summary(arguments):
@@ -46,13 +66,20 @@ def main(argv=None):
     sheet.add_argument("--output", default="doc/datasheet.md")
     sheet.set_defaults(run=_datasheet)
 
+    wiring = commands.add_parser("wiring", help="resistance from each transistor's channel ends to its net's named node")
+    wiring.add_argument("netlist", help="flat netlist extracted with parasitics = \"rc\"")
+    wiring.set_defaults(run=_wiring)
+
+    ring = commands.add_parser("ringcheck", help="every substrate transistor inside a closed p+ tap ring")
+    ring.add_argument("gds", nargs="+")
+    ring.set_defaults(run=_ringcheck)
+
     arguments = parser.parse_args(argv)
     try:
-        arguments.run(arguments)
+        return arguments.run(arguments) or 0
     except NisotError as error:
         print(f"nisot: error: {error}", file=sys.stderr)
         return 1
-    return 0
 
 
 if __name__ == "__main__":
