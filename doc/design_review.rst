@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken by reviewers who got only the requirements and the plan. Each row gives the failing case they showed, its severity, the fix taken into the plan (or the reason for none), and the test or run that covers it in this project. The status column says where that test stands today. Rows DR1 to DR16 come from the review of the first release (NISOT design review, DR1 to DR16). Rows R7.1 and R7.2 come from a second reading of the plan against the specification. Rows RC1 onwards come from the review of the change to resistance extraction.
+The plan was broken by reviewers who got only the requirements and the plan. Each row gives the failing case they showed, its severity, the fix taken into the plan (or the reason for none), and the test or run that covers it in this project. The status column says where that test stands today. Rows DR1 to DR16 come from the review of the first release (NISOT design review, DR1 to DR16). Rows R7.1 and R7.2 come from a second reading of the plan against the specification. Rows RC1 to RC15 come from the review of the two changes that followed R7.1 and R7.2, by a reviewer who got only the requirements, the plan and the change.
 
 .. list-table::
    :header-rows: 1
@@ -18,13 +18,13 @@ The plan was broken by reviewers who got only the requirements and the plan. Eac
      - high
      - Each cascode in its own isolated p-well over deep n-well with its body on its source, deep n-well at the new pin ``vdd``.
      - dc bench at ``sf`` 125 °C and ``fs`` -40 °C on the extracted quad in ``signoff run``; the substrate-body case in tests/test_kit_cases.py must fail the Rout row.
-     - see signoff/pending
+     - met in ``signoff run signoff/nisot.toml`` (least Rout 182 MOhm); the substrate-body case reads 1.10 MOhm at ``sf`` 125 °C 5.5 V and fails the row, as it must
    * - DR2
      - At VDD = 3.0 V the ideal input source drives V(iin) above VDD and every row still passes.
      - high
      - Binding row ``input_headroom``; the dc bench fails when V(iin) lies above VDD.
      - the row at 30 points in ``signoff run``; the V(iin) above VDD case in tests/test_benches.py.
-     - see signoff/pending
+     - met at 30 points (least 0.649 V at ``fs`` -40 °C 3.0 V); the above-VDD cases void the bench
    * - DR3
      - A constant alpha gives the quad's even-part residual with the wrong sign.
      - high
@@ -35,20 +35,20 @@ The plan was broken by reviewers who got only the requirements and the plan. Eac
      - 200 um² a bottom device at gm/ID near 10 gives 3 sigma of 2.5 % against 2 %.
      - high
      - Mismatch held at -40 °C with a factor of 1.22 on sigma; the first cut uses gm/ID near 5 (doc/first_cut.md).
-     - the 40-instance mismatch deck at ``tt_mm`` -40 °C 5.5 V against Pelgrom in tests/test_kit_cases.py; the mismatch row in ``signoff run``.
-     - see signoff/pending
+     - the 40-pair mismatch deck on the kit's mismatch section at ``tt`` -40 °C 5.5 V against Pelgrom in tests/test_mismatch.py; the mismatch row in ``signoff run``.
+     - pair sigma 0.38 % against 0.42 %; mismatch row met at 1.45 %
    * - DR5
      - The NMOS extremes of the kit are ``fs`` and ``sf``, not ``ss`` and ``ff``.
      - medium
      - Every row at all five corners; the first cut is sized at ``fs`` -40 °C.
      - every row at five corners in ``signoff run``; doc/first_cut.md.
-     - see signoff/pending
+     - every row met at five corners in ``signoff run signoff/nisot.toml``, except ``gradient`` (no bench yet)
    * - DR6
      - An own mismatch deck on ``tt`` draws no mismatch, so any size passes.
      - medium
      - Own mismatch decks load ``tt_mm``; a deck whose samples all agree fails.
-     - the plain ``tt`` case in tests/test_kit_cases.py must be refused.
-     - see signoff/pending
+     - the plain ``tt`` case in tests/test_mismatch.py must be refused.
+     - passes
    * - DR7
      - The trip resistance follows ``res_high_po``, which moves past ±15 % at the passive corners.
      - medium (stretch row)
@@ -102,10 +102,112 @@ The plan was broken by reviewers who got only the requirements and the plan. Eac
      - medium
      - A dummy in an isolated p-well ties to that p-well's source net.
      - LVS of the drawn dummies and the dc bench on the extracted netlist, in ``signoff run``.
-     - LVS passes with the dummies on ``bias`` and ``mid``; dc bench not built
+     - LVS passes with the dummies on ``bias`` and ``mid``; the dc rows are met on the extracted netlist
    * - DR16
      - ``[[rebuilt]]`` on the design file cannot hold unless the sizing runs again.
      - low
      - The sizing is deterministic, and a test compares its result with the committed design.
      - that test (sizing, not built yet).
+     - not built
+   * - R7.1
+     - Capacitance-only extraction leaves wiring resistance out of every dc row. A 256 ohm strap in the source of one half would move Iout by about 1.3 % while the row still reads near 0.01 %.
+     - high
+     - ``cascode_quad`` is extracted with parasitics "rc". The extracted netlist holds 802 wiring resistors, about 20.5 ohm from the source of each half to the ``vss`` pin, and the worst systematic error moved from 0.005 % on the schematic to 0.022 % after extraction.
+     - every dc row on the rc netlist in ``signoff run``; the planted ``unpaired_source_strap`` fault; ``nisot wiring`` against a separate ngspice run
+     - fixed
+   * - R7.2
+     - In the planned slots the centroid field gives 1 and 2 only about 3.3 °C of the 10 °C span in direction 3, and holds 3 and 4 far from the paper's 25 °C, so the study cannot reproduce Tables I and II.
+     - medium
+     - The gradient study adds runs at the paper's device temperatures, and the plain mirror is drawn on a true square. The sign-off row keeps the centroid field. The rules are in the developer notes.
+     - the gradient study (not built yet)
+     - not built; own:paper_temperatures
+   * - RC1
+     - Nothing showed that "rc" keeps a strap that is small against 1/gm of a half.
+     - high
+     - A planted fault draws an unpaired resistive strap in the source of one half, which must fail ``spec:systematic_error``.
+     - fault ``unpaired_source_strap`` in ``signoff run``
+     - see signoff/nisot.toml
+   * - RC2
+     - At a lower gm/ID the strap escapes the systematic row, and only the mismatch row on the same netlist can see it.
+     - medium
+     - Every row, the mismatch row included, runs on the rc netlist. The sizing keeps a wiring allowance inside the mean budget.
+     - ``signoff run``; the sizing (not built yet)
+     - rows: done; sizing: not built
+   * - RC3
+     - A gate strap that carries drain current would offset the gates of 2 and 2'.
+     - medium
+     - None needed in this layout. The current of 1 leaves the ``bias`` bar between the via and the drain of 1, so the gates of 2 see no drop, and the bar's resistance is in the rc netlist.
+     - the dc rows on the rc netlist
+     - done
+   * - RC4
+     - LVS of an rc netlist would break the merging of 1 and 1'.
+     - medium
+     - None needed. signoff matches a layout extracted without resistance.
+     - LVS in ``signoff run`` (6 devices and 4 ports match)
+     - done
+   * - RC5
+     - Under rc the halves of one group are no longer exactly in parallel, so a group-wide temperature can misplace up to 0.05 %.
+     - low
+     - The gradient bench matches devices to the layout by position.
+     - the gradient bench (not built yet)
+     - not built
+   * - RC6
+     - A probe of a split net reads the piece that holds the label, and no piece may keep the bare name.
+     - low
+     - Only a trailing ``__`` and its suffix are stripped, and a net with no bare piece fails the bench.
+     - the gradient bench (not built yet)
+     - not built
+   * - RC7
+     - The place of the ``vss`` pin decides which segments are shared by input and output.
+     - low
+     - The quad is point-symmetric about its centre and the ``vss`` track runs on the centre line, so the sources of 1, 1' and of 2, 2' see 20.67 and 20.48 ohm. The datasheet names the pin.
+     - ``nisot wiring`` on the extracted netlist
+     - done
+   * - RC8
+     - A fallback chosen at run time could replace the sign-off figure with an own one.
+     - medium
+     - None taken. signoff extracts resistance for this cell, so no own dc check stands in.
+     - ``signoff run``
+     - done
+   * - RC9
+     - With the plain mirror on "c" and the quad on "rc", the study compares two extraction modes.
+     - low
+     - ``cascode_plain`` is extracted with "rc" too.
+     - ``cascode_plain`` (not built yet)
+     - not built
+   * - RC10
+     - The plain layout does not put 1, 2, 3 and 4 on a square, which is the root of R7.2.
+     - medium
+     - The plain mirror is drawn on a true square.
+     - ``cascode_plain`` (not built yet)
+     - not built
+   * - RC11
+     - Printing the paper's figure beside ours checks nothing, since the process differs.
+     - medium
+     - The study holds a pattern (signs and ratios of opposite directions) and the model solve, and cites the tables by title and number.
+     - the gradient study (not built yet)
+     - not built
+   * - RC12
+     - Holding 3 and 4 at 25 °C means a step of 65 °C or 100 °C at the other run temperatures.
+     - medium
+     - 3 and 4 stay at the run's own temperature, and the study runs at ``tt`` 27 °C.
+     - the gradient study (not built yet)
+     - not built
+   * - RC13
+     - The paper-temperature case hides the cascode term that may set the quad's gradient row.
+     - low
+     - The study prints the sign-off field case beside it, split into cascode and bottom-pair shares.
+     - the gradient study (not built yet)
+     - not built
+   * - RC14
+     - A paper-temperature mode in the sign-off bench would make ``adjacent_quad_pair`` pass.
+     - low
+     - The mode exists only in the study, and the sign-off bench refuses it.
+     - the gradient bench (not built yet)
+     - not built
+   * - RC15
+     - The corner map and the 1 °C runs of the paper-temperature study were not defined.
+     - low
+     - The map and arrows follow the paper's figures, with the 1 °C runs and one asymmetric case.
+     - the gradient study (not built yet)
      - not built
