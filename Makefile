@@ -43,7 +43,7 @@ datasheet:
 	$(PYTHON) -m nisot datasheet
 
 # TESTS AND SIGN-OFF
-test: pytest ringcheck signoff
+test: views layout pytest ringcheck signoff
 
 # Each recipe prints its own wall time for the CI log.
 pytest:
