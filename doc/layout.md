@@ -96,5 +96,20 @@ A separate ngspice run of the `vss` resistors, with 1 A driven into the source o
 | `missing_guard_ring` | the guard ring is not drawn, and the `vss` pin moves onto the `vss` track | LVS: the quad's bodies land on an untied substrate net. Magic's latch-up rule LU.2 flags it too. |
 | `open_guard_ring` | the east side of the guard ring is not drawn | `make ringcheck`. Kit DRC and LVS both pass this layout, because three sides still tie the substrate. |
 | `halved_quad_width` | 1' drawn and netlisted at W = 5 um | the patch applies and builds, and DRC, LVS (W = 5 um on both sides) and extraction pass. The row `spec:systematic_error` needs the dc bench, which is not built yet, so the fault stands in signoff/pending. |
+| `unpaired_source_strap` | the source of 1 reaches the `vss` track through a li strap instead of metal 1, and 1', 2 and 2' keep their metal 1 | the row `spec:systematic_error` on the extracted netlist. DRC, LVS and extraction pass, because the schematic is unchanged and li makes no device. |
 
 `nisot ringcheck` reads the GDS with KLayout, takes every gate (poly over diffusion) outside n-well and deep n-well, and fails unless each lies inside a hole of a p+ tap polygon, that is, inside a closed ring.
+
+### The source strap
+
+The strap of `unpaired_source_strap` leaves the source strip of 1 at the edge of its diffusion, drops 0.76 um in li 0.17 um wide to the centre line, and runs 9.5 um to the left under the `vss` track to a single mcon. It crosses no diffusion and no poly. By hand it is 4.5 squares down, 0.56 square for the corner and 54.4 squares along to the mcon, so 59.4 squares at 12.8 ohm/sq (760 ohm) plus 9.3 ohm for the mcon, or about 770 ohm. `python3 -m nisot wiring` on the extracted netlist of the patched copy gives 824.5 ohm from the source of 1 to the `vss` pin, against 20.67 ohm for 1', so the strap adds 804 ohm. A first try with a 12.6 um run gave 1003 ohm by hand and 1037 ohm extracted. The 34 ohm between hand and extraction is the same at both lengths, so it sits at the ends of the strap and not along it.
+
+With R in the source of 1 alone, the average source resistance of 1 and 1' is R/2 above that of 2 and 2', and Iout moves by (gm + gmb)/ID x Iu x R/2, with Iu = 10 uA. The body term belongs in the figure because the quad's bodies sit on `vss`, so a source raised by Iu x R also raises the threshold of 1. An ngspice operating point of one diode-connected half at 10 uA (tt models, a scratch deck that is not committed) gave the values below. With gm/ID alone the error at -40 °C would be 2.1 %, which the bench does not show.
+
+| temperature | gm/ID (1/V) | gmb/ID (1/V) | expected error, R/2 = 402 ohm | dc bench, tt | dc bench, fs |
+|---|---|---|---|---|---|
+| -40 °C | 5.14 | 2.04 | 2.89 % | 2.82 % | 2.82 % |
+| 27 °C | 4.16 | 1.66 | 2.34 % | 2.30 % | 2.29 % |
+| 125 °C | 3.24 | 1.31 | 1.83 % | 1.81 % | 1.80 % |
+
+The bench figures are `systematic_error_pct` at VDD = 5.5 V from `signoff sim signoff/nisot.toml dc --corner tt` and `--corner fs` on the extracted netlist, run in a copy of the project with the patch applied after `make views layout`. At 3.0 V they are lower by 0.003 % or less. The same copy passed `signoff run signoff/nisot.toml --only drc,lvs,pex` (no DRC violation, 6 devices and 4 ports match, 18 extracted transistors as before). The clean layout gives at most 0.022 % in the same tt run, so every point of the row fails the 1 % limit by a wide margin. The fault was not run through the `faults` check of sign-off.
