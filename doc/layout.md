@@ -95,7 +95,7 @@ A separate ngspice run of the `vss` resistors, with 1 A driven into the source o
 |---|---|---|
 | `missing_guard_ring` | the guard ring is not drawn, and the `vss` pin moves onto the `vss` track | LVS: the quad's bodies land on an untied substrate net. Magic's latch-up rule LU.2 flags it too. |
 | `open_guard_ring` | the east side of the guard ring is not drawn | `make ringcheck`. Kit DRC and LVS both pass this layout, because three sides still tie the substrate. |
-| `halved_quad_width` | 1' drawn and netlisted at W = 5 um | the patch applies and builds, and DRC, LVS (W = 5 um on both sides) and extraction pass. The row `spec:systematic_error` needs the dc bench, which is not built yet, so the fault stands in signoff/pending. |
+| `halved_quad_width` | 1' drawn and netlisted at W = 5 um | the row `spec:systematic_error` on the extracted netlist. DRC, LVS (W = 5 um on both sides) and extraction pass. |
 | `unpaired_source_strap` | the source of 1 reaches the `vss` track through a li strap instead of metal 1, and 1', 2 and 2' keep their metal 1 | the row `spec:systematic_error` on the extracted netlist. DRC, LVS and extraction pass, because the schematic is unchanged and li makes no device. |
 
 `nisot ringcheck` reads the GDS with KLayout, takes every gate (poly over diffusion) outside n-well and deep n-well, and fails unless each lies inside a hole of a p+ tap polygon, that is, inside a closed ring.
@@ -112,4 +112,4 @@ With R in the source of 1 alone, the average source resistance of 1 and 1' is R/
 | 27 °C | 4.16 | 1.66 | 2.34 % | 2.30 % | 2.29 % |
 | 125 °C | 3.24 | 1.31 | 1.83 % | 1.81 % | 1.80 % |
 
-The bench figures are `systematic_error_pct` at VDD = 5.5 V from `signoff sim signoff/nisot.toml dc --corner tt` and `--corner fs` on the extracted netlist, run in a copy of the project with the patch applied after `make views layout`. At 3.0 V they are lower by 0.003 % or less. The same copy passed `signoff run signoff/nisot.toml --only drc,lvs,pex` (no DRC violation, 6 devices and 4 ports match, 18 extracted transistors as before). The clean layout gives at most 0.022 % in the same tt run, so every point of the row fails the 1 % limit by a wide margin. The fault was not run through the `faults` check of sign-off.
+The bench figures are `systematic_error_pct` at VDD = 5.5 V from `signoff sim signoff/nisot.toml dc --corner tt` and `--corner fs` on the extracted netlist, run in a copy of the project with the patch applied after `make views layout`. At 3.0 V they are lower by 0.003 % or less. The same copy passed `signoff run signoff/nisot.toml --only drc,lvs,pex` (no DRC violation, 6 devices and 4 ports match, 18 extracted transistors as before). The clean layout gives at most 0.022 % in the same tt run, so every point of the row fails the 1 % limit by a wide margin. The `faults` check of `signoff run signoff/nisot.toml` applies the same patch to its own copy.
