@@ -22,7 +22,7 @@ def test_rout_against_hand_calculation(tmp_path):
 
 def test_substrate_body_fails_rout(tmp_path):
     # The bodies of 3 and 4 on vss put the bulk current of 4 into Iout, as in DR1 of the design
-    # review, while the real cell returns it into mid. Both run at the hot fast corner.
+    # review, while the real cell returns it into mid. Both run at sf, 125 C and 5.5 V.
     corner = spice.corner("sf", vdd=5.5, temp=125)
     substrate = run_bench("dc", case("cascode_quad_substrate_body.spice"), tmp_path / "substrate", corner)
     own = run_bench("dc", CELL, tmp_path / "own", corner)
