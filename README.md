@@ -47,14 +47,14 @@ signoff/pending lists every row that is not met yet and every part of the requir
 
 `.ci/run` installs what is missing (make, patch and git from apt, the Python packages from the project's own pyproject.toml), builds every view and layout from source, prints signoff/pending and runs `make test`. It fails when pytest, the ring check or `signoff run` fails, and prints the wall time of each step. It passes with an empty HOME.
 
-The times below come from `.ci/run` on a clean clone, held to 2 cores with `taskset -c 0,1` and run with an empty HOME. The run ended with SIGNOFF OPEN, because the rows of signoff/pending are still open.
+The times below come from `.ci/run` on a clean clone, held to 2 cores with `taskset -c 0,1` and run with an empty HOME. The run ended with SIGNOFF OPEN, because the rows of signoff/pending are still open. Its lock check had nothing to compare, because no locked specification lay beside the clone; in the project's own checkout it passes.
 
 | step | wall time (2 cores) |
 |---|---|
-| install (packages already in pip's cache) | 8 s |
+| install (packages already in pip's cache) | 7 s |
 | views | 0 s |
 | layout | 1 s |
 | pending | 0 s |
-| test: pytest, ring check, `signoff run` | 124 s |
+| test: views, layout, pytest (12 s), ring check, `signoff run` (97 s) | 109 s |
 
 Every package that the requirements name is served, so no stand-in is used. The KLayout Python module comes from pip as the package `klayout`.
