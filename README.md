@@ -6,7 +6,7 @@ The mirror is the cascode mirror of "Quad configuration for improved thermal des
 
 | cell | state |
 |---|---|
-| `cascode_quad` | schematic, netlist and Magic layout, signed off against the specification table |
+| `cascode_quad` | schematic, netlist and Magic layout; clean in DRC and LVS, and every row met after extraction except `gradient`, which has no bench yet (doc/datasheet.md) |
 | `cascode_plain` | not built yet |
 | `otp_read` | not built yet |
 
