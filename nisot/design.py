@@ -34,6 +34,17 @@ class Mirror:
     def bottom_w_um(self):
         return 2 * self.half.w_um
 
+    @property
+    def source_name(self):
+        """The design file as generated views name it, relative to the working folder where it can be."""
+        path = Path(self.source)
+        if path.is_absolute():
+            try:
+                path = path.relative_to(Path.cwd())
+            except ValueError:
+                path = Path(path.name)
+        return path.as_posix()
+
 
 def _number(table, key, where):
     if key not in table:
