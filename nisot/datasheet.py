@@ -1,11 +1,9 @@
 import json
-import os
 import subprocess
-import tempfile
 import tomllib
 from pathlib import Path
 
-from . import design
+from . import design, files
 from .errors import NisotError
 
 VERDICTS = {
@@ -110,9 +108,12 @@ def render(mirror, table, names, version, verdict, checks, commit):
     for check in ("drc", "lvs", "pex"):
         if check not in checks:
             raise NisotError(f"the signoff report has no {check} check")
-        items = checks[check].get("items", [])
-        text = "; ".join(f"{item['name']}: {item['text']}" for item in items) or "no item"
-        lines.append(f"| {check} | {checks[check]['status']} | {text} |")
+        try:
+            items = checks[check].get("items", [])
+            text = "; ".join(f"{item['name']}: {item['text']}" for item in items) or "no item"
+            lines.append(f"| {check} | {checks[check]['status']} | {text} |")
+        except (KeyError, TypeError, AttributeError) as error:
+            raise NisotError(f"the {check} check of the signoff report is garbled ({error!r})") from None
     return "\n".join(lines) + "\n"
 
 
@@ -122,9 +123,4 @@ def write_datasheet(design_path, run_folder, limits_path, target):
     version, verdict, checks = read_report(run_folder / "report.json")
     text = render(mirror, read_table(run_folder / "spec" / "table.md"), row_names(limits_path),
                   version, verdict, checks, _commit())
-    target = Path(target)
-    handle, scratch = tempfile.mkstemp(dir=target.parent, prefix=f".{target.name}.")
-    with os.fdopen(handle, "w") as stream:
-        stream.write(text)
-    os.replace(scratch, target)
-    return target
+    return files.write_text(target, text)

@@ -1,8 +1,7 @@
-import os
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import files
 from .design import Mirror
 from .errors import NisotError
 
@@ -556,19 +555,5 @@ def bounding_box(mirror):
 
 
 def write_layout(mirror, root):
-    _check(mirror)
     text, _ = layout_text(mirror)
-    target = Path(root, "layout", f"{mirror.cell}.tcl")
-    try:
-        target.parent.mkdir(parents=True, exist_ok=True)
-        handle, temporary = tempfile.mkstemp(prefix=f".{target.name}.", dir=target.parent)
-        try:
-            with os.fdopen(handle, "w") as stream:
-                stream.write(text)
-            os.replace(temporary, target)
-        except BaseException:
-            Path(temporary).unlink(missing_ok=True)
-            raise
-    except OSError as error:
-        raise NisotError(f"cannot write {target} ({error})") from None
-    return target
+    return files.write_text(Path(root, "layout", f"{mirror.cell}.tcl"), text)

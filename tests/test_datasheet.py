@@ -74,3 +74,12 @@ def test_verdict_sentence(run, tmp_path, verdict, words):
     (run / "report.json").write_text(text)
     sheet = datasheet.write_datasheet(DESIGN, run, LIMITS, tmp_path / "sheet.md").read_text()
     assert f"SIGNOFF {verdict}" in sheet and words in sheet
+
+
+def test_garbled_check_item(run, tmp_path):
+    text = (run / "report.json").read_text().replace('"text": "no violation"', '"words": "no violation"', 1)
+    assert '"words"' in text
+    (run / "report.json").write_text(text)
+    with pytest.raises(NisotError, match="drc check of the signoff report is garbled"):
+        datasheet.write_datasheet(DESIGN, run, LIMITS, tmp_path / "sheet.md")
+    assert not (tmp_path / "sheet.md").exists()

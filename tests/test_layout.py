@@ -1,3 +1,4 @@
+import os
 import dataclasses
 import re
 import shutil
@@ -155,7 +156,7 @@ def test_magic_error_gives_no_gds(tcl, tmp_path):
     broken = tcl.replace("rect metal1 ", "rect nolayer ", 1)
     script = tmp_path / "broken.tcl"
     script.write_text(broken)
-    rc = Path(layout.os.environ["PDK_ROOT"], "sky130A", "libs.tech", "magic", "sky130A.magicrc")
+    rc = Path(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "magic", "sky130A.magicrc")
     done = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rc), str(script)], cwd=tmp_path,
                           stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)
     assert done.returncode != 0
