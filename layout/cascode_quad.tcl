@@ -57,66 +57,54 @@ proc draw {} {
     place [dict get $defs half] M2p 180 -5.7 -6
     place [dict get $defs half] M1p 180 5.7 -6
     place [dict get $defs quad_dummy] D2r 180 17.1 -6
-    place [dict get $defs cascode_dummy] D3a 0 -29.78 21.4
-    place [dict get $defs cascode] M3 0 -18.38 21.4
-    place [dict get $defs cascode_dummy] D3b 0 -6.98 21.4
-    place [dict get $defs cascode_dummy] D4a 0 6.98 21.4
-    place [dict get $defs cascode] M4 0 18.38 21.4
-    place [dict get $defs cascode_dummy] D4b 0 29.78 21.4
+    place [dict get $defs cascode_dummy] D3a 0 -14.36 21.4
+    place [dict get $defs cascode] M3 0 -8.67 21.4
+    place [dict get $defs cascode_dummy] D3b 0 -2.98 21.4
+    place [dict get $defs cascode_dummy] D4a 0 2.98 21.4
+    place [dict get $defs cascode] M4 0 8.67 21.4
+    place [dict get $defs cascode_dummy] D4b 0 14.36 21.4
 
     # WELLS, RINGS AND WIRING
-    rect dnwell -37.41 13.915 37.41 28.885
-    rect nwell -37.86 13.465 37.86 15.065
-    rect nwell -37.86 27.735 37.86 29.335
-    rect nwell -37.86 13.465 -36.26 29.335
-    rect nwell 36.26 13.465 37.86 29.335
+    rect dnwell -17.99 13.915 17.99 28.885
+    rect nwell -18.44 13.465 18.44 15.065
+    rect nwell -18.44 27.735 18.44 29.335
+    rect nwell -18.44 13.465 -16.84 29.335
+    rect nwell 16.84 13.465 18.44 29.335
     rect nwell -0.5 13.465 0.5 29.335
-    rect pwell -36.01 15.315 -0.75 27.485
-    rect pwell 0.75 15.315 36.01 27.485
+    rect pwell -16.59 15.315 -0.75 27.485
+    rect pwell 0.75 15.315 16.59 27.485
     rect mvpsubstratepdiff -23.33 -13.165 23.33 -12.635
     rect mvpsubstratepdiff -23.33 12.635 23.33 13.165
     rect mvpsubstratepdiff -23.33 -13.165 -22.8 13.165
     rect mvpsubstratepdiff 22.8 -13.165 23.33 13.165
-    rect mvpsubstratepdiff -36.01 15.315 -0.75 15.845
-    rect mvpsubstratepdiff -36.01 26.955 -0.75 27.485
-    rect mvpsubstratepdiff -36.01 15.315 -35.48 27.485
+    rect mvpsubstratepdiff -16.59 15.315 -0.75 15.845
+    rect mvpsubstratepdiff -16.59 26.955 -0.75 27.485
+    rect mvpsubstratepdiff -16.59 15.315 -16.06 27.485
     rect mvpsubstratepdiff -1.28 15.315 -0.75 27.485
-    rect mvpsubstratepdiff 0.75 15.315 36.01 15.845
-    rect mvpsubstratepdiff 0.75 26.955 36.01 27.485
+    rect mvpsubstratepdiff 0.75 15.315 16.59 15.845
+    rect mvpsubstratepdiff 0.75 26.955 16.59 27.485
     rect mvpsubstratepdiff 0.75 15.315 1.28 27.485
-    rect mvpsubstratepdiff 35.48 15.315 36.01 27.485
-    rect mvpsubstratepdiff -31.77 15.845 -31.47 26.955
-    rect mvpsubstratepdiff -28.09 15.845 -27.79 26.955
-    rect mvpsubstratepdiff -22.66 15.845 -22.36 26.955
-    rect mvpsubstratepdiff -14.4 15.845 -14.1 26.955
-    rect mvpsubstratepdiff -8.97 15.845 -8.67 26.955
-    rect mvpsubstratepdiff -5.29 15.845 -4.99 26.955
-    rect mvpsubstratepdiff 4.99 15.845 5.29 26.955
-    rect mvpsubstratepdiff 8.67 15.845 8.97 26.955
-    rect mvpsubstratepdiff 14.1 15.845 14.4 26.955
-    rect mvpsubstratepdiff 22.36 15.845 22.66 26.955
-    rect mvpsubstratepdiff 27.79 15.845 28.09 26.955
-    rect mvpsubstratepdiff 31.47 15.845 31.77 26.955
-    rect mvnsubstratendiff -37.325 14 37.325 14.53
-    rect mvnsubstratendiff -37.325 28.27 37.325 28.8
-    rect mvnsubstratendiff -37.325 14 -36.795 28.8
-    rect mvnsubstratendiff 36.795 14 37.325 28.8
+    rect mvpsubstratepdiff 16.06 15.315 16.59 27.485
+    rect mvnsubstratendiff -17.905 14 17.905 14.53
+    rect mvnsubstratendiff -17.905 28.27 17.905 28.8
+    rect mvnsubstratendiff -17.905 14 -17.375 28.8
+    rect mvnsubstratendiff 17.375 14 17.905 28.8
     rect locali -23.23 -13.065 23.23 -12.735
     rect locali -23.23 12.735 23.23 13.065
     rect locali -23.23 -13.065 -22.9 13.065
     rect locali 22.9 -13.065 23.23 13.065
-    rect locali -37.225 14.1 37.225 14.43
-    rect locali -37.225 28.37 37.225 28.7
-    rect locali -37.225 14.1 -36.895 28.7
-    rect locali 36.895 14.1 37.225 28.7
-    rect locali -35.91 15.415 -0.85 15.745
-    rect locali -35.91 27.055 -0.85 27.385
-    rect locali -35.91 15.415 -35.58 27.385
+    rect locali -17.805 14.1 17.805 14.43
+    rect locali -17.805 28.37 17.805 28.7
+    rect locali -17.805 14.1 -17.475 28.7
+    rect locali 17.475 14.1 17.805 28.7
+    rect locali -16.49 15.415 -0.85 15.745
+    rect locali -16.49 27.055 -0.85 27.385
+    rect locali -16.49 15.415 -16.16 27.385
     rect locali -1.18 15.415 -0.85 27.385
-    rect locali 0.85 15.415 35.91 15.745
-    rect locali 0.85 27.055 35.91 27.385
+    rect locali 0.85 15.415 16.49 15.745
+    rect locali 0.85 27.055 16.49 27.385
     rect locali 0.85 15.415 1.18 27.385
-    rect locali 35.58 15.415 35.91 27.385
+    rect locali 16.16 15.415 16.49 27.385
     rect metal1 -22.36 0 -22.13 0.945
     rect metal1 -12.07 0 -11.84 0.945
     rect metal1 -22.36 10.545 -21.78 11.235
@@ -154,39 +142,39 @@ proc draw {} {
     rect metal1 -23.33 12.635 23.33 13.165
     rect metal1 -23.33 -13.165 -22.8 13.165
     rect metal1 22.8 -13.165 23.33 13.165
-    rect metal1 -37.325 14 37.325 14.53
-    rect metal1 -37.325 28.27 37.325 28.8
-    rect metal1 -37.325 14 -36.795 28.8
-    rect metal1 36.795 14 37.325 28.8
-    rect metal1 -36.01 15.315 -0.75 15.845
-    rect metal1 0.75 15.315 36.01 15.845
-    rect metal1 -31.04 15.58 -30.81 16.345
-    rect metal1 -28.75 15.58 -28.52 16.345
-    rect metal1 -31.04 25.945 -30.46 26.635
-    rect metal1 -19.64 15.58 -19.41 16.345
-    rect metal1 -15.06 15.58 -14.83 16.345
-    rect metal1 -21.93 26.405 -15.11 27.505
-    rect metal1 -21.93 25.945 -21.7 26.505
-    rect metal1 -17.35 25.945 -17.12 26.505
-    rect metal1 -8.24 15.58 -8.01 16.345
-    rect metal1 -5.95 15.58 -5.72 16.345
-    rect metal1 -8.24 25.945 -7.66 26.635
-    rect metal1 5.72 15.58 5.95 16.345
-    rect metal1 8.01 15.58 8.24 16.345
-    rect metal1 5.72 25.945 6.3 26.635
-    rect metal1 17.12 15.58 17.35 16.345
-    rect metal1 21.7 15.58 21.93 16.345
-    rect metal1 14.83 26.405 21.65 27.505
-    rect metal1 14.755 25.665 15.135 26.045
-    rect metal1 19.335 25.665 19.715 26.045
-    rect metal1 28.52 15.58 28.75 16.345
-    rect metal1 30.81 15.58 31.04 16.345
-    rect metal1 28.52 25.945 29.1 26.635
-    rect metal1 -21.93 27.005 21.65 27.505
+    rect metal1 -17.905 14 17.905 14.53
+    rect metal1 -17.905 28.27 17.905 28.8
+    rect metal1 -17.905 14 -17.375 28.8
+    rect metal1 17.375 14 17.905 28.8
+    rect metal1 -16.59 15.315 -0.75 15.845
+    rect metal1 0.75 15.315 16.59 15.845
+    rect metal1 -15.62 15.58 -15.39 16.345
+    rect metal1 -13.33 15.58 -13.1 16.345
+    rect metal1 -15.62 25.945 -15.04 26.635
+    rect metal1 -9.93 15.58 -9.7 16.345
+    rect metal1 -5.35 15.58 -5.12 16.345
+    rect metal1 -12.22 26.405 -5.4 27.505
+    rect metal1 -12.22 25.945 -11.99 26.505
+    rect metal1 -7.64 25.945 -7.41 26.505
+    rect metal1 -4.24 15.58 -4.01 16.345
+    rect metal1 -1.95 15.58 -1.72 16.345
+    rect metal1 -4.24 25.945 -3.66 26.635
+    rect metal1 1.72 15.58 1.95 16.345
+    rect metal1 4.01 15.58 4.24 16.345
+    rect metal1 1.72 25.945 2.3 26.635
+    rect metal1 7.41 15.58 7.64 16.345
+    rect metal1 11.99 15.58 12.22 16.345
+    rect metal1 5.12 26.405 11.94 27.505
+    rect metal1 5.045 25.665 5.425 26.045
+    rect metal1 9.625 25.665 10.005 26.045
+    rect metal1 13.1 15.58 13.33 16.345
+    rect metal1 15.39 15.58 15.62 16.345
+    rect metal1 13.1 25.945 13.68 26.635
+    rect metal1 -12.22 27.005 11.94 27.505
     rect metal1 -0.19 27.065 0.19 27.445
-    rect metal1 -37.25 28.345 -36.87 28.725
-    rect metal1 -17.29 15.39 -16.91 15.77
-    rect metal1 16.91 15.39 17.29 15.77
+    rect metal1 -17.83 28.345 -17.45 28.725
+    rect metal1 -8.86 15.39 -8.48 15.77
+    rect metal1 8.48 15.39 8.86 15.77
     rect metal1 -0.19 -13.09 0.19 -12.71
     rect metal2 0.365 10.265 0.745 10.645
     rect metal2 0.365 10.455 0.745 11.985
@@ -203,47 +191,49 @@ proc draw {} {
     rect metal2 -0.19 -11.22 0.19 11.22
     rect metal2 -17.29 -11.985 -16.91 11.985
     rect metal2 16.91 -11.985 17.29 11.985
-    rect metal2 14.755 25.665 15.135 26.045
-    rect metal2 14.755 25.855 15.135 29.235
-    rect metal2 19.335 25.665 19.715 26.045
-    rect metal2 19.335 25.855 19.715 29.235
+    rect metal2 5.045 25.665 5.425 26.045
+    rect metal2 5.045 25.855 5.425 29.235
+    rect metal2 9.625 25.665 10.005 26.045
+    rect metal2 9.625 25.855 10.005 29.235
     rect metal2 -0.19 27.065 0.19 27.445
     rect metal2 -0.19 27.255 0.19 29.235
-    rect metal2 14.755 28.735 19.715 29.235
-    rect metal2 -37.25 28.345 -36.87 28.725
+    rect metal2 5.045 28.735 10.005 29.235
+    rect metal2 -17.83 28.345 -17.45 28.725
     rect metal2 -0.19 11.22 0.19 13.505
-    rect metal2 -17.29 13.125 0 13.505
-    rect metal2 -17.29 13.125 -16.91 15.58
-    rect metal2 -17.29 15.39 -16.91 15.77
-    rect metal2 16.91 11.985 17.29 15.58
-    rect metal2 16.91 15.39 17.29 15.77
+    rect metal2 -8.86 13.125 0 13.505
+    rect metal2 16.91 11.985 17.29 13.505
+    rect metal2 8.48 13.125 17.29 13.505
+    rect metal2 -8.86 13.125 -8.48 15.58
+    rect metal2 -8.86 15.39 -8.48 15.77
+    rect metal2 8.48 13.125 8.86 15.58
+    rect metal2 8.48 15.39 8.86 15.77
     rect metal2 -0.19 -13.09 0.19 -12.71
     rect viali -23.15 -12.985 23.15 -12.815
     rect viali -23.15 12.815 23.15 12.985
     rect viali -23.15 -12.985 -22.98 12.985
     rect viali 22.98 -12.985 23.15 12.985
-    rect viali -37.145 14.18 37.145 14.35
-    rect viali -37.145 28.45 37.145 28.62
-    rect viali -37.145 14.18 -36.975 28.62
-    rect viali 36.975 14.18 37.145 28.62
-    rect viali -35.83 15.495 -0.93 15.665
-    rect viali 0.93 15.495 35.83 15.665
+    rect viali -17.725 14.18 17.725 14.35
+    rect viali -17.725 28.45 17.725 28.62
+    rect viali -17.725 14.18 -17.555 28.62
+    rect viali 17.555 14.18 17.725 28.62
+    rect viali -16.41 15.495 -0.93 15.665
+    rect viali 0.93 15.495 16.41 15.665
     rect mvpsubstratepcontact -23.15 -12.985 23.15 -12.815
     rect mvpsubstratepcontact -23.15 12.815 23.15 12.985
     rect mvpsubstratepcontact -23.15 -12.985 -22.98 12.985
     rect mvpsubstratepcontact 22.98 -12.985 23.15 12.985
-    rect mvpsubstratepcontact -35.83 15.495 -0.93 15.665
-    rect mvpsubstratepcontact -35.83 27.135 -0.93 27.305
-    rect mvpsubstratepcontact -35.83 15.495 -35.66 27.305
+    rect mvpsubstratepcontact -16.41 15.495 -0.93 15.665
+    rect mvpsubstratepcontact -16.41 27.135 -0.93 27.305
+    rect mvpsubstratepcontact -16.41 15.495 -16.24 27.305
     rect mvpsubstratepcontact -1.1 15.495 -0.93 27.305
-    rect mvpsubstratepcontact 0.93 15.495 35.83 15.665
-    rect mvpsubstratepcontact 0.93 27.135 35.83 27.305
+    rect mvpsubstratepcontact 0.93 15.495 16.41 15.665
+    rect mvpsubstratepcontact 0.93 27.135 16.41 27.305
     rect mvpsubstratepcontact 0.93 15.495 1.1 27.305
-    rect mvpsubstratepcontact 35.66 15.495 35.83 27.305
-    rect mvnsubstratencontact -37.145 14.18 37.145 14.35
-    rect mvnsubstratencontact -37.145 28.45 37.145 28.62
-    rect mvnsubstratencontact -37.145 14.18 -36.975 28.62
-    rect mvnsubstratencontact 36.975 14.18 37.145 28.62
+    rect mvpsubstratepcontact 16.24 15.495 16.41 27.305
+    rect mvnsubstratencontact -17.725 14.18 17.725 14.35
+    rect mvnsubstratencontact -17.725 28.45 17.725 28.62
+    rect mvnsubstratencontact -17.725 14.18 -17.555 28.62
+    rect mvnsubstratencontact 17.555 14.18 17.725 28.62
     rect m2contact 0.425 10.325 0.685 10.585
     rect m2contact 0.425 11.855 0.685 12.115
     rect m2contact -0.13 11.09 0.13 11.35
@@ -254,22 +244,22 @@ proc draw {} {
     rect m2contact -0.13 -11.35 0.13 -11.09
     rect m2contact 16.97 -12.115 17.23 -11.855
     rect m2contact -17.23 -12.115 -16.97 -11.855
-    rect m2contact 14.815 25.725 15.075 25.985
-    rect m2contact 19.395 25.725 19.655 25.985
+    rect m2contact 5.105 25.725 5.365 25.985
+    rect m2contact 9.685 25.725 9.945 25.985
     rect m2contact -0.13 27.125 0.13 27.385
-    rect m2contact -37.19 28.405 -36.93 28.665
-    rect m2contact -17.23 15.45 -16.97 15.71
-    rect m2contact 16.97 15.45 17.23 15.71
+    rect m2contact -17.77 28.405 -17.51 28.665
+    rect m2contact -8.8 15.45 -8.54 15.71
+    rect m2contact 8.54 15.45 8.8 15.71
     rect m2contact -0.13 -13.03 0.13 -12.77
 
     # LABELS
     pin bias metal1 -9.845 11.22 0
     pin mid metal1 -5.7 11.985 0
     pin iin metal2 0 29.045 1
-    pin iout metal2 17.235 28.985 1
-    pin vdd metal2 -37.06 28.705 1
-    pin bias metal1 -6.98 15.75 0
-    pin mid metal1 6.98 15.75 0
+    pin iout metal2 7.525 28.985 1
+    pin vdd metal2 -17.64 28.705 1
+    pin bias metal1 -8.67 15.75 0
+    pin mid metal1 8.67 15.75 0
     pin vss metal2 0 -12.73 1
     select clear
 

@@ -48,6 +48,7 @@ ROW_CLEARANCE = 0.845           # quad diffusion to the vss track on the centre 
 BIAS_BAR = 0.43
 TRACK_GAP = 0.3
 RING_CLEARANCE = 0.4            # top metal 1 track of the quad to the guard ring
+RING_INSIDE = 0.41              # device diffusion to the inner edge of a p+ tap ring
 STRIP_OVERLAP = 0.1
 DRAIN_VIA_DROP = 0.2            # drain via pad below the top of the diffusion, clear of the gate metal
 TAP = 0.53                      # tap strip of a ring
@@ -64,8 +65,7 @@ DIFF_TO_PTAP = 0.4
 PTAP_TO_NWELL = 0.25
 STRIPE = 1.0
 PIN_INSET = 0.1                 # pins end just inside the n-well ring
-PIN_OFFSET = 0.17                # a label on a via pad, clear of the cut
-WELL_TAP = 0.3                  # p+ strip beside each device in an isolated p-well
+PIN_OFFSET = 0.17               # a label on a via pad, clear of the cut
 
 
 @dataclass(frozen=True)
@@ -231,9 +231,17 @@ class Drawing:
 
 
 # DRAWING
-def _slot_size(shapes):
-    width = 2 * max(shape.half_span for shape in shapes.values()) + SLOT_GAP
-    return _snap(width)
+def _dummy_offset(main, dummy):
+    """Centre to centre of a device and the dummy beside it, at the quad's diffusion spacing."""
+    return _snap(main.half_span + SLOT_GAP + dummy.half_span)
+
+
+def _quad_columns(shapes):
+    """Equal slots for the four halves, and a dummy at the quad's diffusion spacing on each side."""
+    half = shapes["half"]
+    pitch = _snap(2 * half.half_span + SLOT_GAP)
+    beside = _dummy_offset(half, shapes["quad_dummy"])
+    return [-pitch / 2 - beside, -pitch / 2, pitch / 2, pitch / 2 + beside]
 
 
 def _device(drawing, shapes, slot, x, y, rotated):
@@ -261,19 +269,19 @@ def _dummy_ties(drawing, shape, x, y, rail_y):
     drawing.rect("metal1", strips[0] - STRIP_HALF, y + shape.diff_high - 0.3, gate_edge, y + shape.gate_high)
 
 
-def _quad(drawing, shapes, slots, pitch):
+def _quad(drawing, shapes, slots):
     """The quad on the substrate, centred on the origin. The lower row is the upper row turned by 180 degrees."""
     half = shapes["half"]
     dummy = shapes["quad_dummy"]
     row_y = _snap(-half.diff_low + ROW_CLEARANCE)
-    columns = [(column - 1.5) * pitch for column in range(4)]
+    columns = _quad_columns(shapes)
 
     gate_low = row_y + half.gate_low
     bias_bar = (gate_low, gate_low + BIAS_BAR)
     mid_track = (bias_bar[1] + TRACK_GAP, bias_bar[1] + TRACK_GAP + WIRE)
     ring_inner_y = mid_track[1] + RING_CLEARANCE
     dummy_outer = columns[-1] + dummy.half_span
-    ring_inner_x = dummy_outer + DIFF_TO_PTAP + 0.01
+    ring_inner_x = dummy_outer + RING_INSIDE
     upper = [slot for slot in slots if slot.row == 1]
     lower = [slot for slot in slots if slot.row == 2]
 
@@ -332,17 +340,12 @@ def _quad(drawing, shapes, slots, pitch):
     }
 
 
-def _well_ties(drawing, shape, x, low, high):
-    """p+ strips beside a device in an isolated p-well, joined to the well's tap ring."""
-    for sign in (-1, 1):
-        edge = x + sign * (shape.half_span + DIFF_TO_PTAP)
-        drawing.rect(P_TAP, edge, low, edge + sign * WELL_TAP, high)
-
-
-def _cascodes(drawing, shapes, slots, pitch, quad):
+def _cascodes(drawing, shapes, slots, quad):
     cascode = shapes["cascode"]
     row = [slot for slot in slots if slot.row == 0]
     per_well = len(CASCODE_ROW[0])
+    beside = _dummy_offset(cascode, shapes["cascode_dummy"])
+    offsets = [beside * (index - 1) for index in range(per_well)]
 
     nwell_outer_low = quad["outer"][3] + TRACK_GAP
     nwell_inner_low = nwell_outer_low + NWELL_RING
@@ -354,8 +357,9 @@ def _cascodes(drawing, shapes, slots, pitch, quad):
     nwell_inner_high = ptap_inner_high + TAP + PTAP_TO_NWELL
     nwell_outer_high = nwell_inner_high + NWELL_RING
 
+    # Each p-well is as wide as its dummy, cascode and dummy, so the cascode row has its own pitch
     well_inner = STRIPE / 2 + PTAP_TO_NWELL + TAP
-    block = per_well * pitch
+    block = _snap(2 * (beside + shapes["cascode_dummy"].half_span + RING_INSIDE))
     wells = [(-well_inner - block, -well_inner), (well_inner, well_inner + block)]
     nwell_inner_x = well_inner + block + TAP + PTAP_TO_NWELL
     nwell_outer_x = nwell_inner_x + NWELL_RING
@@ -389,9 +393,8 @@ def _cascodes(drawing, shapes, slots, pitch, quad):
     iout_x = []
     for index, slot in enumerate(row):
         well = index // per_well
-        x = wells[well][0] + (index % per_well + 0.5) * pitch
+        x = sum(wells[well]) / 2 + offsets[index % per_well]
         shape = _device(drawing, shapes, slot, x, row_y, False)
-        _well_ties(drawing, shape, x, ptap_inner_low, ptap_inner_high)
         rail = rails[well]
         if slot.kind == "dummy":
             _dummy_ties(drawing, shape, x, row_y, rail)
@@ -424,30 +427,32 @@ def _cascodes(drawing, shapes, slots, pitch, quad):
     drawing.label("iout", "metal2", (min(iout_x) + max(iout_x)) / 2, top - 0.25, port=True)
     drawing.via(-nwell_outer_x + NWELL_RING / 2, vdd_y)
     drawing.label("vdd", "metal2", -nwell_outer_x + NWELL_RING / 2, vdd_y + PIN_OFFSET, port=True)
-    drawing.label("bias", "metal1", wells[0][1] - pitch / 2, rails[0] + PIN_OFFSET)
-    drawing.label("mid", "metal1", wells[1][0] + pitch / 2, rails[1] + PIN_OFFSET)
 
-    # bias and mid up from the quad
-    bias_x = -quad["columns"][-1]
-    mid_x = quad["columns"][-1]
+    # bias and mid up from the quad, each jogging over to the rail under its cascode
+    bias_x, mid_x = (sum(well) / 2 for well in wells)
+    quad_mid_x = quad["columns"][-1]
     jog = (quad["outer"][3] + nwell_outer_low) / 2
     drawing.column(0.0, quad["bias_y"], jog + COLUMN / 2)
     drawing.rect("metal2", bias_x - COLUMN / 2, jog - COLUMN / 2, 0.0, jog + COLUMN / 2)
-    drawing.column(bias_x, jog - COLUMN / 2, rails[0])
-    drawing.via(bias_x, rails[0])
-    drawing.column(mid_x, quad["mid_y"], rails[1])
-    drawing.via(mid_x, rails[1])
-    return (-nwell_outer_x, quad["outer"][1], nwell_outer_x, nwell_outer_high)
+    drawing.column(quad_mid_x, quad["mid_y"], jog + COLUMN / 2)
+    drawing.rect("metal2", mid_x - COLUMN / 2, jog - COLUMN / 2, quad_mid_x + COLUMN / 2, jog + COLUMN / 2)
+    for x, rail in ((bias_x, rails[0]), (mid_x, rails[1])):
+        drawing.column(x, jog - COLUMN / 2, rail)
+        drawing.via(x, rail)
+    drawing.label("bias", "metal1", bias_x, rails[0] + PIN_OFFSET)
+    drawing.label("mid", "metal1", mid_x, rails[1] + PIN_OFFSET)
+
+    half_width = max(nwell_outer_x, quad["outer"][2])
+    return (-half_width, quad["outer"][1], half_width, nwell_outer_high)
 
 
 def draw(mirror):
     _check(mirror)
     shapes = _shapes(mirror)
-    pitch = _slot_size(shapes)
     drawing = Drawing()
     slots = placement()
-    quad = _quad(drawing, shapes, slots, pitch)
-    bound = _cascodes(drawing, shapes, slots, pitch, quad)
+    quad = _quad(drawing, shapes, slots)
+    bound = _cascodes(drawing, shapes, slots, quad)
 
     # vss pin on the guard ring
     outer = quad["outer"]
