@@ -6,7 +6,7 @@ CELLS = cascode_quad
 
 build/views/layout/%.tcl: views ;
 
-.PHONY: all views refresh layout ringcheck benches summary datasheet test pytest signoff clean
+.PHONY: all views refresh layout ringcheck wellcheck benches summary datasheet test pytest signoff clean
 
 all: views layout benches summary
 
@@ -30,6 +30,10 @@ build/layout/%.gds: build/views/layout/%.tcl
 ringcheck:
 	$(PYTHON) -m nisot ringcheck $(CELLS:%=build/layout/%.gds)
 
+# The kit's DRC and LVS still pass with the deep n-well floating off the vdd pin.
+wellcheck:
+	$(PYTHON) -m nisot wellcheck $(CELLS:%=build/layout/%.gds)
+
 # SHORT BENCHES AT TT
 benches:
 	signoff sim signoff/nisot.toml dc --corner tt
@@ -43,7 +47,7 @@ datasheet:
 	$(PYTHON) -m nisot datasheet
 
 # TESTS AND SIGN-OFF
-test: views layout pytest ringcheck signoff
+test: views layout pytest ringcheck wellcheck signoff
 
 # Each recipe prints its own wall time for the CI log.
 pytest:

@@ -35,6 +35,16 @@ def _ringcheck(arguments):
     return 1 if failed else 0
 
 
+def _wellcheck(arguments):
+    from . import wellcheck
+    failed = False
+    for path in arguments.gds:
+        passed, text = wellcheck.report(path, arguments.pin)
+        print(f"{path}:\n{text}")
+        failed |= not passed
+    return 1 if failed else 0
+
+
 def _summary(arguments):
     from . import summary
     for folder in arguments.folders:
@@ -73,6 +83,11 @@ def main(argv=None):
     ring = commands.add_parser("ringcheck", help="every substrate transistor inside a closed p+ tap ring")
     ring.add_argument("gds", nargs="+")
     ring.set_defaults(run=_ringcheck)
+
+    well = commands.add_parser("wellcheck", help="every deep n-well and its n-tap ring on the net of the vdd pin")
+    well.add_argument("gds", nargs="+")
+    well.add_argument("--pin", default="vdd", help="label of the pin that must bias the deep n-well")
+    well.set_defaults(run=_wellcheck)
 
     arguments = parser.parse_args(argv)
     try:
