@@ -4,7 +4,7 @@ The layout is written by `nisot views` as Magic Tcl (layout/cascode_quad.tcl) fr
 
 ## Placement
 
-Every device sits in a slot of 11.4 um, set by the widest device (a bottom half, L = 10 um) plus 0.82 um between diffusions. The placement table in nisot/layout.py holds the rows below, from the top of the cell down.
+The four quad halves sit in equal slots of 11.4 um, set by a half (L = 10 um, one finger of 10 um) plus 0.82 um between diffusions. Every dummy, in the quad and in the cascode row, sits 0.82 um from the diffusion of the device it flanks, so it sees the same neighbourhood as a half inside the quad. The cascode row has its own pitch, set by its own devices: each p-well holds a dummy, its cascode and a dummy, and its tap ring lies 0.41 um outside their diffusion. The generator takes every size from the design file, so a new sizing needs no new layout rule. The placement table in nisot/layout.py holds the rows below, from the top of the cell down.
 
 | row | slots | well |
 |---|---|---|
@@ -20,13 +20,13 @@ Every device sits in a slot of 11.4 um, set by the widest device (a bottom half,
 | D3 | `bias`, the source and well of 3 |
 | D4 | `mid`, the source and well of 4 |
 
-Note that a cascode-row dummy sits in the middle of its slot, about 4.4 um from the cascode it flanks. It fills the slot and ties the well, but it is too far away to act as an etch dummy for the cascode.
+The diffusion spacings read from build/layout/cascode_quad.gds with KLayout are 0.82 um between every pair of neighbours in both quad rows, and 0.82 um between each cascode and its two dummies. The cascode row is 36.9 um wide over its n-well ring, so the quad and its guard ring (46.7 um) set the width of the cell.
 
 ## Wells and rings
 
 - One deep n-well holds both cascodes. The n-well ring over its edge is 1.6 um wide (0.45 um outside the deep n-well, 1.15 um inside) and carries a thick-oxide n-tap ring at `vdd` in li and metal 1. A 1 um n-well stripe separates the two p-wells.
 - Each p-well has its own p+ tap ring. The ring has li on all four sides and metal 1 only on its lower side, which is the source rail (`bias` or `mid`). The gate track `iin` crosses the other sides in metal 1.
-- A 0.3 um p+ strip runs beside every device in a p-well, 0.4 um from its diffusion, from the lower side of the tap ring to the upper. We added the strips because Magic reads a p-well back from GDS only 0.13 um around each diffusion and tap and closes gaps under 0.84 um, so a device more than about 1.1 um from a tap could read back on a well island of its own. The layout without the strips was not extracted.
+- Magic reads a p-well back from GDS only 0.13 um around each diffusion and tap, and closes gaps under 0.84 um, so a diffusion more than about 1.1 um from its neighbours and its tap ring would read back on a well island of its own. In each p-well the diffusions lie 0.82 um apart and 0.41 um (sides and bottom) or 0.71 um (top) from the tap ring, so the well reads back whole. The netlist extracted by `signoff run` puts the bodies of 3, D3 and their fingers on `bias` and those of 4 and D4 on `mid`. The earlier layout put each cascode-row dummy in a slot of the quad's width, 6.53 um from its cascode, and needed a p+ strip beside every device for this reason. With the dummies at 0.82 um the strips are no longer drawn.
 - The guard ring is a closed thick-oxide p+ tap ring, 0.53 um wide, around the quad and its dummies at `vss`, with contacts, li and metal 1 on all four sides. Its inner edge is 0.41 um from the dummies' diffusion.
 
 ## Wiring
