@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken by reviewers who got only the requirements and the plan. Each row gives the failing case they showed, its severity, the fix taken into the plan (or the reason for none), and the test or run that covers it in this project. The status column says where that test stands today. Rows DR1 to DR16 come from the review of the first release (NISOT design review, DR1 to DR16). Rows R7.1 and R7.2 come from a second reading of the plan against the specification. Rows RC1 to RC15 come from the review of the two changes that followed R7.1 and R7.2, by a reviewer who got only the requirements, the plan and the change.
+The plan was broken by reviewers who got only the requirements and the plan. Each row gives the failing case they showed, its severity, the fix taken into the plan (or the reason for none), and the test or run that covers it in this project. The status column says where that test stands today. Rows DR1 to DR16 come from the review of the first release (NISOT design review, DR1 to DR16). Rows R7.1 and R7.2 come from a second reading of the plan against the specification. Rows RC1 to RC15 come from the review of the two changes that followed R7.1 and R7.2, by a reviewer who got only the requirements, the plan and the change. Row FD1 comes from a random fault draw on the first landed layout (seed 1225, twelve edits of the built Magic Tcl, each followed by Magic, ``signoff run --only drc,lvs,pex,spec`` and the ring check).
 
 .. list-table::
    :header-rows: 1
@@ -211,3 +211,9 @@ The plan was broken by reviewers who got only the requirements and the plan. Eac
      - The map and arrows follow the paper's figures, with the 1 °C runs and one asymmetric case.
      - the gradient study (not built yet)
      - not built
+   * - FD1
+     - The via under the ``vdd`` pin drawn without its cut. The pin sits on an isolated metal 2 pad and the deep n-well and its n-tap ring float, yet DRC, LVS and every row pass, because no device terminal is on ``vdd`` and Magic extracts no well junction.
+     - high
+     - An own well check (``nisot wellcheck``, run by ``make test``) traces every deep n-well and every n-tap over it through the wells, li and metals to a ``vdd`` label on metal 2 with KLayout's connectivity, and fails otherwise.
+     - the planted fault ``floating_deep_nwell`` in ``signoff run``; the small layouts of tests/test_wellcheck.py
+     - caught (``signoff run``, faults 5 of 5)

@@ -62,23 +62,27 @@ The schematic therefore needs no change. `vdd` is a port with no device in both 
 
 ## Results
 
-The figures below come from `make views layout` followed by `signoff run signoff/nisot.toml --only drc,lvs,pex,rebuilt`.
+The figures below come from `signoff run signoff/nisot.toml` on commit 1d1c007, after `make views layout`.
 
 | check | result |
 |---|---|
 | Magic DRC, full rules | no error |
 | KLayout DRC, the kit's deck | no error |
 | LVS | 6 devices and 4 ports match, port order as configured; the 18 extracted transistors include the 8 dummies, which LVS drops as shorted dummies, and the three fingers of each cascode |
-| extraction, `parasitics = "rc"` | 337.4 fF and 802 resistors of wiring |
+| extraction, `parasitics = "rc"` | 190.6 fF and 860 resistors of wiring |
 | rebuilt | the committed layout/cascode_quad.tcl equals a fresh build |
+| `make ringcheck` | 8 substrate gates inside a closed p+ tap ring |
+| `make wellcheck` | 1 deep n-well on the `vdd` pin |
 
-The bounding box drawn by the generator is 75.72 um by 42.50 um (3218 um^2). Sign-off reports `cascode_quad.area_um2` = 3232.1 um^2 from Magic's box, which includes the implant and marker layers. The stretch row asks for at most 2500 um^2, so it is not met. The cascode row sets the width, with six slots of 11.4 um for devices of 7.2 um and 2.6 um. With cascode-row slots sized by the cascode (8 um), the width would be about 55 um and the area about 2350 um^2, but that breaks the rule of equal slots and was not drawn.
+The bounding box drawn by the generator is 46.66 um by 42.50 um (1983 um^2). Sign-off reports `cascode_quad.area_um2` = 2007.5 um^2 from Magic's box, which includes the implant and marker layers, so the stretch row of at most 2500 um^2 is met. The layout before the cascode row had its own pitch was 75.72 um wide and gave 3232.1 um^2. The wiring capacitance fell from 337.4 fF to 190.6 fF with the smaller p-wells.
+
+The dc rows after extraction came out as before, to three digits (worst systematic error 0.022 %, least Rout 182 MOhm). The mismatch row moved from 1.45 % to 1.11 % (3 sigma at `tt` and -40 °C). The quad's devices and wiring did not change, but the netlists that `signoff extract` writes for the two layouts list their transistors in another order, so each of the 40 fixed seeds falls on other devices. A 40-sample estimate of sigma carries about 11 % of standard error, and the two figures are two draws of it.
 
 ## Wiring resistance
 
-With `parasitics = "rc"` Magic splits every net at the device terminals. A piece is named NET__labelKxtN at a device terminal and NET__labelKxnN inside the wiring, and the node NET itself is where Magic put the net's label. Extraction and LVS still pass, and the pieces per net are `bias` 35, `mid` 33, `vss` 29, `iin` 13, `iout` 4 and `vdd` 4. The reduced network holds some resistors of up to 2.7 MOhm beside paths of a few ohms, and the two-point figures below include them.
+With `parasitics = "rc"` Magic splits every net at the device terminals. A piece is named NET__labelKxtN at a device terminal and NET__labelKxnN inside the wiring, and the node NET itself is where Magic put the net's label. Extraction and LVS still pass, and the pieces per net are `bias` 39, `mid` 32, `vss` 30, `iin` 13, `iout` 5 and `vdd` 5. The reduced network holds some resistors of up to 2.7 MOhm beside paths of a few ohms, and the two-point figures below include them.
 
-The table comes from `signoff extract signoff/nisot.toml cascode_quad` and `python3 -m nisot wiring build/extracted/cascode_quad.spice`, which gives the two-point resistance through the wiring resistors alone. Which extracted device is which half was read from the device positions in Magic's .res.ext file.
+The table comes from `signoff extract signoff/nisot.toml cascode_quad` and `python3 -m nisot wiring build/extracted/cascode_quad.spice`, which gives the two-point resistance through the wiring resistors alone. It was made again on commit 1d1c007, whose quad wiring is unchanged, and gave the same figures. Which extracted device is which half was read from the device positions in Magic's .res.ext file.
 
 | device | place | source to the `vss` pin (ohm) | drain to the net's label node (ohm) |
 |---|---|---|---|
@@ -97,8 +101,11 @@ A separate ngspice run of the `vss` resistors, with 1 A driven into the source o
 | `open_guard_ring` | the east side of the guard ring is not drawn | `make ringcheck`. Kit DRC and LVS both pass this layout, because three sides still tie the substrate. |
 | `halved_quad_width` | 1' drawn and netlisted at W = 5 um | the row `spec:systematic_error` on the extracted netlist. DRC, LVS (W = 5 um on both sides) and extraction pass. |
 | `unpaired_source_strap` | the source of 1 reaches the `vss` track through a li strap instead of metal 1, and 1', 2 and 2' keep their metal 1 | the row `spec:systematic_error` on the extracted netlist. DRC, LVS and extraction pass, because the schematic is unchanged and li makes no device. |
+| `floating_deep_nwell` | the via under the `vdd` pin keeps its pads but loses its cut | `make wellcheck`. DRC, LVS and every row pass, because no device terminal lies on `vdd` and Magic extracts no well junction. |
 
 `nisot ringcheck` reads the GDS with KLayout, takes every gate (poly over diffusion) outside n-well and deep n-well, and fails unless each lies inside a hole of a p+ tap polygon, that is, inside a closed ring.
+
+`nisot wellcheck` reads the GDS with KLayout's connectivity extraction. It joins the deep n-well, the n-well, the n-taps, li, metal 1 to 3 and their contacts and vias, attaches the label texts to their metal, and fails unless every deep n-well and every n-tap over it lie on the net that carries the `vdd` text on metal 2. A deep n-well whose net carries no label fails too.
 
 ### The source strap
 
