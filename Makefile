@@ -3,12 +3,13 @@ PYTHON ?= python3
 DESIGN ?= designs/cascode_quad.toml
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = cascode_quad
+JOBS ?= 2
 
 build/views/layout/%.tcl: views ;
 
-.PHONY: all views refresh layout ringcheck wellcheck benches summary datasheet test pytest signoff clean
+.PHONY: all views refresh layout tables ringcheck wellcheck twotemp benches summary datasheet test pytest signoff clean
 
-all: views layout benches summary
+all: views layout tables benches summary
 
 # VIEWS
 # CI builds every view into build/views, and sign-off holds the committed copies equal to it.
@@ -34,6 +35,19 @@ ringcheck:
 wellcheck:
 	$(PYTHON) -m nisot wellcheck $(CELLS:%=build/layout/%.gds)
 
+# DEVICE TABLES
+# One ngspice process for each device and corner, JOBS at a time.
+TABLES = $(foreach device,nfet pfet,$(foreach corner,tt ff ss sf fs,build/tables/$(device)_g5v0d10v5_$(corner).npz))
+
+tables: $(TABLES)
+
+$(TABLES) &: nisot/characterise.py nisot/spice.py
+	@start=$$SECONDS; $(PYTHON) -m nisot characterise --out build/tables -j $(JOBS) && echo "characterise took $$((SECONDS - start)) s"
+
+# The gate offset that stands for a device's own temperature, held against ngspice at two temperatures.
+twotemp: tables
+	$(PYTHON) -m nisot twotemp
+
 # SHORT BENCHES AT TT
 benches:
 	signoff sim signoff/nisot.toml dc --corner tt
@@ -47,7 +61,7 @@ datasheet:
 	$(PYTHON) -m nisot datasheet
 
 # TESTS AND SIGN-OFF
-test: views layout pytest ringcheck wellcheck signoff
+test: views layout tables pytest ringcheck wellcheck signoff
 
 # Each recipe prints its own wall time for the CI log.
 pytest:

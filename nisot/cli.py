@@ -45,6 +45,20 @@ def _wellcheck(arguments):
     return 1 if failed else 0
 
 
+def _twotemp(arguments):
+    from . import twotemp
+    verdicts, misses = twotemp.run(arguments.tables, arguments.design, arguments.netlist, arguments.work, arguments.corners)
+    passed, text = twotemp.report(verdicts, misses)
+    print(text)
+    return 0 if passed else 1
+
+
+def _characterise(arguments):
+    from . import characterise
+    temps = arguments.temps or characterise.TEMPS_C
+    characterise.characterise(arguments.out, arguments.devices, arguments.corners, arguments.width, temps, arguments.jobs)
+
+
 def _summary(arguments):
     from . import summary
     for folder in arguments.folders:
@@ -64,6 +78,15 @@ def main(argv=None):
     views.add_argument("design", nargs="?", default=DEFAULT_DESIGN)
     views.add_argument("--root", default=".", help="project folder that receives xschem/, netlist/ and layout/")
     views.set_defaults(run=_views)
+
+    sweep = commands.add_parser("characterise", help="device tables of both 5 V fets at every corner, from ngspice sweeps")
+    sweep.add_argument("--out", default="build/tables", help="folder that receives the tables and the run folders")
+    sweep.add_argument("-j", "--jobs", type=int, default=2, help="ngspice processes at a time, one thread each")
+    sweep.add_argument("--devices", nargs="+", default=["nfet_g5v0d10v5", "pfet_g5v0d10v5"])
+    sweep.add_argument("--corners", nargs="+", default=["tt", "ff", "ss", "sf", "fs"])
+    sweep.add_argument("--width", type=float, default=10.0, help="finger width in um, inside the kit's 7 to 15 um bin")
+    sweep.add_argument("--temps", nargs="+", type=float, help="a subset of the temperature grid, for short runs")
+    sweep.set_defaults(run=_characterise)
 
     summary = commands.add_parser("summary", help="table of the figures that the last signoff sim left")
     summary.add_argument("folders", nargs="*", default=["build/signoff/nisot.sim.dc/spec", "build/signoff/nisot.sim.mc/spec"])
@@ -88,6 +111,14 @@ def main(argv=None):
     well.add_argument("gds", nargs="+")
     well.add_argument("--pin", default="vdd", help="label of the pin that must bias the deep n-well")
     well.set_defaults(run=_wellcheck)
+
+    check = commands.add_parser("twotemp", help="gate offset of the alpha fit against a device at two global temperatures")
+    check.add_argument("--tables", default="build/tables", help="folder written by nisot characterise")
+    check.add_argument("--design", default=DEFAULT_DESIGN)
+    check.add_argument("--netlist", default="netlist/cascode_quad.spice")
+    check.add_argument("--work", default="build/twotemp", help="run folders, one a corner")
+    check.add_argument("--corners", nargs="+", default=["tt", "ff", "ss", "sf", "fs"])
+    check.set_defaults(run=_twotemp)
 
     arguments = parser.parse_args(argv)
     try:

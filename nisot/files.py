@@ -2,18 +2,19 @@ import os
 import tempfile
 from pathlib import Path
 
+import numpy
+
 from .errors import NisotError
 
 
-def write_text(target, text):
-    """Writes next to the target and renames, so a failure leaves the old file or none."""
+def _replace(target, mode, write):
     target = Path(target)
     try:
         target.parent.mkdir(parents=True, exist_ok=True)
         handle, scratch = tempfile.mkstemp(prefix=f".{target.name}.", dir=target.parent)
         try:
-            with os.fdopen(handle, "w") as stream:
-                stream.write(text)
+            with os.fdopen(handle, mode) as stream:
+                write(stream)
             os.replace(scratch, target)
         except BaseException:
             Path(scratch).unlink(missing_ok=True)
@@ -21,3 +22,13 @@ def write_text(target, text):
     except OSError as error:
         raise NisotError(f"cannot write {target} ({error})") from None
     return target
+
+
+def write_text(target, text):
+    """Writes next to the target and renames, so a failure leaves the old file or none."""
+    return _replace(target, "w", lambda stream: stream.write(text))
+
+
+def write_arrays(target, arrays):
+    """An uncompressed numpy archive, written and renamed in place like write_text."""
+    return _replace(target, "wb", lambda stream: numpy.savez(stream, **arrays))
