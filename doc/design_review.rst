@@ -29,8 +29,8 @@ The plan was broken by reviewers who got only the requirements and the plan. Eac
      - A constant alpha gives the quad's even-part residual with the wrong sign.
      - high
      - alpha fitted as a quadratic in dT; two-temperature check with an even-part case.
-     - the two-temperature check (device characterisation, not built yet).
-     - not built
+     - the two-temperature check in tests/test_twotemp.py, with its even-part case at five corners, three temperatures, both supplies and each of the four devices; the planted fault ``tangent_alpha``.
+     - every case holds; ``tangent_alpha`` is caught by its even-part cases in ``signoff run``
    * - DR4
      - 200 um² a bottom device at gm/ID near 10 gives 3 sigma of 2.5 % against 2 %.
      - high
@@ -66,13 +66,13 @@ The plan was broken by reviewers who got only the requirements and the plan. Eac
      - medium
      - VDS every 0.1 V from 3 V to 5.5 V and the bulk current interpolated in its logarithm.
      - the model's least Rout against ngspice on the substrate-body case (mirror model, not built yet).
-     - not built
+     - tables: VDS every 0.1 V from 3 V and the bulk current read in its logarithm (tests/test_tables.py); the Rout comparison is not built
    * - DR10
      - A 10 °C gradient at 125 °C asks the tables for 140 °C.
      - low
      - Tables from -60 °C to 150 °C; a request outside the grid is an error.
-     - a table request at 155 °C must fail (device tables, not built yet).
-     - not built
+     - a table request at 155 °C and just past every other grid edge must fail, in tests/test_tables.py.
+     - passes
    * - DR11
      - The plain mirror's scaling ratio is undefined in directions 1 and 5.
      - low

@@ -29,13 +29,15 @@ The sky130A kit must lie under `$PDK_ROOT`. `signoff run signoff/nisot.toml` run
 On a fresh machine with the tools above, these two commands do all the set-up:
 
 ```
-make          # views, layout, the short benches at tt, a summary table
-make test     # pytest, the ring and well checks, then signoff run signoff/nisot.toml
+make          # views, layout, device tables, the short benches at tt, a summary table
+make test     # the same builds, pytest, the ring and well checks, then signoff run signoff/nisot.toml
 ```
 
 `nisot views [DESIGN] --root DIR` writes the xschem schematic, the SPICE netlist and the Magic Tcl of the design file (by default designs/cascode_quad.toml). `make refresh` writes the committed copies, and DEVELOPERS.md says how the locked specification is copied in. `make layout` runs Magic on the Tcl and writes build/layout/cascode_quad.gds, and doc/layout.md describes the layout.
 
-Two commands of the tool read the build products:
+`nisot characterise` (run by `make tables`) sweeps `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` at the five corners in batch ngspice and writes the device tables to build/tables, which are never committed. `JOBS` sets how many ngspice processes run at a time (2 by default). doc/characterisation.md describes the tables, the alpha fit and their hand checks. `nisot twotemp` (run by `make twotemp`, and by pytest) holds the gate offset of the alpha fit against one device simulated at two global temperatures, at the bias of each device of the design, at every corner.
+
+Three commands of the tool read the layout and extraction products:
 - `nisot ringcheck GDS` (run by `make ringcheck`) fails when a transistor on the substrate lies outside a closed p+ tap ring, which the kit's DRC and LVS do not see.
 - `nisot wellcheck GDS` (run by `make wellcheck`) fails unless every deep n-well and the n-taps over it are on the net of the `vdd` pin. No device terminal lies on `vdd`, so LVS passes a floating deep n-well.
 - `nisot wiring NETLIST` lists the wiring resistance from both channel ends of every transistor to its net's named node, from a netlist extracted with `parasitics = "rc"` (for example build/extracted/cascode_quad.spice from `signoff extract signoff/nisot.toml cascode_quad`).
@@ -46,7 +48,7 @@ signoff/pending lists every row that is not met yet and every part of the requir
 
 ## CI
 
-`.ci/run` installs what is missing (make, patch and git from apt, the Python packages from the project's own pyproject.toml), builds every view and layout from source, prints signoff/pending and runs `make test`. It fails when pytest, the ring check, the well check or `signoff run` fails, and prints the wall time of each step. It passes with an empty HOME.
+`.ci/run` installs what is missing (make, patch and git from apt, the Python packages from the project's own pyproject.toml), builds every view, layout and device table from source, prints signoff/pending and runs `make test`. It fails when pytest, the ring check, the well check or `signoff run` fails, and prints the wall time of each step. It passes with an empty HOME.
 
 The times below come from `.ci/run` on a clean clone, held to 2 cores with `taskset -c 0,1` and run with an empty HOME. The run ended with SIGNOFF OPEN, because the rows of signoff/pending are still open. Its lock check had nothing to compare, because no locked specification lay beside the clone; in the project's own checkout it passes.
 
