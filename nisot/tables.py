@@ -86,6 +86,19 @@ class Table:
         values = np.einsum("i,j,k,ijkv->v", picks[0][1], picks[1][1], picks[2][1], block)
         return np.exp(values) if quantity == "ibulk" else values
 
+    def plane(self, quantity, length_um, temp_c, vsb):
+        """The quantity over the whole VDS by VGS grid, interpolated in temperature and body bias."""
+        if quantity not in QUANTITIES:
+            raise NisotError(f"no quantity '{quantity}' in the tables (known: {', '.join(QUANTITIES)})")
+        block = self.data[quantity][self._length_index(length_um)]
+        temps, temp_weights = _lagrange(self.axes["temp_c"], temp_c, "temp_c")
+        biases, bias_weights = _lagrange(self.axes["vsb"], vsb, "vsb")
+        block = block[temps, biases].astype(np.float64)
+        if quantity == "ibulk":
+            block = np.log(np.maximum(block, IBULK_FLOOR))
+        values = np.einsum("i,j,ijdv->dv", temp_weights, bias_weights, block)
+        return np.exp(values) if quantity == "ibulk" else values
+
     def _spline(self, quantity, length_um, temp_c, vsb, vds):
         values = self.curve(quantity, length_um, temp_c, vsb, vds)
         if quantity == "ibulk":

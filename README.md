@@ -21,6 +21,7 @@ The mirror is the cascode mirror of "Quad configuration for improved thermal des
 | KLayout | the kit's DRC deck |
 | `signoff` | the project's sign-off |
 | Python 3.11 with numpy and scipy | the tool itself |
+| matplotlib (the optional extra `plot`) | the figures of doc/characterisation.md, made by doc/characterisation_plots.py |
 
 The sky130A kit must lie under `$PDK_ROOT`. `signoff run signoff/nisot.toml` runs the kit's DRC, LVS, extraction and the project's benches on the extracted netlists at every corner, and holds each figure against the locked specification table. Its last line is the verdict, and only SIGNOFF PASS means that the block is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
@@ -50,14 +51,17 @@ signoff/pending lists every row that is not met yet and every part of the requir
 
 `.ci/run` installs what is missing (make, patch and git from apt, the Python packages from the project's own pyproject.toml), builds every view, layout and device table from source, prints signoff/pending and runs `make test`. It fails when pytest, the ring check, the well check or `signoff run` fails, and prints the wall time of each step. It passes with an empty HOME.
 
-The times below come from `.ci/run` on a clean clone, held to 2 cores with `taskset -c 0,1` and run with an empty HOME. The run ended with SIGNOFF OPEN, because the rows of signoff/pending are still open. Its lock check had nothing to compare, because no locked specification lay beside the clone; in the project's own checkout it passes.
+The times below come from `.ci/run` on a clean clone of commit 012b861, held to 2 cores with `taskset -c 0,1` and run with an empty HOME. The run ended with SIGNOFF OPEN, because the rows of signoff/pending are still open. The clone lay beside the locked specification, so its lock check compared the copy with the lock and passed.
 
 | step | wall time (2 cores) |
 |---|---|
-| install (packages already in pip's cache) | 7 s |
-| views | 0 s |
+| install (packages already in pip's cache) | 14 s |
+| views | 1 s |
 | layout | 1 s |
+| tables: `nisot characterise`, ten ngspice processes two at a time | 328 s |
 | pending | 0 s |
-| test: views, layout, pytest (12 s), ring check, `signoff run` (97 s) | 109 s |
+| test: views, layout, pytest (49 s), ring and well checks, `signoff run` (276 s, of which spec 154 s and faults 121 s) | 329 s |
+
+The whole run took 11.2 minutes. Two earlier runs of `nisot characterise` alone on the same 2 cores took 225 s and 334 s, so the tables step varies by about a third from run to run on this machine. Its limit is 6 minutes on 2 cores.
 
 Every package that the requirements name is served, so no stand-in is used. The KLayout Python module comes from pip as the package `klayout`.
