@@ -59,6 +59,16 @@ def _characterise(arguments):
     characterise.characterise(arguments.out, arguments.devices, arguments.corners, arguments.width, temps, arguments.jobs)
 
 
+def _size(arguments):
+    from . import sizing
+    return sizing.command(arguments)
+
+
+def _proof(arguments):
+    from . import proof
+    return proof.command(arguments)
+
+
 def _summary(arguments):
     from . import summary
     for folder in arguments.folders:
@@ -119,6 +129,21 @@ def main(argv=None):
     check.add_argument("--work", default="build/twotemp", help="run folders, one a corner")
     check.add_argument("--corners", nargs="+", default=["tt", "ff", "ss", "sf", "fs"])
     check.set_defaults(run=_twotemp)
+
+    size = commands.add_parser("size", help="size the quad mirror on the device tables and write the design file")
+    size.add_argument("--tables", default="build/tables", help="folder written by nisot characterise")
+    size.add_argument("--limits", default="signoff/nisot.limits.toml", help="the specification table")
+    size.add_argument("--out", default=DEFAULT_DESIGN, help="design file to write")
+    size.add_argument("--report", default="doc/sizing.md", help="report of every prediction beside its limit")
+    size.set_defaults(run=_size)
+
+    check = commands.add_parser("proof", help="every prediction of the model held against ngspice")
+    check.add_argument("--tables", default="build/tables", help="folder written by nisot characterise")
+    check.add_argument("--design", default=DEFAULT_DESIGN)
+    check.add_argument("--netlist", default="netlist/cascode_quad.spice")
+    check.add_argument("--work", default="build/proof", help="run folders, one a corner")
+    check.add_argument("--only", nargs="+", help="kinds of prediction to hold, all of them by default")
+    check.set_defaults(run=_proof)
 
     arguments = parser.parse_args(argv)
     try:

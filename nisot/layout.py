@@ -559,6 +559,18 @@ def bounding_box(mirror):
     return draw(mirror)[1]
 
 
+def centroids(mirror):
+    """Channel centre in um of each device of the mirror, named as in the model (1, 1p, 2, 2p, 3, 4)."""
+    drawing, _ = draw(mirror)
+    names = {"M1": "1", "M1p": "1p", "M2": "2", "M2p": "2p", "M3": "3", "M4": "4"}
+    found = {}
+    for _, name, orientation, x, y in drawing.cells:
+        if name in names:
+            drop = DIFF_DROP if orientation == 0 else -DIFF_DROP
+            found[names[name]] = (x, y - drop)
+    return found
+
+
 def write_layout(mirror, root):
     text, _ = layout_text(mirror)
     return files.write_text(Path(root, "layout", f"{mirror.cell}.tcl"), text)

@@ -9,7 +9,7 @@ Every transistor of `cascode_quad` is a `sky130_fd_pr__nfet_g5v0d10v5` built fro
 | L | 1, 2, 5, 10 and 20 um |
 | W | 10 um, one finger |
 | VGS | 0.3 V to 2.6 V in steps of 10 mV |
-| VDS | 0.1 V to 1.0 V in steps of 0.1 V, then 1.5, 2.0 and 2.5 V, then 3.0 V to 5.5 V in steps of 0.1 V |
+| VDS | 5, 10, 20 and 50 mV, 0.1 V to 1.0 V in steps of 0.15 V, then 1.5, 2.0 and 2.5 V, then 3.0 V to 5.5 V in steps of 0.1 V |
 | VSB | 0, 0.5, 1.0 and 1.5 V |
 | temperature | -60 °C to 150 °C in steps of 15 °C |
 
@@ -30,7 +30,7 @@ Note that both currents are terminal currents:
 
 `Table.at` returns one quantity at one bias. Along temperature, body bias and drain voltage it uses a cubic through the four nearest grid points, and along VGS a cubic spline through the whole axis. The bulk current is interpolated in its logarithm, with a floor of 1e-18 A. Only the five table lengths are accepted, and every request outside the grid is refused with an error rather than extrapolated. `Table.vgs_at` inverts the spline of `id` at a given current, and `Table.gm_over_id` evaluates gm at that VGS.
 
-Between 1 V and 3 V the drain axis has only three points, so the bulk current, which rises by one to two decades for each 0.5 V there, is interpolated coarsely in that range.
+Between 1 V and 3 V the drain axis has only three points, so the bulk current, which rises by one to two decades for each 0.5 V there, is interpolated coarsely in that range. The four points under 0.1 V let the mirror model follow device 4 into deep triode, where it sits with 10 mV to 20 mV across it at the compliance edge of the mirror.
 
 ## Alpha
 
