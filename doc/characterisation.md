@@ -44,7 +44,7 @@ For the cascode at `tt`, 27 °C and VDS = 3 V, the fit gives first = -0.873 mV/K
 
 ## Hand checks
 
-tests/test_handchecks.py compares one point of each kind of figure with a hand calculation or with a second simulation. Every ngspice run of the file is batched into one process at `tt`, and each model parameter is printed by `showmod` from an instance of the same L and W as the table point. All points are at 27 °C and VSB = 0. The test reads the tables from the folder in `NISOT_TABLES` (by default build/tables) and fails when a table is missing. The values below are from a run on the `tt` nfet table that `nisot characterise` wrote on commit 2ddaf69.
+tests/test_handchecks.py compares one point of each kind of figure with a hand calculation or with a second simulation. Every ngspice run of the file is batched into one process at `tt`, and each model parameter is printed by `showmod` from an instance of the same L and W as the table point. All points are at 27 °C and VSB = 0. The test reads the tables from the folder in `NISOT_TABLES` (by default build/tables) and fails when a table is missing. The values below are from a run on the `tt` nfet table that `nisot characterise` wrote on commit dbbad6c.
 
 | figure | point | table | hand or second simulation | difference | tolerance |
 |---|---|---|---|---|---|
@@ -64,7 +64,7 @@ Every tolerance catches a factor of 2 in the figure, and the alpha check also ca
 
 ## Figures
 
-The figures and the two tables below were made by `python3 doc/characterisation_plots.py`, which reads a tables folder (by default build/tables) and writes the PNG files of doc/figures. The PNG files are generated, so the script is rerun after the tables change. The figures and tables of this note come from the tables that `nisot characterise` wrote on commit 2ddaf69, at the corner named with each. The temperatures -40 °C and 125 °C lie between grid points and are interpolated.
+The figures and the two tables below were made by `python3 doc/characterisation_plots.py`, which reads a tables folder (by default build/tables) and writes the PNG files of doc/figures. The PNG files are generated, so the script is rerun after the tables change. The figures and tables of this note come from the tables that `nisot characterise` wrote on commit dbbad6c, at the corner named with each. The temperatures -40 °C and 125 °C lie between grid points and are interpolated.
 
 ![gm/ID against ID/W](figures/gm_over_id.png)
 
