@@ -181,9 +181,14 @@ class Model:
         """V(mid) for every Vout by bisection, since device 2 rises and device 4 falls as V(mid) rises."""
         upper = surface["4"]
         if self.substrate_bodies:
-            estimate = self._mid_plain(surface, offsets, halves, cascodes, bias_v, iin_v, vout, upper, None)[0]
-            upper = self.surface(point.corner, "4", temps["4"], float(np.nanmedian(estimate)))
-            return self._mid_plain(surface, offsets, halves, cascodes, bias_v, iin_v, vout, upper, True)
+            # Without its body effect 4 would put V(mid) about 0.4 V above V(bias), off the tables'
+            # VSB axis, so the body bias of 4 starts at V(bias), where 2 holds V(mid).
+            mid = bias_v
+            for _ in range(2):
+                upper = self.surface(point.corner, "4", temps["4"], mid)
+                mid_v, iout = self._mid_plain(surface, offsets, halves, cascodes, bias_v, iin_v, vout, upper, True)
+                mid = float(np.nanmedian(mid_v))
+            return mid_v, iout
         return self._mid_plain(surface, offsets, halves, cascodes, bias_v, iin_v, vout, upper, None)
 
     @staticmethod

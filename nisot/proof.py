@@ -1,0 +1,603 @@
+import math
+import re
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from . import design, files, mirror, mismatch, rawfile, spice
+from .errors import NisotError
+from .mirror import DEVICES, Point
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "dc.sp"
+SUBSTRATE_CASE = ROOT / "tests" / "cases" / "cascode_quad_substrate_body.spice"
+
+KINDS = ("rout", "compliance", "iin", "systematic", "substrate_rout", "sigma", "sensitivity", "uniform")
+SWEPT = {"rout", "compliance", "systematic"}
+SPICED = SWEPT | {"iin", "sensitivity", "uniform"}
+SUPPLIES_V = (3.0, 5.5)
+POINTS = tuple(Point(corner, temp, vdd) for corner, temp in
+               (("tt", 27.0), ("fs", -40.0), ("sf", 125.0), ("ss", -40.0), ("ff", 125.0)) for vdd in SUPPLIES_V)
+SUBSTRATE_POINT = Point("sf", 125.0, 5.5)
+SIGMA_POINT = Point("tt", -40.0, 5.5)
+SEED = 1
+
+# TOLERANCES
+ROUT_TOLERANCE = 0.25
+COMPLIANCE_TOLERANCE_V = 0.15
+IIN_TOLERANCE_V = 0.030
+SYSTEMATIC_TOLERANCE = 0.25
+SUBSTRATE_ROUT_TOLERANCE = 0.10
+SIGMA_TOLERANCE = 0.30
+SENSITIVITY_TOLERANCE = 0.20
+UNIFORM_TOLERANCE = 0.20
+
+# WHERE THE ROWS ARE TAKEN
+SECANT_V = 0.1
+ENTRY_ERROR_PCT = 0.5       # below the window, on the way into compliance
+SUBSTRATE_SPAN_V = (5.4, 5.5)
+STEP_C = 5.0                # sensitivity rows
+UNIFORM_STEP_C = 1.0
+
+INSTANCES = {name: f"xm{name}" for name in DEVICES}
+GROUPS = {"1": ("1", "1p"), "2": ("2", "2p"), "3": ("3",), "4": ("4",)}
+OFFSET_CELL = "proof_offsets"
+SUBSTRATE_CELL = "proof_substrate"
+
+# The cascode rows move Iout by about 1e-9 A in 20 uA, so the offset runs use tight tolerances. An
+# abstol of 1e-18 A stops the sf deck from converging (singular matrix at iin), so 1e-15 A is used.
+# The sweeps go back to the defaults, so the bench figures are made as the bench makes them.
+TIGHT = "option reltol=1e-9 abstol=1e-15 vntol=1e-12"
+DEFAULT = "option reltol=1e-3 abstol=1e-12 vntol=1e-6"
+
+
+# ROWS
+def _number(value):
+    return f"{value:.0f}" if 1e4 <= abs(value) < 1e7 else f"{value:.4g}"
+
+
+@dataclass(frozen=True)
+class Row:
+    kind: str
+    point: Point
+    what: str
+    model: float
+    reference: float        # ngspice, or the large-signal solve for the uniform rows
+    unit: str
+    tolerance: float        # a fraction of the reference, or in the unit where absolute
+    absolute: bool = False
+    signed: bool = False    # the model must also have the sign of the reference
+    error: str = ""         # why the model gave no figure
+
+    @property
+    def passed(self):
+        if self.error or not (math.isfinite(self.model) and math.isfinite(self.reference)):
+            return False
+        if self.signed and self.model * self.reference <= 0:
+            return False
+        limit = self.tolerance if self.absolute else self.tolerance * abs(self.reference)
+        return abs(self.model - self.reference) <= limit
+
+    @property
+    def verdict(self):
+        return "holds" if self.passed else "misses"
+
+    @property
+    def name(self):
+        return " ".join(part for part in (self.point.label, self.kind, self.what) if part)
+
+    def limit(self):
+        text = f"{self.tolerance:g} {self.unit}" if self.absolute else f"{100 * self.tolerance:g} %"
+        return text + (", same sign" if self.signed else "")
+
+    def line(self):
+        if self.error:
+            return f"{self.name} misses: the model gives no figure ({self.error})"
+        return (f"{self.name} {self.verdict}: model {_number(self.model)} {self.unit}, reference "
+                f"{_number(self.reference)} {self.unit}, tolerance {self.limit()}")
+
+
+def held(kind, point, what, predict, reference, unit, tolerance, **options):
+    """A row with the model figure from predict; a model that cannot give one makes the row miss."""
+    try:
+        return Row(kind, point, what, float(predict()), reference, unit, tolerance, **options)
+    except NisotError as failure:
+        return Row(kind, point, what, math.nan, reference, unit, tolerance, error=str(failure), **options)
+
+
+def report(rows):
+    failed = [row for row in rows if not row.passed]
+    lines = ["| kind | point | figure | model | reference | tolerance | verdict |", "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        lines.append(f"| {row.kind} | {row.point.label} | {row.what} | {_number(row.model)} {row.unit} | "
+                     f"{_number(row.reference)} {row.unit} | {row.limit()} | {row.verdict} |")
+    lines.append("")
+    lines += [row.line() for row in failed]
+    verdict = "PASS" if rows and not failed else "FAIL"
+    lines.append(f"proof: {verdict}, {len(rows) - len(failed)} of {len(rows)} rows hold")
+    return "\n".join(lines)
+
+
+# NETLIST
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    nodes: tuple        # drain, gate, source, body
+    model: str
+    params: dict
+
+
+_PARAM = re.compile(r"(\w+)\s*=\s*('[^']*'|\{[^}]*\}|[^\s'{}=]+)")
+
+
+def _logical_lines(text):
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NisotError(f"netlist line {number} continues no line: {raw!r}")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subckt(netlist_text, cell):
+    """Pins and body lines of one subckt, with continuation lines joined."""
+    pins, body = None, []
+    for line in _logical_lines(netlist_text):
+        words = line.split()
+        keyword = words[0].lower()
+        if pins is None:
+            if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+                pins = tuple(word for word in words[2:] if "=" not in word)
+        elif keyword == ".ends":
+            return pins, body
+        else:
+            body.append(line)
+    if pins is None:
+        raise NisotError(f"the netlist holds no subckt {cell}")
+    raise NisotError(f"subckt {cell} has no .ends")
+
+
+def instance(line):
+    """A transistor line: name, drain, gate, source, body, model and parameters."""
+    found = re.match(r"((?:\S+\s+){5}[^\s=]+)(?=\s|$)(.*)$", line)
+    rest = found[2] if found else ""
+    if not found or "=" in found[1] or _PARAM.sub("", rest).strip() or line.count("'") % 2:
+        raise NisotError(f"netlist line is not a transistor with four nodes, a model and parameters: {line!r}")
+    words = found[1].split()
+    params = {match[1].lower(): match[2] for match in _PARAM.finditer(rest)}
+    return Instance(words[0], tuple(words[1:5]), words[5], params)
+
+
+def instances(netlist_text, cell):
+    """Every transistor of a subckt by its lower-case name."""
+    _, body = subckt(netlist_text, cell)
+    return {line.split()[0].lower(): instance(line) for line in body if line[0].lower() in "xm"}
+
+
+def offset_gates(netlist_text, cell, names, new_cell):
+    """A copy of subckt cell named new_cell with the gate of each named instance behind a source.
+
+    The source voffset_NAME runs from the gate net to the new node gate_NAME, so V(gate) = V(net) -
+    offset. It is written at 0 V and set with alter v.XINSTANCE.voffset_NAME.
+    """
+    pins, body = subckt(netlist_text, cell)
+    wanted = {name.lower() for name in names}
+    lines = [f".subckt {new_cell} {' '.join(pins)}"]
+    for line in body:
+        name = line.split()[0].lower()
+        if name in wanted:
+            device = instance(line)
+            gate = f"gate_{name}"
+            lines.append(f"voffset_{name} {device.nodes[1]} {gate} dc 0")
+            words = line.split()
+            words[2] = gate
+            line = " ".join(words)
+            wanted.discard(name)
+        lines.append(line)
+    if wanted:
+        raise NisotError(f"subckt {cell} has no instance {', '.join(sorted(wanted))}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def renamed(netlist_text, cell, new_cell):
+    pins, body = subckt(netlist_text, cell)
+    return "\n".join([f".subckt {new_cell} {' '.join(pins)}", *body, ".ends"]) + "\n"
+
+
+def substrate_mirror(netlist_text, cell, like):
+    """A design with the sizes of the substrate-body case, at the current and finger width of like."""
+    found = instances(netlist_text, cell)
+    sizes = {}
+    for part, name in (("half", "xm1"), ("cascode", "xm3")):
+        if name not in found:
+            raise NisotError(f"the substrate-body case has no instance {name}")
+        params = found[name].params
+        try:
+            width, length, fingers = (float(params[key]) for key in ("w", "l", "nf"))
+        except (KeyError, ValueError):
+            raise NisotError(f"{name} of the substrate-body case gives no plain W, L and nf") from None
+        if abs(width / fingers - like.finger_w_um) > 1e-9:
+            raise NisotError(f"{name} of the substrate-body case has {width / fingers:g} um fingers, "
+                             f"the tables {like.finger_w_um:g} um")
+        sizes[part] = design.Device(width, length, int(fingers))
+    return design.Mirror(cell, like.iin_ua, like.finger_w_um, sizes["half"], sizes["cascode"], SUBSTRATE_CASE.name)
+
+
+# DECKS
+def _tag(vdd):
+    return f"{vdd:.1f}".replace(".", "v")
+
+
+def bench_code(bench_text, tag):
+    """Control lines of the dc bench after its run, each printed figure renamed with the tag."""
+    lines = bench_text.splitlines()
+    try:
+        start = next(index for index, line in enumerate(lines) if line.strip().lower() == "run") + 1
+        end = next(index for index, line in enumerate(lines) if line.strip().lower() == ".endc")
+    except StopIteration:
+        raise NisotError("the dc bench has no run line and .endc in its control block") from None
+    code = []
+    for line in lines[start:end]:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == "print":
+            code += [f"let {words[1]}_{tag} = {words[1]}", f"print {words[1]}_{tag}"]
+        else:
+            code.append(line)
+    if f"print compliance_v_{tag}" not in code:
+        raise NisotError("the dc bench prints no compliance_v")
+    return code
+
+
+def corner_deck(netlist_text, mirror_design, temp_c, kinds, bench_text, substrate_text=None, supplies=SUPPLIES_V):
+    """Every run of one corner: the operating point, sweeps with the bench's figures and the offset runs.
+
+    The gate offsets are left as {offset_DEVICE_plus_TAG} placeholders for fill_offsets.
+    """
+    cell = mirror_design.cell
+    iin = f"{mirror_design.iin_ua:g}u"
+    below = mirror.OUTPUT_BELOW_VDD
+    lines = [f"proof of the mirror model at {temp_c:g} degC", netlist_text.strip()]
+    if "sensitivity" in kinds:
+        lines.append(offset_gates(netlist_text, cell, INSTANCES.values(), OFFSET_CELL))
+    if substrate_text:
+        lines.append(renamed(substrate_text, cell, SUBSTRATE_CELL))
+    lines += [f".param iin_ua={mirror_design.iin_ua:g}", ".csparam iin_ua={iin_ua}", "",
+              f"vdd vdd 0 {supplies[0]:g}", f"iin vdd iin {iin}", "vout iout 0 0", f"xdut iin iout vdd 0 {cell}"]
+    if "sensitivity" in kinds:
+        lines += [f"iinoffset vdd offset_iin {iin}", "voutoffset offset_iout 0 0",
+                  f"xoffset offset_iin offset_iout vdd 0 {OFFSET_CELL}"]
+    if substrate_text:
+        lines += [f"iinsubstrate vdd substrate_iin {iin}", "voutsubstrate substrate_iout 0 0",
+                  f"xsubstrate substrate_iin substrate_iout vdd 0 {SUBSTRATE_CELL}"]
+    lines += ["", ".control", "option numdgt=12", f"option temp={temp_c:g}"]
+
+    for vdd in supplies:
+        tag = _tag(vdd)
+        lines += ["", f"* VDD = {vdd:g} V", f"alter vdd dc = {vdd:g}", f"alter vout dc = {vdd - below:g}"]
+        if "iin" in kinds:
+            lines += ["op", f"let iin_v_{tag} = v(iin)", f"print iin_v_{tag}"]
+        if kinds & SWEPT:
+            lines += [f"dc vout 0 {vdd:g} {mirror.SWEEP_STEP_V:g}", f"write sweep_{tag}.raw v(iout) i(vout)"]
+            lines += bench_code(bench_text, tag)
+        if "uniform" in kinds:
+            lines.append(TIGHT)
+            for sign, word in ((1, "plus"), (-1, "minus")):
+                name = f"uniform_iout_{word}_{tag}"
+                lines += [f"option temp={temp_c + sign * UNIFORM_STEP_C:g}", "op", f"let {name} = -i(vout)", f"print {name}"]
+            lines += [f"option temp={temp_c:g}", DEFAULT]
+        if "sensitivity" in kinds:
+            lines += [f"alter voutoffset dc = {vdd - below:g}", TIGHT]
+            for group, members in GROUPS.items():
+                for sign in ("plus", "minus"):
+                    for device in members:
+                        lines.append(f"alter v.xoffset.voffset_{INSTANCES[device]} dc = {{offset_{device}_{sign}_{tag}}}")
+                    name = f"offset_iout_{group}_{sign}_{tag}"
+                    lines += ["op", f"let {name} = -i(voutoffset)", f"print {name}"]
+                for device in members:
+                    lines.append(f"alter v.xoffset.voffset_{INSTANCES[device]} dc = 0")
+            lines.append(DEFAULT)
+    if substrate_text:
+        vdd = SUBSTRATE_POINT.vdd
+        lines += ["", "* SUBSTRATE-BODY VARIANT", f"alter vdd dc = {vdd:g}",
+                  f"dc voutsubstrate 0 {vdd:g} {mirror.SWEEP_STEP_V:g}",
+                  "write substrate.raw v(substrate_iout) i(voutsubstrate)"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def fill_offsets(deck_text, offsets):
+    """Puts a value into every offset placeholder of a deck; a placeholder without one is an error."""
+    def value(match):
+        if match[1] not in offsets:
+            raise NisotError(f"no value for {match[1]} in the proof deck")
+        return f"{offsets[match[1]]:.12e}"
+    return re.sub(r"\{(offset_\w+)\}", value, deck_text)
+
+
+def mismatch_deck(netlist_text, mirror_design, vout, samples=mismatch.PAIRS):
+    """Instances of the cell, each with its own input source and its output held at vout."""
+    cell = mirror_design.cell
+    iin = mirror_design.iin_ua * 1e-6
+    lines = ["mismatch of the mirror error, one instance a sample", netlist_text.strip(), "", "vdd vdd 0 {vdd}"]
+    for sample in range(samples):
+        lines += [f"iin{sample} vdd in{sample} {iin:g}", f"vout{sample} out{sample} 0 {vout:g}",
+                  f"x{sample} in{sample} out{sample} vdd 0 {cell}"]
+    lines += [".control", "option numdgt=12", "op"]
+    for sample in range(samples):
+        lines += [f"let sample_error_{sample} = 100 * (-i(vout{sample}) - {iin:g}) / {iin:g}",
+                  f"print sample_error_{sample}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# READING BACK
+def figure(figures, name):
+    if name not in figures or not math.isfinite(figures[name]):
+        raise NisotError(f"the proof deck printed no {name}")
+    return figures[name]
+
+
+def check_temps(log, temp_c, where, steps=(0.0,)):
+    """ngspice reports the temperature of every analysis, which shows that option temp took."""
+    found = [float(value) for value in re.findall(r"^Doing analysis at TEMP = (\S+)", log, re.M)]
+    allowed = [temp_c + step for step in steps]
+    if not found or any(min(abs(value - temp) for temp in allowed) > 1e-6 for value in found):
+        raise NisotError(f"{where}: the log shows analyses at {sorted(set(found))} degC, not {temp_c:g} degC")
+    missing = [temp for temp in allowed if min(abs(value - temp) for value in found) > 1e-6]
+    if missing:
+        raise NisotError(f"{where}: the log shows no analysis at {', '.join(f'{temp:g}' for temp in missing)} degC")
+
+
+@dataclass(frozen=True)
+class Sweep:
+    vout: np.ndarray
+    iout: np.ndarray
+
+    def at(self, vout):
+        index = int(np.argmin(np.abs(self.vout - vout)))
+        if abs(self.vout[index] - vout) > 1e-6:
+            raise NisotError(f"the sweep has no point at Vout = {vout:g} V")
+        return float(self.iout[index])
+
+    def secant_mohm(self, low, high):
+        change = self.at(high) - self.at(low)
+        if change == 0:
+            raise NisotError(f"Iout does not change from {low:g} V to {high:g} V")
+        return (high - low) / change / 1e6
+
+
+def read_sweep(path, node, source, vdd):
+    path = Path(path)
+    if not path.is_file():
+        raise NisotError(f"ngspice wrote no {path}")
+    plot = rawfile.read(path)[0]
+    vout, iout = plot[f"v({node})"], -plot[f"i({source})"]
+    expected = round(vdd / mirror.SWEEP_STEP_V) + 1
+    if len(vout) != expected or abs(vout[0]) > 1e-9 or abs(vout[-1] - vdd) > 1e-6:
+        raise NisotError(f"{path}: {len(vout)} points from {vout[0]:g} V to {vout[-1]:g} V, "
+                         f"expected {expected} from 0 V to {vdd:g} V")
+    if not np.isfinite(iout).all():
+        raise NisotError(f"{path}: Iout is not a finite number everywhere")
+    return Sweep(vout, iout)
+
+
+# ROWS OF ONE POINT
+class Predictions:
+    """Model figures of one point, each computed once; a failure is kept and raised again."""
+
+    def __init__(self, model, point):
+        self.model = model
+        self.point = point
+        self._found = {}
+
+    def _once(self, key, compute):
+        if key not in self._found:
+            try:
+                self._found[key] = compute()
+            except NisotError as failure:
+                self._found[key] = failure
+        if isinstance(self._found[key], NisotError):
+            raise self._found[key]
+        return self._found[key]
+
+    def dc(self):
+        return self._once("dc", lambda: self.model.dc_figures(self.point))
+
+    def devices(self, vout=None):
+        vout = round(self.point.vdd - mirror.OUTPUT_BELOW_VDD if vout is None else vout, 9)
+        return self._once(("devices", vout), lambda: self.model.small_signal(self.point, vout))
+
+    def iout(self, vout):
+        return float(self.model.solve(self.point, [vout]).iout[0])
+
+
+def entry_vout(sweep, iin, error_pct=ENTRY_ERROR_PCT, window_low=mirror.WINDOW_LOW_V):
+    """Highest Vout below the window where the error reaches error_pct."""
+    errors = 100 * np.abs(sweep.iout - iin) / iin
+    below = np.flatnonzero((sweep.vout < window_low - 1e-9) & (errors >= error_pct))
+    if len(below) == 0:
+        raise NisotError(f"the error stays under {error_pct:g} % below {window_low:g} V")
+    return float(sweep.vout[below.max()])
+
+
+def worst_error_pct(vout, iout, iin, window_low=mirror.WINDOW_LOW_V):
+    inside = np.asarray(vout) >= window_low - 1e-9
+    if not inside.any():
+        raise NisotError(f"no Vout at or above {window_low:g} V")
+    return 100 * float(np.max(np.abs(np.asarray(iout)[inside] - iin))) / iin
+
+
+def point_rows(predictions, kinds, sweep=None, figures=None):
+    point = predictions.point
+    iin = predictions.model.design.iin_ua * 1e-6
+    tag = _tag(point.vdd)
+    rows = []
+    if "rout" in kinds:
+        for vout in (point.vdd - mirror.OUTPUT_BELOW_VDD, point.vdd):
+            high = min(vout + SECANT_V / 2, point.vdd)
+            low, centre = high - SECANT_V, high - SECANT_V / 2
+            rows.append(held("rout", point, f"at {vout:g} V",
+                             lambda centre=centre: mirror.rout(predictions.devices(centre)) / 1e6,
+                             sweep.secant_mohm(low, high), "MOhm", ROUT_TOLERANCE))
+    if "compliance" in kinds:
+        rows.append(held("compliance", point, "", lambda: predictions.dc()["compliance_v"],
+                         figure(figures, f"compliance_v_{tag}"), "V", COMPLIANCE_TOLERANCE_V, absolute=True))
+    if "iin" in kinds:
+        rows.append(held("iin", point, "", lambda: predictions.dc()["iin_v"],
+                         figure(figures, f"iin_v_{tag}"), "V", IIN_TOLERANCE_V, absolute=True))
+    if "systematic" in kinds:
+        vout = entry_vout(sweep, iin)
+        rows.append(held("systematic", point, f"at {vout:.2f} V", lambda: 100 * (predictions.iout(vout) - iin) / iin,
+                         100 * (sweep.at(vout) - iin) / iin, "%", SYSTEMATIC_TOLERANCE))
+    if "sensitivity" in kinds:
+        for group in GROUPS:
+            plus = figure(figures, f"offset_iout_{group}_plus_{tag}")
+            minus = figure(figures, f"offset_iout_{group}_minus_{tag}")
+            rows.append(held("sensitivity", point, f"of device {group}",
+                             lambda group=group: 1e9 * mirror.sensitivities(predictions.devices())[group],
+                             1e9 * (plus - minus) / (2 * STEP_C), "nA/K", SENSITIVITY_TOLERANCE, signed=True))
+    if "uniform" in kinds:
+        plus = figure(figures, f"uniform_iout_plus_{tag}")
+        minus = figure(figures, f"uniform_iout_minus_{tag}")
+        rows.append(held("uniform", point, "dIout/dT, every device stepped",
+                         lambda: 1e12 * mirror.incremental(predictions.devices(),
+                                                           steps={name: 1.0 for name in DEVICES}),
+                         1e12 * (plus - minus) / (2 * UNIFORM_STEP_C), "pA/K", UNIFORM_TOLERANCE, signed=True))
+    return rows
+
+
+def offsets_of(predictions):
+    """Gate offsets of every device at +dT and -dT, named as the placeholders of the deck.
+
+    A point where the model has no small-signal solution gets zero offsets, and its sensitivity
+    rows miss on the model's own error.
+    """
+    tag = _tag(predictions.point.vdd)
+    try:
+        devices = predictions.devices()
+    except NisotError:
+        devices = None
+    found = {}
+    for name in DEVICES:
+        for sign, word in ((1, "plus"), (-1, "minus")):
+            found[f"offset_{name}_{word}_{tag}"] = devices[name].alpha.offset(sign * STEP_C) if devices else 0.0
+    return found
+
+
+def substrate_rows(model, sweep, kinds, point=SUBSTRATE_POINT):
+    iin = model.design.iin_ua * 1e-6
+    rows = []
+    if "systematic" in kinds:
+        window = np.round(np.arange(mirror.WINDOW_LOW_V, point.vdd + 1e-9, mirror.SWEEP_STEP_V), 6)
+        rows.append(held("systematic", point, "worst of the substrate-body variant",
+                         lambda: worst_error_pct(window, model.solve(point, window).iout, iin),
+                         worst_error_pct(sweep.vout, sweep.iout, iin), "%", SYSTEMATIC_TOLERANCE))
+    if "substrate_rout" in kinds:
+        low, high = SUBSTRATE_SPAN_V
+        span = np.round(np.arange(low, high + 1e-9, mirror.SWEEP_STEP_V), 6)
+
+        def predict():
+            solution = model.solve(point, span)
+            return mirror.least_rout(solution.vout, solution.iout)
+
+        rows.append(held("substrate_rout", point, f"least from {low:g} V to {high:g} V", predict,
+                         sweep.secant_mohm(low, high), "MOhm", SUBSTRATE_ROUT_TOLERANCE))
+    return rows
+
+
+def sigma_row(model, mirror_design, netlist_text, folder, seed=SEED, point=SIGMA_POINT):
+    vout = point.vdd - mirror.OUTPUT_BELOW_VDD
+    header = spice.header(spice.corner(point.corner, vdd=point.vdd, temp=point.temp_c), seed=seed)
+    log = spice.run(spice.with_header(mismatch_deck(netlist_text, mirror_design, vout), header), folder)
+    check_temps(log, point.temp_c, "the mismatch deck")
+    figures = spice.figures(log)
+    errors = [figure(figures, f"sample_error_{sample}") for sample in range(mismatch.PAIRS)]
+    return held("sigma", point, f"of {mismatch.PAIRS} samples", lambda: mirror.mismatch(model, point)["sigma_pct"],
+                mismatch.pair_sigma(errors), "%", SIGMA_TOLERANCE)
+
+
+# RUN
+def kinds_of(only):
+    if not only:
+        return set(KINDS)
+    unknown = sorted(set(only) - set(KINDS))
+    if unknown:
+        raise NisotError(f"no proof row of kind {', '.join(unknown)} (kinds: {', '.join(KINDS)})")
+    return set(only)
+
+
+def _read(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise NisotError(f"{what} {path} not found")
+    return path.read_text()
+
+
+def run(tables_folder, design_path, netlist_path, work, only=None, substrate_path=SUBSTRATE_CASE, bench_path=BENCH):
+    """Every row of the proof; one ngspice process a corner, and one for the mismatch samples."""
+    kinds = kinds_of(only)
+    mirror_design = design.load(design_path)
+    netlist_text = _read(netlist_path, "netlist")
+    instances(netlist_text, mirror_design.cell)
+    bench_text = _read(bench_path, "dc bench") if kinds & SWEPT else ""
+    variant = kinds & {"systematic", "substrate_rout"}
+    substrate_text = _read(substrate_path, "substrate-body case") if variant else None
+    work = Path(work)
+
+    corners = list(dict.fromkeys(point.corner for point in POINTS))
+    if not kinds - {"sigma"}:
+        corners = [SIGMA_POINT.corner]
+    model = mirror.load(mirror_design, tables_folder, corners)
+    rows = []
+    for corner in corners:
+        points = [point for point in POINTS if point.corner == corner]
+        temp_c = points[0].temp_c
+        predictions = {point: Predictions(model, point) for point in points}
+        spiced = kinds & SPICED
+        with_variant = substrate_text if variant and corner == SUBSTRATE_POINT.corner else None
+        figures, sweeps = {}, {}
+        if spiced or with_variant:
+            deck = corner_deck(netlist_text, mirror_design, temp_c, spiced, bench_text, with_variant)
+            if "sensitivity" in spiced:
+                offsets = {}
+                for point in points:
+                    offsets |= offsets_of(predictions[point])
+                deck = fill_offsets(deck, offsets)
+            folder = work / corner
+
+            # A sweep left by an earlier run must not stand in for one that this run failed to write
+            for stale in folder.glob("*.raw"):
+                stale.unlink()
+            log = spice.run(spice.with_header(deck, spice.header(spice.corner(corner, temp=temp_c))), folder)
+            steps = (0.0, UNIFORM_STEP_C, -UNIFORM_STEP_C) if "uniform" in spiced else (0.0,)
+            check_temps(log, temp_c, f"the {corner} proof deck", steps)
+            figures = spice.figures(log)
+            if spiced & SWEPT:
+                for point in points:
+                    sweeps[point.vdd] = read_sweep(folder / f"sweep_{_tag(point.vdd)}.raw", "iout", "vout", point.vdd)
+        for point in points:
+            rows += point_rows(predictions[point], kinds - {"substrate_rout", "sigma"}, sweeps.get(point.vdd), figures)
+        if with_variant:
+            sweep = read_sweep(work / corner / "substrate.raw", "substrate_iout", "voutsubstrate", SUBSTRATE_POINT.vdd)
+            sizes = substrate_mirror(with_variant, mirror_design.cell, mirror_design)
+            rows += substrate_rows(mirror.Model(sizes, {corner: model.table(corner)}, substrate_bodies=True), sweep, kinds)
+
+    if "sigma" in kinds:
+        rows.append(sigma_row(model, mirror_design, netlist_text, work / "mismatch"))
+    return rows
+
+
+def command(arguments):
+    rows = run(arguments.tables, arguments.design, arguments.netlist, arguments.work, arguments.only)
+    text = report(rows)
+    print(text)
+    files.write_text(Path(arguments.work) / "report.md", text + "\n")
+    return 0 if rows and all(row.passed for row in rows) else 1
