@@ -403,8 +403,10 @@ def _cascodes(drawing, shapes, slots, quad):
         drains, sources = strips[0::2], strips[1::2]
         for strip in sources:
             _extend(drawing, strip, row_y + shape.diff_low + STRIP_OVERLAP, rail)
+        # With an even finger count the outer strip on the right is a drain too, and the bar covers it
+        # as it covers the left one, so that a diode's drain joins its gate on both sides.
         bar_left = min(drains[0], x + shape.gates()[0] - shape.length / 2) - STRIP_HALF
-        bar_right = x + shape.gates()[-1] + shape.length / 2 - GATE_STRIP_INSET
+        bar_right = max(drains[-1] + STRIP_HALF, x + shape.gates()[-1] + shape.length / 2 - GATE_STRIP_INSET)
         drawing.rect("metal1", bar_left, gate_low, bar_right, iin_track[1])
         iin_x += [bar_left, bar_right]
         if slot.drain == "iin":
