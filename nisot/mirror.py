@@ -106,7 +106,7 @@ class Model:
     design: object
     tables: dict                        # corner -> Table
     substrate_bodies: bool = False      # cascodes with their bodies on vss, the variant that DR1 rejected
-    _surfaces: dict = field(default_factory=dict)
+    surfaces: object = field(default_factory=dict)      # cache keyed by (corner, L, temperature, VSB), may be shared
 
     def __post_init__(self):
         for corner, table in self.tables.items():
@@ -127,9 +127,9 @@ class Model:
     def surface(self, corner, device, temp_c, vsb=0.0):
         size = self.size(device)
         key = (corner, size.l_um, round(temp_c, 9), round(vsb, 6))
-        if key not in self._surfaces:
-            self._surfaces[key] = Surface(self.table(corner), size.l_um, temp_c, vsb)
-        return self._surfaces[key]
+        if key not in self.surfaces:
+            self.surfaces[key] = Surface(self.table(corner), size.l_um, temp_c, vsb)
+        return self.surfaces[key]
 
     # LARGE SIGNAL
     def solve(self, point, vout, temps=None, offsets=None, partial=False):
@@ -252,8 +252,11 @@ class Model:
         return 0.0
 
     # SMALL SIGNAL
-    def small_signal(self, point, vout=None):
-        """gm, gds, gmbs and alpha of each device at its operating point, all at the run's temperature."""
+    def small_signal(self, point, vout=None, fit_alpha=True):
+        """gm, gds, gmbs and alpha of each device at its operating point, all at the run's temperature.
+
+        Without fit_alpha the devices carry no alpha, which serves gate offsets but no temperature step.
+        """
         vout = point.vdd - OUTPUT_BELOW_VDD if vout is None else vout
         solution = self.solve(point, [vout])
         mid = float(solution.mid_v[0])
@@ -271,7 +274,7 @@ class Model:
             size = self.size(device)
             surface = self.surface(point.corner, device, point.temp_c, vsb)
             gm, gds, gmbs = surface.conductances(vgs, vds)
-            fitted = alpha.fit(table, size.l_um, point.temp_c, vsb, vds, vgs)
+            fitted = alpha.fit(table, size.l_um, point.temp_c, vsb, vds, vgs) if fit_alpha else None
             found[device] = Device(device, size.fingers * gm, size.fingers * gds, size.fingers * gmbs,
                                    fitted, vgs, vds, vsb)
         return found
@@ -327,7 +330,10 @@ def incremental(devices, steps=None, offsets=None, dvout=0.0, substrate_bodies=F
         """Coefficients of the device current on the unknowns, and its constant part."""
         device = devices[name]
         row = np.zeros(4)
-        constant = -device.gm * (device.alpha.first * steps.get(name, 0.0) + offsets.get(name, 0.0))
+        step = steps.get(name, 0.0)
+        if step and device.alpha is None:
+            raise NisotError(f"device {name} carries no alpha for a temperature step")
+        constant = -device.gm * ((device.alpha.first * step if step else 0.0) + offsets.get(name, 0.0))
         for node, weight in ((gate, device.gm), (drain, device.gds), (source, -device.gm - device.gds)):
             if node == "vout":
                 constant += weight * dvout
@@ -377,7 +383,7 @@ def mismatch(model, point):
     """Mean and sigma of (Iout - Iin)/Iin in % at VDD - 0.5 V, and the figure the mismatch row holds."""
     iin = model.design.iin_ua * 1e-6
     vout = point.vdd - OUTPUT_BELOW_VDD
-    devices = model.small_signal(point, vout)
+    devices = model.small_signal(point, vout, fit_alpha=False)
     mean = 100 * (float(model.solve(point, [vout]).iout[0]) - iin) / iin
     variance = 0.0
     for name in DEVICES:
