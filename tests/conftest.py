@@ -10,7 +10,8 @@ DESIGN = ROOT / "designs" / "cascode_quad.toml"
 
 @pytest.fixture
 def design_text():
-    return DESIGN.read_text()
+    """A fixed design text for tests that edit one value; the committed design is generated and moves."""
+    return (ROOT / "tests" / "cases" / "first_cut.toml").read_text()
 
 
 @pytest.fixture
