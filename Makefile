@@ -7,7 +7,7 @@ JOBS ?= 2
 
 build/views/layout/%.tcl: views ;
 
-.PHONY: all views refresh layout tables ringcheck wellcheck twotemp benches summary datasheet test pytest signoff clean
+.PHONY: all views refresh layout tables size proof ringcheck wellcheck twotemp benches summary datasheet test pytest signoff clean
 
 all: views layout tables benches summary
 
@@ -43,6 +43,14 @@ tables: $(TABLES)
 
 $(TABLES) &: nisot/characterise.py nisot/spice.py
 	@start=$$SECONDS; $(PYTHON) -m nisot characterise --out build/tables -j $(JOBS) && echo "characterise took $$((SECONDS - start)) s"
+
+# SIZING
+# Writes the committed design file and its report; run make refresh after it.
+size: tables
+	$(PYTHON) -m nisot size
+
+proof: tables
+	$(PYTHON) -m nisot proof
 
 # The gate offset that stands for a device's own temperature, held against ngspice at two temperatures.
 twotemp: tables

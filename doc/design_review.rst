@@ -35,13 +35,13 @@ The plan was broken by reviewers who got only the requirements and the plan. Eac
      - 200 um² a bottom device at gm/ID near 10 gives 3 sigma of 2.5 % against 2 %.
      - high
      - Mismatch held at -40 °C with a factor of 1.22 on sigma; the first cut uses gm/ID near 5 (doc/first_cut.md).
-     - the 40-pair mismatch deck on the kit's mismatch section at ``tt`` -40 °C 5.5 V against Pelgrom in tests/test_mismatch.py; the mismatch row in ``signoff run``.
-     - pair sigma 0.38 % against 0.42 %; mismatch row met at 1.45 %
+     - the 40-pair mismatch deck against Pelgrom in tests/test_mismatch.py; the sigma row of the proof (doc/model.md), Pelgrom against 40 instances of the cell on the kit's mismatch section at ``tt`` -40 °C 5.5 V; the sizing holds the row with the factor 1.22 (doc/sizing.md); the mismatch row in ``signoff run``.
+     - proof sigma 0.421 % against 0.385 %; mismatch binds the sizing at 1.54 % predicted; the row is met at 1.39 % after extraction
    * - DR5
      - The NMOS extremes of the kit are ``fs`` and ``sf``, not ``ss`` and ``ff``.
      - medium
      - Every row at all five corners; the first cut is sized at ``fs`` -40 °C.
-     - every row at five corners in ``signoff run``; doc/first_cut.md.
+     - every row at five corners in ``signoff run``; ``nisot size`` holds every row at all 30 points of the five corners; the proof at ``fs`` -40 °C and ``sf`` 125 °C.
      - every row met at five corners in ``signoff run signoff/nisot.toml``, except ``gradient`` (no bench yet)
    * - DR6
      - An own mismatch deck on ``tt`` draws no mismatch, so any size passes.
@@ -66,7 +66,7 @@ The plan was broken by reviewers who got only the requirements and the plan. Eac
      - medium
      - VDS every 0.1 V from 3 V to 5.5 V and the bulk current interpolated in its logarithm.
      - the model's least Rout against ngspice on the substrate-body case (mirror model, not built yet).
-     - tables: VDS every 0.1 V from 3 V and the bulk current read in its logarithm (tests/test_tables.py); the Rout comparison is not built
+     - the model's least Rout from 5.4 V to 5.5 V on the substrate-body variant reads 1.106 MOhm against 1.100 MOhm from ngspice at ``sf`` 125 °C (proof row ``substrate_rout``, 10 %)
    * - DR10
      - A 10 °C gradient at 125 °C asks the tables for 140 °C.
      - low
@@ -89,14 +89,14 @@ The plan was broken by reviewers who got only the requirements and the plan. Eac
      - The systematic-error proof could not see a factor of 2 at small figures.
      - low
      - Each prediction is compared where its figure is large, with a relative tolerance.
-     - the proof table of the model report (not built yet).
-     - not built
+     - the proof table of doc/model.md: the error rows are taken at the Vout below the window where ngspice reads 0.5 %, and on the substrate-body variant at 5.5 V where it reads 2.5 %.
+     - 103 of 103 rows hold
    * - DR14
      - The printed equation (1) does not cancel under a uniform temperature.
      - low
      - The project derives the network itself and compares term by term.
-     - doc/model.md and the uniform-dT case of the nodal solve (not built yet).
-     - not built
+     - doc/model.md sets the derived closed form beside the printed equation (1); tests/test_mirror_network.py holds the network to the closed form, and the uniform step to the shift of V(iin) over Rout; the uniform row of the proof holds the real devices against ngspice.
+     - passes; the printed form also carries the opposite sign on every temperature term
    * - DR15
      - A dummy at ``vss`` inside an isolated p-well would be forward biased.
      - medium
@@ -107,8 +107,8 @@ The plan was broken by reviewers who got only the requirements and the plan. Eac
      - ``[[rebuilt]]`` on the design file cannot hold unless the sizing runs again.
      - low
      - The sizing is deterministic, and a test compares its result with the committed design.
-     - that test (sizing, not built yet).
-     - not built
+     - tests/test_sizing.py runs ``nisot size`` and compares its design file with the committed one.
+     - passes
    * - R7.1
      - Capacitance-only extraction leaves wiring resistance out of every dc row. A 256 ohm strap in the source of one half would move Iout by about 1.3 % while the row still reads near 0.01 %.
      - high
@@ -131,8 +131,8 @@ The plan was broken by reviewers who got only the requirements and the plan. Eac
      - At a lower gm/ID the strap escapes the systematic row, and only the mismatch row on the same netlist can see it.
      - medium
      - Every row, the mismatch row included, runs on the rc netlist. The sizing keeps a wiring allowance inside the mean budget.
-     - ``signoff run``; the sizing (not built yet)
-     - rows: done; sizing: not built
+     - ``signoff run``; the sizing holds the systematic error at half its limit, which leaves the rest to the wiring (doc/sizing.md)
+     - done; the extracted netlist reads 0.022 % against the model's 0.0037 %
    * - RC3
      - A gate strap that carries drain current would offset the gates of 2 and 2'.
      - medium

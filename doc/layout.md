@@ -20,7 +20,9 @@ The four quad halves sit in equal slots of 11.4 um, set by a half (L = 10 um, on
 | D3 | `bias`, the source and well of 3 |
 | D4 | `mid`, the source and well of 4 |
 
-The diffusion spacings read from build/layout/cascode_quad.gds with KLayout are 0.82 um between every pair of neighbours in both quad rows, and 0.82 um between each cascode and its two dummies. The cascode row is 36.9 um wide over its n-well ring, so the quad and its guard ring (46.7 um) set the width of the cell.
+The diffusion spacings read from build/layout/cascode_quad.gds with KLayout are 0.82 um between every pair of neighbours in both quad rows, and 0.82 um between each cascode and its two dummies. With the cascodes of 40/2 um (four fingers) from `nisot size`, the cascode row is 41.5 um wide over its n-well ring, so the quad and its guard ring (46.7 um) still set the width of the cell.
+
+With an even finger count the outer strip on the right of a cascode is a drain, as is the one on the left. The gate bar covers both, so the diode 3 joins its drain to its gate on both sides. A layout with four fingers drawn before that rule failed DRC (metal 1 spacing of 0.05 um between the bar and the strip) and LVS (the last finger of 3 with a floating drain).
 
 ## Wells and rings
 
@@ -62,19 +64,21 @@ The schematic therefore needs no change. `vdd` is a port with no device in both 
 
 ## Results
 
-The figures below come from `signoff run signoff/nisot.toml` on commit 1d1c007, after `make views layout`.
+The figures below come from `signoff run signoff/nisot.toml` on commit 5f67e75 (halves 10/10 um, cascodes 40/2 um), after `make views layout`.
 
 | check | result |
 |---|---|
 | Magic DRC, full rules | no error |
 | KLayout DRC, the kit's deck | no error |
-| LVS | 6 devices and 4 ports match, port order as configured; the 18 extracted transistors include the 8 dummies, which LVS drops as shorted dummies, and the three fingers of each cascode |
-| extraction, `parasitics = "rc"` | 190.6 fF and 860 resistors of wiring |
+| LVS | 6 devices and 4 ports match, port order as configured; the extracted transistors include the 8 dummies, which LVS drops as shorted dummies, and the four fingers of each cascode |
+| extraction, `parasitics = "rc"` | 214.7 fF of wiring |
 | rebuilt | the committed layout/cascode_quad.tcl equals a fresh build |
 | `make ringcheck` | 8 substrate gates inside a closed p+ tap ring |
 | `make wellcheck` | 1 deep n-well on the `vdd` pin |
 
-The bounding box drawn by the generator is 46.66 um by 42.50 um (1983 um^2). Sign-off reports `cascode_quad.area_um2` = 2007.5 um^2 from Magic's box, which includes the implant and marker layers, so the stretch row of at most 2500 um^2 is met. The layout before the cascode row had its own pitch was 75.72 um wide and gave 3232.1 um^2. The wiring capacitance fell from 337.4 fF to 190.6 fF with the smaller p-wells.
+The bounding box drawn by the generator is 46.66 um by 42.50 um (1983 um^2). Sign-off reports `cascode_quad.area_um2` = 2007.5 um^2 from Magic's box, which includes the implant and marker layers, so the stretch row of at most 2500 um^2 is met. The layout before the cascode row had its own pitch was 75.72 um wide and gave 3232.1 um^2.
+
+The generator draws every design of the sizing's grid from the design file alone. Six designs besides the sized one were drawn and run through `signoff run signoff/nisot.toml --only drc,lvs`, `make ringcheck` and `make wellcheck`, each clean: halves 10/5 um with cascodes 10/1 um, 10/20 with 60/20, 40/1 with 50/10, 20/2 with 20/5, 30/10 with 30/1, and 10/10 with 60/2 (W of one half, then of one cascode).
 
 The dc rows after extraction came out as before, to three digits (worst systematic error 0.022 %, least Rout 182 MOhm). The mismatch row moved from 1.45 % to 1.11 % (3 sigma at `tt` and -40 °C). The quad's devices and wiring did not change, but the netlists that `signoff extract` writes for the two layouts list their transistors in another order, so each of the 40 fixed seeds falls on other devices. A 40-sample estimate of sigma carries about 11 % of standard error, and the two figures are two draws of it.
 
@@ -82,7 +86,7 @@ The dc rows after extraction came out as before, to three digits (worst systemat
 
 With `parasitics = "rc"` Magic splits every net at the device terminals. A piece is named NET__labelKxtN at a device terminal and NET__labelKxnN inside the wiring, and the node NET itself is where Magic put the net's label. Extraction and LVS still pass, and the pieces per net are `bias` 39, `mid` 32, `vss` 30, `iin` 13, `iout` 5 and `vdd` 5. The reduced network holds some resistors of up to 2.7 MOhm beside paths of a few ohms, and the two-point figures below include them.
 
-The table comes from `signoff extract signoff/nisot.toml cascode_quad` and `python3 -m nisot wiring build/extracted/cascode_quad.spice`, which gives the two-point resistance through the wiring resistors alone. It was made again on commit 1d1c007, whose quad wiring is unchanged, and gave the same figures. Which extracted device is which half was read from the device positions in Magic's .res.ext file.
+The table comes from `signoff extract signoff/nisot.toml cascode_quad` and `python3 -m nisot wiring build/extracted/cascode_quad.spice`, which gives the two-point resistance through the wiring resistors alone. It was made again on commit 1d1c007, whose quad wiring is the same as that of the sized design, and gave the same figures. Which extracted device is which half was read from the device positions in Magic's .res.ext file.
 
 | device | place | source to the `vss` pin (ohm) | drain to the net's label node (ohm) |
 |---|---|---|---|
