@@ -11,6 +11,10 @@ signoff lock
 
 `signoff lock` must print LOCK PASS. The limits file is never edited by hand, and no limit is eased.
 
+## The design file
+
+designs/cascode_quad.toml is written by `nisot size` (`make size`) from the device tables and the locked limits, together with doc/sizing.md. A test runs the sizing again and compares, so after any change to the model, the sizing or the tables run `make size`, then `make refresh`, and commit all three.
+
 ## Generated views
 
 `make views` writes every view into build/views, and `make refresh` writes the committed copies under xschem/, netlist/ and layout/. Sign-off holds the committed copies equal to a fresh build (`[[rebuilt]]` in signoff/nisot.toml), so run `make refresh` and commit after any change to the design file or to a generator.
