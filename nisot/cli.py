@@ -25,24 +25,23 @@ def _wiring(arguments):
     print(wiring.report(arguments.netlist))
 
 
-def _ringcheck(arguments):
-    from . import ringcheck
+def _layout_check(module, paths, **options):
     failed = False
-    for path in arguments.gds:
-        passed, text = ringcheck.report(path)
+    for path in paths:
+        passed, text = module.report(path, **options)
         print(f"{path}:\n{text}")
         failed |= not passed
     return 1 if failed else 0
+
+
+def _ringcheck(arguments):
+    from . import ringcheck
+    return _layout_check(ringcheck, arguments.gds)
 
 
 def _wellcheck(arguments):
     from . import wellcheck
-    failed = False
-    for path in arguments.gds:
-        passed, text = wellcheck.report(path, arguments.pin)
-        print(f"{path}:\n{text}")
-        failed |= not passed
-    return 1 if failed else 0
+    return _layout_check(wellcheck, arguments.gds, pin=arguments.pin)
 
 
 def _twotemp(arguments):

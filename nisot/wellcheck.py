@@ -1,30 +1,10 @@
 from collections import defaultdict
 
+from . import gds
 from .errors import NisotError
-from .ringcheck import DNWELL, NWELL, TAP, _read, _region
+from .gds import DNWELL, LABELS, LI, LICON, MCON, MET1, MET2, MET3, NSDM, NWELL, TAP, VIA, VIA2
 
-# sky130 GDS layers
-NSDM = (93, 44)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-VIA = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = (70, 20)
-
-# Label texts and the metal each one names
-LABELS = {"li": ((67, 5), LI), "met1": ((68, 5), MET1), "met2": ((69, 5), MET2), "met3": ((70, 5), MET3)}
 PIN_LAYER = "met2"
-
-
-def _texts(layout, cell, key):
-    import klayout.db as db
-    index = layout.find_layer(*key)
-    if index is None:
-        return db.Texts()
-    return db.Texts(cell.begin_shapes_rec(index))
 
 
 def _owners(extractor, nets, layer, polygons):
@@ -39,16 +19,16 @@ def _owners(extractor, nets, layer, polygons):
 def check(path, pin="vdd"):
     """Lines naming every deep n-well and n-tap over it that is not on the net of the pin label."""
     import klayout.db as db
-    layout, top = _read(path)
-    wells = _region(layout, top, DNWELL)
+    layout, top = gds.read(path)
+    wells = gds.region(layout, top, DNWELL)
     if wells.is_empty():
         raise NisotError(f"{path}: no deep n-well")
-    nwell = _region(layout, top, NWELL)
-    ntap = _region(layout, top, TAP) & _region(layout, top, NSDM) & nwell
+    nwell = gds.region(layout, top, NWELL)
+    ntap = gds.region(layout, top, TAP) & gds.region(layout, top, NSDM) & nwell
 
     # CONNECTIVITY
     extractor = db.LayoutToNetlist(top.name, layout.dbu)
-    metals = {key: _region(layout, top, key) for key in (LICON, LI, MCON, MET1, VIA, MET2, VIA2, MET3)}
+    metals = {key: gds.region(layout, top, key) for key in (LICON, LI, MCON, MET1, VIA, MET2, VIA2, MET3)}
     stack = [("dnwell", wells), ("nwell", nwell), ("ntap", ntap)]
     stack += [(f"{key[0]}/{key[1]}", region) for key, region in metals.items()]
     for name, region in stack:
@@ -58,7 +38,7 @@ def check(path, pin="vdd"):
         extractor.connect(lower, upper)
     labels = []
     for name, (text_key, metal_key) in LABELS.items():
-        texts = _texts(layout, top, text_key)
+        texts = gds.texts(layout, top, text_key)
         extractor.register(texts, f"{name} label")
         extractor.connect(metals[metal_key], texts)
         labels.append((name, texts, metals[metal_key]))
