@@ -62,7 +62,7 @@ The times below come from `.ci/run` on a clean clone of commit ed74010, held to 
 | layout | 1 s |
 | tables: `nisot characterise`, ten ngspice processes two at a time | 169 s |
 | pending | 0 s |
-| test: views, layout, pytest (126 s, of which the sizing about 100 s), ring and well checks, `signoff run` (111 s, of which spec 58 s and faults 52 s) | 238 s |
+| test: views, layout, pytest (126 s), ring and well checks, `signoff run` (111 s, of which spec 58 s and faults 52 s) | 238 s |
 
 The whole run took 6.9 minutes. The tables step varies from run to run on this machine: on the same 2 cores it has taken 169 s, 225 s, 328 s and 334 s. Its limit is 6 minutes on 2 cores.
 
