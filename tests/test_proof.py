@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from nisot import design, mirror, proof
+from nisot import design, mirror, netlist, proof
 from nisot.errors import NisotError
 from nisot.mirror import Point
 
@@ -248,7 +248,7 @@ def test_unknown_kind_fails():
 
 # NETLIST REWRITING
 def test_gate_moves_behind_its_source():
-    text = proof.offset_gates(CELL, "cascode_quad", ["XM3", "xm1p"], "quad_offsets")
+    text = netlist.offset_gates(CELL, "cascode_quad", ["XM3", "xm1p"], "quad_offsets")
     lines = text.splitlines()
     assert lines[0] == ".subckt quad_offsets iin iout vdd vss"
     assert "voffset_xm3 iin gate_xm3 dc 0" in lines
@@ -262,7 +262,7 @@ def test_gate_moves_behind_its_source():
 
 def test_unknown_instance_fails():
     with pytest.raises(NisotError, match="no instance xm5"):
-        proof.offset_gates(CELL, "cascode_quad", ["XM3", "XM5"], "quad_offsets")
+        netlist.offset_gates(CELL, "cascode_quad", ["XM3", "XM5"], "quad_offsets")
 
 
 @pytest.mark.parametrize("bad", [
@@ -273,12 +273,12 @@ def test_unknown_instance_fails():
 def test_garbled_line_fails(bad):
     text = ".subckt cascode_quad iin iout vdd vss\n" + bad + "\n.ends\n"
     with pytest.raises(NisotError, match="not a transistor"):
-        proof.offset_gates(text, "cascode_quad", ["XM3"], "quad_offsets")
+        netlist.offset_gates(text, "cascode_quad", ["XM3"], "quad_offsets")
 
 
 def test_dangling_continuation_fails():
     with pytest.raises(NisotError, match="continues no line"):
-        proof.offset_gates("+ W=30\n" + CELL, "cascode_quad", ["XM3"], "quad_offsets")
+        netlist.offset_gates("+ W=30\n" + CELL, "cascode_quad", ["XM3"], "quad_offsets")
 
 
 @pytest.mark.parametrize("text, message", [
@@ -288,7 +288,7 @@ def test_dangling_continuation_fails():
 ])
 def test_netlist_without_the_subckt_fails(text, message):
     with pytest.raises(NisotError, match=message):
-        proof.offset_gates(text, "cascode_quad", ["XM3"], "quad_offsets")
+        netlist.offset_gates(text, "cascode_quad", ["XM3"], "quad_offsets")
 
 
 def test_substrate_case_sizes():
