@@ -16,8 +16,10 @@ VIA = (68, 44)
 MET2 = (69, 20)
 VIA2 = (69, 44)
 MET3 = (70, 20)
+HVI = (75, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
+LVTN = (125, 44)
 
 # Label texts and the metal each one names
 LABELS = {"li": ((67, 5), LI), "met1": ((68, 5), MET1), "met2": ((69, 5), MET2), "met3": ((70, 5), MET3)}
