@@ -416,8 +416,8 @@ def field(positions, direction, span_c=SPAN_C, corners=QUAD_CORNERS):
     return {name: gradient * (value - centre) for name, value in along.items()}
 
 
-def gradient_errors(model, point, positions, mode="temperature", span_c=SPAN_C, corners=QUAD_CORNERS):
-    """|Iout(gradient) - Iout(uniform)| / Iin in % for each direction, at Vout = VDD - 0.5 V.
+def step_change(model, point, steps, mode="temperature", devices=None):
+    """(Iout - Iout at a uniform temperature) / Iin in %, at Vout = VDD - 0.5 V, for a step of each device.
 
     In mode "temperature" each device runs at its own temperature on the tables. In mode "offset"
     every device runs at the run's temperature with the gate offset of its own alpha fit.
@@ -426,18 +426,31 @@ def gradient_errors(model, point, positions, mode="temperature", span_c=SPAN_C, 
         raise NisotError(f"unknown gradient mode '{mode}'")
     iin = model.design.iin_ua * 1e-6
     vout = point.vdd - OUTPUT_BELOW_VDD
+    steps = {name: 0.0 for name in DEVICES} | steps
     uniform = float(model.solve(point, [vout]).iout[0])
-    devices = model.small_signal(point, vout) if mode == "offset" else None
-    errors = {}
-    for direction in DIRECTIONS:
-        steps = field(positions, direction, span_c, corners)
-        if mode == "temperature":
-            current = model.solve(point, [vout], temps={name: point.temp_c + steps[name] for name in DEVICES})
-        else:
-            offsets = {name: devices[name].alpha.offset(steps[name]) for name in DEVICES}
-            current = model.solve(point, [vout], offsets=offsets)
-        errors[direction] = 100 * abs(float(current.iout[0]) - uniform) / iin
-    return errors
+    if mode == "temperature":
+        current = model.solve(point, [vout], temps={name: point.temp_c + steps[name] for name in DEVICES})
+    else:
+        devices = devices or model.small_signal(point, vout)
+        current = model.solve(point, [vout], offsets={name: devices[name].alpha.offset(steps[name]) for name in DEVICES})
+    return 100 * (float(current.iout[0]) - uniform) / iin
+
+
+def gradient_changes(model, point, positions, mode="temperature", span_c=SPAN_C, corners=QUAD_CORNERS):
+    """The signed change of Iout in % of Iin for each direction of a linear field."""
+    if mode not in ("temperature", "offset"):
+        raise NisotError(f"unknown gradient mode '{mode}'")
+    devices = model.small_signal(point, point.vdd - OUTPUT_BELOW_VDD) if mode == "offset" else None
+    return {direction: step_change(model, point, {name: value for name, value in
+                                                  field(positions, direction, span_c, corners).items()
+                                                  if name in DEVICES}, mode, devices)
+            for direction in DIRECTIONS}
+
+
+def gradient_errors(model, point, positions, mode="temperature", span_c=SPAN_C, corners=QUAD_CORNERS):
+    """|Iout(gradient) - Iout(uniform)| / Iin in % for each direction, at Vout = VDD - 0.5 V."""
+    return {direction: abs(change) for direction, change in
+            gradient_changes(model, point, positions, mode, span_c, corners).items()}
 
 
 def load(design, tables_folder, corners):
