@@ -16,6 +16,7 @@ POSITION_TOLERANCE_UM = 0.02
 
 # Iout moves by about 1 nA of 20 uA across the directions, so every op converges far below that
 TIGHT = ".option reltol=1e-9 abstol=1e-15 vntol=1e-12"
+ROUT_HALF_V = 0.05
 
 # Magic names a piece of a split net NET__labelKxtN, and the same node labelK.tN in its .res.ext file
 PIECE = re.compile(r"^(?P<net>.+?)__(?P<label>label\d+x)(?P<piece>[tn]\d+)$")
@@ -172,56 +173,93 @@ def steps(placed, layout_devices, direction, span_c=mirror.SPAN_C):
     return {item.instance: field[item.instance] for item in placed}
 
 
-def offsets(model, point, placed, layout_devices, span_c=mirror.SPAN_C):
-    """Gate offset of every placed transistor in every direction, from the alpha fit at its device's bias.
+def alpha_fits(model, point, reach):
+    """The alpha fit of each device at its bias, over steps that reach its own largest step.
 
-    Each device is fitted over steps that reach its own largest step, so the cascodes, which sit
-    up to about 18 degC from the run's temperature, are never read past the fit. A step past the
-    tables' temperature grid fails in the fit.
+    The cascodes sit up to about 18 degC from the run's temperature, so their fit reaches past the
+    usual 15 degC and never extrapolates. A step past the tables' temperature grid fails in the fit.
     """
     devices = model.small_signal(point, point.vdd - mirror.OUTPUT_BELOW_VDD, fit_alpha=False)
     table = model.table(point.corner)
-    field = {direction: steps(placed, layout_devices, direction, span_c) for direction in DIRECTIONS}
     fits = {}
-    for name in sorted({item.device for item in placed} - {"dummy"}):
-        device = devices[name]
-        reach = max(abs(field[direction][item.instance]) for direction in DIRECTIONS for item in placed
-                    if item.device == name)
-        extra = math.ceil(reach)
+    for name, largest in sorted(reach.items()):
+        extra = math.ceil(largest)
         grid = sorted(set(alpha.STEPS_C) | ({-extra, extra} if extra > max(alpha.STEPS_C) else set()))
+        device = devices[name]
         fits[name] = alpha.fit(table, model.size(name).l_um, point.temp_c, device.vsb, device.vds, device.vgs, grid)
-    return {(direction, item.instance): fits[item.device].offset(field[direction][item.instance])
-            for direction in DIRECTIONS for item in placed if item.device != "dummy"}
+    return fits
+
+
+def offsets_of(model, point, placed, cases):
+    """Gate offset of every active transistor in every case, each case a step for each instance."""
+    active = [item for item in placed if item.device != "dummy"]
+    reach = {}
+    for item in active:
+        largest = max(abs(case[item.instance]) for case in cases.values())
+        reach[item.device] = max(reach.get(item.device, 0.0), largest)
+    fits = alpha_fits(model, point, reach)
+    return {(label, item.instance): fits[item.device].offset(case[item.instance])
+            for label, case in cases.items() for item in active}
+
+
+def offsets(model, point, placed, layout_devices, span_c=mirror.SPAN_C):
+    """Gate offset of every placed transistor in every direction, from the alpha fit at its device's bias."""
+    cases = {direction: steps(placed, layout_devices, direction, span_c) for direction in DIRECTIONS}
+    return offsets_of(model, point, placed, cases)
 
 
 # DECK
-def deck(netlist_text, cell, placed, found, iin_ua, vdd):
+def _tag(label):
+    return f"direction_{label}" if isinstance(label, int) else re.sub(r"\W", "_", str(label))
+
+
+def deck(netlist_text, cell, placed, found, iin_ua, vdd, labels=tuple(DIRECTIONS), rout=False):
+    """Every case as gate offsets on the extracted netlist, at Vout = VDD - 0.5 V.
+
+    With rout, each case also runs 50 mV below and above that Vout.
+    """
     active = [item.instance for item in placed if item.device != "dummy"]
-    lines = ["gradient bench: each direction as gate offsets on the extracted netlist", netlist_text.strip(),
+    vout = vdd - mirror.OUTPUT_BELOW_VDD
+    lines = ["gradient bench: each case as gate offsets on the extracted netlist", netlist_text.strip(),
              offset_gates(netlist_text, cell, active, OFFSET_CELL).strip(), TIGHT, "",
-             f"vdd vdd 0 {vdd:g}", f"iin vdd iin {iin_ua:g}u", f"vout iout 0 {vdd - mirror.OUTPUT_BELOW_VDD:g}",
-             f"xdut iin iout vdd 0 {OFFSET_CELL}", "", ".control", "option numdgt=12", "op",
-             "let iout_uniform = -i(vout)", "print iout_uniform"]
-    for direction in DIRECTIONS:
+             f"vdd vdd 0 {vdd:g}", f"iin vdd iin {iin_ua:g}u", f"vout iout 0 {vout:g}",
+             f"xdut iin iout vdd 0 {OFFSET_CELL}", "", ".control", "option numdgt=12"]
+    shifts = (("", 0.0), ("_low", -ROUT_HALF_V), ("_high", ROUT_HALF_V)) if rout else (("", 0.0),)
+    for label in ("uniform",) + tuple(labels):
         for name in active:
-            lines.append(f"alter v.xdut.voffset_{name.lower()} dc = {found[(direction, name)]:.12e}")
-        lines += ["op", f"let iout_direction_{direction} = -i(vout)", f"print iout_direction_{direction}"]
+            value = 0.0 if label == "uniform" else found[(label, name)]
+            lines.append(f"alter v.xdut.voffset_{name.lower()} dc = {value:.12e}")
+        for suffix, shift in shifts:
+            lines += [f"alter vout dc = {vout + shift:.6g}", "op", f"let iout_{_tag(label)}{suffix} = -i(vout)",
+                      f"print iout_{_tag(label)}{suffix}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def errors_pct(figures, iin_ua):
-    name = "iout_uniform"
-    if name not in figures:
-        raise NisotError("the gradient deck printed no iout_uniform")
-    uniform = figures[name]
+def _figure(figures, name):
+    if name not in figures or not math.isfinite(figures[name]):
+        raise NisotError(f"the gradient deck printed no {name}")
+    return figures[name]
+
+
+def changes_pct(figures, iin_ua, labels=tuple(DIRECTIONS)):
+    """(Iout of each case - Iout uniform) / Iin in %."""
+    uniform = _figure(figures, "iout_uniform")
+    return {label: 100 * (_figure(figures, f"iout_{_tag(label)}") - uniform) / (iin_ua * 1e-6) for label in labels}
+
+
+def routs_mohm(figures, labels):
     found = {}
-    for direction in DIRECTIONS:
-        name = f"iout_direction_{direction}"
-        if name not in figures or not math.isfinite(figures[name]):
-            raise NisotError(f"the gradient deck printed no {name}")
-        found[direction] = 100 * abs(figures[name] - uniform) / (iin_ua * 1e-6)
+    for label in ("uniform",) + tuple(labels):
+        low, high = (_figure(figures, f"iout_{_tag(label)}{suffix}") for suffix in ("_low", "_high"))
+        if high == low:
+            raise NisotError(f"Iout of case {label} does not change over 100 mV")
+        found[label] = 2 * ROUT_HALF_V / (high - low) / 1e6
     return found
+
+
+def errors_pct(figures, iin_ua):
+    return {direction: abs(change) for direction, change in changes_pct(figures, iin_ua).items()}
 
 
 # BENCH

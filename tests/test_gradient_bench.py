@@ -203,9 +203,12 @@ def test_deck_moves_only_the_active_gates(tmp_path):
     placed = gradient.place(_netlist(), "cascode_quad", gradient.extracted_points(_extraction(tmp_path / "x.res.ext")), _quad())
     found = {(d, item.instance): 1e-3 for d in mirror.DIRECTIONS for item in placed if item.device != "dummy"}
     text = gradient.deck(_netlist(), "cascode_quad", placed, found, 20.0, 5.5)
-    assert text.count("alter v.xdut.voffset_x0 ") == 8 and "voffset_x6" not in text
+    # the uniform case sets every offset to zero first
+    assert text.count("alter v.xdut.voffset_x0 ") == 9 and "voffset_x6" not in text
     assert text.count("\nop\n") == 9 and gradient.TIGHT in text
-    assert "vout iout 0 5\n" in text
+    assert "vout iout 0 5\n" in text and "iout_direction_8_low" not in text
+    with_rout = gradient.deck(_netlist(), "cascode_quad", placed, found, 20.0, 5.5, rout=True)
+    assert with_rout.count("\nop\n") == 27 and "alter vout dc = 5.05\n" in with_rout
 
 
 def test_bench_outside_signoff_fails(monkeypatch, tmp_path):
