@@ -2,7 +2,7 @@ SHELL := bash
 PYTHON ?= python3
 DESIGN ?= designs/cascode_quad.toml
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS = cascode_quad
+CELLS = cascode_quad cascode_plain
 JOBS ?= 2
 
 build/views/layout/%.tcl: views ;

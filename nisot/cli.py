@@ -13,11 +13,13 @@ def _views(arguments):
     mirror = design.load(arguments.design)
     root = Path(arguments.root)
 
-    # A design the layout cannot draw stops here, before any view is written
-    layout.draw(mirror)
+    # A design that either layout cannot draw stops here, before any view is written
+    for variant in design.VARIANTS:
+        layout.draw(mirror, variant)
     for path in views.write_views(mirror, root):
         print(f"wrote {path}")
-    print(f"wrote {layout.write_layout(mirror, root)}")
+    for variant in design.VARIANTS:
+        print(f"wrote {layout.write_layout(mirror, root, variant)}")
 
 
 def _wiring(arguments):
@@ -66,6 +68,11 @@ def _size(arguments):
 def _proof(arguments):
     from . import proof
     return proof.command(arguments)
+
+
+def _gradient_bench(arguments):
+    from . import gradient
+    return gradient.command(arguments)
 
 
 def _summary(arguments):
@@ -143,6 +150,13 @@ def main(argv=None):
     check.add_argument("--work", default="build/proof", help="run folders, one a corner")
     check.add_argument("--only", nargs="+", help="kinds of prediction to hold, all of them by default")
     check.set_defaults(run=_proof)
+
+    bench = commands.add_parser("gradient-bench", help="the gradient bench, run by signoff on an extracted netlist")
+    bench.add_argument("--cell", default="cascode_quad")
+    bench.add_argument("--gds", default="build/layout/cascode_quad.gds", help="layout that places the devices")
+    bench.add_argument("--tables", default="build/tables", help="folder written by nisot characterise")
+    bench.add_argument("--design", default=DEFAULT_DESIGN)
+    bench.set_defaults(run=_gradient_bench)
 
     arguments = parser.parse_args(argv)
     try:

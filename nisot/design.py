@@ -8,6 +8,8 @@ from .errors import NisotError
 LENGTHS_UM = (1.0, 2.0, 5.0, 10.0, 20.0)
 FINGER_BIN_UM = (7.0, 15.0)     # the kit's nfet_g5v0d10v5 bin that holds the finger width
 MAX_FINGERS = 20
+VARIANTS = ("quad", "plain")
+PLAIN_CELL = "cascode_plain"    # Figure 1(a) of the paper, drawn from the same design file
 
 
 @dataclass(frozen=True)
@@ -33,6 +35,18 @@ class Mirror:
     @property
     def bottom_w_um(self):
         return 2 * self.half.w_um
+
+    @property
+    def bottom(self):
+        """Device 1 or 2 drawn whole, as in the plain mirror."""
+        return Device(self.bottom_w_um, self.half.l_um, 2 * self.half.fingers)
+
+    def cell_name(self, variant):
+        if variant == "quad":
+            return self.cell
+        if variant == "plain":
+            return PLAIN_CELL
+        raise NisotError(f"no layout variant {variant!r}, only {', '.join(VARIANTS)}")
 
     @property
     def source_name(self):
@@ -90,6 +104,8 @@ def load(path):
     cell = mirror.get("cell")
     if not isinstance(cell, str) or not cell.isidentifier():
         raise NisotError(f"{path} [mirror]: 'cell' must be a plain name, got {cell!r}")
+    if cell == PLAIN_CELL:
+        raise NisotError(f"{path} [mirror]: '{cell}' is the name of the plain mirror drawn beside the quad")
     iin = _number(mirror, "iin_ua", f"{path} [mirror]")
     finger_w = _number(mirror, "finger_w_um", f"{path} [mirror]")
     low, high = FINGER_BIN_UM

@@ -1,8 +1,9 @@
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import files
-from .design import Mirror
+from .design import MAX_FINGERS, Mirror
 from .errors import NisotError
 
 KIT_DEVICE = "sky130::sky130_fd_pr__nfet_g5v0d10v5"
@@ -17,6 +18,11 @@ GRID_UM = 0.005
 # 2' and 1' below, so 1 and 1' share a diagonal as in Table II of the paper.
 CASCODE_ROW = (("D3", "M3", "D3"), ("D4", "M4", "D4"))
 QUAD_ROWS = (("D", "M1", "M2", "D"), ("D", "M2p", "M1p", "D"))
+
+# The plain mirror has 1 and 2 whole in one row under 3 and 4. F stands for the dummies that fill
+# the gap between 1 and 2 when the square is wider than the two abutting devices.
+PLAIN_ROWS = (("D", "M1", "F", "M2", "D"),)
+BOTTOM_ROWS = {"quad": QUAD_ROWS, "plain": PLAIN_ROWS}
 
 # Nets of the main devices: drain, gate, source. The body is the well net below.
 NETS = {
@@ -72,8 +78,8 @@ PIN_OFFSET = 0.17               # a label on a via pad, clear of the cut
 class Slot:
     name: str             # instance name in the layout
     device: str           # main device this slot holds or flanks
-    kind: str             # "half", "cascode" or "dummy"
-    row: int              # 0 is the cascode row, 1 and 2 the quad rows
+    kind: str             # "half", "bottom", "cascode", "dummy" or "fill"
+    row: int              # 0 is the cascode row, 1 and 2 the quad rows or 1 the plain row
     column: int
     drain: str
     gate: str
@@ -85,7 +91,9 @@ class Slot:
         return (self.drain, self.gate, self.source, self.body)
 
 
-def placement():
+def placement(variant="quad"):
+    if variant not in BOTTOM_ROWS:
+        raise NisotError(f"no layout variant {variant!r}, only {', '.join(BOTTOM_ROWS)}")
     slots = []
     for group, names in enumerate(CASCODE_ROW):
         main = next(name for name in names if name in NETS)
@@ -97,10 +105,13 @@ def placement():
             else:
                 slots.append(Slot(f"{name}{'ab'[index // 2]}", main, "dummy", 0, column, well, well, well, well))
 
-    for row, names in enumerate(QUAD_ROWS, start=1):
+    main = "half" if variant == "quad" else "bottom"
+    for row, names in enumerate(BOTTOM_ROWS[variant], start=1):
         for column, name in enumerate(names):
             if name in NETS:
-                slots.append(Slot(name, name, "half", row, column, *NETS[name], "vss"))
+                slots.append(Slot(name, name, main, row, column, *NETS[name], "vss"))
+            elif name == "F":
+                slots.append(Slot("F", "", "fill", row, column, "vss", "vss", "vss", "vss"))
             else:
                 side = "l" if column == 0 else "r"
                 neighbour = names[1] if column == 0 else names[-2]
@@ -160,9 +171,25 @@ def _shapes(mirror):
     }
 
 
-def _check(mirror):
+def _plain_shapes(mirror):
+    shapes = _shapes(mirror)
+    bottom = mirror.bottom
+    return {
+        "bottom": Shape(bottom.fingers, bottom.l_um, bottom.finger_w_um),
+        "cascode": shapes["cascode"],
+        "bottom_dummy": shapes["quad_dummy"],
+        "cascode_dummy": shapes["cascode_dummy"],
+    }
+
+
+def _check(mirror, variant="quad"):
     if not isinstance(mirror, Mirror):
         raise NisotError(f"the layout needs a loaded design, got {type(mirror).__name__}")
+    if variant not in BOTTOM_ROWS:
+        raise NisotError(f"no layout variant {variant!r}, only {', '.join(BOTTOM_ROWS)}")
+    if variant == "plain" and mirror.bottom.fingers > MAX_FINGERS:
+        raise NisotError(f"plain mirror: device 1 drawn whole is {mirror.bottom.fingers} fingers, "
+                         f"more than the {MAX_FINGERS} that any device of a design may have")
     for label, device in (("bottom half", mirror.half), ("cascode", mirror.cascode)):
         count = device.w_um / mirror.finger_w_um
         if device.fingers < 1 or abs(count - device.fingers) > 1e-9:
@@ -340,14 +367,16 @@ def _quad(drawing, shapes, slots):
     }
 
 
-def _cascodes(drawing, shapes, slots, quad):
+def _cascodes(drawing, shapes, slots, quad, stripe=STRIPE, lift=0.0):
+    """The cascode row over the rows in the guard ring. The plain mirror widens the n-well stripe
+    and lifts the row to put 3 and 4 on its square."""
     cascode = shapes["cascode"]
     row = [slot for slot in slots if slot.row == 0]
     per_well = len(CASCODE_ROW[0])
     beside = _dummy_offset(cascode, shapes["cascode_dummy"])
     offsets = [beside * (index - 1) for index in range(per_well)]
 
-    nwell_outer_low = quad["outer"][3] + TRACK_GAP
+    nwell_outer_low = quad["outer"][3] + TRACK_GAP + lift
     nwell_inner_low = nwell_outer_low + NWELL_RING
     ptap_inner_low = nwell_inner_low + PTAP_TO_NWELL + TAP
     row_y = _snap(ptap_inner_low + DIFF_TO_PTAP - cascode.diff_low)
@@ -358,7 +387,7 @@ def _cascodes(drawing, shapes, slots, quad):
     nwell_outer_high = nwell_inner_high + NWELL_RING
 
     # Each p-well is as wide as its dummy, cascode and dummy, so the cascode row has its own pitch
-    well_inner = STRIPE / 2 + PTAP_TO_NWELL + TAP
+    well_inner = stripe / 2 + PTAP_TO_NWELL + TAP
     block = _snap(2 * (beside + shapes["cascode_dummy"].half_span + RING_INSIDE))
     wells = [(-well_inner - block, -well_inner), (well_inner, well_inner + block)]
     nwell_inner_x = well_inner + block + TAP + PTAP_TO_NWELL
@@ -372,7 +401,7 @@ def _cascodes(drawing, shapes, slots, quad):
     drawing.rect("nwell", -nwell_outer_x, nwell_inner_high, nwell_outer_x, nwell_outer_high)
     drawing.rect("nwell", -nwell_outer_x, nwell_outer_low, -nwell_inner_x, nwell_outer_high)
     drawing.rect("nwell", nwell_inner_x, nwell_outer_low, nwell_outer_x, nwell_outer_high)
-    drawing.rect("nwell", -STRIPE / 2, nwell_outer_low, STRIPE / 2, nwell_outer_high)
+    drawing.rect("nwell", -stripe / 2, nwell_outer_low, stripe / 2, nwell_outer_high)
     for x0, x1 in wells:
         drawing.rect("pwell", x0 - TAP, ptap_inner_low - TAP, x1 + TAP, ptap_inner_high + TAP)
 
@@ -448,13 +477,158 @@ def _cascodes(drawing, shapes, slots, quad):
     return (-half_width, quad["outer"][1], half_width, nwell_outer_high)
 
 
-def draw(mirror):
-    _check(mirror)
-    shapes = _shapes(mirror)
+# PLAIN MIRROR
+def _channels(drawing):
+    """Channel centre of every placed device by instance name."""
+    found = {}
+    for _, name, orientation, x, y in drawing.cells:
+        drop = DIFF_DROP if orientation == 0 else -DIFF_DROP
+        found[name] = (x, y - drop)
+    return found
+
+
+def _abutting(shapes):
+    return _snap(2 * shapes["bottom"].half_span + SLOT_GAP)
+
+
+def _plain_pitch(shapes, least):
+    """Smallest pitch of at least `least` at which the gap between 1 and 2 holds a whole number of dummies."""
+    abutting = _abutting(shapes)
+    width = 2 * shapes["bottom_dummy"].half_span
+    for pitch in (abutting, _snap(abutting + width + SLOT_GAP)):
+        if least <= pitch + GRID_UM / 2:
+            return pitch
+    step = 2 * GRID_UM      # so that 1 and 2 sit on the grid either side of the centre line
+    least = max(least, abutting + 2 * (width + SLOT_GAP))
+    return _snap(step * math.ceil(least / step - 1e-6))
+
+
+def _fill(shapes, pitch):
+    """Centres of the dummies between 1 and 2, the outer two at the quad's spacing from 1 and 2."""
+    bottom, dummy = shapes["bottom"], shapes["bottom_dummy"]
+    width = 2 * dummy.half_span
+    gap = pitch - 2 * bottom.half_span
+    if abs(gap - SLOT_GAP) < GRID_UM / 2:
+        return []
+    if abs(gap - 2 * SLOT_GAP - width) < GRID_UM / 2:
+        return [0.0]
+    count = 2 + math.floor((gap - 3 * SLOT_GAP - 2 * width) / (width + SLOT_GAP) + 1e-6)
+    if count < 2:
+        raise NisotError(f"plain mirror: a gap of {gap:g} um between 1 and 2 takes no whole number of dummies")
+    first = -pitch / 2 + bottom.half_span + SLOT_GAP + dummy.half_span
+    step = -2 * first / (count - 1)
+    return [_snap(first + index * step) for index in range(count)]
+
+
+def _fill_ties(drawing, shape, x, y, rail_y):
+    """A dummy turned by 180 degrees has its gate contact below, so one plate joins strips, gate and rail."""
+    strips = [x - offset for offset in shape.strips()]
+    drawing.rect("metal1", min(strips) - STRIP_HALF, rail_y, max(strips) + STRIP_HALF, y - shape.diff_high + 0.3)
+
+
+def _plain_row(drawing, shapes, slots, pitch):
+    """1 and 2 whole in one row on the substrate, pitch apart about the centre line, vss on the track at y = 0."""
+    bottom, dummy = shapes["bottom"], shapes["bottom_dummy"]
+    row = sorted((slot for slot in slots if slot.row == 1), key=lambda slot: slot.column)
+    row_y = _snap(-bottom.diff_low + ROW_CLEARANCE)
+    beside = _dummy_offset(bottom, dummy)
+    left, right = (slot.name for slot in row if slot.kind == "bottom")
+    centre = {left: -pitch / 2, right: pitch / 2}
+
+    gate_low = row_y + bottom.gate_low
+    bias_bar = (gate_low, gate_low + BIAS_BAR)
+    mid_track = (bias_bar[1] + TRACK_GAP, bias_bar[1] + TRACK_GAP + WIRE)
+    rail = (-WIRE / 2 - 0.15, WIRE / 2 + 0.15)
+    bias_y, mid_y = sum(bias_bar) / 2, sum(mid_track) / 2
+
+    # Devices
+    columns = []
+    drains = {"bias": [], "mid": []}
+    for slot in row:
+        if slot.kind == "fill":
+            # Turned so that their gate contacts sit below the row, clear of the bias bar above
+            y = row_y + dummy.diff_low + dummy.diff_high
+            for index, x in enumerate(_fill(shapes, pitch), start=1):
+                drawing.cells.append(("bottom_dummy", f"F{index}", 180, _snap(x), _snap(y)))
+                _fill_ties(drawing, dummy, x, y, 0.0)
+            continue
+        if slot.kind == "dummy":
+            x = centre[slot.device] + (beside if slot.column else -beside)
+            drawing.cells.append(("bottom_dummy", slot.name, 0, _snap(x), row_y))
+            _dummy_ties(drawing, dummy, x, row_y, 0.0)
+            columns.append(x)
+            continue
+        x = centre[slot.name]
+        drawing.cells.append(("bottom", slot.name, 0, _snap(x), row_y))
+        columns.append(x)
+        strips = [x + offset for offset in bottom.strips()]
+        drains[slot.drain] += strips[0::2]
+        for strip in strips[1::2]:
+            _extend(drawing, strip, row_y + bottom.diff_low + STRIP_OVERLAP, 0.0)
+        for strip in strips[0::2]:
+            if slot.drain == "bias":
+                _extend(drawing, strip, row_y + bottom.diff_high - 0.3, bias_bar[0] + STRIP_OVERLAP)
+            else:
+                y = row_y + bottom.diff_high - DRAIN_VIA_DROP - VIA_PAD / 2
+                drawing.via(strip, y)
+                drawing.column(strip, y, mid_y)
+                drawing.via(strip, mid_y)
+
+    # bias bar over both gates, mid track from the drains of 2 to the column over the right dummy
+    diode_drain = min(drains["bias"])
+    left_edge = min(diode_drain, centre[left] + bottom.gates()[0] - bottom.length / 2) - STRIP_HALF
+    right_gate = centre[right] + bottom.gates()[-1] + bottom.length / 2 - GATE_STRIP_INSET
+    drawing.track(*bias_bar, left_edge, max(right_gate, max(drains["bias"]) + STRIP_HALF))
+    drawing.track(*mid_track, min(drains["mid"]) - COLUMN, columns[-1] + COLUMN)
+    drawing.via(0.0, bias_y)
+    drawing.via(columns[-1], mid_y)
+
+    # vss track and guard ring
+    ring_inner_x = columns[-1] + dummy.half_span + RING_INSIDE
+    ring_inner_y = mid_track[1] + RING_CLEARANCE
+    drawing.track(*rail, -ring_inner_x - TAP, ring_inner_x + TAP)
+    outer = drawing.ring((-ring_inner_x, rail[0] - RING_CLEARANCE, ring_inner_x, ring_inner_y), P_TAP, P_TAP_CONTACT)
+    drawing.label("bias", "metal1", diode_drain + 1.0, bias_y)
+    drawing.label("mid", "metal1", (min(drains["mid"]) + max(drains["mid"])) / 2, mid_y)
+    return {"outer": outer, "bias_y": bias_y, "mid_y": mid_y, "columns": columns}
+
+
+def _plain(drawing, mirror):
+    """Draws 1, 2, 3 and 4 on a true square and returns the plain row and the bounding box."""
+    shapes = _plain_shapes(mirror)
+    slots = placement("plain")
+
+    # A trial at the least spacings gives the widths and the rise that the square must cover
+    trial = Drawing()
+    abutting = _abutting(shapes)
+    _cascodes(trial, shapes, slots, _plain_row(trial, shapes, slots, abutting))
+    least = _channels(trial)
+    cascode_pitch = least["M4"][0] - least["M3"][0]
+    rise = least["M3"][1] - least["M1"][1]
+    pitch = _plain_pitch(shapes, max(abutting, cascode_pitch, rise))
+
+    row = _plain_row(drawing, shapes, slots, pitch)
+    bound = _cascodes(drawing, shapes, slots, row, stripe=STRIPE + pitch - cascode_pitch, lift=pitch - rise)
+
+    found = _channels(drawing)
+    (x1, y1), (x2, y2), (x3, y3), (x4, y4) = (found[name] for name in ("M1", "M2", "M3", "M4"))
+    sides = {"1 to 2": x2 - x1, "3 to 4": x4 - x3, "1 to 3": y3 - y1, "2 to 4": y4 - y2}
+    if any(abs(side - pitch) > GRID_UM / 2 for side in sides.values()) or abs(x3 - x1) > GRID_UM / 2:
+        raise NisotError(f"plain mirror: 1, 2, 3 and 4 miss the square of {pitch:g} um ({sides})")
+    return row, bound
+
+
+def draw(mirror, variant="quad"):
+    _check(mirror, variant)
     drawing = Drawing()
-    slots = placement()
-    quad = _quad(drawing, shapes, slots)
-    bound = _cascodes(drawing, shapes, slots, quad)
+    if variant == "plain":
+        # The plain row and its guard ring take the place of the quad
+        quad, bound = _plain(drawing, mirror)
+    else:
+        shapes = _shapes(mirror)
+        slots = placement()
+        quad = _quad(drawing, shapes, slots)
+        bound = _cascodes(drawing, shapes, slots, quad)
 
     # vss pin on the guard ring
     outer = quad["outer"]
@@ -475,10 +649,10 @@ def _parameters(shape):
             "viasrc 100 viadrn 100 viagate 100")
 
 
-def layout_text(mirror):
-    drawing, bound = draw(mirror)
-    shapes = _shapes(mirror)
-    cell = mirror.cell
+def layout_text(mirror, variant="quad"):
+    drawing, bound = draw(mirror, variant)
+    shapes = _plain_shapes(mirror) if variant == "plain" else _shapes(mirror)
+    cell = mirror.cell_name(variant)
     lines = [
         f"# Generated by nisot views from {mirror.source_name}",
         "",
@@ -557,22 +731,17 @@ def layout_text(mirror):
     return "\n".join(lines) + "\n", bound
 
 
-def bounding_box(mirror):
-    return draw(mirror)[1]
+def bounding_box(mirror, variant="quad"):
+    return draw(mirror, variant)[1]
 
 
-def centroids(mirror):
+def centroids(mirror, variant="quad"):
     """Channel centre in um of each device of the mirror, named as in the model (1, 1p, 2, 2p, 3, 4)."""
-    drawing, _ = draw(mirror)
+    drawing, _ = draw(mirror, variant)
     names = {"M1": "1", "M1p": "1p", "M2": "2", "M2p": "2p", "M3": "3", "M4": "4"}
-    found = {}
-    for _, name, orientation, x, y in drawing.cells:
-        if name in names:
-            drop = DIFF_DROP if orientation == 0 else -DIFF_DROP
-            found[names[name]] = (x, y - drop)
-    return found
+    return {names[name]: place for name, place in _channels(drawing).items() if name in names}
 
 
-def write_layout(mirror, root):
-    text, _ = layout_text(mirror)
-    return files.write_text(Path(root, "layout", f"{mirror.cell}.tcl"), text)
+def write_layout(mirror, root, variant="quad"):
+    text, _ = layout_text(mirror, variant)
+    return files.write_text(Path(root, "layout", f"{mirror.cell_name(variant)}.tcl"), text)

@@ -19,7 +19,7 @@ XSCHEM_TIMEOUT_S = 120
 @dataclass(frozen=True)
 class Instance:
     name: str
-    group: str            # "half" or "cascode"
+    group: str            # "half", "bottom" (1 or 2 whole) or "cascode"
     drain: str
     gate: str
     source: str
@@ -43,6 +43,15 @@ INSTANCES = (
     Instance("M2p", "half", "mid", "bias", "vss", "vss", 480, 0),
 )
 
+# The plain mirror of Figure 1(a) of the paper: 1 and 2 each one instance with all its fingers
+PLAIN_INSTANCES = (
+    Instance("M3", "cascode", "iin", "iin", "bias", "bias", 0, -240),
+    Instance("M4", "cascode", "iout", "iin", "mid", "mid", 320, -240),
+    Instance("M1", "bottom", "bias", "bias", "vss", "vss", 0, 0),
+    Instance("M2", "bottom", "mid", "bias", "vss", "vss", 320, 0),
+)
+CELL_INSTANCES = {"quad": INSTANCES, "plain": PLAIN_INSTANCES}
+
 
 def _number(value):
     return f"{value:.6g}"
@@ -56,9 +65,13 @@ def _size(mirror, instance):
     return mirror.half if instance.group == "half" else mirror.cascode
 
 
+def _device(mirror, instance):
+    return mirror.bottom if instance.group == "bottom" else _size(mirror, instance)
+
+
 # SCHEMATIC
 def _device_lines(mirror, instance):
-    device = _size(mirror, instance)
+    device = _device(mirror, instance)
     x, y = instance.x, instance.y
     lines = [
         f"C {{{KIT_SYMBOL}}} {x} {y} 0 0 {{name={instance.name}",
@@ -90,10 +103,12 @@ def _stubs(instance):
     )
 
 
-def schematic_text(mirror):
+def schematic_text(mirror, variant="quad"):
+    if variant not in CELL_INSTANCES:
+        raise NisotError(f"no schematic for the variant {variant!r}")
     wires, parts = [], []
     label = 0
-    for instance in INSTANCES:
+    for instance in CELL_INSTANCES[variant]:
         parts += _device_lines(mirror, instance)
         for x1, y1, x2, y2, net, right in _stubs(instance):
             label += 1
@@ -205,23 +220,23 @@ def _cards(text):
     return cards
 
 
-def check_netlist(mirror, text):
+def check_netlist(mirror, text, variant="quad"):
     """Holds xschem's netlist to the schematic that was written, so a lost symbol or pin cannot slip through."""
     cards = _cards(text)
     heads = [card for card in cards if card.lower().startswith(".subckt")]
-    expected_head = f".subckt {mirror.cell} " + " ".join(port for port, _ in PORTS)
+    expected_head = f".subckt {mirror.cell_name(variant)} " + " ".join(port for port, _ in PORTS)
     if heads != [expected_head]:
         raise NisotError(f"xschem wrote {heads or 'no .subckt line'}, expected '{expected_head}'")
 
     devices = [card for card in cards if card[0] not in ".*"]
     found = {card.split()[0]: card for card in devices}
-    expected = {"X" + instance.name: instance for instance in INSTANCES}
+    expected = {"X" + instance.name: instance for instance in CELL_INSTANCES[variant]}
     if len(devices) != len(expected) or set(found) != set(expected):
         raise NisotError(f"xschem wrote devices {sorted(found)}, expected {sorted(expected)}")
 
     for name, instance in expected.items():
         words = found[name].split()
-        device = _size(mirror, instance)
+        device = _device(mirror, instance)
         values = dict(word.split("=", 1) for word in words[6:] if "=" in word)
         wanted = {"L": _number(device.l_um), "W": _number(device.w_um), "nf": str(device.fingers), "m": "1", "mult": "1"}
         if tuple(words[1:5]) != instance.nets or words[5] != f"sky130_fd_pr__{KIT_MODEL}":
@@ -231,17 +246,17 @@ def check_netlist(mirror, text):
 
 
 # WRITER
-def _build(mirror, staging, names):
+def _build(mirror, variant, staging, names):
     for relative in names.values():
         (staging / relative).parent.mkdir(parents=True, exist_ok=True)
-    (staging / names["schematic"]).write_text(schematic_text(mirror))
+    (staging / names["schematic"]).write_text(schematic_text(mirror, variant))
     (staging / names["symbol"]).write_text(symbol_text(mirror))
 
-    scratch = staging / "xschem-out"
+    scratch = staging / f"xschem-{variant}"
     scratch.mkdir()
     raw = _run_xschem(staging / names["schematic"], scratch, names["netlist"].name)
     netlist = _clean_netlist(mirror, raw)
-    check_netlist(mirror, netlist)
+    check_netlist(mirror, netlist, variant)
     (staging / names["netlist"]).write_text(netlist)
 
 
@@ -249,11 +264,12 @@ def write_views(mirror, root):
     if not isinstance(mirror, Mirror):
         raise NisotError(f"views need a loaded design, got {type(mirror).__name__}")
     root = Path(root)
-    names = {
-        "schematic": Path("xschem", f"{mirror.cell}.sch"),
-        "symbol": Path("xschem", f"{mirror.cell}.sym"),
-        "netlist": Path("netlist", f"{mirror.cell}.spice"),
-    }
+    cells = {variant: mirror.cell_name(variant) for variant in CELL_INSTANCES}
+    names = {variant: {
+        "schematic": Path("xschem", f"{cell}.sch"),
+        "symbol": Path("xschem", f"{cell}.sym"),
+        "netlist": Path("netlist", f"{cell}.spice"),
+    } for variant, cell in cells.items()}
     created_root = not root.exists()
     staging = None
     try:
@@ -261,9 +277,10 @@ def write_views(mirror, root):
         # one file system and a failure leaves the views already there untouched.
         root.mkdir(parents=True, exist_ok=True)
         staging = Path(tempfile.mkdtemp(prefix=".views-", dir=root))
-        _build(mirror, staging, names)
+        for variant in cells:
+            _build(mirror, variant, staging, names[variant])
         written = []
-        for relative in names.values():
+        for relative in (path for cell in names.values() for path in cell.values()):
             target = root / relative
             target.parent.mkdir(parents=True, exist_ok=True)
             os.replace(staging / relative, target)

@@ -38,4 +38,4 @@ These rules come from the second reading of the plan and from the review of the 
 - The paper-temperature mode exists only in the study. The sign-off bench refuses it, so that `adjacent_quad_pair` still tests the placement.
 - For the quad, the study prints the sign-off field case beside the paper case, split into the cascode share and the bottom-pair share.
 
-Until these parts are built, the rows own:gradient_study, own:paper_temperatures and own:cascode_plain stay in signoff/pending.
+Until these parts are built, the rows own:gradient_study and own:paper_temperatures stay in signoff/pending. `cascode_plain` is built and follows both of its rules (doc/layout.md).

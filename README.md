@@ -7,7 +7,7 @@ The mirror is the cascode mirror of "Quad configuration for improved thermal des
 | cell | state |
 |---|---|
 | `cascode_quad` | sized by `nisot size` (doc/sizing.md); schematic, netlist and Magic layout; clean in DRC and LVS, and every row met after extraction except `gradient`, which has no bench yet (doc/datasheet.md) |
-| `cascode_plain` | not built yet |
+| `cascode_plain` | the paper's plain cascode mirror from the same design file, with 1, 2, 3 and 4 on a square; schematic, netlist and Magic layout; clean in DRC and LVS (doc/layout.md) |
 | `otp_read` | not built yet |
 
 ## Tools
@@ -34,7 +34,7 @@ make          # views, layout, device tables, the short benches at tt, a summary
 make test     # the same builds, pytest, the ring and well checks, then signoff run signoff/nisot.toml
 ```
 
-`nisot views [DESIGN] --root DIR` writes the xschem schematic, the SPICE netlist and the Magic Tcl of the design file (by default designs/cascode_quad.toml). `make refresh` writes the committed copies, and DEVELOPERS.md says how the locked specification is copied in. `make layout` runs Magic on the Tcl and writes build/layout/cascode_quad.gds, and doc/layout.md describes the layout.
+`nisot views [DESIGN] --root DIR` writes the xschem schematic, the SPICE netlist and the Magic Tcl of the quad and of the plain mirror from the design file (by default designs/cascode_quad.toml). `make refresh` writes the committed copies, and DEVELOPERS.md says how the locked specification is copied in. `make layout` runs Magic on the Tcl and writes build/layout/cascode_quad.gds and build/layout/cascode_plain.gds, and doc/layout.md describes both layouts.
 
 `nisot characterise` (run by `make tables`) sweeps `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` at the five corners in batch ngspice and writes the device tables to build/tables, which are never committed. `JOBS` sets how many ngspice processes run at a time (2 by default). doc/characterisation.md describes the tables, the alpha fit and their hand checks. `nisot twotemp` (run by `make twotemp`, and by pytest) holds the gate offset of the alpha fit against one device simulated at two global temperatures, at the bias of each device of the design, at every corner.
 

@@ -124,3 +124,57 @@ With R in the source of 1 alone, the average source resistance of 1 and 1' is R/
 | 125 °C | 3.24 | 1.31 | 1.83 % | 1.81 % | 1.80 % |
 
 The bench figures are `systematic_error_pct` at VDD = 5.5 V from `signoff sim signoff/nisot.toml dc --corner tt` and `--corner fs` on the extracted netlist, run in a copy of the project with the patch applied after `make views layout`. At 3.0 V they are lower by 0.003 % or less. The same copy passed `signoff run signoff/nisot.toml --only drc,lvs,pex` (no DRC violation, 6 devices and 4 ports match, 18 extracted transistors as before). The clean layout gives at most 0.022 % in the same tt run, so every point of the row fails the 1 % limit by a wide margin. The `faults` check of `signoff run signoff/nisot.toml` applies the same patch to its own copy.
+
+## The plain mirror
+
+`cascode_plain` is the basic cascode mirror of Figure 1(a) of the paper, drawn by the same generator from the same design file (`layout.draw(mirror, "plain")`) and written by `nisot views` as layout/cascode_plain.tcl beside the quad. Devices 1 and 2 are each drawn whole, as one generator device of two 10 um fingers (W = 20 um, L = 10 um), and the schematic has one instance of each (XM1 and XM2, nf = 2). The cascode row, its wells and its wiring are those of the quad.
+
+| row | slots | well |
+|---|---|---|
+| cascodes | D3, 3, D3, n-well stripe, D4, 4, D4 | an isolated p-well for each cascode, one deep n-well |
+| bottom | D, 1, F, 2, D | substrate, inside the guard ring |
+
+F stands for the dummies that fill the gap between 1 and 2 when the square is wider than the two devices side by side. The sized design needs none. Every dummy ties as in the quad: D to `vss`, D3 to `bias` and D4 to `mid`.
+
+### The square
+
+1, 2, 3 and 4 sit on the corners of a square, so that a linear field across the cell gives them the corner temperatures of Table I of the paper. The generator first draws the cell at its least spacings and reads three distances from it:
+
+- 1 to 2 with the two devices 0.82 um apart: 21.69 um
+- 3 to 4 with the cascode row at its own pitch: 19.63 um
+- the bottom row to the cascode row, with the n-well ring 0.3 um above the guard ring: 15.40 um
+
+The largest sets the pitch of the square. The n-well stripe between the p-wells is widened from 1 um to 3.06 um, and the cascode row is lifted by 6.29 um, so a band of bare substrate 6.59 um high lies between the guard ring and the n-well ring. The bias and mid jogs cross it in metal 2. Each row keeps the neighbourhood of the quad, with a dummy or a device 0.82 um from every device.
+
+When the cascode row or the rise sets the pitch, 1 and 2 move apart, and dummies of 1 finger with the L of 1 fill the gap, the outer two 0.82 um from 1 and 2 and the rest spread between them. The pitch is raised to the next value at which whole dummies fit. These dummies are turned by 180 degrees, so their gate contacts lie below the row and the bias bar can run over them. The generator checks the square in its own drawing and stops with an error if it is missed.
+
+The channel centres below were read from build/layout/cascode_plain.gds with KLayout (poly over diffusion, weighted by area). The three distances are 21.69 um each, and the diffusion spacing is 0.82 um between every device and its neighbours.
+
+| device | x (um) | y (um) |
+|---|---|---|
+| 1 | -10.845 | 5.845 |
+| 2 | 10.845 | 5.845 |
+| 3 | -10.845 | 27.535 |
+| 4 | 10.845 | 27.535 |
+
+The guard ring (67.24 um wide) sets the width of the cell, and the n-well ring of the cascode row is 43.52 um wide. The drawn bounding box is 67.24 um by 36.955 um (2484.9 um^2), and sign-off reports `cascode_plain.area_um2` = 2511.0 um^2 from Magic's box.
+
+### Wiring
+
+The bottom row is wired like the upper row of the quad. The sources of 1 and 2 run down in metal 1 to a `vss` track under the row, which ends on the guard ring at both sides. The drains of 1 run up into the bias bar over the gates of both devices, and the drains of 2 go up in metal 2 to a `mid` track. A metal 2 column over the right dummy takes `mid` up to the tap rail of 4, and one from the bias bar on the centre line takes `bias` to the tap rail of 3. The labels and pins are those of the quad.
+
+### Results
+
+The figures come from `signoff run signoff/nisot.toml --only drc,lvs,pex,rebuilt` on commit d18e088 with the plain cell not yet committed (nisot/layout.py, nisot/views.py, nisot/design.py, nisot/cli.py, Makefile, signoff/nisot.toml and the new views xschem/cascode_plain.sch, xschem/cascode_plain.sym, netlist/cascode_plain.spice and layout/cascode_plain.tcl), after `make views layout`.
+
+| check | result |
+|---|---|
+| Magic DRC, full rules | no error |
+| KLayout DRC, the kit's deck | no error |
+| LVS | 4 devices and 4 ports match, port order as configured; the 18 extracted transistors are 2 fingers each of 1 and 2, 4 fingers each of 3 and 4, and 6 dummies |
+| extraction, `parasitics = "rc"` | 205.1 fF of wiring, 788 resistors |
+| rebuilt | the committed views of both cells equal a fresh build |
+| `make ringcheck` | 6 substrate gates inside a closed p+ tap ring |
+| `make wellcheck` | 1 deep n-well on the `vdd` pin |
+
+The quad's committed views did not change. The same checks (`--only drc,lvs`, `make ringcheck` and `make wellcheck`) were clean on both cells in copies of the project with four other designs, which put 1, 4, 1 and 27 dummies between 1 and 2: halves 10/10 um with cascodes 60/2, 20/2 with 20/5, 10/5 with 10/1, and 40/1 with 50/10.
