@@ -7,7 +7,7 @@ JOBS ?= 2
 
 build/views/layout/%.tcl: views ;
 
-.PHONY: all views refresh layout tables size proof ringcheck wellcheck twotemp benches summary datasheet test pytest signoff clean
+.PHONY: all views refresh layout tables size proof study ringcheck wellcheck twotemp benches summary datasheet test pytest signoff clean
 
 all: views layout tables benches summary
 
@@ -51,6 +51,12 @@ size: tables
 
 proof: tables
 	$(PYTHON) -m nisot proof
+
+# GRADIENT STUDY
+# Tables I and II of the paper on both extracted layouts; writes doc/gradient_study.md.
+study: views layout tables
+	signoff extract signoff/nisot.toml cascode_quad cascode_plain
+	$(PYTHON) -m nisot gradient
 
 # The gate offset that stands for a device's own temperature, held against ngspice at two temperatures.
 twotemp: tables

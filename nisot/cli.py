@@ -75,6 +75,11 @@ def _gradient_bench(arguments):
     return gradient.command(arguments)
 
 
+def _study(arguments):
+    from . import study
+    return study.command(arguments)
+
+
 def _summary(arguments):
     from . import summary
     for folder in arguments.folders:
@@ -157,6 +162,20 @@ def main(argv=None):
     bench.add_argument("--tables", default="build/tables", help="folder written by nisot characterise")
     bench.add_argument("--design", default=DEFAULT_DESIGN)
     bench.set_defaults(run=_gradient_bench)
+
+    extract = "build/signoff/nisot.extract.cascode_quad/cells/{}/rc/flat.res.ext"
+    gradient = commands.add_parser("gradient", help="the gradient study of the plain and the quad mirror")
+    gradient.add_argument("--tables", default="build/tables", help="folder written by nisot characterise")
+    gradient.add_argument("--design", default=DEFAULT_DESIGN)
+    gradient.add_argument("--quad", default="build/extracted/cascode_quad.spice", help="extracted netlist of the quad")
+    gradient.add_argument("--plain", default="build/extracted/cascode_plain.spice", help="extracted netlist of the plain mirror")
+    gradient.add_argument("--quad-extraction", default=extract.format("cascode_quad"))
+    gradient.add_argument("--plain-extraction", default=extract.format("cascode_plain"))
+    gradient.add_argument("--quad-gds", default="build/layout/cascode_quad.gds")
+    gradient.add_argument("--plain-gds", default="build/layout/cascode_plain.gds")
+    gradient.add_argument("--work", default="build/gradient_study")
+    gradient.add_argument("--out", default="doc/gradient_study.md")
+    gradient.set_defaults(run=_study)
 
     arguments = parser.parse_args(argv)
     try:

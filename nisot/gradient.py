@@ -210,7 +210,8 @@ def offsets(model, point, placed, layout_devices, span_c=mirror.SPAN_C):
 
 # DECK
 def _tag(label):
-    return f"direction_{label}" if isinstance(label, int) else re.sub(r"\W", "_", str(label))
+    # ngspice keeps vector names in lower case
+    return f"direction_{label}" if isinstance(label, int) else re.sub(r"\W", "_", str(label)).lower()
 
 
 def deck(netlist_text, cell, placed, found, iin_ua, vdd, labels=tuple(DIRECTIONS), rout=False):
