@@ -356,7 +356,8 @@ def report_text(runs, found, command_line, commit):
         for run in (plain, quad):
             lines += [f"### Model against the bench, {run.variant}", ""] + _model_table(run) + [""]
     held = sum(check.passed for check in found)
-    lines += ["## Checks", "", f"{held} of {len(found)} checks hold.", "", "| check | figures | verdict |", "|---|---|---|"]
+    lines += ["## Checks", "", f"{held} of {len(found)} checks hold. A check that misses stands in signoff/pending with "
+              "its reason.", "", "| check | figures | verdict |", "|---|---|---|"]
     lines += [f"| {check.name} | {check.detail} | {'holds' if check.passed else 'misses'} |" for check in found]
     return "\n".join(lines) + "\n"
 
