@@ -65,7 +65,7 @@ The plan was broken by reviewers who got only the requirements and the plan. Eac
      - A bulk current on 0.5 V VDS knots overstates the least Rout by 11 % to 36 %.
      - medium
      - VDS every 0.1 V from 3 V to 5.5 V and the bulk current interpolated in its logarithm.
-     - the model's least Rout against ngspice on the substrate-body case (mirror model, not built yet).
+     - the model's least Rout against ngspice on the substrate-body case, in the proof of doc/model.md.
      - the model's least Rout from 5.4 V to 5.5 V on the substrate-body variant reads 1.106 MOhm against 1.100 MOhm from ngspice at ``sf`` 125 °C (proof row ``substrate_rout``, 10 %)
    * - DR10
      - A 10 °C gradient at 125 °C asks the tables for 140 °C.
@@ -77,14 +77,14 @@ The plan was broken by reviewers who got only the requirements and the plan. Eac
      - The plain mirror's scaling ratio is undefined in directions 1 and 5.
      - low
      - Ratio 10 ± 1.5 in directions 2 to 4 and 6 to 8; directions 1 and 5 under a tenth of the worst.
-     - the scaling table of the gradient study (not built yet).
-     - not built
+     - the scaling checks of the gradient study (doc/gradient_study.md, tests/test_gradient_study.py).
+     - holds at ``tt`` 27 °C and ``sf`` 125 °C: the ratio between 10 °C and 1 °C lies within 10 ± 1.5 in directions 2 to 4 and 6 to 8, and directions 1 and 5 stay under a tenth of the worst
    * - DR12
      - The quad drawn upside down against Table II swaps the diagonal cases.
      - low
      - 1 and 2 in the upper row, 2' and 1' below.
-     - the placement test in tests/test_layout.py; the Table II study later.
-     - placement test passes; study not built
+     - the placement test in tests/test_layout.py; the Table II study lists each device's temperature beside the paper's (doc/gradient_study.md).
+     - passes; the quad's paper cases follow Table II in sign, except the axial pair 3 and 7 (own:gradient_study:quad_axial)
    * - DR13
      - The systematic-error proof could not see a factor of 2 at small figures.
      - low
@@ -119,8 +119,8 @@ The plan was broken by reviewers who got only the requirements and the plan. Eac
      - In the planned slots the centroid field gives 1 and 2 only about 3.3 °C of the 10 °C span in direction 3, and holds 3 and 4 far from the paper's 25 °C, so the study cannot reproduce Tables I and II.
      - medium
      - The gradient study adds runs at the paper's device temperatures, and the plain mirror is drawn on a true square. The sign-off row keeps the centroid field. The rules are in the developer notes.
-     - the gradient study (not built yet)
-     - not built; own:paper_temperatures
+     - the paper-temperature runs of the gradient study (doc/gradient_study.md)
+     - built; 52 of 53 checks hold, the axial quad pair stands in signoff/pending
    * - RC1
      - Nothing showed that "rc" keeps a strap that is small against 1/gm of a half.
      - high
@@ -149,14 +149,14 @@ The plan was broken by reviewers who got only the requirements and the plan. Eac
      - Under rc the halves of one group are no longer exactly in parallel, so a group-wide temperature can misplace up to 0.05 %.
      - low
      - The gradient bench matches devices to the layout by position.
-     - the gradient bench (not built yet)
-     - not built
+     - the gradient bench in ``signoff run``; tests/test_gradient_bench.py
+     - done: each extracted transistor is matched to the layout by the channel position from Magic's .res.ext file of the same run, and its nets are held to the layout's
    * - RC6
      - A probe of a split net reads the piece that holds the label, and no piece may keep the bare name.
      - low
      - Only a trailing ``__`` and its suffix are stripped, and a net with no bare piece fails the bench.
-     - the gradient bench (not built yet)
-     - not built
+     - tests/test_gradient_bench.py
+     - done
    * - RC7
      - The place of the ``vss`` pin decides which segments are shared by input and output.
      - low
@@ -173,44 +173,44 @@ The plan was broken by reviewers who got only the requirements and the plan. Eac
      - With the plain mirror on "c" and the quad on "rc", the study compares two extraction modes.
      - low
      - ``cascode_plain`` is extracted with "rc" too.
-     - ``cascode_plain`` (not built yet)
-     - not built
+     - ``cascode_plain`` in ``signoff run`` (parasitics "rc")
+     - done
    * - RC10
      - The plain layout does not put 1, 2, 3 and 4 on a square, which is the root of R7.2.
      - medium
      - The plain mirror is drawn on a true square.
-     - ``cascode_plain`` (not built yet)
-     - not built
+     - ``cascode_plain`` layout and tests/test_layout.py (1 to 2, 3 to 4 and the row distance are all 21.69 um)
+     - done
    * - RC11
      - Printing the paper's figure beside ours checks nothing, since the process differs.
      - medium
      - The study holds a pattern (signs and ratios of opposite directions) and the model solve, and cites the tables by title and number.
-     - the gradient study (not built yet)
-     - not built
+     - tests/test_gradient_study.py
+     - done
    * - RC12
      - Holding 3 and 4 at 25 °C means a step of 65 °C or 100 °C at the other run temperatures.
      - medium
      - 3 and 4 stay at the run's own temperature, and the study runs at ``tt`` 27 °C.
-     - the gradient study (not built yet)
-     - not built
+     - the Table II runs of the gradient study
+     - done
    * - RC13
      - The paper-temperature case hides the cascode term that may set the quad's gradient row.
      - low
      - The study prints the sign-off field case beside it, split into cascode and bottom-pair shares.
-     - the gradient study (not built yet)
-     - not built
+     - the share table of the gradient study
+     - done
    * - RC14
      - A paper-temperature mode in the sign-off bench would make ``adjacent_quad_pair`` pass.
      - low
      - The mode exists only in the study, and the sign-off bench refuses it.
-     - the gradient bench (not built yet)
-     - not built
+     - the gradient bench has no paper-temperature mode; the fault ``adjacent_quad_pair`` in ``signoff run``
+     - done
    * - RC15
      - The corner map and the 1 °C runs of the paper-temperature study were not defined.
      - low
      - The map and arrows follow the paper's figures, with the 1 °C runs and one asymmetric case.
-     - the gradient study (not built yet)
-     - not built
+     - the gradient study: arrows and corners of Tables I and II, the 1 °C runs and device 1 alone
+     - done
    * - FD1
      - The via under the ``vdd`` pin drawn without its cut. The pin sits on an isolated metal 2 pad and the deep n-well and its n-tap ring float, yet DRC, LVS and every row pass, because no device terminal is on ``vdd`` and Magic extracts no well junction.
      - high

@@ -27,15 +27,15 @@ Every ngspice run has its own folder under build/ and one thread. Runs with mism
 
 signoff/pending holds every row of the specification and every part of the requirements that is not met or not built yet, with its reason. Rows of the project's own tests and studies use the key prefix `own:`. A row is removed as soon as nothing under it fails.
 
-## Rules for parts not built yet
+## Rules of the gradient bench and study
 
-These rules come from the second reading of the plan and from the review of the change to resistance extraction (doc/design_review.rst, rows R7.1, R7.2 and RC1 to RC15). They bind the parts named when those are built.
+These rules come from the second reading of the plan and from the review of the change to resistance extraction (doc/design_review.rst, rows R7.1, R7.2 and RC1 to RC15). The bench (nisot/gradient.py), the plain cell and the study (nisot/study.py) follow them.
 
-- The gradient bench reads the extracted netlist, where a net split by resistance extraction appears as NET and NET__1, NET__2 and so on. Only a trailing `__` and digits are stripped, and a net with no bare piece fails the bench. Devices are matched to the layout by position, not only by group, because under "rc" the halves of one group are no longer exactly in parallel.
+- The gradient bench reads the extracted netlist, where a net split by resistance extraction appears as pieces NET__labelKxtN. Only that trailing suffix is stripped, and a net with no bare piece fails the bench. Each extracted transistor is matched to the layout by the position of its channel, which Magic's .res.ext file of the same sign-off run gives, and its nets must agree with the layout's.
 - `cascode_plain` is extracted with "rc" like the quad, so the plain-against-quad study compares one extraction mode.
 - `cascode_plain` places 1, 2, 3 and 4 on a true square (equal pitch between 1 and 2 and between 3 and 4, dummies filling the gaps), so that the centroid field itself gives the case of Table I of the paper.
-- The gradient study (`nisot gradient`) keeps the centroid field of the sign-off row, and adds runs at the paper's device temperatures: Table I with 1, 2, 3 and 4 on the corners of a square, Table II with the quad halves on the square and 3 and 4 at the run's own temperature (no step), at `tt` and 27 °C. The corner map and the arrow convention follow the paper's figures, cited by title and number. These runs are held to a pattern and to the model, not to the printed values: for the plain mirror, directions d and d+4 have opposite signs and sizes within 1 ± 0.2, and directions 1 and 5 stay under a tenth of the worst; for the quad, d and d+4 have the same sign. The 1 °C runs and one asymmetric case are included.
-- The paper-temperature mode exists only in the study. The sign-off bench refuses it, so that `adjacent_quad_pair` still tests the placement.
-- For the quad, the study prints the sign-off field case beside the paper case, split into the cascode share and the bottom-pair share.
+- The gradient study (`make study`) keeps the centroid field of the sign-off row, and adds runs at the paper's device temperatures: Table I with 1, 2, 3 and 4 on the corners of a square, Table II with the quad halves on the square and 3 and 4 at the run's own temperature (no step), at `tt` and 27 °C. The corner map and the arrow convention follow the paper's figures. These runs are held to a pattern and to the model, not to the printed values: for the plain mirror, directions d and d+4 have opposite signs and sizes within 1 ± 0.2, and directions 1 and 5 stay under a tenth of the worst; for the quad, d and d+4 have the same sign. The 1 °C runs and one asymmetric case (device 1 alone) are included.
+- The paper-temperature mode exists only in the study. The sign-off bench has no such mode, so that `adjacent_quad_pair` still tests the placement.
+- For the quad, the study prints the sign-off field case split into the cascode share and the bottom-pair share, and into its first- and second-order parts.
 
-Until these parts are built, the rows own:gradient_study and own:paper_temperatures stay in signoff/pending. `cascode_plain` is built and follows both of its rules (doc/layout.md).
+doc/gradient_study.md is written by `make study` and committed.
