@@ -91,10 +91,11 @@ def cases(variant, point, positions):
             steps = found[f"field {SPANS_C[0]:g} C {direction}"]
             found[f"cascodes {direction}"] = {name: (value if name in ("3", "4") else 0.0) for name, value in steps.items()}
             found[f"bottom {direction}"] = {name: (0.0 if name in ("3", "4") else value) for name, value in steps.items()}
-    if point == STUDY_POINT:
-        for case in DIRECTIONS:
-            found[f"paper {case}"] = paper_steps(variant, case)
-        found["device 1 alone"] = {name: (10.0 if name in ("1", "1p") else 0.0) for name in mirror.DEVICES}
+    for case in DIRECTIONS:
+        found[f"paper {case}"] = paper_steps(variant, case)
+        found[f"paper 1 C {case}"] = {name: value * SPANS_C[1] / SPANS_C[0]
+                                      for name, value in paper_steps(variant, case).items()}
+    found["device 1 alone"] = {name: (10.0 if name in ("1", "1p") else 0.0) for name in mirror.DEVICES}
     return found
 
 
@@ -250,22 +251,22 @@ def _pct(value, digits=4):
 
 
 def _table_one(run):
-    lines = ["| case | arrow | T3, T4 (°C) | T1, T2 (°C) | error (%) | Rout (MOhm) | paper error (%) | paper Rout (MOhm) |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = ["| case | arrow | T3, T4 (°C) | T1, T2 (°C) | error (%) | error at 1/10 of the steps (%) | Rout (MOhm) | "
+             "paper error (%) | paper Rout (MOhm) |", "|---|---|---|---|---|---|---|---|---|"]
     for case, (t3, t4, t1, t2, error, rout) in TABLE_I.items():
         label = f"paper {case}"
         lines.append(f"| {case} | {ARROWS[case]} | {t3}, {t4} | {t1}, {t2} | {_pct(run.bench[label], 3)} | "
-                     f"{run.rout[label]:.0f} | {error} | {rout:g} |")
+                     f"{_pct(run.bench[f'paper 1 C {case}'], 4)} | {run.rout[label]:.0f} | {error} | {rout:g} |")
     return lines
 
 
 def _table_two(run):
-    lines = ["| case | arrow | T1, T2 (°C) | T2', T1' (°C) | error (%) | Rout (MOhm) | paper error (%) | paper Rout (MOhm) |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = ["| case | arrow | T1, T2 (°C) | T2', T1' (°C) | error (%) | error at 1/10 of the steps (%) | Rout (MOhm) | "
+             "paper error (%) | paper Rout (MOhm) |", "|---|---|---|---|---|---|---|---|---|"]
     for case, (t1, t2, t2p, t1p, error, rout) in TABLE_II.items():
         label = f"paper {case}"
         lines.append(f"| {case} | {ARROWS[case]} | {t1}, {t2} | {t2p}, {t1p} | {_pct(run.bench[label], 5)} | "
-                     f"{run.rout[label]:.0f} | {error} | {rout:g} |")
+                     f"{_pct(run.bench[f'paper 1 C {case}'], 6)} | {run.rout[label]:.0f} | {error} | {rout:g} |")
     return lines
 
 
@@ -328,7 +329,7 @@ def report_text(runs, found, command_line, commit):
         worst_plain = max(abs(plain.bench[f"field {SPANS_C[0]:g} C {d}"]) for d in DIRECTIONS)
         worst_quad = max(abs(quad.bench[f"field {SPANS_C[0]:g} C {d}"]) for d in DIRECTIONS)
         lines += [f"## {point.label}", ""]
-        if point == STUDY_POINT:
+        if "paper 1" in plain.bench:
             lines += ["### Table I, plain mirror at the paper's temperatures", "",
                       "3 and 4 sit on the upper corners of the square and 1 and 2 below, as in the paper. The paper's "
                       "temperatures are taken about their mean of 30 °C and applied as steps about the run's temperature.", ""]

@@ -117,7 +117,7 @@ def found():
 
 
 AXIAL_REASON = ("in the quad's paper cases 3 and 7 every half sits at +-5 degC, so the even parts cancel by symmetry "
-                "and only the first-order residual of the extracted wiring is left, about 0.00003 %, which changes sign "
+                "and only the first-order residual of the extracted wiring is left, 0.00002 % to 0.00003 %, which changes sign "
                 "with the gradient")
 
 
@@ -126,7 +126,9 @@ AXIAL_REASON = ("in the quad's paper cases 3 and 7 every half sits at +-5 degC, 
     "quad at tt 27 degC 5.5 V, worst direction", "quad at tt 27 degC 5.5 V, paper cases 1 and 5",
     "quad at tt 27 degC 5.5 V, paper cases 2 and 6", "quad at tt 27 degC 5.5 V, paper cases 4 and 8",
     pytest.param("quad at tt 27 degC 5.5 V, paper cases 3 and 7", marks=pytest.mark.xfail(strict=True, reason=AXIAL_REASON)),
-    "plain at sf 125 degC 3 V", "quad at sf 125 degC 3 V",
+    "plain at sf 125 degC 3 V", "quad at sf 125 degC 3 V, worst direction", "quad at sf 125 degC 3 V, paper cases 1 and 5",
+    "quad at sf 125 degC 3 V, paper cases 2 and 6", "quad at sf 125 degC 3 V, paper cases 4 and 8",
+    pytest.param("quad at sf 125 degC 3 V, paper cases 3 and 7", marks=pytest.mark.xfail(strict=True, reason=AXIAL_REASON)),
 ])
 def test_study_checks_hold(found, words):
     _, checks = found
