@@ -3,7 +3,7 @@
 
 We hold the plain mirror and the quad against linear temperature fields on their extracted layouts, in the manner of Tables I and II of "Quad configuration for improved thermal design of a cascode current mirror". Each device runs at its own temperature as a gate offset from its own alpha fit, on the netlist that sign-off extracts with wiring resistance, at Vout = VDD - 0.5 V. An error is (Iout - Iout at a uniform temperature) / Iin, with its sign. Rout is the secant over Vout ± 50 mV of the same case.
 
-The figures come from `make study` on commit 7b11fb1.
+The figures come from `make study` on commit fc262d1.
 
 ## tt 27 degC 5.5 V
 
@@ -11,31 +11,31 @@ The figures come from `make study` on commit 7b11fb1.
 
 3 and 4 sit on the upper corners of the square and 1 and 2 below, as in the paper. The paper's temperatures are taken about their mean of 30 °C and applied as steps about the run's temperature.
 
-| case | arrow | T3, T4 (°C) | T1, T2 (°C) | error (%) | Rout (MOhm) | paper error (%) | paper Rout (MOhm) |
-|---|---|---|---|---|---|---|---|
-| 1 | ↑ | 35, 35 | 25, 25 | +0.000 | 4489 | <0.01 | 6.82 |
-| 2 | ↗ | 30, 35 | 25, 30 | +0.181 | 4541 | 1.21 | 6.94 |
-| 3 | → | 25, 35 | 25, 35 | +0.362 | 4595 | 2.37 | 7.07 |
-| 4 | ↘ | 25, 30 | 30, 35 | +0.180 | 4536 | 1.18 | 7.03 |
-| 5 | ↓ | 25, 25 | 35, 35 | -0.000 | 4476 | <0.01 | 6.99 |
-| 6 | ↙ | 30, 25 | 35, 30 | -0.180 | 4422 | 1.20 | 6.87 |
-| 7 | ← | 35, 25 | 35, 25 | -0.361 | 4370 | 2.45 | 6.74 |
-| 8 | ↖ | 35, 30 | 30, 25 | -0.181 | 4430 | 1.23 | 6.78 |
+| case | arrow | T3, T4 (°C) | T1, T2 (°C) | error (%) | error at 1/10 of the steps (%) | Rout (MOhm) | paper error (%) | paper Rout (MOhm) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | ↑ | 35, 35 | 25, 25 | +0.000 | +0.0000 | 4489 | <0.01 | 6.82 |
+| 2 | ↗ | 30, 35 | 25, 30 | +0.181 | +0.0181 | 4541 | 1.21 | 6.94 |
+| 3 | → | 25, 35 | 25, 35 | +0.362 | +0.0361 | 4595 | 2.37 | 7.07 |
+| 4 | ↘ | 25, 30 | 30, 35 | +0.180 | +0.0181 | 4536 | 1.18 | 7.03 |
+| 5 | ↓ | 25, 25 | 35, 35 | -0.000 | -0.0000 | 4476 | <0.01 | 6.99 |
+| 6 | ↙ | 30, 25 | 35, 30 | -0.180 | -0.0181 | 4422 | 1.20 | 6.87 |
+| 7 | ← | 35, 25 | 35, 25 | -0.361 | -0.0361 | 4370 | 2.45 | 6.74 |
+| 8 | ↖ | 35, 30 | 30, 25 | -0.181 | -0.0181 | 4430 | 1.23 | 6.78 |
 
 ### Table II, quad at the paper's temperatures
 
 3 and 4 stay at the run's temperature, where the paper held them at 25 °C, because a step of that size at other temperatures would say nothing of the layout.
 
-| case | arrow | T1, T2 (°C) | T2', T1' (°C) | error (%) | Rout (MOhm) | paper error (%) | paper Rout (MOhm) |
-|---|---|---|---|---|---|---|---|
-| 1 | ↑ | 35, 35 | 25, 25 | +0.00000 | 4477 | <0.01 | 7.011 |
-| 2 | ↗ | 30, 35 | 25, 30 | -0.00037 | 4477 | 0.03 | 7.008 |
-| 3 | → | 25, 35 | 25, 35 | +0.00003 | 4477 | <0.01 | 7.011 |
-| 4 | ↘ | 25, 30 | 30, 35 | +0.00040 | 4477 | 0.03 | 7.014 |
-| 5 | ↓ | 25, 25 | 35, 35 | +0.00000 | 4478 | <0.01 | 7.011 |
-| 6 | ↙ | 30, 25 | 35, 30 | -0.00040 | 4477 | 0.03 | 7.008 |
-| 7 | ← | 35, 25 | 35, 25 | -0.00003 | 4478 | <0.01 | 7.011 |
-| 8 | ↖ | 35, 30 | 30, 25 | +0.00037 | 4477 | 0.03 | 7.014 |
+| case | arrow | T1, T2 (°C) | T2', T1' (°C) | error (%) | error at 1/10 of the steps (%) | Rout (MOhm) | paper error (%) | paper Rout (MOhm) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | ↑ | 35, 35 | 25, 25 | +0.00000 | -0.000000 | 4477 | <0.01 | 7.011 |
+| 2 | ↗ | 30, 35 | 25, 30 | -0.00037 | -0.000002 | 4477 | 0.03 | 7.008 |
+| 3 | → | 25, 35 | 25, 35 | +0.00003 | +0.000003 | 4477 | <0.01 | 7.011 |
+| 4 | ↘ | 25, 30 | 30, 35 | +0.00040 | +0.000005 | 4477 | 0.03 | 7.014 |
+| 5 | ↓ | 25, 25 | 35, 35 | +0.00000 | +0.000000 | 4478 | <0.01 | 7.011 |
+| 6 | ↙ | 30, 25 | 35, 30 | -0.00040 | -0.000005 | 4477 | 0.03 | 7.008 |
+| 7 | ← | 35, 25 | 35, 25 | -0.00003 | -0.000003 | 4478 | <0.01 | 7.011 |
+| 8 | ↖ | 35, 30 | 30, 25 | +0.00037 | +0.000002 | 4477 | 0.03 | 7.014 |
 
 Device 1 alone 10 °C hotter moves Iout by -0.354 % in the plain mirror and by -0.354 % in the quad, where both halves of 1 are stepped.
 
@@ -112,6 +112,38 @@ The worst direction moves Iout by 0.3617 % in the plain mirror and by 0.00881 % 
 
 ## sf 125 degC 3 V
 
+### Table I, plain mirror at the paper's temperatures
+
+3 and 4 sit on the upper corners of the square and 1 and 2 below, as in the paper. The paper's temperatures are taken about their mean of 30 °C and applied as steps about the run's temperature.
+
+| case | arrow | T3, T4 (°C) | T1, T2 (°C) | error (%) | error at 1/10 of the steps (%) | Rout (MOhm) | paper error (%) | paper Rout (MOhm) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | ↑ | 35, 35 | 25, 25 | +0.000 | +0.0000 | 7084 | <0.01 | 6.82 |
+| 2 | ↗ | 30, 35 | 25, 30 | +0.206 | +0.0204 | 7101 | 1.21 | 6.94 |
+| 3 | → | 25, 35 | 25, 35 | +0.408 | +0.0408 | 7119 | 2.37 | 7.07 |
+| 4 | ↘ | 25, 30 | 30, 35 | +0.201 | +0.0203 | 7095 | 1.18 | 7.03 |
+| 5 | ↓ | 25, 25 | 35, 35 | -0.000 | -0.0000 | 7071 | <0.01 | 6.99 |
+| 6 | ↙ | 30, 25 | 35, 30 | -0.201 | -0.0203 | 7051 | 1.20 | 6.87 |
+| 7 | ← | 35, 25 | 35, 25 | -0.407 | -0.0407 | 7033 | 2.45 | 6.74 |
+| 8 | ↖ | 35, 30 | 30, 25 | -0.206 | -0.0204 | 7060 | 1.23 | 6.78 |
+
+### Table II, quad at the paper's temperatures
+
+3 and 4 stay at the run's temperature, where the paper held them at 25 °C, because a step of that size at other temperatures would say nothing of the layout.
+
+| case | arrow | T1, T2 (°C) | T2', T1' (°C) | error (%) | error at 1/10 of the steps (%) | Rout (MOhm) | paper error (%) | paper Rout (MOhm) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | ↑ | 35, 35 | 25, 25 | +0.00000 | -0.000000 | 7075 | <0.01 | 7.011 |
+| 2 | ↗ | 30, 35 | 25, 30 | -0.00256 | -0.000025 | 7075 | 0.03 | 7.008 |
+| 3 | → | 25, 35 | 25, 35 | +0.00002 | +0.000002 | 7076 | <0.01 | 7.011 |
+| 4 | ↘ | 25, 30 | 30, 35 | +0.00258 | +0.000027 | 7076 | 0.03 | 7.014 |
+| 5 | ↓ | 25, 25 | 35, 35 | +0.00000 | +0.000000 | 7076 | <0.01 | 7.011 |
+| 6 | ↙ | 30, 25 | 35, 30 | -0.00258 | -0.000027 | 7075 | 0.03 | 7.008 |
+| 7 | ← | 35, 25 | 35, 25 | -0.00002 | -0.000002 | 7075 | <0.01 | 7.011 |
+| 8 | ↖ | 35, 30 | 30, 25 | +0.00256 | +0.000025 | 7075 | 0.03 | 7.014 |
+
+Device 1 alone 10 °C hotter moves Iout by -0.390 % in the plain mirror and by -0.390 % in the quad, where both halves of 1 are stepped.
+
 ### Plain mirror in the sign-off field
 
 The field is scaled so that 1, 2, 3 and 4 span the given difference along each direction, and the arrow points to the hot side.
@@ -185,7 +217,7 @@ The worst direction moves Iout by 0.4079 % in the plain mirror and by 0.01207 % 
 
 ## Checks
 
-52 of 53 checks hold. A check that misses stands in signoff/pending with its reason.
+60 of 62 checks hold. A check that misses stands in signoff/pending with its reason.
 
 | check | figures | verdict |
 |---|---|---|
@@ -197,6 +229,10 @@ The worst direction moves Iout by 0.4079 % in the plain mirror and by 0.01207 % 
 | quad at tt 27 degC 5.5 V, paper cases 4 and 8: same sign | 0.00040 % and 0.00037 % | holds |
 | quad at sf 125 degC 3 V, worst direction 7: bench against the temperature solve | bench -0.01207 %, model -0.01243 % | holds |
 | quad at sf 125 degC 3 V, worst direction 7: bench against the offset solve | bench -0.01207 %, model -0.01243 % | holds |
+| quad at sf 125 degC 3 V, paper cases 1 and 5: same sign | 0.00000 % and 0.00000 % | holds |
+| quad at sf 125 degC 3 V, paper cases 2 and 6: same sign | -0.00256 % and -0.00258 % | holds |
+| quad at sf 125 degC 3 V, paper cases 3 and 7: same sign | 0.00002 % and -0.00002 % | misses |
+| quad at sf 125 degC 3 V, paper cases 4 and 8: same sign | 0.00258 % and 0.00256 % | holds |
 | plain at tt 27 degC 5.5 V, direction 2: 10 C against 1 C | ratio 10.025 | holds |
 | plain at tt 27 degC 5.5 V, direction 3: 10 C against 1 C | ratio 10.007 | holds |
 | plain at tt 27 degC 5.5 V, direction 4: 10 C against 1 C | ratio 9.982 | holds |
@@ -242,3 +278,8 @@ The worst direction moves Iout by 0.4079 % in the plain mirror and by 0.01207 % 
 | plain at sf 125 degC 3 V, direction 7: bench against the offset solve | bench -0.4072 %, model -0.4078 % | holds |
 | plain at sf 125 degC 3 V, direction 8: bench against the temperature solve | bench -0.2063 %, model -0.2067 % | holds |
 | plain at sf 125 degC 3 V, direction 8: bench against the offset solve | bench -0.2063 %, model -0.2066 % | holds |
+| plain at sf 125 degC 3 V, paper case 1: under a tenth of the worst | 0.0000 of the worst | holds |
+| plain at sf 125 degC 3 V, paper case 5: under a tenth of the worst | 0.0000 of the worst | holds |
+| plain at sf 125 degC 3 V, paper cases 2 and 6: opposite, equal size | 0.2065 % and -0.2010 %, size ratio 1.027 | holds |
+| plain at sf 125 degC 3 V, paper cases 3 and 7: opposite, equal size | 0.4079 % and -0.4072 %, size ratio 1.002 | holds |
+| plain at sf 125 degC 3 V, paper cases 4 and 8: opposite, equal size | 0.2012 % and -0.2063 %, size ratio 0.975 | holds |
