@@ -338,6 +338,12 @@ def report_text(runs, found, command_line, commit):
                       "3 and 4 stay at the run's temperature, where the paper held them at 25 °C, because a step of "
                       "that size at other temperatures would say nothing of the layout.", ""]
             lines += _table_two(quad) + [""]
+            plain_paper = max(abs(plain.bench[f"paper {case}"]) for case in DIRECTIONS)
+            quad_paper = max(abs(quad.bench[f"paper {case}"]) for case in DIRECTIONS)
+            lines += [f"The worst paper case reads {plain_paper:.3f} % in the plain mirror against the paper's 2.45 %, "
+                      f"and {quad_paper:.5f} % in the quad against its 0.03 %. The bottom devices of this design sit "
+                      "close below their zero-temperature-coefficient point (doc/characterisation.md), where alpha and "
+                      "the even part of the current are small, while the paper's devices ran at 500 uA.", ""]
             lines += [f"Device 1 alone 10 °C hotter moves Iout by {_pct(plain.bench['device 1 alone'], 3)} % in the "
                       f"plain mirror and by {_pct(quad.bench['device 1 alone'], 3)} % in the quad, where both halves "
                       "of 1 are stepped.", ""]
