@@ -3,7 +3,7 @@
 
 We hold the plain mirror and the quad against linear temperature fields on their extracted layouts, in the manner of Tables I and II of "Quad configuration for improved thermal design of a cascode current mirror". Each device runs at its own temperature as a gate offset from its own alpha fit, on the netlist that sign-off extracts with wiring resistance, at Vout = VDD - 0.5 V. An error is (Iout - Iout at a uniform temperature) / Iin, with its sign. Rout is the secant over Vout ± 50 mV of the same case.
 
-The figures come from `make study` on commit fc262d1.
+The figures come from `make study` on commit aec7b8a.
 
 ## tt 27 degC 5.5 V
 
@@ -36,6 +36,8 @@ The figures come from `make study` on commit fc262d1.
 | 6 | ↙ | 30, 25 | 35, 30 | -0.00040 | -0.000005 | 4477 | 0.03 | 7.008 |
 | 7 | ← | 35, 25 | 35, 25 | -0.00003 | -0.000003 | 4478 | <0.01 | 7.011 |
 | 8 | ↖ | 35, 30 | 30, 25 | +0.00037 | +0.000002 | 4477 | 0.03 | 7.014 |
+
+The worst paper case reads 0.362 % in the plain mirror against the paper's 2.45 %, and 0.00040 % in the quad against its 0.03 %. The bottom devices of this design sit close below their zero-temperature-coefficient point (doc/characterisation.md), where alpha and the even part of the current are small, while the paper's devices ran at 500 uA.
 
 Device 1 alone 10 °C hotter moves Iout by -0.354 % in the plain mirror and by -0.354 % in the quad, where both halves of 1 are stepped.
 
@@ -141,6 +143,8 @@ The worst direction moves Iout by 0.3617 % in the plain mirror and by 0.00881 % 
 | 6 | ↙ | 30, 25 | 35, 30 | -0.00258 | -0.000027 | 7075 | 0.03 | 7.008 |
 | 7 | ← | 35, 25 | 35, 25 | -0.00002 | -0.000002 | 7075 | <0.01 | 7.011 |
 | 8 | ↖ | 35, 30 | 30, 25 | +0.00256 | +0.000025 | 7075 | 0.03 | 7.014 |
+
+The worst paper case reads 0.408 % in the plain mirror against the paper's 2.45 %, and 0.00258 % in the quad against its 0.03 %. The bottom devices of this design sit close below their zero-temperature-coefficient point (doc/characterisation.md), where alpha and the even part of the current are small, while the paper's devices ran at 500 uA.
 
 Device 1 alone 10 °C hotter moves Iout by -0.390 % in the plain mirror and by -0.390 % in the quad, where both halves of 1 are stepped.
 
