@@ -55,17 +55,17 @@ signoff/pending lists every row that is not met yet and every part of the requir
 
 `.ci/run` installs what is missing (make, patch and git from apt, the Python packages from the project's own pyproject.toml), builds every view, layout and device table from source, prints signoff/pending and runs `make test`. It fails when pytest, the ring check, the well check or `signoff run` fails, and prints the wall time of each step. It passes with an empty HOME.
 
-The times below come from `.ci/run` on a clean clone of commit ed74010, held to 2 cores with `taskset -c 0,1` and run with an empty HOME. The run ended with SIGNOFF OPEN, because the rows of signoff/pending are still open. The clone lay beside the locked specification, so its lock check compared the copy with the lock and passed.
+The times below come from `.ci/run` on a clean clone of commit 0091228, held to 2 cores with `taskset -c 0,1` and run with an empty HOME. The run ended with SIGNOFF PASS: every check that sign-off makes passed, while signoff/pending still holds the project's own open rows. The clone lay beside the locked specification, so its lock check compared the copy with the lock and passed.
 
 | step | wall time (2 cores) |
 |---|---|
-| install (packages already in pip's cache) | 6 s |
+| install (packages already in pip's cache) | 7 s |
 | views | 0 s |
-| layout | 1 s |
-| tables: `nisot characterise`, ten ngspice processes two at a time | 169 s |
+| layout | 2 s |
+| tables: `nisot characterise`, ten ngspice processes two at a time | 186 s |
 | pending | 0 s |
-| test: views, layout, pytest (126 s), ring and well checks, `signoff run` (111 s, of which spec 58 s and faults 52 s) | 238 s |
+| test: views, layout, pytest (215 s), ring and well checks, `signoff run` (220 s, of which spec 95 s and faults 124 s) | 438 s |
 
-The whole run took 6.9 minutes. The tables step varies from run to run on this machine: on the same 2 cores it has taken 169 s, 225 s, 328 s and 334 s. Its limit is 6 minutes on 2 cores.
+The whole run took 10.5 minutes. The tables step varies from run to run on this machine: on the same 2 cores it has taken 169 s, 186 s, 225 s, 328 s and 334 s. Its limit is 6 minutes on 2 cores.
 
 Every package that the requirements name is served, so no stand-in is used. The KLayout Python module comes from pip as the package `klayout`.
