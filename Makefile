@@ -1,23 +1,24 @@
 SHELL := bash
 PYTHON ?= python3
 DESIGN ?= designs/cascode_quad.toml
+READ ?= designs/otp_read.toml
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = cascode_quad cascode_plain
 JOBS ?= 2
 
 build/views/layout/%.tcl: views ;
 
-.PHONY: all views refresh layout tables size proof study ringcheck wellcheck twotemp benches summary datasheet test pytest signoff clean
+.PHONY: all views refresh layout tables size proof study ringcheck wellcheck twotemp benches summary datasheet test pytest signoff readcheck clean
 
 all: views layout tables benches summary
 
 # VIEWS
 # CI builds every view into build/views, and sign-off holds the committed copies equal to it.
 views:
-	$(PYTHON) -m nisot views $(DESIGN) --root build/views
+	$(PYTHON) -m nisot views $(DESIGN) --read $(READ) --root build/views
 
 refresh:
-	$(PYTHON) -m nisot views $(DESIGN) --root .
+	$(PYTHON) -m nisot views $(DESIGN) --read $(READ) --root .
 
 # LAYOUT
 layout: $(CELLS:%=build/layout/%.gds)
@@ -75,7 +76,7 @@ datasheet:
 	$(PYTHON) -m nisot datasheet
 
 # TESTS AND SIGN-OFF
-test: views layout tables pytest ringcheck wellcheck signoff
+test: views layout tables pytest ringcheck wellcheck signoff readcheck
 
 # Each recipe prints its own wall time for the CI log.
 pytest:
@@ -83,6 +84,11 @@ pytest:
 
 signoff:
 	@start=$$SECONDS; signoff run signoff/nisot.toml && echo "signoff took $$((SECONDS - start)) s"
+
+# Sign-off keeps only the worst trip, so the read decisions of every point are held here,
+# from the records that the readpath bench left in the run just made.
+readcheck:
+	$(PYTHON) -m nisot readcheck --read $(READ)
 
 clean:
 	rm -rf build

@@ -6,17 +6,19 @@ from . import design
 from .errors import NisotError
 
 DEFAULT_DESIGN = "designs/cascode_quad.toml"
+READ_DESIGN = "designs/otp_read.toml"
 
 
 def _views(arguments):
     from . import layout, views
     mirror = design.load(arguments.design)
+    read = design.load_read(arguments.read, mirror)
     root = Path(arguments.root)
 
     # A design that either layout cannot draw stops here, before any view is written
     for variant in design.VARIANTS:
         layout.draw(mirror, variant)
-    for path in views.write_views(mirror, root):
+    for path in views.write_views(mirror, root, read):
         print(f"wrote {path}")
     for variant in design.VARIANTS:
         print(f"wrote {layout.write_layout(mirror, root, variant)}")
@@ -75,6 +77,21 @@ def _gradient_bench(arguments):
     return gradient.command(arguments)
 
 
+def _readpath_bench(arguments):
+    from . import readpath
+    return readpath.command(arguments)
+
+
+def _readpath_point(arguments):
+    from . import readpath
+    return readpath.point_command(arguments)
+
+
+def _readcheck(arguments):
+    from . import readpath
+    return readpath.check_command(arguments)
+
+
 def _study(arguments):
     from . import study
     return study.command(arguments)
@@ -97,6 +114,7 @@ def main(argv=None):
 
     views = commands.add_parser("views", help="xschem schematic, SPICE netlist and Magic Tcl from a design file")
     views.add_argument("design", nargs="?", default=DEFAULT_DESIGN)
+    views.add_argument("--read", default=READ_DESIGN, help="design file of the read path, drawn with the mirror's devices")
     views.add_argument("--root", default=".", help="project folder that receives xschem/, netlist/ and layout/")
     views.set_defaults(run=_views)
 
@@ -162,6 +180,28 @@ def main(argv=None):
     bench.add_argument("--tables", default="build/tables", help="folder written by nisot characterise")
     bench.add_argument("--design", default=DEFAULT_DESIGN)
     bench.set_defaults(run=_gradient_bench)
+
+    bench = commands.add_parser("readpath-bench", help="R_trip of the read path and two reads, run by signoff at one point")
+    bench.add_argument("--design", default=DEFAULT_DESIGN, help="design file of the mirror")
+    bench.add_argument("--read", default=READ_DESIGN, help="design file of the read path")
+    bench.set_defaults(run=_readpath_bench)
+
+    point = commands.add_parser("readpath-point", help="the readpath bench at one point, held to its read decisions")
+    point.add_argument("--design", default=DEFAULT_DESIGN, help="design file of the mirror")
+    point.add_argument("--read", default=READ_DESIGN, help="design file of the read path")
+    point.add_argument("--netlist", default="build/views/netlist/otp_read.spice")
+    point.add_argument("--corner", default="tt")
+    point.add_argument("--temp", type=float, default=27.0)
+    point.add_argument("--vdd", type=float, default=5.5)
+    point.add_argument("--work", default="build/readpath", help="run folders, one a point")
+    point.set_defaults(run=_readpath_point)
+
+    check = commands.add_parser("readcheck", help="read decisions at every point of the last signoff run")
+    check.add_argument("--design", default=DEFAULT_DESIGN, help="design file of the mirror")
+    check.add_argument("--read", default=READ_DESIGN, help="design file of the read path")
+    check.add_argument("--run", dest="run_folder", default="build/signoff/nisot", help="folder of the signoff run")
+    check.add_argument("--limits", default="signoff/nisot.limits.toml")
+    check.set_defaults(run=_readcheck)
 
     extract = "build/signoff/nisot.extract.cascode_quad/cells/{}/rc/flat.res.ext"
     gradient = commands.add_parser("gradient", help="the gradient study of the plain and the quad mirror")

@@ -50,14 +50,18 @@ class Mirror:
 
     @property
     def source_name(self):
-        """The design file as generated views name it, relative to the working folder where it can be."""
-        path = Path(self.source)
-        if path.is_absolute():
-            try:
-                path = path.relative_to(Path.cwd())
-            except ValueError:
-                path = Path(path.name)
-        return path.as_posix()
+        return _source_name(self.source)
+
+
+def _source_name(source):
+    """The design file as generated views name it, relative to the working folder where it can be."""
+    path = Path(source)
+    if path.is_absolute():
+        try:
+            path = path.relative_to(Path.cwd())
+        except ValueError:
+            path = Path(path.name)
+    return path.as_posix()
 
 
 def _number(table, key, where):
@@ -123,3 +127,115 @@ def load(path):
     cascode = Device(cascode_w, cascode_l, _fingers(cascode_w, finger_w, where))
 
     return Mirror(cell, iin, finger_w, half, cascode, str(path))
+
+
+# READ PATH
+READ_DEVICES = ("amp_tail", "amp_input", "amp_load", "amp_cross", "latch_tail", "latch_input", "latch_nmos",
+                "latch_pmos", "latch_reset", "inverter_nmos", "inverter_pmos", "nor_nmos", "nor_pmos")
+FET_LIMITS_UM = (0.42, 0.5)   # least W and L of the kit's g5v0d10v5 devices
+
+
+@dataclass(frozen=True)
+class Resistor:
+    w_um: float
+    l_um: float
+
+
+@dataclass(frozen=True)
+class ReadPath:
+    cell: str
+    mirror: Mirror
+    ratio: float              # I(ref) / I(bit)
+    r_nominal_ohm: float
+    decision_ns: float
+    reference: Resistor
+    dummy: Resistor
+    devices: dict             # each name of READ_DEVICES -> Device, one finger
+    source: str
+
+    @property
+    def bit_half(self):
+        return self.mirror.half
+
+    @property
+    def ref_half(self):
+        half = self.mirror.half
+        return Device(half.w_um * self.ratio, half.l_um, half.fingers)
+
+    @property
+    def bit_cascode(self):
+        return self.mirror.cascode
+
+    @property
+    def ref_cascode(self):
+        cascode = self.mirror.cascode
+        return Device(cascode.w_um * self.ratio, cascode.l_um, cascode.fingers)
+
+    @property
+    def source_name(self):
+        return _source_name(self.source)
+
+
+def _table(data, section, path):
+    if not isinstance(data.get(section), dict):
+        raise NisotError(f"{path}: missing section [{section}]")
+    return data[section]
+
+
+def _resistor(data, section, path):
+    where = f"{path} [{section}]"
+    table = _table(data, section, path)
+    return Resistor(_number(table, "w_um", where), _number(table, "l_um", where))
+
+
+def load_read(path, mirror):
+    """The read path's design file; its mirror devices are those of the mirror design given."""
+    path = Path(path)
+    if not path.is_file():
+        raise NisotError(f"design file {path} not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise NisotError(f"{path}: not readable as TOML ({error})") from None
+
+    read = _table(data, "read", path)
+    where = f"{path} [read]"
+    cell = read.get("cell")
+    if not isinstance(cell, str) or not cell.isidentifier():
+        raise NisotError(f"{where}: 'cell' must be a plain name, got {cell!r}")
+    if cell in (mirror.cell, PLAIN_CELL):
+        raise NisotError(f"{where}: '{cell}' is the name of a mirror cell")
+    ratio = _number(read, "ratio", where)
+    r_nominal = _number(read, "r_nominal_ohm", where)
+    decision = _number(read, "decision_ns", where)
+
+    # The reference output keeps the fingers and L of the bit output, so its finger must stay in the bin.
+    low, high = FINGER_BIN_UM
+    for name, device in (("half", mirror.half), ("cascode", mirror.cascode)):
+        finger = device.finger_w_um * ratio
+        if not low - 1e-9 <= finger <= high + 1e-9:
+            raise NisotError(f"{where}: ratio {ratio:g} gives the reference {name} a {finger:g} um finger, "
+                             f"outside the kit's {low:g} to {high:g} um bin")
+
+    reference = _resistor(data, "reference", path)
+    dummy = _resistor(data, "dummy", path)
+
+    table = _table(data, "devices", path)
+    unknown = sorted(set(table) - set(READ_DEVICES))
+    missing = [name for name in READ_DEVICES if name not in table]
+    if unknown or missing:
+        raise NisotError(f"{path} [devices]: unknown {unknown}, missing {missing}")
+    devices = {}
+    least_w, least_l = FET_LIMITS_UM
+    for name in READ_DEVICES:
+        entry = table[name]
+        if not isinstance(entry, dict):
+            raise NisotError(f"{path} [devices]: '{name}' must be a table with w_um and l_um")
+        w_um = _number(entry, "w_um", f"{path} [devices] {name}")
+        l_um = _number(entry, "l_um", f"{path} [devices] {name}")
+        if w_um < least_w or l_um < least_l:
+            raise NisotError(f"{path} [devices] {name}: W = {w_um:g} um, L = {l_um:g} um is below the kit's "
+                             f"least {least_w:g} um by {least_l:g} um")
+        devices[name] = Device(w_um, l_um, 1)
+
+    return ReadPath(cell, mirror, ratio, r_nominal, decision, reference, dummy, devices, str(path))

@@ -70,11 +70,13 @@ def _device(mirror, instance):
 
 
 # SCHEMATIC
-def _device_lines(mirror, instance):
-    device = _device(mirror, instance)
-    x, y = instance.x, instance.y
-    lines = [
-        f"C {{{KIT_SYMBOL}}} {x} {y} 0 0 {{name={instance.name}",
+def _kit_symbol(model):
+    return KIT_SYMBOL if model == KIT_MODEL else f"sky130_fd_pr/{model}.sym"
+
+
+def _fet_lines(name, device, model, x, y):
+    return [
+        f"C {{{_kit_symbol(model)}}} {x} {y} 0 0 {{name={name}",
         f"L={_number(device.l_um)}",
         f"W={_number(device.w_um)}",
         f"nf={device.fingers}",
@@ -85,11 +87,14 @@ def _device_lines(mirror, instance):
         "ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"",
         "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"",
         "sa=0 sb=0 sd=0",
-        f"model={KIT_MODEL}",
+        f"model={model}",
         "spiceprefix=X",
         "}",
     ]
-    return lines
+
+
+def _device_lines(mirror, instance):
+    return _fet_lines(instance.name, _device(mirror, instance), KIT_MODEL, instance.x, instance.y)
 
 
 def _stubs(instance):
@@ -203,10 +208,10 @@ def _run_xschem(schematic, netlist_folder, name):
     return output.read_text()
 
 
-def _clean_netlist(mirror, text):
+def _clean_text(note, text):
     # The path line names the folder xschem ran in, which differs from run to run.
     lines = [line for line in text.splitlines() if not line.startswith("** sch_path:")]
-    return "\n".join([f"* {_note(mirror)} through xschem"] + lines) + "\n"
+    return "\n".join([f"* {note} through xschem"] + lines) + "\n"
 
 
 def _cards(text):
@@ -246,25 +251,49 @@ def check_netlist(mirror, text, variant="quad"):
 
 
 # WRITER
-def _build(mirror, variant, staging, names):
+@dataclass(frozen=True)
+class _Cell:
+    schematic: str
+    symbol: str
+    note: str
+    check: object         # holds the cleaned netlist text to the schematic
+
+
+def _mirror_cell(mirror, variant):
+    return _Cell(schematic_text(mirror, variant), symbol_text(mirror), _note(mirror),
+                 lambda text: check_netlist(mirror, text, variant))
+
+
+def _read_cell(read):
+    from . import readcell
+    return _Cell(readcell.schematic_text(read), readcell.symbol_text(read), readcell._note(read),
+                 lambda text: readcell.check_netlist(read, text))
+
+
+def _build(cell, key, staging, names):
     for relative in names.values():
         (staging / relative).parent.mkdir(parents=True, exist_ok=True)
-    (staging / names["schematic"]).write_text(schematic_text(mirror, variant))
-    (staging / names["symbol"]).write_text(symbol_text(mirror))
+    (staging / names["schematic"]).write_text(cell.schematic)
+    (staging / names["symbol"]).write_text(cell.symbol)
 
-    scratch = staging / f"xschem-{variant}"
+    scratch = staging / f"xschem-{key}"
     scratch.mkdir()
     raw = _run_xschem(staging / names["schematic"], scratch, names["netlist"].name)
-    netlist = _clean_netlist(mirror, raw)
-    check_netlist(mirror, netlist, variant)
+    netlist = _clean_text(cell.note, raw)
+    cell.check(netlist)
     (staging / names["netlist"]).write_text(netlist)
 
 
-def write_views(mirror, root):
+def write_views(mirror, root, read=None):
+    """Schematic, symbol and netlist of both mirrors, and of the read path when its design is given."""
     if not isinstance(mirror, Mirror):
         raise NisotError(f"views need a loaded design, got {type(mirror).__name__}")
     root = Path(root)
+    builders = {variant: _mirror_cell(mirror, variant) for variant in CELL_INSTANCES}
     cells = {variant: mirror.cell_name(variant) for variant in CELL_INSTANCES}
+    if read is not None:
+        builders["read"] = _read_cell(read)
+        cells["read"] = read.cell
     names = {variant: {
         "schematic": Path("xschem", f"{cell}.sch"),
         "symbol": Path("xschem", f"{cell}.sym"),
@@ -278,7 +307,7 @@ def write_views(mirror, root):
         root.mkdir(parents=True, exist_ok=True)
         staging = Path(tempfile.mkdtemp(prefix=".views-", dir=root))
         for variant in cells:
-            _build(mirror, variant, staging, names[variant])
+            _build(builders[variant], variant, staging, names[variant])
         written = []
         for relative in (path for cell in names.values() for path in cell.values()):
             target = root / relative

@@ -1,0 +1,208 @@
+from dataclasses import dataclass
+
+from .design import ReadPath
+from .errors import NisotError
+from .views import XSCHEM_VERSION, _cards, _fet_lines, _number
+
+RESISTOR_MODEL = "res_high_po"
+PORTS = (("iin", "ipin"), ("bit", "iopin"), ("clk", "ipin"), ("dout", "opin"), ("doutb", "opin"),
+         ("vdd", "iopin"), ("vss", "iopin"))
+
+
+@dataclass(frozen=True)
+class Part:
+    name: str
+    model: str            # kit model without the sky130_fd_pr__ prefix
+    nets: tuple           # drain, gate, source, body of a fet; lower end, upper end, body of a resistor
+    size: object          # Device or Resistor
+    x: int
+    y: int
+
+
+def parts(read):
+    if not isinstance(read, ReadPath):
+        raise NisotError(f"the read path needs a loaded design, got {type(read).__name__}")
+    nfet, pfet = "nfet_g5v0d10v5", "pfet_g5v0d10v5"
+    device = read.devices
+    mirror = read.mirror
+    return (
+        # MIRROR
+        # M3, M4B and M4R each sit in an isolated p-well with the body on the source.
+        Part("M3", nfet, ("iin", "iin", "bias", "bias"), mirror.cascode, 0, -240),
+        Part("M4B", nfet, ("bit", "iin", "mid_bit", "mid_bit"), read.bit_cascode, 320, -240),
+        Part("M4R", nfet, ("ref", "iin", "mid_ref", "mid_ref"), read.ref_cascode, 640, -240),
+        Part("M1", nfet, ("bias", "bias", "vss", "vss"), mirror.bottom, 0, 0),
+        Part("M2B", nfet, ("mid_bit", "bias", "vss", "vss"), read.bit_half, 160, 0),
+        Part("M2Bp", nfet, ("mid_bit", "bias", "vss", "vss"), read.bit_half, 320, 0),
+        Part("M2R", nfet, ("mid_ref", "bias", "vss", "vss"), read.ref_half, 480, 0),
+        Part("M2Rp", nfet, ("mid_ref", "bias", "vss", "vss"), read.ref_half, 640, 0),
+
+        # REFERENCE AND ITS DUMMY
+        # Both ends of RDUM sit on bit, so it loads bit with the capacitance that RREF puts on ref.
+        Part("RREF", RESISTOR_MODEL, ("ref", "vdd", "vss"), read.reference, 640, -480),
+        Part("RDUM", RESISTOR_MODEL, ("bit", "bit", "vss"), read.dummy, 320, -480),
+
+        # PREAMPLIFIER
+        Part("MAB", nfet, ("amp_bit", "bit", "amp_tail", "vss"), device["amp_input"], 960, -240),
+        Part("MAR", nfet, ("amp_ref", "ref", "amp_tail", "vss"), device["amp_input"], 1120, -240),
+        Part("MAT", nfet, ("amp_tail", "bias", "vss", "vss"), device["amp_tail"], 1040, 0),
+        Part("MAPB", pfet, ("amp_bit", "amp_bit", "vdd", "vdd"), device["amp_load"], 960, -480),
+        Part("MAPR", pfet, ("amp_ref", "amp_ref", "vdd", "vdd"), device["amp_load"], 1120, -480),
+        Part("MAXB", pfet, ("amp_bit", "amp_ref", "vdd", "vdd"), device["amp_cross"], 960, -720),
+        Part("MAXR", pfet, ("amp_ref", "amp_bit", "vdd", "vdd"), device["amp_cross"], 1120, -720),
+
+        # LATCH
+        Part("MLT", nfet, ("latch_tail", "clk", "vss", "vss"), device["latch_tail"], 1600, 240),
+        Part("MLB", nfet, ("x_bit", "amp_bit", "latch_tail", "vss"), device["latch_input"], 1520, 0),
+        Part("MLR", nfet, ("x_ref", "amp_ref", "latch_tail", "vss"), device["latch_input"], 1680, 0),
+        Part("MLNB", nfet, ("one_n", "zero_n", "x_bit", "vss"), device["latch_nmos"], 1520, -240),
+        Part("MLNR", nfet, ("zero_n", "one_n", "x_ref", "vss"), device["latch_nmos"], 1680, -240),
+        Part("MLPB", pfet, ("one_n", "zero_n", "vdd", "vdd"), device["latch_pmos"], 1520, -480),
+        Part("MLPR", pfet, ("zero_n", "one_n", "vdd", "vdd"), device["latch_pmos"], 1680, -480),
+        Part("MLRB", pfet, ("one_n", "clk", "vdd", "vdd"), device["latch_reset"], 1360, -480),
+        Part("MLRR", pfet, ("zero_n", "clk", "vdd", "vdd"), device["latch_reset"], 1840, -480),
+        Part("MLXB", pfet, ("x_bit", "clk", "vdd", "vdd"), device["latch_reset"], 1360, -240),
+        Part("MLXR", pfet, ("x_ref", "clk", "vdd", "vdd"), device["latch_reset"], 1840, -240),
+
+        # OUTPUT LATCH
+        # Inverters give the latch outputs equal loads whatever state the NOR latch holds.
+        Part("MVPB", pfet, ("one", "one_n", "vdd", "vdd"), device["inverter_pmos"], 2160, -480),
+        Part("MVNB", nfet, ("one", "one_n", "vss", "vss"), device["inverter_nmos"], 2160, -240),
+        Part("MVPR", pfet, ("zero", "zero_n", "vdd", "vdd"), device["inverter_pmos"], 2320, -480),
+        Part("MVNR", nfet, ("zero", "zero_n", "vss", "vss"), device["inverter_nmos"], 2320, -240),
+        Part("MQP1", pfet, ("dout_stack", "zero", "vdd", "vdd"), device["nor_pmos"], 2640, -480),
+        Part("MQP2", pfet, ("dout", "doutb", "dout_stack", "vdd"), device["nor_pmos"], 2640, -240),
+        Part("MQN1", nfet, ("dout", "zero", "vss", "vss"), device["nor_nmos"], 2640, 0),
+        Part("MQN2", nfet, ("dout", "doutb", "vss", "vss"), device["nor_nmos"], 2800, 0),
+        Part("MQBP1", pfet, ("doutb_stack", "one", "vdd", "vdd"), device["nor_pmos"], 3040, -480),
+        Part("MQBP2", pfet, ("doutb", "dout", "doutb_stack", "vdd"), device["nor_pmos"], 3040, -240),
+        Part("MQBN1", nfet, ("doutb", "one", "vss", "vss"), device["nor_nmos"], 3040, 0),
+        Part("MQBN2", nfet, ("doutb", "dout", "vss", "vss"), device["nor_nmos"], 3200, 0),
+    )
+
+
+def _note(read):
+    return f"Generated by nisot views from {read.source_name} with the mirror of {read.mirror.source_name}"
+
+
+# SCHEMATIC
+def _resistor_lines(part):
+    return [f"C {{sky130_fd_pr/{part.model}.sym}} {part.x} {part.y} 0 0 {{name={part.name}",
+            f"W={_number(part.size.w_um)}",
+            f"L={_number(part.size.l_um)}",
+            f"model={part.model}",
+            "spiceprefix=X",
+            "mult=1",
+            "}"]
+
+
+def _stubs(part):
+    """Wire stub and label end of each terminal: (x1, y1, x2, y2, net, text to the right)."""
+    x, y = part.x, part.y
+    if part.model == RESISTOR_MODEL:
+        low, high, body = part.nets
+        return ((x, y - 50, x, y - 30, high, True), (x, y + 50, x, y + 30, low, True),
+                (x - 40, y, x - 20, y, body, False))
+    drain, gate, source, body = part.nets
+    if part.model.startswith("pfet"):
+        drain, source = source, drain
+    return ((x + 20, y - 50, x + 20, y - 30, drain, True), (x - 40, y, x - 20, y, gate, False),
+            (x + 20, y + 50, x + 20, y + 30, source, True), (x + 40, y, x + 20, y, body, True))
+
+
+def schematic_text(read):
+    wires, lines = [], []
+    label = 0
+    for part in parts(read):
+        if part.model == RESISTOR_MODEL:
+            lines += _resistor_lines(part)
+        else:
+            lines += _fet_lines(part.name, part.size, part.model, part.x, part.y)
+        for x1, y1, x2, y2, net, right in _stubs(part):
+            label += 1
+            wires.append(f"N {x1} {y1} {x2} {y2} {{lab={net}}}")
+            lines.append(f"C {{lab_pin.sym}} {x1} {y1} 0 {int(right)} {{name=l{label} sig_type=std_logic lab={net}}}")
+
+    for number, (port, symbol) in enumerate(PORTS, start=1):
+        lines.append(f"C {{{symbol}.sym}} -240 {-480 + 40 * number} 0 0 {{name=p{number} lab={port}}}")
+
+    texts = [
+        "T {M3, M4B and M4R each sit in an isolated p-well over deep n-well, body on source.",
+        "M2B and M2Bp lie on one diagonal of the quad, M2R and M2Rp on the other.",
+        "RDUM has both ends on bit, so it adds only its capacitance.} -240 200 0 0 0.3 0.3 {}",
+    ]
+    head = [XSCHEM_VERSION, f"* {_note(read)}", "}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+    return "\n".join(head + texts + wires + lines) + "\n"
+
+
+# SYMBOL
+def symbol_text(read):
+    pins = (
+        ("iin", "in", -100, -40, -80, -40, "-75 -44 0 0"),
+        ("bit", "inout", -100, 0, -80, 0, "-75 -4 0 0"),
+        ("clk", "in", -100, 40, -80, 40, "-75 36 0 0"),
+        ("dout", "out", 100, -20, 80, -20, "75 -24 0 1"),
+        ("doutb", "out", 100, 20, 80, 20, "75 16 0 1"),
+        ("vdd", "inout", 0, -80, 0, -60, "4 -58 0 0"),
+        ("vss", "inout", 0, 80, 0, 60, "4 46 0 0"),
+    )
+    lines = [
+        XSCHEM_VERSION,
+        f"* {_note(read)}",
+        "}",
+        "G {}",
+        "K {type=subcircuit",
+        'format="@name @pinlist @symname"',
+        'template="name=x1"',
+        "}",
+        "V {}",
+        "S {}",
+        "E {}",
+        "L 4 -80 -60 80 -60 {}",
+        "L 4 -80 60 80 60 {}",
+        "L 4 -80 -60 -80 60 {}",
+        "L 4 80 -60 80 60 {}",
+    ]
+    for name, direction, x, y, inner_x, inner_y, text_place in pins:
+        lines.append(f"B 5 {x - 2.5:g} {y - 2.5:g} {x + 2.5:g} {y + 2.5:g} {{name={name} dir={direction}}}")
+        lines.append(f"L 4 {x} {y} {inner_x} {inner_y} {{}}")
+        lines.append(f"T {{{name}}} {text_place} 0.2 0.2 {{}}")
+    lines += [
+        "T {@symname} -45 -6 0 0 0.25 0.25 {}",
+        "T {@name} 85 -72 0 0 0.2 0.2 {}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# NETLIST
+def _expected(part):
+    if part.model == RESISTOR_MODEL:
+        return {"W": _number(part.size.w_um), "L": _number(part.size.l_um), "mult": "1", "m": "1"}
+    return {"L": _number(part.size.l_um), "W": _number(part.size.w_um), "nf": str(part.size.fingers),
+            "m": "1", "mult": "1"}
+
+
+def check_netlist(read, text):
+    """Holds xschem's netlist to the schematic that was written, so a lost symbol or pin cannot slip through."""
+    cards = _cards(text)
+    heads = [card for card in cards if card.lower().startswith(".subckt")]
+    expected_head = f".subckt {read.cell} " + " ".join(port for port, _ in PORTS)
+    if heads != [expected_head]:
+        raise NisotError(f"xschem wrote {heads or 'no .subckt line'}, expected '{expected_head}'")
+
+    devices = [card for card in cards if card[0] not in ".*"]
+    found = {card.split()[0]: card for card in devices}
+    expected = {"X" + part.name: part for part in parts(read)}
+    if len(devices) != len(expected) or set(found) != set(expected):
+        raise NisotError(f"xschem wrote devices {sorted(found)}, expected {sorted(expected)}")
+
+    for name, part in expected.items():
+        words = found[name].split()
+        count = len(part.nets)
+        values = dict(word.split("=", 1) for word in words[count + 2:] if "=" in word)
+        if tuple(words[1:count + 1]) != part.nets or words[count + 1] != f"sky130_fd_pr__{part.model}":
+            raise NisotError(f"xschem wrote '{' '.join(words[:count + 2])}' for {name}, "
+                             f"expected nets {' '.join(part.nets)} and sky130_fd_pr__{part.model}")
+        wanted = _expected(part)
+        if any(values.get(key) != value for key, value in wanted.items()):
+            raise NisotError(f"xschem wrote {name} with {values}, expected {wanted}")

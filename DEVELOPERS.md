@@ -15,6 +15,8 @@ signoff lock
 
 designs/cascode_quad.toml is written by `nisot size` (`make size`) from the device tables and the locked limits, together with doc/sizing.md. A test runs the sizing again and compares, so after any change to the model, the sizing or the tables run `make size`, then `make refresh`, and commit all three.
 
+designs/otp_read.toml is not written by `nisot size`. It holds the read path's own devices and takes the mirror's devices from designs/cascode_quad.toml. Its `r_nominal_ohm` is the reference in the kit's model at `tt` and 27 °C times `ratio`, and a test holds it to the kit, so after a change of the reference or the ratio run that test and write the new value.
+
 ## Generated views
 
 `make views` writes every view into build/views, and `make refresh` writes the committed copies under xschem/, netlist/ and layout/. Sign-off holds the committed copies equal to a fresh build (`[[rebuilt]]` in signoff/nisot.toml), so run `make refresh` and commit after any change to the design file or to a generator.

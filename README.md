@@ -8,7 +8,7 @@ The mirror is the cascode mirror of "Quad configuration for improved thermal des
 |---|---|
 | `cascode_quad` | sized by `nisot size` (doc/sizing.md); schematic, netlist and Magic layout; clean in DRC and LVS, and every row met after extraction, the gradient row included (doc/datasheet.md) |
 | `cascode_plain` | the paper's plain cascode mirror from the same design file, with 1, 2, 3 and 4 on a square; schematic, netlist and Magic layout; clean in DRC and LVS (doc/layout.md); held against the quad in doc/gradient_study.md |
-| `otp_read` | not built yet |
+| `otp_read` | schematic and netlist from designs/otp_read.toml, with the mirror's devices; the `readpath` bench at every corner (doc/otp_read.md); its layout is for a later release |
 
 ## Tools
 
@@ -31,16 +31,18 @@ On a fresh machine with the tools above, these two commands do all the set-up:
 
 ```
 make          # views, layout, device tables, the short benches at tt, a summary table
-make test     # the same builds, pytest, the ring and well checks, then signoff run signoff/nisot.toml
+make test     # the same builds, pytest, the ring and well checks, signoff run signoff/nisot.toml, then make readcheck
 ```
 
-`nisot views [DESIGN] --root DIR` writes the xschem schematic, the SPICE netlist and the Magic Tcl of the quad and of the plain mirror from the design file (by default designs/cascode_quad.toml). `make refresh` writes the committed copies, and DEVELOPERS.md says how the locked specification is copied in. `make layout` runs Magic on the Tcl and writes build/layout/cascode_quad.gds and build/layout/cascode_plain.gds, and doc/layout.md describes both layouts.
+`nisot views [DESIGN] --root DIR` writes the xschem schematic, the SPICE netlist and the Magic Tcl of the quad and of the plain mirror from the design file (by default designs/cascode_quad.toml), and the schematic and netlist of `otp_read` from designs/otp_read.toml (`--read`). `make refresh` writes the committed copies, and DEVELOPERS.md says how the locked specification is copied in. `make layout` runs Magic on the Tcl and writes build/layout/cascode_quad.gds and build/layout/cascode_plain.gds, and doc/layout.md describes both layouts.
 
 `nisot characterise` (run by `make tables`) sweeps `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` at the five corners in batch ngspice and writes the device tables to build/tables, which are never committed. `JOBS` sets how many ngspice processes run at a time (2 by default). doc/characterisation.md describes the tables, the alpha fit and their hand checks. `nisot twotemp` (run by `make twotemp`, and by pytest) holds the gate offset of the alpha fit against one device simulated at two global temperatures, at the bias of each device of the design, at every corner.
 
 `nisot size` (run by `make size`) sizes the mirror on the device tables: it takes the smallest layout on the finger grid that meets every binding row of the specification with a margin of its own, at every corner, temperature and supply, and writes designs/cascode_quad.toml and the report doc/sizing.md. The model behind it is described in doc/model.md, and `nisot proof` holds each of its predictions against ngspice on the schematic netlist at five corners. The committed design is the output of `nisot size`, and pytest runs the sizing again and compares.
 
 The gradient row of sign-off is measured by `nisot gradient-bench`, which `signoff run` calls on the extracted quad at every corner, temperature and supply. It reads each transistor's position from the layout, gives it the temperature of a linear field that spans 10 °C across the four halves, applies that as a gate offset from the tables, and prints the worst change of Iout over eight directions. `make study` (`nisot gradient`) runs the same machinery on both extracted layouts for Tables I and II of the paper, at 10 °C and 1 °C, and writes doc/gradient_study.md.
+
+Sign-off keeps only the worst trip of the `readpath` bench, so `make readcheck` (`nisot readcheck`) holds the read decisions of `otp_read` at every point of the run just made. It is the project's own check rather than a `[[goal]]`, because a goal bounds only the figures of the whole run, and for a bench those are the worst value of each specification row (doc/otp_read.md, section "Checks in CI").
 
 Three commands of the tool read the layout and extraction products:
 - `nisot ringcheck GDS` (run by `make ringcheck`) fails when a transistor on the substrate lies outside a closed p+ tap ring, which the kit's DRC and LVS do not see.

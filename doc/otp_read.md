@@ -1,0 +1,177 @@
+# otp_read
+
+`otp_read` reads one fuse or OTP bit. The bit resistor R_bit lies between `vdd` and the pin `bit`, and a clocked comparator holds it against R_nominal. After the rising edge of `clk`, `dout` is 1 when R_bit is above the trip resistance R_trip and 0 when it is below, and `doutb` is its complement. The cell is a schematic in this release, made from designs/otp_read.toml by `nisot views` like the mirror cells, and its layout is for a later release.
+
+| parameter | value |
+|---|---|
+| supply | 3.0 V to 5.5 V |
+| temperature | -40 °C to 125 °C |
+| bias current into `iin` | 20 uA |
+| static supply current | about 70 uA: 20 uA into `iin`, 20 uA in each output, about 10 uA in the preamplifier |
+| R_nominal | 32862.43 ohm |
+| decision time, from the 50 % point of the rising `clk` to either latch output through half the supply | at most 1 ns |
+| `dout` and `doutb` valid, full swing and opposite | 1 ns after the rising `clk` |
+
+## Operation
+
+The cell is a two-output cascode mirror, a reference resistor, a preamplifier, a StrongARM latch and an output latch.
+
+The mirror's input branch (M1 and its cascode M3) takes the 20 uA bias. Its bit output (M2B, M2Bp and the cascode M4B) sinks I_bit from `bit`, and its reference output (M2R, M2Rp and M4R) sinks I_ref from `ref`, which RREF ties to `vdd`. The two drains sit at vdd - I_bit R_bit and vdd - I_ref R_ref, so they cross at
+
+R_trip = R_ref I_ref / I_bit = R_ref × ratio.
+
+The preamplifier (MAB and MAR, with its tail MAT on the mirror's `bias`) compares the two drains continuously. The StrongARM latch compares the preamplifier's outputs when `clk` rises, and the output latch keeps the answer.
+
+### Precharge and evaluation
+
+While `clk` is low the latch is in precharge. MLRB, MLRR, MLXB and MLXR pull `one_n`, `zero_n`, `x_bit` and `x_ref` to `vdd`, the tail MLT is off, and the latch draws no current. Both inverter outputs are low, so the NOR latch holds `dout` and `doutb` from the last read. The drains and the preamplifier are static and settle during precharge.
+
+When `clk` rises, MLT turns on and the input pair MLB and MLR discharges `x_bit` and `x_ref`. The side whose preamplifier output is higher discharges faster, and the cross-coupled pairs then regenerate, so exactly one of `one_n` and `zero_n` falls to `vss` while the other stays at `vdd`. `one_n` falls when R_bit is above R_trip. Its inverter sets the NOR latch, so `dout` goes to 1 and `doutb` to 0. The result stays valid through the next precharge until the next rising edge.
+
+The decision is timed on the two complementary latch outputs and not on `dout`. `dout` does not move when a read gives the same bit as the one before, whereas one of `one_n` and `zero_n` falls in every read.
+
+### Keeping the latch off the drains
+
+A latch on the bare drains kicks them at the clock edge, and the drains recover slowly through R_bit and RREF, so the kick sets the trip (design review, row RP1). We put a preamplifier between the drains and the latch rather than input switches. It needs no second clock phase, it loads both drains with the same gate, and the latch kicks only its outputs. The latch's input devices MLB and MLR are of the least size (1/0.5 um), and the preamplifier's outputs carry the large gates of its loads, so the kick moves them little. What reaches the preamplifier's outputs comes back to the drains only through the gate-drain capacitance of MAB and MAR.
+
+The preamplifier's loads are the diodes MAPB and MAPR with the cross-coupled pair MAXB and MAXR across them. At balance the two pairs carry the same gate voltage, so the cross-coupled pair's transconductance is 0.6 of the diodes' at every corner. The pair raises the gain without a hysteresis.
+
+### Equal capacitance on the drains
+
+The kit's model of `res_high_po` puts half of its poly-to-substrate capacitance at each end, so RREF loads `ref` with half of its own. The bit resistor is an ideal element of the testbench and has none. RDUM is a `res_high_po` of the same width with both ends on `bit`, so it adds only its capacitance, and its length of 47.7 um gives it the capacitance of half of RREF. From the kit's formula this is 10.83 fF against 10.82 fF at typical passives, and within 0.1 % at the low and the high passive corners as well. The test `test_dummy_matches_the_reference_capacitance` holds the two to 0.2 % in ngspice at `tt`, `ff` and `ss`. The cascodes M4B and M4R and the preamplifier's inputs are equal on both sides.
+
+The fuse and its wiring bring a capacitance of their own on silicon, which RDUM does not follow. It matters only through the kick, which the preamplifier keeps off the drains.
+
+### The quad
+
+The trip depends only on the ratio of the two output currents. The outputs are therefore the pair that the quad protects. Each is split into two halves on one diagonal of the square: M2B upper left and M2Bp lower right, M2R upper right and M2Rp lower left. A linear gradient across the square then moves the mean temperature of both diagonals by the same amount, and the ratio holds to first order, as the mirror's Iout does in "Quad configuration for improved thermal design of a cascode current mirror". The input device M1 moves both outputs together and does not enter the ratio, so it is drawn whole (two fingers, as in the plain mirror) beside the quad. M3, M4B and M4R each sit in their own isolated p-well over deep n-well with the body on the source, as 3 and 4 do in `cascode_quad`.
+
+## Ports
+
+| pin | direction | meaning |
+|---|---|---|
+| `iin` | input | the 20 uA bias current, drain and gate of M3 |
+| `bit` | inout | the bit resistor's lower end, drain of M4B |
+| `clk` | input | low for precharge, the rising edge starts a read |
+| `dout` | output | 1 when R_bit is above R_trip, held until the next rising edge |
+| `doutb` | output | complement of `dout` |
+| `vdd` | inout | supply, upper end of RREF and of the bit resistor, deep n-well |
+| `vss` | inout | ground and substrate |
+
+## Internal nets
+
+| net | meaning |
+|---|---|
+| `bias` | gates of the mirror's lower devices and of MAT, drain of M1 |
+| `mid_bit`, `mid_ref` | drains of the output halves, sources and bodies of M4B and M4R |
+| `ref` | drain of M4R, lower end of RREF |
+| `amp_tail` | sources of the preamplifier's input pair |
+| `amp_bit`, `amp_ref` | preamplifier outputs, at the drains of MAB and MAR |
+| `latch_tail` | drain of the latch's tail MLT |
+| `x_bit`, `x_ref` | drains of the latch's input pair |
+| `one_n`, `zero_n` | latch outputs, both high in precharge; `one_n` falls for a 1, `zero_n` for a 0 |
+| `one`, `zero` | inverted latch outputs, the set and reset of the NOR latch |
+| `dout_stack`, `doutb_stack` | between the series pfets of each NOR gate |
+
+## Devices
+
+Every transistor is a `sky130_fd_pr__nfet_g5v0d10v5` or `sky130_fd_pr__pfet_g5v0d10v5` of one finger unless the table says otherwise, and both resistors are `sky130_fd_pr__res_high_po`.
+
+| device | kind | W/L (um) | why |
+|---|---|---|---|
+| M1 | nfet, 2 fingers | 20/10 | the two halves of an output drawn whole, so that each output carries the bias current |
+| M3, M4B, M4R | nfet, 4 fingers | 40/2 | the mirror's cascodes; M4R is ratio times as wide |
+| M2B, M2Bp, M2R, M2Rp | nfet | 10/10 | the mirror's halves; M2R and M2Rp are ratio times as wide |
+| RREF | res_high_po | 1/100 | 32.86 kohm, 0.66 V at 20 uA, so 0.1 % of R_nominal is 0.66 mV between the drains |
+| RDUM | res_high_po | 1/47.7 | the capacitance of half of RREF |
+| MAB, MAR | nfet | 10/2 | preamplifier input pair, near weak inversion for its transconductance |
+| MAT | nfet | 10/10 | a copy of a half on `bias`, 10 uA |
+| MAPB, MAPR | pfet | 20/10 | diode loads, whose gates absorb the latch's kick |
+| MAXB, MAXR | pfet | 12/10 | cross-coupled loads at 0.6 of the diodes |
+| MLT | nfet | 4/0.5 | latch tail, gate on `clk` |
+| MLB, MLR | nfet | 1/0.5 | latch input pair, the least kick |
+| MLNB, MLNR, MLPB, MLPR | nfet, pfet | 2/0.5 | cross-coupled pairs |
+| MLRB, MLRR, MLXB, MLXR | pfet | 1/0.5 | precharge |
+| MVNB, MVNR, MVPB, MVPR | nfet, pfet | 1/0.5, 2/0.5 | inverters that give `one_n` and `zero_n` equal loads whatever the NOR latch holds |
+| MQN1, MQN2, MQBN1, MQBN2, MQP1, MQP2, MQBP1, MQBP2 | nfet, pfet | 1/0.5, 4/0.5 | the NOR latch, pfets in series |
+
+At 3.0 V a read of 2 R_nominal puts `bit` at 1.69 V, well above the 0.71 V compliance of the mirror's output (doc/datasheet.md).
+
+## R_nominal and the current ratio
+
+designs/otp_read.toml declares R_nominal once, as 32862.43 ohm. It is RREF in the kit's model at `tt` and 27 °C, times the mirror ratio. The test `test_nominal_is_the_kit_reference_times_the_ratio` measures RREF alone with an operating point of the kit's model and holds the declared value to it within 0.01 ohm, so a change of the ratio or of RREF must come with a new R_nominal.
+
+The ratio I_ref / I_bit is a parameter of the design file, 1 in this release. The reference output is drawn ratio times as wide as the bit output with the same fingers and L, so the loader refuses a ratio that puts a finger of 10 um outside the kit's bin of 7 um to 15 um (0.7 to 1.5).
+
+## The readpath bench
+
+The `readpath` bench of signoff/nisot.toml (`python3 -m nisot readpath-bench`, nisot/readpath.py) runs at every corner, temperature and supply in one ngspice process, whose control script the bench writes. The bit resistor and the bias current are ideal, and `clk` rises at 2 ns.
+
+1. Both ends of the bracket, 0.6 and 1.4 R_nominal, are read. When they give the same bit the bracket holds no flip, and the run is void.
+2. Bisection with `alter` on the bit resistor narrows the bracket to a quarter of 0.1 % of R_nominal.
+3. The last bracket is the 0.1 % of R_nominal centred on it. Both its ends are read at the step, then again at half the step, and each must give the bit that the bisection found on its side. Any other bit voids the run.
+4. Bits of 0.5 R_nominal and 2 R_nominal are read.
+
+The bench prints `trip_error_pct` = 100 (R_trip - R_nominal) / R_nominal with R_trip the centre of the last bracket, and, for each of the two bits, whether it was read right and its decision time. A read is right when the latch output on the right side falls first, both latch outputs and both of `dout` and `doutb` are within 10 % of the supply of the rails and opposite at the sampling instant 1 ns after the edge, and the decision took at most 1 ns. Every read prints one line in the run's log, and the bench replays the search from those lines. A line out of place, a garbled or missing line, or a latch that does not resolve voids the run.
+
+The largest step is 0.05 ns from the start to the sampling instant, where the clock source has a corner every 0.05 ns, and 0.5 ns after it. The runs at half the step take 0.025 ns throughout. The bench reads the largest step of each run from its time points, and a longer one voids the run. The run uses Gear integration and a relative tolerance of 1e-6. The trapezoidal rule rings after the clock edge, and with it the bits read within 0.02 % of the trip changed with the step in an earlier version of the cell.
+
+The last bracket is centred on the bisection instead of being the bisection's own, because an end that falls within a few thousandths of a percent of the trip gives whichever bit the simulator's error picks. In an earlier version of the bench and of the preamplifier, whose last bracket was the bisection's own, the point `fs` 125 °C 3.0 V voided on such an end, 0.003 % from the trip.
+
+The output latch would start from its metastable balance in the operating point, and its resolution then loads the latch outputs unequally. The testbench therefore sets `dout` to 0 with `.nodeset`. Each run also leaves readpath.md (every read) and readpath.json (the figures and the verdict of each read) in its folder.
+
+### Checks in CI
+
+| check | where | what fails it |
+|---|---|---|
+| `trip_resistance` | stretch row of the specification, `signoff run` | printed only; it gates nothing |
+| read decisions | `make readcheck`, in `make test` after `signoff run` | a wrong bit or a decision time over 1 ns at any of the 30 points, or a point without its record |
+| RP1 | `test_trip_agrees_with_branch_currents` in pytest | R_trip more than 1 % from R_ref I_ref / I_bit of an operating point with the bit resistor at R_trip, at `tt` 27 °C, 3.0 V and 5.5 V |
+| `swapped_sense_inputs` | `[[fault]]` in signoff/nisot.toml | must make `python3 -m nisot readpath-point` (one point, `tt` 27 °C 5.5 V) print "read decision is wrong" |
+
+The read decisions are the project's own check and not `[[goal]]` bounds, because a goal bounds a figure of the whole run. For a bench those are only the worst value of each specification row (`spec.trip_resistance.schematic`). A goal on `readpath.read_low_right` made signoff 1.6c answer that the run measured no such figure. `make readcheck` reads the readpath.json of every point that the run left, and holds its trip figure equal to the one that sign-off recorded in spec/values.csv, so that it reads only the run just made.
+
+## Results
+
+The table comes from `signoff run signoff/nisot.toml` (signoff 1.6c, SIGNOFF PASS) and `make readcheck` on the working tree of this change on commit 2fc1545, on the schematic netlist. Every read was right. The decision times of the two bits agree within 1 ps at every point, because both saturate the preamplifier, so the table gives one. The CPU column is the ngspice process of the point alone.
+
+| corner | temperature (°C) | VDD (V) | trip_error_pct (%) | decision time (ns) | CPU (s) |
+|---|---|---|---|---|---|
+| tt | -40 | 3.0 | -2.822 | 0.123 | 6.7 |
+| tt | -40 | 5.5 | -2.822 | 0.073 | 4.8 |
+| tt | 27 | 3.0 | +0.010 | 0.145 | 4.4 |
+| tt | 27 | 5.5 | +0.010 | 0.086 | 4.8 |
+| tt | 125 | 3.0 | +6.084 | 0.181 | 6.5 |
+| tt | 125 | 5.5 | +6.084 | 0.112 | 6.5 |
+| ff | -40 | 3.0 | -16.240 | 0.110 | 7.5 |
+| ff | -40 | 5.5 | -16.240 | 0.067 | 6.4 |
+| ff | 27 | 3.0 | -13.799 | 0.130 | 4.7 |
+| ff | 27 | 5.5 | -13.799 | 0.080 | 5.2 |
+| ff | 125 | 3.0 | -8.545 | 0.161 | 4.9 |
+| ff | 125 | 5.5 | -8.545 | 0.104 | 5.4 |
+| ss | -40 | 3.0 | +9.424 | 0.136 | 6.1 |
+| ss | -40 | 5.5 | +9.424 | 0.078 | 5.6 |
+| ss | 27 | 3.0 | +12.588 | 0.161 | 4.8 |
+| ss | 27 | 5.5 | +12.607 | 0.093 | 6.1 |
+| ss | 125 | 3.0 | +19.463 | 0.203 | 6.0 |
+| ss | 125 | 5.5 | +19.463 | 0.120 | 5.3 |
+| sf | -40 | 3.0 | -2.822 | 0.107 | 6.3 |
+| sf | -40 | 5.5 | -2.822 | 0.066 | 5.7 |
+| sf | 27 | 3.0 | +0.010 | 0.126 | 5.1 |
+| sf | 27 | 5.5 | +0.010 | 0.078 | 5.0 |
+| sf | 125 | 3.0 | +6.084 | 0.158 | 6.5 |
+| sf | 125 | 5.5 | +6.084 | 0.101 | 5.8 |
+| fs | -40 | 3.0 | -2.822 | 0.140 | 5.3 |
+| fs | -40 | 5.5 | -2.822 | 0.080 | 5.1 |
+| fs | 27 | 3.0 | +0.010 | 0.166 | 4.7 |
+| fs | 27 | 5.5 | +0.010 | 0.095 | 5.1 |
+| fs | 125 | 3.0 | +6.084 | 0.208 | 4.1 |
+| fs | 125 | 5.5 | +6.084 | 0.124 | 5.3 |
+
+The trip follows RREF. It lies between -16.24 % (`ff` -40 °C) and +19.46 % (`ss` 125 °C), and misses the stretch row's ±15 % at four points, at `ff` -40 °C and `ss` 125 °C at both supplies. The corners of one passive corner and temperature agree within 0.02 %, so the comparator adds next to nothing. The row stands in signoff/pending as own:trip_resistance.
+
+## Not yet covered
+
+- Mismatch of the mirror, the preamplifier and the latch is not simulated, so the trip has no spread yet.
+- Every read starts from the operating point with `clk` low, so the least precharge time after a read or after a change of the bit is not characterised.
+- The layout, and with it the wiring capacitance on the latch nodes and the drains.
