@@ -20,9 +20,11 @@ UNITS = {"id": "A", "gm": "S", "gds": "S", "gmbs": "S", "ibulk": "A",
 
 # GRID
 VGS_SWEEP = (0.3, 2.6, 0.01)
-# Four points under 0.1 V let the mirror model follow device 4 into deep triode, where it sits
-# with 10 to 20 mV across it at the compliance edge of the mirror
-VDS_SWEEPS = ((0.005, 0.01, 0.005), (0.02, 0.05, 0.03), (0.1, 1.0, 0.15), (1.5, 2.5, 0.5), (3.0, 5.5, 0.1))
+# Six points under 0.1 V let the mirror model follow device 4 into deep triode, where it sits
+# with 2 to 20 mV across it at the compliance edge of the mirror. The 50 mV steps up to 0.4 V
+# hold the knee of a cascode, where coarser steps put its gds off by up to a factor of 2.
+VDS_SWEEPS = ((0.001, 0.002, 0.001), (0.005, 0.01, 0.005), (0.02, 0.05, 0.03), (0.1, 0.4, 0.05),
+              (0.55, 1.0, 0.15), (1.5, 2.5, 0.5), (3.0, 5.5, 0.1))
 VSB = (0.0, 0.5, 1.0, 1.5)
 TEMPS_C = tuple(float(temp) for temp in range(-60, 151, 15))
 WIDTH_UM = 10.0

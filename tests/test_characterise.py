@@ -19,13 +19,15 @@ def test_nfet_deck():
         assert f"vid{index} d d{index} 0\n" in deck
         assert f"vib{index} b b{index} 0\n" in deck
         assert f"@m.xm{index}.msky130_fd_pr__nfet_g5v0d10v5[gmbs]" in deck
-    assert "\nvg g 0 0.3\n" in deck and "\nvd d 0 0.005\n" in deck
+    assert "\nvg g 0 0.3\n" in deck and "\nvd d 0 0.001\n" in deck
+    assert deck.count("dc vg 0.3 2.6 0.01 vd 0.001 0.002 0.001\n") == 60
     assert deck.count("dc vg 0.3 2.6 0.01 vd 0.005 0.01 0.005\n") == 60
     assert deck.count("dc vg 0.3 2.6 0.01 vd 0.02 0.05 0.03\n") == 60
-    assert deck.count("dc vg 0.3 2.6 0.01 vd 0.1 1 0.15\n") == 60
+    assert deck.count("dc vg 0.3 2.6 0.01 vd 0.1 0.4 0.05\n") == 60
+    assert deck.count("dc vg 0.3 2.6 0.01 vd 0.55 1 0.15\n") == 60
     assert deck.count("dc vg 0.3 2.6 0.01 vd 1.5 2.5 0.5\n") == 60
     assert deck.count("dc vg 0.3 2.6 0.01 vd 3 5.5 0.1\n") == 60
-    assert deck.count("destroy all\n") == 300
+    assert deck.count("destroy all\n") == 420
     assert [line for line in deck.splitlines() if line.startswith("alter")][:4] == \
         ["alter vb dc=0", "alter vb dc=-0.5", "alter vb dc=-1", "alter vb dc=-1.5"]
     temps = [line for line in deck.splitlines() if line.startswith("option temp=")]
@@ -37,17 +39,18 @@ def test_pfet_deck_is_mirrored():
     deck = characterise.deck(PFET, "ss", width_um=7)
     assert "xm4 d4 g 0 b4 sky130_fd_pr__pfet_g5v0d10v5 W=7 L=20 nf=1\n" in deck
     assert "@m.xm0.msky130_fd_pr__pfet_g5v0d10v5[gm]" in deck
-    assert "\nvg g 0 -0.3\n" in deck and "\nvd d 0 -0.005\n" in deck
-    assert deck.count("dc vg -0.3 -2.6 -0.01 vd -0.1 -1 -0.15\n") == 60
+    assert "\nvg g 0 -0.3\n" in deck and "\nvd d 0 -0.001\n" in deck
+    assert deck.count("dc vg -0.3 -2.6 -0.01 vd -0.1 -0.4 -0.05\n") == 60
     assert deck.count("dc vg -0.3 -2.6 -0.01 vd -3 -5.5 -0.1\n") == 60
     assert "alter vb dc=1.5\n" in deck and "alter vb dc=-" not in deck
 
 
 def test_grid():
     assert len(characterise.VGS) == 231 and characterise.VGS[-1] == 2.6
-    assert len(characterise.VDS) == 40
-    assert characterise.VDS[:14].tolist() == [0.005, 0.01, 0.02, 0.05, 0.1, 0.25, 0.4, 0.55, 0.7, 0.85, 1.0, 1.5, 2.0, 2.5]
-    assert characterise.VDS[14] == 3.0
+    assert len(characterise.VDS) == 46
+    assert characterise.VDS[:20].tolist() == [0.001, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35,
+                                              0.4, 0.55, 0.7, 0.85, 1.0, 1.5, 2.0, 2.5]
+    assert characterise.VDS[20] == 3.0
     assert len(characterise.TEMPS_C) == 15 and characterise.TEMPS_C[-1] == 150
 
 
@@ -133,7 +136,7 @@ def test_one_temperature_run(tmp_path):
     assert meta["units"]["gds"] == "S"
     assert table["temp_c"].tolist() == [30.0]
     for quantity in ("id", "gm", "gds", "gmbs", "ibulk"):
-        assert table[quantity].shape == (5, 1, 4, 40, 231)
+        assert table[quantity].shape == (5, 1, 4, 46, 231)
         assert table[quantity].dtype == np.float32
 
     drain = int(np.flatnonzero(table["vds"] == 3.0)[0])
