@@ -43,8 +43,10 @@ DC_FIGURES = {          # row -> key of Model.dc_figures, in the order they are 
 }
 # A dc point that the model cannot solve counts against the row whose figure it stopped at.
 # Any other stop lies in the output sweep, which the systematic error reads.
-UNSOLVED_DC = (("1 % band", "compliance"), ("above VDD", "input_headroom"),
+UNSOLVED_DC = (("above VDD", "input_headroom"),
                ("V(bias)", "input_headroom"), ("VGS of 3", "input_headroom"))
+OFF_THE_TABLES = ("the lowest that the tables reach", "lies outside the table", "leaves the table")
+ROOM_STEP = 0.001           # rooms closer than this, in units of the limit, count as equal
 MISMATCH_CORNER = "tt"
 MISMATCH_SAMPLES = 40       # the sample count that mirror.SAMPLE_FACTOR stands for
 AREA_ROW = "area"
@@ -290,10 +292,11 @@ class Verdict:
     area_um2: float
     figures: dict = field(default_factory=dict)     # row -> [(point, value)]
     misses: list = field(default_factory=list)
+    unevaluated: str = ""       # why the model could not judge the candidate on the tables
 
     @property
     def passed(self):
-        return not self.misses
+        return not self.misses and not self.unevaluated
 
     @property
     def failed_rows(self):
@@ -323,6 +326,10 @@ def evaluate(candidate, area_um2, model, rows, sequence, thorough=False):
         try:
             values = compute(model, point, positions)
         except NisotError as error:
+            # A request past the tables' grid is no figure of a row, so the candidate is set aside
+            if any(words in str(error) for words in OFF_THE_TABLES):
+                verdict.unevaluated = f"{point.label}: {error}"
+                return verdict
             name = _unsolved_row(kind, str(error))
             if name not in failed:
                 verdict.misses.append(Miss(name, point, None, str(error), math.inf))
@@ -362,6 +369,7 @@ class Result:
     undrawable: list
     count: int                  # candidates on the grid
     peers: list = field(default_factory=list)      # passing candidates of the chosen area, in search order
+    unevaluated: list = field(default_factory=list)    # candidates the tables could not judge, in search order
 
     def rejections(self):
         counts = {}
@@ -408,9 +416,20 @@ def _models(tables_folder, rows):
     return lambda mirror_design: mirror.Model(mirror_design, loaded, surfaces=_Surfaces(shared, temps))
 
 
+def rooms(rows, verdict):
+    """The least slack of a passing candidate in each row, in units of the limit, least first."""
+    return sorted(min(rows[name].slack(value) for _, value in verdict.figures[name]) for name in ROWS
+                  if name in rows and verdict.figures[name])
+
+
 def room(rows, verdict):
-    """The least slack of a passing candidate over every row and point, in units of each limit."""
-    return min(rows[name].slack(value) for name in ROWS for _, value in verdict.figures[name] if name in rows)
+    return rooms(rows, verdict)[0]
+
+
+def preference(rows, verdict):
+    """Rooms compared row by row from the least, each rounded to ROOM_STEP, so a tie in the least room
+    goes to the candidate with more room in the next row."""
+    return tuple(round(value / ROOM_STEP) for value in rooms(rows, verdict))
 
 
 def size(tables_folder, limits_path, base_path):
@@ -421,9 +440,12 @@ def size(tables_folder, limits_path, base_path):
     ordered, undrawable = candidates(base)
     count = len(ordered) + len(undrawable)
 
-    rejected = []
+    rejected, unevaluated = [], []
     for index, (area_um2, candidate) in enumerate(ordered):
         verdict = evaluate(candidate, area_um2, model_for(candidate.mirror(base)), rows, sequence)
+        if verdict.unevaluated:
+            unevaluated.append(verdict)
+            continue
         if not verdict.passed:
             rejected.append(verdict)
             continue
@@ -435,17 +457,19 @@ def size(tables_folder, limits_path, base_path):
             if round(other_area, 6) != round(area_um2, 6):
                 break
             other_verdict = evaluate(other, other_area, model_for(other.mirror(base)), rows, sequence)
-            if other_verdict.passed:
+            if other_verdict.unevaluated:
+                unevaluated.append(other_verdict)
+            elif other_verdict.passed:
                 peers.append(other_verdict)
-        chosen = max(peers, key=lambda peer: room(rows, peer))
-        return Result(base, rows, area_limit, chosen, rejected, undrawable, count, peers)
+        chosen = max(peers, key=lambda peer: preference(rows, peer))
+        return Result(base, rows, area_limit, chosen, rejected, undrawable, count, peers, unevaluated)
     raise NisotError(_infeasible(base, rows, rejected, model_for, sequence))
 
 
 def _infeasible(base, rows, rejected, model_for, sequence):
     """Names the rows that cannot meet together from each row's nearest miss, checked on every row."""
     if not rejected:
-        return "no candidate of the grid can be drawn"
+        return "no candidate of the grid can be drawn and judged on the tables"
     nearest = {}
     for verdict in rejected:
         miss = verdict.misses[0]
@@ -578,13 +602,15 @@ def report_text(result, command_line, tables_folder, base_path):
         "shorter fingers first, the halves before the cascodes. Each is checked until its first miss, in this order: "
         "input headroom at the point where it is least, mismatch, gradient, then the dc figures at every point. "
         "A candidate is counted against the row of its first miss. Of the candidates of the least area that meet "
-        "every row, the one with the most room to its margins is taken, where the room is the least distance inside "
-        "the margined band over every row and point, in units of the limit.",
+        "every row, the one with the most room to its margins is taken. The room of a row is the least distance "
+        "inside its margined band over every point, in units of the limit. Candidates are compared on their least "
+        f"room first and on the next least when those agree within {ROOM_STEP:g}, and so on.",
         "",
     ]
     if len(result.peers) > 1:
-        lines += ["| candidate of the same area | least room |", "|---|---|"]
-        lines += [f"| {peer.candidate.label(width)} | {room(rows, peer):.3f} |" for peer in result.peers]
+        lines += ["| candidate of the same area | rooms, least first |", "|---|---|"]
+        lines += [f"| {peer.candidate.label(width)} | {', '.join(f'{value:.3f}' for value in rooms(rows, peer))} |"
+                  for peer in result.peers]
         lines.append("")
     binding = result.binding()
     if binding is None:
@@ -603,6 +629,12 @@ def report_text(result, command_line, tables_folder, base_path):
         lines += [f"| {name} | {counts[name]} |" for name in ROWS if counts.get(name)]
     if result.undrawable:
         lines += ["", f"The layout cannot draw {len(result.undrawable)} candidates of the grid, so they were left out."]
+    if result.unevaluated:
+        lines += ["", f"The model could not judge {len(result.unevaluated)} of the candidates it reached, because they ask "
+                  "the tables for a bias past their grid, so they are neither chosen nor counted against a row:", "",
+                  "| candidate | area (um^2) | why |", "|---|---|---|"]
+        lines += [f"| {verdict.candidate.label(width)} | {verdict.area_um2:.1f} | {verdict.unevaluated} |"
+                  for verdict in result.unevaluated]
 
     lines += [
         "",
@@ -653,7 +685,8 @@ def command(arguments):
     elapsed = time.monotonic() - started
 
     chosen = result.chosen
-    print(f"checked {len(result.rejected) + len(result.peers)} of {result.count} candidates in {elapsed:.1f} s")
+    checked = len(result.rejected) + len(result.peers) + len(result.unevaluated)
+    print(f"checked {checked} of {result.count} candidates in {elapsed:.1f} s, {len(result.unevaluated)} off the tables")
     print(f"chose {chosen.candidate.label(result.base.finger_w_um)}, area {chosen.area_um2:.1f} um^2")
     print(f"binding row: {result.binding() or 'none'}")
     print(f"wrote {files.write_text(out, design_body)}")

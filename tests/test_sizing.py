@@ -1,5 +1,6 @@
 import argparse
 import math
+from types import SimpleNamespace
 
 import pytest
 
@@ -102,8 +103,6 @@ def test_grid_is_sorted_by_drawn_area():
 
 
 @pytest.mark.parametrize("message, name", [
-    ("tt -40 degC 3 V: Iout is still inside the 1 % band at Vout = 0.56 V, the lowest that the tables reach",
-     "compliance"),
     ("ss -40 degC 3 V: V(iin) = 3.100 V lies above VDD", "input_headroom"),
     ("V(bias) lies outside the tables (0.300 to 2.600 V)", "input_headroom"),
     ("tt 27 degC 3 V: no V(mid) inside the tables at Vout = 1.5 to 3 V", "systematic_error"),
@@ -180,3 +179,51 @@ def test_sized_design_loads(sized):
 
 def test_sizing_reproduces_the_committed_design(sized):
     assert (sized / "cascode_quad.toml").read_text() == DESIGN.read_text()
+
+
+# CANDIDATES OFF THE TABLES
+def _raising(message):
+    def compute(model, point, positions):
+        raise NisotError(message)
+    return compute
+
+
+@pytest.mark.parametrize("message, aside", [
+    ("tt -40 degC 3 V: Iout is still inside the 1 % band at Vout = 0.56 V, the lowest that the tables reach", True),
+    ("VDS from 0.001 to 0.002 V leaves the table's 0.005 to 5.5 V (L = 1 um, -40 degC)", True),
+    ("temp_c = 155 lies outside the table's -60 to 150", True),
+    ("fs -40 degC 3 V: V(iin) = 3.100 V lies above VDD", False),
+])
+def test_a_request_past_the_tables_sets_the_candidate_aside(rows, monkeypatch, message, aside):
+    point = rows["input_headroom"].points[0]
+    monkeypatch.setitem(sizing.CHECKS, "dc", (_raising(message), tuple(sizing.DC_FIGURES), True))
+    monkeypatch.setattr(sizing.layout, "centroids", lambda mirror_design: {})
+    verdict = sizing.evaluate(sizing.Candidate(1, 10.0, 1, 1.0), 1000.0, SimpleNamespace(design=None), rows,
+                              [("dc", point)])
+    assert not verdict.passed
+    assert bool(verdict.unevaluated) is aside
+    assert bool(verdict.misses) is not aside
+
+
+# TIE-BREAK AT EQUAL AREA
+def _verdict(rows, least, second):
+    """A passing candidate whose least room is in mismatch and next least in input headroom."""
+    figures = {name: [] for name in sizing.ROWS}
+    figures["mismatch"] = [(rows["mismatch"].points[0], 1.8 - 2.0 * least)]
+    figures["input_headroom"] = [(rows["input_headroom"].points[0], 0.6 + 0.5 * second)]
+    return sizing.Verdict(sizing.Candidate(1, 10.0, 1, 2.0), 1983.0, figures)
+
+
+@pytest.mark.parametrize("first, then", [((0.1280, 0.14), (0.1284, 0.16)), ((0.1284, 0.16), (0.1280, 0.14))])
+def test_equal_least_rooms_go_to_the_next_room(rows, first, then):
+    peers = [_verdict(rows, *first), _verdict(rows, *then)]
+    chosen = max(peers, key=lambda peer: sizing.preference(rows, peer))
+    assert sizing.rooms(rows, chosen)[1] == pytest.approx(0.16)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_a_larger_least_room_wins_over_the_next(rows, order):
+    peers = [_verdict(rows, 0.130, 0.14), _verdict(rows, 0.128, 0.50)]
+    peers = peers if order == 0 else peers[::-1]
+    chosen = max(peers, key=lambda peer: sizing.preference(rows, peer))
+    assert sizing.room(rows, chosen) == pytest.approx(0.130)
