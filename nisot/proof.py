@@ -355,6 +355,11 @@ def point_rows(predictions, kinds, sweep=None, figures=None):
             rows.append(held("rout", point, f"at {vout:g} V",
                              lambda centre=centre: mirror.rout(predictions.devices(centre)) / 1e6,
                              sweep.secant_mohm(low, high), "MOhm", ROUT_TOLERANCE))
+        # The least Rout of the window lies at its bottom, where 4 leaves triode
+        low, high = mirror.WINDOW_LOW_V, mirror.WINDOW_LOW_V + SECANT_V
+        rows.append(held("rout", point, f"from {low:g} V to {high:g} V",
+                         lambda: SECANT_V / (predictions.iout(high) - predictions.iout(low)) / 1e6,
+                         sweep.secant_mohm(low, high), "MOhm", ROUT_TOLERANCE))
     if "compliance" in kinds:
         rows.append(held("compliance", point, "", lambda: predictions.dc()["compliance_v"],
                          figure(figures, f"compliance_v_{tag}"), "V", COMPLIANCE_TOLERANCE_V, absolute=True))

@@ -21,6 +21,7 @@ def _cases():
     for point in proof.POINTS:
         yield "rout", point, f"at {point.vdd - mirror.OUTPUT_BELOW_VDD:g} V", None
         yield "rout", point, f"at {point.vdd:g} V", None
+        yield "rout", point, "from 1.5 V", None
         yield "compliance", point, "", None
         yield "iin", point, "", None
         yield "systematic", point, "at ", None
