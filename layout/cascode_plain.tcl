@@ -34,7 +34,7 @@ proc draw {} {
     select cell seed_bottom
     delete
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__nfet_g5v0d10v5 seed_cascode w 10 l 2 nf 4 guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate 100
+    magic::gencell sky130::sky130_fd_pr__nfet_g5v0d10v5 seed_cascode w 10 l 2 nf 5 guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate 100
     dict set defs cascode [instance list celldef seed_cascode]
     select cell seed_cascode
     delete
@@ -49,193 +49,197 @@ proc draw {} {
     select cell seed_cascode_dummy
     delete
 
-    place [dict get $defs bottom_dummy] D1l 0 -27.39 6
-    place [dict get $defs bottom] M1 0 -10.845 6
-    place [dict get $defs bottom] M2 0 10.845 6
-    place [dict get $defs bottom_dummy] D1r 0 27.39 6
-    place [dict get $defs cascode_dummy] D3a 0 -17.68 27.69
-    place [dict get $defs cascode] M3 0 -10.845 27.69
-    place [dict get $defs cascode_dummy] D3b 0 -4.01 27.69
-    place [dict get $defs cascode_dummy] D4a 0 4.01 27.69
-    place [dict get $defs cascode] M4 0 10.845 27.69
-    place [dict get $defs cascode_dummy] D4b 0 17.68 27.69
+    place [dict get $defs bottom_dummy] D1l 0 -33.09 6
+    place [dict get $defs bottom] M1 0 -16.545 6
+    place [dict get $defs bottom_dummy] F1 180 0 5.69
+    place [dict get $defs bottom] M2 0 16.545 6
+    place [dict get $defs bottom_dummy] D1r 0 33.09 6
+    place [dict get $defs cascode_dummy] D3a 0 -24.525 39.09
+    place [dict get $defs cascode] M3 0 -16.545 39.09
+    place [dict get $defs cascode_dummy] D3b 0 -8.565 39.09
+    place [dict get $defs cascode_dummy] D4a 0 8.565 39.09
+    place [dict get $defs cascode] M4 0 16.545 39.09
+    place [dict get $defs cascode_dummy] D4b 0 24.525 39.09
 
     # WELLS, RINGS AND WIRING
-    rect dnwell -21.31 20.205 21.31 35.175
-    rect nwell -21.76 19.755 21.76 21.355
-    rect nwell -21.76 34.025 21.76 35.625
-    rect nwell -21.76 19.755 -20.16 35.625
-    rect nwell 20.16 19.755 21.76 35.625
-    rect nwell -1.53 19.755 1.53 35.625
-    rect pwell -19.91 21.605 -1.78 33.775
-    rect pwell 1.78 21.605 19.91 33.775
-    rect mvpsubstratepdiff -33.62 -1.33 33.62 -0.8
-    rect mvpsubstratepdiff -33.62 12.635 33.62 13.165
-    rect mvpsubstratepdiff -33.62 -1.33 -33.09 13.165
-    rect mvpsubstratepdiff 33.09 -1.33 33.62 13.165
-    rect mvpsubstratepdiff -19.91 21.605 -1.78 22.135
-    rect mvpsubstratepdiff -19.91 33.245 -1.78 33.775
-    rect mvpsubstratepdiff -19.91 21.605 -19.38 33.775
-    rect mvpsubstratepdiff -2.31 21.605 -1.78 33.775
-    rect mvpsubstratepdiff 1.78 21.605 19.91 22.135
-    rect mvpsubstratepdiff 1.78 33.245 19.91 33.775
-    rect mvpsubstratepdiff 1.78 21.605 2.31 33.775
-    rect mvpsubstratepdiff 19.38 21.605 19.91 33.775
-    rect mvnsubstratendiff -21.225 20.29 21.225 20.82
-    rect mvnsubstratendiff -21.225 34.56 21.225 35.09
-    rect mvnsubstratendiff -21.225 20.29 -20.695 35.09
-    rect mvnsubstratendiff 20.695 20.29 21.225 35.09
-    rect locali -33.52 -1.23 33.52 -0.9
-    rect locali -33.52 12.735 33.52 13.065
-    rect locali -33.52 -1.23 -33.19 13.065
-    rect locali 33.19 -1.23 33.52 13.065
-    rect locali -21.125 20.39 21.125 20.72
-    rect locali -21.125 34.66 21.125 34.99
-    rect locali -21.125 20.39 -20.795 34.99
-    rect locali 20.795 20.39 21.125 34.99
-    rect locali -19.81 21.705 -1.88 22.035
-    rect locali -19.81 33.345 -1.88 33.675
-    rect locali -19.81 21.705 -19.48 33.675
-    rect locali -2.21 21.705 -1.88 33.675
-    rect locali 1.88 21.705 19.81 22.035
-    rect locali 1.88 33.345 19.81 33.675
-    rect locali 1.88 21.705 2.21 33.675
-    rect locali 19.48 21.705 19.81 33.675
-    rect metal1 -32.65 0 -32.42 0.945
-    rect metal1 -22.36 0 -22.13 0.945
-    rect metal1 -32.65 10.545 -32.07 11.235
-    rect metal1 -10.96 0 -10.73 0.945
-    rect metal1 -21.25 10.545 -21.02 11.105
-    rect metal1 -0.67 10.545 -0.44 11.105
-    rect metal1 10.73 0 10.96 0.945
-    rect metal1 0.365 10.265 0.745 10.645
-    rect metal1 0.365 11.795 0.745 12.175
-    rect metal1 20.945 10.265 21.325 10.645
-    rect metal1 20.945 11.795 21.325 12.175
-    rect metal1 22.13 0 22.36 0.945
-    rect metal1 32.42 0 32.65 0.945
-    rect metal1 22.13 10.545 22.71 11.235
-    rect metal1 -21.25 11.005 20.97 11.435
-    rect metal1 0.175 11.735 27.77 12.235
+    rect dnwell -28.155 31.605 28.155 46.575
+    rect nwell -28.605 31.155 28.605 32.755
+    rect nwell -28.605 45.425 28.605 47.025
+    rect nwell -28.605 31.155 -27.005 47.025
+    rect nwell 27.005 31.155 28.605 47.025
+    rect nwell -6.085 31.155 6.085 47.025
+    rect pwell -26.755 33.005 -6.335 45.175
+    rect pwell 6.335 33.005 26.755 45.175
+    rect mvpsubstratepdiff -39.32 -1.33 39.32 -0.8
+    rect mvpsubstratepdiff -39.32 12.635 39.32 13.165
+    rect mvpsubstratepdiff -39.32 -1.33 -38.79 13.165
+    rect mvpsubstratepdiff 38.79 -1.33 39.32 13.165
+    rect mvpsubstratepdiff -26.755 33.005 -6.335 33.535
+    rect mvpsubstratepdiff -26.755 44.645 -6.335 45.175
+    rect mvpsubstratepdiff -26.755 33.005 -26.225 45.175
+    rect mvpsubstratepdiff -6.865 33.005 -6.335 45.175
+    rect mvpsubstratepdiff 6.335 33.005 26.755 33.535
+    rect mvpsubstratepdiff 6.335 44.645 26.755 45.175
+    rect mvpsubstratepdiff 6.335 33.005 6.865 45.175
+    rect mvpsubstratepdiff 26.225 33.005 26.755 45.175
+    rect mvnsubstratendiff -28.07 31.69 28.07 32.22
+    rect mvnsubstratendiff -28.07 45.96 28.07 46.49
+    rect mvnsubstratendiff -28.07 31.69 -27.54 46.49
+    rect mvnsubstratendiff 27.54 31.69 28.07 46.49
+    rect locali -39.22 -1.23 39.22 -0.9
+    rect locali -39.22 12.735 39.22 13.065
+    rect locali -39.22 -1.23 -38.89 13.065
+    rect locali 38.89 -1.23 39.22 13.065
+    rect locali -27.97 31.79 27.97 32.12
+    rect locali -27.97 46.06 27.97 46.39
+    rect locali -27.97 31.79 -27.64 46.39
+    rect locali 27.64 31.79 27.97 46.39
+    rect locali -26.655 33.105 -6.435 33.435
+    rect locali -26.655 44.745 -6.435 45.075
+    rect locali -26.655 33.105 -26.325 45.075
+    rect locali -6.765 33.105 -6.435 45.075
+    rect locali 6.435 33.105 26.655 33.435
+    rect locali 6.435 44.745 26.655 45.075
+    rect locali 6.435 33.105 6.765 45.075
+    rect locali 26.325 33.105 26.655 45.075
+    rect metal1 -38.35 0 -38.12 0.945
+    rect metal1 -28.06 0 -27.83 0.945
+    rect metal1 -38.35 10.545 -37.77 11.235
+    rect metal1 -16.66 0 -16.43 0.945
+    rect metal1 -26.95 10.545 -26.72 11.105
+    rect metal1 -6.37 10.545 -6.14 11.105
+    rect metal1 -5.26 0 5.26 1.145
+    rect metal1 16.43 0 16.66 0.945
+    rect metal1 6.065 10.265 6.445 10.645
+    rect metal1 6.065 11.795 6.445 12.175
+    rect metal1 26.645 10.265 27.025 10.645
+    rect metal1 26.645 11.795 27.025 12.175
+    rect metal1 27.83 0 28.06 0.945
+    rect metal1 38.12 0 38.35 0.945
+    rect metal1 27.83 10.545 28.41 11.235
+    rect metal1 -26.95 11.005 26.67 11.435
+    rect metal1 5.875 11.735 33.47 12.235
     rect metal1 -0.19 11.03 0.19 11.41
-    rect metal1 27.2 11.795 27.58 12.175
-    rect metal1 -33.62 -0.4 33.62 0.4
-    rect metal1 -33.62 -1.33 33.62 -0.8
-    rect metal1 -33.62 12.635 33.62 13.165
-    rect metal1 -33.62 -1.33 -33.09 13.165
-    rect metal1 33.09 -1.33 33.62 13.165
-    rect metal1 -21.225 20.29 21.225 20.82
-    rect metal1 -21.225 34.56 21.225 35.09
-    rect metal1 -21.225 20.29 -20.695 35.09
-    rect metal1 20.695 20.29 21.225 35.09
-    rect metal1 -19.91 21.605 -1.78 22.135
-    rect metal1 1.78 21.605 19.91 22.135
-    rect metal1 -18.94 21.87 -18.71 22.635
-    rect metal1 -16.65 21.87 -16.42 22.635
-    rect metal1 -18.94 32.235 -18.36 32.925
-    rect metal1 -13.25 21.87 -13.02 22.635
-    rect metal1 -8.67 21.87 -8.44 22.635
-    rect metal1 -15.54 32.695 -6.15 33.795
-    rect metal1 -15.54 32.235 -15.31 32.795
-    rect metal1 -10.96 32.235 -10.73 32.795
-    rect metal1 -6.38 32.235 -6.15 32.795
-    rect metal1 -5.27 21.87 -5.04 22.635
-    rect metal1 -2.98 21.87 -2.75 22.635
-    rect metal1 -5.27 32.235 -4.69 32.925
-    rect metal1 2.75 21.87 2.98 22.635
-    rect metal1 5.04 21.87 5.27 22.635
-    rect metal1 2.75 32.235 3.33 32.925
-    rect metal1 8.44 21.87 8.67 22.635
-    rect metal1 13.02 21.87 13.25 22.635
-    rect metal1 6.15 32.695 15.54 33.795
-    rect metal1 6.075 31.955 6.455 32.335
-    rect metal1 10.655 31.955 11.035 32.335
-    rect metal1 15.235 31.955 15.615 32.335
-    rect metal1 16.42 21.87 16.65 22.635
-    rect metal1 18.71 21.87 18.94 22.635
-    rect metal1 16.42 32.235 17 32.925
-    rect metal1 -15.54 33.295 15.54 33.795
-    rect metal1 -0.19 33.355 0.19 33.735
-    rect metal1 -21.15 34.635 -20.77 35.015
-    rect metal1 -11.035 21.68 -10.655 22.06
-    rect metal1 10.655 21.68 11.035 22.06
+    rect metal1 32.9 11.795 33.28 12.175
+    rect metal1 -39.32 -0.4 39.32 0.4
+    rect metal1 -39.32 -1.33 39.32 -0.8
+    rect metal1 -39.32 12.635 39.32 13.165
+    rect metal1 -39.32 -1.33 -38.79 13.165
+    rect metal1 38.79 -1.33 39.32 13.165
+    rect metal1 -28.07 31.69 28.07 32.22
+    rect metal1 -28.07 45.96 28.07 46.49
+    rect metal1 -28.07 31.69 -27.54 46.49
+    rect metal1 27.54 31.69 28.07 46.49
+    rect metal1 -26.755 33.005 -6.335 33.535
+    rect metal1 6.335 33.005 26.755 33.535
+    rect metal1 -25.785 33.27 -25.555 34.035
+    rect metal1 -23.495 33.27 -23.265 34.035
+    rect metal1 -25.785 43.635 -25.205 44.325
+    rect metal1 -20.095 33.27 -19.865 34.035
+    rect metal1 -15.515 33.27 -15.285 34.035
+    rect metal1 -10.935 33.27 -10.705 34.035
+    rect metal1 -22.385 44.095 -10.985 45.195
+    rect metal1 -22.385 43.635 -22.155 44.195
+    rect metal1 -17.805 43.635 -17.575 44.195
+    rect metal1 -13.225 43.635 -12.995 44.195
+    rect metal1 -9.825 33.27 -9.595 34.035
+    rect metal1 -7.535 33.27 -7.305 34.035
+    rect metal1 -9.825 43.635 -9.245 44.325
+    rect metal1 7.305 33.27 7.535 34.035
+    rect metal1 9.595 33.27 9.825 34.035
+    rect metal1 7.305 43.635 7.885 44.325
+    rect metal1 12.995 33.27 13.225 34.035
+    rect metal1 17.575 33.27 17.805 34.035
+    rect metal1 22.155 33.27 22.385 34.035
+    rect metal1 10.705 44.095 22.105 45.195
+    rect metal1 10.63 43.355 11.01 43.735
+    rect metal1 15.21 43.355 15.59 43.735
+    rect metal1 19.79 43.355 20.17 43.735
+    rect metal1 23.265 33.27 23.495 34.035
+    rect metal1 25.555 33.27 25.785 34.035
+    rect metal1 23.265 43.635 23.845 44.325
+    rect metal1 -22.385 44.695 22.105 45.195
+    rect metal1 -0.19 44.755 0.19 45.135
+    rect metal1 -27.995 46.035 -27.615 46.415
+    rect metal1 -16.735 33.08 -16.355 33.46
+    rect metal1 16.355 33.08 16.735 33.46
     rect metal1 -0.19 -1.255 0.19 -0.875
-    rect metal2 0.365 10.265 0.745 10.645
-    rect metal2 0.365 10.455 0.745 11.985
-    rect metal2 0.365 11.795 0.745 12.175
-    rect metal2 20.945 10.265 21.325 10.645
-    rect metal2 20.945 10.455 21.325 11.985
-    rect metal2 20.945 11.795 21.325 12.175
+    rect metal2 6.065 10.265 6.445 10.645
+    rect metal2 6.065 10.455 6.445 11.985
+    rect metal2 6.065 11.795 6.445 12.175
+    rect metal2 26.645 10.265 27.025 10.645
+    rect metal2 26.645 10.455 27.025 11.985
+    rect metal2 26.645 11.795 27.025 12.175
     rect metal2 -0.19 11.03 0.19 11.41
-    rect metal2 27.2 11.795 27.58 12.175
-    rect metal2 6.075 31.955 6.455 32.335
-    rect metal2 6.075 32.145 6.455 35.525
-    rect metal2 10.655 31.955 11.035 32.335
-    rect metal2 10.655 32.145 11.035 35.525
-    rect metal2 15.235 31.955 15.615 32.335
-    rect metal2 15.235 32.145 15.615 35.525
-    rect metal2 -0.19 33.355 0.19 33.735
-    rect metal2 -0.19 33.545 0.19 35.525
-    rect metal2 6.075 35.025 15.615 35.525
-    rect metal2 -21.15 34.635 -20.77 35.015
-    rect metal2 -0.19 11.22 0.19 16.65
-    rect metal2 -11.035 16.27 0 16.65
-    rect metal2 27.2 11.985 27.58 16.65
-    rect metal2 10.655 16.27 27.58 16.65
-    rect metal2 -11.035 16.27 -10.655 21.87
-    rect metal2 -11.035 21.68 -10.655 22.06
-    rect metal2 10.655 16.27 11.035 21.87
-    rect metal2 10.655 21.68 11.035 22.06
+    rect metal2 32.9 11.795 33.28 12.175
+    rect metal2 10.63 43.355 11.01 43.735
+    rect metal2 10.63 43.545 11.01 46.925
+    rect metal2 15.21 43.355 15.59 43.735
+    rect metal2 15.21 43.545 15.59 46.925
+    rect metal2 19.79 43.355 20.17 43.735
+    rect metal2 19.79 43.545 20.17 46.925
+    rect metal2 -0.19 44.755 0.19 45.135
+    rect metal2 -0.19 44.945 0.19 46.925
+    rect metal2 10.63 46.425 20.17 46.925
+    rect metal2 -27.995 46.035 -27.615 46.415
+    rect metal2 -0.19 11.22 0.19 22.35
+    rect metal2 -16.735 21.97 0 22.35
+    rect metal2 32.9 11.985 33.28 22.35
+    rect metal2 16.355 21.97 33.28 22.35
+    rect metal2 -16.735 21.97 -16.355 33.27
+    rect metal2 -16.735 33.08 -16.355 33.46
+    rect metal2 16.355 21.97 16.735 33.27
+    rect metal2 16.355 33.08 16.735 33.46
     rect metal2 -0.19 -1.255 0.19 -0.875
-    rect viali -33.44 -1.15 33.44 -0.98
-    rect viali -33.44 12.815 33.44 12.985
-    rect viali -33.44 -1.15 -33.27 12.985
-    rect viali 33.27 -1.15 33.44 12.985
-    rect viali -21.045 20.47 21.045 20.64
-    rect viali -21.045 34.74 21.045 34.91
-    rect viali -21.045 20.47 -20.875 34.91
-    rect viali 20.875 20.47 21.045 34.91
-    rect viali -19.73 21.785 -1.96 21.955
-    rect viali 1.96 21.785 19.73 21.955
-    rect mvpsubstratepcontact -33.44 -1.15 33.44 -0.98
-    rect mvpsubstratepcontact -33.44 12.815 33.44 12.985
-    rect mvpsubstratepcontact -33.44 -1.15 -33.27 12.985
-    rect mvpsubstratepcontact 33.27 -1.15 33.44 12.985
-    rect mvpsubstratepcontact -19.73 21.785 -1.96 21.955
-    rect mvpsubstratepcontact -19.73 33.425 -1.96 33.595
-    rect mvpsubstratepcontact -19.73 21.785 -19.56 33.595
-    rect mvpsubstratepcontact -2.13 21.785 -1.96 33.595
-    rect mvpsubstratepcontact 1.96 21.785 19.73 21.955
-    rect mvpsubstratepcontact 1.96 33.425 19.73 33.595
-    rect mvpsubstratepcontact 1.96 21.785 2.13 33.595
-    rect mvpsubstratepcontact 19.56 21.785 19.73 33.595
-    rect mvnsubstratencontact -21.045 20.47 21.045 20.64
-    rect mvnsubstratencontact -21.045 34.74 21.045 34.91
-    rect mvnsubstratencontact -21.045 20.47 -20.875 34.91
-    rect mvnsubstratencontact 20.875 20.47 21.045 34.91
-    rect m2contact 0.425 10.325 0.685 10.585
-    rect m2contact 0.425 11.855 0.685 12.115
-    rect m2contact 21.005 10.325 21.265 10.585
-    rect m2contact 21.005 11.855 21.265 12.115
+    rect viali -39.14 -1.15 39.14 -0.98
+    rect viali -39.14 12.815 39.14 12.985
+    rect viali -39.14 -1.15 -38.97 12.985
+    rect viali 38.97 -1.15 39.14 12.985
+    rect viali -27.89 31.87 27.89 32.04
+    rect viali -27.89 46.14 27.89 46.31
+    rect viali -27.89 31.87 -27.72 46.31
+    rect viali 27.72 31.87 27.89 46.31
+    rect viali -26.575 33.185 -6.515 33.355
+    rect viali 6.515 33.185 26.575 33.355
+    rect mvpsubstratepcontact -39.14 -1.15 39.14 -0.98
+    rect mvpsubstratepcontact -39.14 12.815 39.14 12.985
+    rect mvpsubstratepcontact -39.14 -1.15 -38.97 12.985
+    rect mvpsubstratepcontact 38.97 -1.15 39.14 12.985
+    rect mvpsubstratepcontact -26.575 33.185 -6.515 33.355
+    rect mvpsubstratepcontact -26.575 44.825 -6.515 44.995
+    rect mvpsubstratepcontact -26.575 33.185 -26.405 44.995
+    rect mvpsubstratepcontact -6.685 33.185 -6.515 44.995
+    rect mvpsubstratepcontact 6.515 33.185 26.575 33.355
+    rect mvpsubstratepcontact 6.515 44.825 26.575 44.995
+    rect mvpsubstratepcontact 6.515 33.185 6.685 44.995
+    rect mvpsubstratepcontact 26.405 33.185 26.575 44.995
+    rect mvnsubstratencontact -27.89 31.87 27.89 32.04
+    rect mvnsubstratencontact -27.89 46.14 27.89 46.31
+    rect mvnsubstratencontact -27.89 31.87 -27.72 46.31
+    rect mvnsubstratencontact 27.72 31.87 27.89 46.31
+    rect m2contact 6.125 10.325 6.385 10.585
+    rect m2contact 6.125 11.855 6.385 12.115
+    rect m2contact 26.705 10.325 26.965 10.585
+    rect m2contact 26.705 11.855 26.965 12.115
     rect m2contact -0.13 11.09 0.13 11.35
-    rect m2contact 27.26 11.855 27.52 12.115
-    rect m2contact 6.135 32.015 6.395 32.275
-    rect m2contact 10.715 32.015 10.975 32.275
-    rect m2contact 15.295 32.015 15.555 32.275
-    rect m2contact -0.13 33.415 0.13 33.675
-    rect m2contact -21.09 34.695 -20.83 34.955
-    rect m2contact -10.975 21.74 -10.715 22
-    rect m2contact 10.715 21.74 10.975 22
+    rect m2contact 32.96 11.855 33.22 12.115
+    rect m2contact 10.69 43.415 10.95 43.675
+    rect m2contact 15.27 43.415 15.53 43.675
+    rect m2contact 19.85 43.415 20.11 43.675
+    rect m2contact -0.13 44.815 0.13 45.075
+    rect m2contact -27.935 46.095 -27.675 46.355
+    rect m2contact -16.675 33.14 -16.415 33.4
+    rect m2contact 16.415 33.14 16.675 33.4
     rect m2contact -0.13 -1.195 0.13 -0.935
 
     # LABELS
-    pin bias metal1 -20.135 11.22 0
-    pin mid metal1 10.845 11.985 0
-    pin iin metal2 0 35.335 1
-    pin iout metal2 10.845 35.275 1
-    pin vdd metal2 -20.96 34.995 1
-    pin bias metal1 -10.845 22.04 0
-    pin mid metal1 10.845 22.04 0
+    pin bias metal1 -25.835 11.22 0
+    pin mid metal1 16.545 11.985 0
+    pin iin metal2 0 46.735 1
+    pin iout metal2 15.4 46.675 1
+    pin vdd metal2 -27.805 46.395 1
+    pin bias metal1 -16.545 33.44 0
+    pin mid metal1 16.545 33.44 0
     pin vss metal2 0 -0.895 1
     select clear
 

@@ -34,7 +34,7 @@ proc draw {} {
     select cell seed_half
     delete
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__nfet_g5v0d10v5 seed_cascode w 10 l 2 nf 4 guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate 100
+    magic::gencell sky130::sky130_fd_pr__nfet_g5v0d10v5 seed_cascode w 10 l 2 nf 5 guard 0 topc 1 botc 0 viasrc 100 viadrn 100 viagate 100
     dict set defs cascode [instance list celldef seed_cascode]
     select cell seed_cascode
     delete
@@ -57,54 +57,54 @@ proc draw {} {
     place [dict get $defs half] M2p 180 -5.7 -6
     place [dict get $defs half] M1p 180 5.7 -6
     place [dict get $defs quad_dummy] D2r 180 17.1 -6
-    place [dict get $defs cascode_dummy] D3a 0 -16.65 21.4
-    place [dict get $defs cascode] M3 0 -9.815 21.4
+    place [dict get $defs cascode_dummy] D3a 0 -18.94 21.4
+    place [dict get $defs cascode] M3 0 -10.96 21.4
     place [dict get $defs cascode_dummy] D3b 0 -2.98 21.4
     place [dict get $defs cascode_dummy] D4a 0 2.98 21.4
-    place [dict get $defs cascode] M4 0 9.815 21.4
-    place [dict get $defs cascode_dummy] D4b 0 16.65 21.4
+    place [dict get $defs cascode] M4 0 10.96 21.4
+    place [dict get $defs cascode_dummy] D4b 0 18.94 21.4
 
     # WELLS, RINGS AND WIRING
-    rect dnwell -20.28 13.915 20.28 28.885
-    rect nwell -20.73 13.465 20.73 15.065
-    rect nwell -20.73 27.735 20.73 29.335
-    rect nwell -20.73 13.465 -19.13 29.335
-    rect nwell 19.13 13.465 20.73 29.335
+    rect dnwell -22.57 13.915 22.57 28.885
+    rect nwell -23.02 13.465 23.02 15.065
+    rect nwell -23.02 27.735 23.02 29.335
+    rect nwell -23.02 13.465 -21.42 29.335
+    rect nwell 21.42 13.465 23.02 29.335
     rect nwell -0.5 13.465 0.5 29.335
-    rect pwell -18.88 15.315 -0.75 27.485
-    rect pwell 0.75 15.315 18.88 27.485
+    rect pwell -21.17 15.315 -0.75 27.485
+    rect pwell 0.75 15.315 21.17 27.485
     rect mvpsubstratepdiff -23.33 -13.165 23.33 -12.635
     rect mvpsubstratepdiff -23.33 12.635 23.33 13.165
     rect mvpsubstratepdiff -23.33 -13.165 -22.8 13.165
     rect mvpsubstratepdiff 22.8 -13.165 23.33 13.165
-    rect mvpsubstratepdiff -18.88 15.315 -0.75 15.845
-    rect mvpsubstratepdiff -18.88 26.955 -0.75 27.485
-    rect mvpsubstratepdiff -18.88 15.315 -18.35 27.485
+    rect mvpsubstratepdiff -21.17 15.315 -0.75 15.845
+    rect mvpsubstratepdiff -21.17 26.955 -0.75 27.485
+    rect mvpsubstratepdiff -21.17 15.315 -20.64 27.485
     rect mvpsubstratepdiff -1.28 15.315 -0.75 27.485
-    rect mvpsubstratepdiff 0.75 15.315 18.88 15.845
-    rect mvpsubstratepdiff 0.75 26.955 18.88 27.485
+    rect mvpsubstratepdiff 0.75 15.315 21.17 15.845
+    rect mvpsubstratepdiff 0.75 26.955 21.17 27.485
     rect mvpsubstratepdiff 0.75 15.315 1.28 27.485
-    rect mvpsubstratepdiff 18.35 15.315 18.88 27.485
-    rect mvnsubstratendiff -20.195 14 20.195 14.53
-    rect mvnsubstratendiff -20.195 28.27 20.195 28.8
-    rect mvnsubstratendiff -20.195 14 -19.665 28.8
-    rect mvnsubstratendiff 19.665 14 20.195 28.8
+    rect mvpsubstratepdiff 20.64 15.315 21.17 27.485
+    rect mvnsubstratendiff -22.485 14 22.485 14.53
+    rect mvnsubstratendiff -22.485 28.27 22.485 28.8
+    rect mvnsubstratendiff -22.485 14 -21.955 28.8
+    rect mvnsubstratendiff 21.955 14 22.485 28.8
     rect locali -23.23 -13.065 23.23 -12.735
     rect locali -23.23 12.735 23.23 13.065
     rect locali -23.23 -13.065 -22.9 13.065
     rect locali 22.9 -13.065 23.23 13.065
-    rect locali -20.095 14.1 20.095 14.43
-    rect locali -20.095 28.37 20.095 28.7
-    rect locali -20.095 14.1 -19.765 28.7
-    rect locali 19.765 14.1 20.095 28.7
-    rect locali -18.78 15.415 -0.85 15.745
-    rect locali -18.78 27.055 -0.85 27.385
-    rect locali -18.78 15.415 -18.45 27.385
+    rect locali -22.385 14.1 22.385 14.43
+    rect locali -22.385 28.37 22.385 28.7
+    rect locali -22.385 14.1 -22.055 28.7
+    rect locali 22.055 14.1 22.385 28.7
+    rect locali -21.07 15.415 -0.85 15.745
+    rect locali -21.07 27.055 -0.85 27.385
+    rect locali -21.07 15.415 -20.74 27.385
     rect locali -1.18 15.415 -0.85 27.385
-    rect locali 0.85 15.415 18.78 15.745
-    rect locali 0.85 27.055 18.78 27.385
+    rect locali 0.85 15.415 21.07 15.745
+    rect locali 0.85 27.055 21.07 27.385
     rect locali 0.85 15.415 1.18 27.385
-    rect locali 18.45 15.415 18.78 27.385
+    rect locali 20.74 15.415 21.07 27.385
     rect metal1 -22.36 0 -22.13 0.945
     rect metal1 -12.07 0 -11.84 0.945
     rect metal1 -22.36 10.545 -21.78 11.235
@@ -142,21 +142,22 @@ proc draw {} {
     rect metal1 -23.33 12.635 23.33 13.165
     rect metal1 -23.33 -13.165 -22.8 13.165
     rect metal1 22.8 -13.165 23.33 13.165
-    rect metal1 -20.195 14 20.195 14.53
-    rect metal1 -20.195 28.27 20.195 28.8
-    rect metal1 -20.195 14 -19.665 28.8
-    rect metal1 19.665 14 20.195 28.8
-    rect metal1 -18.88 15.315 -0.75 15.845
-    rect metal1 0.75 15.315 18.88 15.845
+    rect metal1 -22.485 14 22.485 14.53
+    rect metal1 -22.485 28.27 22.485 28.8
+    rect metal1 -22.485 14 -21.955 28.8
+    rect metal1 21.955 14 22.485 28.8
+    rect metal1 -21.17 15.315 -0.75 15.845
+    rect metal1 0.75 15.315 21.17 15.845
+    rect metal1 -20.2 15.58 -19.97 16.345
     rect metal1 -17.91 15.58 -17.68 16.345
-    rect metal1 -15.62 15.58 -15.39 16.345
-    rect metal1 -17.91 25.945 -17.33 26.635
-    rect metal1 -12.22 15.58 -11.99 16.345
-    rect metal1 -7.64 15.58 -7.41 16.345
-    rect metal1 -14.51 26.405 -5.12 27.505
-    rect metal1 -14.51 25.945 -14.28 26.505
-    rect metal1 -9.93 25.945 -9.7 26.505
-    rect metal1 -5.35 25.945 -5.12 26.505
+    rect metal1 -20.2 25.945 -19.62 26.635
+    rect metal1 -14.51 15.58 -14.28 16.345
+    rect metal1 -9.93 15.58 -9.7 16.345
+    rect metal1 -5.35 15.58 -5.12 16.345
+    rect metal1 -16.8 26.405 -5.4 27.505
+    rect metal1 -16.8 25.945 -16.57 26.505
+    rect metal1 -12.22 25.945 -11.99 26.505
+    rect metal1 -7.64 25.945 -7.41 26.505
     rect metal1 -4.24 15.58 -4.01 16.345
     rect metal1 -1.95 15.58 -1.72 16.345
     rect metal1 -4.24 25.945 -3.66 26.635
@@ -165,18 +166,19 @@ proc draw {} {
     rect metal1 1.72 25.945 2.3 26.635
     rect metal1 7.41 15.58 7.64 16.345
     rect metal1 11.99 15.58 12.22 16.345
-    rect metal1 5.12 26.405 14.51 27.505
+    rect metal1 16.57 15.58 16.8 16.345
+    rect metal1 5.12 26.405 16.52 27.505
     rect metal1 5.045 25.665 5.425 26.045
     rect metal1 9.625 25.665 10.005 26.045
     rect metal1 14.205 25.665 14.585 26.045
-    rect metal1 15.39 15.58 15.62 16.345
     rect metal1 17.68 15.58 17.91 16.345
-    rect metal1 15.39 25.945 15.97 26.635
-    rect metal1 -14.51 27.005 14.51 27.505
+    rect metal1 19.97 15.58 20.2 16.345
+    rect metal1 17.68 25.945 18.26 26.635
+    rect metal1 -16.8 27.005 16.52 27.505
     rect metal1 -0.19 27.065 0.19 27.445
-    rect metal1 -20.12 28.345 -19.74 28.725
-    rect metal1 -10.005 15.39 -9.625 15.77
-    rect metal1 9.625 15.39 10.005 15.77
+    rect metal1 -22.41 28.345 -22.03 28.725
+    rect metal1 -11.15 15.39 -10.77 15.77
+    rect metal1 10.77 15.39 11.15 15.77
     rect metal1 -0.19 -13.09 0.19 -12.71
     rect metal2 0.365 10.265 0.745 10.645
     rect metal2 0.365 10.455 0.745 11.985
@@ -202,42 +204,42 @@ proc draw {} {
     rect metal2 -0.19 27.065 0.19 27.445
     rect metal2 -0.19 27.255 0.19 29.235
     rect metal2 5.045 28.735 14.585 29.235
-    rect metal2 -20.12 28.345 -19.74 28.725
+    rect metal2 -22.41 28.345 -22.03 28.725
     rect metal2 -0.19 11.22 0.19 13.505
-    rect metal2 -10.005 13.125 0 13.505
+    rect metal2 -11.15 13.125 0 13.505
     rect metal2 16.91 11.985 17.29 13.505
-    rect metal2 9.625 13.125 17.29 13.505
-    rect metal2 -10.005 13.125 -9.625 15.58
-    rect metal2 -10.005 15.39 -9.625 15.77
-    rect metal2 9.625 13.125 10.005 15.58
-    rect metal2 9.625 15.39 10.005 15.77
+    rect metal2 10.77 13.125 17.29 13.505
+    rect metal2 -11.15 13.125 -10.77 15.58
+    rect metal2 -11.15 15.39 -10.77 15.77
+    rect metal2 10.77 13.125 11.15 15.58
+    rect metal2 10.77 15.39 11.15 15.77
     rect metal2 -0.19 -13.09 0.19 -12.71
     rect viali -23.15 -12.985 23.15 -12.815
     rect viali -23.15 12.815 23.15 12.985
     rect viali -23.15 -12.985 -22.98 12.985
     rect viali 22.98 -12.985 23.15 12.985
-    rect viali -20.015 14.18 20.015 14.35
-    rect viali -20.015 28.45 20.015 28.62
-    rect viali -20.015 14.18 -19.845 28.62
-    rect viali 19.845 14.18 20.015 28.62
-    rect viali -18.7 15.495 -0.93 15.665
-    rect viali 0.93 15.495 18.7 15.665
+    rect viali -22.305 14.18 22.305 14.35
+    rect viali -22.305 28.45 22.305 28.62
+    rect viali -22.305 14.18 -22.135 28.62
+    rect viali 22.135 14.18 22.305 28.62
+    rect viali -20.99 15.495 -0.93 15.665
+    rect viali 0.93 15.495 20.99 15.665
     rect mvpsubstratepcontact -23.15 -12.985 23.15 -12.815
     rect mvpsubstratepcontact -23.15 12.815 23.15 12.985
     rect mvpsubstratepcontact -23.15 -12.985 -22.98 12.985
     rect mvpsubstratepcontact 22.98 -12.985 23.15 12.985
-    rect mvpsubstratepcontact -18.7 15.495 -0.93 15.665
-    rect mvpsubstratepcontact -18.7 27.135 -0.93 27.305
-    rect mvpsubstratepcontact -18.7 15.495 -18.53 27.305
+    rect mvpsubstratepcontact -20.99 15.495 -0.93 15.665
+    rect mvpsubstratepcontact -20.99 27.135 -0.93 27.305
+    rect mvpsubstratepcontact -20.99 15.495 -20.82 27.305
     rect mvpsubstratepcontact -1.1 15.495 -0.93 27.305
-    rect mvpsubstratepcontact 0.93 15.495 18.7 15.665
-    rect mvpsubstratepcontact 0.93 27.135 18.7 27.305
+    rect mvpsubstratepcontact 0.93 15.495 20.99 15.665
+    rect mvpsubstratepcontact 0.93 27.135 20.99 27.305
     rect mvpsubstratepcontact 0.93 15.495 1.1 27.305
-    rect mvpsubstratepcontact 18.53 15.495 18.7 27.305
-    rect mvnsubstratencontact -20.015 14.18 20.015 14.35
-    rect mvnsubstratencontact -20.015 28.45 20.015 28.62
-    rect mvnsubstratencontact -20.015 14.18 -19.845 28.62
-    rect mvnsubstratencontact 19.845 14.18 20.015 28.62
+    rect mvpsubstratepcontact 20.82 15.495 20.99 27.305
+    rect mvnsubstratencontact -22.305 14.18 22.305 14.35
+    rect mvnsubstratencontact -22.305 28.45 22.305 28.62
+    rect mvnsubstratencontact -22.305 14.18 -22.135 28.62
+    rect mvnsubstratencontact 22.135 14.18 22.305 28.62
     rect m2contact 0.425 10.325 0.685 10.585
     rect m2contact 0.425 11.855 0.685 12.115
     rect m2contact -0.13 11.09 0.13 11.35
@@ -252,9 +254,9 @@ proc draw {} {
     rect m2contact 9.685 25.725 9.945 25.985
     rect m2contact 14.265 25.725 14.525 25.985
     rect m2contact -0.13 27.125 0.13 27.385
-    rect m2contact -20.06 28.405 -19.8 28.665
-    rect m2contact -9.945 15.45 -9.685 15.71
-    rect m2contact 9.685 15.45 9.945 15.71
+    rect m2contact -22.35 28.405 -22.09 28.665
+    rect m2contact -11.09 15.45 -10.83 15.71
+    rect m2contact 10.83 15.45 11.09 15.71
     rect m2contact -0.13 -13.03 0.13 -12.77
 
     # LABELS
@@ -262,9 +264,9 @@ proc draw {} {
     pin mid metal1 -5.7 11.985 0
     pin iin metal2 0 29.045 1
     pin iout metal2 9.815 28.985 1
-    pin vdd metal2 -19.93 28.705 1
-    pin bias metal1 -9.815 15.75 0
-    pin mid metal1 9.815 15.75 0
+    pin vdd metal2 -22.22 28.705 1
+    pin bias metal1 -10.96 15.75 0
+    pin mid metal1 10.96 15.75 0
     pin vss metal2 0 -12.73 1
     select clear
 

@@ -8,7 +8,7 @@ The quad mirror is sized for the smallest layout that meets every binding row of
 | device | W (um) | L (um) | fingers |
 |---|---|---|---|
 | each half of 1 and 2 (1, 1', 2, 2') | 10 | 10 | 1 |
-| 3 and 4, each in an isolated p-well | 40 | 2 | 4 |
+| 3 and 4, each in an isolated p-well | 50 | 2 | 5 |
 
 The layout takes 1983.1 um^2 against the stretch limit of 2500 um^2.
 
@@ -18,25 +18,29 @@ Each row is held inside its limit moved inward by the sizing's margin. The worst
 
 | row | limit | sizing holds | worst predicted | where |
 |---|---|---|---|---|
-| systematic_error | at most 1 % | at most 0.5 % | 0.003744 % | sf 125 degC 5.5 V |
-| rout | at least 5 MOhm | at least 10 MOhm | 327.1 MOhm | fs 125 degC 3 V |
-| compliance | at most 1.5 V | at most 1.3 V | 0.7131 V | fs 125 degC 3 V |
-| input_headroom | at least 0.5 V | at least 0.6 V | 0.6702 V | fs -40 degC 3 V |
-| gradient | at most 0.1 % | at most 0.05 % | 0.01243 % | sf 125 degC 3 V |
+| systematic_error | at most 1 % | at most 0.5 % | 0.003603 % | sf 125 degC 5.5 V |
+| rout | at least 5 MOhm | at least 10 MOhm | 314.1 MOhm | fs 125 degC 3 V |
+| compliance | at most 1.5 V | at most 1.3 V | 0.7097 V | fs 125 degC 3 V |
+| input_headroom | at least 0.5 V | at least 0.6 V | 0.6845 V | fs -40 degC 3 V |
+| gradient | at most 0.1 % | at most 0.05 % | 0.01465 % | sf 125 degC 3 V |
 | mismatch | -2 to 2 % | -1.8 to 1.8 % | 1.543 % | tt -40 degC 5.5 V |
 
 ## Binding constraint
 
-The grid holds 600 candidates: 1 to 4 fingers of 10 um for each half at L = 1, 2, 5, 10, 20 um, and 1 to 6 fingers for each cascode at L = 1, 2, 5, 10, 20 um. They are taken in order of area, and at equal area with fewer and shorter fingers first, the halves before the cascodes. Each is checked until its first miss, in this order: input headroom at the point where it is least, mismatch, gradient, then the dc figures at every point. A candidate is counted against the row of its first miss. Of the candidates of the least area that meet every row, the one with the most room to its margins is taken, where the room is the least distance inside the margined band over every row and point, in units of the limit.
+The grid holds 600 candidates: 1 to 4 fingers of 10 um for each half at L = 1, 2, 5, 10, 20 um, and 1 to 6 fingers for each cascode at L = 1, 2, 5, 10, 20 um. They are taken in order of area, and at equal area with fewer and shorter fingers first, the halves before the cascodes. Each is checked until its first miss, in this order: input headroom at the point where it is least, mismatch, gradient, then the dc figures at every point. A candidate is counted against the row of its first miss. Of the candidates of the least area that meet every row, the one with the most room to its margins is taken. The room of a row is the least distance inside its margined band over every point, in units of the limit. Candidates are compared on their least room first and on the next least when those agree within 0.001, and so on.
 
-| candidate of the same area | least room |
+| candidate of the same area | rooms, least first |
 |---|---|
-| halves 10/10 um, cascodes 10/1 um | 0.014 |
-| halves 10/10 um, cascodes 20/1 um | 0.111 |
-| halves 10/10 um, cascodes 20/2 um | 0.034 |
-| halves 10/10 um, cascodes 30/2 um | 0.100 |
-| halves 10/10 um, cascodes 40/2 um | 0.128 |
-| halves 10/10 um, cascodes 50/2 um | 0.128 |
+| halves 10/10 um, cascodes 10/1 um | 0.014, 0.127, 0.382, 0.447, 0.490, 19.340 |
+| halves 10/10 um, cascodes 20/1 um | 0.111, 0.127, 0.392, 0.429, 0.491, 38.340 |
+| halves 10/10 um, cascodes 20/2 um | 0.034, 0.128, 0.381, 0.423, 0.493, 21.214 |
+| halves 10/10 um, cascodes 30/1 um | 0.127, 0.157, 0.395, 0.414, 0.492, 51.228 |
+| halves 10/10 um, cascodes 30/2 um | 0.100, 0.128, 0.388, 0.399, 0.495, 35.699 |
+| halves 10/10 um, cascodes 40/1 um | 0.127, 0.187, 0.397, 0.400, 0.492, 60.248 |
+| halves 10/10 um, cascodes 40/2 um | 0.128, 0.140, 0.376, 0.391, 0.496, 49.025 |
+| halves 10/10 um, cascodes 50/1 um | 0.127, 0.209, 0.386, 0.398, 0.492, 66.841 |
+| halves 10/10 um, cascodes 50/2 um | 0.128, 0.169, 0.353, 0.394, 0.496, 60.830 |
+| halves 10/10 um, cascodes 60/1 um | 0.127, 0.226, 0.372, 0.399, 0.492, 71.829 |
 
 120 smaller candidates were rejected. The mismatch row binds the sizing, because it rejected the candidate just below the chosen one (halves 40/2 um, cascodes 50/2 um, 1956.7 um^2) with mismatch 6.261 % at tt -40 degC 3 V against -1.8 to 1.8 %.
 
@@ -55,11 +59,11 @@ The cell, the input current and the finger width come from designs/cascode_quad.
 
 | table | sha256 (first 12 digits) |
 |---|---|
-| nfet_g5v0d10v5_ff.npz | f193adf7a726 |
-| nfet_g5v0d10v5_fs.npz | 11f38c233932 |
-| nfet_g5v0d10v5_sf.npz | 3909a6315a8d |
-| nfet_g5v0d10v5_ss.npz | eaab3fb6104e |
-| nfet_g5v0d10v5_tt.npz | 28aff61f14a5 |
+| nfet_g5v0d10v5_ff.npz | 1d0a8c627d8a |
+| nfet_g5v0d10v5_fs.npz | a9d80a894be1 |
+| nfet_g5v0d10v5_sf.npz | 9eb4c21a506d |
+| nfet_g5v0d10v5_ss.npz | a639372f4c88 |
+| nfet_g5v0d10v5_tt.npz | fbc3e094b561 |
 
 ## Rejected candidates
 
@@ -69,7 +73,7 @@ The cell, the input current and the finger width come from designs/cascode_quad.
 | halves 10/2 um, cascodes 10/1 um | 923.1 | mismatch | 7.553 % | tt -40 degC 3 V |
 | halves 20/1 um, cascodes 10/1 um | 923.1 | mismatch | 13.32 % | tt -40 degC 3 V |
 | halves 20/2 um, cascodes 10/1 um | 923.1 | mismatch | 7.106 % | tt -40 degC 3 V |
-| halves 30/1 um, cascodes 10/1 um | 923.1 | mismatch | 11.78 % | tt -40 degC 3 V |
+| halves 30/1 um, cascodes 10/1 um | 923.1 | mismatch | 11.79 % | tt -40 degC 3 V |
 | halves 40/1 um, cascodes 10/1 um | 923.1 | mismatch | 10.64 % | tt -40 degC 3 V |
 | halves 30/2 um, cascodes 10/1 um | 1012.3 | mismatch | 6.657 % | tt -40 degC 3 V |
 | halves 10/1 um, cascodes 20/1 um | 1032.7 | mismatch | 15.46 % | tt -40 degC 3 V |
@@ -87,24 +91,24 @@ The cell, the input current and the finger width come from designs/cascode_quad.
 | halves 20/1 um, cascodes 30/1 um | 1142.4 | mismatch | 13.34 % | tt -40 degC 3 V |
 | halves 20/2 um, cascodes 30/1 um | 1142.4 | mismatch | 7.109 % | tt -40 degC 3 V |
 | halves 30/1 um, cascodes 30/1 um | 1142.4 | mismatch | 11.8 % | tt -40 degC 3 V |
-| halves 30/2 um, cascodes 30/1 um | 1142.4 | mismatch | 6.659 % | tt -40 degC 3 V |
+| halves 30/2 um, cascodes 30/1 um | 1142.4 | mismatch | 6.66 % | tt -40 degC 3 V |
 | halves 40/1 um, cascodes 30/1 um | 1142.4 | mismatch | 10.66 % | tt -40 degC 3 V |
 | halves 10/1 um, cascodes 10/2 um | 1178.1 | mismatch | 15.4 % | tt -40 degC 3 V |
-| halves 10/2 um, cascodes 10/2 um | 1178.1 | mismatch | 7.547 % | tt -40 degC 3 V |
+| halves 10/2 um, cascodes 10/2 um | 1178.1 | mismatch | 7.548 % | tt -40 degC 3 V |
 | halves 10/5 um, cascodes 10/2 um | 1178.1 | mismatch | 3.119 % | tt -40 degC 3 V |
 | halves 20/1 um, cascodes 10/2 um | 1178.1 | mismatch | 13.28 % | tt -40 degC 3 V |
 | halves 20/2 um, cascodes 10/2 um | 1178.1 | mismatch | 7.1 % | tt -40 degC 3 V |
 | halves 30/1 um, cascodes 10/2 um | 1178.1 | mismatch | 11.74 % | tt -40 degC 3 V |
 | halves 30/2 um, cascodes 10/2 um | 1178.1 | mismatch | 6.651 % | tt -40 degC 3 V |
 | halves 40/1 um, cascodes 10/2 um | 1178.1 | mismatch | 10.6 % | tt -40 degC 3 V |
-| halves 40/2 um, cascodes 10/1 um | 1207.0 | mismatch | 6.261 % | tt -40 degC 3 V |
+| halves 40/2 um, cascodes 10/1 um | 1207.0 | mismatch | 6.262 % | tt -40 degC 3 V |
 | halves 40/2 um, cascodes 10/2 um | 1207.0 | mismatch | 6.255 % | tt -40 degC 3 V |
 | halves 40/2 um, cascodes 20/1 um | 1207.0 | mismatch | 6.263 % | tt -40 degC 3 V |
 | halves 40/2 um, cascodes 30/1 um | 1207.0 | mismatch | 6.264 % | tt -40 degC 3 V |
 | halves 10/1 um, cascodes 40/1 um | 1252.0 | mismatch | 15.47 % | tt -40 degC 3 V |
 | halves 10/2 um, cascodes 40/1 um | 1252.0 | mismatch | 7.556 % | tt -40 degC 3 V |
 | halves 10/5 um, cascodes 40/1 um | 1252.0 | mismatch | 3.122 % | tt -40 degC 3 V |
-| halves 20/1 um, cascodes 40/1 um | 1252.0 | mismatch | 13.34 % | tt -40 degC 3 V |
+| halves 20/1 um, cascodes 40/1 um | 1252.0 | mismatch | 13.35 % | tt -40 degC 3 V |
 | halves 20/2 um, cascodes 40/1 um | 1252.0 | mismatch | 7.109 % | tt -40 degC 3 V |
 | halves 30/1 um, cascodes 40/1 um | 1252.0 | mismatch | 11.81 % | tt -40 degC 3 V |
 | halves 30/2 um, cascodes 40/1 um | 1252.0 | mismatch | 6.66 % | tt -40 degC 3 V |
@@ -123,23 +127,23 @@ The cell, the input current and the finger width come from designs/cascode_quad.
 | halves 10/2 um, cascodes 20/2 um | 1372.7 | mismatch | 7.551 % | tt -40 degC 3 V |
 | halves 10/5 um, cascodes 20/2 um | 1372.7 | mismatch | 3.12 % | tt -40 degC 3 V |
 | halves 20/1 um, cascodes 20/2 um | 1372.7 | mismatch | 13.31 % | tt -40 degC 3 V |
-| halves 20/2 um, cascodes 20/2 um | 1372.7 | mismatch | 7.103 % | tt -40 degC 3 V |
+| halves 20/2 um, cascodes 20/2 um | 1372.7 | mismatch | 7.104 % | tt -40 degC 3 V |
 | halves 30/1 um, cascodes 20/2 um | 1372.7 | mismatch | 11.77 % | tt -40 degC 3 V |
 | halves 30/2 um, cascodes 20/2 um | 1372.7 | mismatch | 6.654 % | tt -40 degC 3 V |
 | halves 40/1 um, cascodes 20/2 um | 1372.7 | mismatch | 10.63 % | tt -40 degC 3 V |
-| halves 40/2 um, cascodes 20/2 um | 1372.7 | mismatch | 6.258 % | tt -40 degC 3 V |
+| halves 40/2 um, cascodes 20/2 um | 1372.7 | mismatch | 6.259 % | tt -40 degC 3 V |
 | halves 10/1 um, cascodes 60/1 um | 1471.3 | mismatch | 15.47 % | tt -40 degC 3 V |
-| halves 10/2 um, cascodes 60/1 um | 1471.3 | mismatch | 7.556 % | tt -40 degC 3 V |
+| halves 10/2 um, cascodes 60/1 um | 1471.3 | mismatch | 7.557 % | tt -40 degC 3 V |
 | halves 10/5 um, cascodes 60/1 um | 1471.3 | mismatch | 3.122 % | tt -40 degC 3 V |
 | halves 20/1 um, cascodes 60/1 um | 1471.3 | mismatch | 13.35 % | tt -40 degC 3 V |
-| halves 20/2 um, cascodes 60/1 um | 1471.3 | mismatch | 7.109 % | tt -40 degC 3 V |
+| halves 20/2 um, cascodes 60/1 um | 1471.3 | mismatch | 7.11 % | tt -40 degC 3 V |
 | halves 30/1 um, cascodes 60/1 um | 1471.3 | mismatch | 11.81 % | tt -40 degC 3 V |
 | halves 30/2 um, cascodes 60/1 um | 1471.3 | mismatch | 6.66 % | tt -40 degC 3 V |
 | halves 40/1 um, cascodes 60/1 um | 1471.3 | mismatch | 10.67 % | tt -40 degC 3 V |
-| halves 40/2 um, cascodes 60/1 um | 1471.3 | mismatch | 6.264 % | tt -40 degC 3 V |
+| halves 40/2 um, cascodes 60/1 um | 1471.3 | mismatch | 6.265 % | tt -40 degC 3 V |
 | halves 10/1 um, cascodes 30/2 um | 1567.4 | mismatch | 15.44 % | tt -40 degC 3 V |
 | halves 10/2 um, cascodes 30/2 um | 1567.4 | mismatch | 7.552 % | tt -40 degC 3 V |
-| halves 10/5 um, cascodes 30/2 um | 1567.4 | mismatch | 3.12 % | tt -40 degC 3 V |
+| halves 10/5 um, cascodes 30/2 um | 1567.4 | mismatch | 3.121 % | tt -40 degC 3 V |
 | halves 20/1 um, cascodes 30/2 um | 1567.4 | mismatch | 13.32 % | tt -40 degC 3 V |
 | halves 20/2 um, cascodes 30/2 um | 1567.4 | mismatch | 7.105 % | tt -40 degC 3 V |
 | halves 30/1 um, cascodes 30/2 um | 1567.4 | mismatch | 11.78 % | tt -40 degC 3 V |
@@ -147,7 +151,7 @@ The cell, the input current and the finger width come from designs/cascode_quad.
 | halves 40/1 um, cascodes 30/2 um | 1567.4 | mismatch | 10.64 % | tt -40 degC 3 V |
 | halves 40/2 um, cascodes 30/2 um | 1567.4 | mismatch | 6.26 % | tt -40 degC 3 V |
 | halves 20/5 um, cascodes 10/1 um | 1582.7 | mismatch | 3.077 % | tt -40 degC 3 V |
-| halves 20/5 um, cascodes 10/2 um | 1582.7 | mismatch | 3.074 % | tt -40 degC 3 V |
+| halves 20/5 um, cascodes 10/2 um | 1582.7 | mismatch | 3.075 % | tt -40 degC 3 V |
 | halves 20/5 um, cascodes 20/1 um | 1582.7 | mismatch | 3.077 % | tt -40 degC 3 V |
 | halves 20/5 um, cascodes 20/2 um | 1582.7 | mismatch | 3.076 % | tt -40 degC 3 V |
 | halves 20/5 um, cascodes 30/1 um | 1582.7 | mismatch | 3.078 % | tt -40 degC 3 V |
@@ -162,11 +166,11 @@ The cell, the input current and the finger width come from designs/cascode_quad.
 | halves 20/2 um, cascodes 40/2 um | 1762.1 | mismatch | 7.106 % | tt -40 degC 3 V |
 | halves 20/5 um, cascodes 40/2 um | 1762.1 | mismatch | 3.076 % | tt -40 degC 3 V |
 | halves 30/1 um, cascodes 40/2 um | 1762.1 | mismatch | 11.79 % | tt -40 degC 3 V |
-| halves 30/2 um, cascodes 40/2 um | 1762.1 | mismatch | 6.656 % | tt -40 degC 3 V |
+| halves 30/2 um, cascodes 40/2 um | 1762.1 | mismatch | 6.657 % | tt -40 degC 3 V |
 | halves 40/1 um, cascodes 40/2 um | 1762.1 | mismatch | 10.64 % | tt -40 degC 3 V |
-| halves 40/2 um, cascodes 40/2 um | 1762.1 | mismatch | 6.26 % | tt -40 degC 3 V |
+| halves 40/2 um, cascodes 40/2 um | 1762.1 | mismatch | 6.261 % | tt -40 degC 3 V |
 | halves 10/1 um, cascodes 10/5 um | 1943.1 | mismatch | 15.34 % | tt -40 degC 3 V |
-| halves 10/2 um, cascodes 10/5 um | 1943.1 | mismatch | 7.54 % | tt -40 degC 3 V |
+| halves 10/2 um, cascodes 10/5 um | 1943.1 | mismatch | 7.541 % | tt -40 degC 3 V |
 | halves 10/5 um, cascodes 10/5 um | 1943.1 | input_headroom | 0.5229 V | fs -40 degC 3 V |
 | halves 20/1 um, cascodes 10/5 um | 1943.1 | mismatch | 13.22 % | tt -40 degC 3 V |
 | halves 20/2 um, cascodes 10/5 um | 1943.1 | mismatch | 7.093 % | tt -40 degC 3 V |
@@ -176,7 +180,7 @@ The cell, the input current and the finger width come from designs/cascode_quad.
 | halves 40/1 um, cascodes 10/5 um | 1943.1 | mismatch | 10.55 % | tt -40 degC 3 V |
 | halves 40/2 um, cascodes 10/5 um | 1943.1 | mismatch | 6.248 % | tt -40 degC 3 V |
 | halves 10/1 um, cascodes 50/2 um | 1956.7 | mismatch | 15.45 % | tt -40 degC 3 V |
-| halves 10/2 um, cascodes 50/2 um | 1956.7 | mismatch | 7.553 % | tt -40 degC 3 V |
+| halves 10/2 um, cascodes 50/2 um | 1956.7 | mismatch | 7.554 % | tt -40 degC 3 V |
 | halves 10/5 um, cascodes 50/2 um | 1956.7 | mismatch | 3.121 % | tt -40 degC 3 V |
 | halves 20/1 um, cascodes 50/2 um | 1956.7 | mismatch | 13.33 % | tt -40 degC 3 V |
 | halves 20/2 um, cascodes 50/2 um | 1956.7 | mismatch | 7.106 % | tt -40 degC 3 V |
