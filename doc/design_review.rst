@@ -18,13 +18,13 @@ The plan was broken by reviewers who got only the requirements and the plan. Eac
      - high
      - Each cascode in its own isolated p-well over deep n-well with its body on its source, deep n-well at the new pin ``vdd``.
      - dc bench at ``sf`` 125 °C and ``fs`` -40 °C on the extracted quad in ``signoff run``; the substrate-body case in tests/test_kit_cases.py must fail the Rout row.
-     - met in ``signoff run signoff/nisot.toml`` (least Rout 182 MOhm); the substrate-body case reads 1.10 MOhm at ``sf`` 125 °C 5.5 V and fails the row, as it must
+     - met in ``signoff run signoff/nisot.toml`` (least Rout 303 MOhm); the substrate-body case reads 1.10 MOhm at ``sf`` 125 °C 5.5 V and fails the row, as it must
    * - DR2
      - At VDD = 3.0 V the ideal input source drives V(iin) above VDD and every row still passes.
      - high
      - Binding row ``input_headroom``; the dc bench fails when V(iin) lies above VDD.
      - the row at 30 points in ``signoff run``; the V(iin) above VDD case in tests/test_benches.py.
-     - met at 30 points (least 0.649 V at ``fs`` -40 °C 3.0 V); the above-VDD cases void the bench
+     - met at 30 points (least 0.683 V at ``fs`` -40 °C 3.0 V); the above-VDD cases void the bench
    * - DR3
      - A constant alpha gives the quad's even-part residual with the wrong sign.
      - high
@@ -36,7 +36,7 @@ The plan was broken by reviewers who got only the requirements and the plan. Eac
      - high
      - Mismatch held at -40 °C with a factor of 1.22 on sigma; the first cut uses gm/ID near 5 (doc/first_cut.md).
      - the 40-pair mismatch deck against Pelgrom in tests/test_mismatch.py; the sigma row of the proof (doc/model.md), Pelgrom against 40 instances of the cell on the kit's mismatch section at ``tt`` -40 °C 5.5 V; the sizing holds the row with the factor 1.22 (doc/sizing.md); the mismatch row in ``signoff run``.
-     - proof sigma 0.421 % against 0.385 %; mismatch binds the sizing at 1.54 % predicted; the row is met at 1.39 % after extraction
+     - proof sigma 0.421 % against 0.385 %; mismatch binds the sizing at 1.54 % predicted; the row is met at 1.15 % after extraction
    * - DR5
      - The NMOS extremes of the kit are ``fs`` and ``sf``, not ``ss`` and ``ff``.
      - medium
@@ -90,7 +90,7 @@ The plan was broken by reviewers who got only the requirements and the plan. Eac
      - low
      - Each prediction is compared where its figure is large, with a relative tolerance.
      - the proof table of doc/model.md: the error rows are taken at the Vout below the window where ngspice reads 0.5 %, and on the substrate-body variant at 5.5 V where it reads 2.5 %.
-     - 103 of 103 rows hold
+     - 113 of 113 rows hold
    * - DR14
      - The printed equation (1) does not cancel under a uniform temperature.
      - low
@@ -132,7 +132,7 @@ The plan was broken by reviewers who got only the requirements and the plan. Eac
      - medium
      - Every row, the mismatch row included, runs on the rc netlist. The sizing keeps a wiring allowance inside the mean budget.
      - ``signoff run``; the sizing holds the systematic error at half its limit, which leaves the rest to the wiring (doc/sizing.md)
-     - done; the extracted netlist reads 0.022 % against the model's 0.0037 %
+     - done; the extracted netlist reads 0.022 % against the model's 0.0036 %
    * - RC3
      - A gate strap that carries drain current would offset the gates of 2 and 2'.
      - medium

@@ -1,6 +1,6 @@
 # First cut of cascode_quad
 
-The first size of the mirror came from one operating point at the slowest NMOS corner and a Pelgrom estimate. `nisot size` has since replaced it (doc/sizing.md), keeping the halves and choosing cascodes of 40/2 um. The first cut is kept as tests/cases/first_cut.toml, for tests that edit one value of a design file.
+The first size of the mirror came from one operating point at the slowest NMOS corner and a Pelgrom estimate. `nisot size` has since replaced it (doc/sizing.md), keeping the halves and choosing cascodes of 50/2 um. The first cut is kept as tests/cases/first_cut.toml, for tests that edit one value of a design file.
 
 | device | W (um) | L (um) | fingers of 10 um |
 |---|---|---|---|

@@ -3,7 +3,7 @@
 
 We hold the plain mirror and the quad against linear temperature fields on their extracted layouts, in the manner of Tables I and II of "Quad configuration for improved thermal design of a cascode current mirror". Each device runs at its own temperature as a gate offset from its own alpha fit, on the netlist that sign-off extracts with wiring resistance, at Vout = VDD - 0.5 V. An error is (Iout - Iout at a uniform temperature) / Iin, with its sign. Rout is the secant over Vout ± 50 mV of the same case.
 
-The figures come from `make study` on commit aec7b8a.
+The figures come from `make study` on commit 003b38f.
 
 ## tt 27 degC 5.5 V
 
@@ -13,14 +13,14 @@ The figures come from `make study` on commit aec7b8a.
 
 | case | arrow | T3, T4 (°C) | T1, T2 (°C) | error (%) | error at 1/10 of the steps (%) | Rout (MOhm) | paper error (%) | paper Rout (MOhm) |
 |---|---|---|---|---|---|---|---|---|
-| 1 | ↑ | 35, 35 | 25, 25 | +0.000 | +0.0000 | 4489 | <0.01 | 6.82 |
-| 2 | ↗ | 30, 35 | 25, 30 | +0.181 | +0.0181 | 4541 | 1.21 | 6.94 |
-| 3 | → | 25, 35 | 25, 35 | +0.362 | +0.0361 | 4595 | 2.37 | 7.07 |
-| 4 | ↘ | 25, 30 | 30, 35 | +0.180 | +0.0181 | 4536 | 1.18 | 7.03 |
-| 5 | ↓ | 25, 25 | 35, 35 | -0.000 | -0.0000 | 4476 | <0.01 | 6.99 |
-| 6 | ↙ | 30, 25 | 35, 30 | -0.180 | -0.0181 | 4422 | 1.20 | 6.87 |
-| 7 | ← | 35, 25 | 35, 25 | -0.361 | -0.0361 | 4370 | 2.45 | 6.74 |
-| 8 | ↖ | 35, 30 | 30, 25 | -0.181 | -0.0181 | 4430 | 1.23 | 6.78 |
+| 1 | ↑ | 35, 35 | 25, 25 | +0.000 | +0.0000 | 4719 | <0.01 | 6.82 |
+| 2 | ↗ | 30, 35 | 25, 30 | +0.181 | +0.0181 | 4778 | 1.21 | 6.94 |
+| 3 | → | 25, 35 | 25, 35 | +0.362 | +0.0362 | 4839 | 2.37 | 7.07 |
+| 4 | ↘ | 25, 30 | 30, 35 | +0.180 | +0.0181 | 4773 | 1.18 | 7.03 |
+| 5 | ↓ | 25, 25 | 35, 35 | -0.000 | -0.0000 | 4705 | <0.01 | 6.99 |
+| 6 | ↙ | 30, 25 | 35, 30 | -0.180 | -0.0181 | 4645 | 1.20 | 6.87 |
+| 7 | ← | 35, 25 | 35, 25 | -0.361 | -0.0362 | 4588 | 2.45 | 6.74 |
+| 8 | ↖ | 35, 30 | 30, 25 | -0.181 | -0.0181 | 4654 | 1.23 | 6.78 |
 
 ### Table II, quad at the paper's temperatures
 
@@ -28,14 +28,14 @@ The figures come from `make study` on commit aec7b8a.
 
 | case | arrow | T1, T2 (°C) | T2', T1' (°C) | error (%) | error at 1/10 of the steps (%) | Rout (MOhm) | paper error (%) | paper Rout (MOhm) |
 |---|---|---|---|---|---|---|---|---|
-| 1 | ↑ | 35, 35 | 25, 25 | +0.00000 | -0.000000 | 4477 | <0.01 | 7.011 |
-| 2 | ↗ | 30, 35 | 25, 30 | -0.00037 | -0.000002 | 4477 | 0.03 | 7.008 |
-| 3 | → | 25, 35 | 25, 35 | +0.00003 | +0.000003 | 4477 | <0.01 | 7.011 |
-| 4 | ↘ | 25, 30 | 30, 35 | +0.00040 | +0.000005 | 4477 | 0.03 | 7.014 |
-| 5 | ↓ | 25, 25 | 35, 35 | +0.00000 | +0.000000 | 4478 | <0.01 | 7.011 |
-| 6 | ↙ | 30, 25 | 35, 30 | -0.00040 | -0.000005 | 4477 | 0.03 | 7.008 |
-| 7 | ← | 35, 25 | 35, 25 | -0.00003 | -0.000003 | 4478 | <0.01 | 7.011 |
-| 8 | ↖ | 35, 30 | 30, 25 | +0.00037 | +0.000002 | 4477 | 0.03 | 7.014 |
+| 1 | ↑ | 35, 35 | 25, 25 | +0.00000 | -0.000000 | 4706 | <0.01 | 7.011 |
+| 2 | ↗ | 30, 35 | 25, 30 | -0.00037 | -0.000002 | 4706 | 0.03 | 7.008 |
+| 3 | → | 25, 35 | 25, 35 | +0.00003 | +0.000003 | 4706 | <0.01 | 7.011 |
+| 4 | ↘ | 25, 30 | 30, 35 | +0.00040 | +0.000005 | 4706 | 0.03 | 7.014 |
+| 5 | ↓ | 25, 25 | 35, 35 | +0.00000 | +0.000000 | 4707 | <0.01 | 7.011 |
+| 6 | ↙ | 30, 25 | 35, 30 | -0.00040 | -0.000005 | 4706 | 0.03 | 7.008 |
+| 7 | ← | 35, 25 | 35, 25 | -0.00003 | -0.000003 | 4706 | <0.01 | 7.011 |
+| 8 | ↖ | 35, 30 | 30, 25 | +0.00037 | +0.000003 | 4706 | 0.03 | 7.014 |
 
 The worst paper case reads 0.362 % in the plain mirror against the paper's 2.45 %, and 0.00040 % in the quad against its 0.03 %. The bottom devices of this design sit close below their zero-temperature-coefficient point (doc/characterisation.md), where alpha and the even part of the current are small, while the paper's devices ran at 500 uA.
 
@@ -47,14 +47,14 @@ The field is scaled so that 1, 2, 3 and 4 span the given difference along each d
 
 | direction | arrow | 1 (°C) | 2 (°C) | 3 (°C) | 4 (°C) | error at 10 °C (%) | error at 1 °C (%) | Rout (MOhm) |
 |---|---|---|---|---|---|---|---|---|
-| 1 | ↑ | -5.0 | -5.0 | +5.0 | +5.0 | +0.0000 | +0.00000 | 4489 |
-| 2 | ↗ | -5.0 | +0.0 | -0.0 | +5.0 | +0.1812 | +0.01808 | 4541 |
-| 3 | → | -5.0 | +5.0 | -5.0 | +5.0 | +0.3617 | +0.03614 | 4595 |
-| 4 | ↘ | -0.0 | +5.0 | -5.0 | +0.0 | +0.1803 | +0.01807 | 4536 |
-| 5 | ↓ | +5.0 | +5.0 | -5.0 | -5.0 | -0.0000 | -0.00000 | 4476 |
-| 6 | ↙ | +5.0 | +0.0 | -0.0 | -5.0 | -0.1802 | -0.01807 | 4422 |
-| 7 | ← | +5.0 | -5.0 | +5.0 | -5.0 | -0.3611 | -0.03614 | 4370 |
-| 8 | ↖ | +0.0 | -5.0 | +5.0 | +0.0 | -0.1810 | -0.01807 | 4430 |
+| 1 | ↑ | -5.0 | -5.0 | +5.0 | +5.0 | +0.0000 | +0.00000 | 4719 |
+| 2 | ↗ | -5.0 | +0.0 | -0.0 | +5.0 | +0.1813 | +0.01809 | 4778 |
+| 3 | → | -5.0 | +5.0 | -5.0 | +5.0 | +0.3620 | +0.03617 | 4839 |
+| 4 | ↘ | -0.0 | +5.0 | -5.0 | +0.0 | +0.1805 | +0.01808 | 4773 |
+| 5 | ↓ | +5.0 | +5.0 | -5.0 | -5.0 | -0.0000 | -0.00000 | 4705 |
+| 6 | ↙ | +5.0 | +0.0 | +0.0 | -5.0 | -0.1804 | -0.01808 | 4645 |
+| 7 | ← | +5.0 | -5.0 | +5.0 | -5.0 | -0.3614 | -0.03617 | 4588 |
+| 8 | ↖ | -0.0 | -5.0 | +5.0 | -0.0 | -0.1812 | -0.01809 | 4654 |
 
 ### Quad in the sign-off field
 
@@ -62,55 +62,55 @@ The field is scaled so that the four halves span the given difference, as in the
 
 | direction | arrow | 1 (°C) | 1' (°C) | 2 (°C) | 2' (°C) | 3 (°C) | 4 (°C) | error at 10 °C (%) | error at 1 °C (%) | Rout (MOhm) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | ↑ | +5.0 | -5.0 | +5.0 | -5.0 | +18.2 | +18.2 | +0.00005 | +0.000006 | 4479 |
-| 2 | ↗ | +0.1 | -0.1 | +5.0 | -5.0 | +5.0 | +13.5 | +0.00369 | +0.000426 | 4587 |
-| 3 | → | -5.0 | +5.0 | +5.0 | -5.0 | -8.6 | +8.6 | +0.00859 | +0.000868 | 4712 |
-| 4 | ↘ | -5.0 | +5.0 | -0.1 | +0.1 | -13.5 | -5.0 | +0.00484 | +0.000432 | 4597 |
-| 5 | ↓ | -5.0 | +5.0 | -5.0 | +5.0 | -18.2 | -18.2 | -0.00006 | -0.000006 | 4476 |
-| 6 | ↙ | -0.1 | +0.1 | -5.0 | +5.0 | -5.0 | -13.5 | -0.00496 | -0.000438 | 4359 |
-| 7 | ← | +5.0 | -5.0 | -5.0 | +5.0 | +8.6 | -8.6 | -0.00881 | -0.000871 | 4252 |
-| 8 | ↖ | +5.0 | -5.0 | +0.1 | -0.1 | +13.5 | +5.0 | -0.00369 | -0.000421 | 4371 |
+| 1 | ↑ | +5.0 | -5.0 | +5.0 | -5.0 | +18.2 | +18.2 | +0.00005 | +0.000006 | 4708 |
+| 2 | ↗ | +0.1 | -0.1 | +5.0 | -5.0 | +4.5 | +13.9 | +0.00440 | +0.000502 | 4842 |
+| 3 | → | -5.0 | +5.0 | +5.0 | -5.0 | -9.6 | +9.6 | +0.01009 | +0.001023 | 4996 |
+| 4 | ↘ | -5.0 | +5.0 | -0.1 | +0.1 | -13.9 | -4.5 | +0.00563 | +0.000509 | 4855 |
+| 5 | ↓ | -5.0 | +5.0 | -5.0 | +5.0 | -18.2 | -18.2 | -0.00006 | -0.000006 | 4705 |
+| 6 | ↙ | -0.1 | +0.1 | -5.0 | +5.0 | -4.5 | -13.9 | -0.00578 | -0.000515 | 4560 |
+| 7 | ← | +5.0 | -5.0 | -5.0 | +5.0 | +9.6 | -9.6 | -0.01040 | -0.001026 | 4429 |
+| 8 | ↖ | +5.0 | -5.0 | +0.1 | -0.1 | +13.9 | +4.5 | -0.00442 | -0.000497 | 4576 |
 
 The quad's change is split two ways: into the share of the cascodes and of the bottom halves, each stepped alone, and into its first- and second-order parts from the runs at 10 °C and 1 °C.
 
 | direction | error at 10 °C (%) | cascodes alone (%) | bottom halves alone (%) | first order (%) | second order (%) |
 |---|---|---|---|---|---|
 | 1 | +0.00005 | +0.00005 | +0.00000 | +0.00006 | -0.00000 |
-| 2 | +0.00369 | +0.00406 | -0.00037 | +0.00432 | -0.00063 |
-| 3 | +0.00859 | +0.00856 | +0.00003 | +0.00869 | -0.00011 |
-| 4 | +0.00484 | +0.00444 | +0.00040 | +0.00426 | +0.00057 |
+| 2 | +0.00440 | +0.00478 | -0.00037 | +0.00508 | -0.00068 |
+| 3 | +0.01009 | +0.01006 | +0.00003 | +0.01024 | -0.00015 |
+| 4 | +0.00563 | +0.00524 | +0.00040 | +0.00503 | +0.00060 |
 | 5 | -0.00006 | -0.00006 | +0.00000 | -0.00006 | -0.00000 |
-| 6 | -0.00496 | -0.00456 | -0.00040 | -0.00432 | -0.00063 |
-| 7 | -0.00881 | -0.00878 | -0.00003 | -0.00869 | -0.00011 |
-| 8 | -0.00369 | -0.00406 | +0.00037 | -0.00426 | +0.00058 |
+| 6 | -0.00578 | -0.00538 | -0.00040 | -0.00509 | -0.00069 |
+| 7 | -0.01040 | -0.01037 | -0.00003 | -0.01024 | -0.00016 |
+| 8 | -0.00442 | -0.00479 | +0.00037 | -0.00503 | +0.00061 |
 
-The worst direction moves Iout by 0.3617 % in the plain mirror and by 0.00881 % in the quad, 41 times less.
+The worst direction moves Iout by 0.3620 % in the plain mirror and by 0.01040 % in the quad, 35 times less.
 
 ### Model against the bench, plain
 
 | direction | bench (%) | model, devices at their temperatures (%) | model, gate offsets (%) |
 |---|---|---|---|
 | 1 | +0.0000 | +0.0000 | +0.0000 |
-| 2 | +0.1812 | +0.1788 | +0.1814 |
-| 3 | +0.3617 | +0.3569 | +0.3621 |
-| 4 | +0.1803 | +0.1804 | +0.1805 |
+| 2 | +0.1813 | +0.1789 | +0.1815 |
+| 3 | +0.3620 | +0.3570 | +0.3624 |
+| 4 | +0.1805 | +0.1805 | +0.1807 |
 | 5 | -0.0000 | -0.0000 | -0.0000 |
-| 6 | -0.1802 | -0.1828 | -0.1804 |
-| 7 | -0.3611 | -0.3665 | -0.3615 |
-| 8 | -0.1810 | -0.1812 | -0.1813 |
+| 6 | -0.1804 | -0.1829 | -0.1806 |
+| 7 | -0.3614 | -0.3666 | -0.3618 |
+| 8 | -0.1812 | -0.1813 | -0.1814 |
 
 ### Model against the bench, quad
 
 | direction | bench (%) | model, devices at their temperatures (%) | model, gate offsets (%) |
 |---|---|---|---|
 | 1 | +0.00005 | +0.00006 | +0.00005 |
-| 2 | +0.00369 | +0.00383 | +0.00363 |
-| 3 | +0.00859 | +0.00842 | +0.00843 |
-| 4 | +0.00484 | +0.00456 | +0.00477 |
-| 5 | -0.00006 | -0.00006 | -0.00006 |
-| 6 | -0.00496 | -0.00468 | -0.00491 |
-| 7 | -0.00881 | -0.00871 | -0.00873 |
-| 8 | -0.00369 | -0.00384 | -0.00364 |
+| 2 | +0.00440 | +0.00459 | +0.00434 |
+| 3 | +0.01009 | +0.00991 | +0.00993 |
+| 4 | +0.00563 | +0.00530 | +0.00556 |
+| 5 | -0.00006 | -0.00005 | -0.00006 |
+| 6 | -0.00578 | -0.00545 | -0.00573 |
+| 7 | -0.01040 | -0.01031 | -0.01033 |
+| 8 | -0.00442 | -0.00463 | -0.00437 |
 
 ## sf 125 degC 3 V
 
@@ -120,14 +120,14 @@ The worst direction moves Iout by 0.3617 % in the plain mirror and by 0.00881 % 
 
 | case | arrow | T3, T4 (°C) | T1, T2 (°C) | error (%) | error at 1/10 of the steps (%) | Rout (MOhm) | paper error (%) | paper Rout (MOhm) |
 |---|---|---|---|---|---|---|---|---|
-| 1 | ↑ | 35, 35 | 25, 25 | +0.000 | +0.0000 | 7084 | <0.01 | 6.82 |
-| 2 | ↗ | 30, 35 | 25, 30 | +0.206 | +0.0204 | 7101 | 1.21 | 6.94 |
-| 3 | → | 25, 35 | 25, 35 | +0.408 | +0.0408 | 7119 | 2.37 | 7.07 |
-| 4 | ↘ | 25, 30 | 30, 35 | +0.201 | +0.0203 | 7095 | 1.18 | 7.03 |
-| 5 | ↓ | 25, 25 | 35, 35 | -0.000 | -0.0000 | 7071 | <0.01 | 6.99 |
-| 6 | ↙ | 30, 25 | 35, 30 | -0.201 | -0.0203 | 7051 | 1.20 | 6.87 |
-| 7 | ← | 35, 25 | 35, 25 | -0.407 | -0.0407 | 7033 | 2.45 | 6.74 |
-| 8 | ↖ | 35, 30 | 30, 25 | -0.206 | -0.0204 | 7060 | 1.23 | 6.78 |
+| 1 | ↑ | 35, 35 | 25, 25 | +0.000 | +0.0000 | 7533 | <0.01 | 6.82 |
+| 2 | ↗ | 30, 35 | 25, 30 | +0.207 | +0.0204 | 7555 | 1.21 | 6.94 |
+| 3 | → | 25, 35 | 25, 35 | +0.408 | +0.0408 | 7580 | 2.37 | 7.07 |
+| 4 | ↘ | 25, 30 | 30, 35 | +0.201 | +0.0204 | 7550 | 1.18 | 7.03 |
+| 5 | ↓ | 25, 25 | 35, 35 | -0.000 | -0.0000 | 7518 | <0.01 | 6.99 |
+| 6 | ↙ | 30, 25 | 35, 30 | -0.201 | -0.0204 | 7495 | 1.20 | 6.87 |
+| 7 | ← | 35, 25 | 35, 25 | -0.408 | -0.0408 | 7469 | 2.45 | 6.74 |
+| 8 | ↖ | 35, 30 | 30, 25 | -0.206 | -0.0204 | 7503 | 1.23 | 6.78 |
 
 ### Table II, quad at the paper's temperatures
 
@@ -135,14 +135,14 @@ The worst direction moves Iout by 0.3617 % in the plain mirror and by 0.00881 % 
 
 | case | arrow | T1, T2 (°C) | T2', T1' (°C) | error (%) | error at 1/10 of the steps (%) | Rout (MOhm) | paper error (%) | paper Rout (MOhm) |
 |---|---|---|---|---|---|---|---|---|
-| 1 | ↑ | 35, 35 | 25, 25 | +0.00000 | -0.000000 | 7075 | <0.01 | 7.011 |
-| 2 | ↗ | 30, 35 | 25, 30 | -0.00256 | -0.000025 | 7075 | 0.03 | 7.008 |
-| 3 | → | 25, 35 | 25, 35 | +0.00002 | +0.000002 | 7076 | <0.01 | 7.011 |
-| 4 | ↘ | 25, 30 | 30, 35 | +0.00258 | +0.000027 | 7076 | 0.03 | 7.014 |
-| 5 | ↓ | 25, 25 | 35, 35 | +0.00000 | +0.000000 | 7076 | <0.01 | 7.011 |
-| 6 | ↙ | 30, 25 | 35, 30 | -0.00258 | -0.000027 | 7075 | 0.03 | 7.008 |
-| 7 | ← | 35, 25 | 35, 25 | -0.00002 | -0.000002 | 7075 | <0.01 | 7.011 |
-| 8 | ↖ | 35, 30 | 30, 25 | +0.00256 | +0.000025 | 7075 | 0.03 | 7.014 |
+| 1 | ↑ | 35, 35 | 25, 25 | +0.00000 | +0.000000 | 7525 | <0.01 | 7.011 |
+| 2 | ↗ | 30, 35 | 25, 30 | -0.00256 | -0.000024 | 7526 | 0.03 | 7.008 |
+| 3 | → | 25, 35 | 25, 35 | +0.00002 | +0.000002 | 7525 | <0.01 | 7.011 |
+| 4 | ↘ | 25, 30 | 30, 35 | +0.00258 | +0.000027 | 7525 | 0.03 | 7.014 |
+| 5 | ↓ | 25, 25 | 35, 35 | +0.00000 | +0.000000 | 7525 | <0.01 | 7.011 |
+| 6 | ↙ | 30, 25 | 35, 30 | -0.00258 | -0.000027 | 7525 | 0.03 | 7.008 |
+| 7 | ← | 35, 25 | 35, 25 | -0.00002 | -0.000002 | 7526 | <0.01 | 7.011 |
+| 8 | ↖ | 35, 30 | 30, 25 | +0.00256 | +0.000025 | 7525 | 0.03 | 7.014 |
 
 The worst paper case reads 0.408 % in the plain mirror against the paper's 2.45 %, and 0.00258 % in the quad against its 0.03 %. The bottom devices of this design sit close below their zero-temperature-coefficient point (doc/characterisation.md), where alpha and the even part of the current are small, while the paper's devices ran at 500 uA.
 
@@ -154,14 +154,14 @@ The field is scaled so that 1, 2, 3 and 4 span the given difference along each d
 
 | direction | arrow | 1 (°C) | 2 (°C) | 3 (°C) | 4 (°C) | error at 10 °C (%) | error at 1 °C (%) | Rout (MOhm) |
 |---|---|---|---|---|---|---|---|---|
-| 1 | ↑ | -5.0 | -5.0 | +5.0 | +5.0 | +0.0000 | +0.00000 | 7084 |
-| 2 | ↗ | -5.0 | +0.0 | -0.0 | +5.0 | +0.2065 | +0.02040 | 7101 |
-| 3 | → | -5.0 | +5.0 | -5.0 | +5.0 | +0.4079 | +0.04075 | 7119 |
-| 4 | ↘ | -0.0 | +5.0 | -5.0 | +0.0 | +0.2012 | +0.02035 | 7095 |
-| 5 | ↓ | +5.0 | +5.0 | -5.0 | -5.0 | -0.0000 | -0.00000 | 7071 |
-| 6 | ↙ | +5.0 | +0.0 | -0.0 | -5.0 | -0.2010 | -0.02035 | 7051 |
-| 7 | ← | +5.0 | -5.0 | +5.0 | -5.0 | -0.4072 | -0.04075 | 7033 |
-| 8 | ↖ | +0.0 | -5.0 | +5.0 | +0.0 | -0.2063 | -0.02040 | 7060 |
+| 1 | ↑ | -5.0 | -5.0 | +5.0 | +5.0 | +0.0000 | +0.00000 | 7533 |
+| 2 | ↗ | -5.0 | +0.0 | -0.0 | +5.0 | +0.2067 | +0.02042 | 7555 |
+| 3 | → | -5.0 | +5.0 | -5.0 | +5.0 | +0.4082 | +0.04079 | 7580 |
+| 4 | ↘ | -0.0 | +5.0 | -5.0 | +0.0 | +0.2014 | +0.02037 | 7550 |
+| 5 | ↓ | +5.0 | +5.0 | -5.0 | -5.0 | -0.0000 | -0.00000 | 7518 |
+| 6 | ↙ | +5.0 | +0.0 | +0.0 | -5.0 | -0.2012 | -0.02037 | 7495 |
+| 7 | ← | +5.0 | -5.0 | +5.0 | -5.0 | -0.4075 | -0.04078 | 7469 |
+| 8 | ↖ | -0.0 | -5.0 | +5.0 | -0.0 | -0.2065 | -0.02042 | 7503 |
 
 ### Quad in the sign-off field
 
@@ -169,55 +169,55 @@ The field is scaled so that the four halves span the given difference, as in the
 
 | direction | arrow | 1 (°C) | 1' (°C) | 2 (°C) | 2' (°C) | 3 (°C) | 4 (°C) | error at 10 °C (%) | error at 1 °C (%) | Rout (MOhm) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1 | ↑ | +5.0 | -5.0 | +5.0 | -5.0 | +18.2 | +18.2 | +0.00005 | +0.000005 | 7075 |
-| 2 | ↗ | +0.1 | -0.1 | +5.0 | -5.0 | +5.0 | +13.5 | +0.00304 | +0.000559 | 7150 |
-| 3 | → | -5.0 | +5.0 | +5.0 | -5.0 | -8.6 | +8.6 | +0.01164 | +0.001183 | 7229 |
-| 4 | ↘ | -5.0 | +5.0 | -0.1 | +0.1 | -13.5 | -5.0 | +0.00856 | +0.000610 | 7154 |
-| 5 | ↓ | -5.0 | +5.0 | -5.0 | +5.0 | -18.2 | -18.2 | -0.00005 | -0.000005 | 7074 |
-| 6 | ↙ | -0.1 | +0.1 | -5.0 | +5.0 | -5.0 | -13.5 | -0.00872 | -0.000616 | 6995 |
-| 7 | ← | +5.0 | -5.0 | -5.0 | +5.0 | +8.6 | -8.6 | -0.01207 | -0.001187 | 6915 |
-| 8 | ↖ | +5.0 | -5.0 | +0.1 | -0.1 | +13.5 | +5.0 | -0.00309 | -0.000555 | 7001 |
+| 1 | ↑ | +5.0 | -5.0 | +5.0 | -5.0 | +18.2 | +18.2 | +0.00005 | +0.000005 | 7526 |
+| 2 | ↗ | +0.1 | -0.1 | +5.0 | -5.0 | +4.5 | +13.9 | +0.00400 | +0.000660 | 7620 |
+| 3 | → | -5.0 | +5.0 | +5.0 | -5.0 | -9.6 | +9.6 | +0.01363 | +0.001388 | 7720 |
+| 4 | ↘ | -5.0 | +5.0 | -0.1 | +0.1 | -13.9 | -4.5 | +0.00960 | +0.000712 | 7627 |
+| 5 | ↓ | -5.0 | +5.0 | -5.0 | +5.0 | -18.2 | -18.2 | -0.00005 | -0.000005 | 7523 |
+| 6 | ↙ | -0.1 | +0.1 | -5.0 | +5.0 | -4.5 | -13.9 | -0.00980 | -0.000718 | 7422 |
+| 7 | ← | +5.0 | -5.0 | -5.0 | +5.0 | +9.6 | -9.6 | -0.01422 | -0.001394 | 7319 |
+| 8 | ↖ | +5.0 | -5.0 | +0.1 | -0.1 | +13.9 | +4.5 | -0.00408 | -0.000657 | 7428 |
 
 The quad's change is split two ways: into the share of the cascodes and of the bottom halves, each stepped alone, and into its first- and second-order parts from the runs at 10 °C and 1 °C.
 
 | direction | error at 10 °C (%) | cascodes alone (%) | bottom halves alone (%) | first order (%) | second order (%) |
 |---|---|---|---|---|---|
 | 1 | +0.00005 | +0.00005 | +0.00000 | +0.00005 | -0.00000 |
-| 2 | +0.00304 | +0.00559 | -0.00255 | +0.00587 | -0.00283 |
-| 3 | +0.01164 | +0.01161 | +0.00002 | +0.01185 | -0.00021 |
-| 4 | +0.00856 | +0.00598 | +0.00258 | +0.00583 | +0.00273 |
+| 2 | +0.00400 | +0.00655 | -0.00256 | +0.00689 | -0.00290 |
+| 3 | +0.01363 | +0.01360 | +0.00002 | +0.01391 | -0.00029 |
+| 4 | +0.00960 | +0.00702 | +0.00258 | +0.00685 | +0.00275 |
 | 5 | -0.00005 | -0.00005 | +0.00000 | -0.00005 | -0.00000 |
-| 6 | -0.00872 | -0.00614 | -0.00258 | -0.00587 | -0.00284 |
-| 7 | -0.01207 | -0.01204 | -0.00002 | -0.01185 | -0.00022 |
-| 8 | -0.00309 | -0.00564 | +0.00256 | -0.00583 | +0.00274 |
+| 6 | -0.00980 | -0.00722 | -0.00258 | -0.00689 | -0.00291 |
+| 7 | -0.01422 | -0.01420 | -0.00002 | -0.01391 | -0.00031 |
+| 8 | -0.00408 | -0.00664 | +0.00256 | -0.00685 | +0.00276 |
 
-The worst direction moves Iout by 0.4079 % in the plain mirror and by 0.01207 % in the quad, 34 times less.
+The worst direction moves Iout by 0.4082 % in the plain mirror and by 0.01422 % in the quad, 29 times less.
 
 ### Model against the bench, plain
 
 | direction | bench (%) | model, devices at their temperatures (%) | model, gate offsets (%) |
 |---|---|---|---|
 | 1 | +0.0000 | +0.0000 | +0.0000 |
-| 2 | +0.2065 | +0.2046 | +0.2068 |
-| 3 | +0.4079 | +0.4041 | +0.4084 |
-| 4 | +0.2012 | +0.2015 | +0.2015 |
+| 2 | +0.2067 | +0.2048 | +0.2070 |
+| 3 | +0.4082 | +0.4045 | +0.4088 |
+| 4 | +0.2014 | +0.2018 | +0.2017 |
 | 5 | -0.0000 | -0.0000 | -0.0000 |
-| 6 | -0.2010 | -0.2036 | -0.2013 |
-| 7 | -0.4072 | -0.4124 | -0.4078 |
-| 8 | -0.2063 | -0.2067 | -0.2066 |
+| 6 | -0.2012 | -0.2039 | -0.2015 |
+| 7 | -0.4075 | -0.4129 | -0.4082 |
+| 8 | -0.2065 | -0.2069 | -0.2068 |
 
 ### Model against the bench, quad
 
 | direction | bench (%) | model, devices at their temperatures (%) | model, gate offsets (%) |
 |---|---|---|---|
 | 1 | +0.00005 | +0.00005 | +0.00005 |
-| 2 | +0.00304 | +0.00337 | +0.00317 |
-| 3 | +0.01164 | +0.01189 | +0.01190 |
-| 4 | +0.00856 | +0.00850 | +0.00870 |
+| 2 | +0.00400 | +0.00440 | +0.00416 |
+| 3 | +0.01363 | +0.01392 | +0.01393 |
+| 4 | +0.00960 | +0.00953 | +0.00977 |
 | 5 | -0.00005 | -0.00005 | -0.00005 |
-| 6 | -0.00872 | -0.00868 | -0.00889 |
-| 7 | -0.01207 | -0.01243 | -0.01243 |
-| 8 | -0.00309 | -0.00345 | -0.00325 |
+| 6 | -0.00980 | -0.00975 | -0.01001 |
+| 7 | -0.01422 | -0.01465 | -0.01466 |
+| 8 | -0.00408 | -0.00452 | -0.00428 |
 
 ## Checks
 
@@ -225,43 +225,43 @@ The worst direction moves Iout by 0.4079 % in the plain mirror and by 0.01207 % 
 
 | check | figures | verdict |
 |---|---|---|
-| quad at tt 27 degC 5.5 V, worst direction 7: bench against the temperature solve | bench -0.00881 %, model -0.00871 % | holds |
-| quad at tt 27 degC 5.5 V, worst direction 7: bench against the offset solve | bench -0.00881 %, model -0.00873 % | holds |
+| quad at tt 27 degC 5.5 V, worst direction 7: bench against the temperature solve | bench -0.01040 %, model -0.01031 % | holds |
+| quad at tt 27 degC 5.5 V, worst direction 7: bench against the offset solve | bench -0.01040 %, model -0.01033 % | holds |
 | quad at tt 27 degC 5.5 V, paper cases 1 and 5: same sign | 0.00000 % and 0.00000 % | holds |
 | quad at tt 27 degC 5.5 V, paper cases 2 and 6: same sign | -0.00037 % and -0.00040 % | holds |
 | quad at tt 27 degC 5.5 V, paper cases 3 and 7: same sign | 0.00003 % and -0.00003 % | misses |
 | quad at tt 27 degC 5.5 V, paper cases 4 and 8: same sign | 0.00040 % and 0.00037 % | holds |
-| quad at sf 125 degC 3 V, worst direction 7: bench against the temperature solve | bench -0.01207 %, model -0.01243 % | holds |
-| quad at sf 125 degC 3 V, worst direction 7: bench against the offset solve | bench -0.01207 %, model -0.01243 % | holds |
+| quad at sf 125 degC 3 V, worst direction 7: bench against the temperature solve | bench -0.01422 %, model -0.01465 % | holds |
+| quad at sf 125 degC 3 V, worst direction 7: bench against the offset solve | bench -0.01422 %, model -0.01466 % | holds |
 | quad at sf 125 degC 3 V, paper cases 1 and 5: same sign | 0.00000 % and 0.00000 % | holds |
 | quad at sf 125 degC 3 V, paper cases 2 and 6: same sign | -0.00256 % and -0.00258 % | holds |
 | quad at sf 125 degC 3 V, paper cases 3 and 7: same sign | 0.00002 % and -0.00002 % | misses |
 | quad at sf 125 degC 3 V, paper cases 4 and 8: same sign | 0.00258 % and 0.00256 % | holds |
 | plain at tt 27 degC 5.5 V, direction 2: 10 C against 1 C | ratio 10.025 | holds |
 | plain at tt 27 degC 5.5 V, direction 3: 10 C against 1 C | ratio 10.007 | holds |
-| plain at tt 27 degC 5.5 V, direction 4: 10 C against 1 C | ratio 9.982 | holds |
+| plain at tt 27 degC 5.5 V, direction 4: 10 C against 1 C | ratio 9.983 | holds |
 | plain at tt 27 degC 5.5 V, direction 6: 10 C against 1 C | ratio 9.975 | holds |
 | plain at tt 27 degC 5.5 V, direction 7: 10 C against 1 C | ratio 9.993 | holds |
-| plain at tt 27 degC 5.5 V, direction 8: 10 C against 1 C | ratio 10.018 | holds |
+| plain at tt 27 degC 5.5 V, direction 8: 10 C against 1 C | ratio 10.017 | holds |
 | plain at tt 27 degC 5.5 V, direction 1: under a tenth of the worst | 0.0000 of the worst | holds |
 | plain at tt 27 degC 5.5 V, direction 5: under a tenth of the worst | 0.0000 of the worst | holds |
-| plain at tt 27 degC 5.5 V, direction 2: bench against the temperature solve | bench 0.1812 %, model 0.1788 % | holds |
-| plain at tt 27 degC 5.5 V, direction 2: bench against the offset solve | bench 0.1812 %, model 0.1814 % | holds |
-| plain at tt 27 degC 5.5 V, direction 3: bench against the temperature solve | bench 0.3617 %, model 0.3569 % | holds |
-| plain at tt 27 degC 5.5 V, direction 3: bench against the offset solve | bench 0.3617 %, model 0.3621 % | holds |
-| plain at tt 27 degC 5.5 V, direction 4: bench against the temperature solve | bench 0.1803 %, model 0.1804 % | holds |
-| plain at tt 27 degC 5.5 V, direction 4: bench against the offset solve | bench 0.1803 %, model 0.1805 % | holds |
-| plain at tt 27 degC 5.5 V, direction 6: bench against the temperature solve | bench -0.1802 %, model -0.1828 % | holds |
-| plain at tt 27 degC 5.5 V, direction 6: bench against the offset solve | bench -0.1802 %, model -0.1804 % | holds |
-| plain at tt 27 degC 5.5 V, direction 7: bench against the temperature solve | bench -0.3611 %, model -0.3665 % | holds |
-| plain at tt 27 degC 5.5 V, direction 7: bench against the offset solve | bench -0.3611 %, model -0.3615 % | holds |
-| plain at tt 27 degC 5.5 V, direction 8: bench against the temperature solve | bench -0.1810 %, model -0.1812 % | holds |
-| plain at tt 27 degC 5.5 V, direction 8: bench against the offset solve | bench -0.1810 %, model -0.1813 % | holds |
+| plain at tt 27 degC 5.5 V, direction 2: bench against the temperature solve | bench 0.1813 %, model 0.1789 % | holds |
+| plain at tt 27 degC 5.5 V, direction 2: bench against the offset solve | bench 0.1813 %, model 0.1815 % | holds |
+| plain at tt 27 degC 5.5 V, direction 3: bench against the temperature solve | bench 0.3620 %, model 0.3570 % | holds |
+| plain at tt 27 degC 5.5 V, direction 3: bench against the offset solve | bench 0.3620 %, model 0.3624 % | holds |
+| plain at tt 27 degC 5.5 V, direction 4: bench against the temperature solve | bench 0.1805 %, model 0.1805 % | holds |
+| plain at tt 27 degC 5.5 V, direction 4: bench against the offset solve | bench 0.1805 %, model 0.1807 % | holds |
+| plain at tt 27 degC 5.5 V, direction 6: bench against the temperature solve | bench -0.1804 %, model -0.1829 % | holds |
+| plain at tt 27 degC 5.5 V, direction 6: bench against the offset solve | bench -0.1804 %, model -0.1806 % | holds |
+| plain at tt 27 degC 5.5 V, direction 7: bench against the temperature solve | bench -0.3614 %, model -0.3666 % | holds |
+| plain at tt 27 degC 5.5 V, direction 7: bench against the offset solve | bench -0.3614 %, model -0.3618 % | holds |
+| plain at tt 27 degC 5.5 V, direction 8: bench against the temperature solve | bench -0.1812 %, model -0.1813 % | holds |
+| plain at tt 27 degC 5.5 V, direction 8: bench against the offset solve | bench -0.1812 %, model -0.1814 % | holds |
 | plain at tt 27 degC 5.5 V, paper case 1: under a tenth of the worst | 0.0000 of the worst | holds |
 | plain at tt 27 degC 5.5 V, paper case 5: under a tenth of the worst | 0.0000 of the worst | holds |
-| plain at tt 27 degC 5.5 V, paper cases 2 and 6: opposite, equal size | 0.1812 % and -0.1802 %, size ratio 1.006 | holds |
-| plain at tt 27 degC 5.5 V, paper cases 3 and 7: opposite, equal size | 0.3617 % and -0.3611 %, size ratio 1.002 | holds |
-| plain at tt 27 degC 5.5 V, paper cases 4 and 8: opposite, equal size | 0.1803 % and -0.1810 %, size ratio 0.996 | holds |
+| plain at tt 27 degC 5.5 V, paper cases 2 and 6: opposite, equal size | 0.1813 % and -0.1804 %, size ratio 1.006 | holds |
+| plain at tt 27 degC 5.5 V, paper cases 3 and 7: opposite, equal size | 0.3620 % and -0.3614 %, size ratio 1.002 | holds |
+| plain at tt 27 degC 5.5 V, paper cases 4 and 8: opposite, equal size | 0.1805 % and -0.1812 %, size ratio 0.996 | holds |
 | plain at sf 125 degC 3 V, direction 2: 10 C against 1 C | ratio 10.120 | holds |
 | plain at sf 125 degC 3 V, direction 3: 10 C against 1 C | ratio 10.008 | holds |
 | plain at sf 125 degC 3 V, direction 4: 10 C against 1 C | ratio 9.888 | holds |
@@ -270,20 +270,20 @@ The worst direction moves Iout by 0.4079 % in the plain mirror and by 0.01207 % 
 | plain at sf 125 degC 3 V, direction 8: 10 C against 1 C | ratio 10.112 | holds |
 | plain at sf 125 degC 3 V, direction 1: under a tenth of the worst | 0.0000 of the worst | holds |
 | plain at sf 125 degC 3 V, direction 5: under a tenth of the worst | 0.0000 of the worst | holds |
-| plain at sf 125 degC 3 V, direction 2: bench against the temperature solve | bench 0.2065 %, model 0.2046 % | holds |
-| plain at sf 125 degC 3 V, direction 2: bench against the offset solve | bench 0.2065 %, model 0.2068 % | holds |
-| plain at sf 125 degC 3 V, direction 3: bench against the temperature solve | bench 0.4079 %, model 0.4041 % | holds |
-| plain at sf 125 degC 3 V, direction 3: bench against the offset solve | bench 0.4079 %, model 0.4084 % | holds |
-| plain at sf 125 degC 3 V, direction 4: bench against the temperature solve | bench 0.2012 %, model 0.2015 % | holds |
-| plain at sf 125 degC 3 V, direction 4: bench against the offset solve | bench 0.2012 %, model 0.2015 % | holds |
-| plain at sf 125 degC 3 V, direction 6: bench against the temperature solve | bench -0.2010 %, model -0.2036 % | holds |
-| plain at sf 125 degC 3 V, direction 6: bench against the offset solve | bench -0.2010 %, model -0.2013 % | holds |
-| plain at sf 125 degC 3 V, direction 7: bench against the temperature solve | bench -0.4072 %, model -0.4124 % | holds |
-| plain at sf 125 degC 3 V, direction 7: bench against the offset solve | bench -0.4072 %, model -0.4078 % | holds |
-| plain at sf 125 degC 3 V, direction 8: bench against the temperature solve | bench -0.2063 %, model -0.2067 % | holds |
-| plain at sf 125 degC 3 V, direction 8: bench against the offset solve | bench -0.2063 %, model -0.2066 % | holds |
+| plain at sf 125 degC 3 V, direction 2: bench against the temperature solve | bench 0.2067 %, model 0.2048 % | holds |
+| plain at sf 125 degC 3 V, direction 2: bench against the offset solve | bench 0.2067 %, model 0.2070 % | holds |
+| plain at sf 125 degC 3 V, direction 3: bench against the temperature solve | bench 0.4082 %, model 0.4045 % | holds |
+| plain at sf 125 degC 3 V, direction 3: bench against the offset solve | bench 0.4082 %, model 0.4088 % | holds |
+| plain at sf 125 degC 3 V, direction 4: bench against the temperature solve | bench 0.2014 %, model 0.2018 % | holds |
+| plain at sf 125 degC 3 V, direction 4: bench against the offset solve | bench 0.2014 %, model 0.2017 % | holds |
+| plain at sf 125 degC 3 V, direction 6: bench against the temperature solve | bench -0.2012 %, model -0.2039 % | holds |
+| plain at sf 125 degC 3 V, direction 6: bench against the offset solve | bench -0.2012 %, model -0.2015 % | holds |
+| plain at sf 125 degC 3 V, direction 7: bench against the temperature solve | bench -0.4075 %, model -0.4129 % | holds |
+| plain at sf 125 degC 3 V, direction 7: bench against the offset solve | bench -0.4075 %, model -0.4082 % | holds |
+| plain at sf 125 degC 3 V, direction 8: bench against the temperature solve | bench -0.2065 %, model -0.2069 % | holds |
+| plain at sf 125 degC 3 V, direction 8: bench against the offset solve | bench -0.2065 %, model -0.2068 % | holds |
 | plain at sf 125 degC 3 V, paper case 1: under a tenth of the worst | 0.0000 of the worst | holds |
 | plain at sf 125 degC 3 V, paper case 5: under a tenth of the worst | 0.0000 of the worst | holds |
-| plain at sf 125 degC 3 V, paper cases 2 and 6: opposite, equal size | 0.2065 % and -0.2010 %, size ratio 1.027 | holds |
-| plain at sf 125 degC 3 V, paper cases 3 and 7: opposite, equal size | 0.4079 % and -0.4072 %, size ratio 1.002 | holds |
-| plain at sf 125 degC 3 V, paper cases 4 and 8: opposite, equal size | 0.2012 % and -0.2063 %, size ratio 0.975 | holds |
+| plain at sf 125 degC 3 V, paper cases 2 and 6: opposite, equal size | 0.2067 % and -0.2012 %, size ratio 1.027 | holds |
+| plain at sf 125 degC 3 V, paper cases 3 and 7: opposite, equal size | 0.4082 % and -0.4075 %, size ratio 1.002 | holds |
+| plain at sf 125 degC 3 V, paper cases 4 and 8: opposite, equal size | 0.2014 % and -0.2065 %, size ratio 0.975 | holds |

@@ -20,9 +20,9 @@ The four quad halves sit in equal slots of 11.4 um, set by a half (L = 10 um, on
 | D3 | `bias`, the source and well of 3 |
 | D4 | `mid`, the source and well of 4 |
 
-The diffusion spacings read from build/layout/cascode_quad.gds with KLayout are 0.82 um between every pair of neighbours in both quad rows, and 0.82 um between each cascode and its two dummies. With the cascodes of 40/2 um (four fingers) from `nisot size`, the cascode row is 41.5 um wide over its n-well ring, so the quad and its guard ring (46.7 um) still set the width of the cell.
+The diffusion spacings read from build/layout/cascode_quad.gds with KLayout are 0.82 um between every pair of neighbours in both quad rows, and 0.82 um between each cascode and its two dummies. With the cascodes of 50/2 um (five fingers) from `nisot size`, the quad and its guard ring (47.0 um) still set the width of the cell.
 
-With an even finger count the outer strip on the right of a cascode is a drain, as is the one on the left. The gate bar covers both, so the diode 3 joins its drain to its gate on both sides. A layout with four fingers drawn before that rule failed DRC (metal 1 spacing of 0.05 um between the bar and the strip) and LVS (the last finger of 3 with a floating drain).
+With an even finger count the outer strip on the right of a cascode is a drain, as is the one on the left. The gate bar covers both, so the diode 3 joins its drain to its gate on both sides. A layout with four fingers (an earlier sizing chose 40/2 um cascodes) drawn before that rule failed DRC (metal 1 spacing of 0.05 um between the bar and the strip) and LVS (the last finger of 3 with a floating drain).
 
 ## Wells and rings
 
@@ -64,14 +64,14 @@ The schematic therefore needs no change. `vdd` is a port with no device in both 
 
 ## Results
 
-The figures below come from `signoff run signoff/nisot.toml` on commit 5f67e75 (halves 10/10 um, cascodes 40/2 um), after `make views layout`.
+The figures below come from `signoff run signoff/nisot.toml` on commit 003b38f (halves 10/10 um, cascodes 50/2 um), after `make views layout`. doc/datasheet.md holds the rows of the same run.
 
 | check | result |
 |---|---|
 | Magic DRC, full rules | no error |
 | KLayout DRC, the kit's deck | no error |
-| LVS | 6 devices and 4 ports match, port order as configured; the extracted transistors include the 8 dummies, which LVS drops as shorted dummies, and the four fingers of each cascode |
-| extraction, `parasitics = "rc"` | 214.7 fF of wiring |
+| LVS | 6 devices and 4 ports match, port order as configured; the extracted transistors include the 8 dummies, which LVS drops as shorted dummies, and the five fingers of each cascode |
+| extraction, `parasitics = "rc"` | 233.7 fF and 957 resistors of wiring |
 | rebuilt | the committed layout/cascode_quad.tcl equals a fresh build |
 | `make ringcheck` | 8 substrate gates inside a closed p+ tap ring |
 | `make wellcheck` | 1 deep n-well on the `vdd` pin |
@@ -80,7 +80,7 @@ The bounding box drawn by the generator is 46.66 um by 42.50 um (1983 um^2). Sig
 
 The generator draws every design of the sizing's grid from the design file alone. Six designs besides the sized one were drawn and run through `signoff run signoff/nisot.toml --only drc,lvs`, `make ringcheck` and `make wellcheck`, each clean: halves 10/5 um with cascodes 10/1 um, 10/20 with 60/20, 40/1 with 50/10, 20/2 with 20/5, 30/10 with 30/1, and 10/10 with 60/2 (W of one half, then of one cascode).
 
-The dc rows after extraction came out as before, to three digits (worst systematic error 0.022 %, least Rout 182 MOhm). The mismatch row moved from 1.45 % to 1.11 % (3 sigma at `tt` and -40 °C). The quad's devices and wiring did not change, but the netlists that `signoff extract` writes for the two layouts list their transistors in another order, so each of the 40 fixed seeds falls on other devices. A 40-sample estimate of sigma carries about 11 % of standard error, and the two figures are two draws of it.
+When the cascode row got its own pitch (with the first cut's sizes), the dc rows after extraction came out as before to three digits, and the mismatch row moved from 1.45 % to 1.11 % (3 sigma at `tt` and -40 °C). The quad's devices and wiring did not change then, but the netlists that `signoff extract` writes for the two layouts list their transistors in another order, so each of the 40 fixed seeds falls on other devices. A 40-sample estimate of sigma carries about 11 % of standard error, and the two figures are two draws of it.
 
 ## Wiring resistance
 
@@ -134,30 +134,30 @@ The bench figures are `systematic_error_pct` at VDD = 5.5 V from `signoff sim si
 | cascodes | D3, 3, D3, n-well stripe, D4, 4, D4 | an isolated p-well for each cascode, one deep n-well |
 | bottom | D, 1, F, 2, D | substrate, inside the guard ring |
 
-F stands for the dummies that fill the gap between 1 and 2 when the square is wider than the two devices side by side. The sized design needs none. Every dummy ties as in the quad: D to `vss`, D3 to `bias` and D4 to `mid`.
+F stands for the dummies that fill the gap between 1 and 2 when the square is wider than the two devices side by side. The sized design has one. Every dummy ties as in the quad: D to `vss`, D3 to `bias` and D4 to `mid`.
 
 ### The square
 
 1, 2, 3 and 4 sit on the corners of a square, so that a linear field across the cell gives them the corner temperatures of Table I of the paper. The generator first draws the cell at its least spacings and reads three distances from it:
 
 - 1 to 2 with the two devices 0.82 um apart: 21.69 um
-- 3 to 4 with the cascode row at its own pitch: 19.63 um
+- 3 to 4 with the cascode row at its own pitch: 33.09 um for the cascodes of 50/2 um
 - the bottom row to the cascode row, with the n-well ring 0.3 um above the guard ring: 15.40 um
 
-The largest sets the pitch of the square. The n-well stripe between the p-wells is widened from 1 um to 3.06 um, and the cascode row is lifted by 6.29 um, so a band of bare substrate 6.59 um high lies between the guard ring and the n-well ring. The bias and mid jogs cross it in metal 2. Each row keeps the neighbourhood of the quad, with a dummy or a device 0.82 um from every device.
+The largest sets the pitch of the square. With the sized design the cascode row sets it, so the n-well stripe between the p-wells keeps its 1 um, one dummy fills the gap between 1 and 2, and the cascode row is lifted by 17.69 um, which leaves a band of bare substrate 17.99 um high between the guard ring and the n-well ring. When the bottom row sets the pitch instead, the stripe is widened. The bias and mid jogs cross the band in metal 2. Each row keeps the neighbourhood of the quad, with a dummy or a device 0.82 um from every device.
 
 When the cascode row or the rise sets the pitch, 1 and 2 move apart, and dummies of 1 finger with the L of 1 fill the gap, the outer two 0.82 um from 1 and 2 and the rest spread between them. The pitch is raised to the next value at which whole dummies fit. These dummies are turned by 180 degrees, so their gate contacts lie below the row and the bias bar can run over them. The generator checks the square in its own drawing and stops with an error if it is missed.
 
-The channel centres below were read from build/layout/cascode_plain.gds with KLayout (poly over diffusion, weighted by area). The three distances are 21.69 um each, and the diffusion spacing is 0.82 um between every device and its neighbours.
+The channel centres below were read from build/layout/cascode_plain.gds with KLayout (poly over diffusion, weighted by area). The three distances are 33.09 um each, and the diffusion spacing is 0.82 um between every device and its neighbours in both rows.
 
 | device | x (um) | y (um) |
 |---|---|---|
-| 1 | -10.845 | 5.845 |
-| 2 | 10.845 | 5.845 |
-| 3 | -10.845 | 27.535 |
-| 4 | 10.845 | 27.535 |
+| 1 | -16.545 | 5.845 |
+| 2 | 16.545 | 5.845 |
+| 3 | -16.545 | 38.935 |
+| 4 | 16.545 | 38.935 |
 
-The guard ring (67.24 um wide) sets the width of the cell, and the n-well ring of the cascode row is 43.52 um wide. The drawn bounding box is 67.24 um by 36.955 um (2484.9 um^2), and sign-off reports `cascode_plain.area_um2` = 2511.0 um^2 from Magic's box.
+The guard ring (78.64 um wide) sets the width of the cell, and the n-well ring of the cascode row is 57.21 um wide. The drawn bounding box is 79.01 um by 48.54 um, and sign-off reports `cascode_plain.area_um2` = 3835.1 um^2 from Magic's box. The plain cell has no area row.
 
 ### Wiring
 
@@ -165,16 +165,16 @@ The bottom row is wired like the upper row of the quad. The sources of 1 and 2 r
 
 ### Results
 
-The figures come from `signoff run signoff/nisot.toml --only drc,lvs,pex,rebuilt` on commit d18e088 with the plain cell not yet committed (nisot/layout.py, nisot/views.py, nisot/design.py, nisot/cli.py, Makefile, signoff/nisot.toml and the new views xschem/cascode_plain.sch, xschem/cascode_plain.sym, netlist/cascode_plain.spice and layout/cascode_plain.tcl), after `make views layout`.
+The figures come from `signoff run signoff/nisot.toml` on commit 003b38f, after `make views layout`. The distances and widths above were read from the GDS of the same build.
 
 | check | result |
 |---|---|
 | Magic DRC, full rules | no error |
 | KLayout DRC, the kit's deck | no error |
-| LVS | 4 devices and 4 ports match, port order as configured; the 18 extracted transistors are 2 fingers each of 1 and 2, 4 fingers each of 3 and 4, and 6 dummies |
-| extraction, `parasitics = "rc"` | 205.1 fF of wiring, 788 resistors |
+| LVS | 4 devices and 4 ports match, port order as configured; the extracted transistors are 2 fingers each of 1 and 2, 5 fingers each of 3 and 4, and 7 dummies |
+| extraction, `parasitics = "rc"` | 248.4 fF and 806 resistors of wiring |
 | rebuilt | the committed views of both cells equal a fresh build |
-| `make ringcheck` | 6 substrate gates inside a closed p+ tap ring |
+| `make ringcheck` | 7 substrate gates inside a closed p+ tap ring |
 | `make wellcheck` | 1 deep n-well on the `vdd` pin |
 
-The quad's committed views did not change. The same checks (`--only drc,lvs`, `make ringcheck` and `make wellcheck`) were clean on both cells in copies of the project with four other designs, which put 1, 4, 1 and 27 dummies between 1 and 2: halves 10/10 um with cascodes 60/2, 20/2 with 20/5, 10/5 with 10/1, and 40/1 with 50/10.
+When the plain cell was added with the cascodes of 40/2 um, the quad's committed views did not change. The same checks (`--only drc,lvs`, `make ringcheck` and `make wellcheck`) were clean on both cells in copies of the project with four other designs, which put 1, 4, 1 and 27 dummies between 1 and 2: halves 10/10 um with cascodes 60/2, 20/2 with 20/5, 10/5 with 10/1, and 40/1 with 50/10.

@@ -66,7 +66,7 @@ We hold every prediction of the model against ngspice on the schematic netlist (
 
 | kind | model | reference | tolerance |
 |---|---|---|---|
-| rout | `rout` of the network at Vout = VDD - 0.5 V and at VDD - 0.05 V | secant of the sweep over 100 mV centred on VDD - 0.5 V, and from VDD - 0.1 V to VDD | 25 % |
+| rout | `rout` of the network at Vout = VDD - 0.5 V and at VDD - 0.05 V, and the large-signal secant from 1.5 V to 1.6 V | secant of the sweep over 100 mV centred on VDD - 0.5 V, from VDD - 0.1 V to VDD, and from 1.5 V to 1.6 V | 25 % |
 | compliance | `compliance_v` of `dc_figures` | `compliance_v` of the dc bench code | 0.15 V |
 | iin | V(iin) of the solve | operating point | 30 mV |
 | systematic | error at the highest Vout below 1.5 V where ngspice reaches 0.5 %, and the worst error from 1.5 V to VDD of the substrate-body variant | ngspice at the same Vout | 25 % |
@@ -75,116 +75,126 @@ We hold every prediction of the model against ngspice on the schematic netlist (
 | sensitivity | `sensitivities` at Vout = VDD - 0.5 V | (Iout(+5 K) - Iout(-5 K)) / 10 K, with the gate of that device behind a source at its alpha offset | 20 %, same sign |
 | uniform | dIout/dT of the network with all six devices stepped together | (Iout(T0 + 1 K) - Iout(T0 - 1 K)) / 2 K in ngspice, at Vout = VDD - 0.5 V | 20 %, same sign |
 
-The substrate-body variant is the case in tests/cases/cascode_quad_substrate_body.spice, at sf 125 °C and 5.5 V. The error rows on the mirror as designed are taken below the window because the error inside it is too small for a factor of 2 to show. The model predicts at most 0.0037 % there (doc/sizing.md), and the dc bench reads at most 0.022 % on the netlist extracted from the layout (doc/datasheet.md), most of it from the wiring that the tables leave out. The offset runs and the uniform runs use reltol = 1e-9, abstol = 1e-15 A and vntol = 1e-12 V, because the cascode rows move Iout by about 0.1 nA/K and the uniform rows by about 1 pA/K in 20 uA.
+The substrate-body variant is the case in tests/cases/cascode_quad_substrate_body.spice, at sf 125 °C and 5.5 V. The error rows on the mirror as designed are taken below the window because the error inside it is too small for a factor of 2 to show. The model predicts at most 0.0036 % there (doc/sizing.md), and the dc bench reads at most 0.022 % on the netlist extracted from the layout (doc/datasheet.md), most of it from the wiring that the tables leave out. The offset runs and the uniform runs use reltol = 1e-9, abstol = 1e-15 A and vntol = 1e-12 V, because the cascode rows move Iout by about 0.1 nA/K and the uniform rows by about 1 pA/K in 20 uA.
 
-The table below is the report of `python3 -m nisot proof` on commit 5f67e75, the design from `nisot size` (halves 10/10 um, cascodes 40/2 um). It reads PASS, 103 of 103 rows hold.
+The table below is the report of `python3 -m nisot proof` on commit 003b38f, the design from `nisot size` (halves 10/10 um, cascodes 50/2 um). It reads PASS, 113 of 113 rows hold.
 
 | kind | point | figure | model | reference | tolerance | verdict |
 |---|---|---|---|---|---|---|
-| rout | tt 27 degC 3 V | at 2.5 V | 11119 MOhm | 10914 MOhm | 25 % | holds |
-| rout | tt 27 degC 3 V | at 3 V | 14744 MOhm | 14641 MOhm | 25 % | holds |
-| compliance | tt 27 degC 3 V |  | 0.621 V | 0.6165 V | 0.15 V | holds |
-| iin | tt 27 degC 3 V |  | 2.161 V | 2.161 V | 0.03 V | holds |
-| systematic | tt 27 degC 3 V | at 0.76 V | -0.52 % | -0.519 % | 25 % | holds |
-| sensitivity | tt 27 degC 3 V | of device 1 | -7.137 nA/K | -7.133 nA/K | 20 %, same sign | holds |
-| sensitivity | tt 27 degC 3 V | of device 2 | 7.137 nA/K | 7.133 nA/K | 20 %, same sign | holds |
-| sensitivity | tt 27 degC 3 V | of device 3 | -0.09984 nA/K | -0.1007 nA/K | 20 %, same sign | holds |
-| sensitivity | tt 27 degC 3 V | of device 4 | 0.1001 nA/K | 0.1009 nA/K | 20 %, same sign | holds |
-| uniform | tt 27 degC 3 V | dIout/dT, every device stepped | 0.2753 pA/K | 0.2714 pA/K | 20 %, same sign | holds |
-| rout | tt 27 degC 5.5 V | at 5 V | 4540 MOhm | 4485 MOhm | 25 % | holds |
-| rout | tt 27 degC 5.5 V | at 5.5 V | 2339 MOhm | 2310 MOhm | 25 % | holds |
-| compliance | tt 27 degC 5.5 V |  | 0.621 V | 0.6165 V | 0.15 V | holds |
-| iin | tt 27 degC 5.5 V |  | 2.161 V | 2.161 V | 0.03 V | holds |
-| systematic | tt 27 degC 5.5 V | at 0.76 V | -0.52 % | -0.519 % | 25 % | holds |
-| sensitivity | tt 27 degC 5.5 V | of device 1 | -7.137 nA/K | -7.133 nA/K | 20 %, same sign | holds |
+| rout | tt 27 degC 3 V | at 2.5 V | 11679 MOhm | 11578 MOhm | 25 % | holds |
+| rout | tt 27 degC 3 V | at 3 V | 15451 MOhm | 15355 MOhm | 25 % | holds |
+| rout | tt 27 degC 3 V | from 1.5 V to 1.6 V | 845.7 MOhm | 839.6 MOhm | 25 % | holds |
+| compliance | tt 27 degC 3 V |  | 0.6182 V | 0.6145 V | 0.15 V | holds |
+| iin | tt 27 degC 3 V |  | 2.143 V | 2.144 V | 0.03 V | holds |
+| systematic | tt 27 degC 3 V | at 0.76 V | -0.5154 % | -0.5137 % | 25 % | holds |
+| sensitivity | tt 27 degC 3 V | of device 1 | -7.136 nA/K | -7.133 nA/K | 20 %, same sign | holds |
+| sensitivity | tt 27 degC 3 V | of device 2 | 7.136 nA/K | 7.133 nA/K | 20 %, same sign | holds |
+| sensitivity | tt 27 degC 3 V | of device 3 | -0.1056 nA/K | -0.1063 nA/K | 20 %, same sign | holds |
+| sensitivity | tt 27 degC 3 V | of device 4 | 0.1058 nA/K | 0.1065 nA/K | 20 %, same sign | holds |
+| uniform | tt 27 degC 3 V | dIout/dT, every device stepped | 0.2708 pA/K | 0.2696 pA/K | 20 %, same sign | holds |
+| rout | tt 27 degC 5.5 V | at 5 V | 4761 MOhm | 4711 MOhm | 25 % | holds |
+| rout | tt 27 degC 5.5 V | at 5.5 V | 2468 MOhm | 2441 MOhm | 25 % | holds |
+| rout | tt 27 degC 5.5 V | from 1.5 V to 1.6 V | 845.7 MOhm | 839.6 MOhm | 25 % | holds |
+| compliance | tt 27 degC 5.5 V |  | 0.6182 V | 0.6145 V | 0.15 V | holds |
+| iin | tt 27 degC 5.5 V |  | 2.143 V | 2.144 V | 0.03 V | holds |
+| systematic | tt 27 degC 5.5 V | at 0.76 V | -0.5154 % | -0.5137 % | 25 % | holds |
+| sensitivity | tt 27 degC 5.5 V | of device 1 | -7.136 nA/K | -7.133 nA/K | 20 %, same sign | holds |
 | sensitivity | tt 27 degC 5.5 V | of device 2 | 7.137 nA/K | 7.133 nA/K | 20 %, same sign | holds |
-| sensitivity | tt 27 degC 5.5 V | of device 3 | -0.0993 nA/K | -0.1003 nA/K | 20 %, same sign | holds |
-| sensitivity | tt 27 degC 5.5 V | of device 4 | 0.09993 nA/K | 0.1009 nA/K | 20 %, same sign | holds |
-| uniform | tt 27 degC 5.5 V | dIout/dT, every device stepped | 0.9651 pA/K | 0.9602 pA/K | 20 %, same sign | holds |
-| rout | fs -40 degC 3 V | at 2.5 V | 14100 MOhm | 13997 MOhm | 25 % | holds |
-| rout | fs -40 degC 3 V | at 3 V | 18911 MOhm | 18718 MOhm | 25 % | holds |
-| compliance | fs -40 degC 3 V |  | 0.5636 V | 0.5637 V | 0.15 V | holds |
-| iin | fs -40 degC 3 V |  | 2.33 V | 2.329 V | 0.03 V | holds |
-| systematic | fs -40 degC 3 V | at 0.73 V | -0.5112 % | -0.5074 % | 25 % | holds |
-| sensitivity | fs -40 degC 3 V | of device 1 | -4.823 nA/K | -4.821 nA/K | 20 %, same sign | holds |
-| sensitivity | fs -40 degC 3 V | of device 2 | 4.823 nA/K | 4.821 nA/K | 20 %, same sign | holds |
-| sensitivity | fs -40 degC 3 V | of device 3 | -0.08699 nA/K | -0.08769 nA/K | 20 %, same sign | holds |
-| sensitivity | fs -40 degC 3 V | of device 4 | 0.08711 nA/K | 0.08783 nA/K | 20 %, same sign | holds |
-| uniform | fs -40 degC 3 V | dIout/dT, every device stepped | 0.1251 pA/K | 0.1243 pA/K | 20 %, same sign | holds |
-| rout | fs -40 degC 5.5 V | at 5 V | 6451 MOhm | 6377 MOhm | 25 % | holds |
-| rout | fs -40 degC 5.5 V | at 5.5 V | 3335 MOhm | 3296 MOhm | 25 % | holds |
-| compliance | fs -40 degC 5.5 V |  | 0.5636 V | 0.5637 V | 0.15 V | holds |
-| iin | fs -40 degC 5.5 V |  | 2.33 V | 2.329 V | 0.03 V | holds |
-| systematic | fs -40 degC 5.5 V | at 0.73 V | -0.5112 % | -0.5074 % | 25 % | holds |
-| sensitivity | fs -40 degC 5.5 V | of device 1 | -4.823 nA/K | -4.821 nA/K | 20 %, same sign | holds |
-| sensitivity | fs -40 degC 5.5 V | of device 2 | 4.823 nA/K | 4.821 nA/K | 20 %, same sign | holds |
-| sensitivity | fs -40 degC 5.5 V | of device 3 | -0.0867 nA/K | -0.08743 nA/K | 20 %, same sign | holds |
-| sensitivity | fs -40 degC 5.5 V | of device 4 | 0.0872 nA/K | 0.08795 nA/K | 20 %, same sign | holds |
-| uniform | fs -40 degC 5.5 V | dIout/dT, every device stepped | 0.5396 pA/K | 0.5679 pA/K | 20 %, same sign | holds |
-| rout | sf 125 degC 3 V | at 2.5 V | 6982 MOhm | 7081 MOhm | 25 % | holds |
-| rout | sf 125 degC 3 V | at 3 V | 9224 MOhm | 9801 MOhm | 25 % | holds |
-| compliance | sf 125 degC 3 V |  | 0.7018 V | 0.7012 V | 0.15 V | holds |
-| iin | sf 125 degC 3 V |  | 1.954 V | 1.955 V | 0.03 V | holds |
-| systematic | sf 125 degC 3 V | at 0.83 V | -0.5223 % | -0.5159 % | 25 % | holds |
+| sensitivity | tt 27 degC 5.5 V | of device 3 | -0.105 nA/K | -0.1058 nA/K | 20 %, same sign | holds |
+| sensitivity | tt 27 degC 5.5 V | of device 4 | 0.1056 nA/K | 0.1065 nA/K | 20 %, same sign | holds |
+| uniform | tt 27 degC 5.5 V | dIout/dT, every device stepped | 0.9341 pA/K | 0.9308 pA/K | 20 %, same sign | holds |
+| rout | fs -40 degC 3 V | at 2.5 V | 15109 MOhm | 14807 MOhm | 25 % | holds |
+| rout | fs -40 degC 3 V | at 3 V | 20025 MOhm | 19582 MOhm | 25 % | holds |
+| rout | fs -40 degC 3 V | from 1.5 V to 1.6 V | 838.5 MOhm | 818.8 MOhm | 25 % | holds |
+| compliance | fs -40 degC 3 V |  | 0.5638 V | 0.5624 V | 0.15 V | holds |
+| iin | fs -40 degC 3 V |  | 2.316 V | 2.314 V | 0.03 V | holds |
+| systematic | fs -40 degC 3 V | at 0.73 V | -0.5063 % | -0.5045 % | 25 % | holds |
+| sensitivity | fs -40 degC 3 V | of device 1 | -4.824 nA/K | -4.822 nA/K | 20 %, same sign | holds |
+| sensitivity | fs -40 degC 3 V | of device 2 | 4.824 nA/K | 4.822 nA/K | 20 %, same sign | holds |
+| sensitivity | fs -40 degC 3 V | of device 3 | -0.09073 nA/K | -0.09277 nA/K | 20 %, same sign | holds |
+| sensitivity | fs -40 degC 3 V | of device 4 | 0.09084 nA/K | 0.0929 nA/K | 20 %, same sign | holds |
+| uniform | fs -40 degC 3 V | dIout/dT, every device stepped | 0.1215 pA/K | 0.1253 pA/K | 20 %, same sign | holds |
+| rout | fs -40 degC 5.5 V | at 5 V | 6901 MOhm | 6723 MOhm | 25 % | holds |
+| rout | fs -40 degC 5.5 V | at 5.5 V | 3592 MOhm | 3499 MOhm | 25 % | holds |
+| rout | fs -40 degC 5.5 V | from 1.5 V to 1.6 V | 838.5 MOhm | 818.8 MOhm | 25 % | holds |
+| compliance | fs -40 degC 5.5 V |  | 0.5638 V | 0.5624 V | 0.15 V | holds |
+| iin | fs -40 degC 5.5 V |  | 2.316 V | 2.314 V | 0.03 V | holds |
+| systematic | fs -40 degC 5.5 V | at 0.73 V | -0.5063 % | -0.5045 % | 25 % | holds |
+| sensitivity | fs -40 degC 5.5 V | of device 1 | -4.824 nA/K | -4.822 nA/K | 20 %, same sign | holds |
+| sensitivity | fs -40 degC 5.5 V | of device 2 | 4.824 nA/K | 4.822 nA/K | 20 %, same sign | holds |
+| sensitivity | fs -40 degC 5.5 V | of device 3 | -0.09042 nA/K | -0.0925 nA/K | 20 %, same sign | holds |
+| sensitivity | fs -40 degC 5.5 V | of device 4 | 0.09089 nA/K | 0.09301 nA/K | 20 %, same sign | holds |
+| uniform | fs -40 degC 5.5 V | dIout/dT, every device stepped | 0.5141 pA/K | 0.5492 pA/K | 20 %, same sign | holds |
+| rout | sf 125 degC 3 V | at 2.5 V | 7371 MOhm | 7531 MOhm | 25 % | holds |
+| rout | sf 125 degC 3 V | at 3 V | 9718 MOhm | 10020 MOhm | 25 % | holds |
+| rout | sf 125 degC 3 V | from 1.5 V to 1.6 V | 659.8 MOhm | 679.1 MOhm | 25 % | holds |
+| compliance | sf 125 degC 3 V |  | 0.6979 V | 0.6977 V | 0.15 V | holds |
+| iin | sf 125 degC 3 V |  | 1.931 V | 1.933 V | 0.03 V | holds |
+| systematic | sf 125 degC 3 V | at 0.83 V | -0.512 % | -0.5052 % | 25 % | holds |
 | sensitivity | sf 125 degC 3 V | of device 1 | -8.021 nA/K | -8.018 nA/K | 20 %, same sign | holds |
 | sensitivity | sf 125 degC 3 V | of device 2 | 8.021 nA/K | 8.018 nA/K | 20 %, same sign | holds |
-| sensitivity | sf 125 degC 3 V | of device 3 | -0.141 nA/K | -0.137 nA/K | 20 %, same sign | holds |
-| sensitivity | sf 125 degC 3 V | of device 4 | 0.1415 nA/K | 0.1375 nA/K | 20 %, same sign | holds |
-| uniform | sf 125 degC 3 V | dIout/dT, every device stepped | 0.8912 pA/K | 0.8218 pA/K | 20 %, same sign | holds |
-| rout | sf 125 degC 5.5 V | at 5 V | 2562 MOhm | 2628 MOhm | 25 % | holds |
-| rout | sf 125 degC 5.5 V | at 5.5 V | 1318 MOhm | 1351 MOhm | 25 % | holds |
-| compliance | sf 125 degC 5.5 V |  | 0.7018 V | 0.7012 V | 0.15 V | holds |
-| iin | sf 125 degC 5.5 V |  | 1.954 V | 1.955 V | 0.03 V | holds |
-| systematic | sf 125 degC 5.5 V | at 0.83 V | -0.5223 % | -0.5159 % | 25 % | holds |
+| sensitivity | sf 125 degC 3 V | of device 3 | -0.1484 nA/K | -0.1441 nA/K | 20 %, same sign | holds |
+| sensitivity | sf 125 degC 3 V | of device 4 | 0.1489 nA/K | 0.1447 nA/K | 20 %, same sign | holds |
+| uniform | sf 125 degC 3 V | dIout/dT, every device stepped | 0.8859 pA/K | 0.8128 pA/K | 20 %, same sign | holds |
+| rout | sf 125 degC 5.5 V | at 5 V | 2676 MOhm | 2744 MOhm | 25 % | holds |
+| rout | sf 125 degC 5.5 V | at 5.5 V | 1385 MOhm | 1420 MOhm | 25 % | holds |
+| rout | sf 125 degC 5.5 V | from 1.5 V to 1.6 V | 659.8 MOhm | 679.1 MOhm | 25 % | holds |
+| compliance | sf 125 degC 5.5 V |  | 0.6979 V | 0.6977 V | 0.15 V | holds |
+| iin | sf 125 degC 5.5 V |  | 1.931 V | 1.933 V | 0.03 V | holds |
+| systematic | sf 125 degC 5.5 V | at 0.83 V | -0.512 % | -0.5052 % | 25 % | holds |
 | sensitivity | sf 125 degC 5.5 V | of device 1 | -8.021 nA/K | -8.018 nA/K | 20 %, same sign | holds |
-| sensitivity | sf 125 degC 5.5 V | of device 2 | 8.022 nA/K | 8.019 nA/K | 20 %, same sign | holds |
-| sensitivity | sf 125 degC 5.5 V | of device 3 | -0.1399 nA/K | -0.136 nA/K | 20 %, same sign | holds |
-| sensitivity | sf 125 degC 5.5 V | of device 4 | 0.1409 nA/K | 0.1371 nA/K | 20 %, same sign | holds |
-| uniform | sf 125 degC 5.5 V | dIout/dT, every device stepped | 2.552 pA/K | 2.305 pA/K | 20 %, same sign | holds |
+| sensitivity | sf 125 degC 5.5 V | of device 2 | 8.022 nA/K | 8.02 nA/K | 20 %, same sign | holds |
+| sensitivity | sf 125 degC 5.5 V | of device 3 | -0.1472 nA/K | -0.1432 nA/K | 20 %, same sign | holds |
+| sensitivity | sf 125 degC 5.5 V | of device 4 | 0.1483 nA/K | 0.1442 nA/K | 20 %, same sign | holds |
+| uniform | sf 125 degC 5.5 V | dIout/dT, every device stepped | 2.484 pA/K | 2.241 pA/K | 20 %, same sign | holds |
 | systematic | sf 125 degC 5.5 V | worst of the substrate-body variant | 2.467 % | 2.478 % | 25 % | holds |
 | substrate_rout | sf 125 degC 5.5 V | least from 5.4 V to 5.5 V | 1.106 MOhm | 1.1 MOhm | 10 % | holds |
-| rout | ss -40 degC 3 V | at 2.5 V | 13873 MOhm | 13767 MOhm | 25 % | holds |
-| rout | ss -40 degC 3 V | at 3 V | 18345 MOhm | 18291 MOhm | 25 % | holds |
-| compliance | ss -40 degC 3 V |  | 0.5621 V | 0.5621 V | 0.15 V | holds |
-| iin | ss -40 degC 3 V |  | 2.275 V | 2.275 V | 0.03 V | holds |
-| systematic | ss -40 degC 3 V | at 0.72 V | -0.5195 % | -0.5164 % | 25 % | holds |
-| sensitivity | ss -40 degC 3 V | of device 1 | -4.845 nA/K | -4.842 nA/K | 20 %, same sign | holds |
-| sensitivity | ss -40 degC 3 V | of device 2 | 4.845 nA/K | 4.842 nA/K | 20 %, same sign | holds |
-| sensitivity | ss -40 degC 3 V | of device 3 | -0.09008 nA/K | -0.09033 nA/K | 20 %, same sign | holds |
-| sensitivity | ss -40 degC 3 V | of device 4 | 0.09022 nA/K | 0.09048 nA/K | 20 %, same sign | holds |
-| uniform | ss -40 degC 3 V | dIout/dT, every device stepped | 0.1511 pA/K | 0.1478 pA/K | 20 %, same sign | holds |
-| rout | ss -40 degC 5.5 V | at 5 V | 5984 MOhm | 5947 MOhm | 25 % | holds |
-| rout | ss -40 degC 5.5 V | at 5.5 V | 3111 MOhm | 3091 MOhm | 25 % | holds |
-| compliance | ss -40 degC 5.5 V |  | 0.5621 V | 0.5621 V | 0.15 V | holds |
-| iin | ss -40 degC 5.5 V |  | 2.275 V | 2.275 V | 0.03 V | holds |
-| systematic | ss -40 degC 5.5 V | at 0.72 V | -0.5195 % | -0.5164 % | 25 % | holds |
-| sensitivity | ss -40 degC 5.5 V | of device 1 | -4.845 nA/K | -4.842 nA/K | 20 %, same sign | holds |
-| sensitivity | ss -40 degC 5.5 V | of device 2 | 4.845 nA/K | 4.842 nA/K | 20 %, same sign | holds |
-| sensitivity | ss -40 degC 5.5 V | of device 3 | -0.08976 nA/K | -0.09004 nA/K | 20 %, same sign | holds |
-| sensitivity | ss -40 degC 5.5 V | of device 4 | 0.0903 nA/K | 0.0906 nA/K | 20 %, same sign | holds |
-| uniform | ss -40 degC 5.5 V | dIout/dT, every device stepped | 0.6153 pA/K | 0.6265 pA/K | 20 %, same sign | holds |
-| rout | ff 125 degC 3 V | at 2.5 V | 7303 MOhm | 7340 MOhm | 25 % | holds |
-| rout | ff 125 degC 3 V | at 3 V | 9756 MOhm | 10251 MOhm | 25 % | holds |
-| compliance | ff 125 degC 3 V |  | 0.7038 V | 0.703 V | 0.15 V | holds |
-| iin | ff 125 degC 3 V |  | 2.009 V | 2.01 V | 0.03 V | holds |
-| systematic | ff 125 degC 3 V | at 0.84 V | -0.5105 % | -0.5036 % | 25 % | holds |
-| sensitivity | ff 125 degC 3 V | of device 1 | -7.792 nA/K | -7.789 nA/K | 20 %, same sign | holds |
-| sensitivity | ff 125 degC 3 V | of device 2 | 7.792 nA/K | 7.79 nA/K | 20 %, same sign | holds |
-| sensitivity | ff 125 degC 3 V | of device 3 | -0.1321 nA/K | -0.1299 nA/K | 20 %, same sign | holds |
-| sensitivity | ff 125 degC 3 V | of device 4 | 0.1325 nA/K | 0.1304 nA/K | 20 %, same sign | holds |
-| uniform | ff 125 degC 3 V | dIout/dT, every device stepped | 0.721 pA/K | 0.6921 pA/K | 20 %, same sign | holds |
-| rout | ff 125 degC 5.5 V | at 5 V | 2842 MOhm | 2879 MOhm | 25 % | holds |
-| rout | ff 125 degC 5.5 V | at 5.5 V | 1452 MOhm | 1470 MOhm | 25 % | holds |
-| compliance | ff 125 degC 5.5 V |  | 0.7038 V | 0.703 V | 0.15 V | holds |
-| iin | ff 125 degC 5.5 V |  | 2.009 V | 2.01 V | 0.03 V | holds |
-| systematic | ff 125 degC 5.5 V | at 0.84 V | -0.5105 % | -0.5036 % | 25 % | holds |
+| rout | ss -40 degC 3 V | at 2.5 V | 14770 MOhm | 14569 MOhm | 25 % | holds |
+| rout | ss -40 degC 3 V | at 3 V | 19396 MOhm | 19132 MOhm | 25 % | holds |
+| rout | ss -40 degC 3 V | from 1.5 V to 1.6 V | 1037 MOhm | 1020 MOhm | 25 % | holds |
+| compliance | ss -40 degC 3 V |  | 0.562 V | 0.5607 V | 0.15 V | holds |
+| iin | ss -40 degC 3 V |  | 2.261 V | 2.26 V | 0.03 V | holds |
+| systematic | ss -40 degC 3 V | at 0.72 V | -0.516 % | -0.5133 % | 25 % | holds |
+| sensitivity | ss -40 degC 3 V | of device 1 | -4.846 nA/K | -4.844 nA/K | 20 %, same sign | holds |
+| sensitivity | ss -40 degC 3 V | of device 2 | 4.846 nA/K | 4.844 nA/K | 20 %, same sign | holds |
+| sensitivity | ss -40 degC 3 V | of device 3 | -0.09422 nA/K | -0.09555 nA/K | 20 %, same sign | holds |
+| sensitivity | ss -40 degC 3 V | of device 4 | 0.09436 nA/K | 0.09571 nA/K | 20 %, same sign | holds |
+| uniform | ss -40 degC 3 V | dIout/dT, every device stepped | 0.1456 pA/K | 0.1477 pA/K | 20 %, same sign | holds |
+| rout | ss -40 degC 5.5 V | at 5 V | 6387 MOhm | 6274 MOhm | 25 % | holds |
+| rout | ss -40 degC 5.5 V | at 5.5 V | 3343 MOhm | 3283 MOhm | 25 % | holds |
+| rout | ss -40 degC 5.5 V | from 1.5 V to 1.6 V | 1037 MOhm | 1020 MOhm | 25 % | holds |
+| compliance | ss -40 degC 5.5 V |  | 0.562 V | 0.5607 V | 0.15 V | holds |
+| iin | ss -40 degC 5.5 V |  | 2.261 V | 2.26 V | 0.03 V | holds |
+| systematic | ss -40 degC 5.5 V | at 0.72 V | -0.516 % | -0.5133 % | 25 % | holds |
+| sensitivity | ss -40 degC 5.5 V | of device 1 | -4.846 nA/K | -4.844 nA/K | 20 %, same sign | holds |
+| sensitivity | ss -40 degC 5.5 V | of device 2 | 4.846 nA/K | 4.844 nA/K | 20 %, same sign | holds |
+| sensitivity | ss -40 degC 5.5 V | of device 3 | -0.09389 nA/K | -0.09527 nA/K | 20 %, same sign | holds |
+| sensitivity | ss -40 degC 5.5 V | of device 4 | 0.0944 nA/K | 0.09581 nA/K | 20 %, same sign | holds |
+| uniform | ss -40 degC 5.5 V | dIout/dT, every device stepped | 0.5871 pA/K | 0.6055 pA/K | 20 %, same sign | holds |
+| rout | ff 125 degC 3 V | at 2.5 V | 7714 MOhm | 7810 MOhm | 25 % | holds |
+| rout | ff 125 degC 3 V | at 3 V | 10268 MOhm | 10463 MOhm | 25 % | holds |
+| rout | ff 125 degC 3 V | from 1.5 V to 1.6 V | 573.1 MOhm | 582.5 MOhm | 25 % | holds |
+| compliance | ff 125 degC 3 V |  | 0.6999 V | 0.6995 V | 0.15 V | holds |
+| iin | ff 125 degC 3 V |  | 1.986 V | 1.987 V | 0.03 V | holds |
+| systematic | ff 125 degC 3 V | at 0.83 V | -0.5249 % | -0.5178 % | 25 % | holds |
+| sensitivity | ff 125 degC 3 V | of device 1 | -7.792 nA/K | -7.79 nA/K | 20 %, same sign | holds |
+| sensitivity | ff 125 degC 3 V | of device 2 | 7.793 nA/K | 7.79 nA/K | 20 %, same sign | holds |
+| sensitivity | ff 125 degC 3 V | of device 3 | -0.1391 nA/K | -0.1367 nA/K | 20 %, same sign | holds |
+| sensitivity | ff 125 degC 3 V | of device 4 | 0.1396 nA/K | 0.1372 nA/K | 20 %, same sign | holds |
+| uniform | ff 125 degC 3 V | dIout/dT, every device stepped | 0.7253 pA/K | 0.686 pA/K | 20 %, same sign | holds |
+| rout | ff 125 degC 5.5 V | at 5 V | 2964 MOhm | 3005 MOhm | 25 % | holds |
+| rout | ff 125 degC 5.5 V | at 5.5 V | 1523 MOhm | 1544 MOhm | 25 % | holds |
+| rout | ff 125 degC 5.5 V | from 1.5 V to 1.6 V | 573.1 MOhm | 582.5 MOhm | 25 % | holds |
+| compliance | ff 125 degC 5.5 V |  | 0.6999 V | 0.6995 V | 0.15 V | holds |
+| iin | ff 125 degC 5.5 V |  | 1.986 V | 1.987 V | 0.03 V | holds |
+| systematic | ff 125 degC 5.5 V | at 0.83 V | -0.5249 % | -0.5178 % | 25 % | holds |
 | sensitivity | ff 125 degC 5.5 V | of device 1 | -7.792 nA/K | -7.79 nA/K | 20 %, same sign | holds |
-| sensitivity | ff 125 degC 5.5 V | of device 2 | 7.793 nA/K | 7.791 nA/K | 20 %, same sign | holds |
-| sensitivity | ff 125 degC 5.5 V | of device 3 | -0.1311 nA/K | -0.1291 nA/K | 20 %, same sign | holds |
-| sensitivity | ff 125 degC 5.5 V | of device 4 | 0.132 nA/K | 0.13 nA/K | 20 %, same sign | holds |
-| uniform | ff 125 degC 5.5 V | dIout/dT, every device stepped | 2.168 pA/K | 2.035 pA/K | 20 %, same sign | holds |
-| sigma | tt -40 degC 5.5 V | of 40 samples | 0.4214 % | 0.3848 % | 30 % | holds |
+| sensitivity | ff 125 degC 5.5 V | of device 2 | 7.794 nA/K | 7.791 nA/K | 20 %, same sign | holds |
+| sensitivity | ff 125 degC 5.5 V | of device 3 | -0.1381 nA/K | -0.1359 nA/K | 20 %, same sign | holds |
+| sensitivity | ff 125 degC 5.5 V | of device 4 | 0.139 nA/K | 0.1368 nA/K | 20 %, same sign | holds |
+| uniform | ff 125 degC 5.5 V | dIout/dT, every device stepped | 2.117 pA/K | 1.978 pA/K | 20 %, same sign | holds |
+| sigma | tt -40 degC 5.5 V | of 40 samples | 0.4214 % | 0.3849 % | 30 % | holds |
 
-The uniform row replaces the closed-form case of DR14 on the real devices. With equal devices the network leaves only the shift of V(iin) over Rout (tests/test_mirror_network.py holds that case), but 3 sits at VDS = VGS and 4 at VDD - 0.5 V - V(mid), so their gm/gds and alpha differ, and that difference, multiplied by gm4 r04, sets the response to a uniform step. The network and ngspice agree on it within 11 %, at 0.12 pA/K to 2.6 pA/K.
+The uniform row replaces the closed-form case of DR14 on the real devices. With equal devices the network leaves only the shift of V(iin) over Rout (tests/test_mirror_network.py holds that case), but 3 sits at VDS = VGS and 4 at VDD - 0.5 V - V(mid), so their gm/gds and alpha differ, and that difference, multiplied by gm4 r04, sets the response to a uniform step. The network and ngspice agree on it within 11 %, at 0.12 pA/K to 2.5 pA/K.
 
 The planted fault `swapped_dt_term` moves the temperature step of device 1 to device 3 and the reverse in the network. Its sensitivity rows of devices 1 and 3 then miss at every point, and `signoff run` holds that as a fault of its own.
