@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken by reviewers who got only the requirements and the plan. Each row gives the failing case they showed, its severity, the fix taken into the plan (or the reason for none), and the test or run that covers it in this project. The status column says where that test stands today. Rows DR1 to DR16 come from the review of the first release (NISOT design review, DR1 to DR16). Rows R7.1 and R7.2 come from a second reading of the plan against the specification. Rows RC1 to RC15 come from the review of the two changes that followed R7.1 and R7.2, by a reviewer who got only the requirements, the plan and the change. Row FD1 comes from a random fault draw on the first landed layout (seed 1225, twelve edits of the built Magic Tcl, each followed by Magic, ``signoff run --only drc,lvs,pex,spec`` and the ring check).
+The plan was broken by reviewers who got only the requirements and the plan. Each row gives the failing case they showed, its severity, the fix taken into the plan (or the reason for none), and the test or run that covers it in this project. The status column says where that test stands today. Rows DR1 to DR16 come from the review of the first release (NISOT design review, DR1 to DR16). Rows R7.1 and R7.2 come from a second reading of the plan against the specification. Rows RC1 to RC15 come from the review of the two changes that followed R7.1 and R7.2, by a reviewer who got only the requirements, the plan and the change. Rows PC1 to PC6 come from a review of four later changes to the plan (the drain axis of the tables, the sizing's search and tie-break, the gradient bench's placement, and the square of the plain mirror), by a reviewer who got only the requirements, the plan and the changes. Row FD1 comes from a random fault draw on the first landed layout (seed 1225, twelve edits of the built Magic Tcl, each followed by Magic, ``signoff run --only drc,lvs,pex,spec`` and the ring check).
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +217,39 @@ The plan was broken by reviewers who got only the requirements and the plan. Eac
      - An own well check (``nisot wellcheck``, run by ``make test``) traces every deep n-well and every n-tap over it through the wells, li and metals to a ``vdd`` label on metal 2 with KLayout's connectivity, and fails otherwise.
      - the planted fault ``floating_deep_nwell`` in ``signoff run``; the small layouts of tests/test_wellcheck.py
      - caught (``signoff run``, faults 5 of 5)
+   * - PC1
+     - The 5 mV floor of the drain axis lay above the output cascode's VDS at the compliance edge at -40 °C for wide or short cascodes (2.4 mV to 4.7 mV for 30/1 to 60/1 um), so the sizing counted such candidates against the compliance row although the model could not judge them.
+     - medium
+     - Drain points at 1 mV and 2 mV, and a candidate that asks the tables for a bias past their grid is set aside and listed in doc/sizing.md, not counted against a row.
+     - tests/test_sizing.py (requests past the tables set a candidate aside, a supply failure does not); doc/sizing.md lists 0 candidates off the tables
+     - fixed; 10 candidates now meet every row at the least area, against 6 before
+   * - PC2
+     - The field's scale on the four bottom halves has no meaning for the plain mirror, whose 1 and 2 are drawn whole.
+     - medium
+     - None needed in the code: the bench and the study scale the plain mirror on the centroids of the whole devices 1, 2, 3 and 4.
+     - tests/test_gradient_bench.py (corners of a quad and of a plain mirror); the field tables of doc/gradient_study.md give 1, 2, 3 and 4 at ±5 °C
+     - done
+   * - PC3
+     - The dummies have no device of the model, so they have no offset rule.
+     - low
+     - None needed: the bench gives no offset to a transistor whose terminals share one net, since it carries no current.
+     - tests/test_gradient_bench.py (the dummy gets no offset)
+     - done
+   * - PC4
+     - The bench needs the resistance extraction, while the plan configures "c".
+     - low
+     - None needed: both mirror cells are extracted with "rc" in signoff/nisot.toml.
+     - ``signoff run``
+     - done
+   * - PC5
+     - With 0.15 V drain steps at the knee, the model's least Rout at the bottom of the window (1.5 V to 1.6 V) read 1039 MOhm against 697 MOhm from ngspice at ``fs`` -40 °C, and the proof looked only at VDD - 0.5 V and VDD.
+     - low
+     - Drain points every 50 mV from 0.1 V to 0.4 V, and a proof row for the secant from 1.5 V to 1.6 V at every proof point.
+     - the proof of doc/model.md
+     - holds: 713 MOhm against 696 MOhm at ``fs`` -40 °C
+   * - PC6
+     - Two cascode sizes of equal area tied in their least room (the mismatch row, 1.540218 % against 1.540217 %), so the choice between them fell on a difference of 1e-6.
+     - low
+     - Rooms are compared row by row from the least, each rounded to 0.001 of its limit, so a tie goes to the candidate with more room in the next row.
+     - tests/test_sizing.py (ties in both orders)
+     - fixed; the sizing takes cascodes of 50/2 um, whose input headroom has 0.169 of room against 0.140 for 40/2 um
