@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from nisot import alpha, tables  # noqa: E402
+from nisot import alpha, design, tables  # noqa: E402
 from nisot.errors import NisotError  # noqa: E402
 
 DEVICE = "nfet_g5v0d10v5"
@@ -19,8 +19,10 @@ CORNERS = ("tt", "ff", "ss", "sf", "fs")
 WIDTH_UM = 10.0
 VDS = 3.0
 ROOM_C = 27.0
-BOTTOM = (10.0, 10e-6)      # L in um, current of one 10 um finger in A
-CASCODE = (2.0, 6.67e-6)
+# Design points: L in um and the current of one 10 um finger in A, from the committed design
+MIRROR = design.load(ROOT / "designs" / "cascode_quad.toml")
+BOTTOM = (MIRROR.half.l_um, MIRROR.iin_ua * 1e-6 / 2 / MIRROR.half.fingers)
+CASCODE = (MIRROR.cascode.l_um, MIRROR.iin_ua * 1e-6 / MIRROR.cascode.fingers)
 DPI = 100
 
 
@@ -100,7 +102,7 @@ def bulk_current(table, folder):
     figure, panel = plt.subplots(figsize=(6.4, 4))
     drains = table.axes["vds"]
     cascode_gate = table.vgs_at(CASCODE[1], length, ROOM_C, 0.0, VDS)
-    for gate, label in ((cascode_gate, f"VGS = {cascode_gate:.3f} V, the cascode at 6.67 uA"),
+    for gate, label in ((cascode_gate, f"VGS = {cascode_gate:.3f} V, the cascode at {CASCODE[1] * 1e6:.3g} uA"),
                         (1.5, "VGS = 1.5 V"), (2.5, "VGS = 2.5 V")):
         bulk = [table.at("ibulk", length, ROOM_C, 0.0, drain, gate) for drain in drains]
         panel.semilogy(drains, bulk, ".-", label=label)

@@ -1,6 +1,6 @@
 # Device tables
 
-Every transistor of `cascode_quad` is a `sky130_fd_pr__nfet_g5v0d10v5` built from fingers of 10 um, so the tables hold one finger of W = 10 um, and the sizing tool (`nisot size`) will scale by the finger count. The bottom halves are L = 10 um at 10 uA a finger and sit close to the zero-temperature-coefficient point. The cascodes are L = 2 um at 6.67 uA a finger. `nisot characterise` (`make tables`) writes one table for each device (the nfet and the pfet of the g5v0d10v5 family) and each of the corners `tt`, `ff`, `ss`, `sf` and `fs` into build/tables.
+Every transistor of `cascode_quad` is a `sky130_fd_pr__nfet_g5v0d10v5` built from fingers of 10 um, so the tables hold one finger of W = 10 um, and the sizing tool (`nisot size`) will scale by the finger count. The bottom halves are L = 10 um at 10 uA a finger and sit close to the zero-temperature-coefficient point. The cascodes are L = 2 um at 4 uA a finger (five fingers of 50/2 um from `nisot size`). `nisot characterise` (`make tables`) writes one table for each device (the nfet and the pfet of the g5v0d10v5 family) and each of the corners `tt`, `ff`, `ss`, `sf` and `fs` into build/tables.
 
 ## Sweep
 
@@ -9,7 +9,7 @@ Every transistor of `cascode_quad` is a `sky130_fd_pr__nfet_g5v0d10v5` built fro
 | L | 1, 2, 5, 10 and 20 um |
 | W | 10 um, one finger |
 | VGS | 0.3 V to 2.6 V in steps of 10 mV |
-| VDS | 5, 10, 20 and 50 mV, 0.1 V to 1.0 V in steps of 0.15 V, then 1.5, 2.0 and 2.5 V, then 3.0 V to 5.5 V in steps of 0.1 V |
+| VDS | 1, 2, 5, 10, 20 and 50 mV, 0.1 V to 0.4 V in steps of 50 mV, 0.55 V to 1.0 V in steps of 0.15 V, then 1.5, 2.0 and 2.5 V, then 3.0 V to 5.5 V in steps of 0.1 V |
 | VSB | 0, 0.5, 1.0 and 1.5 V |
 | temperature | -60 °C to 150 °C in steps of 15 °C |
 
@@ -30,7 +30,7 @@ Note that both currents are terminal currents:
 
 `Table.at` returns one quantity at one bias. Along temperature, body bias and drain voltage it uses a cubic through the four nearest grid points, and along VGS a cubic spline through the whole axis. The bulk current is interpolated in its logarithm, with a floor of 1e-18 A. Only the five table lengths are accepted, and every request outside the grid is refused with an error rather than extrapolated. `Table.vgs_at` inverts the spline of `id` at a given current, and `Table.gm_over_id` evaluates gm at that VGS.
 
-Between 1 V and 3 V the drain axis has only three points, so the bulk current, which rises by one to two decades for each 0.5 V there, is interpolated coarsely in that range. The four points under 0.1 V let the mirror model follow device 4 into deep triode, where it sits with 10 mV to 20 mV across it at the compliance edge of the mirror.
+Between 1 V and 3 V the drain axis has only three points, so the bulk current, which rises by one to two decades for each 0.5 V there, is interpolated coarsely in that range. The six points under 0.1 V let the mirror model follow device 4 into deep triode, where it sits with 2 mV to 20 mV across it at the compliance edge of the mirror, and the 50 mV steps up to 0.4 V hold the knee of a cascode, where steps of 0.15 V put its gds off by up to a factor of 2 (design review, rows PC1 and PC5).
 
 ## Alpha
 
@@ -40,18 +40,18 @@ ID(VGS - offset(dT), T0) = ID(VGS, T0 + dT), with offset(dT) = first dT + second
 
 The first-order term is dVGS/dT at constant ID. It is negative below the zero-temperature-coefficient point, where the current rises with temperature, and positive above it. For each step of ±1, ±2, ±5, ±10 and ±15 °C, the table gives the current at T0 + dT and the gate voltage at T0 that carries it. The quadratic without a constant term is fitted to these offsets by least squares, and the largest misfit is kept with the fit. A 10 °C gradient across the quad puts the cascodes up to 15 °C from the mean, so the steps reach that far. The secant value for one step is first + second dT.
 
-For the cascode at `tt`, 27 °C and VDS = 3 V, the fit gives first = -0.873 mV/K and second = 2.36 uV/K^2 with a misfit of 6.2 uV, so the secant value is -0.838 mV/K for a step of +15 °C and -0.908 mV/K for -15 °C. The zero-temperature-coefficient VGS is where the centred difference of ID over ±1 °C falls through zero.
+For a cascode finger at 4 uA, `tt`, 27 °C and VDS = 3 V, the fit gives first = -0.998 mV/K and second = 2.81 uV/K^2 with a misfit of 7.8 uV, so the secant value is -0.956 mV/K for a step of +15 °C and -1.040 mV/K for -15 °C. The zero-temperature-coefficient VGS is where the centred difference of ID over ±1 °C falls through zero.
 
 ## Hand checks
 
-tests/test_handchecks.py compares one point of each kind of figure with a hand calculation or with a second simulation. Every ngspice run of the file is batched into one process at `tt`, and each model parameter is printed by `showmod` from an instance of the same L and W as the table point. All points are at 27 °C and VSB = 0. The test reads the tables from the folder in `NISOT_TABLES` (by default build/tables) and fails when a table is missing. The values below are from a run on the `tt` nfet table that `nisot characterise` wrote on commit dbbad6c.
+tests/test_handchecks.py compares one point of each kind of figure with a hand calculation or with a second simulation. Every ngspice run of the file is batched into one process at `tt`, and each model parameter is printed by `showmod` from an instance of the same L and W as the table point. All points are at 27 °C and VSB = 0. The test reads the tables from the folder in `NISOT_TABLES` (by default build/tables) and fails when a table is missing. The values below are from a run on the `tt` nfet table that `nisot characterise` wrote on commit 1a1e972.
 
 | figure | point | table | hand or second simulation | difference | tolerance |
 |---|---|---|---|---|---|
 | gm/ID, weak inversion | L = 10 um, VGS = 0.3 V, VDS = 3 V | 30.51 /V | 1/(n UT) = 33.43 /V | -8.7 % | ±20 % |
 | overdrive VGS - vth0 | L = 10 um, 20 uA, VDS = 3 V | 656.1 mV | 658.6 mV | -0.4 % | ±5 % |
 | bulk current | L = 2 um, VGS = 1.0 V, VDS = 5 V | 1.008 uA | Isub = 1.007 uA | +0.1 % | ±10 % |
-| alpha, first order | L = 2 um, 6.67 uA, VDS = 3 V | -0.8730 mV/K | -0.8717 mV/K | +0.15 % | ±10 % |
+| alpha, first order | L = 2 um, 6.67 uA (a cascode finger of the first cut), VDS = 3 V | -0.8730 mV/K | -0.8717 mV/K | +0.15 % | ±10 % |
 | zero-TC VGS | L = 10 um, VDS = 3 V | 1.27652 V | 1.27651 V | +0.005 mV | ±10 mV |
 
 Every tolerance catches a factor of 2 in the figure, and the alpha check also catches a swapped sign.
@@ -64,19 +64,19 @@ Every tolerance catches a factor of 2 in the figure, and the alpha check also ca
 
 ## Figures
 
-The figures and the two tables below were made by `python3 doc/characterisation_plots.py`, which reads a tables folder (by default build/tables) and writes the PNG files of doc/figures. The PNG files are generated, so the script is rerun after the tables change. The figures and tables of this note come from the tables that `nisot characterise` wrote on commit dbbad6c, at the corner named with each. The temperatures -40 °C and 125 °C lie between grid points and are interpolated.
+The figures and the two tables below were made by `python3 doc/characterisation_plots.py`, which reads a tables folder (by default build/tables) and writes the PNG files of doc/figures. The PNG files are generated, so the script is rerun after the tables change. The figures and tables of this note come from the tables that `nisot characterise` wrote on commit 1a1e972, at the corner named with each. The temperatures -40 °C and 125 °C lie between grid points and are interpolated.
 
 ![gm/ID against ID/W](figures/gm_over_id.png)
 
-gm/ID of the nfet at `tt`, L = 10 um and 2 um, VDS = 3 V. The curves stop at 1 nA, below which gmin starts to show in the drain current. In this model gm/ID has a local maximum near 5 nA/um before it falls into strong inversion, and it comes within 10 % of 1/(n UT) only below about 1 pA/um. The bottom half works at 4.2 /V and the cascode at 10.9 /V.
+gm/ID of the nfet at `tt`, L = 10 um and 2 um, VDS = 3 V. The curves stop at 1 nA, below which gmin starts to show in the drain current. In this model gm/ID has a local maximum near 5 nA/um before it falls into strong inversion, and it comes within 10 % of 1/(n UT) only below about 1 pA/um. The bottom half works at 4.2 /V and a cascode finger at 13.0 /V.
 
 ![alpha against VGS](figures/alpha.png)
 
-First-order alpha of the nfet at `tt`, 27 °C and VDS = 3 V. The open circles are the zero-temperature-coefficient points, and the filled ones are the design's devices. The bottom half sits 31 mV below its zero-TC point, where alpha is -0.089 mV/K. The cascode sits far below its own, at -0.873 mV/K.
+First-order alpha of the nfet at `tt`, 27 °C and VDS = 3 V. The open circles are the zero-temperature-coefficient points, and the filled ones are the design's devices. The bottom half sits 31 mV below its zero-TC point, where alpha is -0.089 mV/K. The cascode sits far below its own, at -0.998 mV/K.
 
 ![bulk current against VDS](figures/bulk_current.png)
 
-Bulk current of the nfet at `tt`, L = 2 um and 27 °C, at the cascode's VGS and two higher gate voltages. At the cascode's VGS it is 0.1 uA at 4 V and 0.6 uA at 5 V, which is 1.5 % and 9 % of the cascode's 6.67 uA.
+Bulk current of the nfet at `tt`, L = 2 um and 27 °C, at the cascode's VGS and two higher gate voltages. At the cascode's VGS it is 0.06 uA at 4 V and 0.37 uA at 5 V, which is 1.5 % and 9 % of the 4 uA of a cascode finger.
 
 ### Zero-temperature-coefficient VGS
 
@@ -96,8 +96,8 @@ At 27 °C, VDS = 3 V and VSB = 0. The cascodes carry their body on their source,
 
 | corner | bottom half VGS (V) | bottom half alpha (mV/K) | cascode VGS (V) | cascode alpha (mV/K) |
 |---|---|---|---|---|
-| `tt` | 1.245 | -0.089 | 0.938 | -0.873 |
-| `ff` | 1.224 | -0.097 | 0.912 | -0.877 |
-| `ss` | 1.267 | -0.080 | 0.965 | -0.869 |
-| `sf` | 1.201 | -0.099 | 0.880 | -0.879 |
-| `fs` | 1.290 | -0.079 | 0.996 | -0.868 |
+| `tt` | 1.245 | -0.089 | 0.895 | -0.998 |
+| `ff` | 1.224 | -0.097 | 0.869 | -1.001 |
+| `ss` | 1.267 | -0.080 | 0.922 | -0.994 |
+| `sf` | 1.201 | -0.099 | 0.837 | -1.003 |
+| `fs` | 1.290 | -0.079 | 0.953 | -0.993 |
