@@ -55,7 +55,7 @@ signoff/pending lists every row that is not met yet and every part of the requir
 
 ## CI
 
-`.ci/run` installs what is missing (make, patch and git from apt, the Python packages from the project's own pyproject.toml), builds every view, layout and device table from source, prints signoff/pending and runs `make test`. It fails when pytest, the ring check, the well check or `signoff run` fails, and prints the wall time of each step. It passes with an empty HOME.
+`.ci/run` installs what is missing (make, patch and git from apt, the Python packages from the project's own pyproject.toml), builds every view, layout and device table from source, prints signoff/pending and runs `make test`. It fails when pytest, the ring check, the well check, `signoff run` or the read-decision check fails, and prints the wall time of each step. It passes with an empty HOME.
 
 The times below come from `.ci/run` on a clean clone of commit 0091228, held to 2 cores with `taskset -c 0,1` and run with an empty HOME. The run ended with SIGNOFF PASS: every check that sign-off makes passed, while signoff/pending still holds the project's own open rows. The clone lay beside the locked specification, so its lock check compared the copy with the lock and passed.
 
