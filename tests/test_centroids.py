@@ -191,12 +191,15 @@ def quad():
 
 
 def test_quad(quad):
+    mirror = design.load(DESIGN)
+    cascode, half = mirror.cascode, mirror.half
     found = centroids.transistors(quad)
-    assert len(found) == 20
-    assert Counter((item.width_um, item.length_um) for item in found) == {(10.0, 2.0): 12, (10.0, 10.0): 8}
+    assert len(found) == 4 * half.fingers + 2 * cascode.fingers + 8
+    assert Counter((item.width_um, item.length_um) for item in found) == {
+        (cascode.finger_w_um, cascode.l_um): 2 * cascode.fingers + 4, (half.finger_w_um, half.l_um): 4 * half.fingers + 4}
 
     grouped = centroids.devices(quad)
-    assert sorted(len(item.fingers) for item in grouped if not item.dummy) == [1, 1, 1, 1, 4, 4]
+    assert sorted(len(item.fingers) for item in grouped if not item.dummy) == [half.fingers] * 4 + [cascode.fingers] * 2
     assert sum(item.dummy for item in grouped) == 8
 
     named = centroids.main_devices(quad)
