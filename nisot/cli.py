@@ -92,6 +92,11 @@ def _readcheck(arguments):
     return readpath.check_command(arguments)
 
 
+def _trip_resistors(arguments):
+    from . import tripstudy
+    return tripstudy.command(arguments)
+
+
 def _study(arguments):
     from . import study
     return study.command(arguments)
@@ -202,6 +207,11 @@ def main(argv=None):
     check.add_argument("--run", dest="run_folder", default="build/signoff/nisot", help="folder of the signoff run")
     check.add_argument("--limits", default="signoff/nisot.limits.toml")
     check.set_defaults(run=_readcheck)
+
+    resistors = commands.add_parser("trip-resistors", help="kit resistors at the corners and the r(T) windows of the trip")
+    resistors.add_argument("--work", default="build/trip_resistors", help="run folders, one a corner and temperature")
+    resistors.add_argument("--jobs", type=int, default=2, help="ngspice processes at a time")
+    resistors.set_defaults(run=_trip_resistors)
 
     extract = "build/signoff/nisot.extract.cascode_quad/cells/{}/rc/flat.res.ext"
     gradient = commands.add_parser("gradient", help="the gradient study of the plain and the quad mirror")
