@@ -97,6 +97,11 @@ def _trip_resistors(arguments):
     return tripstudy.command(arguments)
 
 
+def _read_nominal(arguments):
+    from . import readpath
+    return readpath.nominal_command(arguments)
+
+
 def _study(arguments):
     from . import study
     return study.command(arguments)
@@ -207,6 +212,13 @@ def main(argv=None):
     check.add_argument("--run", dest="run_folder", default="build/signoff/nisot", help="folder of the signoff run")
     check.add_argument("--limits", default="signoff/nisot.limits.toml")
     check.set_defaults(run=_readcheck)
+
+    nominal = commands.add_parser("read-nominal", help="R_nominal of the read path from its balance at tt 27 degC 3.0 V")
+    nominal.add_argument("--design", default=DEFAULT_DESIGN, help="design file of the mirror")
+    nominal.add_argument("--read", default=READ_DESIGN, help="design file of the read path")
+    nominal.add_argument("--netlist", default="build/views/netlist/otp_read.spice")
+    nominal.add_argument("--work", default="build/read_nominal", help="folder of the operating points")
+    nominal.set_defaults(run=_read_nominal)
 
     resistors = commands.add_parser("trip-resistors", help="kit resistors at the corners and the r(T) windows of the trip")
     resistors.add_argument("--work", default="build/trip_resistors", help="run folders, one a corner and temperature")

@@ -133,12 +133,25 @@ def load(path):
 READ_DEVICES = ("amp_tail", "amp_input", "amp_load", "amp_cross", "latch_tail", "latch_input", "latch_nmos",
                 "latch_pmos", "latch_reset", "inverter_nmos", "inverter_pmos", "nor_nmos", "nor_pmos")
 FET_LIMITS_UM = (0.42, 0.5)   # least W and L of the kit's g5v0d10v5 devices
+RESISTOR_LEAST_W_UM = 0.35
+TRACKING_OUTPUTS = ("bit", "ref")
+TRACKING_GATES = ("bias", "iin")
+TRACKING_RESISTORS = ("res_high_po", "res_xhigh_po")
 
 
 @dataclass(frozen=True)
 class Resistor:
     w_um: float
     l_um: float
+    model: str = "res_high_po"
+
+
+@dataclass(frozen=True)
+class Tracking:
+    output: str               # drain of MT, bit or ref
+    gate: str                 # gate of MT, bias or iin
+    device: Device            # MT, in an isolated p-well with its body on its source
+    resistor: Resistor        # RT, from the source of MT to vss
 
 
 @dataclass(frozen=True)
@@ -151,6 +164,7 @@ class ReadPath:
     reference: Resistor
     dummy: Resistor
     devices: dict             # each name of READ_DEVICES -> Device, one finger
+    tracking: object          # Tracking, or None for a plain reference
     source: str
 
     @property
@@ -186,6 +200,46 @@ def _resistor(data, section, path):
     where = f"{path} [{section}]"
     table = _table(data, section, path)
     return Resistor(_number(table, "w_um", where), _number(table, "l_um", where))
+
+
+def _tracking(data, path):
+    if "tracking" not in data:
+        return None
+    table = _table(data, "tracking", path)
+    where = f"{path} [tracking]"
+    unknown = sorted(set(table) - {"output", "gate", "device", "resistor"})
+    if unknown:
+        raise NisotError(f"{where}: unknown {unknown}")
+    output, gate = table.get("output"), table.get("gate")
+    if output not in TRACKING_OUTPUTS:
+        raise NisotError(f"{where}: 'output' must be one of {', '.join(TRACKING_OUTPUTS)}, got {output!r}")
+    if gate not in TRACKING_GATES:
+        raise NisotError(f"{where}: 'gate' must be one of {', '.join(TRACKING_GATES)}, got {gate!r}")
+
+    device = table.get("device")
+    if not isinstance(device, dict):
+        raise NisotError(f"{where}: 'device' must be a table with w_um, l_um and fingers")
+    w_um = _number(device, "w_um", f"{where} device")
+    l_um = _number(device, "l_um", f"{where} device")
+    fingers = device.get("fingers")
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or not 1 <= fingers <= MAX_FINGERS:
+        raise NisotError(f"{where} device: 'fingers' must be a whole number from 1 to {MAX_FINGERS}, got {fingers!r}")
+    least_w, least_l = FET_LIMITS_UM
+    if w_um / fingers < least_w or l_um < least_l:
+        raise NisotError(f"{where} device: a finger of W = {w_um / fingers:g} um, L = {l_um:g} um is below the "
+                         f"kit's least {least_w:g} um by {least_l:g} um")
+
+    resistor = table.get("resistor")
+    if not isinstance(resistor, dict):
+        raise NisotError(f"{where}: 'resistor' must be a table with model, w_um and l_um")
+    model = resistor.get("model")
+    if model not in TRACKING_RESISTORS:
+        raise NisotError(f"{where} resistor: 'model' must be one of {', '.join(TRACKING_RESISTORS)}, got {model!r}")
+    resistor_w = _number(resistor, "w_um", f"{where} resistor")
+    if resistor_w < RESISTOR_LEAST_W_UM:
+        raise NisotError(f"{where} resistor: W = {resistor_w:g} um is below the kit's least {RESISTOR_LEAST_W_UM:g} um")
+    return Tracking(output, gate, Device(w_um, l_um, fingers),
+                    Resistor(resistor_w, _number(resistor, "l_um", f"{where} resistor"), model))
 
 
 def load_read(path, mirror):
@@ -238,4 +292,5 @@ def load_read(path, mirror):
                              f"least {least_w:g} um by {least_l:g} um")
         devices[name] = Device(w_um, l_um, 1)
 
-    return ReadPath(cell, mirror, ratio, r_nominal, decision, reference, dummy, devices, str(path))
+    return ReadPath(cell, mirror, ratio, r_nominal, decision, reference, dummy, devices, _tracking(data, path),
+                    str(path))

@@ -38,6 +38,8 @@ MAX_READS = 40
 BENCH = "readpath"
 ROW = "trip_resistance"
 RECORD = "readpath.json"
+NOMINAL_POINT = ("tt", 27.0, 3.0)   # where R_nominal is the balance of the two outputs
+NOMINAL_TOLERANCE_OHM = 1e-3
 
 
 @dataclass(frozen=True)
@@ -464,15 +466,29 @@ def operating_point(netlist_path, header_path, folder, read, vdd, r_bit):
     return {name: _finite(found, name) for name in ("i_bit_a", "i_ref_a", "r_ref_ohm")}
 
 
-def reference_ohm(read, header_path, folder):
-    """The reference alone in the kit's model, at the current of its output."""
-    current = read.mirror.iin_ua * read.ratio * 1e-6
-    size = read.reference
-    lines = ["res_high_po reference", _read(header_path, "corner header").rstrip("\n"),
-             "vdd vdd 0 {vdd}", f"xr ref vdd 0 sky130_fd_pr__res_high_po W={size.w_um:g} L={size.l_um:g} mult=1 m=1",
-             f"iref ref 0 {current:.12g}", ".control", "set numdgt=12", "op",
-             f"let r_ohm = (v(vdd) - v(ref)) / {current:.12g}", "print r_ohm", ".endc", ".end"]
-    return _finite(_small_run(lines, folder, "reference.sp"), "r_ohm")
+def balance_ohm(branches):
+    """The bit resistance at which both drains sit at the same voltage."""
+    return branches["r_ref_ohm"] * branches["i_ref_a"] / branches["i_bit_a"]
+
+
+def fixed_point(evaluate, start, tolerance=NOMINAL_TOLERANCE_OHM, passes=8):
+    """The bit resistance that equals the balance of its own operating point."""
+    value = start
+    for _ in range(passes):
+        found = evaluate(value)
+        if abs(found - value) <= tolerance:
+            return found
+        value = found
+    raise NisotError(f"the balance does not settle within {tolerance:g} ohm in {passes} operating points")
+
+
+def nominal_ohm(netlist_path, folder, read):
+    """R_nominal: R_ref I_ref / I_bit at tt 27 degC and 3.0 V, with the bit resistor at that value."""
+    corner, temp, vdd = NOMINAL_POINT
+    folder = Path(folder)
+    header = files.write_text(folder / "header.spice", spice.header(spice.corner(corner, vdd=vdd, temp=temp)))
+    return fixed_point(lambda r_bit: balance_ohm(operating_point(netlist_path, header, folder, read, vdd, r_bit)),
+                       read.r_nominal_ohm)
 
 
 def drain_capacitances(read, header_path, folder, frequency_hz=1e6):
@@ -644,6 +660,13 @@ def point_command(arguments):
     for item in found:
         print(f"{_label(point)}: {item}")
     return 1 if found else 0
+
+
+def nominal_command(arguments):
+    read = load(arguments)
+    value = nominal_ohm(arguments.netlist, arguments.work, read)
+    print(f"r_nominal_ohm = {value:.2f}   # declared {read.r_nominal_ohm:.2f}")
+    return 0
 
 
 def check_command(arguments):

@@ -32,7 +32,10 @@ def test_cell_holds_only_kit_devices(read):
     readcell.check_netlist(read, text)
     cards = [card.split() for card in views._cards(text) if card[0] not in ".*"]
     models = {card[4] if card[0].startswith("XR") else card[5] for card in cards}
-    assert models == {"sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5", "sky130_fd_pr__res_high_po"}
+    expected = {"nfet_g5v0d10v5", "pfet_g5v0d10v5", "res_high_po"}
+    if read.tracking is not None:
+        expected.add(read.tracking.resistor.model)
+    assert models == {f"sky130_fd_pr__{model}" for model in expected}
     assert all(card[0].startswith("X") for card in cards)
 
 
@@ -110,6 +113,50 @@ def test_ratio_at_the_finger_bin_edges(mirror, tmp_path, ratio, good):
     else:
         with pytest.raises(NisotError, match="bin"):
             design.load_read(write(tmp_path, text), mirror)
+
+
+TRACKING = """
+[tracking]
+output = "ref"
+gate = "iin"
+device = { w_um = 40.0, l_um = 2.0, fingers = 4 }
+resistor = { model = "res_high_po", w_um = 1.0, l_um = 190.0 }
+"""
+
+
+def _without_tracking(text):
+    return text.split("\n[tracking]")[0]
+
+
+def test_tracking_output_is_drawn(mirror, tmp_path):
+    read = design.load_read(write(tmp_path, _without_tracking(READ_DESIGN.read_text()) + TRACKING), mirror)
+    parts = {part.name: part for part in readcell.parts(read)}
+    assert parts["MT"].nets == ("ref", "iin", "track", "track")
+    assert parts["MT"].size == design.Device(40.0, 2.0, 4)
+    assert parts["RT"].nets == ("vss", "track", "vss") and parts["RT"].model == "res_high_po"
+    plain = design.load_read(write(tmp_path, _without_tracking(READ_DESIGN.read_text())), mirror)
+    assert plain.tracking is None
+    assert not {"MT", "RT"} & {part.name for part in readcell.parts(plain)}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('output = "ref"', 'output = "mid_ref"', "'output' must be one of"),
+    ('gate = "iin"', 'gate = "vdd"', "'gate' must be one of"),
+    ("fingers = 4", "fingers = 0", "'fingers' must be a whole number"),
+    ("fingers = 4", "fingers = 4.0", "'fingers' must be a whole number"),
+    ("w_um = 40.0, l_um = 2.0", "w_um = 1.0, l_um = 2.0", "below the kit's"),
+    ("l_um = 2.0,", "l_um = 0.4,", "below the kit's"),
+    ('model = "res_high_po"', 'model = "res_generic_po"', "'model' must be one of"),
+    ("w_um = 1.0, l_um = 190.0", "w_um = 0.3, l_um = 190.0", "below the kit's least 0.35"),
+    ("l_um = 190.0", "l_um = -190.0", "must be positive"),
+    ('gate = "iin"', 'gate = "iin"\nmodel = "x"', "unknown"),
+    ('device = { w_um = 40.0, l_um = 2.0, fingers = 4 }', 'device = 40.0', "'device' must be a table"),
+])
+def test_bad_tracking(mirror, tmp_path, old, new, message):
+    text = _without_tracking(READ_DESIGN.read_text()) + TRACKING
+    assert old in text
+    with pytest.raises(NisotError, match=message):
+        design.load_read(write(tmp_path, text.replace(old, new, 1)), mirror)
 
 
 def test_garbled_and_missing_design(mirror, tmp_path):

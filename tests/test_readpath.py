@@ -292,9 +292,18 @@ def test_trip_agrees_with_branch_currents(read, tmp_path, vdd):
     assert all(item.right for item in decisions)
 
 
-def test_nominal_is_the_kit_reference_times_the_ratio(read, tmp_path):
-    value = readpath.reference_ohm(read, _header(tmp_path, 3.0), tmp_path / "op")
-    assert read.r_nominal_ohm == pytest.approx(value * read.ratio, abs=0.01)
+def test_nominal_is_the_balance_at_tt(read, tmp_path):
+    """R_nominal is R_ref I_ref / I_bit of the operating point at tt 27 degC 3.0 V with R_bit at R_nominal."""
+    corner, temp, vdd = readpath.NOMINAL_POINT
+    branches = readpath.operating_point(NETLIST, _header(tmp_path, vdd, corner, temp), tmp_path / "op", read, vdd,
+                                        read.r_nominal_ohm)
+    assert read.r_nominal_ohm == pytest.approx(readpath.balance_ohm(branches), abs=0.01)
+
+
+def test_fixed_point_of_the_balance():
+    assert readpath.fixed_point(lambda r: 30000 + 1e-3 * r, 1.0) == pytest.approx(30000 / (1 - 1e-3), abs=1e-3)
+    with pytest.raises(NisotError, match="does not settle"):
+        readpath.fixed_point(lambda r: 2 * r, 1.0)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ff", "ss"])
