@@ -89,7 +89,7 @@ def test_ratio_scales_the_reference_output(mirror, tmp_path):
     ("ratio = 1.0 ", "ratio = 1.6 ", "outside the kit's"),
     ("ratio = 1.0 ", "ratio = 0.69 ", "outside the kit's"),
     ("ratio = 1.0 ", "ratio = -1.0 ", "must be positive"),
-    ("r_nominal_ohm = 32862.43", 'r_nominal_ohm = "33k"', "must be a number"),
+    ("r_nominal_ohm = ", 'r_nominal_ohm = "33k" # ', "must be a number"),
     ("decision_ns = 1.0", "", "missing value 'decision_ns'"),
     ('cell = "otp_read"', 'cell = "cascode_quad"', "mirror cell"),
     ("[dummy]", "[dumy]", r"missing section \[dummy\]"),
