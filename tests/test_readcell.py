@@ -51,8 +51,7 @@ def test_quad_pairs_and_wells(read):
 
 @pytest.mark.parametrize("old, new, message", [
     ("XMAB amp_bit bit amp_tail vss", "XMAB amp_bit ref amp_tail vss", "expected nets"),
-    ("XRDUM bit bit vss sky130_fd_pr__res_high_po W=1 L=47.7", "XRDUM bit bit vss sky130_fd_pr__res_high_po W=1 L=20",
-     "expected"),
+    ("XRDUM bit bit vss sky130_fd_pr__res_high_po W=1 ", "XRDUM bit bit vss sky130_fd_pr__res_high_po W=2 ", "expected"),
     ("XRREF ref vdd vss sky130_fd_pr__res_high_po", "XRREF ref vdd vss sky130_fd_pr__res_xhigh_po", "expected nets"),
     ("XM2Rp ", "XM2Rq ", "devices"),
     (".subckt otp_read iin bit clk dout doutb vdd vss", ".subckt otp_read iin bit clk dout vdd vss", "expected"),
