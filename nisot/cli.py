@@ -102,6 +102,11 @@ def _read_nominal(arguments):
     return readpath.nominal_command(arguments)
 
 
+def _read_balance(arguments):
+    from . import readpath
+    return readpath.balance_command(arguments)
+
+
 def _study(arguments):
     from . import study
     return study.command(arguments)
@@ -219,6 +224,18 @@ def main(argv=None):
     nominal.add_argument("--netlist", default="build/views/netlist/otp_read.spice")
     nominal.add_argument("--work", default="build/read_nominal", help="folder of the operating points")
     nominal.set_defaults(run=_read_nominal)
+
+    balance = commands.add_parser("read-balance", help="the read path's balance at one point for several bias currents")
+    balance.add_argument("--design", default=DEFAULT_DESIGN, help="design file of the mirror")
+    balance.add_argument("--read", default=READ_DESIGN, help="design file of the read path")
+    balance.add_argument("--netlist", default="build/views/netlist/otp_read.spice")
+    balance.add_argument("--corner", default="tt")
+    balance.add_argument("--temp", type=float, default=27.0)
+    balance.add_argument("--vdd", type=float, default=3.0)
+    balance.add_argument("--iin", type=lambda text: [float(value) for value in text.split(",")], default=[20.0],
+                         help="bias currents in uA, separated by commas")
+    balance.add_argument("--work", default="build/read_balance", help="folder of the operating points")
+    balance.set_defaults(run=_read_balance)
 
     resistors = commands.add_parser("trip-resistors", help="kit resistors at the corners and the r(T) windows of the trip")
     resistors.add_argument("--work", default="build/trip_resistors", help="run folders, one a corner and temperature")

@@ -449,11 +449,12 @@ def _small_run(lines, folder, name):
     return spice.figures(text)
 
 
-def operating_point(netlist_path, header_path, folder, read, vdd, r_bit):
+def operating_point(netlist_path, header_path, folder, read, vdd, r_bit, iin_ua=None):
     """Branch currents and the reference's own resistance with the bit resistor at r_bit, clock low."""
+    iin_ua = read.mirror.iin_ua if iin_ua is None else iin_ua
     lines = [f"{read.cell} operating point", _read(header_path, "corner header").rstrip("\n"),
              _read(netlist_path, "netlist").rstrip("\n"),
-             "vdd vdd 0 {vdd}", f"iin vdd iin {read.mirror.iin_ua:g}u", f"rbit vdd bit {r_bit:.12g}", "vclk clk 0 0",
+             "vdd vdd 0 {vdd}", f"iin vdd iin {iin_ua:.12g}u", f"rbit vdd bit {r_bit:.12g}", "vclk clk 0 0",
              f"xdut iin bit clk dout doutb vdd 0 {read.cell}",
              f".option reltol={RELTOL:g} vntol=1e-9 abstol=1e-14",
              f".nodeset v(dout)=0 v(doutb)={vdd:g}",
@@ -482,13 +483,19 @@ def fixed_point(evaluate, start, tolerance=NOMINAL_TOLERANCE_OHM, passes=8):
     raise NisotError(f"the balance does not settle within {tolerance:g} ohm in {passes} operating points")
 
 
-def nominal_ohm(netlist_path, folder, read):
-    """R_nominal: R_ref I_ref / I_bit at tt 27 degC and 3.0 V, with the bit resistor at that value."""
-    corner, temp, vdd = NOMINAL_POINT
+def balance_at(netlist_path, folder, read, point, iin_ua=None):
+    """The balance at one corner, temperature and supply, with the bit resistor at the balance."""
+    corner, temp, vdd = point
     folder = Path(folder)
     header = files.write_text(folder / "header.spice", spice.header(spice.corner(corner, vdd=vdd, temp=temp)))
-    return fixed_point(lambda r_bit: balance_ohm(operating_point(netlist_path, header, folder, read, vdd, r_bit)),
+    return fixed_point(lambda r_bit: balance_ohm(operating_point(netlist_path, header, folder, read, vdd, r_bit,
+                                                                 iin_ua)),
                        read.r_nominal_ohm)
+
+
+def nominal_ohm(netlist_path, folder, read):
+    """R_nominal: R_ref I_ref / I_bit at tt 27 degC and 3.0 V, with the bit resistor at that value."""
+    return balance_at(netlist_path, folder, read, NOMINAL_POINT)
 
 
 def drain_capacitances(read, header_path, folder, frequency_hz=1e6):
@@ -666,6 +673,20 @@ def nominal_command(arguments):
     read = load(arguments)
     value = nominal_ohm(arguments.netlist, arguments.work, read)
     print(f"r_nominal_ohm = {value:.2f}   # declared {read.r_nominal_ohm:.2f}")
+    return 0
+
+
+def balance_command(arguments):
+    """The balance against R_nominal at one point for each bias current given."""
+    read = load(arguments)
+    point = (arguments.corner, arguments.temp, arguments.vdd)
+    bad = [iin_ua for iin_ua in arguments.iin if not iin_ua > 0]
+    if bad:
+        raise NisotError(f"a bias current of {bad[0]:g} uA is not positive")
+    for iin_ua in arguments.iin:
+        value = balance_at(arguments.netlist, Path(arguments.work) / f"iin_{iin_ua:g}", read, point, iin_ua)
+        print(f"{_label(point)} iin {iin_ua:g} uA: balance {value:.2f} ohm, "
+              f"{100 * (value - read.r_nominal_ohm) / read.r_nominal_ohm:+.3f} % of R_nominal")
     return 0
 
 

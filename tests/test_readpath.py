@@ -318,3 +318,10 @@ def test_datasheet_gives_the_decision_time_of_the_design(read):
     assert len(rows) == 1
     limit = re.fullmatch(r".*\| at most ([0-9.]+) ns \|", rows[0])
     assert limit and float(limit[1]) == read.decision_ns
+
+
+def test_balance_refuses_a_bias_current_that_is_not_positive(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "nisot", "read-balance", "--iin", "20,0", "--work", str(tmp_path)],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 1 and "is not positive" in done.stderr
+    assert not any(tmp_path.iterdir())
