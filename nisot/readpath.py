@@ -462,9 +462,15 @@ def operating_point(netlist_path, header_path, folder, read, vdd, r_bit, iin_ua=
              "let i_bit_a = abs(@rbit[i])",
              "let i_ref_a = abs(@r.xdut.xrref.rbody[i])",
              "let r_ref_ohm = (v(vdd) - v(xdut.ref)) / i_ref_a",
-             "print i_bit_a i_ref_a r_ref_ohm", ".endc", ".end"]
-    found = _small_run(lines, folder, "op.sp")
-    return {name: _finite(found, name) for name in ("i_bit_a", "i_ref_a", "r_ref_ohm")}
+             "print i_bit_a i_ref_a r_ref_ohm"]
+    names = ["i_bit_a", "i_ref_a", "r_ref_ohm"]
+    if read.tracking is not None:
+        device = "@m.xdut.xmt.msky130_fd_pr__nfet_g5v0d10v5"
+        lines += [f"let mt_a = abs({device}[id])", f"let mt_vds = {device}[vds]", f"let mt_vdsat = {device}[vdsat]",
+                  "print mt_a mt_vds mt_vdsat"]
+        names += ["mt_a", "mt_vds", "mt_vdsat"]
+    found = _small_run(lines + [".endc", ".end"], folder, "op.sp")
+    return {name: _finite(found, name) for name in names}
 
 
 def balance_ohm(branches):
@@ -488,14 +494,18 @@ def balance_at(netlist_path, folder, read, point, iin_ua=None):
     corner, temp, vdd = point
     folder = Path(folder)
     header = files.write_text(folder / "header.spice", spice.header(spice.corner(corner, vdd=vdd, temp=temp)))
-    return fixed_point(lambda r_bit: balance_ohm(operating_point(netlist_path, header, folder, read, vdd, r_bit,
-                                                                 iin_ua)),
-                       read.r_nominal_ohm)
+    last = {}
+
+    def evaluate(r_bit):
+        last.update(operating_point(netlist_path, header, folder, read, vdd, r_bit, iin_ua))
+        return balance_ohm(last)
+
+    return fixed_point(evaluate, read.r_nominal_ohm), last
 
 
 def nominal_ohm(netlist_path, folder, read):
     """R_nominal: R_ref I_ref / I_bit at tt 27 degC and 3.0 V, with the bit resistor at that value."""
-    return balance_at(netlist_path, folder, read, NOMINAL_POINT)
+    return balance_at(netlist_path, folder, read, NOMINAL_POINT)[0]
 
 
 def drain_capacitances(read, header_path, folder, frequency_hz=1e6):
@@ -684,9 +694,13 @@ def balance_command(arguments):
     if bad:
         raise NisotError(f"a bias current of {bad[0]:g} uA is not positive")
     for iin_ua in arguments.iin:
-        value = balance_at(arguments.netlist, Path(arguments.work) / f"iin_{iin_ua:g}", read, point, iin_ua)
-        print(f"{_label(point)} iin {iin_ua:g} uA: balance {value:.2f} ohm, "
-              f"{100 * (value - read.r_nominal_ohm) / read.r_nominal_ohm:+.3f} % of R_nominal")
+        value, branches = balance_at(arguments.netlist, Path(arguments.work) / f"iin_{iin_ua:g}", read, point, iin_ua)
+        line = (f"{_label(point)} iin {iin_ua:g} uA: balance {value:.2f} ohm, "
+                f"{100 * (value - read.r_nominal_ohm) / read.r_nominal_ohm:+.3f} % of R_nominal")
+        if "mt_a" in branches:
+            line += (f"; MT {1e6 * branches['mt_a']:.2f} uA, {100 * branches['mt_a'] / branches['i_ref_a']:.1f} % of "
+                     f"I_ref, VDS {branches['mt_vds']:.3f} V against VDSAT {branches['mt_vdsat']:.3f} V")
+        print(line)
     return 0
 
 
