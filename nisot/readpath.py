@@ -467,8 +467,8 @@ def operating_point(netlist_path, header_path, folder, read, vdd, r_bit, iin_ua=
     if read.tracking is not None:
         device = "@m.xdut.xmt.msky130_fd_pr__nfet_g5v0d10v5"
         lines += [f"let mt_a = abs({device}[id])", f"let mt_vds = {device}[vds]", f"let mt_vdsat = {device}[vdsat]",
-                  "print mt_a mt_vds mt_vdsat"]
-        names += ["mt_a", "mt_vds", "mt_vdsat"]
+                  "let track_v = v(xdut.track)", "print mt_a mt_vds mt_vdsat track_v"]
+        names += ["mt_a", "mt_vds", "mt_vdsat", "track_v"]
     found = _small_run(lines + [".endc", ".end"], folder, "op.sp")
     return {name: _finite(found, name) for name in names}
 
@@ -699,7 +699,8 @@ def balance_command(arguments):
                 f"{100 * (value - read.r_nominal_ohm) / read.r_nominal_ohm:+.3f} % of R_nominal")
         if "mt_a" in branches:
             line += (f"; MT {1e6 * branches['mt_a']:.2f} uA, {100 * branches['mt_a'] / branches['i_ref_a']:.1f} % of "
-                     f"I_ref, VDS {branches['mt_vds']:.3f} V against VDSAT {branches['mt_vdsat']:.3f} V")
+                     f"I_ref, V(track) {branches['track_v']:.3f} V, VDS {branches['mt_vds']:.3f} V against VDSAT "
+                     f"{branches['mt_vdsat']:.3f} V")
         print(line)
     return 0
 

@@ -309,7 +309,7 @@ def test_fixed_point_of_the_balance():
 @pytest.mark.parametrize("corner", ["tt", "ff", "ss"])
 def test_dummy_matches_the_reference_capacitance(read, tmp_path, corner):
     on_ref, on_bit = readpath.drain_capacitances(read, _header(tmp_path, 3.0, corner), tmp_path / "ac")
-    assert on_bit == pytest.approx(on_ref, rel=0.002)
+    assert on_bit == pytest.approx(on_ref, rel=0.002, abs=0)
 
 
 def test_datasheet_gives_the_decision_time_of_the_design(read):
