@@ -15,7 +15,7 @@ signoff lock
 
 designs/cascode_quad.toml is written by `nisot size` (`make size`) from the device tables and the locked limits, together with doc/sizing.md. A test runs the sizing again and compares, so after any change to the model, the sizing or the tables run `make size`, then `make refresh`, and commit all three.
 
-designs/otp_read.toml is not written by `nisot size`. It holds the read path's own devices and takes the mirror's devices from designs/cascode_quad.toml. Its `r_nominal_ohm` is the reference in the kit's model at `tt` and 27 °C times `ratio`, and a test holds it to the kit, so after a change of the reference or the ratio run that test and write the new value.
+designs/otp_read.toml is not written by `nisot size`. It holds the read path's own devices and takes the mirror's devices from designs/cascode_quad.toml. Its `r_nominal_ohm` is the balance of the two drains at `tt` 27 °C and 3.0 V (doc/otp_read.md, section "R_nominal and the current ratio"), and a test holds it to the cell. After a change of the reference, the tracking output or the ratio, run `make views`, then `python3 -m nisot read-nominal`, and write the value that it prints.
 
 ## Generated views
 

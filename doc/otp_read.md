@@ -7,20 +7,26 @@
 | supply | 3.0 V to 5.5 V |
 | temperature | -40 °C to 125 °C |
 | bias current into `iin` | 20 uA |
-| static supply current | about 70 uA: 20 uA into `iin`, 20 uA in each output, about 10 uA in the preamplifier |
-| R_nominal | 32862.43 ohm |
+| static supply current | about 92 uA: 20 uA into `iin`, 20 uA in the bit output, about 42 uA in the reference branch, about 10 uA in the preamplifier |
+| R_nominal | 34852.99 ohm |
 | decision time, from the 50 % point of the rising `clk` to either latch output through half the supply | at most 1 ns |
 | `dout` and `doutb` valid, full swing and opposite | 1 ns after the rising `clk` |
 
 ## Operation
 
-The cell is a two-output cascode mirror, a reference resistor, a preamplifier, a StrongARM latch and an output latch.
+The cell is a two-output cascode mirror, a tracking output, a reference resistor, a preamplifier, a StrongARM latch and an output latch.
 
-The mirror's input branch (M1 and its cascode M3) takes the 20 uA bias. Its bit output (M2B, M2Bp and the cascode M4B) sinks I_bit from `bit`, and its reference output (M2R, M2Rp and M4R) sinks I_ref from `ref`, which RREF ties to `vdd`. The two drains sit at vdd - I_bit R_bit and vdd - I_ref R_ref, so they cross at
+The mirror's input branch (M1 and its cascode M3) takes the 20 uA bias. Its bit output (M2B, M2Bp and the cascode M4B) sinks I_bit from `bit`, and its reference output (M2R, M2Rp and M4R) sinks ratio × I_bit from `ref`, which RREF ties to `vdd`. The tracking output MT sinks I_MT from `ref` as well, so I_ref = ratio × I_bit + I_MT. The two drains sit at vdd - I_bit R_bit and vdd - I_ref R_ref, so they cross at
 
-R_trip = R_ref I_ref / I_bit = R_ref × ratio.
+R_trip = R_ref I_ref / I_bit.
 
 The preamplifier (MAB and MAR, with its tail MAT on the mirror's `bias`) compares the two drains continuously. The StrongARM latch compares the preamplifier's outputs when `clk` rises, and the output latch keeps the answer.
+
+### The tracking output
+
+MT has its gate on `iin` and its source on `track`, which RT ties to `vss`. It runs at about four times the current density of M3, so `track` sits near 1.08 V at `tt` 27 °C and falls a little with temperature, and MT sinks about V(track) / R_T (21.9 uA at `tt` 27 °C, about half of I_ref). RT is a `res_high_po` of the width of RREF, so R_ref / R_T does not move, and the trip becomes R_ref ratio + (R_ref / R_T) V(track) / I_bit. Only the first term follows the reference's passive corner and temperature, so the trip holds about half of the reference's spread. doc/readpath_study.md gives the reasoning, the attempts that led to it and the figures of MT.
+
+Because I_MT does not scale with the bias, the trip now depends on the bias current into `iin`: at `tt` 27 °C it reads +4.3 % at 18 uA and -3.5 % at 22 uA. The bias must come from a source that does not follow `res_high_po`, since a bias that scales with that resistor takes the trip back to the plain reference's spread (doc/readpath_study.md, section "Bias current").
 
 ### Precharge and evaluation
 
@@ -38,19 +44,21 @@ The preamplifier's loads are the diodes MAPB and MAPR with the cross-coupled pai
 
 ### Equal capacitance on the drains
 
-The kit's model of `res_high_po` puts half of its poly-to-substrate capacitance at each end, so RREF loads `ref` with half of its own. The bit resistor is an ideal element of the testbench and has none. RDUM is a `res_high_po` of the same width with both ends on `bit`, so it adds only its capacitance, and its length of 47.7 um gives it the capacitance of half of RREF. From the kit's formula this is 10.83 fF against 10.82 fF at typical passives, and within 0.1 % at the low and the high passive corners as well. The test `test_dummy_matches_the_reference_capacitance` holds the two to 0.2 % in ngspice at `tt`, `ff` and `ss`. The cascodes M4B and M4R and the preamplifier's inputs are equal on both sides.
+The kit's model of `res_high_po` puts half of its poly-to-substrate capacitance at each end, so RREF loads `ref` with half of its own. The bit resistor is an ideal element of the testbench and has none. RDUM is a `res_high_po` of the same width with both ends on `bit`, so it adds only its capacitance, and its length of 23.98 um gives it the capacitance of half of RREF (1/50 um). In ngspice this is 2.760 fF on `bit` against 2.758 fF on `ref` at `tt`, and the same 0.08 % at `ff` and `ss`. The test `test_dummy_matches_the_reference_capacitance` holds the two to 0.2 % at `tt`, `ff` and `ss`. The cascodes M4B and M4R and the preamplifier's inputs are equal on both sides.
+
+MT adds its drain capacitance to `ref`, which nothing on `bit` balances. The bench reads the trip at `tt` 27 °C 3.0 V at -0.010 % of R_nominal, the balance of the two drains at that point, so the difference stays within the bench's resolution.
 
 The fuse and its wiring bring a capacitance of their own on silicon, which RDUM does not follow. It matters only through the kick, which the preamplifier keeps off the drains.
 
 ### The quad
 
-The trip depends only on the ratio of the two output currents. The outputs are therefore the pair that the quad protects. Each is split into two halves on one diagonal of the square: M2B upper left and M2Bp lower right, M2R upper right and M2Rp lower left. A linear gradient across the square then moves the mean temperature of both diagonals by the same amount, and the ratio holds to first order, as the mirror's Iout does in "Quad configuration for improved thermal design of a cascode current mirror". The input device M1 moves both outputs together and does not enter the ratio, so it is drawn whole (two fingers, as in the plain mirror) beside the quad. M3, M4B and M4R each sit in their own isolated p-well over deep n-well with the body on the source, as 3 and 4 do in `cascode_quad`.
+Apart from MT, the trip depends only on the ratio of the two output currents. The outputs are therefore the pair that the quad protects. Each is split into two halves on one diagonal of the square: M2B upper left and M2Bp lower right, M2R upper right and M2Rp lower left. A linear gradient across the square then moves the mean temperature of both diagonals by the same amount, and the ratio holds to first order, as the mirror's Iout does in "Quad configuration for improved thermal design of a cascode current mirror". The input device M1 moves both outputs together and does not enter the ratio, so it is drawn whole (two fingers, as in the plain mirror) beside the quad. M3, M4B, M4R and MT each sit in their own isolated p-well over deep n-well with the body on the source, as 3 and 4 do in `cascode_quad`. RT and RREF form a matched pair of one width, and the layout should interleave them.
 
 ## Ports
 
 | pin | direction | meaning |
 |---|---|---|
-| `iin` | input | the 20 uA bias current, drain and gate of M3 |
+| `iin` | input | the 20 uA bias current, drain and gate of M3, gate of MT |
 | `bit` | inout | the bit resistor's lower end, drain of M4B |
 | `clk` | input | low for precharge, the rising edge starts a read |
 | `dout` | output | 1 when R_bit is above R_trip, held until the next rising edge |
@@ -64,7 +72,8 @@ The trip depends only on the ratio of the two output currents. The outputs are t
 |---|---|
 | `bias` | gates of the mirror's lower devices and of MAT, drain of M1 |
 | `mid_bit`, `mid_ref` | drains of the output halves, sources and bodies of M4B and M4R |
-| `ref` | drain of M4R, lower end of RREF |
+| `ref` | drains of M4R and MT, lower end of RREF |
+| `track` | source and body of MT, upper end of RT |
 | `amp_tail` | sources of the preamplifier's input pair |
 | `amp_bit`, `amp_ref` | preamplifier outputs, at the drains of MAB and MAR |
 | `latch_tail` | drain of the latch's tail MLT |
@@ -75,15 +84,17 @@ The trip depends only on the ratio of the two output currents. The outputs are t
 
 ## Devices
 
-Every transistor is a `sky130_fd_pr__nfet_g5v0d10v5` or `sky130_fd_pr__pfet_g5v0d10v5` of one finger unless the table says otherwise, and both resistors are `sky130_fd_pr__res_high_po`.
+Every transistor is a `sky130_fd_pr__nfet_g5v0d10v5` or `sky130_fd_pr__pfet_g5v0d10v5` of one finger unless the table says otherwise, and every resistor is a `sky130_fd_pr__res_high_po`.
 
 | device | kind | W/L (um) | why |
 |---|---|---|---|
 | M1 | nfet, 2 fingers | 20/10 | the two halves of an output drawn whole, so that each output carries the bias current |
 | M3, M4B, M4R | nfet, 4 fingers | 40/2 | the mirror's cascodes; M4R is ratio times as wide |
 | M2B, M2Bp, M2R, M2Rp | nfet | 10/10 | the mirror's halves; M2R and M2Rp are ratio times as wide |
-| RREF | res_high_po | 1/100 | 32.86 kohm, 0.66 V at 20 uA, so 0.1 % of R_nominal is 0.66 mV between the drains |
-| RDUM | res_high_po | 1/47.7 | the capacitance of half of RREF |
+| RREF | res_high_po | 1/50 | 16.62 kohm, 0.70 V at 41.9 uA, so 0.1 % of R_nominal is 0.70 mV between the drains |
+| RDUM | res_high_po | 1/23.98 | the capacitance of half of RREF |
+| MT | nfet | 10/2 | tracking output, gate on `iin`, at about four times the current density of M3 |
+| RT | res_high_po | 1/150 | sets the current of MT, 21.9 uA at `tt` 27 °C |
 | MAB, MAR | nfet | 10/2 | preamplifier input pair, near weak inversion for its transconductance |
 | MAT | nfet | 10/10 | a copy of a half on `bias`, 10 uA |
 | MAPB, MAPR | pfet | 20/10 | diode loads, whose gates absorb the latch's kick |
@@ -95,17 +106,17 @@ Every transistor is a `sky130_fd_pr__nfet_g5v0d10v5` or `sky130_fd_pr__pfet_g5v0
 | MVNB, MVNR, MVPB, MVPR | nfet, pfet | 1/0.5, 2/0.5 | inverters that give `one_n` and `zero_n` equal loads whatever the NOR latch holds |
 | MQN1, MQN2, MQBN1, MQBN2, MQP1, MQP2, MQBP1, MQBP2 | nfet, pfet | 1/0.5, 4/0.5 | the NOR latch, pfets in series |
 
-At 3.0 V a read of 2 R_nominal puts `bit` at 1.69 V, well above the 0.71 V compliance of the mirror's output (doc/datasheet.md).
+At 3.0 V a read of 2 R_nominal puts `bit` at 1.61 V, well above the 0.71 V compliance of the mirror's output (doc/datasheet.md).
 
 ## R_nominal and the current ratio
 
-designs/otp_read.toml declares R_nominal once, as 32862.43 ohm. It is RREF in the kit's model at `tt` and 27 °C, times the mirror ratio. The test `test_nominal_is_the_kit_reference_times_the_ratio` measures RREF alone with an operating point of the kit's model and holds the declared value to it within 0.01 ohm, so a change of the ratio or of RREF must come with a new R_nominal.
+designs/otp_read.toml declares R_nominal once, as 34852.99 ohm. It is the balance of the two drains at `tt` 27 °C and 3.0 V, R_ref I_ref / I_bit from an operating point of the cell with the bit resistor at R_nominal itself. With the tracking output I_ref / I_bit is no longer the width ratio (2.097 at that point), so R_nominal is taken from the whole cell and not from RREF alone. `python3 -m nisot read-nominal` finds it by repeating the operating point until the value settles within 0.001 ohm, and the test `test_nominal_is_the_balance_at_tt` holds the declared value to the balance within 0.01 ohm. A change of RREF, RT, MT or the ratio must therefore come with a new R_nominal. The bench finds the trip at `tt` 27 °C at -0.010 % of this value at 3.0 V, and at +0.127 % at 5.5 V, where the drain of MT sits 2.5 V higher.
 
-The ratio I_ref / I_bit is a parameter of the design file, 1 in this release. The reference output is drawn ratio times as wide as the bit output with the same fingers and L, so the loader refuses a ratio that puts a finger of 10 um outside the kit's bin of 7 um to 15 um (0.7 to 1.5).
+The ratio of the design file is the width of the reference output over that of the bit output, 1 in this release. The reference output is drawn ratio times as wide as the bit output with the same fingers and L, so the loader refuses a ratio that puts a finger of 10 um outside the kit's bin of 7 um to 15 um (0.7 to 1.5). The tracking output is the optional section [tracking] of the design file, which names the output that MT drains, the gate net, MT's size and RT's model and size.
 
 ## The readpath bench
 
-The `readpath` bench of signoff/nisot.toml (`python3 -m nisot readpath-bench`, nisot/readpath.py) runs at every corner, temperature and supply in one ngspice process, whose control script the bench writes. The bit resistor and the bias current are ideal, and `clk` rises at 2 ns.
+The `readpath` bench of signoff/nisot.toml (`python3 -m nisot readpath-bench`, nisot/readpath.py) runs at every corner, temperature and supply in one ngspice process, whose control script the bench writes. The bit resistor and the bias current are ideal, and `clk` rises at 2 ns. The trip depends on the bias current (section "The tracking output"), which the bench holds at exactly 20 uA.
 
 1. Both ends of the bracket, 0.6 and 1.4 R_nominal, are read. When they give the same bit the bracket holds no flip, and the run is void.
 2. Bisection with `alter` on the bit resistor narrows the bracket to a quarter of 0.1 % of R_nominal.
@@ -133,45 +144,46 @@ The read decisions are the project's own check and not `[[goal]]` bounds, becaus
 
 ## Results
 
-The table comes from `signoff run signoff/nisot.toml` (signoff 1.6c, SIGNOFF PASS) and `make readcheck` on the working tree of this change on commit 2fc1545, on the schematic netlist. Every read was right. The decision times of the two bits agree within 1 ps at every point, because both saturate the preamplifier, so the table gives one. The CPU column is the ngspice process of the point alone.
+The table comes from `signoff run signoff/nisot.toml` (signoff 1.6c, SIGNOFF PASS) and `make readcheck` in `make test` on commit 63aacb3, on the schematic netlist. Every read was right. The decision times of the two bits agree within 1 ps at every point, because both saturate the preamplifier, so the table gives one. The CPU column is the ngspice process of the point alone.
 
 | corner | temperature (°C) | VDD (V) | trip_error_pct (%) | decision time (ns) | CPU (s) |
 |---|---|---|---|---|---|
-| tt | -40 | 3.0 | -2.822 | 0.123 | 6.7 |
-| tt | -40 | 5.5 | -2.822 | 0.073 | 4.8 |
-| tt | 27 | 3.0 | +0.010 | 0.145 | 4.4 |
-| tt | 27 | 5.5 | +0.010 | 0.086 | 4.8 |
-| tt | 125 | 3.0 | +6.084 | 0.181 | 6.5 |
-| tt | 125 | 5.5 | +6.084 | 0.112 | 6.5 |
-| ff | -40 | 3.0 | -16.240 | 0.110 | 7.5 |
-| ff | -40 | 5.5 | -16.240 | 0.067 | 6.4 |
-| ff | 27 | 3.0 | -13.799 | 0.130 | 4.7 |
-| ff | 27 | 5.5 | -13.799 | 0.080 | 5.2 |
-| ff | 125 | 3.0 | -8.545 | 0.161 | 4.9 |
-| ff | 125 | 5.5 | -8.545 | 0.104 | 5.4 |
-| ss | -40 | 3.0 | +9.424 | 0.136 | 6.1 |
-| ss | -40 | 5.5 | +9.424 | 0.078 | 5.6 |
-| ss | 27 | 3.0 | +12.588 | 0.161 | 4.8 |
-| ss | 27 | 5.5 | +12.607 | 0.093 | 6.1 |
-| ss | 125 | 3.0 | +19.463 | 0.203 | 6.0 |
-| ss | 125 | 5.5 | +19.463 | 0.120 | 5.3 |
-| sf | -40 | 3.0 | -2.822 | 0.107 | 6.3 |
-| sf | -40 | 5.5 | -2.822 | 0.066 | 5.7 |
-| sf | 27 | 3.0 | +0.010 | 0.126 | 5.1 |
-| sf | 27 | 5.5 | +0.010 | 0.078 | 5.0 |
-| sf | 125 | 3.0 | +6.084 | 0.158 | 6.5 |
-| sf | 125 | 5.5 | +6.084 | 0.101 | 5.8 |
-| fs | -40 | 3.0 | -2.822 | 0.140 | 5.3 |
-| fs | -40 | 5.5 | -2.822 | 0.080 | 5.1 |
-| fs | 27 | 3.0 | +0.010 | 0.166 | 4.7 |
-| fs | 27 | 5.5 | +0.010 | 0.095 | 5.1 |
-| fs | 125 | 3.0 | +6.084 | 0.208 | 4.1 |
-| fs | 125 | 5.5 | +6.084 | 0.124 | 5.3 |
+| tt | -40 | 3.0 | +0.107 | 0.123 | 6.5 |
+| tt | -40 | 5.5 | +0.225 | 0.073 | 5.3 |
+| tt | 27 | 3.0 | -0.010 | 0.145 | 6.7 |
+| tt | 27 | 5.5 | +0.127 | 0.086 | 7.4 |
+| tt | 125 | 3.0 | +1.025 | 0.181 | 5.6 |
+| tt | 125 | 5.5 | +1.182 | 0.112 | 6.8 |
+| ff | -40 | 3.0 | -8.037 | 0.110 | 8.1 |
+| ff | -40 | 5.5 | -7.900 | 0.067 | 6.6 |
+| ff | 27 | 3.0 | -8.447 | 0.129 | 5.2 |
+| ff | 27 | 5.5 | -8.311 | 0.080 | 5.4 |
+| ff | 125 | 3.0 | -7.959 | 0.161 | 6.2 |
+| ff | 125 | 5.5 | -7.803 | 0.104 | 4.9 |
+| ss | -40 | 3.0 | +7.510 | 0.136 | 5.8 |
+| ss | -40 | 5.5 | +7.627 | 0.078 | 7.1 |
+| ss | 27 | 3.0 | +7.666 | 0.161 | 5.9 |
+| ss | 27 | 5.5 | +7.783 | 0.093 | 6.1 |
+| ss | 125 | 3.0 | +9.189 | 0.203 | 7.5 |
+| ss | 125 | 5.5 | +9.326 | 0.120 | 5.3 |
+| sf | -40 | 3.0 | -1.865 | 0.107 | 9.1 |
+| sf | -40 | 5.5 | -1.748 | 0.066 | 7.9 |
+| sf | 27 | 3.0 | -1.924 | 0.126 | 5.1 |
+| sf | 27 | 5.5 | -1.787 | 0.078 | 7.4 |
+| sf | 125 | 3.0 | -0.811 | 0.158 | 5.6 |
+| sf | 125 | 5.5 | -0.674 | 0.101 | 4.7 |
+| fs | -40 | 3.0 | +2.119 | 0.140 | 5.8 |
+| fs | -40 | 5.5 | +2.236 | 0.080 | 6.8 |
+| fs | 27 | 3.0 | +1.924 | 0.166 | 6.5 |
+| fs | 27 | 5.5 | +2.061 | 0.095 | 5.6 |
+| fs | 125 | 3.0 | +2.900 | 0.208 | 5.0 |
+| fs | 125 | 5.5 | +3.037 | 0.124 | 6.1 |
 
-The trip follows RREF. It lies between -16.24 % (`ff` -40 °C) and +19.46 % (`ss` 125 °C), and misses the stretch row's ±15 % at four points, at `ff` -40 °C and `ss` 125 °C at both supplies. The corners of one passive corner and temperature agree within 0.02 %, so the comparator adds next to nothing. The row stands in signoff/pending as own:trip_resistance.
+The trip lies between -8.447 % (`ff` 27 °C 3.0 V) and +9.326 % (`ss` 125 °C 5.5 V), and meets the stretch row's ±15 % at every point. What is left is the reference's passive spread at about half weight (-8.4 % at `ff` and +7.7 % at `ss`, 27 °C), and the tracking output takes out most of the temperature part. The supply moves the trip by +0.12 % to +0.16 % from 3.0 V to 5.5 V. The plain reference of commit 4fb3a7f read -16.24 % to +19.46 % and missed at four points (doc/readpath_study.md).
 
 ## Not yet covered
 
-- Mismatch of the mirror, the preamplifier and the latch is not simulated, so the trip has no spread yet.
+- Mismatch of the mirror, the preamplifier and the latch is not simulated, so the trip has no spread yet. MT against M3 and RT against RREF add to it.
+- The bench feeds an ideal 20 uA, and the trip moves with the bias current (section "The tracking output").
 - Every read starts from the operating point with `clk` low, so the least precharge time after a read or after a change of the bit is not characterised.
 - The layout, and with it the wiring capacitance on the latch nodes and the drains.
