@@ -54,7 +54,7 @@ The plan was broken by reviewers who got only the requirements and the plan. Eac
      - medium (stretch row)
      - R_nominal from the kit model at ``tt`` 27 °C, bisection from ±40 %, compensated reference as the row's study.
      - the readpath bench at 30 points in ``signoff run``; the trip study (doc/readpath_study.md).
-     - met on the schematic with the tracking output MT, from -8.45 % to +9.33 % (``make test`` on commit 63aacb3); the trip now moves with the bias current, which the bench holds ideal
+     - met on the schematic with the tracking output MT, from -8.45 % to +9.33 % (``make test`` on commit f9f14ee); the trip now moves with the bias current, which the bench holds ideal
    * - DR8
      - The CI budget left out the kit load of each ngspice process.
      - medium

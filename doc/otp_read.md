@@ -144,40 +144,40 @@ The read decisions are the project's own check and not `[[goal]]` bounds, becaus
 
 ## Results
 
-The table comes from `signoff run signoff/nisot.toml` (signoff 1.6c, SIGNOFF PASS) and `make readcheck` in `make test` on commit 63aacb3, on the schematic netlist. Every read was right. The decision times of the two bits agree within 1 ps at every point, because both saturate the preamplifier, so the table gives one. The CPU column is the ngspice process of the point alone.
+The table comes from `signoff run signoff/nisot.toml` (signoff 1.6c, SIGNOFF PASS) and `make readcheck` in `make test` on commit f9f14ee, on the schematic netlist. Every read was right. The decision times of the two bits agree within 1 ps at every point, because both saturate the preamplifier, so the table gives one. The CPU column is the ngspice process of the point alone.
 
 | corner | temperature (°C) | VDD (V) | trip_error_pct (%) | decision time (ns) | CPU (s) |
 |---|---|---|---|---|---|
 | tt | -40 | 3.0 | +0.107 | 0.123 | 6.5 |
-| tt | -40 | 5.5 | +0.225 | 0.073 | 5.3 |
-| tt | 27 | 3.0 | -0.010 | 0.145 | 6.7 |
-| tt | 27 | 5.5 | +0.127 | 0.086 | 7.4 |
-| tt | 125 | 3.0 | +1.025 | 0.181 | 5.6 |
-| tt | 125 | 5.5 | +1.182 | 0.112 | 6.8 |
-| ff | -40 | 3.0 | -8.037 | 0.110 | 8.1 |
-| ff | -40 | 5.5 | -7.900 | 0.067 | 6.6 |
-| ff | 27 | 3.0 | -8.447 | 0.129 | 5.2 |
-| ff | 27 | 5.5 | -8.311 | 0.080 | 5.4 |
-| ff | 125 | 3.0 | -7.959 | 0.161 | 6.2 |
-| ff | 125 | 5.5 | -7.803 | 0.104 | 4.9 |
-| ss | -40 | 3.0 | +7.510 | 0.136 | 5.8 |
-| ss | -40 | 5.5 | +7.627 | 0.078 | 7.1 |
-| ss | 27 | 3.0 | +7.666 | 0.161 | 5.9 |
-| ss | 27 | 5.5 | +7.783 | 0.093 | 6.1 |
-| ss | 125 | 3.0 | +9.189 | 0.203 | 7.5 |
-| ss | 125 | 5.5 | +9.326 | 0.120 | 5.3 |
-| sf | -40 | 3.0 | -1.865 | 0.107 | 9.1 |
-| sf | -40 | 5.5 | -1.748 | 0.066 | 7.9 |
-| sf | 27 | 3.0 | -1.924 | 0.126 | 5.1 |
-| sf | 27 | 5.5 | -1.787 | 0.078 | 7.4 |
-| sf | 125 | 3.0 | -0.811 | 0.158 | 5.6 |
-| sf | 125 | 5.5 | -0.674 | 0.101 | 4.7 |
-| fs | -40 | 3.0 | +2.119 | 0.140 | 5.8 |
-| fs | -40 | 5.5 | +2.236 | 0.080 | 6.8 |
-| fs | 27 | 3.0 | +1.924 | 0.166 | 6.5 |
-| fs | 27 | 5.5 | +2.061 | 0.095 | 5.6 |
-| fs | 125 | 3.0 | +2.900 | 0.208 | 5.0 |
-| fs | 125 | 5.5 | +3.037 | 0.124 | 6.1 |
+| tt | -40 | 5.5 | +0.225 | 0.073 | 8.7 |
+| tt | 27 | 3.0 | -0.010 | 0.145 | 7.8 |
+| tt | 27 | 5.5 | +0.127 | 0.086 | 8.6 |
+| tt | 125 | 3.0 | +1.025 | 0.181 | 8.0 |
+| tt | 125 | 5.5 | +1.182 | 0.112 | 8.4 |
+| ff | -40 | 3.0 | -8.037 | 0.110 | 10.0 |
+| ff | -40 | 5.5 | -7.900 | 0.067 | 5.5 |
+| ff | 27 | 3.0 | -8.447 | 0.129 | 5.3 |
+| ff | 27 | 5.5 | -8.311 | 0.080 | 7.5 |
+| ff | 125 | 3.0 | -7.959 | 0.161 | 7.8 |
+| ff | 125 | 5.5 | -7.803 | 0.104 | 8.1 |
+| ss | -40 | 3.0 | +7.510 | 0.136 | 8.0 |
+| ss | -40 | 5.5 | +7.627 | 0.078 | 8.7 |
+| ss | 27 | 3.0 | +7.666 | 0.161 | 5.8 |
+| ss | 27 | 5.5 | +7.783 | 0.093 | 8.0 |
+| ss | 125 | 3.0 | +9.189 | 0.203 | 6.7 |
+| ss | 125 | 5.5 | +9.326 | 0.120 | 6.6 |
+| sf | -40 | 3.0 | -1.865 | 0.107 | 9.6 |
+| sf | -40 | 5.5 | -1.748 | 0.066 | 6.9 |
+| sf | 27 | 3.0 | -1.924 | 0.126 | 7.7 |
+| sf | 27 | 5.5 | -1.787 | 0.078 | 6.0 |
+| sf | 125 | 3.0 | -0.811 | 0.158 | 5.2 |
+| sf | 125 | 5.5 | -0.674 | 0.101 | 8.0 |
+| fs | -40 | 3.0 | +2.119 | 0.140 | 9.3 |
+| fs | -40 | 5.5 | +2.236 | 0.080 | 5.7 |
+| fs | 27 | 3.0 | +1.924 | 0.166 | 6.3 |
+| fs | 27 | 5.5 | +2.061 | 0.095 | 6.8 |
+| fs | 125 | 3.0 | +2.900 | 0.208 | 5.5 |
+| fs | 125 | 5.5 | +3.037 | 0.124 | 6.7 |
 
 The trip lies between -8.447 % (`ff` 27 °C 3.0 V) and +9.326 % (`ss` 125 °C 5.5 V), and meets the stretch row's ±15 % at every point. What is left is the reference's passive spread at about half weight (-8.4 % at `ff` and +7.7 % at `ss`, 27 °C), and the tracking output takes out most of the temperature part. The supply moves the trip by +0.12 % to +0.16 % from 3.0 V to 5.5 V. The plain reference of commit 4fb3a7f read -16.24 % to +19.46 % and missed at four points (doc/readpath_study.md).
 
