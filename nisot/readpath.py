@@ -38,6 +38,8 @@ MAX_READS = 40
 BENCH = "readpath"
 ROW = "trip_resistance"
 RECORD = "readpath.json"
+NOMINAL_POINT = ("tt", 27.0, 3.0)   # where R_nominal is the balance of the two outputs
+NOMINAL_TOLERANCE_OHM = 1e-3
 
 
 @dataclass(frozen=True)
@@ -447,11 +449,12 @@ def _small_run(lines, folder, name):
     return spice.figures(text)
 
 
-def operating_point(netlist_path, header_path, folder, read, vdd, r_bit):
+def operating_point(netlist_path, header_path, folder, read, vdd, r_bit, iin_ua=None):
     """Branch currents and the reference's own resistance with the bit resistor at r_bit, clock low."""
+    iin_ua = read.mirror.iin_ua if iin_ua is None else iin_ua
     lines = [f"{read.cell} operating point", _read(header_path, "corner header").rstrip("\n"),
              _read(netlist_path, "netlist").rstrip("\n"),
-             "vdd vdd 0 {vdd}", f"iin vdd iin {read.mirror.iin_ua:g}u", f"rbit vdd bit {r_bit:.12g}", "vclk clk 0 0",
+             "vdd vdd 0 {vdd}", f"iin vdd iin {iin_ua:.12g}u", f"rbit vdd bit {r_bit:.12g}", "vclk clk 0 0",
              f"xdut iin bit clk dout doutb vdd 0 {read.cell}",
              f".option reltol={RELTOL:g} vntol=1e-9 abstol=1e-14",
              f".nodeset v(dout)=0 v(doutb)={vdd:g}",
@@ -459,20 +462,50 @@ def operating_point(netlist_path, header_path, folder, read, vdd, r_bit):
              "let i_bit_a = abs(@rbit[i])",
              "let i_ref_a = abs(@r.xdut.xrref.rbody[i])",
              "let r_ref_ohm = (v(vdd) - v(xdut.ref)) / i_ref_a",
-             "print i_bit_a i_ref_a r_ref_ohm", ".endc", ".end"]
-    found = _small_run(lines, folder, "op.sp")
-    return {name: _finite(found, name) for name in ("i_bit_a", "i_ref_a", "r_ref_ohm")}
+             "print i_bit_a i_ref_a r_ref_ohm"]
+    names = ["i_bit_a", "i_ref_a", "r_ref_ohm"]
+    if read.tracking is not None:
+        device = "@m.xdut.xmt.msky130_fd_pr__nfet_g5v0d10v5"
+        lines += [f"let mt_a = abs({device}[id])", f"let mt_vds = {device}[vds]", f"let mt_vdsat = {device}[vdsat]",
+                  "let track_v = v(xdut.track)", "print mt_a mt_vds mt_vdsat track_v"]
+        names += ["mt_a", "mt_vds", "mt_vdsat", "track_v"]
+    found = _small_run(lines + [".endc", ".end"], folder, "op.sp")
+    return {name: _finite(found, name) for name in names}
 
 
-def reference_ohm(read, header_path, folder):
-    """The reference alone in the kit's model, at the current of its output."""
-    current = read.mirror.iin_ua * read.ratio * 1e-6
-    size = read.reference
-    lines = ["res_high_po reference", _read(header_path, "corner header").rstrip("\n"),
-             "vdd vdd 0 {vdd}", f"xr ref vdd 0 sky130_fd_pr__res_high_po W={size.w_um:g} L={size.l_um:g} mult=1 m=1",
-             f"iref ref 0 {current:.12g}", ".control", "set numdgt=12", "op",
-             f"let r_ohm = (v(vdd) - v(ref)) / {current:.12g}", "print r_ohm", ".endc", ".end"]
-    return _finite(_small_run(lines, folder, "reference.sp"), "r_ohm")
+def balance_ohm(branches):
+    """The bit resistance at which both drains sit at the same voltage."""
+    return branches["r_ref_ohm"] * branches["i_ref_a"] / branches["i_bit_a"]
+
+
+def fixed_point(evaluate, start, tolerance=NOMINAL_TOLERANCE_OHM, passes=8):
+    """The bit resistance that equals the balance of its own operating point."""
+    value = start
+    for _ in range(passes):
+        found = evaluate(value)
+        if abs(found - value) <= tolerance:
+            return found
+        value = found
+    raise NisotError(f"the balance does not settle within {tolerance:g} ohm in {passes} operating points")
+
+
+def balance_at(netlist_path, folder, read, point, iin_ua=None):
+    """The balance at one corner, temperature and supply, with the bit resistor at the balance."""
+    corner, temp, vdd = point
+    folder = Path(folder)
+    header = files.write_text(folder / "header.spice", spice.header(spice.corner(corner, vdd=vdd, temp=temp)))
+    last = {}
+
+    def evaluate(r_bit):
+        last.update(operating_point(netlist_path, header, folder, read, vdd, r_bit, iin_ua))
+        return balance_ohm(last)
+
+    return fixed_point(evaluate, read.r_nominal_ohm), last
+
+
+def nominal_ohm(netlist_path, folder, read):
+    """R_nominal: R_ref I_ref / I_bit at tt 27 degC and 3.0 V, with the bit resistor at that value."""
+    return balance_at(netlist_path, folder, read, NOMINAL_POINT)[0]
 
 
 def drain_capacitances(read, header_path, folder, frequency_hz=1e6):
@@ -644,6 +677,32 @@ def point_command(arguments):
     for item in found:
         print(f"{_label(point)}: {item}")
     return 1 if found else 0
+
+
+def nominal_command(arguments):
+    read = load(arguments)
+    value = nominal_ohm(arguments.netlist, arguments.work, read)
+    print(f"r_nominal_ohm = {value:.2f}   # declared {read.r_nominal_ohm:.2f}")
+    return 0
+
+
+def balance_command(arguments):
+    """The balance against R_nominal at one point for each bias current given."""
+    read = load(arguments)
+    point = (arguments.corner, arguments.temp, arguments.vdd)
+    bad = [iin_ua for iin_ua in arguments.iin if not iin_ua > 0]
+    if bad:
+        raise NisotError(f"a bias current of {bad[0]:g} uA is not positive")
+    for iin_ua in arguments.iin:
+        value, branches = balance_at(arguments.netlist, Path(arguments.work) / f"iin_{iin_ua:g}", read, point, iin_ua)
+        line = (f"{_label(point)} iin {iin_ua:g} uA: balance {value:.2f} ohm, "
+                f"{100 * (value - read.r_nominal_ohm) / read.r_nominal_ohm:+.3f} % of R_nominal")
+        if "mt_a" in branches:
+            line += (f"; MT {1e6 * branches['mt_a']:.2f} uA, {100 * branches['mt_a'] / branches['i_ref_a']:.1f} % of "
+                     f"I_ref, V(track) {branches['track_v']:.3f} V, VDS {branches['mt_vds']:.3f} V against VDSAT "
+                     f"{branches['mt_vdsat']:.3f} V")
+        print(line)
+    return 0
 
 
 def check_command(arguments):

@@ -292,15 +292,24 @@ def test_trip_agrees_with_branch_currents(read, tmp_path, vdd):
     assert all(item.right for item in decisions)
 
 
-def test_nominal_is_the_kit_reference_times_the_ratio(read, tmp_path):
-    value = readpath.reference_ohm(read, _header(tmp_path, 3.0), tmp_path / "op")
-    assert read.r_nominal_ohm == pytest.approx(value * read.ratio, abs=0.01)
+def test_nominal_is_the_balance_at_tt(read, tmp_path):
+    """R_nominal is R_ref I_ref / I_bit of the operating point at tt 27 degC 3.0 V with R_bit at R_nominal."""
+    corner, temp, vdd = readpath.NOMINAL_POINT
+    branches = readpath.operating_point(NETLIST, _header(tmp_path, vdd, corner, temp), tmp_path / "op", read, vdd,
+                                        read.r_nominal_ohm)
+    assert read.r_nominal_ohm == pytest.approx(readpath.balance_ohm(branches), abs=0.01)
+
+
+def test_fixed_point_of_the_balance():
+    assert readpath.fixed_point(lambda r: 30000 + 1e-3 * r, 1.0) == pytest.approx(30000 / (1 - 1e-3), abs=1e-3)
+    with pytest.raises(NisotError, match="does not settle"):
+        readpath.fixed_point(lambda r: 2 * r, 1.0)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ff", "ss"])
 def test_dummy_matches_the_reference_capacitance(read, tmp_path, corner):
     on_ref, on_bit = readpath.drain_capacitances(read, _header(tmp_path, 3.0, corner), tmp_path / "ac")
-    assert on_bit == pytest.approx(on_ref, rel=0.002)
+    assert on_bit == pytest.approx(on_ref, rel=0.002, abs=0)
 
 
 def test_datasheet_gives_the_decision_time_of_the_design(read):
@@ -309,3 +318,10 @@ def test_datasheet_gives_the_decision_time_of_the_design(read):
     assert len(rows) == 1
     limit = re.fullmatch(r".*\| at most ([0-9.]+) ns \|", rows[0])
     assert limit and float(limit[1]) == read.decision_ns
+
+
+def test_balance_refuses_a_bias_current_that_is_not_positive(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "nisot", "read-balance", "--iin", "20,0", "--work", str(tmp_path)],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 1 and "is not positive" in done.stderr
+    assert not any(tmp_path.iterdir())
