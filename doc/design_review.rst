@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken by reviewers who got only the requirements and the plan. Each row gives the failing case they showed, its severity, the fix taken into the plan (or the reason for none), and the test or run that covers it in this project. The status column says where that test stands today. Rows DR1 to DR16 come from the review of the first release (NISOT design review, DR1 to DR16). Rows R7.1 and R7.2 come from a second reading of the plan against the specification. Rows RC1 to RC15 come from the review of the two changes that followed R7.1 and R7.2, by a reviewer who got only the requirements, the plan and the change. Rows PC1 to PC6 come from a review of four later changes to the plan (the drain axis of the tables, the sizing's search and tie-break, the gradient bench's placement, and the square of the plain mirror), by a reviewer who got only the requirements, the plan and the changes. Row FD1 comes from a random fault draw on the first landed layout (seed 1225, twelve edits of the built Magic Tcl, each followed by Magic, ``signoff run --only drc,lvs,pex,spec`` and the ring check).
+The plan was broken by reviewers who got only the requirements and the plan. Each row gives the failing case they showed, its severity, the fix taken into the plan (or the reason for none), and the test or run that covers it in this project. The status column says where that test stands today. Rows DR1 to DR16 come from the review of the first release (NISOT design review, DR1 to DR16). Rows R7.1 and R7.2 come from a second reading of the plan against the specification. Rows RC1 to RC15 come from the review of the two changes that followed R7.1 and R7.2, by a reviewer who got only the requirements, the plan and the change. Rows PC1 to PC6 come from a review of four later changes to the plan (the drain axis of the tables, the sizing's search and tie-break, the gradient bench's placement, and the square of the plain mirror), by a reviewer who got only the requirements, the plan and the changes. Rows RP1 to RP5 come from the review of the read path plan after the first layout, by a reviewer who got the requirements, the plan and the step that builds the read path (NISOT design review, section "Review of the read path plan, after the first layout"). Row FD1 comes from a random fault draw on the first landed layout (seed 1225, twelve edits of the built Magic Tcl, each followed by Magic, ``signoff run --only drc,lvs,pex,spec`` and the ring check).
 
 .. list-table::
    :header-rows: 1
@@ -54,7 +54,7 @@ The plan was broken by reviewers who got only the requirements and the plan. Eac
      - medium (stretch row)
      - R_nominal from the kit model at ``tt`` 27 °C, bisection from ±40 %, compensated reference as the row's study.
      - the readpath bench at 30 points in ``signoff run``; the trip study (doc/readpath_study.md).
-     - met on the schematic with the tracking output MT, from -8.45 % to +9.33 % (``make test`` on commit f9f14ee); the trip now moves with the bias current, which the bench holds ideal
+     - met on the schematic with the tracking output MT, from -8.51 % to +9.19 % (``signoff run`` and ``make readcheck`` in ``make test`` on commit e24a83e); the trip now moves with the bias current, which the bench holds ideal
    * - DR8
      - The CI budget left out the kit load of each ngspice process.
      - medium
@@ -253,3 +253,33 @@ The plan was broken by reviewers who got only the requirements and the plan. Eac
      - Rooms are compared row by row from the least, each rounded to 0.001 of its limit, so a tie goes to the candidate with more room in the next row.
      - tests/test_sizing.py (ties in both orders)
      - fixed; the sizing takes cascodes of 50/2 um, whose input headroom has 0.169 of room against 0.140 for 40/2 um
+   * - RP1
+     - A latch on the bare drains kicks them unequally at the clock edge, since ``res_high_po`` puts its capacitance on the reference node and the ideal bit resistor has none; the stand-in's trip read -10.5 % at 3.0 V and -17.9 % at 5.5 V.
+     - high
+     - A preamplifier between the drains and the latch, and RDUM on ``bit`` with the capacitance of half of RREF (doc/otp_read.md).
+     - ``test_trip_agrees_with_branch_currents`` in tests/test_readpath.py: R_trip of the bench within 1 % of R_ref I_ref / I_bit at ``tt`` 27 °C, 3.0 V and 5.5 V; ``test_dummy_matches_the_reference_capacitance``
+     - passes (``make test`` on commit e24a83e); the bench read the trip at ``tt`` 27 °C 3.0 V at -0.010 % of the balance of the branch currents
+   * - RP2
+     - With a largest step of 0.2 ns to 1 ns a read at 0.97 of the trip is decided wrong, and the bisection gives -4.52 % at 0.5 ns against +0.01 % at 0.05 ns.
+     - medium
+     - The largest step is 0.05 ns up to the sampling instant, and the last bracket is read again at half the step; a changed decision or a longer step voids the run.
+     - every run of the readpath bench; ``test_changed_decision_on_the_last_bracket_voids_the_run`` and ``test_step_limit`` in tests/test_readpath.py
+     - passes; no point of ``signoff run`` was voided (``signoff run`` on commit e24a83e)
+   * - RP3
+     - ``dout`` is reset in precharge, so a read of 2 R_nominal gives no edge and its decision time is undefined.
+     - medium
+     - The decision is timed on the latch's two complementary outputs, which must be full swing and opposite at the sampling instant; an output latch holds ``dout`` and ``doutb``.
+     - ``make readcheck`` at every point of ``signoff run``; the fault ``swapped_sense_inputs``
+     - every read right within 1 ns at 30 points (``make readcheck`` on commit e24a83e, longest 0.208 ns); ``swapped_sense_inputs`` caught in ``signoff run``
+   * - RP4
+     - A series reference of ``res_high_po`` and ``res_xhigh_po`` cannot hold ±15 % at both temperature ends of the low passives, and a 0.5 % bisection is as wide as the margin at ``ff`` 27 °C.
+     - medium
+     - The series and tracking routes are the study's analysis, and the attempts are current-ratio designs; the bisection ends at 0.1 %.
+     - the study's table of attempts (doc/readpath_study.md); the stretch row at 30 points in ``signoff run``
+     - analysis and four attempts in doc/readpath_study.md; the row is met at 30 points from -8.51 % to +9.19 % on commit e24a83e
+   * - RP5
+     - The CI budget left out the readpath bench (8 s to 11 s of CPU a point) and its fault.
+     - medium
+     - A fine step only up to the sampling instant; ``swapped_sense_inputs`` reads one point with its own command; the README's table of CI step times gains the new lines.
+     - the README's table of CI step times
+     - see README

@@ -208,6 +208,8 @@ def main(argv=None):
     point.add_argument("--corner", default="tt")
     point.add_argument("--temp", type=float, default=27.0)
     point.add_argument("--vdd", type=float, default=5.5)
+    point.add_argument("--passive", choices=("corner", "typ", "low", "high"), default="corner",
+                       help="passive corner of the resistors and capacitors; corner takes the one the locked corner pairs")
     point.add_argument("--work", default="build/readpath", help="run folders, one a point")
     point.set_defaults(run=_readpath_point)
 

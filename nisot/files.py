@@ -32,3 +32,19 @@ def write_text(target, text):
 def write_arrays(target, arrays):
     """An uncompressed numpy archive, written and renamed in place like write_text."""
     return _replace(target, "wb", lambda stream: numpy.savez(stream, **arrays))
+
+
+def read_text(path, what):
+    """The text of a file the caller needs, or an error that names it as what."""
+    path = Path(path)
+    if not path.is_file():
+        raise NisotError(f"{what} {path} not found")
+    return path.read_text()
+
+
+def environment(name, bench):
+    """A variable that signoff sets for a bench command, or an error that says where it runs."""
+    value = os.environ.get(name)
+    if not value:
+        raise NisotError(f"{name} is not set; the {bench} bench runs under signoff run or signoff sim")
+    return value

@@ -1,5 +1,4 @@
 import math
-import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -267,8 +266,8 @@ def errors_pct(figures, iin_ua):
 def bench(netlist_path, header_path, folder, gds_path, cell, tables_folder, design_path, corner, temp_c, vdd,
           extraction=None):
     """The extra error of every direction at one corner, temperature and supply, on the extracted netlist."""
-    netlist_text = _read(netlist_path, "extracted netlist")
-    header_text = _read(header_path, "corner header")
+    netlist_text = files.read_text(netlist_path, "extracted netlist")
+    header_text = files.read_text(header_path, "corner header")
     mirror_design = design.load(design_path)
     layout_devices = centroids.devices(gds_path)
     points = extracted_points(extraction or find_extraction(folder, cell))
@@ -296,24 +295,16 @@ def _write_detail(folder, point, placed, layout_devices, found, errors):
     files.write_text(Path(folder) / "gradient.md", "\n".join(lines) + "\n")
 
 
-def _read(path, what):
-    path = Path(path)
-    if not path.is_file():
-        raise NisotError(f"{what} {path} not found")
-    return path.read_text()
 
 
-def _environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise NisotError(f"{name} is not set; the gradient bench runs under signoff run or signoff sim")
-    return value
+def _bench_env(name):
+    return files.environment(name, "gradient")
 
 
 def command(arguments):
-    folder = Path(_environment("SIGNOFF_DIR"))
-    errors = bench(_environment("SIGNOFF_NETLIST"), _environment("SIGNOFF_HEADER"), folder, arguments.gds,
-                   arguments.cell, arguments.tables, arguments.design, _environment("SIGNOFF_PROCESS"),
-                   _environment("SIGNOFF_TEMP"), _environment("SIGNOFF_VDD"))
+    folder = Path(_bench_env("SIGNOFF_DIR"))
+    errors = bench(_bench_env("SIGNOFF_NETLIST"), _bench_env("SIGNOFF_HEADER"), folder, arguments.gds,
+                   arguments.cell, arguments.tables, arguments.design, _bench_env("SIGNOFF_PROCESS"),
+                   _bench_env("SIGNOFF_TEMP"), _bench_env("SIGNOFF_VDD"))
     print(f"extra_error_pct = {max(errors.values()):.9g}")
     return 0

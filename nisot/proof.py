@@ -447,22 +447,17 @@ def kinds_of(only):
     return set(only)
 
 
-def _read(path, what):
-    path = Path(path)
-    if not path.is_file():
-        raise NisotError(f"{what} {path} not found")
-    return path.read_text()
 
 
 def run(tables_folder, design_path, netlist_path, work, only=None, substrate_path=SUBSTRATE_CASE, bench_path=BENCH):
     """Every row of the proof; one ngspice process a corner, and one for the mismatch samples."""
     kinds = kinds_of(only)
     mirror_design = design.load(design_path)
-    netlist_text = _read(netlist_path, "netlist")
+    netlist_text = files.read_text(netlist_path, "netlist")
     instances(netlist_text, mirror_design.cell)
-    bench_text = _read(bench_path, "dc bench") if kinds & SWEPT else ""
+    bench_text = files.read_text(bench_path, "dc bench") if kinds & SWEPT else ""
     variant = kinds & {"systematic", "substrate_rout"}
-    substrate_text = _read(substrate_path, "substrate-body case") if variant else None
+    substrate_text = files.read_text(substrate_path, "substrate-body case") if variant else None
     work = Path(work)
 
     corners = list(dict.fromkeys(point.corner for point in POINTS))

@@ -1,7 +1,6 @@
 import csv
 import json
 import math
-import os
 import re
 import resource
 import subprocess
@@ -370,8 +369,8 @@ def judge_read(name, read, vdd, limit_ns):
 
 # RUN
 def run(netlist_path, header_path, folder, read, vdd):
-    netlist_text = _read(netlist_path, "netlist")
-    header_text = _read(header_path, "corner header")
+    netlist_text = files.read_text(netlist_path, "netlist")
+    header_text = files.read_text(header_path, "corner header")
     if f".subckt {read.cell} " not in netlist_text.lower():
         raise NisotError(f"{netlist_path} holds no subcircuit {read.cell}")
     folder = Path(folder)
@@ -452,8 +451,8 @@ def _small_run(lines, folder, name):
 def operating_point(netlist_path, header_path, folder, read, vdd, r_bit, iin_ua=None):
     """Branch currents and the reference's own resistance with the bit resistor at r_bit, clock low."""
     iin_ua = read.mirror.iin_ua if iin_ua is None else iin_ua
-    lines = [f"{read.cell} operating point", _read(header_path, "corner header").rstrip("\n"),
-             _read(netlist_path, "netlist").rstrip("\n"),
+    lines = [f"{read.cell} operating point", files.read_text(header_path, "corner header").rstrip("\n"),
+             files.read_text(netlist_path, "netlist").rstrip("\n"),
              "vdd vdd 0 {vdd}", f"iin vdd iin {iin_ua:.12g}u", f"rbit vdd bit {r_bit:.12g}", "vclk clk 0 0",
              f"xdut iin bit clk dout doutb vdd 0 {read.cell}",
              f".option reltol={RELTOL:g} vntol=1e-9 abstol=1e-14",
@@ -511,7 +510,7 @@ def nominal_ohm(netlist_path, folder, read):
 def drain_capacitances(read, header_path, folder, frequency_hz=1e6):
     """Capacitance that the reference puts on ref and the dummy on bit, from one small-signal run."""
     reference, dummy = read.reference, read.dummy
-    lines = ["res_high_po capacitance on the drains", _read(header_path, "corner header").rstrip("\n"),
+    lines = ["res_high_po capacitance on the drains", files.read_text(header_path, "corner header").rstrip("\n"),
              "vdd vdd 0 {vdd}",
              f"xr ref vdd 0 sky130_fd_pr__res_high_po W={reference.w_um:g} L={reference.l_um:g} mult=1 m=1",
              f"xd bit bit 0 sky130_fd_pr__res_high_po W={dummy.w_um:g} L={dummy.l_um:g} mult=1 m=1",
@@ -636,30 +635,22 @@ def check_run(run_folder, limits_path, read, row=ROW):
     return not failed, "\n".join(lines)
 
 
-def _read(path, what):
-    path = Path(path)
-    if not path.is_file():
-        raise NisotError(f"{what} {path} not found")
-    return path.read_text()
-
-
-def _environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise NisotError(f"{name} is not set; the readpath bench runs under signoff run or signoff sim")
-    return value
 
 
 def load(arguments):
     return design.load_read(arguments.read, design.load(arguments.design))
 
 
+def _bench_env(name):
+    return files.environment(name, "readpath")
+
+
 def command(arguments):
     read = load(arguments)
-    vdd = float(_environment("SIGNOFF_VDD"))
-    point = (_environment("SIGNOFF_CORNER"), float(_environment("SIGNOFF_TEMP")), vdd)
-    found, decisions, _ = bench(_environment("SIGNOFF_NETLIST"), _environment("SIGNOFF_HEADER"),
-                                _environment("SIGNOFF_DIR"), read, vdd, point)
+    vdd = float(_bench_env("SIGNOFF_VDD"))
+    point = (_bench_env("SIGNOFF_CORNER"), float(_bench_env("SIGNOFF_TEMP")), vdd)
+    found, decisions, _ = bench(_bench_env("SIGNOFF_NETLIST"), _bench_env("SIGNOFF_HEADER"),
+                                _bench_env("SIGNOFF_DIR"), read, vdd, point)
     print(figures(found, decisions))
     return 0
 
@@ -668,9 +659,16 @@ def point_command(arguments):
     """The bench at one point outside sign-off, held to its read decisions."""
     read = load(arguments)
     point = (arguments.corner, arguments.temp, arguments.vdd)
-    folder = Path(arguments.work) / f"{point[0]}_{point[1]:g}_{point[2]:g}"
+    where = spice.corner(arguments.corner, vdd=arguments.vdd, temp=arguments.temp)
+    passive = getattr(arguments, "passive", "corner")
+    name = f"{point[0]}_{point[1]:g}_{point[2]:g}"
+    if passive != "corner":
+        # A crossing: the transistors of one corner with the passives of another.
+        where = spice.with_passive(where, passive)
+        name += f"_res_{passive}"
+    folder = Path(arguments.work) / name
     folder.mkdir(parents=True, exist_ok=True)
-    header = files.write_text(folder / "header.spice", spice.header(spice.corner(arguments.corner, vdd=arguments.vdd, temp=arguments.temp)))
+    header = files.write_text(folder / "header.spice", spice.header(where))
     found, decisions, record = bench(arguments.netlist, header, folder, read, arguments.vdd, point)
     print(figures(found, decisions))
     found = problems(record, read.decision_ns)

@@ -41,6 +41,13 @@ def corner(name, vdd=None, temp=None):
                   base.temp if temp is None else float(temp), base.res, base.cap)
 
 
+def with_passive(base, passive):
+    """The corner with its resistors and capacitors at another passive corner, for a crossing."""
+    if passive not in PASSIVES:
+        raise NisotError(f"unknown passive corner '{passive}' (known: {', '.join(PASSIVES)})")
+    return Corner(base.name, base.process, base.vdd, base.temp, passive, passive)
+
+
 def kit_library():
     root = os.environ.get("PDK_ROOT")
     if not root:

@@ -29,3 +29,23 @@ def test_unwritable_place_fails(tmp_path):
     blocker.write_text("")
     with pytest.raises(NisotError, match="cannot write"):
         files.write_text(blocker / "view.txt", "text\n")
+
+
+def test_read_text_names_a_missing_file(tmp_path):
+    with pytest.raises(NisotError, match=r"corner header .*header.spice not found"):
+        files.read_text(tmp_path / "header.spice", "corner header")
+
+
+def test_read_text_returns_the_text(tmp_path):
+    (tmp_path / "a.spice").write_text("* a\n")
+    assert files.read_text(tmp_path / "a.spice", "netlist") == "* a\n"
+
+
+@pytest.mark.parametrize("value", [None, ""])
+def test_environment_refuses_an_unset_or_empty_variable(monkeypatch, value):
+    if value is None:
+        monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_DIR", value)
+    with pytest.raises(NisotError, match="SIGNOFF_DIR is not set; the readpath bench runs under signoff run"):
+        files.environment("SIGNOFF_DIR", "readpath")

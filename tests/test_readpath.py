@@ -325,3 +325,24 @@ def test_balance_refuses_a_bias_current_that_is_not_positive(tmp_path):
                           capture_output=True, text=True, cwd=ROOT)
     assert done.returncode == 1 and "is not positive" in done.stderr
     assert not any(tmp_path.iterdir())
+
+
+# CROSSINGS
+@pytest.mark.parametrize("process, passive", [("ss", "low"), ("ff", "high"), ("tt", "high")])
+def test_crossing_takes_the_transistors_of_one_corner_and_the_passives_given(process, passive):
+    where = spice.with_passive(spice.corner(process, vdd=3.0, temp=-40), passive)
+    text = spice.header(where)
+    assert f"parameters_res_{passive}.spice" in text and f"parameters_cap_{passive}.spice" in text
+    assert "parameters_res_nom" not in text and (where.process, where.temp, where.vdd) == (process, -40.0, 3.0)
+
+
+def test_crossing_refuses_an_unknown_passive_corner():
+    with pytest.raises(NisotError, match="unknown passive corner 'nokit'"):
+        spice.with_passive(spice.corner("ss"), "nokit")
+
+
+def test_point_refuses_an_unknown_passive_corner(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "nisot", "readpath-point", "--passive", "nokit", "--work", str(tmp_path)],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 2 and "invalid choice: 'nokit'" in done.stderr
+    assert not any(tmp_path.iterdir())

@@ -8,7 +8,7 @@
 | temperature | -40 °C to 125 °C |
 | bias current into `iin` | 20 uA |
 | static supply current | about 92 uA: 20 uA into `iin`, 20 uA in the bit output, about 42 uA in the reference branch, about 10 uA in the preamplifier |
-| R_nominal | 34852.99 ohm |
+| R_nominal | 34590.86 ohm |
 | decision time, from the 50 % point of the rising `clk` to either latch output through half the supply | at most 1 ns |
 | `dout` and `doutb` valid, full swing and opposite | 1 ns after the rising `clk` |
 
@@ -24,9 +24,9 @@ The preamplifier (MAB and MAR, with its tail MAT on the mirror's `bias`) compare
 
 ### The tracking output
 
-MT has its gate on `iin` and its source on `track`, which RT ties to `vss`. It runs at about four times the current density of M3, so `track` sits near 1.08 V at `tt` 27 °C and falls a little with temperature, and MT sinks about V(track) / R_T (21.9 uA at `tt` 27 °C, about half of I_ref). RT is a `res_high_po` of the width of RREF, so R_ref / R_T does not move, and the trip becomes R_ref ratio + (R_ref / R_T) V(track) / I_bit. Only the first term follows the reference's passive corner and temperature, so the trip holds about half of the reference's spread. doc/readpath_study.md gives the reasoning, the attempts that led to it and the figures of MT.
+MT has its gate on `iin` and its source on `track`, which RT ties to `vss`. It runs at about five times the current density of M3 (2.16 against 0.40 uA/um), so `track` sits near 1.06 V at `tt` 27 °C and falls a little with temperature, and MT sinks about V(track) / R_T (21.6 uA at `tt` 27 °C, 52 % of I_ref). RT is a `res_high_po` of the width of RREF, so R_ref / R_T does not move, and the trip becomes R_ref ratio + (R_ref / R_T) V(track) / I_bit. Only the first term follows the reference's passive corner and temperature, so the trip holds about half of the reference's spread. doc/readpath_study.md gives the reasoning, the attempts that led to it and the figures of MT.
 
-Because I_MT does not scale with the bias, the trip now depends on the bias current into `iin`: at `tt` 27 °C it reads +4.3 % at 18 uA and -3.5 % at 22 uA. The bias must come from a source that does not follow `res_high_po`, since a bias that scales with that resistor takes the trip back to the plain reference's spread (doc/readpath_study.md, section "Bias current").
+Because I_MT does not scale with the bias, the trip now depends on the bias current into `iin`: at `tt` 27 °C it reads +4.2 % at 18 uA and -3.5 % at 22 uA (`python3 -m nisot read-balance --iin 18,20,22` on commit e24a83e). The bias must come from a source that does not follow `res_high_po`, since a bias that scales with that resistor takes the trip back to the plain reference's spread (doc/readpath_study.md, section "Bias current").
 
 ### Precharge and evaluation
 
@@ -89,12 +89,12 @@ Every transistor is a `sky130_fd_pr__nfet_g5v0d10v5` or `sky130_fd_pr__pfet_g5v0
 | device | kind | W/L (um) | why |
 |---|---|---|---|
 | M1 | nfet, 2 fingers | 20/10 | the two halves of an output drawn whole, so that each output carries the bias current |
-| M3, M4B, M4R | nfet, 4 fingers | 40/2 | the mirror's cascodes; M4R is ratio times as wide |
+| M3, M4B, M4R | nfet, 5 fingers | 50/2 | the mirror's cascodes, of the size that designs/cascode_quad.toml gives; M4R is ratio times as wide |
 | M2B, M2Bp, M2R, M2Rp | nfet | 10/10 | the mirror's halves; M2R and M2Rp are ratio times as wide |
-| RREF | res_high_po | 1/50 | 16.62 kohm, 0.70 V at 41.9 uA, so 0.1 % of R_nominal is 0.70 mV between the drains |
+| RREF | res_high_po | 1/50 | 16.62 kohm, 0.69 V at 41.6 uA, so 0.1 % of R_nominal is 0.69 mV between the drains |
 | RDUM | res_high_po | 1/23.98 | the capacitance of half of RREF |
-| MT | nfet | 10/2 | tracking output, gate on `iin`, at about four times the current density of M3 |
-| RT | res_high_po | 1/150 | sets the current of MT, 21.9 uA at `tt` 27 °C |
+| MT | nfet | 10/2 | tracking output, gate on `iin`, at about five times the current density of M3 |
+| RT | res_high_po | 1/150 | sets the current of MT, 21.6 uA at `tt` 27 °C |
 | MAB, MAR | nfet | 10/2 | preamplifier input pair, near weak inversion for its transconductance |
 | MAT | nfet | 10/10 | a copy of a half on `bias`, 10 uA |
 | MAPB, MAPR | pfet | 20/10 | diode loads, whose gates absorb the latch's kick |
@@ -110,7 +110,7 @@ At 3.0 V a read of 2 R_nominal puts `bit` at 1.61 V, well above the 0.71 V compl
 
 ## R_nominal and the current ratio
 
-designs/otp_read.toml declares R_nominal once, as 34852.99 ohm. It is the balance of the two drains at `tt` 27 °C and 3.0 V, R_ref I_ref / I_bit from an operating point of the cell with the bit resistor at R_nominal itself. With the tracking output I_ref / I_bit is no longer the width ratio (2.097 at that point), so R_nominal is taken from the whole cell and not from RREF alone. `python3 -m nisot read-nominal` finds it by repeating the operating point until the value settles within 0.001 ohm, and the test `test_nominal_is_the_balance_at_tt` holds the declared value to the balance within 0.01 ohm. A change of RREF, RT, MT or the ratio must therefore come with a new R_nominal. The bench finds the trip at `tt` 27 °C at -0.010 % of this value at 3.0 V, and at +0.127 % at 5.5 V, where the drain of MT sits 2.5 V higher.
+designs/otp_read.toml declares R_nominal once, as 34590.86 ohm. It is the balance of the two drains at `tt` 27 °C and 3.0 V, R_ref I_ref / I_bit from an operating point of the cell with the bit resistor at R_nominal itself. With the tracking output I_ref / I_bit is no longer the width ratio (2.081 at that point), so R_nominal is taken from the whole cell and not from RREF alone. `python3 -m nisot read-nominal` finds it by repeating the operating point until the value settles within 0.001 ohm, and the test `test_nominal_is_the_balance_at_tt` holds the declared value to the balance within 0.01 ohm. A change of RREF, RT, MT or the ratio must therefore come with a new R_nominal. The bench finds the trip at `tt` 27 °C at -0.010 % of this value at 3.0 V, and at +0.127 % at 5.5 V, where the drain of MT sits 2.5 V higher (signoff run on commit e24a83e).
 
 The ratio of the design file is the width of the reference output over that of the bit output, 1 in this release. The reference output is drawn ratio times as wide as the bit output with the same fingers and L, so the loader refuses a ratio that puts a finger of 10 um outside the kit's bin of 7 um to 15 um (0.7 to 1.5). The tracking output is the optional section [tracking] of the design file, which names the output that MT drains, the gate net, MT's size and RT's model and size.
 
@@ -144,42 +144,42 @@ The read decisions are the project's own check and not `[[goal]]` bounds, becaus
 
 ## Results
 
-The table comes from `signoff run signoff/nisot.toml` (signoff 1.6c, SIGNOFF PASS) and `make readcheck` in `make test` on commit f9f14ee, on the schematic netlist. Every read was right. The decision times of the two bits agree within 1 ps at every point, because both saturate the preamplifier, so the table gives one. The CPU column is the ngspice process of the point alone.
+The table comes from `signoff run signoff/nisot.toml` (signoff 1.6c, SIGNOFF PASS) and `make readcheck` in `make test` on commit e24a83e, on the schematic netlist. Every read was right. The decision times of the two bits agree within 1 ps at every point, because both saturate the preamplifier, so the table gives one. The CPU column is the ngspice process of the point alone.
 
 | corner | temperature (°C) | VDD (V) | trip_error_pct (%) | decision time (ns) | CPU (s) |
 |---|---|---|---|---|---|
-| tt | -40 | 3.0 | +0.107 | 0.123 | 6.5 |
-| tt | -40 | 5.5 | +0.225 | 0.073 | 8.7 |
-| tt | 27 | 3.0 | -0.010 | 0.145 | 7.8 |
-| tt | 27 | 5.5 | +0.127 | 0.086 | 8.6 |
-| tt | 125 | 3.0 | +1.025 | 0.181 | 8.0 |
-| tt | 125 | 5.5 | +1.182 | 0.112 | 8.4 |
-| ff | -40 | 3.0 | -8.037 | 0.110 | 10.0 |
-| ff | -40 | 5.5 | -7.900 | 0.067 | 5.5 |
-| ff | 27 | 3.0 | -8.447 | 0.129 | 5.3 |
-| ff | 27 | 5.5 | -8.311 | 0.080 | 7.5 |
-| ff | 125 | 3.0 | -7.959 | 0.161 | 7.8 |
-| ff | 125 | 5.5 | -7.803 | 0.104 | 8.1 |
-| ss | -40 | 3.0 | +7.510 | 0.136 | 8.0 |
-| ss | -40 | 5.5 | +7.627 | 0.078 | 8.7 |
-| ss | 27 | 3.0 | +7.666 | 0.161 | 5.8 |
-| ss | 27 | 5.5 | +7.783 | 0.093 | 8.0 |
-| ss | 125 | 3.0 | +9.189 | 0.203 | 6.7 |
-| ss | 125 | 5.5 | +9.326 | 0.120 | 6.6 |
-| sf | -40 | 3.0 | -1.865 | 0.107 | 9.6 |
-| sf | -40 | 5.5 | -1.748 | 0.066 | 6.9 |
-| sf | 27 | 3.0 | -1.924 | 0.126 | 7.7 |
-| sf | 27 | 5.5 | -1.787 | 0.078 | 6.0 |
-| sf | 125 | 3.0 | -0.811 | 0.158 | 5.2 |
-| sf | 125 | 5.5 | -0.674 | 0.101 | 8.0 |
-| fs | -40 | 3.0 | +2.119 | 0.140 | 9.3 |
-| fs | -40 | 5.5 | +2.236 | 0.080 | 5.7 |
-| fs | 27 | 3.0 | +1.924 | 0.166 | 6.3 |
-| fs | 27 | 5.5 | +2.061 | 0.095 | 6.8 |
-| fs | 125 | 3.0 | +2.900 | 0.208 | 5.5 |
-| fs | 125 | 5.5 | +3.037 | 0.124 | 6.7 |
+| tt | -40 | 3.0 | +0.244 | 0.123 | 7.1 |
+| tt | -40 | 5.5 | +0.361 | 0.073 | 6.5 |
+| tt | 27 | 3.0 | -0.010 | 0.145 | 5.8 |
+| tt | 27 | 5.5 | +0.127 | 0.086 | 5.0 |
+| tt | 125 | 3.0 | +0.889 | 0.181 | 4.7 |
+| tt | 125 | 5.5 | +1.006 | 0.112 | 6.8 |
+| ff | -40 | 3.0 | -7.939 | 0.110 | 5.8 |
+| ff | -40 | 5.5 | -7.822 | 0.067 | 6.4 |
+| ff | 27 | 3.0 | -8.506 | 0.129 | 5.6 |
+| ff | 27 | 5.5 | -8.350 | 0.080 | 5.1 |
+| ff | 125 | 3.0 | -8.193 | 0.161 | 7.0 |
+| ff | 125 | 5.5 | -8.018 | 0.104 | 5.8 |
+| ss | -40 | 3.0 | +7.705 | 0.136 | 5.7 |
+| ss | -40 | 5.5 | +7.822 | 0.078 | 8.4 |
+| ss | 27 | 3.0 | +7.725 | 0.162 | 8.5 |
+| ss | 27 | 5.5 | +7.842 | 0.093 | 9.1 |
+| ss | 125 | 3.0 | +9.053 | 0.203 | 4.6 |
+| ss | 125 | 5.5 | +9.189 | 0.120 | 5.3 |
+| sf | -40 | 3.0 | -1.748 | 0.107 | 5.9 |
+| sf | -40 | 5.5 | -1.631 | 0.066 | 6.8 |
+| sf | 27 | 3.0 | -1.924 | 0.126 | 7.1 |
+| sf | 27 | 5.5 | -1.787 | 0.078 | 6.9 |
+| sf | 125 | 3.0 | -1.006 | 0.158 | 5.8 |
+| sf | 125 | 5.5 | -0.850 | 0.101 | 6.6 |
+| fs | -40 | 3.0 | +2.256 | 0.140 | 8.8 |
+| fs | -40 | 5.5 | +2.373 | 0.080 | 7.9 |
+| fs | 27 | 3.0 | +1.924 | 0.166 | 5.7 |
+| fs | 27 | 5.5 | +2.061 | 0.095 | 5.4 |
+| fs | 125 | 3.0 | +2.725 | 0.208 | 5.0 |
+| fs | 125 | 5.5 | +2.881 | 0.124 | 6.0 |
 
-The trip lies between -8.447 % (`ff` 27 °C 3.0 V) and +9.326 % (`ss` 125 °C 5.5 V), and meets the stretch row's ±15 % at every point. What is left is the reference's passive spread at about half weight (-8.4 % at `ff` and +7.7 % at `ss`, 27 °C), and the tracking output takes out most of the temperature part. The supply moves the trip by +0.12 % to +0.16 % from 3.0 V to 5.5 V. The plain reference of commit 4fb3a7f read -16.24 % to +19.46 % and missed at four points (doc/readpath_study.md).
+The trip lies between -8.506 % (`ff` 27 °C 3.0 V) and +9.189 % (`ss` 125 °C 5.5 V), and meets the stretch row's ±15 % at every point. What is left is the reference's passive spread at about half weight (-8.5 % at `ff` and +7.7 % at `ss`, 27 °C), and the tracking output takes out most of the temperature part (`tt` reads +0.244 % at -40 °C and +0.889 % at 125 °C, 3.0 V). The supply moves the trip by +0.12 % to +0.18 % from 3.0 V to 5.5 V. doc/crossings.md gives the trip with the passives of the other extreme, within ±8.9 %. The plain reference of commit 4fb3a7f read -16.24 % to +19.46 % and missed at four points (doc/readpath_study.md).
 
 ## Not yet covered
 

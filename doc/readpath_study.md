@@ -1,6 +1,6 @@
 # Trip study of otp_read
 
-The trip of `otp_read` is R_trip = R_ref I_ref / I_bit, so with a plain `res_high_po` reference it follows that resistor over its passive corners and temperature. The plain cell of commit 4fb3a7f read -16.24 % at `ff` -40 °C and +19.46 % at `ss` 125 °C (doc/otp_read.md of that commit, section "Results"), and four points missed the stretch row `trip_resistance` (±15 % at every corner, temperature and supply). We now add a tracking output to the reference branch, and the row is met at all 30 points, from -8.45 % (`ff` 27 °C 3.0 V) to +9.33 % (`ss` 125 °C 5.5 V). The price is that the trip now depends on the bias current, which the bench holds ideal (section "Bias current").
+The trip of `otp_read` is R_trip = R_ref I_ref / I_bit, so with a plain `res_high_po` reference it follows that resistor over its passive corners and temperature. The plain cell of commit 4fb3a7f read -16.24 % at `ff` -40 °C and +19.46 % at `ss` 125 °C (doc/otp_read.md of that commit, section "Results"), and four points missed the stretch row `trip_resistance` (±15 % at every corner, temperature and supply). We now add a tracking output to the reference branch, and the row is met at all 30 points, from -8.51 % (`ff` 27 °C 3.0 V) to +9.19 % (`ss` 125 °C 5.5 V) in the signoff run on commit e24a83e. The price is that the trip now depends on the bias current, which the bench holds ideal (section "Bias current").
 
 ## The kept design
 
@@ -10,19 +10,23 @@ MT sits at V(track) = V(iin) - V_GS(MT) and sinks V(track) / R_T into the refere
 
 R_trip = R_ref I_m / I_bit + (R_ref / R_T) V(track) / I_bit.
 
-In the second term the resistors appear only as R_ref / R_T, the ratio of two `res_high_po` of one width, which does not move at the corners or with temperature. About half of I_ref flows in MT (52.3 % at `tt` 27 °C), so the reference's spread reaches the trip with about half of its weight. As RT rises, with temperature or at the high passive corner, I_ref/I_bit falls, which is the falling ratio that the study looked for.
+In the second term the resistors appear only as R_ref / R_T, the ratio of two `res_high_po` of one width, which does not move at the corners or with temperature. About half of I_ref flows in MT (51.9 % at `tt` 27 °C), so the reference's spread reaches the trip with about half of its weight. As RT rises, with temperature or at the high passive corner, I_ref/I_bit falls, which is the falling ratio that the study looked for.
 
-MT runs at about four times the current density of M3, so V_GS(MT) falls with temperature less than V_GS(M3) does, and V(track) falls from 1.107 V at -40 °C to 1.040 V at 125 °C (`tt`). This takes out most of the temperature part that the half weight leaves, and `tt` now reads +0.11 % at -40 °C and +1.03 % at 125 °C.
+MT runs at about five times the current density of M3, so V_GS(MT) falls with temperature less than V_GS(M3) does, and V(track) falls from 1.094 V at -40 °C to 1.021 V at 125 °C (`tt`, 3.0 V). This takes out most of the temperature part that the half weight leaves, and `tt` now reads +0.11 % at -40 °C and +1.03 % at 125 °C.
 
 | figure at `tt` 27 °C 3.0 V | value |
 |---|---|
-| R_nominal | 34852.99 ohm |
-| current in MT | 21.94 uA, 52.3 % of I_ref |
-| V(track) | 1.077 V |
-| V_DS of MT against its V_DSAT | 1.225 V against 0.224 V |
+| R_nominal | 34590.86 ohm |
+| current in MT | 21.62 uA, 51.9 % of I_ref |
+| V(track) | 1.062 V |
+| V_DS of MT against its V_DSAT | 1.246 V against 0.222 V |
 | extra supply current | about 22 uA |
 
-The least V_DS margin of MT is at `ss` 125 °C 3.0 V, 1.163 V against 0.266 V, so MT stays saturated at every point. These figures come from `python3 -m nisot read-balance` on commit 0430e50, which finds the balance of the two drains with an operating point at the given corner, temperature, supply and bias.
+The least V_DS margin of MT is at `ss` 125 °C 3.0 V, 1.190 V against 0.263 V, so MT stays saturated at every point. These figures come from `python3 -m nisot read-balance` on commit e24a83e, which finds the balance of the two drains with an operating point at the given corner, temperature, supply and bias.
+
+## The resize of the cascodes
+
+The attempts below were run with the mirror's cascodes at 40/2 um, four fingers. The sizing of the mirror later took cascodes of 50/2 um, five fingers (doc/sizing.md), and M3, M4B and M4R of `otp_read` follow designs/cascode_quad.toml. MT kept its 10/2 um and so now runs at about five times M3's current density instead of four, and R_nominal was taken again with `python3 -m nisot read-nominal`: 34590.86 ohm in place of 34852.99 ohm. The figures of this section and the previous one come from that design (commit e24a83e). The signoff run on that commit read the trip from -8.506 % (`ff` 27 °C 3.0 V) to +9.189 % (`ss` 125 °C 5.5 V) with every read right, against -8.447 % to +9.326 % for attempt 4 with the smaller cascodes. `tt` moved from +0.107 % to +0.244 % at -40 °C and from +1.025 % to +0.889 % at 125 °C (3.0 V). MT was sized against the cascodes of 40/2 um, so the change of the ratio of current densities moves the temperature part; it was not sized again, since every point holds.
 
 ## The reference alone
 
@@ -100,23 +104,23 @@ The row was met at every point, from -9.17 % to +10.89 %. What is left is half o
 
 ### Attempt 4: MT at four times the current density
 
-MT is narrowed to 10/2 um (one finger) and RT shortened to 1/150 um. V_GS(MT) is now larger and falls less with temperature than V_GS(M3), so V(track) falls with temperature and takes out most of the temperature part. The row was met from -8.45 % to +9.33 %, with `tt` within +1.18 %. This is the kept design. The rest is the corner spread at half weight, -8.4 % at `ff` and +7.7 % at `ss` at 27 °C, which no temperature term can remove.
+MT is narrowed to 10/2 um (one finger) and RT shortened to 1/150 um. V_GS(MT) is now larger and falls less with temperature than V_GS(M3), so V(track) falls with temperature and takes out most of the temperature part. The row was met from -8.45 % to +9.33 %, with `tt` within +1.18 %. This is the kept design, and section "The resize of the cascodes" gives its figures with the cascodes of 50/2 um. The rest is the corner spread at half weight, -8.4 % at `ff` and +7.7 % at `ss` at 27 °C, which no temperature term can remove.
 
 ## Bias current
 
-The plain reference's trip does not depend on the bias current, because the mirror scales I_bit and I_ref together. The tracking output's current is set by V(track) and RT, and not by the bias, so the trip now moves with the bias current into `iin`. `python3 -m nisot read-balance --iin 18,20,22` on commit 0430e50 gives, at 3.0 V:
+The plain reference's trip does not depend on the bias current, because the mirror scales I_bit and I_ref together. The tracking output's current is set by V(track) and RT, and not by the bias, so the trip now moves with the bias current into `iin`. `python3 -m nisot read-balance --iin 18,20,22` on commit e24a83e gives, at 3.0 V:
 
 | point | 18 uA | 20 uA | 22 uA |
 |---|---|---|---|
-| tt 27 °C | +4.256 % | 0.000 % | -3.547 % |
-| ff -40 °C | -3.530 % | -8.032 % | -11.770 % |
-| ff 27 °C | -4.377 % | -8.445 % | -11.838 % |
-| ss 125 °C | +13.032 % | +9.184 % | +5.955 % |
+| tt 27 °C | +4.234 % | 0.000 % | -3.529 % |
+| ff -40 °C | -3.455 % | -7.948 % | -11.679 % |
+| ff 27 °C | -4.449 % | -8.496 % | -11.870 % |
+| ss 125 °C | +12.862 % | +9.054 % | +5.858 % |
 
-The row therefore holds for a bias within ±10 % of 20 uA at the worst points, when the bias does not follow `res_high_po`. A bias made from a `res_high_po` (for example a band-gap voltage across such a resistor) undoes the tracking output. With the bias scaled by the reference's own change, 16.742 uA at `ss` 125 °C and 23.878 uA at `ff` -40 °C, the same command gives +15.861 % and -14.748 %, and the row is missed at `ss` 125 °C again. The bias must come from a source that does not follow this resistor, and its tolerance must be taken from the margin above. signoff/pending keeps this under own:otp_read, since the bench feeds an ideal 20 uA.
+The row therefore holds for a bias within ±10 % of 20 uA at the worst points, when the bias does not follow `res_high_po`. A bias made from a `res_high_po` (for example a band-gap voltage across such a resistor) undoes the tracking output. With the bias scaled by the reference's own change, 16.742 uA at `ss` 125 °C and 23.878 uA at `ff` -40 °C, the same command gives +15.661 % and -14.651 %, and the row is missed at `ss` 125 °C again. The bias must come from a source that does not follow this resistor, and its tolerance must be taken from the margin above. signoff/pending keeps this under own:otp_read, since the bench feeds an ideal 20 uA.
 
 ## What the bench does not cover
 
 - MT against M3 and RT against RREF are new matched pairs. Their mismatch is not simulated, like that of the mirror. RT and RREF should be drawn at the same width and interleaved.
-- MT adds its drain capacitance to `ref`, and RDUM balances only RREF. The bench reads the trip at `tt` 27 °C 3.0 V at -0.010 % of the balance that defines R_nominal, against +0.010 % for the plain reference, so the difference stays within the bench's resolution.
+- MT adds its drain capacitance to `ref`, and RDUM balances only RREF. The bench read the trip at `tt` 27 °C 3.0 V at -0.010 % of the balance that defines R_nominal on commit f9f14ee, against +0.010 % for the plain reference, so the difference stays within the bench's resolution.
 - The cell draws about 22 uA more, about 92 uA in all.
