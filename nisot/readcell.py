@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from .design import ReadPath
 from .errors import NisotError
-from .views import XSCHEM_VERSION, _cards, _fet_lines, _number
+from .views import XSCHEM_VERSION, _cards, _fet_lines, _number, box_symbol
 
 RESISTOR_MODEL = "res_high_po"
 PORTS = (("iin", "ipin"), ("bit", "iopin"), ("clk", "ipin"), ("dout", "opin"), ("doutb", "opin"),
@@ -162,32 +162,7 @@ def symbol_text(read):
         ("vdd", "inout", 0, -80, 0, -60, "4 -58 0 0"),
         ("vss", "inout", 0, 80, 0, 60, "4 46 0 0"),
     )
-    lines = [
-        XSCHEM_VERSION,
-        f"* {_note(read)}",
-        "}",
-        "G {}",
-        "K {type=subcircuit",
-        'format="@name @pinlist @symname"',
-        'template="name=x1"',
-        "}",
-        "V {}",
-        "S {}",
-        "E {}",
-        "L 4 -80 -60 80 -60 {}",
-        "L 4 -80 60 80 60 {}",
-        "L 4 -80 -60 -80 60 {}",
-        "L 4 80 -60 80 60 {}",
-    ]
-    for name, direction, x, y, inner_x, inner_y, text_place in pins:
-        lines.append(f"B 5 {x - 2.5:g} {y - 2.5:g} {x + 2.5:g} {y + 2.5:g} {{name={name} dir={direction}}}")
-        lines.append(f"L 4 {x} {y} {inner_x} {inner_y} {{}}")
-        lines.append(f"T {{{name}}} {text_place} 0.2 0.2 {{}}")
-    lines += [
-        "T {@symname} -45 -6 0 0 0.25 0.25 {}",
-        "T {@name} 85 -72 0 0 0.2 0.2 {}",
-    ]
-    return "\n".join(lines) + "\n"
+    return box_symbol(_note(read), 80, 60, pins, "-45 -6", "85 -72")
 
 
 # NETLIST

@@ -132,16 +132,11 @@ def schematic_text(mirror, variant="quad"):
 
 
 # SYMBOL
-def symbol_text(mirror):
-    pins = (
-        ("iin", "in", -80, -20, -60, -20, "-55 -24 0 0"),
-        ("iout", "inout", 80, -20, 60, -20, "55 -24 0 1"),
-        ("vdd", "inout", 0, -60, 0, -40, "4 -38 0 0"),
-        ("vss", "inout", 0, 60, 0, 40, "4 26 0 0"),
-    )
+def box_symbol(note, half_width, half_height, pins, symname_at, name_at):
+    """An xschem subcircuit symbol: a box of the given half sizes, its pins, and the two labels."""
     lines = [
         XSCHEM_VERSION,
-        f"* {_note(mirror)}",
+        f"* {note}",
         "}",
         "G {}",
         "K {type=subcircuit",
@@ -151,20 +146,30 @@ def symbol_text(mirror):
         "V {}",
         "S {}",
         "E {}",
-        "L 4 -60 -40 60 -40 {}",
-        "L 4 -60 40 60 40 {}",
-        "L 4 -60 -40 -60 40 {}",
-        "L 4 60 -40 60 40 {}",
+        f"L 4 {-half_width} {-half_height} {half_width} {-half_height} {{}}",
+        f"L 4 {-half_width} {half_height} {half_width} {half_height} {{}}",
+        f"L 4 {-half_width} {-half_height} {-half_width} {half_height} {{}}",
+        f"L 4 {half_width} {-half_height} {half_width} {half_height} {{}}",
     ]
     for name, direction, x, y, inner_x, inner_y, text_place in pins:
         lines.append(f"B 5 {x - 2.5:g} {y - 2.5:g} {x + 2.5:g} {y + 2.5:g} {{name={name} dir={direction}}}")
         lines.append(f"L 4 {x} {y} {inner_x} {inner_y} {{}}")
         lines.append(f"T {{{name}}} {text_place} 0.2 0.2 {{}}")
     lines += [
-        "T {@symname} -45 6 0 0 0.25 0.25 {}",
-        "T {@name} 65 -52 0 0 0.2 0.2 {}",
+        f"T {{@symname}} {symname_at} 0 0 0.25 0.25 {{}}",
+        f"T {{@name}} {name_at} 0 0 0.2 0.2 {{}}",
     ]
     return "\n".join(lines) + "\n"
+
+
+def symbol_text(mirror):
+    pins = (
+        ("iin", "in", -80, -20, -60, -20, "-55 -24 0 0"),
+        ("iout", "inout", 80, -20, 60, -20, "55 -24 0 1"),
+        ("vdd", "inout", 0, -60, 0, -40, "4 -38 0 0"),
+        ("vss", "inout", 0, 60, 0, 40, "4 26 0 0"),
+    )
+    return box_symbol(_note(mirror), 60, 40, pins, "-45 6", "65 -52")
 
 
 # NETLIST
