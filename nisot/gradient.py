@@ -295,8 +295,6 @@ def _write_detail(folder, point, placed, layout_devices, found, errors):
     files.write_text(Path(folder) / "gradient.md", "\n".join(lines) + "\n")
 
 
-
-
 def _bench_env(name):
     return files.environment(name, "gradient")
 

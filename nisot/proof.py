@@ -447,8 +447,6 @@ def kinds_of(only):
     return set(only)
 
 
-
-
 def run(tables_folder, design_path, netlist_path, work, only=None, substrate_path=SUBSTRATE_CASE, bench_path=BENCH):
     """Every row of the proof; one ngspice process a corner, and one for the mismatch samples."""
     kinds = kinds_of(only)

@@ -635,8 +635,6 @@ def check_run(run_folder, limits_path, read, row=ROW):
     return not failed, "\n".join(lines)
 
 
-
-
 def load(arguments):
     return design.load_read(arguments.read, design.load(arguments.design))
 
