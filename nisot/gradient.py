@@ -236,22 +236,16 @@ def deck(netlist_text, cell, placed, found, iin_ua, vdd, labels=tuple(DIRECTIONS
     return "\n".join(lines) + "\n"
 
 
-def _figure(figures, name):
-    if name not in figures or not math.isfinite(figures[name]):
-        raise NisotError(f"the gradient deck printed no {name}")
-    return figures[name]
-
-
 def changes_pct(figures, iin_ua, labels=tuple(DIRECTIONS)):
     """(Iout of each case - Iout uniform) / Iin in %."""
-    uniform = _figure(figures, "iout_uniform")
-    return {label: 100 * (_figure(figures, f"iout_{_tag(label)}") - uniform) / (iin_ua * 1e-6) for label in labels}
+    uniform = spice.figure(figures, "iout_uniform", "gradient deck")
+    return {label: 100 * (spice.figure(figures, f"iout_{_tag(label)}", "gradient deck") - uniform) / (iin_ua * 1e-6) for label in labels}
 
 
 def routs_mohm(figures, labels):
     found = {}
     for label in ("uniform",) + tuple(labels):
-        low, high = (_figure(figures, f"iout_{_tag(label)}{suffix}") for suffix in ("_low", "_high"))
+        low, high = (spice.figure(figures, f"iout_{_tag(label)}{suffix}", "gradient deck") for suffix in ("_low", "_high"))
         if high == low:
             raise NisotError(f"Iout of case {label} does not change over 100 mV")
         found[label] = 2 * ROUT_HALF_V / (high - low) / 1e6

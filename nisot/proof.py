@@ -248,9 +248,7 @@ def mismatch_deck(netlist_text, mirror_design, vout, samples=mismatch.PAIRS):
 
 # READING BACK
 def figure(figures, name):
-    if name not in figures or not math.isfinite(figures[name]):
-        raise NisotError(f"the proof deck printed no {name}")
-    return figures[name]
+    return spice.figure(figures, name, "proof deck")
 
 
 def check_temps(log, temp_c, where, steps=(0.0,)):

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from .design import ReadPath
 from .errors import NisotError
-from .views import XSCHEM_VERSION, _cards, _fet_lines, _number, box_symbol
+from .views import _cards, _fet_lines, _number, box_symbol, schematic
 
 RESISTOR_MODEL = "res_high_po"
 PORTS = (("iin", "ipin"), ("bit", "iopin"), ("clk", "ipin"), ("dout", "opin"), ("doutb", "opin"),
@@ -124,22 +124,14 @@ def _stubs(part):
             (x + 20, y + 50, x + 20, y + 30, source, True), (x + 40, y, x + 20, y, body, True))
 
 
+def _part_lines(part):
+    if _is_resistor(part):
+        return _resistor_lines(part)
+    return _fet_lines(part.name, part.size, part.model, part.x, part.y)
+
+
 def schematic_text(read):
-    wires, lines = [], []
-    label = 0
-    for part in parts(read):
-        if _is_resistor(part):
-            lines += _resistor_lines(part)
-        else:
-            lines += _fet_lines(part.name, part.size, part.model, part.x, part.y)
-        for x1, y1, x2, y2, net, right in _stubs(part):
-            label += 1
-            wires.append(f"N {x1} {y1} {x2} {y2} {{lab={net}}}")
-            lines.append(f"C {{lab_pin.sym}} {x1} {y1} 0 {int(right)} {{name=l{label} sig_type=std_logic lab={net}}}")
-
-    for number, (port, symbol) in enumerate(PORTS, start=1):
-        lines.append(f"C {{{symbol}.sym}} -240 {-480 + 40 * number} 0 0 {{name=p{number} lab={port}}}")
-
+    drawn = [(_part_lines(part), _stubs(part)) for part in parts(read)]
     texts = [
         "T {M3, M4B and M4R each sit in an isolated p-well over deep n-well, body on source.",
         "M2B and M2Bp lie on one diagonal of the quad, M2R and M2Rp on the other.",
@@ -147,8 +139,7 @@ def schematic_text(read):
     ]
     if read.tracking is not None:
         texts.append("T {MT sits in an isolated p-well over deep n-well, body on source.} -240 320 0 0 0.3 0.3 {}")
-    head = [XSCHEM_VERSION, f"* {_note(read)}", "}", "G {}", "K {}", "V {}", "S {}", "E {}"]
-    return "\n".join(head + texts + wires + lines) + "\n"
+    return schematic(_note(read), texts, drawn, PORTS, -480)
 
 
 # SYMBOL

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -136,3 +137,11 @@ def figures(text):
         if match:
             found[match[1]] = float(match[2])
     return found
+
+
+def figure(found, name, deck):
+    """One figure of those a deck printed; a missing or non-finite one fails, naming the deck."""
+    value = found.get(name)
+    if value is None or not math.isfinite(value):
+        raise NisotError(f"the {deck} printed no {name}")
+    return value

@@ -108,27 +108,33 @@ def _stubs(instance):
     )
 
 
-def schematic_text(mirror, variant="quad"):
-    if variant not in CELL_INSTANCES:
-        raise NisotError(f"no schematic for the variant {variant!r}")
+def schematic(note, texts, drawn, ports, port_top):
+    """An xschem schematic: each drawn part as (its lines, its stubs), a label on every stub, the ports in a column."""
     wires, parts = [], []
     label = 0
-    for instance in CELL_INSTANCES[variant]:
-        parts += _device_lines(mirror, instance)
-        for x1, y1, x2, y2, net, right in _stubs(instance):
+    for part_lines, stubs in drawn:
+        parts += part_lines
+        for x1, y1, x2, y2, net, right in stubs:
             label += 1
             wires.append(f"N {x1} {y1} {x2} {y2} {{lab={net}}}")
             parts.append(f"C {{lab_pin.sym}} {x1} {y1} 0 {int(right)} {{name=l{label} sig_type=std_logic lab={net}}}")
 
-    for number, (port, symbol) in enumerate(PORTS, start=1):
-        parts.append(f"C {{{symbol}.sym}} -240 {-320 + 40 * number} 0 0 {{name=p{number} lab={port}}}")
+    for number, (port, symbol) in enumerate(ports, start=1):
+        parts.append(f"C {{{symbol}.sym}} -240 {port_top + 40 * number} 0 0 {{name=p{number} lab={port}}}")
 
+    head = [XSCHEM_VERSION, f"* {note}", "}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+    return "\n".join(head + texts + wires + parts) + "\n"
+
+
+def schematic_text(mirror, variant="quad"):
+    if variant not in CELL_INSTANCES:
+        raise NisotError(f"no schematic for the variant {variant!r}")
+    drawn = [(_device_lines(mirror, instance), _stubs(instance)) for instance in CELL_INSTANCES[variant]]
     texts = [
         "T {3 and 4 each sit in an isolated p-well over deep n-well.",
         "Their bodies are tied to their own sources, and the deep n-well goes to vdd.} -240 100 0 0 0.3 0.3 {}",
     ]
-    lines = [XSCHEM_VERSION, f"* {_note(mirror)}", "}", "G {}", "K {}", "V {}", "S {}", "E {}"]
-    return "\n".join(lines + texts + wires + parts) + "\n"
+    return schematic(_note(mirror), texts, drawn, PORTS, -320)
 
 
 # SYMBOL
