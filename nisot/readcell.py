@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from .design import ReadPath
 from .errors import NisotError
-from .views import _cards, _fet_lines, _number, box_symbol, schematic
+from .views import _fet_lines, _number, box_symbol, netlist_devices, schematic
 
 RESISTOR_MODEL = "res_high_po"
 PORTS = (("iin", "ipin"), ("bit", "iopin"), ("clk", "ipin"), ("dout", "opin"), ("doutb", "opin"),
@@ -166,18 +166,8 @@ def _expected(part):
 
 def check_netlist(read, text):
     """Holds xschem's netlist to the schematic that was written, so a lost symbol or pin cannot slip through."""
-    cards = _cards(text)
-    heads = [card for card in cards if card.lower().startswith(".subckt")]
-    expected_head = f".subckt {read.cell} " + " ".join(port for port, _ in PORTS)
-    if heads != [expected_head]:
-        raise NisotError(f"xschem wrote {heads or 'no .subckt line'}, expected '{expected_head}'")
-
-    devices = [card for card in cards if card[0] not in ".*"]
-    found = {card.split()[0]: card for card in devices}
     expected = {"X" + part.name: part for part in parts(read)}
-    if len(devices) != len(expected) or set(found) != set(expected):
-        raise NisotError(f"xschem wrote devices {sorted(found)}, expected {sorted(expected)}")
-
+    found = netlist_devices(text, read.cell, PORTS, expected)
     for name, part in expected.items():
         words = found[name].split()
         count = len(part.nets)

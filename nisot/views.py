@@ -236,20 +236,25 @@ def _cards(text):
     return cards
 
 
-def check_netlist(mirror, text, variant="quad"):
-    """Holds xschem's netlist to the schematic that was written, so a lost symbol or pin cannot slip through."""
+def netlist_devices(text, cell, ports, names):
+    """The device cards of xschem's netlist by name, once its .subckt line and its set of devices match the schematic."""
     cards = _cards(text)
     heads = [card for card in cards if card.lower().startswith(".subckt")]
-    expected_head = f".subckt {mirror.cell_name(variant)} " + " ".join(port for port, _ in PORTS)
+    expected_head = f".subckt {cell} " + " ".join(port for port, _ in ports)
     if heads != [expected_head]:
         raise NisotError(f"xschem wrote {heads or 'no .subckt line'}, expected '{expected_head}'")
 
     devices = [card for card in cards if card[0] not in ".*"]
     found = {card.split()[0]: card for card in devices}
-    expected = {"X" + instance.name: instance for instance in CELL_INSTANCES[variant]}
-    if len(devices) != len(expected) or set(found) != set(expected):
-        raise NisotError(f"xschem wrote devices {sorted(found)}, expected {sorted(expected)}")
+    if len(devices) != len(names) or set(found) != set(names):
+        raise NisotError(f"xschem wrote devices {sorted(found)}, expected {sorted(names)}")
+    return found
 
+
+def check_netlist(mirror, text, variant="quad"):
+    """Holds xschem's netlist to the schematic that was written, so a lost symbol or pin cannot slip through."""
+    expected = {"X" + instance.name: instance for instance in CELL_INSTANCES[variant]}
+    found = netlist_devices(text, mirror.cell_name(variant), PORTS, expected)
     for name, instance in expected.items():
         words = found[name].split()
         device = _device(mirror, instance)
