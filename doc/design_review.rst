@@ -282,4 +282,4 @@ The plan was broken by reviewers who got only the requirements and the plan. Eac
      - medium
      - A fine step only up to the sampling instant; ``swapped_sense_inputs`` reads one point with its own command; the README's table of CI step times gains the new lines.
      - the README's table of CI step times
-     - see README
+     - clean-clone ``.ci/run`` of commit e099961 on 2 cores passed in 12.7 minutes: the bench took 146 s of CPU over 30 points (4.1 s to 6.0 s a point), and ``swapped_sense_inputs``, timed alone, 5 s

@@ -628,7 +628,8 @@ def check_run(run_folder, limits_path, read, row=ROW):
             found = problems(record, read.decision_ns)
         failed |= bool(found)
         reads = "" if record is None else "  ".join(
-            f"{name} {record['reads'][name]['right']} in {record['reads'][name]['decision_ns']:.3g} ns" for name in READS)
+            f"{name} bit {'right' if record['reads'][name]['right'] else 'WRONG'} in {record['reads'][name]['decision_ns']:.3g} ns"
+            for name in READS)
         lines.append(f"{label:24} {'FAIL' if found else 'pass'}  {reads}" + "".join(f"\n    {item}" for item in found))
     verdict = "FAIL" if failed else "PASS"
     lines.append(f"{verdict}: {len(expected)} points, read decisions within {read.decision_ns:g} ns")

@@ -225,6 +225,7 @@ def test_run_check_passes(read, tmp_path):
     run, limits = _run_folder(tmp_path, {point: _record(point) for point in POINTS}, {point: 1.5 for point in POINTS})
     passed, text = readpath.check_run(run, limits, read)
     assert passed and text.splitlines()[-1].startswith("PASS: 4 points")
+    assert "low bit right in" in text and "WRONG" not in text
 
 
 @pytest.mark.parametrize("change, message", [
@@ -255,6 +256,8 @@ def test_run_check_fails(read, tmp_path, change, message):
     run, limits = _run_folder(tmp_path, records, values)
     passed, text = readpath.check_run(run, limits, read)
     assert not passed and message in text and text.splitlines()[-1].startswith("FAIL")
+    if change == "wrong read":
+        assert "high bit WRONG in" in text
 
 
 def test_run_check_refuses_a_garbled_record(read, tmp_path):

@@ -59,17 +59,19 @@ signoff/pending lists every row that is not met yet and every part of the requir
 
 `.ci/run` installs what is missing (make, patch and git from apt, the Python packages from the project's own pyproject.toml), builds every view, layout and device table from source, prints signoff/pending and runs `make test`. It fails when pytest, the ring check, the well check, `signoff run` or the read-decision check fails, and prints the wall time of each step. It passes with an empty HOME.
 
-The times below come from `.ci/run` on a clean clone of commit 0091228, held to 2 cores with `taskset -c 0,1` and run with an empty HOME. The run ended with SIGNOFF PASS: every check that sign-off makes passed, while signoff/pending still holds the project's own open rows. The clone lay beside the locked specification, so its lock check compared the copy with the lock and passed.
+The times below come from `.ci/run` on a clean clone of commit e099961, held to 2 cores with `taskset -c 0,1` and run with an empty HOME; it passed (exit 0). The run ended with SIGNOFF PASS: every check that sign-off makes passed, while signoff/pending still holds the project's own open rows. The clone lay beside the locked specification, so its lock check compared the copy with the lock and passed.
 
 | step | wall time (2 cores) |
 |---|---|
-| install (packages already in pip's cache) | 7 s |
+| install (packages already in pip's cache) | 8 s |
 | views | 0 s |
 | layout | 2 s |
-| tables: `nisot characterise`, ten ngspice processes two at a time | 186 s |
+| tables: `nisot characterise`, ten ngspice processes two at a time | 216 s |
 | pending | 0 s |
-| test: views, layout, pytest (215 s), ring and well checks, `signoff run` (220 s, of which spec 95 s and faults 124 s) | 438 s |
+| test: views, layout, pytest (240 s), ring and well checks, `signoff run` (292 s, of which spec 169 s and faults 121 s), `make readcheck` (0.3 s when timed again on the same clone) | 533 s |
+| within the spec check: the `readpath` bench of `otp_read`, 30 points | 146 s of CPU, about 75 s of wall time |
+| within the faults check: `swapped_sense_inputs` (patch, `make views`, `nisot readpath-point` at one point) | 5 s, timed alone on the same 2 cores |
 
-The whole run took 10.5 minutes. The tables step varies from run to run on this machine: on the same 2 cores it has taken 169 s, 186 s, 225 s, 328 s and 334 s. Its limit is 6 minutes on 2 cores.
+The whole run took 12.7 minutes. Sign-off prints no time for each fault, so `swapped_sense_inputs` was timed alone on a patched copy of the same clone; the bench's CPU time is the sum of the `cpu_s` of its 30 records in that run. The tables step varies from run to run on this machine: on the same 2 cores it has taken 169 s, 186 s, 216 s, 225 s, 328 s and 334 s. Its limit is 6 minutes on 2 cores.
 
 Every package that the requirements name is served, so no stand-in is used. The KLayout Python module comes from pip as the package `klayout`.
