@@ -1,6 +1,5 @@
 import json
 import subprocess
-import tomllib
 from pathlib import Path
 
 from . import design, files
@@ -40,10 +39,7 @@ def read_table(path):
 
 
 def row_names(limits_path):
-    try:
-        limits = tomllib.loads(Path(limits_path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise NisotError(f"cannot read the limits file {limits_path} ({error})") from None
+    limits = files.read_toml(limits_path, "limits file")
     return {spec["about"]: spec["name"] for spec in limits.get("spec", [])}
 
 

@@ -1,8 +1,8 @@
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import files
 from .errors import NisotError
 
 LENGTHS_UM = (1.0, 2.0, 5.0, 10.0, 20.0)
@@ -21,6 +21,10 @@ class Device:
     @property
     def finger_w_um(self):
         return self.w_um / self.fingers
+
+    def widened(self, ratio):
+        """The same device with each finger widened by ratio, at the same L and finger count."""
+        return Device(self.w_um * ratio, self.l_um, self.fingers)
 
 
 @dataclass(frozen=True)
@@ -91,23 +95,21 @@ def _length(length, where):
     return length
 
 
+def _cell(table, where):
+    cell = table.get("cell")
+    if not isinstance(cell, str) or not cell.isidentifier():
+        raise NisotError(f"{where}: 'cell' must be a plain name, got {cell!r}")
+    return cell
+
+
 def load(path):
     path = Path(path)
-    if not path.is_file():
-        raise NisotError(f"design file {path} not found")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise NisotError(f"{path}: not readable as TOML ({error})") from None
-
+    data = files.read_toml(path, "design file")
     for section in ("mirror", "bottom", "cascode"):
-        if not isinstance(data.get(section), dict):
-            raise NisotError(f"{path}: missing section [{section}]")
+        _table(data, section, path)
 
     mirror = data["mirror"]
-    cell = mirror.get("cell")
-    if not isinstance(cell, str) or not cell.isidentifier():
-        raise NisotError(f"{path} [mirror]: 'cell' must be a plain name, got {cell!r}")
+    cell = _cell(mirror, f"{path} [mirror]")
     if cell == PLAIN_CELL:
         raise NisotError(f"{path} [mirror]: '{cell}' is the name of the plain mirror drawn beside the quad")
     iin = _number(mirror, "iin_ua", f"{path} [mirror]")
@@ -173,8 +175,7 @@ class ReadPath:
 
     @property
     def ref_half(self):
-        half = self.mirror.half
-        return Device(half.w_um * self.ratio, half.l_um, half.fingers)
+        return self.mirror.half.widened(self.ratio)
 
     @property
     def bit_cascode(self):
@@ -182,8 +183,7 @@ class ReadPath:
 
     @property
     def ref_cascode(self):
-        cascode = self.mirror.cascode
-        return Device(cascode.w_um * self.ratio, cascode.l_um, cascode.fingers)
+        return self.mirror.cascode.widened(self.ratio)
 
     @property
     def source_name(self):
@@ -245,18 +245,10 @@ def _tracking(data, path):
 def load_read(path, mirror):
     """The read path's design file; its mirror devices are those of the mirror design given."""
     path = Path(path)
-    if not path.is_file():
-        raise NisotError(f"design file {path} not found")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise NisotError(f"{path}: not readable as TOML ({error})") from None
-
+    data = files.read_toml(path, "design file")
     read = _table(data, "read", path)
     where = f"{path} [read]"
-    cell = read.get("cell")
-    if not isinstance(cell, str) or not cell.isidentifier():
-        raise NisotError(f"{where}: 'cell' must be a plain name, got {cell!r}")
+    cell = _cell(read, where)
     if cell in (mirror.cell, PLAIN_CELL):
         raise NisotError(f"{where}: '{cell}' is the name of a mirror cell")
     ratio = _number(read, "ratio", where)

@@ -1,5 +1,6 @@
 import os
 import tempfile
+import tomllib
 from pathlib import Path
 
 import numpy
@@ -39,7 +40,19 @@ def read_text(path, what):
     path = Path(path)
     if not path.is_file():
         raise NisotError(f"{what} {path} not found")
-    return path.read_text()
+    try:
+        return path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise NisotError(f"{what} {path} is not readable ({error})") from None
+
+
+def read_toml(path, what):
+    """The tables of a TOML file the caller needs, or an error that names it as what."""
+    text = read_text(path, what)
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise NisotError(f"{what} {path} is not readable as TOML ({error})") from None
 
 
 def environment(name, bench):

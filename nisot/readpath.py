@@ -4,7 +4,6 @@ import math
 import re
 import resource
 import subprocess
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -563,10 +562,7 @@ def _load_record(path):
 
 
 def _expected_points(limits_path, row):
-    try:
-        data = tomllib.loads(Path(limits_path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise NisotError(f"cannot read {limits_path} ({error})") from None
+    data = files.read_toml(limits_path, "limits file")
     rows = [spec for spec in data.get("spec", []) if spec.get("name") == row]
     if len(rows) != 1:
         raise NisotError(f"{limits_path} holds {len(rows)} rows named {row}")

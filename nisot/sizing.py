@@ -2,7 +2,6 @@ import hashlib
 import itertools
 import math
 import time
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -158,12 +157,7 @@ def _row(path, spec, corners):
 def read_limits(path):
     """The binding rows of the specification with the sizing's margins, and the area limit if there is one."""
     path = Path(path)
-    if not path.is_file():
-        raise NisotError(f"limits file {path} not found")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise NisotError(f"limits file {path} is not readable TOML ({error})") from None
+    data = files.read_toml(path, "limits file")
 
     corners = data.get("corner")
     if not isinstance(corners, list) or not corners or \

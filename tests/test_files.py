@@ -49,3 +49,28 @@ def test_environment_refuses_an_unset_or_empty_variable(monkeypatch, value):
         monkeypatch.setenv("SIGNOFF_DIR", value)
     with pytest.raises(NisotError, match="SIGNOFF_DIR is not set; the readpath bench runs under signoff run"):
         files.environment("SIGNOFF_DIR", "readpath")
+
+
+def test_toml_is_read(tmp_path):
+    path = tmp_path / "design.toml"
+    path.write_text('[read]\ncell = "otp_read"\n')
+    assert files.read_toml(path, "design file") == {"read": {"cell": "otp_read"}}
+
+
+def test_missing_toml_fails(tmp_path):
+    with pytest.raises(NisotError, match=r"limits file .*limits.toml not found"):
+        files.read_toml(tmp_path / "limits.toml", "limits file")
+
+
+def test_garbled_toml_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("[spec\nname = \n")
+    with pytest.raises(NisotError, match=r"limits file .*limits.toml is not readable as TOML"):
+        files.read_toml(path, "limits file")
+
+
+def test_undecodable_file_fails(tmp_path):
+    path = tmp_path / "design.toml"
+    path.write_bytes(b"\xff\xfe\x00cell")
+    with pytest.raises(NisotError, match=r"design file .*design.toml is not readable"):
+        files.read_toml(path, "design file")

@@ -121,7 +121,7 @@ def test_missing_limits(tmp_path):
 def test_garbled_limits(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text('[[spec]\nname = "rout"\n')
-    with pytest.raises(NisotError, match="not readable TOML"):
+    with pytest.raises(NisotError, match="not readable as TOML"):
         sizing.read_limits(path)
 
 
