@@ -1,4 +1,5 @@
 import argparse
+import importlib
 import sys
 from pathlib import Path
 
@@ -62,54 +63,11 @@ def _characterise(arguments):
     characterise.characterise(arguments.out, arguments.devices, arguments.corners, arguments.width, temps, arguments.jobs)
 
 
-def _size(arguments):
-    from . import sizing
-    return sizing.command(arguments)
-
-
-def _proof(arguments):
-    from . import proof
-    return proof.command(arguments)
-
-
-def _gradient_bench(arguments):
-    from . import gradient
-    return gradient.command(arguments)
-
-
-def _readpath_bench(arguments):
-    from . import readpath
-    return readpath.command(arguments)
-
-
-def _readpath_point(arguments):
-    from . import readpath
-    return readpath.point_command(arguments)
-
-
-def _readcheck(arguments):
-    from . import readpath
-    return readpath.check_command(arguments)
-
-
-def _trip_resistors(arguments):
-    from . import tripstudy
-    return tripstudy.command(arguments)
-
-
-def _read_nominal(arguments):
-    from . import readpath
-    return readpath.nominal_command(arguments)
-
-
-def _read_balance(arguments):
-    from . import readpath
-    return readpath.balance_command(arguments)
-
-
-def _study(arguments):
-    from . import study
-    return study.command(arguments)
+def _command(module, function="command"):
+    """A command whose code lives in one module, imported only when the command runs."""
+    def run(arguments):
+        return getattr(importlib.import_module(f".{module}", __package__), function)(arguments)
+    return run
 
 
 def _summary(arguments):
@@ -121,6 +79,11 @@ def _summary(arguments):
 def _datasheet(arguments):
     from . import datasheet
     print(f"wrote {datasheet.write_datasheet(arguments.design, arguments.run_folder, arguments.limits, arguments.output)}")
+
+
+def _design_files(parser):
+    parser.add_argument("--design", default=DEFAULT_DESIGN, help="design file of the mirror")
+    parser.add_argument("--read", default=READ_DESIGN, help="design file of the read path")
 
 
 def main(argv=None):
@@ -179,7 +142,7 @@ def main(argv=None):
     size.add_argument("--limits", default="signoff/nisot.limits.toml", help="the specification table")
     size.add_argument("--out", default=DEFAULT_DESIGN, help="design file to write")
     size.add_argument("--report", default="doc/sizing.md", help="report of every prediction beside its limit")
-    size.set_defaults(run=_size)
+    size.set_defaults(run=_command("sizing"))
 
     check = commands.add_parser("proof", help="every prediction of the model held against ngspice")
     check.add_argument("--tables", default="build/tables", help="folder written by nisot characterise")
@@ -187,23 +150,21 @@ def main(argv=None):
     check.add_argument("--netlist", default="netlist/cascode_quad.spice")
     check.add_argument("--work", default="build/proof", help="run folders, one a corner")
     check.add_argument("--only", nargs="+", help="kinds of prediction to hold, all of them by default")
-    check.set_defaults(run=_proof)
+    check.set_defaults(run=_command("proof"))
 
     bench = commands.add_parser("gradient-bench", help="the gradient bench, run by signoff on an extracted netlist")
     bench.add_argument("--cell", default="cascode_quad")
     bench.add_argument("--gds", default="build/layout/cascode_quad.gds", help="layout that places the devices")
     bench.add_argument("--tables", default="build/tables", help="folder written by nisot characterise")
     bench.add_argument("--design", default=DEFAULT_DESIGN)
-    bench.set_defaults(run=_gradient_bench)
+    bench.set_defaults(run=_command("gradient"))
 
     bench = commands.add_parser("readpath-bench", help="R_trip of the read path and two reads, run by signoff at one point")
-    bench.add_argument("--design", default=DEFAULT_DESIGN, help="design file of the mirror")
-    bench.add_argument("--read", default=READ_DESIGN, help="design file of the read path")
-    bench.set_defaults(run=_readpath_bench)
+    _design_files(bench)
+    bench.set_defaults(run=_command("readpath"))
 
     point = commands.add_parser("readpath-point", help="the readpath bench at one point, held to its read decisions")
-    point.add_argument("--design", default=DEFAULT_DESIGN, help="design file of the mirror")
-    point.add_argument("--read", default=READ_DESIGN, help="design file of the read path")
+    _design_files(point)
     point.add_argument("--netlist", default="build/views/netlist/otp_read.spice")
     point.add_argument("--corner", default="tt")
     point.add_argument("--temp", type=float, default=27.0)
@@ -211,25 +172,22 @@ def main(argv=None):
     point.add_argument("--passive", choices=("corner", "typ", "low", "high"), default="corner",
                        help="passive corner of the resistors and capacitors; corner takes the one the locked corner pairs")
     point.add_argument("--work", default="build/readpath", help="run folders, one a point")
-    point.set_defaults(run=_readpath_point)
+    point.set_defaults(run=_command("readpath", "point_command"))
 
     check = commands.add_parser("readcheck", help="read decisions at every point of the last signoff run")
-    check.add_argument("--design", default=DEFAULT_DESIGN, help="design file of the mirror")
-    check.add_argument("--read", default=READ_DESIGN, help="design file of the read path")
+    _design_files(check)
     check.add_argument("--run", dest="run_folder", default="build/signoff/nisot", help="folder of the signoff run")
     check.add_argument("--limits", default="signoff/nisot.limits.toml")
-    check.set_defaults(run=_readcheck)
+    check.set_defaults(run=_command("readpath", "check_command"))
 
     nominal = commands.add_parser("read-nominal", help="R_nominal of the read path from its balance at tt 27 degC 3.0 V")
-    nominal.add_argument("--design", default=DEFAULT_DESIGN, help="design file of the mirror")
-    nominal.add_argument("--read", default=READ_DESIGN, help="design file of the read path")
+    _design_files(nominal)
     nominal.add_argument("--netlist", default="build/views/netlist/otp_read.spice")
     nominal.add_argument("--work", default="build/read_nominal", help="folder of the operating points")
-    nominal.set_defaults(run=_read_nominal)
+    nominal.set_defaults(run=_command("readpath", "nominal_command"))
 
     balance = commands.add_parser("read-balance", help="the read path's balance at one point for several bias currents")
-    balance.add_argument("--design", default=DEFAULT_DESIGN, help="design file of the mirror")
-    balance.add_argument("--read", default=READ_DESIGN, help="design file of the read path")
+    _design_files(balance)
     balance.add_argument("--netlist", default="build/views/netlist/otp_read.spice")
     balance.add_argument("--corner", default="tt")
     balance.add_argument("--temp", type=float, default=27.0)
@@ -237,12 +195,12 @@ def main(argv=None):
     balance.add_argument("--iin", type=lambda text: [float(value) for value in text.split(",")], default=[20.0],
                          help="bias currents in uA, separated by commas")
     balance.add_argument("--work", default="build/read_balance", help="folder of the operating points")
-    balance.set_defaults(run=_read_balance)
+    balance.set_defaults(run=_command("readpath", "balance_command"))
 
     resistors = commands.add_parser("trip-resistors", help="kit resistors at the corners and the r(T) windows of the trip")
     resistors.add_argument("--work", default="build/trip_resistors", help="run folders, one a corner and temperature")
     resistors.add_argument("--jobs", type=int, default=2, help="ngspice processes at a time")
-    resistors.set_defaults(run=_trip_resistors)
+    resistors.set_defaults(run=_command("tripstudy"))
 
     extract = "build/signoff/nisot.extract.cascode_quad/cells/{}/rc/flat.res.ext"
     gradient = commands.add_parser("gradient", help="the gradient study of the plain and the quad mirror")
@@ -256,7 +214,7 @@ def main(argv=None):
     gradient.add_argument("--plain-gds", default="build/layout/cascode_plain.gds")
     gradient.add_argument("--work", default="build/gradient_study")
     gradient.add_argument("--out", default="doc/gradient_study.md")
-    gradient.set_defaults(run=_study)
+    gradient.set_defaults(run=_command("study"))
 
     arguments = parser.parse_args(argv)
     try:
