@@ -239,13 +239,15 @@ def deck(netlist_text, cell, placed, found, iin_ua, vdd, labels=tuple(DIRECTIONS
 def changes_pct(figures, iin_ua, labels=tuple(DIRECTIONS)):
     """(Iout of each case - Iout uniform) / Iin in %."""
     uniform = spice.figure(figures, "iout_uniform", "gradient deck")
-    return {label: 100 * (spice.figure(figures, f"iout_{_tag(label)}", "gradient deck") - uniform) / (iin_ua * 1e-6) for label in labels}
+    return {label: 100 * (spice.figure(figures, f"iout_{_tag(label)}", "gradient deck") - uniform) / (iin_ua * 1e-6)
+            for label in labels}
 
 
 def routs_mohm(figures, labels):
     found = {}
     for label in ("uniform",) + tuple(labels):
-        low, high = (spice.figure(figures, f"iout_{_tag(label)}{suffix}", "gradient deck") for suffix in ("_low", "_high"))
+        low, high = (spice.figure(figures, f"iout_{_tag(label)}{suffix}", "gradient deck")
+                     for suffix in ("_low", "_high"))
         if high == low:
             raise NisotError(f"Iout of case {label} does not change over 100 mV")
         found[label] = 2 * ROUT_HALF_V / (high - low) / 1e6
