@@ -174,6 +174,15 @@ def main(argv=None):
     point.add_argument("--work", default="build/readpath", help="run folders, one a point")
     point.set_defaults(run=_command("readpath", "point_command"))
 
+    precharge = commands.add_parser("precharge", help="least precharge time and supply current of the read path at four points")
+    _design_files(precharge)
+    precharge.add_argument("--netlist", default="build/views/netlist/otp_read.spice")
+    precharge.add_argument("--deck", default="benches/precharge.sp")
+    precharge.add_argument("--work", default="build/precharge", help="run folders, one a point")
+    precharge.add_argument("-j", "--jobs", type=int, default=2, help="ngspice processes at a time, one thread each")
+    precharge.add_argument("--output", default="doc/data/precharge.json")
+    precharge.set_defaults(run=_command("precharge"))
+
     check = commands.add_parser("readcheck", help="read decisions at every point of the last signoff run")
     _design_files(check)
     check.add_argument("--run", dest="run_folder", default="build/signoff/nisot", help="folder of the signoff run")
