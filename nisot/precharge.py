@@ -1,9 +1,10 @@
 import json
 import math
+import os
 import re
-import resource
 import shutil
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -102,24 +103,33 @@ def prepare(deck_path, netlist_path, folder, read, point, **search):
 
 
 def run(folder):
-    """One ngspice process, one thread, on a prepared folder; returns the log and its CPU time."""
+    """One ngspice process, one thread, on a prepared folder; returns the log and the CPU time of that process."""
     folder = Path(folder)
-    (folder / LOG).unlink(missing_ok=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        done = subprocess.run([spice.ngspice_binary(), "-b", DECK], cwd=folder, capture_output=True, text=True,
-                              timeout=TIMEOUT_S, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired:
-        raise NisotError(f"ngspice did not finish the precharge bench in {folder} within {TIMEOUT_S} s") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = done.stdout + done.stderr
-    files.write_text(folder / LOG, log)
+    log_path = folder / LOG
+    with open(log_path, "w") as stream:
+        try:
+            process = subprocess.Popen([spice.ngspice_binary(), "-b", DECK], cwd=folder, stdout=stream,
+                                       stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        except OSError as error:
+            raise NisotError(f"cannot start ngspice in {folder} ({error})") from None
+
+        # wait4 gives the CPU time of this process alone, where the points run side by side.
+        timer = threading.Timer(TIMEOUT_S, process.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    log = files.read_text(log_path, "bench log")
+    if process.returncode < 0:
+        raise NisotError(f"ngspice did not finish the precharge bench in {folder} within {TIMEOUT_S} s")
     bad = [line for line in log.splitlines()
            if re.search(r"(?i)^\s*error|fatal|singular matrix|timestep too small|failed|could not find", line)]
-    if done.returncode != 0 or bad:
-        raise NisotError(f"ngspice failed on the precharge bench in {folder} (exit {done.returncode}): "
+    if process.returncode != 0 or bad:
+        raise NisotError(f"ngspice failed on the precharge bench in {folder} (exit {process.returncode}): "
                          f"{'; '.join(bad[:3]) or 'see ' + LOG}")
-    return log, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return log, usage.ru_utime + usage.ru_stime
 
 
 # BENCH OUTPUT
