@@ -34,6 +34,8 @@ let sample1 = edge1 + decision_ns * 1e-9
 * order 0 reads 2 R_nominal, then 0.5 R_nominal; order 1 the reverse. Phases: 0 and 1 the
 * ends of the bracket, 2 the bisection, 3 and 4 the last bracket, 5 and 6 the last bracket
 * at half the step, 7 one cycle of each order at the least precharge time of the point.
+* The state is made here, in the constant plot, because destroy all removes every vector
+* made first after a run.
 let order = 0
 let phase = 0
 let count = 0
@@ -45,37 +47,6 @@ let last_lo = 0
 let last_hi = 0
 let least0 = 0
 let supply_pre = 0
-let pre = 0
-let want = 0
-let right = 0
-let g_first = 0
-let g_second = 0
-let edge2 = 0
-let fall2 = 0
-let sample2 = 0
-let stop_s = 0
-let step_s = 0
-let which = 0
-let edge = 0
-let fall = 0
-let sample = 0
-let one_ns = -1
-let zero_ns = -1
-let one_v = 0
-let zero_v = 0
-let dout_v = 0
-let doutb_v = 0
-let first_one_ns = -1
-let first_zero_ns = -1
-let first_one_v = 0
-let first_zero_v = 0
-let first_dout_v = 0
-let first_doutb_v = 0
-let largest_ns = 0
-let drain_ns = -1
-let static_ua = 0
-let mean_ua = 0
-let charge = 0
 
 while (stopped eq 0) and (count lt max_reads)
   if order eq 0

@@ -256,8 +256,8 @@ def judge(text, vdd, limit_ns, resolution_ns=RESOLUTION_NS, bracket_ns=BRACKET_N
         raise NisotError("the bench did not run one cycle of each order for the supply current, last")
     for cycle in _expect(supply, (least, least)):
         if not judge_cycle(cycle, vdd, limit_ns):
-            raise NisotError(f"at the least precharge time of {least:g} ns, {ORDERS[cycle.order][0].replace('_', ' ')} "
-                             f"reads wrong, so the two orders disagree on it")
+            raise NisotError(f"{ORDERS[cycle.order][0].replace('_', ' ')} reads wrong at the least precharge time of "
+                             f"{least:g} ns, above the time its own search found right")
     return {
         **{item.name + "_ns": round(item.least_ns, 4) for item in found},
         "least_precharge_ns": round(least, 4),
@@ -285,14 +285,9 @@ def _small_run(lines, folder, name):
 
 
 def hand_estimate(netlist_path, folder, read, point, order):
-    """Least precharge time by hand: the drain settles through R and C, then the preamplifier slews its output.
-
-    The drain must move from the old bit's voltage to ref through the new bit resistor in parallel with
-    what the cascode and the preamplifier show, with the mean capacitance of both ends of the step from a
-    small-signal run. The preamplifier's falling output must then slew from vdd down to the low level of
-    the other output with the whole tail current, carrying the charge that a small-signal run with that
-    output forced along the swing finds on it.
-    """
+    """Least precharge time by hand: bit settles through R and C until it crosses ref, then the tail current
+    slews the falling preamplifier output from vdd to the low level, with R, C and that output's charge
+    taken from small-signal runs."""
     corner, temp, vdd = point
     _, old, new = ORDERS[order]
     folder = Path(folder)
