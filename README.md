@@ -44,7 +44,7 @@ The gradient row of sign-off is measured by `nisot gradient-bench`, which `signo
 
 Sign-off keeps only the worst trip of the `readpath` bench, so `make readcheck` (`nisot readcheck`) holds the read decisions of `otp_read` at every point of the run just made. It is the project's own check rather than a `[[goal]]`, because a goal bounds only the figures of the whole run, and for a bench those are the worst value of each specification row (doc/otp_read.md, section "Checks in CI").
 
-`nisot read-nominal` prints R_nominal of `otp_read`, the balance of its two drains at `tt` 27 °C and 3.0 V, and `nisot read-balance` the balance at any corner, temperature, supply and bias current. `nisot trip-resistors` runs the kit's resistors at the corners and prints the windows that a current ratio must keep (doc/readpath_study.md). `nisot readpath-point` runs the readpath bench at one point outside sign-off, and its `--passive` takes the resistors and capacitors of another passive corner. doc/crossings.py runs it and the dc bench once at the crossings of the corners, outside CI, for doc/crossings.md.
+`nisot read-nominal` prints R_nominal of `otp_read`, the balance of its two drains at `tt` 27 °C and 3.0 V, and `nisot read-balance` the balance at any corner, temperature, supply and bias current. `nisot trip-resistors` runs the kit's resistors at the corners and prints the windows that a current ratio must keep (doc/readpath_study.md). `nisot readpath-point` runs the readpath bench at one point outside sign-off, and its `--passive` takes the resistors and capacitors of another passive corner. `nisot precharge` runs benches/precharge.sp at four crossings of the corners outside CI, and writes the least precharge time between reads of opposite bits and the supply current to doc/data/precharge.json (doc/otp_read.md, section "Least precharge time"). doc/crossings.py runs it and the dc bench once at the crossings of the corners, outside CI, for doc/crossings.md.
 
 Three commands of the tool read the layout and extraction products:
 - `nisot ringcheck GDS` (run by `make ringcheck`) fails when a transistor on the substrate lies outside a closed p+ tap ring, which the kit's DRC and LVS do not see.

@@ -181,9 +181,67 @@ The table comes from `signoff run signoff/nisot.toml` (signoff 1.6c, SIGNOFF PAS
 
 The trip lies between -8.506 % (`ff` 27 °C 3.0 V) and +9.189 % (`ss` 125 °C 5.5 V), and meets the stretch row's ±15 % at every point. What is left is the reference's passive spread at about half weight (-8.5 % at `ff` and +7.7 % at `ss`, 27 °C), and the tracking output takes out most of the temperature part (`tt` reads +0.244 % at -40 °C and +0.889 % at 125 °C, 3.0 V). The supply moves the trip by +0.12 % to +0.18 % from 3.0 V to 5.5 V. doc/crossings.md gives the trip with the passives of the other extreme, within ±8.9 %. The plain reference of commit 4fb3a7f read -16.24 % to +19.46 % and missed at four points (doc/readpath_study.md).
 
+## Least precharge time
+
+A read that follows a read of the opposite bit must wait until the cell has forgotten the old bit. While `clk` is low, `bit` must move from the old bit's voltage to the new one through the bit resistor and the drain capacitance, the preamplifier's outputs must follow, and the latch pulls `one_n`, `zero_n`, `x_bit` and `x_ref` back to `vdd`. The least precharge time is the shortest low time of `clk` after which the new bit is read right. We find it for a read of 0.5 R_nominal after one of 2 R_nominal (low after high) and the reverse (high after low).
+
+### The precharge bench
+
+`python3 -m nisot precharge` runs benches/precharge.sp at four points, one ngspice process a point with one thread, two at a time. Each run folder under build/precharge/ holds the deck, the corner header, the cell netlist and the short parameter file precharge_params.spice, so `ngspice -b precharge.sp` runs it again by hand. Every cycle of the bench is one transient:
+
+1. `clk` rises at 2 ns, and the old bit is read from the operating point.
+2. `clk` stays high for 2 ns, twice the decision time, and falls.
+3. The next bit is selected at that falling edge. The bit resistor is a conductance source of the testbench that steps from the old bit to the new one over the 0.1 ns fall time of `clk`.
+4. After the precharge time, `clk` rises again and the new bit is read.
+
+Both reads are judged by the rules of the readpath bench (section "The readpath bench"), and the old bit must read right. The control script bisects the precharge time from a bracket of 1 ns to 300 ns, first for low after high and then for high after low. When both ends of the bracket read alike, the run fails. The bisection goes on to 0.125 ns, and the last bracket is the 0.5 ns centred on it, read at the step and again at half the step. Its low end must read wrong and its high end right both times, and the high end is the least precharge time. A last cycle of each order at the larger of the two times gives the supply current. The bench replays the search from the log, judges every read again with `readpath.judge_read` and fails on any read out of place, a verdict of the deck that the rules do not share, a garbled line or an ngspice error.
+
+The resolution of 0.5 ns is under 1 % of every least precharge time found and ten steps of the simulator. The largest step is 0.05 ns over the whole cycle, both clock edges and the precharge included, and 0.025 ns for the half-step reads. The run uses Gear integration and a relative tolerance of 1e-6, as the readpath bench does.
+
+The output latch is held at 0 by an initial condition for the operating point. A nodeset, as in the readpath bench, leaves `dout` and `doutb` both at 1.42 V in the operating point at `ss` -40 °C 3.0 V, with about 80 uA through the NOR gates, and the static current would read 170 uA instead of 91 uA.
+
+### Results
+
+The table comes from `taskset -c 2,3 python3 -m nisot precharge` on commit ca72164, which wrote doc/data/precharge.json. The passives follow each corner as sign-off pairs them. The static current is the supply current of the operating point with `clk` low, the larger of the two bits, and includes the 20 uA bias. The mean current is taken over one read cycle, from a falling edge of `clk` to the next, at the least precharge time and 2 ns high, the larger of the two orders. The CPU column is the ngspice process of the point alone, and the whole command took 78 s on 2 cores.
+
+| corner | temperature (°C) | VDD (V) | low after high (ns) | high after low (ns) | least precharge (ns) | static current (uA) | mean current (uA) | period (ns) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss | -40 | 3.0 | 65.74 | 68.15 | 68.15 | 90.9 | 94.3 | 70.15 | 39.9 |
+| ff | 125 | 3.0 | 64.50 | 62.02 | 64.50 | 91.9 | 96.2 | 66.50 | 35.7 |
+| sf | 125 | 3.0 | 71.88 | 71.15 | 71.88 | 89.0 | 92.6 | 73.88 | 36.6 |
+| fs | -40 | 3.0 | 58.52 | 60.41 | 60.41 | 93.5 | 97.6 | 62.41 | 36.5 |
+
+A read of the opposite bit needs up to 71.9 ns of precharge at these points (`sf` 125 °C), and a read cycle of 73.9 ns. The drains are not what takes the time. The bench logs when `bit` crosses `ref`, which it does 1.1 ns to 2.1 ns after the bit changes. `one_n` is back at 90 % of `vdd` 0.39 ns after the falling edge (`ss` -40 °C 3.0 V, a transient run by hand in a copy of the run folder). The rest is the preamplifier. Its falling output must be pulled from `vdd` to below the other output by the 10 uA of the tail alone, and each output carries the gates of a diode load and a cross-coupled load (320 um² of gate together), chosen large to absorb the latch's kick. A shorter cycle would have to come from a smaller load gate or a larger tail.
+
+The answer does not depend on the step or on the high time. At `ss` -40 °C 3.0 V the whole search was run again by hand in a copy of the run folder, once with the step at 0.025 ns and once each with `clk` high for 1 ns and for 5 ns, and all three gave 65.74 ns and 68.15 ns again.
+
+### Hand check
+
+At `ss` -40 °C 3.0 V, high after low, the read waits for two things in turn. The drain settles through the resistance and the capacitance on `bit` until it crosses `ref`, which is the sign that the preamplifier needs in these runs without mismatch. Then the tail current slews the falling preamplifier output (`amp_ref`) from `vdd` to the low level of the other output. The resistance and both capacitances come from small-signal runs of the cell (`precharge.hand_estimate`), the charge on `amp_ref` from 13 small-signal analyses with that node forced along its swing.
+
+| quantity | value |
+|---|---|
+| R on `bit`: 2 R_nominal in parallel with the cascode and the preamplifier input | 69.09 kohm |
+| C on `bit`, mean of the operating points of both bits | 76.2 fF |
+| drain step from 0.5 to 2 R_nominal, and from the new level to `ref` | 1.036 V, 0.638 V |
+| drain time, R C ln(1.036 / 0.638) | 2.56 ns (the simulated crossing is at 2.08 ns) |
+| swing of `amp_ref`, from `vdd` to the low level | 1.654 V |
+| charge on `amp_ref` over the swing | 0.674 pC (0.41 pF on average) |
+| tail current of MAT | 9.96 uA |
+| slew time, charge over tail current | 67.7 ns |
+| hand estimate | 70.2 ns |
+| simulated | 68.15 ns |
+| ratio | 1.03 |
+
+The drain time alone would put the least precharge time 27 times too short. The slew estimate neglects two effects that act in opposite directions. The outputs cross before `amp_ref` reaches the low level, because `amp_bit` rises meanwhile, and the cross-coupled load MAXR still supplies part of the tail current while `amp_bit` is low. Its 3 % agreement is therefore closer than the model deserves, and a factor of 2 in the capacitance, the current or the swing would still fall far outside the band of 0.7 to 1.4 that the test holds.
+
+### Tests
+
+tests/test_precharge.py takes about 8 s of CPU. It runs the bench's own deck on the behavioural stand-in with a capacitance on `bit`, where the least precharge time of either order must bracket the RC crossing of the drain, once with each order the slower. Synthetic logs place the boundary on either side of a bisection read and at either end of the bracket, and the tests fail a bisection that stops early or runs on, a bracket without a change, a changed read on the last bracket, a verdict of the deck that the read rules do not share, a wrong read of the old bit, a step over the limit, a missing or garbled log and an ngspice error. `test_hand_check_of_the_least_precharge_time` runs the hand estimate again and holds it to doc/data/precharge.json within the band. At the same point the static current must equal the sum of the bias, the bit and reference branches of an operating point and the tail of MAT within 0.5 % (90.83 uA against 90.85 uA), and the mean current must lie between the static current and the static current plus the charge of one swing of `amp_ref` over the period (94.27 uA between 90.85 uA and 100.46 uA). The search itself runs outside CI.
+
 ## Not yet covered
 
 - Mismatch of the mirror, the preamplifier and the latch is not simulated, so the trip has no spread yet. MT against M3 and RT against RREF add to it.
 - The bench feeds an ideal 20 uA, and the trip moves with the bias current (section "The tracking output").
-- Every read starts from the operating point with `clk` low, so the least precharge time after a read or after a change of the bit is not characterised.
+- The least precharge time is found for reads of 0.5 and 2 R_nominal at four points at 3.0 V. A bit near the trip gives the preamplifier less overdrive and will need longer, and 5.5 V and the other points of the corners are not run.
 - The layout, and with it the wiring capacitance on the latch nodes and the drains.
