@@ -331,3 +331,16 @@ def test_mean_current_lies_within_one_swing_of_the_preamplifier(record):
     point = _hand_point(record)
     dynamic_ua = 1e6 * record["hand_check"]["preamp_charge_c"] / (1e-9 * point["period_ns"])
     assert point["static_ua"] < point["mean_ua"] < point["static_ua"] + dynamic_ua
+
+
+# OUTPUT LATCH AT THE START
+@pytest.mark.xfail(strict=True, reason="the readpath bench's nodeset leaves dout and doutb at the NOR latch's "
+                                       "metastable balance (1.43 V at tt 27 degC 3.0 V)")
+def test_readpath_bench_starts_with_the_output_latch_at_zero(read, tmp_path):
+    """The operating point of the readpath bench's own deck, whose nodeset is meant to hold dout at 0."""
+    header = spice.header(spice.corner("tt", vdd=VDD, temp=27.0))
+    text = readpath.deck(NETLIST.read_text(), header, read, VDD)
+    text = text[:text.index(".control")] + ".control\nop\nlet dout_v = v(dout)\nlet doutb_v = v(doutb)\n" \
+        "print dout_v doutb_v\n.endc\n.end\n"
+    found = spice.figures(spice.run(text, tmp_path, name="readpath_op.sp"))
+    assert found["dout_v"] < readpath.FULL_SWING * VDD < (1 - readpath.FULL_SWING) * VDD < found["doutb_v"]
