@@ -237,7 +237,7 @@ The drain time alone would put the least precharge time 27 times too short. The 
 
 ### Tests
 
-tests/test_precharge.py takes about 8 s of CPU. It runs the bench's own deck on the behavioural stand-in with a capacitance on `bit`, where the least precharge time of either order must bracket the RC crossing of the drain, once with each order the slower. Synthetic logs place the boundary on either side of a bisection read and at either end of the bracket, and the tests fail a bisection that stops early or runs on, a bracket without a change, a changed read on the last bracket, a verdict of the deck that the read rules do not share, a wrong read of the old bit, a step over the limit, a missing or garbled log and an ngspice error. `test_hand_check_of_the_least_precharge_time` runs the hand estimate again and holds it to doc/data/precharge.json within the band. At the same point the static current must equal the sum of the bias, the bit and reference branches of an operating point and the tail of MAT within 0.5 % (90.83 uA against 90.85 uA), and the mean current must lie between the static current and the static current plus the charge of one swing of `amp_ref` over the period (94.27 uA between 90.85 uA and 100.46 uA). The search itself runs outside CI.
+tests/test_precharge.py takes about 8 s of CPU. It runs the bench's own deck on the behavioural stand-in with a capacitance on `bit`, where the least precharge time of either order must bracket the RC crossing of the drain, once with each order the slower. Synthetic logs place the boundary on either side of a bisection read and at either end of the bracket, and the tests fail a bisection that stops early or runs on, a bracket without a change, a changed read on the last bracket, a verdict of the deck that the read rules do not share, a wrong read of the old bit, a step over the limit, a missing or garbled log and an ngspice error. `test_hand_check_of_the_least_precharge_time` runs the hand estimate again and holds it to doc/data/precharge.json within the band. At the same point the static current must equal the sum of the bias, the bit and reference branches of an operating point and the tail of MAT within 0.5 % (90.83 uA against 90.85 uA), and the mean current must lie between the static current and the static current plus the charge of one swing of `amp_ref` over the period (94.27 uA between 90.85 uA and 100.46 uA). The search itself runs outside CI. The strict xfail `test_readpath_bench_starts_with_the_output_latch_at_zero` holds the operating point of the readpath bench's deck to `dout` at 0, which its nodeset does not give (both outputs at 1.43 V at `tt` 27 °C 3.0 V).
 
 ## Not yet covered
 
