@@ -9,7 +9,11 @@ LENGTHS_UM = (1.0, 2.0, 5.0, 10.0, 20.0)
 FINGER_BIN_UM = (7.0, 15.0)     # the kit's nfet_g5v0d10v5 bin that holds the finger width
 MAX_FINGERS = 20
 VARIANTS = ("quad", "plain")
-PLAIN_CELL = "cascode_plain"    # Figure 1(a) of the paper, drawn from the same design file
+POLARITIES = ("nmos", "pmos")
+PLAIN_CELLS = {"nmos": "cascode_plain", "pmos": "cascode_plain_pmos"}   # Figure 1(a) of the paper, from the same design file
+PLAIN_CELL = PLAIN_CELLS["nmos"]
+KIT_DEVICES = {"nmos": "sky130_fd_pr__nfet_g5v0d10v5", "pmos": "sky130_fd_pr__pfet_g5v0d10v5"}
+BIAS_RESISTOR = "sky130_fd_pr__res_high_po"   # the pmos input branch's resistor from the gate net to iin
 
 
 @dataclass(frozen=True)
@@ -28,6 +32,13 @@ class Device:
 
 
 @dataclass(frozen=True)
+class Resistor:
+    w_um: float
+    l_um: float
+    model: str = "res_high_po"
+
+
+@dataclass(frozen=True)
 class Mirror:
     cell: str
     iin_ua: float
@@ -35,6 +46,16 @@ class Mirror:
     half: Device          # one half of device 1 or 2
     cascode: Device       # device 3 or 4
     source: str
+    polarity: str = "nmos"
+    resistor: object = None     # Resistor of the pmos input branch, None for nmos
+
+    @property
+    def kit_device(self):
+        return KIT_DEVICES[self.polarity]
+
+    @property
+    def plain_cell(self):
+        return PLAIN_CELLS[self.polarity]
 
     @property
     def bottom_w_um(self):
@@ -49,7 +70,7 @@ class Mirror:
         if variant == "quad":
             return self.cell
         if variant == "plain":
-            return PLAIN_CELL
+            return self.plain_cell
         raise NisotError(f"no layout variant {variant!r}, only {', '.join(VARIANTS)}")
 
     @property
@@ -102,6 +123,29 @@ def _cell(table, where):
     return cell
 
 
+def _polarity(table, where):
+    if "polarity" not in table:
+        raise NisotError(f"{where}: missing value 'polarity' (one of {', '.join(POLARITIES)})")
+    polarity = table["polarity"]
+    if polarity not in POLARITIES:
+        raise NisotError(f"{where}: 'polarity' must be one of {', '.join(POLARITIES)}, got {polarity!r}")
+    return polarity
+
+
+def _bias_resistor(data, polarity, path):
+    """The pmos input branch's resistor; an nmos mirror has none."""
+    if polarity == "nmos":
+        if "resistor" in data:
+            raise NisotError(f"{path}: an nmos mirror has no [resistor]")
+        return None
+    if "resistor" not in data:
+        raise NisotError(f"{path}: a pmos mirror needs [resistor], the {BIAS_RESISTOR} of its input branch")
+    resistor = _resistor(data, "resistor", path)
+    if resistor.w_um < RESISTOR_LEAST_W_UM:
+        raise NisotError(f"{path} [resistor]: W = {resistor.w_um:g} um is below the kit's least {RESISTOR_LEAST_W_UM:g} um")
+    return resistor
+
+
 def load(path):
     path = Path(path)
     data = files.read_toml(path, "design file")
@@ -110,8 +154,9 @@ def load(path):
 
     mirror = data["mirror"]
     cell = _cell(mirror, f"{path} [mirror]")
-    if cell == PLAIN_CELL:
-        raise NisotError(f"{path} [mirror]: '{cell}' is the name of the plain mirror drawn beside the quad")
+    polarity = _polarity(mirror, f"{path} [mirror]")
+    if cell in PLAIN_CELLS.values():
+        raise NisotError(f"{path} [mirror]: '{cell}' is the name of a plain mirror drawn beside the quad")
     iin = _number(mirror, "iin_ua", f"{path} [mirror]")
     finger_w = _number(mirror, "finger_w_um", f"{path} [mirror]")
     low, high = FINGER_BIN_UM
@@ -128,7 +173,7 @@ def load(path):
     cascode_l = _length(_number(data["cascode"], "l_um", where), where)
     cascode = Device(cascode_w, cascode_l, _fingers(cascode_w, finger_w, where))
 
-    return Mirror(cell, iin, finger_w, half, cascode, str(path))
+    return Mirror(cell, iin, finger_w, half, cascode, str(path), polarity, _bias_resistor(data, polarity, path))
 
 
 # READ PATH
@@ -139,13 +184,6 @@ RESISTOR_LEAST_W_UM = 0.35
 TRACKING_OUTPUTS = ("bit", "ref")
 TRACKING_GATES = ("bias", "iin")
 TRACKING_RESISTORS = ("res_high_po", "res_xhigh_po")
-
-
-@dataclass(frozen=True)
-class Resistor:
-    w_um: float
-    l_um: float
-    model: str = "res_high_po"
 
 
 @dataclass(frozen=True)
@@ -249,8 +287,10 @@ def load_read(path, mirror):
     read = _table(data, "read", path)
     where = f"{path} [read]"
     cell = _cell(read, where)
-    if cell in (mirror.cell, PLAIN_CELL):
+    if cell in (mirror.cell, *PLAIN_CELLS.values()):
         raise NisotError(f"{where}: '{cell}' is the name of a mirror cell")
+    if mirror.polarity != "nmos":
+        raise NisotError(f"{where}: the read path is drawn with an nmos mirror, and {mirror.source_name} is {mirror.polarity}")
     ratio = _number(read, "ratio", where)
     r_nominal = _number(read, "r_nominal_ohm", where)
     decision = _number(read, "decision_ns", where)

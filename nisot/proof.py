@@ -136,7 +136,8 @@ def substrate_mirror(netlist_text, cell, like):
             raise NisotError(f"{name} of the substrate-body case has {width / fingers:g} um fingers, "
                              f"the tables {like.finger_w_um:g} um")
         sizes[part] = design.Device(width, length, int(fingers))
-    return design.Mirror(cell, like.iin_ua, like.finger_w_um, sizes["half"], sizes["cascode"], SUBSTRATE_CASE.name)
+    return design.Mirror(cell, like.iin_ua, like.finger_w_um, sizes["half"], sizes["cascode"], SUBSTRATE_CASE.name,
+                         like.polarity, like.resistor)
 
 
 # DECKS

@@ -192,7 +192,7 @@ class Candidate:
         width = base.finger_w_um
         half = design.Device(self.half_fingers * width, self.half_l_um, self.half_fingers)
         cascode = design.Device(self.cascode_fingers * width, self.cascode_l_um, self.cascode_fingers)
-        return design.Mirror(base.cell, base.iin_ua, width, half, cascode, base.source)
+        return design.Mirror(base.cell, base.iin_ua, width, half, cascode, base.source, base.polarity, base.resistor)
 
     def label(self, finger_w_um):
         return (f"halves {self.half_fingers * finger_w_um:g}/{self.half_l_um:g} um, "
@@ -504,6 +504,7 @@ def design_text(result):
         "",
         "[mirror]",
         f'cell = "{base.cell}"',
+        f'polarity = "{base.polarity}"',
         f"iin_ua = {base.iin_ua!r}",
         f"finger_w_um = {width!r}     # one finger width for every device, inside one W bin of the kit",
         "",

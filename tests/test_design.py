@@ -72,3 +72,62 @@ def test_finger_count_edge(design_text, tmp_path, fingers, good):
     else:
         with pytest.raises(NisotError, match="more than"):
             design.load(write(tmp_path, text))
+
+
+# POLARITY
+@pytest.mark.parametrize("old, new, message", [
+    ('polarity = "nmos"\n', "", "missing value 'polarity'"),
+    ('polarity = "nmos"', 'polarity = "nokit"', "'polarity' must be one of nmos, pmos"),
+    ('polarity = "nmos"', 'polarity = "NMOS"', "'polarity' must be one of"),
+    ('polarity = "nmos"', "polarity = 1", "'polarity' must be one of"),
+])
+def test_bad_polarity_names_the_file_and_the_key(design_text, tmp_path, old, new, message):
+    path = write(tmp_path, design_text.replace(old, new, 1))
+    with pytest.raises(NisotError, match=message) as caught:
+        design.load(path)
+    assert str(path) in str(caught.value) and "[mirror]" in str(caught.value)
+
+
+def test_unknown_polarity_writes_no_view(design_text, tmp_path):
+    from nisot import cli
+    path = write(tmp_path, design_text.replace('polarity = "nmos"', 'polarity = "cmos"'))
+    root = tmp_path / "views"
+    assert cli.main(["views", str(path), "--root", str(root)]) == 1
+    assert not root.exists()
+
+
+def test_nmos_polarity_and_its_plain_cell(design_text, tmp_path):
+    mirror = design.load(write(tmp_path, design_text))
+    assert mirror.polarity == "nmos" and mirror.resistor is None
+    assert mirror.kit_device == "sky130_fd_pr__nfet_g5v0d10v5"
+    assert mirror.cell_name("plain") == "cascode_plain"
+
+
+PMOS_RESISTOR = "\n[resistor]\nw_um = 1.0\nl_um = 23.0\n"
+
+
+def test_pmos_takes_its_resistor_and_plain_cell(design_text, tmp_path):
+    text = design_text.replace('"cascode_quad"', '"cascode_quad_pmos"').replace('"nmos"', '"pmos"') + PMOS_RESISTOR
+    mirror = design.load(write(tmp_path, text))
+    assert mirror.polarity == "pmos"
+    assert (mirror.resistor.w_um, mirror.resistor.l_um) == (1.0, 23.0)
+    assert mirror.kit_device == "sky130_fd_pr__pfet_g5v0d10v5"
+    assert mirror.cell_name("plain") == "cascode_plain_pmos"
+
+
+@pytest.mark.parametrize("polarity, extra, message", [
+    ("pmos", "", r"needs \[resistor\]"),
+    ("nmos", PMOS_RESISTOR, r"has no \[resistor\]"),
+    ("pmos", PMOS_RESISTOR.replace("w_um = 1.0", "w_um = 0.34"), "below the kit's least"),
+    ("pmos", PMOS_RESISTOR.replace("l_um = 23.0", "l_um = 0"), "must be positive"),
+])
+def test_resistor_goes_with_the_polarity(design_text, tmp_path, polarity, extra, message):
+    text = design_text.replace('"nmos"', f'"{polarity}"') + extra
+    with pytest.raises(NisotError, match=message):
+        design.load(write(tmp_path, text))
+
+
+@pytest.mark.parametrize("cell", ["cascode_plain", "cascode_plain_pmos"])
+def test_plain_cell_names_are_taken(design_text, tmp_path, cell):
+    with pytest.raises(NisotError, match="plain mirror"):
+        design.load(write(tmp_path, design_text.replace('"cascode_quad"', f'"{cell}"')))

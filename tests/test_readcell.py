@@ -104,6 +104,13 @@ def test_bad_design(mirror, tmp_path, old, new, message):
         design.load_read(write(tmp_path, text.replace(old, new, 1)), mirror)
 
 
+def test_read_path_refuses_a_pmos_mirror(mirror, tmp_path):
+    from dataclasses import replace
+    pmos = replace(mirror, cell="cascode_quad_pmos", polarity="pmos", resistor=design.Resistor(1.0, 23.0))
+    with pytest.raises(NisotError, match="drawn with an nmos mirror"):
+        design.load_read(READ_DESIGN, pmos)
+
+
 @pytest.mark.parametrize("ratio, good", [(0.699, False), (0.7, True), (1.5, True), (1.501, False)])
 def test_ratio_at_the_finger_bin_edges(mirror, tmp_path, ratio, good):
     text = READ_DESIGN.read_text().replace("ratio = 1.0 ", f"ratio = {ratio} ", 1)

@@ -2,6 +2,7 @@
 
 [mirror]
 cell = "cascode_quad"
+polarity = "nmos"
 iin_ua = 20.0
 finger_w_um = 10.0     # one finger width for every device, inside one W bin of the kit
 
