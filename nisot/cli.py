@@ -171,6 +171,7 @@ def main(argv=None):
     point.add_argument("--vdd", type=float, default=5.5)
     point.add_argument("--passive", choices=("corner", "typ", "low", "high"), default="corner",
                        help="passive corner of the resistors and capacitors; corner takes the one the locked corner pairs")
+    point.add_argument("--iin", type=float, help="bias current in uA, the design's own by default")
     point.add_argument("--work", default="build/readpath", help="run folders, one a point")
     point.set_defaults(run=_command("readpath", "point_command"))
 
@@ -187,7 +188,7 @@ def main(argv=None):
     _design_files(check)
     check.add_argument("--run", dest="run_folder", default="build/signoff/nisot", help="folder of the signoff run")
     check.add_argument("--limits", default="signoff/nisot.limits.toml")
-    check.set_defaults(run=_command("readpath", "check_command"))
+    check.set_defaults(run=_command("readcheck"))
 
     nominal = commands.add_parser("read-nominal", help="R_nominal of the read path from its balance at tt 27 degC 3.0 V")
     _design_files(nominal)
@@ -205,6 +206,14 @@ def main(argv=None):
                          help="bias currents in uA, separated by commas")
     balance.add_argument("--work", default="build/read_balance", help="folder of the operating points")
     balance.set_defaults(run=_command("readpath", "balance_command"))
+
+    tolerance = commands.add_parser("bias-tolerance", help="the bias currents over which the trip holds the trip_bias row")
+    _design_files(tolerance)
+    tolerance.add_argument("--netlist", default="build/views/netlist/otp_read.spice")
+    tolerance.add_argument("--limits", default="signoff/nisot.limits.toml")
+    tolerance.add_argument("--work", default="build/bias_tolerance", help="folders of the operating points and benches")
+    tolerance.add_argument("--out", default="doc/data/bias_tolerance.json")
+    tolerance.set_defaults(run=_command("biastolerance"))
 
     resistors = commands.add_parser("trip-resistors", help="kit resistors at the corners and the r(T) windows of the trip")
     resistors.add_argument("--work", default="build/trip_resistors", help="run folders, one a corner and temperature")

@@ -1,6 +1,6 @@
-import csv
 import json
 import math
+import os
 import re
 import resource
 import subprocess
@@ -25,19 +25,36 @@ SETTLE_NS = 20.0            # the bisection reads the latch this long after the 
 TIMEOUT_S = 300
 RELTOL = 1e-6
 
+# DECK AND RUN FOLDER
+DECK = Path(__file__).resolve().parent.parent / "benches" / "readpath.sp"
+HEADER = "header.spice"
+CELL = "cell.spice"
+POINT = "point.spice"
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+
 PHASES = ("low end", "high end", "bisection", "last bracket, low end", "last bracket, high end",
           "last bracket, low end at half step", "last bracket, high end at half step",
           "read of 0.5 R_nominal", "read of 2 R_nominal")
 FIELDS = ("phase", "r", "decision", "one_ns", "zero_ns", "one_v", "zero_v", "dout_v", "doutb_v",
           "one_end_v", "zero_end_v", "largest_ns")
+SETTINGS = ("supply", "bias_ua", "r_nominal", "bracket", "resolution", "edge_ns", "rise_ns", "step_ns", "coarse_ns",
+            "settle_ns", "sample_ns", "max_reads")
 DONE = "readpath done"
 NO_FLIP = "bracket holds no flip"
 MAX_READS = 40
 BENCH = "readpath"
-ROW = "trip_resistance"
 RECORD = "readpath.json"
 NOMINAL_POINT = ("tt", 27.0, 3.0)   # where R_nominal is the balance of the two outputs
 NOMINAL_TOLERANCE_OHM = 1e-3
+
+# SIGN-OFF ENVIRONMENT
+# Every variable that signoff 1.6c sets for a command bench, found by running one that
+# printed its environment; SIGNOFF_SEED is empty outside a mismatch sample. Each parameter
+# of a row's at = {...} adds SIGNOFF_<NAME>, and this bench takes only the bias current.
+SIGNOFF_USED = ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_SEED", "SIGNOFF_HEADER",
+                "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+SIGNOFF_UNUSED = ("SIGNOFF_PROCESS", "SIGNOFF_RES", "SIGNOFF_CAP", "SIGNOFF_HBT")
+BIAS_VARIABLE = "SIGNOFF_IIN_UA"
 
 
 @dataclass(frozen=True)
@@ -71,166 +88,6 @@ class Decision:
     right: bool
     decision_ns: float      # first latch output through half the supply; the run's length after the edge if none
     reason: str
-
-
-# DECK
-def _clock(vdd, window_end_ns, step_ns):
-    """A clock whose corners set a breakpoint every step inside the window, so no step there is longer."""
-    low_end, high_start = EDGE_NS - RISE_NS / 2, EDGE_NS + RISE_NS / 2
-    count = int(round(window_end_ns / step_ns))
-    grid = [step_ns * index for index in range(1, count + 1)]
-    times = sorted({round(time, 6) for time in grid if time <= low_end or time >= high_start} | {low_end, high_start})
-    points = ["0 0"] + [f"{time:.6g}n {0 if time <= low_end else vdd:g}" for time in times]
-    return "vclk clk 0 pwl(" + " ".join(points) + ")"
-
-
-# The resistance of each phase, and whether it runs at half the step
-PHASE_READS = (
-    ("r_low", False),
-    ("r_high", False),
-    ("(r_low + r_high) / 2", False),
-    ("last_low", False),
-    ("last_high", False),
-    ("last_low", True),
-    ("last_high", True),
-    (f"{READS['low']:g} * r_nominal", False),
-    (f"{READS['high']:g} * r_nominal", False),
-)
-
-
-def deck(netlist_text, header_text, read, vdd):
-    """One ngspice run that searches R_trip, reads the last bracket at both steps and reads two bits."""
-    nominal = read.r_nominal_ohm
-    sample_ns = EDGE_NS + read.decision_ns
-    stop_ns = EDGE_NS + SETTLE_NS
-    if stop_ns <= sample_ns:
-        raise NisotError(f"a decision time of {read.decision_ns:g} ns lies past the bench's {SETTLE_NS:g} ns")
-    half_step = STEP_NS / 2
-    lines = [
-        f"{read.cell} readpath bench, R_trip by bisection on the bit resistor",
-        header_text.rstrip("\n"),
-        netlist_text.rstrip("\n"),
-        "",
-        "vdd vdd 0 {vdd}",
-        f"iin vdd iin {read.mirror.iin_ua:g}u",
-        f"rbit vdd bit {nominal:.10g}",
-        _clock(vdd, sample_ns, STEP_NS),
-        f"xdut iin bit clk dout doutb vdd 0 {read.cell}",
-        "",
-        "* A bracket of 0.1 % is 0.7 mV between the drains, below the default tolerances. Gear",
-        "* integration is used because the trapezoidal rule rings after the clock edge and moves",
-        "* decisions near the trip from one step to the next.",
-        f".option method=gear reltol={RELTOL:g} vntol=1e-9 abstol=1e-14",
-        "",
-        "* The output latch starts holding 0 instead of its metastable balance.",
-        f".nodeset v(dout)=0 v(doutb)={vdd:g}",
-        "",
-        ".control",
-        f"let r_nominal = {nominal:.12g}",
-        f"let r_low = {nominal * (1 - BRACKET):.12g}",
-        f"let r_high = {nominal * (1 + BRACKET):.12g}",
-        f"let resolution = {nominal * RESOLUTION:.12g}",
-        "let last_low = 0",
-        "let last_high = 0",
-        f"let half = {vdd / 2:.12g}",
-        f"let edge = {EDGE_NS * 1e-9:.12g}",
-        f"let window_end = {sample_ns * 1e-9:.12g}",
-        "let r = r_low",
-        "let phase = 0",
-        "let count = 0",
-        "let decision = 0",
-        "let low_decision = 0",
-        "let high_decision = 0",
-        "",
-        f"while (phase lt {len(PHASE_READS)}) and (count lt {MAX_READS})",
-    ]
-    for phase, (value, _) in enumerate(PHASE_READS):
-        lines += [f"  if phase eq {phase}", f"    let r = {value}", "  end"]
-    halves = " or ".join(f"(phase eq {phase})" for phase, (_, half) in enumerate(PHASE_READS) if half)
-    lines += [
-        "  alter rbit = r",
-        f"  if {halves}",
-        f"    tran {half_step:g}n {stop_ns:g}n 0 {half_step:g}n",
-        "  else",
-        f"    tran {STEP_NS:g}n {stop_ns:g}n 0 {COARSE_NS:g}n",
-        "  end",
-        "",
-        "  * FIRST LATCH OUTPUT THROUGH HALF THE SUPPLY",
-        "  let n = length(time)",
-        "  let index = vector(n)",
-        "  let after = time gt edge",
-        "  let one = v(xdut.one_n)",
-        "  let zero = v(xdut.zero_n)",
-        "  let one_ns = -1",
-        "  let zero_ns = -1",
-        "  let first = vecmin(index + 2 * n * (1 - after * (one lt half)))",
-        "  if first lt n",
-        "    let one_ns = 1e9 * (time[first - 1] + (time[first] - time[first - 1]) * (one[first - 1] - half) "
-        "/ (one[first - 1] - one[first]) - edge)",
-        "  end",
-        "  let first = vecmin(index + 2 * n * (1 - after * (zero lt half)))",
-        "  if first lt n",
-        "    let zero_ns = 1e9 * (time[first - 1] + (time[first] - time[first - 1]) * (zero[first - 1] - half) "
-        "/ (zero[first - 1] - zero[first]) - edge)",
-        "  end",
-        "",
-        "  * SAMPLING INSTANT AND END OF THE RUN",
-        f"  meas tran one_v find v(xdut.one_n) at={sample_ns:g}n",
-        f"  meas tran zero_v find v(xdut.zero_n) at={sample_ns:g}n",
-        f"  meas tran dout_v find v(dout) at={sample_ns:g}n",
-        f"  meas tran doutb_v find v(doutb) at={sample_ns:g}n",
-        "  let one_end_v = one[n - 1]",
-        "  let zero_end_v = zero[n - 1]",
-        "  let decision = one_end_v lt zero_end_v",
-        "",
-        "  * LARGEST STEP FROM THE START TO THE SAMPLING INSTANT",
-        "  let steps = time[1, n - 1] - time[0, n - 2]",
-        "  let largest_ns = 1e9 * vecmax(steps * (time[1, n - 1] le window_end))",
-        "  echo read phase=$&phase r=$&r decision=$&decision one_ns=$&one_ns zero_ns=$&zero_ns one_v=$&one_v "
-        "zero_v=$&zero_v dout_v=$&dout_v doutb_v=$&doutb_v one_end_v=$&one_end_v zero_end_v=$&zero_end_v "
-        "largest_ns=$&largest_ns",
-        "",
-        "  * NEXT PHASE",
-        "  if phase eq 0",
-        "    let low_decision = decision",
-        "  end",
-        "  if phase eq 1",
-        "    let high_decision = decision",
-        "    if low_decision eq high_decision",
-        f"      echo {NO_FLIP}",
-        f"      let phase = {len(PHASE_READS)}",
-        "    end",
-        "  end",
-        "  if phase eq 2",
-        "    if decision eq low_decision",
-        "      let r_low = r",
-        "    else",
-        "      let r_high = r",
-        "    end",
-        "  else",
-        "    let phase = phase + 1",
-        "  end",
-        "",
-        "  * The bisection goes on to a quarter of the resolution, and the last bracket is the",
-        "  * resolution centred on it, so that neither of its ends lies where the simulator's",
-        "  * own error decides.",
-        "  if phase eq 2",
-        "    if r_high - r_low le resolution / 4",
-        "      let last_low = (r_low + r_high - resolution) / 2",
-        "      let last_high = (r_low + r_high + resolution) / 2",
-        "      let phase = 3",
-        "    end",
-        "  end",
-        "  let count = count + 1",
-        "  destroy all",
-        "end",
-        f"if phase eq {len(PHASE_READS)}",
-        f"  echo {DONE}",
-        "end",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
 
 
 # BENCH OUTPUT
@@ -269,6 +126,30 @@ def parse(text):
     if not finished:
         raise NisotError(f"the bench log ends before '{DONE}', after {len(reads)} reads")
     return reads, "done"
+
+
+def settings(text):
+    """The settings line that the deck prints before its first read, as numbers."""
+    lines = [line.strip() for line in text.splitlines() if line.split()[:1] == ["settings"]]
+    if len(lines) != 1:
+        raise NisotError(f"the bench log holds {len(lines)} settings lines, expected 1")
+    pairs = [word.split("=", 1) for word in lines[0].split()[1:]]
+    if any(len(pair) != 2 for pair in pairs) or [key for key, _ in pairs] != list(SETTINGS):
+        raise NisotError(f"the bench's settings line is garbled: {lines[0]!r}")
+    if not all(re.fullmatch(NUMBER, value) for _, value in pairs):
+        raise NisotError(f"the bench's settings line holds a value that is not a number: {lines[0]!r}")
+    return {key: float(value) for key, value in pairs}
+
+
+def check_settings(found, read, vdd, iin_ua):
+    """The deck ran with the bench's own constants and the point's supply, bias and R_nominal."""
+    wanted = {"supply": vdd, "bias_ua": iin_ua, "r_nominal": read.r_nominal_ohm, "bracket": BRACKET,
+              "resolution": RESOLUTION, "edge_ns": EDGE_NS, "rise_ns": RISE_NS, "step_ns": STEP_NS,
+              "coarse_ns": COARSE_NS, "settle_ns": SETTLE_NS, "sample_ns": EDGE_NS + read.decision_ns,
+              "max_reads": MAX_READS}
+    for key, value in wanted.items():
+        if not _same(found[key], value):
+            raise NisotError(f"the deck ran with {key} = {found[key]:g} where the bench wants {value:g}")
 
 
 def _same(value, wanted):
@@ -367,19 +248,45 @@ def judge_read(name, read, vdd, limit_ns):
 
 
 # RUN
-def run(netlist_path, header_path, folder, read, vdd):
+def bias_of(read, iin_ua):
+    """The bias current of a run: the one given, or the design's own."""
+    iin_ua = read.mirror.iin_ua if iin_ua is None else iin_ua
+    if isinstance(iin_ua, bool) or not isinstance(iin_ua, (int, float)) or not math.isfinite(iin_ua) or iin_ua <= 0:
+        raise NisotError(f"a bias current of {iin_ua!r} uA is not a positive finite number")
+    return float(iin_ua)
+
+
+def point_text(read, iin_ua, label):
+    return f"* {label}\n.param bias_ua={iin_ua:.12g} r_nominal={read.r_nominal_ohm:.12g} decision_ns={read.decision_ns:.12g}\n"
+
+
+def prepare(netlist_path, header_path, folder, read, iin_ua, label):
+    """The run folder that the deck includes: corner header, cell netlist and the point's parameters."""
     netlist_text = files.read_text(netlist_path, "netlist")
     header_text = files.read_text(header_path, "corner header")
     if f".subckt {read.cell} " not in netlist_text.lower():
         raise NisotError(f"{netlist_path} holds no subcircuit {read.cell}")
+    deck_text = files.read_text(DECK, "readpath deck")
+    instances = [line.split() for line in deck_text.splitlines() if line.lower().startswith("xdut ")]
+    if len(instances) != 1 or instances[0][-1] != read.cell:
+        raise NisotError(f"{DECK} does not instantiate {read.cell} as xdut")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    files.write_text(folder / ".spiceinit", "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    files.write_text(folder / "readpath.sp", deck(netlist_text, header_text, read, vdd))
 
+    # Under signoff the header already lies in the run folder, and stays as signoff wrote it.
+    if Path(header_path).resolve() != (folder / HEADER).resolve():
+        files.write_text(folder / HEADER, header_text)
+    files.write_text(folder / CELL, netlist_text)
+    files.write_text(folder / POINT, point_text(read, iin_ua, label))
+    files.write_text(folder / ".spiceinit", SPICEINIT)
+    return folder
+
+
+def run(netlist_path, header_path, folder, read, vdd, iin_ua=None, label="readpath point"):
+    folder = prepare(netlist_path, header_path, folder, read, bias_of(read, iin_ua), label)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        done = subprocess.run([spice.ngspice_binary(), "-b", "readpath.sp"], cwd=folder, capture_output=True,
+        done = subprocess.run([spice.ngspice_binary(), "-b", str(DECK)], cwd=folder, capture_output=True,
                               text=True, timeout=TIMEOUT_S, stdin=subprocess.DEVNULL)
     except subprocess.TimeoutExpired:
         raise NisotError(f"ngspice did not finish the readpath bench within {TIMEOUT_S} s") from None
@@ -395,7 +302,8 @@ def run(netlist_path, header_path, folder, read, vdd):
     return log, cpu_s
 
 
-def judge(log, read, vdd):
+def judge(log, read, vdd, iin_ua=None):
+    check_settings(settings(log), read, vdd, bias_of(read, iin_ua))
     reads, status = parse(log)
     found = trip(reads, status, read.r_nominal_ohm, vdd)
     check_steps(reads)
@@ -412,8 +320,8 @@ def figures(found, decisions):
     return "\n".join(lines)
 
 
-def _detail(folder, found, decisions, reads, cpu_s):
-    lines = ["# Readpath bench", "",
+def _detail(folder, found, decisions, reads, cpu_s, label):
+    lines = ["# Readpath bench", "", f"{label}.", "",
              f"R_trip {found.r_trip_ohm:.6g} ohm, {found.error_pct:+.4f} % of R_nominal, "
              f"last bracket {found.low_ohm:.6g} to {found.high_ohm:.6g} ohm; ngspice CPU {cpu_s:.1f} s", "",
              "| read | R_bit (ohm) | decision | one_n falls (ns) | zero_n falls (ns) | largest step (ns) |",
@@ -426,13 +334,25 @@ def _detail(folder, found, decisions, reads, cpu_s):
     files.write_text(Path(folder) / "readpath.md", "\n".join(lines) + "\n")
 
 
-def bench(netlist_path, header_path, folder, read, vdd, point):
-    """The trip and the two reads at one point; writes readpath.md and readpath.json beside the run."""
-    log, cpu_s = run(netlist_path, header_path, folder, read, vdd)
-    found, decisions, reads = judge(log, read, vdd)
-    _detail(folder, found, decisions, reads, cpu_s)
+def label(point, iin_ua=None, sample=None):
+    corner, temp, vdd = point[:3]
+    text = f"{corner} {temp:g} degC {vdd:g} V"
+    if iin_ua is not None:
+        text += f" {iin_ua:g} uA"
+    if sample is not None:
+        text += f" sample {sample}"
+    return text
+
+
+def bench(netlist_path, header_path, folder, read, vdd, point, iin_ua=None, sample=None):
+    """The trip and the two reads at one point at iin_ua, or the design's bias; writes readpath.md and readpath.json."""
+    iin_ua = bias_of(read, iin_ua)
+    where = label(point, iin_ua, sample)
+    log, cpu_s = run(netlist_path, header_path, folder, read, vdd, iin_ua, where)
+    found, decisions, reads = judge(log, read, vdd, iin_ua)
+    _detail(folder, found, decisions, reads, cpu_s, where)
     record = {
-        "corner": point[0], "temp": point[1], "vdd": point[2],
+        "corner": point[0], "temp": point[1], "vdd": point[2], "iin_ua": iin_ua, "sample": sample,
         "trip_error_pct": float(f"{found.error_pct:.6g}"), "r_trip_ohm": found.r_trip_ohm, "cpu_s": round(cpu_s, 2),
         "reads": {item.name: {"right": int(item.right), "decision_ns": float(f"{item.decision_ns:.6g}"),
                               "reason": item.reason} for item in decisions},
@@ -542,110 +462,50 @@ def problems(record, limit_ns):
     return found
 
 
-def _label(point):
-    corner, temp, vdd = point
-    return f"{corner} {temp:g} degC {vdd:g} V"
-
-
-def _load_record(path):
-    try:
-        record = json.loads(Path(path).read_text())
-        point = (str(record["corner"]), float(record["temp"]), float(record["vdd"]))
-        float(record["trip_error_pct"])
-        for name in READS:
-            item = record["reads"][name]
-            if item["right"] not in (0, 1) or not math.isfinite(float(item["decision_ns"])):
-                raise ValueError(f"read {name} holds {item}")
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise NisotError(f"{path} is not a readpath record ({error})") from None
-    return point, record
-
-
-def _expected_points(limits_path, row):
-    data = files.read_toml(limits_path, "limits file")
-    rows = [spec for spec in data.get("spec", []) if spec.get("name") == row]
-    if len(rows) != 1:
-        raise NisotError(f"{limits_path} holds {len(rows)} rows named {row}")
-    at = rows[0].get("at", {})
-    temps, vdds = at.get("temp"), at.get("vdd")
-    corners = [corner["name"] for corner in data.get("corner", [])]
-    if not temps or not vdds or not corners:
-        raise NisotError(f"{limits_path}: the row {row} names no corners, temperatures or supplies")
-    temps = temps if isinstance(temps, list) else [temps]
-    vdds = vdds if isinstance(vdds, list) else [vdds]
-    return {(corner, float(temp), float(vdd)) for corner in corners for temp in temps for vdd in vdds}
-
-
-def _run_values(values_path, row):
-    """The values that sign-off recorded for the row, by point."""
-    where = re.compile(r"(\S+) temp=(\S+) vdd=(\S+)")
-    found = {}
-    try:
-        with open(values_path, newline="") as stream:
-            for entry in csv.DictReader(stream):
-                if entry.get("row") != row:
-                    continue
-                match = where.fullmatch(entry.get("where", ""))
-                if not match:
-                    raise NisotError(f"{values_path}: cannot read the point '{entry.get('where')}'")
-                found[(match[1], float(match[2]), float(match[3]))] = float(entry["value"])
-    except OSError as error:
-        raise NisotError(f"cannot read {values_path} ({error})") from None
-    except (ValueError, KeyError, csv.Error) as error:
-        raise NisotError(f"{values_path} is garbled ({error})") from None
-    return found
-
-
-def check_run(run_folder, limits_path, read, row=ROW):
-    """Holds every point of the last sign-off run of the readpath bench to its read decisions."""
-    run_folder = Path(run_folder)
-    expected = _expected_points(limits_path, row)
-    values = _run_values(run_folder / "spec" / "values.csv", row)
-    records = {}
-    for path in sorted((run_folder / "spec" / BENCH).glob(f"*/{RECORD}")):
-        point, record = _load_record(path)
-        if point in records:
-            raise NisotError(f"two records of the readpath bench at {_label(point)}")
-        records[point] = record
-
-    lines, failed = [], False
-    for point in sorted(expected | set(values) | set(records)):
-        label = _label(point)
-        record = records.get(point)
-        if point not in expected:
-            found = ["the specification names no such point"]
-        elif point not in values:
-            found = ["sign-off recorded no trip_error_pct here"]
-        elif record is None:
-            found = [f"no {RECORD} from the bench here"]
-        elif abs(record["trip_error_pct"] - values[point]) > 1e-6 * max(1.0, abs(values[point])):
-            found = [f"the record reads {record['trip_error_pct']:g} % where sign-off recorded {values[point]:g} %"]
-        else:
-            found = problems(record, read.decision_ns)
-        failed |= bool(found)
-        reads = "" if record is None else "  ".join(
-            f"{name} bit {'right' if record['reads'][name]['right'] else 'WRONG'} in {record['reads'][name]['decision_ns']:.3g} ns"
-            for name in READS)
-        lines.append(f"{label:24} {'FAIL' if found else 'pass'}  {reads}" + "".join(f"\n    {item}" for item in found))
-    verdict = "FAIL" if failed else "PASS"
-    lines.append(f"{verdict}: {len(expected)} points, read decisions within {read.decision_ns:g} ns")
-    return not failed, "\n".join(lines)
-
-
 def load(arguments):
     return design.load_read(arguments.read, design.load(arguments.design))
 
 
-def _bench_env(name):
-    return files.environment(name, "readpath")
+# SIGN-OFF'S POINT
+def _number(environ, name):
+    text = environ[name]
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise NisotError(f"{name} = {text!r} is not a finite number")
+    return value
+
+
+def signoff_point(read, environ=None):
+    """The point of a signoff run from its environment; a variable that the bench does not know fails."""
+    environ = os.environ if environ is None else environ
+    known = SIGNOFF_USED + SIGNOFF_UNUSED + (BIAS_VARIABLE,)
+    unknown = sorted(name for name in environ if name.startswith("SIGNOFF_") and name not in known)
+    if unknown:
+        raise NisotError(f"signoff sets {', '.join(unknown)}, a parameter that the readpath bench does not use")
+    for name in SIGNOFF_USED:
+        if name not in environ or (not environ[name] and name != "SIGNOFF_SEED"):
+            raise NisotError(f"{name} is not set; the readpath bench runs under signoff run or signoff sim")
+
+    point = (environ["SIGNOFF_CORNER"], _number(environ, "SIGNOFF_TEMP"), _number(environ, "SIGNOFF_VDD"))
+    iin_ua = None
+    if BIAS_VARIABLE in environ:
+        iin_ua = _number(environ, BIAS_VARIABLE)
+        if iin_ua <= 0:
+            raise NisotError(f"{BIAS_VARIABLE} = {environ[BIAS_VARIABLE]!r} is not a positive bias current")
+    seed = environ["SIGNOFF_SEED"]
+    if seed and not re.fullmatch(r"[1-9]\d*", seed):
+        raise NisotError(f"SIGNOFF_SEED = {seed!r} is not a sample number")
+    return point, bias_of(read, iin_ua), int(seed) if seed else None
 
 
 def command(arguments):
     read = load(arguments)
-    vdd = float(_bench_env("SIGNOFF_VDD"))
-    point = (_bench_env("SIGNOFF_CORNER"), float(_bench_env("SIGNOFF_TEMP")), vdd)
-    found, decisions, _ = bench(_bench_env("SIGNOFF_NETLIST"), _bench_env("SIGNOFF_HEADER"),
-                                _bench_env("SIGNOFF_DIR"), read, vdd, point)
+    point, iin_ua, sample = signoff_point(read)
+    found, decisions, _ = bench(os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_DIR"],
+                                read, point[2], point, iin_ua, sample)
     print(figures(found, decisions))
     return 0
 
@@ -657,6 +517,8 @@ def point_command(arguments):
     where = spice.corner(arguments.corner, vdd=arguments.vdd, temp=arguments.temp)
     passive = getattr(arguments, "passive", "corner")
     name = f"{point[0]}_{point[1]:g}_{point[2]:g}"
+    if getattr(arguments, "iin", None) is not None:
+        name += f"_iin_{arguments.iin:g}"
     if passive != "corner":
         # A crossing: the transistors of one corner with the passives of another.
         where = spice.with_passive(where, passive)
@@ -664,11 +526,12 @@ def point_command(arguments):
     folder = Path(arguments.work) / name
     folder.mkdir(parents=True, exist_ok=True)
     header = files.write_text(folder / "header.spice", spice.header(where))
-    found, decisions, record = bench(arguments.netlist, header, folder, read, arguments.vdd, point)
+    iin_ua = getattr(arguments, "iin", None)
+    found, decisions, record = bench(arguments.netlist, header, folder, read, arguments.vdd, point, iin_ua)
     print(figures(found, decisions))
     found = problems(record, read.decision_ns)
     for item in found:
-        print(f"{_label(point)}: {item}")
+        print(f"{label(point, record['iin_ua'])}: {item}")
     return 1 if found else 0
 
 
@@ -688,7 +551,7 @@ def balance_command(arguments):
         raise NisotError(f"a bias current of {bad[0]:g} uA is not positive")
     for iin_ua in arguments.iin:
         value, branches = balance_at(arguments.netlist, Path(arguments.work) / f"iin_{iin_ua:g}", read, point, iin_ua)
-        line = (f"{_label(point)} iin {iin_ua:g} uA: balance {value:.2f} ohm, "
+        line = (f"{label(point)} iin {iin_ua:g} uA: balance {value:.2f} ohm, "
                 f"{100 * (value - read.r_nominal_ohm) / read.r_nominal_ohm:+.3f} % of R_nominal")
         if "mt_a" in branches:
             line += (f"; MT {1e6 * branches['mt_a']:.2f} uA, {100 * branches['mt_a'] / branches['i_ref_a']:.1f} % of "
@@ -697,8 +560,3 @@ def balance_command(arguments):
         print(line)
     return 0
 
-
-def check_command(arguments):
-    passed, text = check_run(arguments.run_folder, arguments.limits, load(arguments))
-    print(text)
-    return 0 if passed else 1

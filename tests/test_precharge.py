@@ -334,13 +334,13 @@ def test_mean_current_lies_within_one_swing_of_the_preamplifier(record):
 
 
 # OUTPUT LATCH AT THE START
-@pytest.mark.xfail(strict=True, reason="the readpath bench's nodeset leaves dout and doutb at the NOR latch's "
-                                       "metastable balance (1.43 V at tt 27 degC 3.0 V)")
 def test_readpath_bench_starts_with_the_output_latch_at_zero(read, tmp_path):
-    """The operating point of the readpath bench's own deck, whose nodeset is meant to hold dout at 0."""
-    header = spice.header(spice.corner("tt", vdd=VDD, temp=27.0))
-    text = readpath.deck(NETLIST.read_text(), header, read, VDD)
-    text = text[:text.index(".control")] + ".control\nop\nlet dout_v = v(dout)\nlet doutb_v = v(doutb)\n" \
-        "print dout_v doutb_v\n.endc\n.end\n"
-    found = spice.figures(spice.run(text, tmp_path, name="readpath_op.sp"))
+    """The initial solution of the readpath bench's own deck, whose initial condition holds dout at 0."""
+    header = tmp_path / "corner.spice"
+    header.write_text(spice.header(spice.corner("tt", vdd=VDD, temp=27.0)))
+    folder = readpath.prepare(NETLIST, header, tmp_path / "run", read, read.mirror.iin_ua, "operating point")
+    text = readpath.DECK.read_text()
+    text = text[:text.index(".control")] + ".control\ntran 0.01n 0.1n\nlet dout_v = v(dout)[0]\n" \
+        "let doutb_v = v(doutb)[0]\nprint dout_v doutb_v\n.endc\n.end\n"
+    found = spice.figures(spice.run(text, folder, name="readpath_op.sp"))
     assert found["dout_v"] < readpath.FULL_SWING * VDD < (1 - readpath.FULL_SWING) * VDD < found["doutb_v"]

@@ -1,5 +1,6 @@
-import csv
 import json
+import math
+import os
 import re
 import subprocess
 import sys
@@ -174,106 +175,121 @@ def test_read_decision(name, expected):
     assert not silent.right and "neither" in silent.reason and silent.decision_ns > 1.0
 
 
-def _record(point, trip=1.5, rights=(1, 1), times=(0.2, 0.2)):
-    return {"corner": point[0], "temp": point[1], "vdd": point[2], "trip_error_pct": trip, "r_trip_ohm": 1.0,
-            "cpu_s": 1.0, "reads": {name: {"right": right, "decision_ns": time, "reason": "" if right else "wrong"}
-                                    for name, right, time in zip(readpath.READS, rights, times)}}
+# SETTINGS OF THE DECK
+def test_settings_as_run(read, good_log):
+    found = readpath.settings(good_log)
+    assert found["bias_ua"] == read.mirror.iin_ua and found["sample_ns"] == readpath.EDGE_NS + read.decision_ns
+    readpath.check_settings(found, read, 3.0, read.mirror.iin_ua)
 
 
-@pytest.mark.parametrize("times, count", [((1.0, 0.2), 0), ((1.0001, 0.2), 1), ((0.2, 1.0001), 1), ((2.0, 2.0), 2)])
-def test_problems_at_the_time_limit(times, count):
-    assert len(readpath.problems(_record(("tt", 27.0, 3.0), times=times), 1.0)) == count
-
-
-# CHECK OF A SIGN-OFF RUN
-LIMITS = """
-[[corner]]
-name = "tt"
-process = "tt"
-[[corner]]
-name = "ss"
-process = "ss"
-
-[[spec]]
-name = "trip_resistance"
-figure = "readpath.trip_error_pct"
-at = {temp = [-40, 125], vdd = 3.0}
-"""
-
-
-def _run_folder(tmp_path, records, values):
-    limits = tmp_path / "limits.toml"
-    limits.write_text(LIMITS)
-    spec = tmp_path / "run" / "spec"
-    for point, record in records.items():
-        folder = spec / "readpath" / f"{point[0]}_temp_{point[1]:g}_vdd_{point[2]:g}"
-        folder.mkdir(parents=True)
-        (folder / readpath.RECORD).write_text(record if isinstance(record, str) else json.dumps(record))
-    with open(spec / "values.csv", "w", newline="") as stream:
-        writer = csv.writer(stream)
-        writer.writerow(["row", "where", "value", "unit", "netlist"])
-        writer.writerow(["systematic_error", "tt temp=27 vdd=3.0", "0.01", "%", "layout"])
-        for (corner, temp, vdd), value in values.items():
-            writer.writerow(["trip_resistance", f"{corner} temp={temp:g} vdd={vdd:.1f}", value, "%", "schematic"])
-    return tmp_path / "run", limits
-
-
-POINTS = [("ss", -40.0, 3.0), ("ss", 125.0, 3.0), ("tt", -40.0, 3.0), ("tt", 125.0, 3.0)]
-
-
-def test_run_check_passes(read, tmp_path):
-    run, limits = _run_folder(tmp_path, {point: _record(point) for point in POINTS}, {point: 1.5 for point in POINTS})
-    passed, text = readpath.check_run(run, limits, read)
-    assert passed and text.splitlines()[-1].startswith("PASS: 4 points")
-    assert "low bit right in" in text and "WRONG" not in text
-
-
-@pytest.mark.parametrize("change, message", [
-    ("missing record", "no readpath.json"),
-    ("missing value", "recorded no trip_error_pct"),
-    ("other value", "where sign-off recorded"),
-    ("wrong read", "read decision is wrong"),
-    ("late read", "more than 1 ns"),
-    ("extra point", "names no such point"),
+@pytest.mark.parametrize("key, value, message", [
+    ("bias_ua", 18.0, "bias_ua = 20 where the bench wants 18"),
+    ("bias_ua", 20.001, "bias_ua = 20 where the bench wants 20.001"),
+    ("supply", 5.5, "supply = 3 where the bench wants 5.5"),
 ])
-def test_run_check_fails(read, tmp_path, change, message):
-    records = {point: _record(point) for point in POINTS}
-    values = {point: 1.5 for point in POINTS}
-    point = POINTS[1]
-    if change == "missing record":
-        del records[point]
-    elif change == "missing value":
-        del values[point]
-    elif change == "other value":
-        values[point] = 1.6
-    elif change == "wrong read":
-        records[point] = _record(point, rights=(1, 0))
-    elif change == "late read":
-        records[point] = _record(point, times=(0.2, 1.01))
+def test_settings_that_differ_from_the_point_fail(read, good_log, key, value, message):
+    wanted = {"supply": 3.0, "bias_ua": read.mirror.iin_ua, key: value}
+    with pytest.raises(NisotError, match=message):
+        readpath.check_settings(readpath.settings(good_log), read, wanted["supply"], wanted["bias_ua"])
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda text: re.sub(r"step_ns=\S+", "step_ns=0.1", text), "step_ns = 0.1 where the bench wants 0.05"),
+    (lambda text: re.sub(r"sample_ns=\S+", "sample_ns=4", text), "sample_ns = 4 where the bench wants 3"),
+    (lambda text: re.sub(r"bracket=\S+", "bracket=0.5", text), "bracket = 0.5 where the bench wants 0.4"),
+    (lambda text: re.sub(r"^settings .*$", "", text, flags=re.M), "0 settings lines"),
+    (lambda text: re.sub(r"^(settings .*)$", r"\1\n\1", text, flags=re.M), "2 settings lines"),
+    (lambda text: text.replace(" bias_ua=", " bias=", 1), "garbled"),
+    (lambda text: re.sub(r"supply=\S+", "supply=three", text), "not a number"),
+])
+def test_garbled_or_other_settings_fail(read, good_log, damage, message):
+    damaged = damage(good_log)
+    assert damaged != good_log
+    with pytest.raises(NisotError, match=message):
+        readpath.judge(damaged, read, 3.0)
+
+
+def test_deck_of_another_cell_fails(read, tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt nokit_read iin bit clk dout doutb vdd vss\n.ends\n")
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=3\n")
+    with pytest.raises(NisotError, match="does not instantiate nokit_read"):
+        readpath.run(netlist, header, tmp_path / "run", replace(read, cell="nokit_read"), 3.0)
+
+
+# BIAS CURRENT
+@pytest.mark.parametrize("value, good", [(20.0, True), (1e-9, True), (0.0, False), (-1e-9, False),
+                                         (math.nan, False), (math.inf, False), ("18", False), (True, False)])
+def test_bias_must_be_positive_and_finite(read, value, good):
+    if good:
+        assert readpath.bias_of(read, value) == value
     else:
-        extra = ("tt", 27.0, 3.0)
-        records[extra], values[extra] = _record(extra), 1.5
-    run, limits = _run_folder(tmp_path, records, values)
-    passed, text = readpath.check_run(run, limits, read)
-    assert not passed and message in text and text.splitlines()[-1].startswith("FAIL")
-    if change == "wrong read":
-        assert "high bit WRONG in" in text
+        with pytest.raises(NisotError, match="is not a positive finite number"):
+            readpath.bias_of(read, value)
+    assert readpath.bias_of(read, None) == read.mirror.iin_ua
 
 
-def test_run_check_refuses_a_garbled_record(read, tmp_path):
-    records = {point: _record(point) for point in POINTS}
-    records[POINTS[0]] = '{"corner": "ss", "temp": -40'
-    run, limits = _run_folder(tmp_path, records, {point: 1.5 for point in POINTS})
-    with pytest.raises(NisotError, match="not a readpath record"):
-        readpath.check_run(run, limits, read)
+# SIGN-OFF'S ENVIRONMENT
+# What signoff 1.6c set for the readpath bench at a point without parameters (signoff run of signoff/nisot.toml)
+SIGNOFF_ENVIRONMENT = {
+    "SIGNOFF_CAP": "typ", "SIGNOFF_CORNER": "tt", "SIGNOFF_DIR": "run", "SIGNOFF_HBT": "typ",
+    "SIGNOFF_HEADER": "run/header.spice", "SIGNOFF_NETLIST": "run/cells.spice", "SIGNOFF_PROCESS": "tt",
+    "SIGNOFF_RES": "typ", "SIGNOFF_SEED": "", "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "3.0",
+}
 
 
-def test_run_check_without_a_run_fails(read, tmp_path):
-    limits = tmp_path / "limits.toml"
-    limits.write_text(LIMITS)
-    done = subprocess.run([sys.executable, "-m", "nisot", "readcheck", "--run", str(tmp_path / "absent"),
-                           "--limits", str(limits)], capture_output=True, text=True, cwd=ROOT)
-    assert done.returncode == 1 and "values.csv" in done.stderr
+def test_everything_that_signoff_sets_is_accepted(read):
+    assert readpath.signoff_point(read, dict(SIGNOFF_ENVIRONMENT, HOME="/root")) == (("tt", 27.0, 3.0), 20.0, None)
+    sample = dict(SIGNOFF_ENVIRONMENT, SIGNOFF_SEED="7", SIGNOFF_TEMP="125.0")
+    assert readpath.signoff_point(read, sample) == (("tt", 125.0, 3.0), 20.0, 7)
+    bias = dict(SIGNOFF_ENVIRONMENT, SIGNOFF_CORNER="ss", SIGNOFF_PROCESS="ss", SIGNOFF_RES="high", SIGNOFF_CAP="high",
+                SIGNOFF_IIN_UA="18.0", SIGNOFF_VDD="5.5")
+    assert readpath.signoff_point(read, bias) == (("ss", 27.0, 5.5), 18.0, None)
+
+
+@pytest.mark.parametrize("value, good", [("1e-6", True), ("0", False), ("-0.0", False), ("-1e-6", False),
+                                         ("18uA", False), ("nan", False), ("inf", False), ("", False)])
+def test_signoff_bias_just_past_zero_and_garbled(read, value, good):
+    environment = dict(SIGNOFF_ENVIRONMENT, SIGNOFF_IIN_UA=value)
+    if good:
+        assert readpath.signoff_point(read, environment)[1] == float(value)
+    else:
+        with pytest.raises(NisotError, match="SIGNOFF_IIN_UA"):
+            readpath.signoff_point(read, environment)
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_CLOAD", "SIGNOFF_IIN_NA", "SIGNOFF_SAMPLE"])
+def test_unknown_parameter_fails(read, name):
+    with pytest.raises(NisotError, match=f"signoff sets {name}, a parameter that the readpath bench does not use"):
+        readpath.signoff_point(read, dict(SIGNOFF_ENVIRONMENT, **{name: "1"}))
+
+
+@pytest.mark.parametrize("name", readpath.SIGNOFF_USED)
+def test_missing_variable_fails(read, name):
+    environment = dict(SIGNOFF_ENVIRONMENT)
+    del environment[name]
+    with pytest.raises(NisotError, match=f"{name} is not set"):
+        readpath.signoff_point(read, environment)
+
+
+@pytest.mark.parametrize("name, value", [("SIGNOFF_SEED", "0"), ("SIGNOFF_SEED", "x"), ("SIGNOFF_TEMP", "warm"),
+                                         ("SIGNOFF_VDD", "nan"), ("SIGNOFF_CORNER", "")])
+def test_garbled_variable_fails(read, name, value):
+    with pytest.raises(NisotError, match=name):
+        readpath.signoff_point(read, dict(SIGNOFF_ENVIRONMENT, **{name: value}))
+
+
+def test_bench_command_with_an_unknown_parameter_writes_nothing(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment.update(SIGNOFF_ENVIRONMENT, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
+                       SIGNOFF_NETLIST=str(NETLIST), SIGNOFF_CLOAD="1p")
+    done = subprocess.run([sys.executable, "-m", "nisot", "readpath-bench"], capture_output=True, text=True, cwd=ROOT,
+                          env=environment)
+    assert done.returncode == 1 and "SIGNOFF_CLOAD" in done.stderr
+    assert not any(folder.iterdir())
 
 
 # ON THE KIT
@@ -293,6 +309,40 @@ def test_trip_agrees_with_branch_currents(read, tmp_path, vdd):
     expected = branches["r_ref_ohm"] * branches["i_ref_a"] / branches["i_bit_a"]
     assert found.r_trip_ohm == pytest.approx(expected, rel=0.01)
     assert all(item.right for item in decisions)
+
+
+def _bench_command(folder, vdd, corner="tt", temp=27.0, **parameters):
+    """The readpath bench as signoff runs it, with the header in its run folder."""
+    folder.mkdir(parents=True)
+    _header(folder, vdd, corner, temp)
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment.update(SIGNOFF_ENVIRONMENT, SIGNOFF_CORNER=corner, SIGNOFF_PROCESS=corner, SIGNOFF_TEMP=f"{temp:g}",
+                       SIGNOFF_VDD=f"{vdd:g}", SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(folder / "header.spice"),
+                       SIGNOFF_NETLIST=str(NETLIST), **parameters)
+    done = subprocess.run([sys.executable, "-m", "nisot", "readpath-bench"], capture_output=True, text=True, cwd=ROOT,
+                          env=environment)
+    assert done.returncode == 0, done.stderr
+    return spice.figure(spice.figures(done.stdout), "trip_error_pct", "readpath bench"), \
+        json.loads((folder / readpath.RECORD).read_text())
+
+
+def test_trip_follows_the_bias_as_the_balance_does(read, tmp_path):
+    """The bench's trip at 18 and 22 uA moves from the one at 20 uA as the operating-point balance does."""
+    point = readpath.NOMINAL_POINT
+    bench = {None: _bench_command(tmp_path / "bench_20", point[2])}
+    balance = {}
+    for bias in (18.0, 20.0, 22.0):
+        if bias != 20.0:
+            bench[bias] = _bench_command(tmp_path / f"bench_{bias:g}", point[2], SIGNOFF_IIN_UA=f"{bias:.1f}")
+        value, _ = readpath.balance_at(NETLIST, tmp_path / f"op_{bias:g}", read, point, bias)
+        balance[bias] = 100 * (value - read.r_nominal_ohm) / read.r_nominal_ohm
+
+    assert bench[None][1]["iin_ua"] == read.mirror.iin_ua == 20.0 and bench[None][1]["sample"] is None
+    for bias in (18.0, 22.0):
+        shift = balance[bias] - balance[20.0]
+        assert abs(shift) > 3.0
+        assert bench[bias][1]["iin_ua"] == bias
+        assert bench[bias][0] - bench[None][0] == pytest.approx(shift, abs=100 * readpath.RESOLUTION + 0.02)
 
 
 def test_nominal_is_the_balance_at_tt(read, tmp_path):

@@ -8,7 +8,7 @@ The mirror is the cascode mirror of "Quad configuration for improved thermal des
 |---|---|
 | `cascode_quad` | sized by `nisot size` (doc/sizing.md); schematic, netlist and Magic layout; clean in DRC and LVS, and every row met after extraction, the gradient row included (doc/datasheet.md) |
 | `cascode_plain` | the paper's plain cascode mirror from the same design file, with 1, 2, 3 and 4 on a square; schematic, netlist and Magic layout; clean in DRC and LVS (doc/layout.md); held against the quad in doc/gradient_study.md |
-| `otp_read` | schematic and netlist from designs/otp_read.toml, with the mirror's devices; the `readpath` bench at every corner (doc/otp_read.md), and the trip study that led to its tracking output (doc/readpath_study.md); its layout is for a later release |
+| `otp_read` | schematic and netlist from designs/otp_read.toml, with the mirror's devices; the `readpath` bench (benches/readpath.sp) at every corner, over 40 mismatch samples and with the bias 10 % off (doc/otp_read.md), and the trip study that led to its tracking output (doc/readpath_study.md); its layout is for a later release |
 
 ## Tools
 
@@ -42,9 +42,9 @@ make test     # the same builds, pytest, the ring and well checks, signoff run s
 
 The gradient row of sign-off is measured by `nisot gradient-bench`, which `signoff run` calls on the extracted quad at every corner, temperature and supply. It reads each transistor's position from the layout, gives it the temperature of a linear field that spans 10 °C across the four halves, applies that as a gate offset from the tables, and prints the worst change of Iout over eight directions. `make study` (`nisot gradient`) runs the same machinery on both extracted layouts for Tables I and II of the paper, at 10 °C and 1 °C, and writes doc/gradient_study.md.
 
-Sign-off keeps only the worst trip of the `readpath` bench, so `make readcheck` (`nisot readcheck`) holds the read decisions of `otp_read` at every point of the run just made. It is the project's own check rather than a `[[goal]]`, because a goal bounds only the figures of the whole run, and for a bench those are the worst value of each specification row (doc/otp_read.md, section "Checks in CI").
+Sign-off keeps only the worst trip of the `readpath` bench, so `make readcheck` (`nisot readcheck`) holds the read decisions of `otp_read` at every point of the run just made: the 30 corner points of `trip_resistance`, the 120 samples of `trip_mismatch` and the 16 bias points of `trip_bias`. It keys each record on corner, temperature, supply, bias and sample, so a bench that ignores the bias or a mismatch row whose samples all agree fails it. It is the project's own check rather than a `[[goal]]`, because a goal bounds only the figures of the whole run, and for a bench those are the worst value of each specification row (doc/otp_read.md, section "Checks in CI").
 
-`nisot read-nominal` prints R_nominal of `otp_read`, the balance of its two drains at `tt` 27 °C and 3.0 V, and `nisot read-balance` the balance at any corner, temperature, supply and bias current. `nisot trip-resistors` runs the kit's resistors at the corners and prints the windows that a current ratio must keep (doc/readpath_study.md). `nisot readpath-point` runs the readpath bench at one point outside sign-off, and its `--passive` takes the resistors and capacitors of another passive corner. `nisot precharge` runs benches/precharge.sp at four crossings of the corners outside CI, and writes the least precharge time between reads of opposite bits and the supply current to doc/data/precharge.json (doc/otp_read.md, section "Least precharge time"). doc/crossings.py runs it and the dc bench once at the crossings of the corners, outside CI, for doc/crossings.md.
+`nisot read-nominal` prints R_nominal of `otp_read`, the balance of its two drains at `tt` 27 °C and 3.0 V, and `nisot read-balance` the balance at any corner, temperature, supply and bias current. `nisot trip-resistors` runs the kit's resistors at the corners and prints the windows that a current ratio must keep (doc/readpath_study.md). The `readpath` bench is the deck benches/readpath.sp, which runs by hand in ngspice in a folder that holds the corner header, the cell netlist and a short parameter file (doc/otp_read.md, section "The readpath bench"). `nisot readpath-point` prepares such a folder and runs the bench at one point outside sign-off, its `--iin` sets the bias current and its `--passive` takes the resistors and capacitors of another passive corner. `nisot bias-tolerance` finds the bias window over which the trip holds the row `trip_bias`, outside CI, and writes doc/data/bias_tolerance.json. `nisot precharge` runs benches/precharge.sp at four crossings of the corners outside CI, and writes the least precharge time between reads of opposite bits and the supply current to doc/data/precharge.json (doc/otp_read.md, section "Least precharge time"). doc/crossings.py runs it and the dc bench once at the crossings of the corners, outside CI, for doc/crossings.md.
 
 Three commands of the tool read the layout and extraction products:
 - `nisot ringcheck GDS` (run by `make ringcheck`) fails when a transistor on the substrate lies outside a closed p+ tap ring, which the kit's DRC and LVS do not see.
@@ -69,9 +69,11 @@ The times below come from `.ci/run` on a clean clone of commit e099961, held to 
 | tables: `nisot characterise`, ten ngspice processes two at a time | 216 s |
 | pending | 0 s |
 | test: views, layout, pytest (240 s), ring and well checks, `signoff run` (292 s, of which spec 169 s and faults 121 s), `make readcheck` (0.3 s when timed again on the same clone) | 533 s |
-| within the spec check: the `readpath` bench of `otp_read`, 30 points | 146 s of CPU, about 75 s of wall time |
+| within the spec check: the `readpath` bench of `otp_read`, 30 points at that commit | 146 s of CPU, about 75 s of wall time |
 | within the faults check: `swapped_sense_inputs` (patch, `make views`, `nisot readpath-point` at one point) | 5 s, timed alone on the same 2 cores |
 
 The whole run took 12.7 minutes. Sign-off prints no time for each fault, so `swapped_sense_inputs` was timed alone on a patched copy of the same clone; the bench's CPU time is the sum of the `cpu_s` of its 30 records in that run. The tables step varies from run to run on this machine: on the same 2 cores it has taken 169 s, 186 s, 216 s, 225 s, 328 s and 334 s. Its limit is 6 minutes on 2 cores.
+
+The read path rows `trip_mismatch` and `trip_bias` have added 136 points to the `readpath` bench since. In `signoff run signoff/nisot.toml` on commit a22f356, held to 2 cores with `taskset -c 0,1` in a working tree and not a clean clone, the whole run took 784 s and the spec check 632 s. The bench's 166 points took 932 s of CPU (the sum of `cpu_s` over their records: 184 s for the 30 corner points, 665 s for the 120 samples and 83 s for the 16 bias points) and about 500 s of wall time, from the first run folder written to the last record. `make readcheck` then took 0.4 s. `.ci/run` has not been timed again on a clean clone since.
 
 Every package that the requirements name is served, so no stand-in is used. The KLayout Python module comes from pip as the package `klayout`.

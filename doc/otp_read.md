@@ -46,7 +46,7 @@ The preamplifier's loads are the diodes MAPB and MAPR with the cross-coupled pai
 
 The kit's model of `res_high_po` puts half of its poly-to-substrate capacitance at each end, so RREF loads `ref` with half of its own. The bit resistor is an ideal element of the testbench and has none. RDUM is a `res_high_po` of the same width with both ends on `bit`, so it adds only its capacitance, and its length of 23.98 um gives it the capacitance of half of RREF (1/50 um). In ngspice this is 2.760 fF on `bit` against 2.758 fF on `ref` at `tt`, and the same 0.08 % at `ff` and `ss`. The test `test_dummy_matches_the_reference_capacitance` holds the two to 0.2 % at `tt`, `ff` and `ss`. The cascodes M4B and M4R and the preamplifier's inputs are equal on both sides.
 
-MT adds its drain capacitance to `ref`, which nothing on `bit` balances. The bench reads the trip at `tt` 27 °C 3.0 V at -0.010 % of R_nominal, the balance of the two drains at that point, so the difference stays within the bench's resolution.
+MT adds its drain capacitance to `ref`, which nothing on `bit` balances. The bench reads the trip at `tt` 27 °C 3.0 V within 0.010 % of R_nominal, the balance of the two drains at that point, so the difference stays within the bench's resolution.
 
 The fuse and its wiring bring a capacitance of their own on silicon, which RDUM does not follow. It matters only through the kick, which the preamplifier keeps off the drains.
 
@@ -116,7 +116,25 @@ The ratio of the design file is the width of the reference output over that of t
 
 ## The readpath bench
 
-The `readpath` bench of signoff/nisot.toml (`python3 -m nisot readpath-bench`, nisot/readpath.py) runs at every corner, temperature and supply in one ngspice process, whose control script the bench writes. The bit resistor and the bias current are ideal, and `clk` rises at 2 ns. The trip depends on the bias current (section "The tracking output"), which the bench holds at exactly 20 uA.
+The `readpath` bench of signoff/nisot.toml runs the deck benches/readpath.sp, one ngspice process a point. Sign-off calls it through `python3 -m nisot readpath-bench` (nisot/readpath.py), which writes the run folder, runs the deck, replays its search from the log and judges the two reads. The bit resistor and the bias current are ideal elements of the testbench, and `clk` rises at 2 ns.
+
+The deck includes three files from the folder that ngspice runs in:
+
+| file | written by | holds |
+|---|---|---|
+| header.spice | signoff (`SIGNOFF_HEADER`), or the bench outside sign-off | model cards of the corner, `.temp`, `.param vdd`, and the seed of a mismatch sample |
+| cell.spice | the bench, from `SIGNOFF_NETLIST` | the `otp_read` netlist |
+| point.spice | the bench | `.param bias_ua`, `r_nominal` and `decision_ns` |
+
+To run it by hand, let `nisot readpath-point` prepare a folder and run ngspice on the deck from there, for example at the hottest bias point of the row `trip_bias`:
+
+```
+python3 -m nisot readpath-point --corner ss --temp 125 --vdd 5.5 --iin 18
+cd build/readpath/ss_125_5.5_iin_18
+ngspice -b ../../../benches/readpath.sp
+```
+
+The search runs inside the deck's control script:
 
 1. Both ends of the bracket, 0.6 and 1.4 R_nominal, are read. When they give the same bit the bracket holds no flip, and the run is void.
 2. Bisection with `alter` on the bit resistor narrows the bracket to a quarter of 0.1 % of R_nominal.
@@ -125,61 +143,137 @@ The `readpath` bench of signoff/nisot.toml (`python3 -m nisot readpath-bench`, n
 
 The bench prints `trip_error_pct` = 100 (R_trip - R_nominal) / R_nominal with R_trip the centre of the last bracket, and, for each of the two bits, whether it was read right and its decision time. A read is right when the latch output on the right side falls first, both latch outputs and both of `dout` and `doutb` are within 10 % of the supply of the rails and opposite at the sampling instant 1 ns after the edge, and the decision took at most 1 ns. Every read prints one line in the run's log, and the bench replays the search from those lines. A line out of place, a garbled or missing line, or a latch that does not resolve voids the run.
 
-The largest step is 0.05 ns from the start to the sampling instant, where the clock source has a corner every 0.05 ns, and 0.5 ns after it. The runs at half the step take 0.025 ns throughout. The bench reads the largest step of each run from its time points, and a longer one voids the run. The run uses Gear integration and a relative tolerance of 1e-6. The trapezoidal rule rings after the clock edge, and with it the bits read within 0.02 % of the trip changed with the step in an earlier version of the cell.
+Before its first read the deck prints one settings line: the supply, the bias that the current source drives (read back from the source), R_nominal, and its own bracket, resolution, timing and read count. The bench voids a run whose settings differ from its own constants or from the point's supply and bias, so a deck that drives another current than the point asks for can't print a trip.
+
+The largest step is 0.05 ns from the start to the sampling instant, and 0.5 ns after it. A pulse source `vgrid`, which drives nothing, has a corner every 0.05 ns up to just past the sampling instant and so sets the breakpoints. The runs at half the step take 0.025 ns throughout. The bench reads the largest step of each run from its time points, and a longer one voids the run. The run uses Gear integration and a relative tolerance of 1e-6. The trapezoidal rule rings after the clock edge, and with it the bits read within 0.02 % of the trip changed with the step in an earlier version of the cell.
 
 The last bracket is centred on the bisection instead of being the bisection's own, because an end that falls within a few thousandths of a percent of the trip gives whichever bit the simulator's error picks. In an earlier version of the bench and of the preamplifier, whose last bracket was the bisection's own, the point `fs` 125 °C 3.0 V voided on such an end, 0.003 % from the trip.
 
-The output latch would start from its metastable balance in the operating point, and its resolution then loads the latch outputs unequally. The testbench therefore sets `dout` to 0 with `.nodeset`. Each run also leaves readpath.md (every read) and readpath.json (the figures and the verdict of each read) in its folder.
+The output latch would start from its metastable balance in the operating point, and its resolution then loads the latch outputs unequally. The testbench therefore holds `dout` at 0 with an initial condition (`.ic`), which fixes the initial solution and is then released. A `.nodeset` only guides the operating point, and left both outputs at 1.43 V at `tt` 27 °C 3.0 V in an earlier version of the bench. Each run also leaves readpath.log, readpath.md (every read) and readpath.json in its folder.
+
+### Bias, samples and the sign-off environment
+
+The bench takes the bias current from `SIGNOFF_IIN_UA` where the run sets it, which is only at the points of the row `trip_bias`, and from the design's 20 uA everywhere else. A bias that is not a positive finite number fails the run. The row `trip_mismatch` reaches the bench as a header that loads the kit's mismatch models with the sample's seed, and the bench records the sample number from `SIGNOFF_SEED`.
+
+We found the variables below by running, under signoff 1.6c, a command bench that wrote its environment into its run folder, at all 166 points of `signoff run` and under `signoff sim` with a bias point and 40 samples. No other `SIGNOFF_` variable was set, and no variable holds a sample number besides the seed.
+
+| variable | value | use in the bench |
+|---|---|---|
+| `SIGNOFF_CORNER` | name of the corner | recorded |
+| `SIGNOFF_PROCESS`, `SIGNOFF_RES`, `SIGNOFF_CAP`, `SIGNOFF_HBT` | transistor and passive corners (`typ` where the corner sets none) | accepted and not used, since the header carries them |
+| `SIGNOFF_VDD`, `SIGNOFF_TEMP` | supply and temperature (`27` under `signoff run`, `27.0` under `signoff sim`) | judged and recorded |
+| `SIGNOFF_SEED` | the sample, 1 to 40, in a mismatch run; set and empty elsewhere | recorded as the sample |
+| `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_DIR` | corner header, netlist of the cells and run folder | read and written |
+| `SIGNOFF_IIN_UA` | the bias of a row with `iin_ua` in its `at`, and only there | the bias current |
+
+Any other `SIGNOFF_` variable fails the run as a parameter of sign-off that the bench does not use, and so does a missing one of those that the bench reads. Signoff also points `SPICE_USERINIT_DIR` at its own .spiceinit (one thread) and sets `OMP_NUM_THREADS=1`.
+
+Each record (readpath.json) holds:
+
+| key | meaning |
+|---|---|
+| `corner`, `temp`, `vdd` | the point |
+| `iin_ua` | the bias that the deck drove, in uA |
+| `sample` | the mismatch sample, or null in a run without mismatch |
+| `trip_error_pct`, `r_trip_ohm` | the trip |
+| `cpu_s` | CPU time of the ngspice process |
+| `reads` | for each of the two bits, whether it was right, its decision time and the reason when wrong |
 
 ### Checks in CI
 
 | check | where | what fails it |
 |---|---|---|
-| `trip_resistance` | stretch row of the specification, `signoff run` | printed only; it gates nothing |
-| read decisions | `make readcheck`, in `make test` after `signoff run` | a wrong bit or a decision time over 1 ns at any of the 30 points, or a point without its record |
+| `trip_resistance`, `trip_mismatch`, `trip_bias` | stretch rows of the specification, `signoff run` | printed only; they gate nothing |
+| read decisions | `make readcheck`, in `make test` after `signoff run` | a wrong bit or a decision time over 1 ns at any of the 166 points |
+| points and records | `make readcheck` | a missing record, a record at a point that no row names (among them a bias other than its row's), two records of one point, a record whose trip differs from the value that sign-off recorded, a point of `trip_mismatch` whose 40 samples all read one trip, a point of `trip_bias` whose two biases read one trip, a garbled or missing input |
+| the bias reaches the cell | `test_trip_follows_the_bias_as_the_balance_does` in pytest | the bench's trip at 18 uA or 22 uA moving from the one at 20 uA by more than 0.12 % other than the operating-point balance does, at `tt` 27 °C 3.0 V |
 | RP1 | `test_trip_agrees_with_branch_currents` in pytest | R_trip more than 1 % from R_ref I_ref / I_bit of an operating point with the bit resistor at R_trip, at `tt` 27 °C, 3.0 V and 5.5 V |
 | `swapped_sense_inputs` | `[[fault]]` in signoff/nisot.toml | must make `python3 -m nisot readpath-point` (one point, `tt` 27 °C 5.5 V) print "read decision is wrong" |
 
-The read decisions are the project's own check and not `[[goal]]` bounds, because a goal bounds a figure of the whole run. For a bench those are only the worst value of each specification row (`spec.trip_resistance.schematic`). A goal on `readpath.read_low_right` made signoff 1.6c answer that the run measured no such figure. `make readcheck` reads the readpath.json of every point that the run left, and holds its trip figure equal to the one that sign-off recorded in spec/values.csv, so that it reads only the run just made.
+The read decisions are the project's own check and not `[[goal]]` bounds, because a goal bounds a figure of the whole run. For a bench those are only the worst value of each specification row (`spec.trip_resistance.schematic`). A goal on `readpath.read_low_right` made signoff 1.6c answer that the run measured no such figure.
+
+`make readcheck` (nisot/readcheck.py) takes the points of the three read path rows from the limits file, with the design's 20 uA where a row sets no `iin_ua` and the typical corner for a row with samples. It keys every record on corner, temperature, supply, bias and sample. A bench that ignores the bias therefore leaves three records at each 20 uA point of `trip_bias` and none at 18 uA and 22 uA, and fails (design review, row PR3). For a point without samples the record's trip must equal the value that sign-off recorded in spec/values.csv, so that the check reads only the run just made. Sign-off records only the statistic of a mismatch row, so for a sample the check asks that sign-off recorded `trip_mismatch` at that point over 40 samples, and ties the record to the run only through its folder, which every signoff run empties first. It neither recomputes mean ± 3 sigma nor judges it against the limit, which is sign-off's part.
 
 ## Results
 
-The table comes from `signoff run signoff/nisot.toml` (signoff 1.6c, SIGNOFF PASS) and `make readcheck` in `make test` on commit e24a83e, on the schematic netlist. Every read was right. The decision times of the two bits agree within 1 ps at every point, because both saturate the preamplifier, so the table gives one. The CPU column is the ngspice process of the point alone.
+The tables come from `signoff run signoff/nisot.toml` (signoff 1.6c, SIGNOFF PASS) on commit a22f356, run whole on 2 cores, and `make readcheck` after it (PASS at 166 points), on the schematic netlist. Every read of every point, sample and bias point was right, with decision times from 0.066 ns to 0.208 ns. The decision times of the two bits agree within 1 ps at the 46 points without samples and within 2.5 ps in every sample, because both bits saturate the preamplifier, so the table gives the later one. The CPU column is the ngspice process of the point alone.
 
 | corner | temperature (°C) | VDD (V) | trip_error_pct (%) | decision time (ns) | CPU (s) |
 |---|---|---|---|---|---|
-| tt | -40 | 3.0 | +0.244 | 0.123 | 7.1 |
-| tt | -40 | 5.5 | +0.361 | 0.073 | 6.5 |
-| tt | 27 | 3.0 | -0.010 | 0.145 | 5.8 |
-| tt | 27 | 5.5 | +0.127 | 0.086 | 5.0 |
+| tt | -40 | 3.0 | +0.244 | 0.123 | 7.3 |
+| tt | -40 | 5.5 | +0.361 | 0.073 | 8.8 |
+| tt | 27 | 3.0 | +0.010 | 0.145 | 5.4 |
+| tt | 27 | 5.5 | +0.127 | 0.086 | 6.9 |
 | tt | 125 | 3.0 | +0.889 | 0.181 | 4.7 |
-| tt | 125 | 5.5 | +1.006 | 0.112 | 6.8 |
-| ff | -40 | 3.0 | -7.939 | 0.110 | 5.8 |
-| ff | -40 | 5.5 | -7.822 | 0.067 | 6.4 |
-| ff | 27 | 3.0 | -8.506 | 0.129 | 5.6 |
-| ff | 27 | 5.5 | -8.350 | 0.080 | 5.1 |
-| ff | 125 | 3.0 | -8.193 | 0.161 | 7.0 |
-| ff | 125 | 5.5 | -8.018 | 0.104 | 5.8 |
-| ss | -40 | 3.0 | +7.705 | 0.136 | 5.7 |
-| ss | -40 | 5.5 | +7.822 | 0.078 | 8.4 |
-| ss | 27 | 3.0 | +7.725 | 0.162 | 8.5 |
-| ss | 27 | 5.5 | +7.842 | 0.093 | 9.1 |
-| ss | 125 | 3.0 | +9.053 | 0.203 | 4.6 |
-| ss | 125 | 5.5 | +9.189 | 0.120 | 5.3 |
-| sf | -40 | 3.0 | -1.748 | 0.107 | 5.9 |
-| sf | -40 | 5.5 | -1.631 | 0.066 | 6.8 |
-| sf | 27 | 3.0 | -1.924 | 0.126 | 7.1 |
-| sf | 27 | 5.5 | -1.787 | 0.078 | 6.9 |
-| sf | 125 | 3.0 | -1.006 | 0.158 | 5.8 |
-| sf | 125 | 5.5 | -0.850 | 0.101 | 6.6 |
-| fs | -40 | 3.0 | +2.256 | 0.140 | 8.8 |
-| fs | -40 | 5.5 | +2.373 | 0.080 | 7.9 |
-| fs | 27 | 3.0 | +1.924 | 0.166 | 5.7 |
-| fs | 27 | 5.5 | +2.061 | 0.095 | 5.4 |
-| fs | 125 | 3.0 | +2.725 | 0.208 | 5.0 |
-| fs | 125 | 5.5 | +2.881 | 0.124 | 6.0 |
+| tt | 125 | 5.5 | +1.006 | 0.112 | 10.0 |
+| ff | -40 | 3.0 | -7.939 | 0.110 | 6.0 |
+| ff | -40 | 5.5 | -7.822 | 0.067 | 5.0 |
+| ff | 27 | 3.0 | -8.506 | 0.129 | 5.8 |
+| ff | 27 | 5.5 | -8.350 | 0.080 | 5.4 |
+| ff | 125 | 3.0 | -8.193 | 0.161 | 5.0 |
+| ff | 125 | 5.5 | -8.018 | 0.104 | 5.0 |
+| ss | -40 | 3.0 | +7.705 | 0.136 | 6.2 |
+| ss | -40 | 5.5 | +7.822 | 0.078 | 5.4 |
+| ss | 27 | 3.0 | +7.725 | 0.162 | 5.6 |
+| ss | 27 | 5.5 | +7.842 | 0.093 | 5.4 |
+| ss | 125 | 3.0 | +9.053 | 0.203 | 7.9 |
+| ss | 125 | 5.5 | +9.189 | 0.120 | 7.4 |
+| sf | -40 | 3.0 | -1.748 | 0.107 | 6.2 |
+| sf | -40 | 5.5 | -1.631 | 0.066 | 5.5 |
+| sf | 27 | 3.0 | -1.924 | 0.126 | 5.3 |
+| sf | 27 | 5.5 | -1.787 | 0.078 | 6.1 |
+| sf | 125 | 3.0 | -1.006 | 0.158 | 6.3 |
+| sf | 125 | 5.5 | -0.850 | 0.101 | 6.8 |
+| fs | -40 | 3.0 | +2.256 | 0.140 | 6.3 |
+| fs | -40 | 5.5 | +2.373 | 0.080 | 5.3 |
+| fs | 27 | 3.0 | +1.924 | 0.166 | 6.4 |
+| fs | 27 | 5.5 | +2.061 | 0.095 | 6.1 |
+| fs | 125 | 3.0 | +2.725 | 0.208 | 4.7 |
+| fs | 125 | 5.5 | +2.881 | 0.125 | 5.4 |
 
-The trip lies between -8.506 % (`ff` 27 °C 3.0 V) and +9.189 % (`ss` 125 °C 5.5 V), and meets the stretch row's ±15 % at every point. What is left is the reference's passive spread at about half weight (-8.5 % at `ff` and +7.7 % at `ss`, 27 °C), and the tracking output takes out most of the temperature part (`tt` reads +0.244 % at -40 °C and +0.889 % at 125 °C, 3.0 V). The supply moves the trip by +0.12 % to +0.18 % from 3.0 V to 5.5 V. doc/crossings.md gives the trip with the passives of the other extreme, within ±8.9 %. The plain reference of commit 4fb3a7f read -16.24 % to +19.46 % and missed at four points (doc/readpath_study.md).
+The trip lies between -8.506 % (`ff` 27 °C 3.0 V) and +9.189 % (`ss` 125 °C 5.5 V), and meets the stretch row's ±15 % at every point. What is left is the reference's passive spread at about half weight (-8.5 % at `ff` and +7.7 % at `ss`, 27 °C), and the tracking output takes out most of the temperature part (`tt` reads +0.244 % at -40 °C and +0.889 % at 125 °C, 3.0 V). The supply moves the trip by +0.12 % to +0.18 % from 3.0 V to 5.5 V. At `tt` 27 °C 3.0 V the trip sits on R_nominal itself, so the first bisection step there falls either way: this run reads +0.010 % where commit e24a83e read -0.010 %, one step of the search apart. doc/crossings.md gives the trip with the passives of the other extreme, within ±8.9 %. The plain reference of commit 4fb3a7f read -16.24 % to +19.46 % and missed at four points (doc/readpath_study.md).
+
+### Mismatch
+
+The row `trip_mismatch` ran 40 fixed-seed samples at `tt` and 3.0 V. Sign-off's statistic, mean ± 3 sigma of the trip:
+
+| temperature (°C) | mean - 3 sigma (%) | mean + 3 sigma (%) | 3 sigma (%) |
+|---|---|---|---|
+| -40 | -1.625 | +2.204 | 1.915 |
+| 27 | -1.788 | +1.931 | 1.860 |
+| 125 | -0.927 | +2.871 | 1.899 |
+
+The mean follows the corner trip of the same point, and 3 sigma is close to 1.9 % at every temperature. It comes from the comparator's offset, the ratio of the quad's two outputs and MT against M3.
+
+### Bias current
+
+The row `trip_bias` ran the bench with the bias 10 % off:
+
+| corner | temperature (°C) | VDD (V) | trip_error_pct at 18 uA (%) | at 20 uA (%) | at 22 uA (%) |
+|---|---|---|---|---|---|
+| ss | -40 | 3.0 | +12.549 | +7.705 | +3.682 |
+| ss | -40 | 5.5 | +12.666 | +7.822 | +3.779 |
+| ss | 125 | 3.0 | +12.861 | +9.053 | +5.869 |
+| ss | 125 | 5.5 | +13.018 | +9.189 | +5.986 |
+| ff | -40 | 3.0 | -3.447 | -7.939 | -11.670 |
+| ff | -40 | 5.5 | -3.311 | -7.822 | -11.572 |
+| ff | 125 | 3.0 | -4.775 | -8.193 | -11.084 |
+| ff | 125 | 5.5 | -4.561 | -8.018 | -10.947 |
+
+The trip falls with the bias, because MT's current does not scale with it (section "The tracking output"). The row holds at every point, from -11.670 % (`ff` -40 °C 3.0 V, 22 uA) to +13.018 % (`ss` 125 °C 5.5 V, 18 uA).
+
+`python3 -m nisot bias-tolerance` on commit 2aab92d wrote doc/data/bias_tolerance.json. It searches, on the operating-point balance, the bias at which the trip leaves ±15 % at each point of the row `trip_bias`, and runs the bench at the two ends it finds. The trip stays within ±15 % from 17.168 uA to 24.117 uA (-14.2 % to +20.6 % of 20 uA). The low end is set by `ss` -40 °C 5.5 V, where the bench reads +15.010 %, and the high end by `ff` -40 °C 3.0 V, where it reads -14.990 %. Both agree with the balance within the bench's 0.1 % resolution. At both ends we ran `nisot read-balance` at all five corners, -40, 27 and 125 °C, and 3.0 and 5.5 V on the same commit. No point reads beyond ±14.999 %, and the nearest outside the row are `ff` 27 °C 3.0 V (-14.887 % at 24.117 uA) and `ss` 27 °C 5.5 V (+14.369 % at 17.168 uA).
+
+### The trip as quoted
+
+We add the largest 3 sigma of mismatch (1.915 %) to the worst corner, as a designer quotes the trip:
+
+| bias | worst corner (%) | with 3 sigma of mismatch (%) | stretch row |
+|---|---|---|---|
+| 20 uA | -8.506 to +9.189 | -10.421 to +11.104 | ±15 % |
+| 18 uA to 22 uA | -11.670 to +13.018 | -13.585 to +14.933 | ±15 % |
+
+The read path holds ±15 % with the bias within ±10 % and 3 sigma of mismatch, with 0.07 % to spare at `ss` 125 °C 5.5 V and 18 uA. Mismatch is sampled at `tt` only, as the specification asks, so the sum assumes the same sigma at `ss` and `ff`. The bias window of doc/data/bias_tolerance.json leaves nothing for mismatch. With 3 sigma set aside, the bias must stay within ±10 % (18 uA to 22 uA), and the low end then has 0.07 % to spare.
 
 ## Least precharge time
 
@@ -198,7 +292,7 @@ Both reads are judged by the rules of the readpath bench (section "The readpath 
 
 The resolution of 0.5 ns is under 1 % of every least precharge time found and ten steps of the simulator. The largest step is 0.05 ns over the whole cycle, both clock edges and the precharge included, and 0.025 ns for the half-step reads. The run uses Gear integration and a relative tolerance of 1e-6, as the readpath bench does.
 
-The output latch is held at 0 by an initial condition for the operating point. A nodeset, as in the readpath bench, leaves `dout` and `doutb` both at 1.42 V in the operating point at `ss` -40 °C 3.0 V, with about 80 uA through the NOR gates, and the static current would read 170 uA instead of 91 uA.
+The output latch is held at 0 by an initial condition for the operating point. A nodeset, as the readpath bench had before, leaves `dout` and `doutb` both at 1.42 V in the operating point at `ss` -40 °C 3.0 V, with about 80 uA through the NOR gates, and the static current would read 170 uA instead of 91 uA.
 
 ### Results
 
@@ -237,11 +331,11 @@ The drain time alone would put the least precharge time 27 times too short. The 
 
 ### Tests
 
-tests/test_precharge.py takes about 8 s of CPU. It runs the bench's own deck on the behavioural stand-in with a capacitance on `bit`, where the least precharge time of either order must bracket the RC crossing of the drain, once with each order the slower. Synthetic logs place the boundary on either side of a bisection read and at either end of the bracket, and the tests fail a bisection that stops early or runs on, a bracket without a change, a changed read on the last bracket, a verdict of the deck that the read rules do not share, a wrong read of the old bit, a step over the limit, a missing or garbled log and an ngspice error. `test_hand_check_of_the_least_precharge_time` runs the hand estimate again and holds it to doc/data/precharge.json within the band. At the same point the static current must equal the sum of the bias, the bit and reference branches of an operating point and the tail of MAT within 0.5 % (90.83 uA against 90.85 uA), and the mean current must lie between the static current and the static current plus the charge of one swing of `amp_ref` over the period (94.27 uA between 90.85 uA and 100.46 uA). The search itself runs outside CI. The strict xfail `test_readpath_bench_starts_with_the_output_latch_at_zero` holds the operating point of the readpath bench's deck to `dout` at 0, which its nodeset does not give (both outputs at 1.43 V at `tt` 27 °C 3.0 V).
+tests/test_precharge.py takes about 8 s of CPU. It runs the bench's own deck on the behavioural stand-in with a capacitance on `bit`, where the least precharge time of either order must bracket the RC crossing of the drain, once with each order the slower. Synthetic logs place the boundary on either side of a bisection read and at either end of the bracket, and the tests fail a bisection that stops early or runs on, a bracket without a change, a changed read on the last bracket, a verdict of the deck that the read rules do not share, a wrong read of the old bit, a step over the limit, a missing or garbled log and an ngspice error. `test_hand_check_of_the_least_precharge_time` runs the hand estimate again and holds it to doc/data/precharge.json within the band. At the same point the static current must equal the sum of the bias, the bit and reference branches of an operating point and the tail of MAT within 0.5 % (90.83 uA against 90.85 uA), and the mean current must lie between the static current and the static current plus the charge of one swing of `amp_ref` over the period (94.27 uA between 90.85 uA and 100.46 uA). The search itself runs outside CI. `test_readpath_bench_starts_with_the_output_latch_at_zero` holds the initial solution of the readpath bench's deck to `dout` at 0. It stood as a strict xfail while the deck used a nodeset, which gave both outputs at 1.43 V at `tt` 27 °C 3.0 V.
 
 ## Not yet covered
 
-- Mismatch of the mirror, the preamplifier and the latch is not simulated, so the trip has no spread yet. MT against M3 and RT against RREF add to it.
-- The bench feeds an ideal 20 uA, and the trip moves with the bias current (section "The tracking output").
+- Mismatch is simulated at `tt` only, as the row `trip_mismatch` asks. At `ss` and `ff`, where the corner trip is largest, the quoted trip assumes the same sigma.
+- The bias source is ideal. The bias window above holds only for a source that does not follow `res_high_po` (doc/readpath_study.md, section "Bias current").
 - The least precharge time is found for reads of 0.5 and 2 R_nominal at four points at 3.0 V. A bit near the trip gives the preamplifier less overdrive and will need longer, and 5.5 V and the other points of the corners are not run.
 - The layout, and with it the wiring capacitance on the latch nodes and the drains.
