@@ -8,7 +8,7 @@ JOBS ?= 2
 
 build/views/layout/%.tcl: views ;
 
-.PHONY: all views refresh layout tables size proof study ringcheck wellcheck twotemp benches summary datasheet test pytest signoff readcheck clean
+.PHONY: all views refresh layout tables size proof study ringcheck wellcheck twotemp benches summary figures datasheet test pytest signoff readcheck clean
 
 all: views layout tables benches summary
 
@@ -71,9 +71,16 @@ benches:
 summary:
 	$(PYTHON) -m nisot summary
 
-# The datasheet is made from the last full signoff run, then committed.
+# DATASHEET
+# The datasheet and its figures are made from the last full signoff run, then committed. The
+# run's report names no commit, so it is given: make figures datasheet RUN_COMMIT=abc1234
+figures:
+	@test -n "$(RUN_COMMIT)" || (echo "set RUN_COMMIT to the commit that the last signoff run was made on"; exit 1)
+	@start=$$SECONDS; $(PYTHON) doc/datasheet_plots.py --commit $(RUN_COMMIT) && echo "figures took $$((SECONDS - start)) s"
+
 datasheet:
-	$(PYTHON) -m nisot datasheet
+	@test -n "$(RUN_COMMIT)" || (echo "set RUN_COMMIT to the commit that the last signoff run was made on"; exit 1)
+	$(PYTHON) -m nisot datasheet --commit $(RUN_COMMIT)
 
 # TESTS AND SIGN-OFF
 test: views layout tables pytest ringcheck wellcheck signoff readcheck

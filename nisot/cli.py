@@ -78,7 +78,9 @@ def _summary(arguments):
 
 def _datasheet(arguments):
     from . import datasheet
-    print(f"wrote {datasheet.write_datasheet(arguments.design, arguments.run_folder, arguments.limits, arguments.output)}")
+    target = datasheet.write_datasheet(arguments.design, arguments.run_folder, arguments.limits, arguments.output,
+                                       arguments.commit, arguments.figures, arguments.bias_tolerance, arguments.precharge)
+    print(f"wrote {target}")
 
 
 def _design_files(parser):
@@ -114,6 +116,10 @@ def main(argv=None):
     sheet.add_argument("--run", dest="run_folder", default="build/signoff/nisot", help="folder of the signoff run")
     sheet.add_argument("--limits", default="signoff/nisot.limits.toml")
     sheet.add_argument("--output", default="doc/datasheet.md")
+    sheet.add_argument("--commit", required=True, help="commit that the signoff run was made on; its report names none")
+    sheet.add_argument("--figures", default="doc/data/figures.json", help="figure list of doc/datasheet_plots.py")
+    sheet.add_argument("--bias-tolerance", default="doc/data/bias_tolerance.json")
+    sheet.add_argument("--precharge", default="doc/data/precharge.json")
     sheet.set_defaults(run=_datasheet)
 
     wiring = commands.add_parser("wiring", help="resistance from each transistor's channel ends to its net's named node")

@@ -1,8 +1,10 @@
+import hashlib
 import json
+import math
 import subprocess
 from pathlib import Path
 
-from . import design, files
+from . import design, files, records
 from .errors import NisotError
 
 VERDICTS = {
@@ -11,8 +13,17 @@ VERDICTS = {
     "FAIL": "The run ended with SIGNOFF FAIL, so an item failed that signoff/pending does not hold.",
 }
 TABLE_HEAD = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+READ_ROWS = ("trip_resistance", "trip_mismatch", "trip_bias")
+FIGURES = ("iout_vout", "gradient", "mismatch", "layout", "trip_temperature", "trip_mismatch")
+BIAS_POINT = {"corner": str, "temp": float, "vdd": float, "iin_ua": float, "trip_error_pct": float, "method": str}
+PRECHARGE_POINT = {"corner": str, "temp": float, "vdd": float, "low_after_high_ns": float, "high_after_low_ns": float,
+                   "least_precharge_ns": float, "static_ua": float, "mean_ua": float, "period_ns": float}
+HAND_CHECK = {"corner": str, "temp": float, "vdd": float, "simulated_ns": float, "hand_ns": float,
+              "resistance_ohm": float, "capacitance_f": float, "ratio": float}
+RATIO_TOLERANCE = 0.02      # ratio of the hand check against simulated_ns / hand_ns
 
 
+# SIGNOFF'S TABLE AND REPORT
 def _cells(line):
     """Cells of one Markdown table line; signoff escapes a bar inside a cell as \\|."""
     inner = line.strip()
@@ -39,8 +50,9 @@ def read_table(path):
 
 
 def row_names(limits_path):
+    """Name and cell of each row of the limits file, by the words that signoff's table prints."""
     limits = files.read_toml(limits_path, "limits file")
-    return {spec["about"]: spec["name"] for spec in limits.get("spec", [])}
+    return {spec["about"]: (spec["name"], spec.get("cell", "")) for spec in limits.get("spec", [])}
 
 
 def read_report(path):
@@ -54,19 +66,260 @@ def read_report(path):
         raise NisotError(f"{path}: not a signoff report ({error})") from None
 
 
-def _commit():
-    done = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
-    return done.stdout.strip() if done.returncode == 0 else "no git checkout"
+def report_inputs(path):
+    try:
+        inputs = json.loads(Path(path).read_text())["inputs"]
+        if not isinstance(inputs, dict) or not inputs:
+            raise TypeError("no inputs")
+        return {str(name): str(digest) for name, digest in inputs.items()}
+    except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
+        raise NisotError(f"{path}: the signoff report lists no hashed inputs ({error})") from None
 
 
-def render(mirror, table, names, version, verdict, checks, commit):
+def sha256(path):
+    try:
+        return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    except OSError as error:
+        raise NisotError(f"cannot read {path} ({error})") from None
+
+
+# COMMIT OF THE RUN
+def _git(repo, *arguments):
+    try:
+        done = subprocess.run(["git", *arguments], cwd=repo, capture_output=True)
+    except OSError as error:
+        raise NisotError(f"git cannot run ({error})") from None
+    return done
+
+
+def held_commit(inputs, commit, repo="."):
+    """The full hash of commit, after every committed input that the run hashed is found equal in it.
+
+    signoff's report names no commit, so the commit is given by hand and held to the run's inputs.
+    """
+    done = _git(repo, "rev-parse", "--verify", "--quiet", f"{commit}^{{commit}}")
+    if done.returncode != 0:
+        raise NisotError(f"{commit!r} is not a commit of the checkout in {repo}")
+    full = done.stdout.decode().strip()
+    listed = _git(repo, "ls-tree", "-r", "--name-only", full)
+    if listed.returncode != 0:
+        raise NisotError(f"git cannot list the files of {full[:7]}")
+    tracked = set(listed.stdout.decode().splitlines())
+    held, differ = 0, []
+    for name, digest in sorted(inputs.items()):
+        if name not in tracked:
+            continue
+        blob = _git(repo, "show", f"{full}:{name}")
+        if blob.returncode != 0 or hashlib.sha256(blob.stdout).hexdigest() != digest:
+            differ.append(name)
+        held += 1
+    if not held:
+        raise NisotError(f"none of the run's hashed inputs is a file of commit {full[:7]}, so the run cannot be held to it")
+    if differ:
+        raise NisotError(f"the signoff run was not made on commit {full[:7]}: {len(differ)} of its inputs differ "
+                         f"there ({', '.join(differ[:3])})")
+    return full
+
+
+def short(commit):
+    return commit[:7]
+
+
+def script_commit(repo="."):
+    """The checkout's own commit, for a run that this checkout makes itself."""
+    done = _git(repo, "describe", "--always", "--dirty", "--abbrev=7")
+    if done.returncode != 0:
+        raise NisotError("no git checkout, so the run cannot name its commit")
+    return done.stdout.decode().strip()
+
+
+# DATA FILES
+def _json(path, what):
+    text = files.read_text(path, what)
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise NisotError(f"{what} {path} is not JSON ({error})") from None
+    if not isinstance(data, dict):
+        raise NisotError(f"{what} {path} does not hold a JSON object")
+    return data
+
+
+def _fields(entry, shape, where):
+    if not isinstance(entry, dict):
+        raise NisotError(f"{where} is not a JSON object")
+    found = {}
+    for key, kind in shape.items():
+        if key not in entry:
+            raise NisotError(f"{where} has no {key}")
+        value = entry[key]
+        if kind is float:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise NisotError(f"{where}: {key} is {value!r}, not a finite number")
+            value = float(value)
+        elif not isinstance(value, str) or not value.strip():
+            raise NisotError(f"{where}: {key} is {value!r}, not a word")
+        found[key] = value
+    return found
+
+
+def _provenance(data, path):
+    return _fields(data, {"generated_by": str, "commit": str}, str(path))
+
+
+def _points(data, shape, path):
+    points = data.get("points")
+    if not isinstance(points, list) or not points:
+        raise NisotError(f"{path} lists no points")
+    return [_fields(entry, shape, f"{path} point {number}") for number, entry in enumerate(points, start=1)]
+
+
+def read_bias_tolerance(path, nominal_ua):
+    data = _json(path, "bias tolerance")
+    found = _provenance(data, path)
+    found.update(_fields(data, {"limit_pct": float, "least_ua": float, "greatest_ua": float}, str(path)))
+    if found["limit_pct"] <= 0:
+        raise NisotError(f"{path}: limit_pct is {found['limit_pct']:g}")
+    if not found["least_ua"] <= nominal_ua <= found["greatest_ua"]:
+        raise NisotError(f"{path}: the bias window {found['least_ua']:g} to {found['greatest_ua']:g} uA does not "
+                         f"hold the design's {nominal_ua:g} uA")
+    found["points"] = _points(data, BIAS_POINT, path)
+    return found
+
+
+def read_precharge(path):
+    data = _json(path, "precharge")
+    found = _provenance(data, path)
+    found["points"] = _points(data, PRECHARGE_POINT, path)
+    for number, point in enumerate(found["points"], start=1):
+        times = [point[key] for key in PRECHARGE_POINT if key.endswith("_ns")]
+        if min(times) <= 0 or point["static_ua"] < 0 or point["mean_ua"] < 0:
+            raise NisotError(f"{path} point {number}: a time that is not positive or a negative current")
+        if point["least_precharge_ns"] < max(point["low_after_high_ns"], point["high_after_low_ns"]):
+            raise NisotError(f"{path} point {number}: least_precharge_ns is shorter than a read of the opposite bit needs")
+    hand = _fields(data.get("hand_check"), HAND_CHECK, f"{path} hand_check")
+    if min(hand["simulated_ns"], hand["hand_ns"], hand["resistance_ohm"], hand["capacitance_f"]) <= 0:
+        raise NisotError(f"{path} hand_check: a time, resistance or capacitance that is not positive")
+    if abs(hand["ratio"] - hand["simulated_ns"] / hand["hand_ns"]) > RATIO_TOLERANCE * hand["ratio"]:
+        raise NisotError(f"{path} hand_check: ratio {hand['ratio']:g} is not simulated_ns / hand_ns")
+    found["hand_check"] = hand
+    return found
+
+
+def read_figures(path, report_path, run_commit):
+    """Captions of the datasheet figures, from the list that doc/datasheet_plots.py writes beside them."""
+    data = _json(path, "figure list")
+    found = _fields(data, {"generated_by": str, "commit": str, "run_commit": str, "run_report_sha256": str}, str(path))
+    if found["run_report_sha256"] != sha256(report_path):
+        raise NisotError(f"the figures of {path} were made from another signoff run than {report_path}; "
+                         "run make figures again")
+    if found["run_commit"] != run_commit:
+        raise NisotError(f"the figures of {path} name the run's commit {short(found['run_commit'])}, "
+                         f"not {short(run_commit)}")
+    entries = data.get("figures")
+    if not isinstance(entries, dict):
+        raise NisotError(f"{path} lists no figures")
+    figures = {}
+    for name in FIGURES:
+        entry = _fields(entries.get(name), {"file": str, "caption": str}, f"{path} figure {name}")
+        if "\n" in entry["caption"]:
+            raise NisotError(f"{path} figure {name}: the caption is more than one line")
+        figures[name] = entry
+    return found, figures
+
+
+# RENDERING
+def _figure(sheet, name, target):
+    entry = sheet["figures"][name]
+    if not (Path(target).parent / entry["file"]).is_file():
+        raise NisotError(f"figure {entry['file']} not found beside {target}; run make figures")
+    return [f"![{name.replace('_', ' ')}]({entry['file']})", "", entry["caption"], ""]
+
+
+def _row_line(row, name):
+    worst = row["Worst"] or "not measured"
+    return f"| {name} | {row['Limit']} | {worst} | {row['Unit']} | {row['Where'] or '-'} | {row['Status']} |"
+
+
+def _bias_note(sheet):
+    trips = sheet["bias_trips"]
+    if all(trip.bias_recorded for trip in trips.values()):
+        return []
+    nominal = sheet["nominal_trips"]
+    same = sum(trip.value == nominal[records.RunPoint(point.corner, point.temp, point.vdd)].value
+               for point, trip in trips.items())
+    return [f"The records of the `trip_bias` points carry no bias current, and at {same} of {len(trips)} points the "
+            f"trip equals the trip at {sheet['mirror'].iin_ua:g} uA at the same corner, temperature and supply. "
+            "This run therefore does not show that the bench applied the bias, and the row stands unproven.", ""]
+
+
+def _read_section(sheet, rows, target):
+    bias, precharge = sheet["bias"], sheet["precharge"]
     lines = [
-        f"<!-- Generated by nisot datasheet from the last signoff run; do not edit. -->",
+        "## Read path",
+        "",
+        "`otp_read` is held to its rows on the schematic netlist, since its layout is for a later release. "
+        "R_trip is the bit resistance at which the read decision changes, and each row gives "
+        "(R_trip - R_nominal) / R_nominal.",
+        "",
+        "| row | limit | worst | unit | where | least | greatest | status |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for name in READ_ROWS:
+        row = rows[name]
+        lines.append(f"| {name} | {row['Limit']} | {row['Worst'] or 'not measured'} | {row['Unit']} | "
+                     f"{row['Where'] or '-'} | {row['Least'] or '-'} | {row['Greatest'] or '-'} | {row['Status']} |")
+    lines.append("")
+    lines += _figure(sheet, "trip_temperature", target) + _figure(sheet, "trip_mismatch", target)
+
+    lines += ["### Bias current", ""] + _bias_note(sheet)
+    lines += [f"With the trip held within ±{bias['limit_pct']:g} %, the bias current may lie from "
+              f"{bias['least_ua']:g} uA to {bias['greatest_ua']:g} uA (`{bias['generated_by']}` on commit "
+              f"{bias['commit']}).", "",
+              "| corner | temperature (°C) | VDD (V) | bias (uA) | trip error (%) | method |", "|---|---|---|---|---|---|"]
+    for point in bias["points"]:
+        lines.append(f"| `{point['corner']}` | {point['temp']:g} | {point['vdd']:.1f} | {point['iin_ua']:g} | "
+                     f"{point['trip_error_pct']:+.2f} | {point['method']} |")
+
+    longest = max(precharge["points"], key=lambda point: point["least_precharge_ns"])
+    hand = precharge["hand_check"]
+    lines += ["", "### Precharge time and supply current", "",
+              f"The least precharge time is the time from a read of the opposite bit to a right read. It is longest, "
+              f"{longest['least_precharge_ns']:g} ns, at `{longest['corner']}` {longest['temp']:g} °C "
+              f"{longest['vdd']:.1f} V (`{precharge['generated_by']}` on commit {precharge['commit']}).", "",
+              "| corner | temperature (°C) | VDD (V) | low after high (ns) | high after low (ns) | least precharge (ns) | "
+              "static current (uA) | mean current (uA) | period (ns) |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for point in precharge["points"]:
+        lines.append(f"| `{point['corner']}` | {point['temp']:g} | {point['vdd']:.1f} | {point['low_after_high_ns']:g} | "
+                     f"{point['high_after_low_ns']:g} | {point['least_precharge_ns']:g} | {point['static_ua']:g} | "
+                     f"{point['mean_ua']:g} | {point['period_ns']:g} |")
+    lines += ["", f"As a hand check at `{hand['corner']}` {hand['temp']:g} °C {hand['vdd']:.1f} V, "
+              f"{hand['resistance_ohm']:g} ohm and {hand['capacitance_f'] * 1e15:g} fF give {hand['hand_ns']:g} ns "
+              f"against {hand['simulated_ns']:g} ns simulated, a ratio of {hand['ratio']:g}."]
+    return lines
+
+
+def render(sheet, table, names, target):
+    mirror, version, verdict, checks = sheet["mirror"], sheet["version"], sheet["verdict"], sheet["checks"]
+    rows = {}
+    for row in table:
+        if row["Row"] not in names:
+            raise NisotError(f"signoff's table has a row that the limits file does not describe: {row['Row']!r}")
+        rows[names[row["Row"]][0]] = row
+    missing = [name for name in READ_ROWS if name not in rows]
+    if missing:
+        raise NisotError(f"signoff's table has no row {', '.join(missing)}")
+
+    lines = [
+        "<!-- Generated by nisot datasheet from the last signoff run; do not edit. -->",
         f"# {mirror.cell} datasheet",
         "",
-        f"The figures below were printed by `signoff run signoff/nisot.toml` (signoff {version}) on commit {commit}, "
-        f"on the netlist extracted from the layout. {VERDICTS.get(verdict, 'The run ended with SIGNOFF ' + verdict + '.')} "
-        "The where column names the corner, temperature and supply of each worst value.",
+        f"The specification rows below were printed by `signoff run signoff/nisot.toml` (signoff {version}) on commit "
+        f"{short(sheet['commit'])}, on the netlist extracted from the layout. "
+        f"{VERDICTS.get(verdict, 'The run ended with SIGNOFF ' + verdict + '.')} "
+        "The where column names the corner, temperature and supply of each worst value. The run's report names "
+        "no commit, so the commit is given to `nisot datasheet` and held to the hashes of the run's committed inputs.",
         "",
         "## Devices",
         "",
@@ -96,11 +349,16 @@ def render(mirror, table, names, version, verdict, checks, commit):
         "|---|---|---|---|---|---|",
     ]
     for row in table:
-        if row["Row"] not in names:
-            raise NisotError(f"signoff's table has a row that the limits file does not describe: {row['Row']!r}")
-        worst = row["Worst"] or "not measured"
-        lines.append(f"| {names[row['Row']]} | {row['Limit']} | {worst} | {row['Unit']} | {row['Where'] or '-'} | {row['Status']} |")
-    lines += ["", "## Layout checks", "", "| check | status | result |", "|---|---|---|"]
+        name, cell = names[row["Row"]]
+        if name not in READ_ROWS:
+            lines.append(_row_line(row, name))
+    lines.append("")
+    lines += ["## Output characteristic", ""] + _figure(sheet, "iout_vout", target)
+    lines += ["## Temperature gradients", ""] + _figure(sheet, "gradient", target)
+    lines += ["## Mismatch", ""] + _figure(sheet, "mismatch", target)
+    lines += ["## Layout", ""] + _figure(sheet, "layout", target)
+    lines += ["The kit's DRC, LVS and extraction in the same signoff run:", "",
+              "| check | status | result |", "|---|---|---|"]
     for check in ("drc", "lvs", "pex"):
         if check not in checks:
             raise NisotError(f"the signoff report has no {check} check")
@@ -110,13 +368,33 @@ def render(mirror, table, names, version, verdict, checks, commit):
             lines.append(f"| {check} | {checks[check]['status']} | {text} |")
         except (KeyError, TypeError, AttributeError) as error:
             raise NisotError(f"the {check} check of the signoff report is garbled ({error!r})") from None
+    lines.append("")
+    lines += _read_section(sheet, rows, target)
     return "\n".join(lines) + "\n"
 
 
-def write_datasheet(design_path, run_folder, limits_path, target):
+def write_datasheet(design_path, run_folder, limits_path, target, commit, figures_path, bias_path, precharge_path,
+                    repo="."):
     mirror = design.load(design_path)
     run_folder = Path(run_folder)
-    version, verdict, checks = read_report(run_folder / "report.json")
-    text = render(mirror, read_table(run_folder / "spec" / "table.md"), row_names(limits_path),
-                  version, verdict, checks, _commit())
-    return files.write_text(target, text)
+    report = run_folder / "report.json"
+    version, verdict, checks = read_report(report)
+    full = held_commit(report_inputs(report), commit, repo)
+    table = read_table(run_folder / "spec" / "table.md")
+    names = row_names(limits_path)
+
+    values = records.run_values(run_folder)
+    found = records.readpath_records(run_folder, mirror.iin_ua)
+    bias_points = records.row_points(values, "trip_bias")
+    nominal_points = sorted({records.RunPoint(point.corner, point.temp, point.vdd) for point in bias_points},
+                            key=lambda point: point.key)
+    _, figures = read_figures(figures_path, report, full)
+    sheet = {
+        "mirror": mirror, "version": version, "verdict": verdict, "checks": checks, "commit": full,
+        "figures": figures,
+        "bias_trips": records.trips_at(found, bias_points),
+        "nominal_trips": records.trips_at(found, nominal_points),
+        "bias": read_bias_tolerance(bias_path, mirror.iin_ua),
+        "precharge": read_precharge(precharge_path),
+    }
+    return files.write_text(target, render(sheet, table, names, target))

@@ -30,6 +30,11 @@ def write_text(target, text):
     return _replace(target, "w", lambda stream: stream.write(text))
 
 
+def write_bytes(target, data):
+    """Bytes such as a PNG file, written and renamed in place like write_text."""
+    return _replace(target, "wb", lambda stream: stream.write(data))
+
+
 def write_arrays(target, arrays):
     """An uncompressed numpy archive, written and renamed in place like write_text."""
     return _replace(target, "wb", lambda stream: numpy.savez(stream, **arrays))

@@ -1,0 +1,241 @@
+import json
+import shutil
+
+import pytest
+
+from conftest import ROOT
+from nisot import records
+from nisot.errors import NisotError
+from nisot.records import RunPoint
+
+FIXTURE = ROOT / "tests" / "fixtures" / "signoff_run"
+COLD = RunPoint("tt", -40.0, 3.0)
+HOT = RunPoint("tt", 125.0, 3.0)
+
+
+@pytest.fixture
+def run(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(FIXTURE, folder)
+    return folder
+
+
+def write_mc(run, point_name, values):
+    for number, value in enumerate(values, start=1):
+        folder = run / "spec" / "mc" / f"{point_name}_sample_{number}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"Doing analysis at TEMP = 27\nmirror_error_pct = {value!r}\n")
+
+
+def write_trip(run, folder_name, corner, temp, vdd, value, **extra):
+    folder = run / "spec" / "readpath" / folder_name
+    folder.mkdir(parents=True, exist_ok=True)
+    record = {"corner": corner, "temp": temp, "vdd": vdd, "trip_error_pct": value, **extra}
+    (folder / "readpath.json").write_text(json.dumps(record))
+
+
+# POINTS
+@pytest.mark.parametrize("name, point, sample", [
+    ("tt_temp_-40_vdd_3.0", RunPoint("tt", -40.0, 3.0), None),
+    ("ss_iin_ua_18.0_temp_125_vdd_5.5", RunPoint("ss", 125.0, 5.5, 18.0), None),
+    ("tt_temp_27_vdd_3.0_sample_12", RunPoint("tt", 27.0, 3.0), 12),
+])
+def test_folder_point(name, point, sample):
+    assert records.folder_point(name) == (point, sample)
+
+
+@pytest.mark.parametrize("name", ["tt_temp_-40", "tt_cload_1p_temp_27_vdd_3.0", "tt_temp_x_vdd_3.0", "tt_temp_nan_vdd_3.0"])
+def test_unreadable_folder_point(name):
+    with pytest.raises(NisotError, match="run folder|not"):
+        records.folder_point(name)
+
+
+def test_where_point():
+    assert records.where_point("tt temp=125 vdd=3.0, 3sigma of 40 samples") == HOT
+    assert records.where_point("ff iin_ua=22.0 temp=-40 vdd=5.5") == RunPoint("ff", -40.0, 5.5, 22.0)
+    assert records.where_point("the bounding box of cascode_quad") is None
+
+
+def test_run_values_of_the_fixture(run):
+    values = records.run_values(run)
+    assert records.values_at(values, "gradient", RunPoint("sf", 125.0, 3.0)) == [0.0142148774]
+    assert len(records.row_points(values, "trip_bias")) == 16
+
+
+def test_garbled_values(run):
+    path = run / "spec" / "values.csv"
+    path.write_text(path.read_text().replace("0.0142148774", "lots", 1))
+    with pytest.raises(NisotError, match="is not a number"):
+        records.run_values(run)
+
+
+def test_run_paths_name_what_is_missing(run):
+    with pytest.raises(NisotError, match=r"lacks report \(.*cascode_quad netlist .*run signoff run"):
+        records.run_paths(run / "gone", ["cascode_quad"])
+
+
+# MISMATCH SAMPLES
+def test_mc_samples_in_sample_order(run):
+    write_mc(run, "tt_temp_-40_vdd_3.0", [0.1, -0.2, 0.3])
+    assert records.mc_samples(run) == {COLD: [0.1, -0.2, 0.3]}
+
+
+def test_no_mc_samples(run):
+    with pytest.raises(NisotError, match="no mismatch samples"):
+        records.mc_samples(run)
+
+
+def test_mc_log_without_its_figure(run):
+    write_mc(run, "tt_temp_-40_vdd_3.0", [0.1, 0.2])
+    (run / "spec" / "mc" / "tt_temp_-40_vdd_3.0_sample_2" / "run.log").write_text("Error: no such vector\n")
+    with pytest.raises(NisotError, match="printed no mirror_error_pct"):
+        records.mc_samples(run)
+
+
+def test_mc_sample_missing_in_between(run):
+    write_mc(run, "tt_temp_-40_vdd_3.0", [0.1, 0.2, 0.3])
+    shutil.rmtree(run / "spec" / "mc" / "tt_temp_-40_vdd_3.0_sample_2")
+    with pytest.raises(NisotError, match="with gaps"):
+        records.mc_samples(run)
+
+
+def test_points_with_different_sample_counts(run):
+    write_mc(run, "tt_temp_-40_vdd_3.0", [0.1, 0.2, 0.3])
+    write_mc(run, "tt_temp_125_vdd_3.0", [0.1, 0.2])
+    with pytest.raises(NisotError, match="different numbers"):
+        records.mc_samples(run)
+
+
+# READ PATH RECORDS
+def test_readpath_records_of_the_fixture(run):
+    found = records.readpath_records(run, 20.0)
+    trip = found[(RunPoint("ss", 125.0, 5.5, 18.0), None)]
+    assert trip == records.Trip(9.18945, False)
+
+
+def test_trip_samples(run):
+    for number, value in enumerate([1.0, 2.0], start=1):
+        write_trip(run, f"tt_temp_125_vdd_3.0_sample_{number}", "tt", 125.0, 3.0, value)
+    assert records.trip_samples(records.readpath_records(run, 20.0)) == {HOT: [1.0, 2.0]}
+
+
+@pytest.mark.parametrize("record, message", [
+    ({"corner": "tt", "temp": 125.0, "vdd": 3.0}, "not a readpath record"),
+    ({"corner": "tt", "temp": 27.0, "vdd": 3.0, "trip_error_pct": 1.0}, "not the point of its folder"),
+    ({"corner": "tt", "temp": 125.0, "vdd": 3.0, "trip_error_pct": "NaN"}, "trip_error_pct is nan"),
+    ({"corner": "tt", "temp": 125.0, "vdd": 3.0, "trip_error_pct": 1.0, "iin_ua": 18.0}, "bias of 18 uA in the folder of 20 uA"),
+])
+def test_garbled_readpath_record(run, record, message):
+    folder = run / "spec" / "readpath" / "tt_temp_125_vdd_3.0"
+    folder.mkdir()
+    (folder / "readpath.json").write_text(json.dumps(record))
+    with pytest.raises(NisotError, match=message):
+        records.readpath_records(run, 20.0)
+
+
+def test_record_that_names_its_bias(run):
+    write_trip(run, "tt_temp_125_vdd_3.0", "tt", 125.0, 3.0, 1.0, iin_ua=20.0)
+    assert records.readpath_records(run, 20.0)[(HOT, None)] == records.Trip(1.0, True)
+
+
+def test_missing_trip_point(run):
+    with pytest.raises(NisotError, match="no readpath record at tt 125 °C 3.0 V"):
+        records.trips_at(records.readpath_records(run, 20.0), [HOT])
+
+
+# SPREAD
+def test_spread_by_hand():
+    found = records.spread([1.0, 2.0, 3.0])
+    assert (found.mean, found.sigma, found.low, found.high, found.count) == (2.0, 1.0, -1.0, 5.0, 3)
+
+
+def test_spread_of_one_sample():
+    with pytest.raises(NisotError, match="two samples"):
+        records.spread([1.0])
+
+
+@pytest.mark.parametrize("order", [(COLD, HOT), (HOT, COLD)])
+def test_worst_spread_in_both_orders(order):
+    samples = {COLD: [-1.0, 0.0, 1.0], HOT: [0.0, 0.1, 0.2]}
+    assert records.worst_spread({point: samples[point] for point in order})[0] == COLD
+    samples = {COLD: [0.0, 0.1, 0.2], HOT: [-1.0, 0.0, 1.0]}
+    assert records.worst_spread({point: samples[point] for point in order})[0] == HOT
+
+
+@pytest.mark.parametrize("order", [(COLD, HOT), (HOT, COLD)])
+def test_worst_spread_on_the_low_side(order):
+    samples = {COLD: [-3.0, -2.0, -1.0], HOT: [1.0, 2.0, 2.9]}
+    assert records.worst_spread({point: samples[point] for point in order})[0] == COLD
+
+
+def test_hold_spread_against_the_run(run):
+    values = records.run_values(run)
+    low, high = -1.151103913427725, 1.1356413289859248
+    mean, sigma = (low + high) / 2, (high - low) / 6
+    held = records.Spread(mean, sigma, low, high, 40)
+    records.hold_spread(values, "mismatch", COLD, held)
+    with pytest.raises(NisotError, match="sign-off recorded -1.1511 to 1.13564"):
+        records.hold_spread(values, "mismatch", COLD, records.Spread(mean, sigma, low, high * 1.001, 40))
+    with pytest.raises(NisotError, match="recorded no mismatch at tt 27"):
+        records.hold_spread(values, "mismatch", RunPoint("tt", 27.0, 3.3), held)
+
+
+# SWEEP
+def test_sweep_figures_by_hand():
+    vout = [0.0, 1.49, 1.5, 2.0]
+    iout = [0.0, 10e-6, 20.1e-6, 19.95e-6]
+    vin = [1.2, 1.2, 1.25, 1.2]
+    error, headroom = records.sweep_figures(vout, iout, vin, 20e-6, 3.0)
+    assert error == pytest.approx(0.5) and headroom == pytest.approx(1.75)
+
+
+def test_sweep_that_stops_below_the_window():
+    with pytest.raises(NisotError, match="below 1.5 V"):
+        records.sweep_figures([0.0, 1.49], [0.0, 1e-6], [1.0, 1.0], 20e-6, 3.0)
+
+
+def test_hold_value_just_inside_and_just_past(run):
+    values = records.run_values(run)
+    point = RunPoint("tt", 27.0, 3.0)
+    recorded = records.values_at(values, "systematic_error", point)[0]
+    assert records.hold_value(values, "systematic_error", point, recorded * 1.0099, 0.01) == recorded
+    with pytest.raises(NisotError, match="more than 1% apart"):
+        records.hold_value(values, "systematic_error", point, recorded * 0.9899, 0.01)
+
+
+# LAYOUT
+def write_gds(path, boxes, dbu=0.001):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.dbu = dbu
+    top = layout.create_cell("top")
+    for layer, box in boxes:
+        top.shapes(layout.layer(layer, 20)).insert(db.DBox(*box))
+    layout.write(str(path))
+    return path
+
+
+def test_same_geometry(tmp_path):
+    first = write_gds(tmp_path / "a.gds", [(66, (0, 0, 1, 2)), (67, (0, 0, 3, 3))])
+    second = write_gds(tmp_path / "b.gds", [(67, (0, 0, 3, 3)), (66, (0, 0, 1, 1)), (66, (0, 1, 1, 2))], dbu=0.0005)
+    records.same_geometry(first, second)
+
+
+def test_geometry_one_grid_step_apart(tmp_path):
+    first = write_gds(tmp_path / "a.gds", [(66, (0, 0, 1, 2))])
+    second = write_gds(tmp_path / "b.gds", [(66, (0, 0, 1.001, 2))])
+    with pytest.raises(NisotError, match="differ on the layers 66/20"):
+        records.same_geometry(first, second)
+
+
+def test_geometry_of_a_missing_file(tmp_path):
+    first = write_gds(tmp_path / "a.gds", [(66, (0, 0, 1, 2))])
+    with pytest.raises(NisotError, match="not found"):
+        records.same_geometry(first, tmp_path / "gone.gds")
+
+
+def test_geometry_of_a_file_that_is_not_gds(tmp_path):
+    first = write_gds(tmp_path / "a.gds", [(66, (0, 0, 1, 2))])
+    (tmp_path / "b.gds").write_text("not a layout\n")
+    with pytest.raises(NisotError, match="not readable as GDS"):
+        records.same_geometry(first, tmp_path / "b.gds")

@@ -25,6 +25,28 @@ designs/otp_read.toml is not written by `nisot size`. It holds the read path's o
 
 Every ngspice run has its own folder under build/ and one thread. Runs with mismatch use fixed seeds.
 
+## The datasheet
+
+doc/datasheet.md and its figures are made from the last full signoff run in build/signoff/nisot, and committed together. signoff's report names no commit, so the commit that the run was made on is given as `RUN_COMMIT`:
+
+```
+signoff run signoff/nisot.toml
+make figures datasheet RUN_COMMIT=abc1234
+```
+
+Both commands hold `RUN_COMMIT` to the run. Every committed file whose hash the run's report lists must be equal in that commit, so a commit that changed a view, a deck or a fault patch since the run is refused. Changes to the Python code are not hashed by the run, so they are not caught.
+
+`make figures` (doc/datasheet_plots.py) needs matplotlib (the extra `plot`) and about 45 s on two cores. It reads the records that the run left (values.csv, the mismatch samples of the mc bench, the readpath records), runs its own dc sweeps of the extracted quad and the gradient study on both extracted layouts in build/datasheet_plots, and draws the layout from build/layout/cascode_quad.gds after checking that its geometry equals the one that the run extracted. Each figure is held to the run before it is drawn, as below, and nothing is written unless all six figures are made. The PNG files go to doc/figures, and their captions, the run's commit and the hash of its report to doc/data/figures.json.
+
+| figure | held to |
+|---|---|
+| Iout against Vout | the systematic error and input headroom that the run's dc bench printed at the same corner and supply, within 1 % |
+| gradient directions | the run's gradient row at `tt` 27 °C (worst quad direction), within 2 %, and direction 3 of the plain mirror against -gm/ID x alpha x 10 °C of the bottom pair from the device tables, within 15 % |
+| mismatch histograms | the mean -/+ 3 sigma that the run recorded at the same point |
+| trip against temperature | the run's trip_resistance values |
+
+`make datasheet` fails unless doc/data/figures.json was made from the same report. It also reads doc/data/bias_tolerance.json (written by `python3 -m nisot bias-tolerance`) and doc/data/precharge.json (written by `python3 -m nisot precharge`) and names the commit that each of them records. A missing or garbled file stops it, and the old datasheet stays.
+
 ## Open items
 
 signoff/pending holds every row of the specification and every part of the requirements that is not met or not built yet, with its reason. Rows of the project's own tests and studies use the key prefix `own:`. A row is removed as soon as nothing under it fails.

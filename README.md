@@ -18,10 +18,10 @@ The mirror is the cascode mirror of "Quad configuration for improved thermal des
 | xschem | schematics, and the netlists made from them |
 | Magic | the layout, its DRC and its extraction |
 | netgen | LVS |
-| KLayout | the kit's DRC deck |
+| KLayout | the kit's DRC deck, and the picture of the layout in doc/datasheet.md |
 | `signoff` | the project's sign-off |
 | Python 3.11 with numpy and scipy | the tool itself |
-| matplotlib (the optional extra `plot`) | the figures of doc/characterisation.md, made by doc/characterisation_plots.py |
+| matplotlib (the optional extra `plot`) | the figures of doc/characterisation.md and doc/datasheet.md, made by doc/characterisation_plots.py and doc/datasheet_plots.py |
 
 The sky130A kit must lie under `$PDK_ROOT`. `signoff run signoff/nisot.toml` runs the kit's DRC, LVS, extraction and the project's benches on the extracted netlists at every corner, and holds each figure against the locked specification table. Its last line is the verdict, and only SIGNOFF PASS means that the block is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
@@ -41,6 +41,8 @@ make test     # the same builds, pytest, the ring and well checks, signoff run s
 `nisot size` (run by `make size`) sizes the mirror on the device tables: it takes the smallest layout on the finger grid that meets every binding row of the specification with a margin of its own, at every corner, temperature and supply, and writes designs/cascode_quad.toml and the report doc/sizing.md. The model behind it is described in doc/model.md, and `nisot proof` holds each of its predictions against ngspice on the schematic netlist at five corners. The committed design is the output of `nisot size`, and pytest runs the sizing again and compares.
 
 The gradient row of sign-off is measured by `nisot gradient-bench`, which `signoff run` calls on the extracted quad at every corner, temperature and supply. It reads each transistor's position from the layout, gives it the temperature of a linear field that spans 10 °C across the four halves, applies that as a gate offset from the tables, and prints the worst change of Iout over eight directions. `make study` (`nisot gradient`) runs the same machinery on both extracted layouts for Tables I and II of the paper, at 10 °C and 1 °C, and writes doc/gradient_study.md.
+
+doc/datasheet.md is written by `nisot datasheet` from the last signoff run, with figures made by doc/datasheet_plots.py from the same run (`make figures datasheet RUN_COMMIT=...`, DEVELOPERS.md).
 
 Sign-off keeps only the worst trip of the `readpath` bench, so `make readcheck` (`nisot readcheck`) holds the read decisions of `otp_read` at every point of the run just made. It is the project's own check rather than a `[[goal]]`, because a goal bounds only the figures of the whole run, and for a bench those are the worst value of each specification row (doc/otp_read.md, section "Checks in CI").
 
