@@ -156,9 +156,8 @@ def hold_gradient(found, values, arguments, iin_ua):
     slope = alpha.at_current(table, current, mirror.half.l_um, point.temp_c, 0.0, gate).first
     hand = -100 * gain * slope * 10.0
     bench = directions(found["plain"])[3]
-    if abs(bench - hand) > HAND_TOLERANCE * abs(hand):
-        raise NisotError(f"plain mirror, direction 3: {bench:+.4f} % on the bench against {hand:+.4f} % by hand "
-                         f"(gm/ID {gain:.3f} /V, alpha {slope * 1e3:+.4f} mV/K)")
+    records.hold_close(bench, hand, HAND_TOLERANCE, f"plain mirror, direction 3, bench against hand (gm/ID {gain:.3f} /V, "
+                       f"alpha {slope * 1e3:+.4f} mV/K)")
     print(f"gradient: plain direction 3 {bench:+.4f} % against {hand:+.4f} % by hand")
 
 

@@ -244,16 +244,19 @@ def sweep_figures(vout, iout, vin, iin_a, vdd):
     return 100 * max(window) / iin_a, vdd - max(vin)
 
 
+def hold_close(mine, reference, tolerance, what):
+    """Fails unless mine lies within tolerance (a fraction of the reference) of the reference, sign included."""
+    if abs(mine - reference) > tolerance * abs(reference):
+        raise NisotError(f"{what}: {mine:.6g} here against {reference:.6g}, more than {tolerance:.0%} apart")
+
+
 def hold_value(values, row, point, mine, tolerance):
-    """A figure of this script's own run against the one value that sign-off recorded at the point."""
+    """A figure of an own run against the one value that sign-off recorded at the point."""
     recorded = values_at(values, row, point)
     if len(recorded) != 1:
         raise NisotError(f"sign-off recorded {len(recorded)} values of {row} at {point.label}, expected 1")
-    theirs = recorded[0]
-    if abs(mine - theirs) > tolerance * abs(theirs):
-        raise NisotError(f"{row} at {point.label}: {mine:.6g} here against {theirs:.6g} in the signoff run, "
-                         f"more than {tolerance:.0%} apart")
-    return theirs
+    hold_close(mine, recorded[0], tolerance, f"{row} at {point.label} against the signoff run")
+    return recorded[0]
 
 
 # LAYOUT

@@ -2,6 +2,7 @@ import hashlib
 import json
 import shutil
 import subprocess
+import sys
 
 import pytest
 
@@ -134,6 +135,13 @@ def test_a_missing_bias_record_fails(sheet):
 
 
 # COMMIT OF THE RUN
+def test_command_needs_the_commit_of_the_run(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "nisot", "datasheet", "--output", str(tmp_path / "sheet.md")],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 2 and "--commit" in done.stderr
+    assert not (tmp_path / "sheet.md").exists()
+
+
 def test_commit_of_another_deck_fails(sheet, repo):
     fails(sheet, "not made on commit .*benches/dc.sp", commit=repo[1])
 

@@ -194,6 +194,16 @@ def test_sweep_that_stops_below_the_window():
         records.sweep_figures([0.0, 1.49], [0.0, 1e-6], [1.0, 1.0], 20e-6, 3.0)
 
 
+@pytest.mark.parametrize("mine, held", [(0.3572 * 1.149, True), (0.3572 * 1.151, False), (0.3572 * 0.851, True),
+                                         (0.3572 * 0.849, False), (-0.3572, False), (0.3572 / 2, False)])
+def test_hold_close_at_its_limit_and_in_sense(mine, held):
+    if held:
+        records.hold_close(mine, 0.3572, 0.15, "direction 3")
+    else:
+        with pytest.raises(NisotError, match="direction 3: .* more than 15% apart"):
+            records.hold_close(mine, 0.3572, 0.15, "direction 3")
+
+
 def test_hold_value_just_inside_and_just_past(run):
     values = records.run_values(run)
     point = RunPoint("tt", 27.0, 3.0)
