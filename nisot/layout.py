@@ -65,6 +65,7 @@ WIRE = 0.5                      # metal 1 track
 COLUMN = 0.38                   # metal 2 column
 VIA = 0.26
 VIA_PAD = 0.38
+VIA2 = 0.28                     # Magic's via2 contact, cut and border
 NWELL_RING = 1.6
 NWELL_OUTSIDE_DNW = 0.45
 DIFF_TO_PTAP = 0.4
@@ -219,6 +220,12 @@ class Drawing:
         self.rect("metal2", x - pad, y - pad, x + pad, y + pad)
         self.rect("m2contact", x - cut, y - cut, x + cut, y + cut)
 
+    def via2(self, x, y):
+        pad, cut = VIA_PAD / 2, VIA2 / 2
+        self.rect("metal2", x - pad, y - pad, x + pad, y + pad)
+        self.rect("metal3", x - pad, y - pad, x + pad, y + pad)
+        self.rect("m3contact", x - cut, y - cut, x + cut, y + cut)
+
     def column(self, x, y0, y1):
         self.rect("metal2", x - COLUMN / 2, y0, x + COLUMN / 2, y1)
 
@@ -355,6 +362,10 @@ def _quad(drawing, shapes, slots):
     for x in (columns[0], columns[-1]):
         drawing.column(x, -sum(mid_track) / 2, sum(mid_track) / 2)
 
+    # bias comes down in metal 3 to the middle of the centre column, so that the currents of 1 and
+    # 1' each run down half of it and both bars sit at one potential
+    drawing.via2(0.0, 0.0)
+
     # Guard ring
     outer = drawing.ring((-ring_inner_x, -ring_inner_y, ring_inner_x, ring_inner_y), P_TAP, P_TAP_CONTACT)
     drawing.label("bias", "metal1", diode_drain + 1.0, sum(bias_bar) / 2)
@@ -364,6 +375,7 @@ def _quad(drawing, shapes, slots):
         "bias_y": sum(bias_bar) / 2,
         "mid_y": sum(mid_track) / 2,
         "columns": columns,
+        "feed_y": 0.0,
     }
 
 
@@ -463,7 +475,11 @@ def _cascodes(drawing, shapes, slots, quad, stripe=STRIPE, lift=0.0):
     bias_x, mid_x = (sum(well) / 2 for well in wells)
     quad_mid_x = quad["columns"][-1]
     jog = (quad["outer"][3] + nwell_outer_low) / 2
-    drawing.column(0.0, quad["bias_y"], jog + COLUMN / 2)
+    if "feed_y" in quad:
+        drawing.via2(0.0, jog)
+        drawing.rect("metal3", -COLUMN / 2, quad["feed_y"], COLUMN / 2, jog)
+    else:
+        drawing.column(0.0, quad["bias_y"], jog + COLUMN / 2)
     drawing.rect("metal2", bias_x - COLUMN / 2, jog - COLUMN / 2, 0.0, jog + COLUMN / 2)
     drawing.column(quad_mid_x, quad["mid_y"], jog + COLUMN / 2)
     drawing.rect("metal2", mid_x - COLUMN / 2, jog - COLUMN / 2, quad_mid_x + COLUMN / 2, jog + COLUMN / 2)
@@ -698,7 +714,7 @@ def layout_text(mirror, variant="quad"):
         lines.append(f"    place [dict get $defs {kind}] {name} {orientation} {x:g} {y:g}")
     lines += ["", "    # WELLS, RINGS AND WIRING"]
     order = ("dnwell", "nwell", "pwell", P_TAP, N_TAP, "locali", "metal1", "metal2",
-             "viali", P_TAP_CONTACT, N_TAP_CONTACT, "m2contact")
+             "viali", P_TAP_CONTACT, N_TAP_CONTACT, "m2contact", "metal3", "m3contact")
     for layer in order:
         for shape_layer, x0, y0, x1, y1 in drawing.paint:
             if shape_layer == layer:
