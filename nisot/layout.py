@@ -66,6 +66,10 @@ COLUMN = 0.38                   # metal 2 column
 VIA = 0.26
 VIA_PAD = 0.38
 VIA2 = 0.28                     # Magic's via2 contact, cut and border
+VIA2_PITCH = 0.4                # cut pitch in a row of via2
+FEED_CUTS = 7                   # via2 cuts at each end of the bias feed
+CENTRE_WIDTH = 1.5              # bias column between the quad rows, clear of the drain vias of 2 and 2'
+METAL2_SPACE = 0.14
 NWELL_RING = 1.6
 NWELL_OUTSIDE_DNW = 0.45
 DIFF_TO_PTAP = 0.4
@@ -220,11 +224,14 @@ class Drawing:
         self.rect("metal2", x - pad, y - pad, x + pad, y + pad)
         self.rect("m2contact", x - cut, y - cut, x + cut, y + cut)
 
-    def via2(self, x, y):
-        pad, cut = VIA_PAD / 2, VIA2 / 2
-        self.rect("metal2", x - pad, y - pad, x + pad, y + pad)
-        self.rect("metal3", x - pad, y - pad, x + pad, y + pad)
-        self.rect("m3contact", x - cut, y - cut, x + cut, y + cut)
+    def via2_row(self, x, y, cuts):
+        """A row of via2 cuts along x, centred on (x, y); returns the half width of its pads."""
+        half = (VIA2 + (cuts - 1) * VIA2_PITCH) / 2
+        pad = half + (VIA_PAD - VIA2) / 2
+        for layer in ("metal2", "metal3"):
+            self.rect(layer, x - pad, y - VIA_PAD / 2, x + pad, y + VIA_PAD / 2)
+        self.rect("m3contact", x - half, y - VIA2 / 2, x + half, y + VIA2 / 2)
+        return pad
 
     def column(self, x, y0, y1):
         self.rect("metal2", x - COLUMN / 2, y0, x + COLUMN / 2, y1)
@@ -364,7 +371,9 @@ def _quad(drawing, shapes, slots):
 
     # bias comes down in metal 3 to the middle of the centre column, so that the currents of 1 and
     # 1' each run down half of it and both bars sit at one potential
-    drawing.via2(0.0, 0.0)
+    clear = row_y + half.diff_high - DRAIN_VIA_DROP - VIA_PAD - METAL2_SPACE
+    drawing.rect("metal2", -CENTRE_WIDTH / 2, -clear, CENTRE_WIDTH / 2, clear)
+    drawing.via2_row(0.0, 0.0, FEED_CUTS)
 
     # Guard ring
     outer = drawing.ring((-ring_inner_x, -ring_inner_y, ring_inner_x, ring_inner_y), P_TAP, P_TAP_CONTACT)
@@ -476,8 +485,8 @@ def _cascodes(drawing, shapes, slots, quad, stripe=STRIPE, lift=0.0):
     quad_mid_x = quad["columns"][-1]
     jog = (quad["outer"][3] + nwell_outer_low) / 2
     if "feed_y" in quad:
-        drawing.via2(0.0, jog)
-        drawing.rect("metal3", -COLUMN / 2, quad["feed_y"], COLUMN / 2, jog)
+        pad = drawing.via2_row(0.0, jog, FEED_CUTS)
+        drawing.rect("metal3", -pad, quad["feed_y"], pad, jog)
     else:
         drawing.column(0.0, quad["bias_y"], jog + COLUMN / 2)
     drawing.rect("metal2", bias_x - COLUMN / 2, jog - COLUMN / 2, 0.0, jog + COLUMN / 2)
