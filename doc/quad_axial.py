@@ -98,20 +98,21 @@ def half_voltages(point, netlist_text, placed, iin_ua, folder):
     return volts
 
 
-def bar_offsets(volts):
-    """VGS of the upper half less that of the lower half, for each pair, in V."""
-    return {upper: (volts[upper]["gate"] - volts[upper]["source"]) - (volts[lower]["gate"] - volts[lower]["source"])
+def bar_offsets(volts, terminal="gate"):
+    """VGS (or VDS) of the upper half less that of the lower half, for each pair, in V."""
+    return {upper: (volts[upper][terminal] - volts[upper]["source"]) - (volts[lower][terminal] - volts[lower]["source"])
             for upper, lower in PAIRS}
 
 
 # HAND FIGURE
-def hand_residual(model, point, offsets):
+def hand_residual(model, point, offsets, drains):
     """Odd part of paper case 3 in %, in the bench's gate-offset form and with a real temperature step.
 
     With the upper half of a pair dV above the lower one in VGS, the upper half's gm is dgm/dVGS dV
-    higher. A gate offset a moves the pair's current by a (gm_upper - gm_lower) more when the upper
-    half is stepped, and a real step dT by dgm/dT dV dT. Case 3 steps the upper 1 down and the upper
-    2 up, and 2 acts on Iout against 1, so both pairs add.
+    higher, and a drain dVD higher adds dgm/dVDS dVD. A gate offset a moves the pair's current by
+    a (gm_upper - gm_lower) more when the upper half is stepped, and a real step dT by
+    (dgm/dT dV + dgds/dT dVD) dT.
+    Case 3 steps the upper 1 down and the upper 2 up, and 2 acts on Iout against 1, so both pairs add.
     """
     devices = model.small_signal(point)
     iin = model.design.iin_ua * 1e-6
@@ -122,13 +123,15 @@ def hand_residual(model, point, offsets):
         delta = 1e-3
         slope = (surface.conductances(device.vgs + delta, device.vds)[0]
                  - surface.conductances(device.vgs - delta, device.vds)[0]) / (2 * delta)
-        hot, cold = (model.surface(point.corner, upper, point.temp_c + sign, device.vsb).conductances(device.vgs, device.vds)[0]
+        hot, cold = (model.surface(point.corner, upper, point.temp_c + sign, device.vsb).conductances(device.vgs, device.vds)
                      for sign in (1.0, -1.0))
-        drift = (hot - cold) / 2
+        drift, drain_drift = (hot[0] - cold[0]) / 2, (hot[1] - cold[1]) / 2
+        drain = (surface.conductances(device.vgs, device.vds + delta)[0]
+                 - surface.conductances(device.vgs, device.vds - delta)[0]) / (2 * delta)
         shift = device.alpha.first * STEP_C
-        offset_form += -shift * slope * offsets[upper]
-        temperature_form += STEP_C * drift * offsets[upper]
-        rows.append((upper, device.gm / model.design.half.fingers, slope, drift, shift))
+        offset_form += -shift * (slope * offsets[upper] + drain * drains[upper])
+        temperature_form += STEP_C * (drift * offsets[upper] + drain_drift * drains[upper])
+        rows.append((upper, device.gm / model.design.half.fingers, slope, drain, drift, shift))
     return rows, 100 * offset_form / iin, 100 * temperature_form / iin
 
 
@@ -184,9 +187,10 @@ def main(arguments):
     print("\n".join(pair_rows(runs)) + "\n")
 
     volt_rows = ["| point | half | gate (V) | source (uV) | VGS (V) |", "|---|---|---|---|---|"]
-    offset_rows = ["| point | VGS 1 - VGS 1' (uV) | VGS 2 - VGS 2' (uV) |", "|---|---|---|"]
-    hand_rows = ["| point | pair | gm of a half (uS) | dgm/dVGS (uS/V) | dgm/dT (nS/K) | gate offset of +5 °C (mV) |",
-                 "|---|---|---|---|---|---|"]
+    offset_rows = ["| point | VGS 1 - VGS 1' (uV) | VGS 2 - VGS 2' (uV) | VDS 1 - VDS 1' (uV) | VDS 2 - VDS 2' (uV) |",
+                   "|---|---|---|---|---|"]
+    hand_rows = ["| point | pair | gm of a half (uS) | dgm/dVGS (uS/V) | dgm/dVDS (uS/V) | dgm/dT (nS/K) | "
+                 "gate offset of +5 °C (mV) |", "|---|---|---|---|---|---|---|"]
     result_rows = ["| point | form | by hand, odd part of case 3 (%) | network solve, case 3 (%) | network solve, case 7 (%) |",
                    "|---|---|---|---|---|"]
     schematic_rows = ["| point | " + " | ".join(f"case {case} (%)" for case in DIRECTIONS) + " |",
@@ -194,16 +198,17 @@ def main(arguments):
     for point in points:
         tag = f"{point.corner}_{point.temp_c:g}_{point.vdd:g}"
         volts = half_voltages(point, netlist_text, placed, mirror_design.iin_ua, work / f"halves_{tag}")
-        offsets = bar_offsets(volts)
+        offsets, drains = bar_offsets(volts), bar_offsets(volts, "drain")
         for name in mirror.HALVES:
             value = volts[name]
             volt_rows.append(f"| {point.label} | {name.replace('p', chr(39))} | {value['gate']:.6f} | "
                              f"{value['source'] * 1e6:.1f} | {value['gate'] - value['source']:.6f} |")
-        offset_rows.append(f"| {point.label} | {offsets['1'] * 1e6:+.2f} | {offsets['2'] * 1e6:+.2f} |")
-        rows, by_offset, by_temperature = hand_residual(model, point, offsets)
-        for upper, gm, slope, drift, shift in rows:
+        offset_rows.append(f"| {point.label} | {offsets['1'] * 1e6:+.3f} | {offsets['2'] * 1e6:+.3f} | "
+                           f"{drains['1'] * 1e6:+.3f} | {drains['2'] * 1e6:+.3f} |")
+        rows, by_offset, by_temperature = hand_residual(model, point, offsets, drains)
+        for upper, gm, slope, drain, drift, shift in rows:
             hand_rows.append(f"| {point.label} | {upper}, {upper}' | {gm * 1e6:.3f} | {slope * 1e6:.3f} | "
-                             f"{drift * 1e9:.2f} | {shift * 1e3:+.4f} |")
+                             f"{drain * 1e6:.3f} | {drift * 1e9:.2f} | {shift * 1e3:+.4f} |")
         solved = model_cases(model, point, offsets)
         result_rows.append(f"| {point.label} | gate offset | {by_offset:+.3e} | {solved[3][0]:+.3e} | {solved[7][0]:+.3e} |")
         result_rows.append(f"| {point.label} | temperature | {by_temperature:+.3e} | {solved[3][1]:+.3e} | "

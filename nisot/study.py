@@ -33,8 +33,10 @@ QUIET_SHARE = 0.1               # directions 1 and 5 of the plain mirror against
 OPPOSITE = (1.0, 0.2)           # plain paper cases, |d| against |d + 4|
 PLAIN_MODEL_TOLERANCE = 0.20    # bench against each solve of the model, each direction of the plain mirror
 QUAD_MODEL_TOLERANCE = 0.40     # bench against each solve, worst direction of the quad
+AXIAL_SHARE = 0.1               # quad paper cases 3 and 7 against the worst diagonal paper case
 SLANTED = (2, 3, 4, 6, 7, 8)
 AXIAL = (1, 5)
+DIAGONAL = (2, 4, 6, 8)
 
 
 @dataclass(frozen=True)
@@ -143,6 +145,13 @@ def _ratio(high, low):
     return math.inf if low == 0 else high / low
 
 
+def _bench(run, label):
+    value = run.bench.get(label)
+    if value is None or not math.isfinite(value):
+        raise NisotError(f"{run.variant} at {run.point.label}: the study holds no figure for the case {label!r}")
+    return value
+
+
 def checks(runs):
     found = []
     for run in runs:
@@ -175,7 +184,7 @@ def checks(runs):
                 found.append(Check(f"{where}, worst direction {direction}: bench against the {mode} solve",
                                    f"bench {ten[direction]:.5f} %, model {model:.5f} %", gap <= QUAD_MODEL_TOLERANCE))
         if "paper 1" in run.bench:
-            paper = {case: run.bench[f"paper {case}"] for case in DIRECTIONS}
+            paper = {case: _bench(run, f"paper {case}") for case in DIRECTIONS}
             paper_worst = max(abs(value) for value in paper.values())
             for case in (1, 2, 3, 4):
                 low, high = paper[case], paper[case + 4]
@@ -193,7 +202,16 @@ def checks(runs):
                                        low * high < 0 and abs(ratio - centre) <= width))
                 else:
                     found.append(Check(f"{where}, paper cases {case} and {case + 4}: same sign",
-                                       f"{low:.5f} % and {high:.5f} %", low * high > 0))
+                                       f"{low:+.2e} % and {high:+.2e} %", low * high > 0))
+            if run.variant == "quad":
+                # With every half at 5 degC from the run's temperature, the even parts of both pairs
+                # cancel in cases 3 and 7 (doc/quad_axial.md), so they must stay far below the
+                # diagonal cases, where one pair alone is stepped.
+                diagonal = max(abs(paper[case]) for case in DIAGONAL)
+                for case in (3, 7):
+                    share = _ratio(abs(paper[case]), diagonal)
+                    found.append(Check(f"{where}, paper case {case}: under a tenth of the worst diagonal case",
+                                       f"{paper[case]:+.2e} %, {share:.4f} of {diagonal:.5f} %", share < AXIAL_SHARE))
     return found
 
 
@@ -364,7 +382,11 @@ def report_text(runs, found, command_line, commit):
             lines += [f"### Model against the bench, {run.variant}", ""] + _model_table(run) + [""]
     held = sum(check.passed for check in found)
     lines += ["## Checks", "", f"{held} of {len(found)} checks hold. A check that misses stands in signoff/pending with "
-              "its reason.", "", "| check | figures | verdict |", "|---|---|---|"]
+              "its reason.", "",
+              "doc/quad_axial.md takes paper cases 3 and 7 of the quad apart. There every half sits 5 °C from the run's "
+              "temperature, so the even parts of the two pairs cancel. What is left is the small even part of 1 "
+              "against 2 and the first-order residual of the wiring, which changes sign with the gradient.", "",
+              "| check | figures | verdict |", "|---|---|---|"]
     lines += [f"| {check.name} | {check.detail} | {'holds' if check.passed else 'misses'} |" for check in found]
     return "\n".join(lines) + "\n"
 

@@ -81,6 +81,40 @@ def test_quad_paper_cases_of_one_sign_hold():
     assert _verdicts([_run("quad", QUAD, paper=paper | {6: 0.0004})], "cases 2 and 6") == [False]
 
 
+DIAGONAL = {1: 2e-7, 2: -0.0004, 4: 0.0004, 5: 2e-7, 6: -0.0004, 8: 0.0004}
+
+
+@pytest.mark.parametrize("case", [3, 7])
+@pytest.mark.parametrize("share, holds", [(0.099, True), (0.101, False), (-0.099, True), (-0.101, False)])
+def test_quad_axial_cases_stay_under_a_tenth_of_the_worst_diagonal_case(case, share, holds):
+    paper = DIAGONAL | {3: 1e-6, 7: 1e-6} | {case: 0.0004 * share}
+    assert _verdicts([_run("quad", QUAD, paper=paper)], f"paper case {case}: under a tenth") == [holds]
+
+
+@pytest.mark.parametrize("largest", [{2: -0.0004}, {8: 0.0004}])
+def test_quad_axial_cases_are_held_to_the_largest_diagonal_case_in_either_order(largest):
+    paper = {1: 2e-7, 2: -0.0001, 4: 0.0001, 5: 2e-7, 6: -0.0001, 8: 0.0001} | largest
+    assert _verdicts([_run("quad", QUAD, paper=paper | {3: 3e-5, 7: -3e-5})], "under a tenth of the worst diagonal") == [True, True]
+    assert _verdicts([_run("quad", QUAD, paper=paper | {3: 5e-5, 7: -5e-5})], "under a tenth of the worst diagonal") == [False, False]
+
+
+def test_quad_axial_cases_miss_when_no_diagonal_case_moves():
+    paper = {case: 0.0 for case in DIRECTIONS} | {3: 1e-9, 7: 1e-9}
+    assert _verdicts([_run("quad", QUAD, paper=paper)], "under a tenth of the worst diagonal") == [False, False]
+
+
+@pytest.mark.parametrize("value", [None, float("nan")])
+def test_quad_axial_cases_need_every_paper_case(value):
+    paper = DIAGONAL | {3: 3e-5, 7: -3e-5}
+    run = _run("quad", QUAD, paper=paper)
+    if value is None:
+        del run.bench["paper 7"]
+    else:
+        run.bench["paper 7"] = value
+    with pytest.raises(NisotError, match="no figure for the case 'paper 7'"):
+        study.checks([run])
+
+
 def test_split_finds_first_and_second_order():
     first, second = 0.004, 0.0006
     run = _run("quad", {d: first + second for d in DIRECTIONS}, {d: first / 10 + second / 100 for d in DIRECTIONS})
