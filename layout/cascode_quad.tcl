@@ -195,8 +195,6 @@ proc draw {} {
     rect metal2 -0.19 -11.22 0.19 11.22
     rect metal2 -17.29 -11.985 -16.91 11.985
     rect metal2 16.91 -11.985 17.29 11.985
-    rect metal2 -0.75 -10.125 0.75 10.125
-    rect metal2 -1.39 -0.19 1.39 0.19
     rect metal2 5.045 25.665 5.425 26.045
     rect metal2 5.045 25.855 5.425 29.235
     rect metal2 9.625 25.665 10.005 26.045
@@ -207,7 +205,7 @@ proc draw {} {
     rect metal2 -0.19 27.255 0.19 29.235
     rect metal2 5.045 28.735 14.585 29.235
     rect metal2 -22.41 28.345 -22.03 28.725
-    rect metal2 -1.39 13.125 1.39 13.505
+    rect metal2 -0.19 11.22 0.19 13.505
     rect metal2 -11.15 13.125 0 13.505
     rect metal2 16.91 11.985 17.29 13.505
     rect metal2 10.77 13.125 17.29 13.505
@@ -260,11 +258,6 @@ proc draw {} {
     rect m2contact -11.09 15.45 -10.83 15.71
     rect m2contact 10.83 15.45 11.09 15.71
     rect m2contact -0.13 -13.03 0.13 -12.77
-    rect metal3 -1.39 -0.19 1.39 0.19
-    rect metal3 -1.39 13.125 1.39 13.505
-    rect metal3 -1.39 0 1.39 13.315
-    rect m3contact -1.34 -0.14 1.34 0.14
-    rect m3contact -1.34 13.175 1.34 13.455
 
     # LABELS
     pin bias metal1 -9.845 11.22 0

@@ -65,11 +65,6 @@ WIRE = 0.5                      # metal 1 track
 COLUMN = 0.38                   # metal 2 column
 VIA = 0.26
 VIA_PAD = 0.38
-VIA2 = 0.28                     # Magic's via2 contact, cut and border
-VIA2_PITCH = 0.4                # cut pitch in a row of via2
-FEED_CUTS = 7                   # via2 cuts at each end of the bias feed
-CENTRE_WIDTH = 1.5              # bias column between the quad rows, clear of the drain vias of 2 and 2'
-METAL2_SPACE = 0.14
 NWELL_RING = 1.6
 NWELL_OUTSIDE_DNW = 0.45
 DIFF_TO_PTAP = 0.4
@@ -224,15 +219,6 @@ class Drawing:
         self.rect("metal2", x - pad, y - pad, x + pad, y + pad)
         self.rect("m2contact", x - cut, y - cut, x + cut, y + cut)
 
-    def via2_row(self, x, y, cuts):
-        """A row of via2 cuts along x, centred on (x, y); returns the half width of its pads."""
-        half = (VIA2 + (cuts - 1) * VIA2_PITCH) / 2
-        pad = half + (VIA_PAD - VIA2) / 2
-        for layer in ("metal2", "metal3"):
-            self.rect(layer, x - pad, y - VIA_PAD / 2, x + pad, y + VIA_PAD / 2)
-        self.rect("m3contact", x - half, y - VIA2 / 2, x + half, y + VIA2 / 2)
-        return pad
-
     def column(self, x, y0, y1):
         self.rect("metal2", x - COLUMN / 2, y0, x + COLUMN / 2, y1)
 
@@ -369,12 +355,6 @@ def _quad(drawing, shapes, slots):
     for x in (columns[0], columns[-1]):
         drawing.column(x, -sum(mid_track) / 2, sum(mid_track) / 2)
 
-    # bias comes down in metal 3 to the middle of the centre column, so that the currents of 1 and
-    # 1' each run down half of it and both bars sit at one potential
-    clear = row_y + half.diff_high - DRAIN_VIA_DROP - VIA_PAD - METAL2_SPACE
-    drawing.rect("metal2", -CENTRE_WIDTH / 2, -clear, CENTRE_WIDTH / 2, clear)
-    drawing.via2_row(0.0, 0.0, FEED_CUTS)
-
     # Guard ring
     outer = drawing.ring((-ring_inner_x, -ring_inner_y, ring_inner_x, ring_inner_y), P_TAP, P_TAP_CONTACT)
     drawing.label("bias", "metal1", diode_drain + 1.0, sum(bias_bar) / 2)
@@ -384,7 +364,6 @@ def _quad(drawing, shapes, slots):
         "bias_y": sum(bias_bar) / 2,
         "mid_y": sum(mid_track) / 2,
         "columns": columns,
-        "feed_y": 0.0,
     }
 
 
@@ -484,11 +463,7 @@ def _cascodes(drawing, shapes, slots, quad, stripe=STRIPE, lift=0.0):
     bias_x, mid_x = (sum(well) / 2 for well in wells)
     quad_mid_x = quad["columns"][-1]
     jog = (quad["outer"][3] + nwell_outer_low) / 2
-    if "feed_y" in quad:
-        pad = drawing.via2_row(0.0, jog, FEED_CUTS)
-        drawing.rect("metal3", -pad, quad["feed_y"], pad, jog)
-    else:
-        drawing.column(0.0, quad["bias_y"], jog + COLUMN / 2)
+    drawing.column(0.0, quad["bias_y"], jog + COLUMN / 2)
     drawing.rect("metal2", bias_x - COLUMN / 2, jog - COLUMN / 2, 0.0, jog + COLUMN / 2)
     drawing.column(quad_mid_x, quad["mid_y"], jog + COLUMN / 2)
     drawing.rect("metal2", mid_x - COLUMN / 2, jog - COLUMN / 2, quad_mid_x + COLUMN / 2, jog + COLUMN / 2)
@@ -723,7 +698,7 @@ def layout_text(mirror, variant="quad"):
         lines.append(f"    place [dict get $defs {kind}] {name} {orientation} {x:g} {y:g}")
     lines += ["", "    # WELLS, RINGS AND WIRING"]
     order = ("dnwell", "nwell", "pwell", P_TAP, N_TAP, "locali", "metal1", "metal2",
-             "viali", P_TAP_CONTACT, N_TAP_CONTACT, "m2contact", "metal3", "m3contact")
+             "viali", P_TAP_CONTACT, N_TAP_CONTACT, "m2contact")
     for layer in order:
         for shape_layer, x0, y0, x1, y1 in drawing.paint:
             if shape_layer == layer:
