@@ -150,9 +150,9 @@ def found():
     return runs, study.checks(runs)
 
 
-AXIAL_REASON = ("in the quad's paper cases 3 and 7 every half sits at +-5 degC, so the even parts cancel by symmetry "
-                "and only the first-order residual of the extracted wiring is left, 0.00002 % to 0.00003 %, which changes sign "
-                "with the gradient")
+AXIAL_REASON = ("in the quad's paper cases 3 and 7 every half sits at +-5 degC, so the even parts of the two pairs cancel "
+                "to +3e-7 %, and the first-order residual of the bias feed, 2.3e-5 % to 2.7e-5 %, changes sign with the "
+                "gradient (doc/quad_axial.md)")
 
 
 @pytest.mark.parametrize("words", [
@@ -160,9 +160,11 @@ AXIAL_REASON = ("in the quad's paper cases 3 and 7 every half sits at +-5 degC, 
     "quad at tt 27 degC 5.5 V, worst direction", "quad at tt 27 degC 5.5 V, paper cases 1 and 5",
     "quad at tt 27 degC 5.5 V, paper cases 2 and 6", "quad at tt 27 degC 5.5 V, paper cases 4 and 8",
     pytest.param("quad at tt 27 degC 5.5 V, paper cases 3 and 7", marks=pytest.mark.xfail(strict=True, reason=AXIAL_REASON)),
+    "quad at tt 27 degC 5.5 V, paper case 3: under a tenth", "quad at tt 27 degC 5.5 V, paper case 7: under a tenth",
     "plain at sf 125 degC 3 V", "quad at sf 125 degC 3 V, worst direction", "quad at sf 125 degC 3 V, paper cases 1 and 5",
     "quad at sf 125 degC 3 V, paper cases 2 and 6", "quad at sf 125 degC 3 V, paper cases 4 and 8",
     pytest.param("quad at sf 125 degC 3 V, paper cases 3 and 7", marks=pytest.mark.xfail(strict=True, reason=AXIAL_REASON)),
+    "quad at sf 125 degC 3 V, paper case 3: under a tenth", "quad at sf 125 degC 3 V, paper case 7: under a tenth",
 ])
 def test_study_checks_hold(found, words):
     _, checks = found
