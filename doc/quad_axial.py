@@ -193,8 +193,9 @@ def main(arguments):
                  "gate offset of +5 °C (mV) |", "|---|---|---|---|---|---|---|"]
     result_rows = ["| point | form | by hand, odd part of case 3 (%) | network solve, case 3 (%) | network solve, case 7 (%) |",
                    "|---|---|---|---|---|"]
-    schematic_rows = ["| point | " + " | ".join(f"case {case} (%)" for case in DIRECTIONS) + " |",
-                      "|---|" + "---|" * len(DIRECTIONS)]
+    schematic_rows = ["| point | netlist | " + " | ".join(f"case {case} (%)" for case in DIRECTIONS) + " |",
+                      "|---|---|" + "---|" * len(DIRECTIONS)]
+    quads = {run.point: run for run in runs if run.variant == "quad"}
     for point in points:
         tag = f"{point.corner}_{point.temp_c:g}_{point.vdd:g}"
         volts = half_voltages(point, netlist_text, placed, mirror_design.iin_ua, work / f"halves_{tag}")
@@ -214,8 +215,11 @@ def main(arguments):
         result_rows.append(f"| {point.label} | temperature | {by_temperature:+.3e} | {solved[3][1]:+.3e} | "
                            f"{solved[7][1]:+.3e} |")
         changes = schematic_cases(model, point, mirror_design, work / f"schematic_{tag}")
-        schematic_rows.append(f"| {point.label} | " + " | ".join(f"{changes[f'paper {case}']:+.3e}" for case in DIRECTIONS)
-                              + " |")
+        schematic_rows.append(f"| {point.label} | schematic | " + " | ".join(f"{changes[f'paper {case}']:+.3e}"
+                                                                     for case in DIRECTIONS) + " |")
+        solve = quads[point].model
+        schematic_rows.append(f"| {point.label} | network solve, gate offsets | " + " | ".join(
+            f"{solve[('offset', f'paper {case}')]:+.3e}" for case in DIRECTIONS) + " |")
     for rows in (volt_rows, offset_rows, hand_rows, result_rows, schematic_rows):
         print("\n".join(rows) + "\n")
     return 0
