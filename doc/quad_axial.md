@@ -21,7 +21,7 @@ with a the offset of a half 5 °C up and gm that of one half. Case 3 steps the u
 
 ## The residual of the bias feed
 
-On the committed layout, bias comes down from the tap rail of 3 to the upper bias bar, and the current of 1' (10 uA) runs on down the metal 2 centre column to the lower bar. An operating point of the extracted quad gives the offsets between the halves (commit 1184d1c):
+On the committed layout, bias comes down from the tap rail of 3 to the upper bias bar, and the current of 1' (10 uA) runs on down the metal 2 centre column to the lower bar. An operating point of the extracted quad gives the offsets between the halves (commit 45d8b2f):
 
 | point | VGS 1 - VGS 1' (uV) | VGS 2 - VGS 2' (uV) | VDS 1 - VDS 1' (uV) | VDS 2 - VDS 2' (uV) |
 |---|---|---|---|---|
@@ -52,7 +52,7 @@ Note that the gate offset keeps the current of a half right but not its gm. A re
 
 | attempt | what changed | run and commit | case 3, 7 at tt (%) | case 3, 7 at sf (%) | same sign | kept |
 |---|---|---|---|---|---|---|
-| committed layout | nothing | `doc/quad_axial.py` on 1184d1c | +2.738e-05, -2.680e-05 | +2.367e-05, -2.303e-05 | no | |
+| committed layout | nothing | `doc/quad_axial.py` on 45d8b2f | +2.738e-05, -2.680e-05 | +2.367e-05, -2.303e-05 | no | |
 | 1. the 1 °C span | a tenth of every step (study only) | the same run | +2.718e-06, -2.708e-06 | +2.341e-06, -2.325e-06 | no | no default changes |
 | 2. schematic netlist | no wiring (study only) | the same run | +1.876e-07, +1.899e-07 | +2.137e-07, +2.159e-07 | yes | no default changes |
 | 3a. centre-fed bias, one via2 | layout | `doc/quad_axial.py` of 00782b5 on the layout of 5981a84 | +3.586e-07, +2.348e-07 | +3.823e-07, +2.195e-07 | yes | no |
@@ -64,7 +64,16 @@ The study already runs each paper case at a tenth of its steps. There the odd pa
 
 ### 2. The schematic netlist
 
-The study's cases were run on netlist/cascode_quad.spice, which has no wiring, with each instance at the channel centre of its half. Cases 3 and 7 are then the same circuit and read the even part alone, +1.9e-7 % at `tt`. The study's network solve with gate offsets gives +1.876e-7 % for the same case. The pattern holds without wiring, which places the whole miss in the extracted wiring. Sign-off and the study read the extracted netlist, so this changes nothing in the product.
+The study's cases were run on netlist/cascode_quad.spice, which has no wiring, with each instance at the channel centre of its half. Cases 3 and 7 are then the same circuit and read the even part alone. The network solve of the study, with equal halves, is the second figure.
+
+| point | netlist | case 1 (%) | case 2 (%) | case 3 (%) | case 4 (%) | case 5 (%) | case 6 (%) | case 7 (%) | case 8 (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt 27 degC 5.5 V | schematic | +1.876e-07 | -3.842e-04 | +1.876e-07 | +3.844e-04 | +1.876e-07 | -3.842e-04 | +1.899e-07 | +3.844e-04 |
+| tt 27 degC 5.5 V | network solve, gate offsets | +1.876e-07 | -3.843e-04 | +1.876e-07 | +3.845e-04 | +1.876e-07 | -3.843e-04 | +1.876e-07 | +3.845e-04 |
+| sf 125 degC 3 V | schematic | +2.148e-07 | -2.567e-03 | +2.137e-07 | +2.567e-03 | +2.165e-07 | -2.567e-03 | +2.159e-07 | +2.567e-03 |
+| sf 125 degC 3 V | network solve, gate offsets | +2.142e-07 | -2.568e-03 | +2.142e-07 | +2.568e-03 | +2.142e-07 | -2.568e-03 | +2.142e-07 | +2.568e-03 |
+
+The pattern holds without wiring, which places the whole miss in the extracted wiring. Sign-off and the study read the extracted netlist, so this changes nothing in the product.
 
 ### 3. A centre-fed bias column
 
