@@ -3,7 +3,7 @@
 
 We hold the plain mirror and the quad against linear temperature fields on their extracted layouts, in the manner of Tables I and II of "Quad configuration for improved thermal design of a cascode current mirror". Each device runs at its own temperature as a gate offset from its own alpha fit, on the netlist that sign-off extracts with wiring resistance, at Vout = VDD - 0.5 V. An error is (Iout - Iout at a uniform temperature) / Iin, with its sign. Rout is the secant over Vout ± 50 mV of the same case.
 
-The figures come from `make study` on commit 003b38f.
+The figures come from `make study` on commit db35b2e.
 
 ## tt 27 degC 5.5 V
 
@@ -221,22 +221,28 @@ The worst direction moves Iout by 0.4082 % in the plain mirror and by 0.01422 % 
 
 ## Checks
 
-60 of 62 checks hold. A check that misses stands in signoff/pending with its reason.
+64 of 66 checks hold. A check that misses stands in signoff/pending with its reason.
+
+doc/quad_axial.md takes paper cases 3 and 7 of the quad apart. There every half sits 5 °C from the run's temperature, so the even parts of the two pairs cancel. What is left is the small even part of 1 against 2 and the first-order residual of the wiring, which changes sign with the gradient.
 
 | check | figures | verdict |
 |---|---|---|
 | quad at tt 27 degC 5.5 V, worst direction 7: bench against the temperature solve | bench -0.01040 %, model -0.01031 % | holds |
 | quad at tt 27 degC 5.5 V, worst direction 7: bench against the offset solve | bench -0.01040 %, model -0.01033 % | holds |
-| quad at tt 27 degC 5.5 V, paper cases 1 and 5: same sign | 0.00000 % and 0.00000 % | holds |
-| quad at tt 27 degC 5.5 V, paper cases 2 and 6: same sign | -0.00037 % and -0.00040 % | holds |
-| quad at tt 27 degC 5.5 V, paper cases 3 and 7: same sign | 0.00003 % and -0.00003 % | misses |
-| quad at tt 27 degC 5.5 V, paper cases 4 and 8: same sign | 0.00040 % and 0.00037 % | holds |
+| quad at tt 27 degC 5.5 V, paper cases 1 and 5: same sign | +1.51e-07 % and +2.35e-07 % | holds |
+| quad at tt 27 degC 5.5 V, paper cases 2 and 6: same sign | -3.71e-04 % and -3.98e-04 % | holds |
+| quad at tt 27 degC 5.5 V, paper cases 3 and 7: same sign | +2.74e-05 % and -2.68e-05 % | misses |
+| quad at tt 27 degC 5.5 V, paper cases 4 and 8: same sign | +3.98e-04 % and +3.71e-04 % | holds |
+| quad at tt 27 degC 5.5 V, paper case 3: under a tenth of the worst diagonal case | +2.74e-05 %, 0.0688 of 0.00040 % | holds |
+| quad at tt 27 degC 5.5 V, paper case 7: under a tenth of the worst diagonal case | -2.68e-05 %, 0.0674 of 0.00040 % | holds |
 | quad at sf 125 degC 3 V, worst direction 7: bench against the temperature solve | bench -0.01422 %, model -0.01465 % | holds |
 | quad at sf 125 degC 3 V, worst direction 7: bench against the offset solve | bench -0.01422 %, model -0.01466 % | holds |
-| quad at sf 125 degC 3 V, paper cases 1 and 5: same sign | 0.00000 % and 0.00000 % | holds |
-| quad at sf 125 degC 3 V, paper cases 2 and 6: same sign | -0.00256 % and -0.00258 % | holds |
-| quad at sf 125 degC 3 V, paper cases 3 and 7: same sign | 0.00002 % and -0.00002 % | misses |
-| quad at sf 125 degC 3 V, paper cases 4 and 8: same sign | 0.00258 % and 0.00256 % | holds |
+| quad at sf 125 degC 3 V, paper cases 1 and 5: same sign | +1.59e-07 % and +2.74e-07 % | holds |
+| quad at sf 125 degC 3 V, paper cases 2 and 6: same sign | -2.56e-03 % and -2.58e-03 % | holds |
+| quad at sf 125 degC 3 V, paper cases 3 and 7: same sign | +2.37e-05 % and -2.30e-05 % | misses |
+| quad at sf 125 degC 3 V, paper cases 4 and 8: same sign | +2.58e-03 % and +2.56e-03 % | holds |
+| quad at sf 125 degC 3 V, paper case 3: under a tenth of the worst diagonal case | +2.37e-05 %, 0.0092 of 0.00258 % | holds |
+| quad at sf 125 degC 3 V, paper case 7: under a tenth of the worst diagonal case | -2.30e-05 %, 0.0089 of 0.00258 % | holds |
 | plain at tt 27 degC 5.5 V, direction 2: 10 C against 1 C | ratio 10.025 | holds |
 | plain at tt 27 degC 5.5 V, direction 3: 10 C against 1 C | ratio 10.007 | holds |
 | plain at tt 27 degC 5.5 V, direction 4: 10 C against 1 C | ratio 9.983 | holds |
