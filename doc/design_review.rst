@@ -84,7 +84,7 @@ The plan was broken by reviewers who got only the requirements and the plan. Eac
      - low
      - 1 and 2 in the upper row, 2' and 1' below.
      - the placement test in tests/test_layout.py; the Table II study lists each device's temperature beside the paper's (doc/gradient_study.md).
-     - passes; the quad's paper cases follow Table II in sign, except the axial pair 3 and 7 (own:gradient_study:quad_axial)
+     - passes; the quad's paper cases follow Table II in sign, except the axial pair 3 and 7, whose sign the bias feed's first-order residual sets (doc/quad_axial.md, own:gradient_study:quad_axial)
    * - DR13
      - The systematic-error proof could not see a factor of 2 at small figures.
      - low
@@ -120,7 +120,7 @@ The plan was broken by reviewers who got only the requirements and the plan. Eac
      - medium
      - The gradient study adds runs at the paper's device temperatures, and the plain mirror is drawn on a true square. The sign-off row keeps the centroid field. The rules are in the developer notes.
      - the paper-temperature runs of the gradient study (doc/gradient_study.md)
-     - built; 52 of 53 checks hold, the axial quad pair stands in signoff/pending
+     - built; 64 of 66 checks hold at commit db35b2e, the axial quad pair stands in signoff/pending
    * - RC1
      - Nothing showed that "rc" keeps a strap that is small against 1/gm of a half.
      - high

@@ -36,7 +36,7 @@ These rules come from the second reading of the plan and from the review of the 
 - The gradient bench reads the extracted netlist, where a net split by resistance extraction appears as pieces NET__labelKxtN. Only that trailing suffix is stripped, and a net with no bare piece fails the bench. Each extracted transistor is matched to the layout by the position of its channel, which Magic's .res.ext file of the same sign-off run gives, and its nets must agree with the layout's.
 - `cascode_plain` is extracted with "rc" like the quad, so the plain-against-quad study compares one extraction mode.
 - `cascode_plain` places 1, 2, 3 and 4 on a true square (equal pitch between 1 and 2 and between 3 and 4, dummies filling the gaps), so that the centroid field itself gives the case of Table I of the paper.
-- The gradient study (`make study`) keeps the centroid field of the sign-off row, and adds runs at the paper's device temperatures: Table I with 1, 2, 3 and 4 on the corners of a square, Table II with the quad halves on the square and 3 and 4 at the run's own temperature (no step), at `tt` and 27 °C. The corner map and the arrow convention follow the paper's figures. These runs are held to a pattern and to the model, not to the printed values: for the plain mirror, directions d and d+4 have opposite signs and sizes within 1 ± 0.2, and directions 1 and 5 stay under a tenth of the worst; for the quad, d and d+4 have the same sign. The 1 °C runs and one asymmetric case (device 1 alone) are included.
+- The gradient study (`make study`) keeps the centroid field of the sign-off row, and adds runs at the paper's device temperatures: Table I with 1, 2, 3 and 4 on the corners of a square, Table II with the quad halves on the square and 3 and 4 at the run's own temperature (no step), at `tt` and 27 °C. The corner map and the arrow convention follow the paper's figures. These runs are held to a pattern and to the model, not to the printed values: for the plain mirror, directions d and d+4 have opposite signs and sizes within 1 ± 0.2, and directions 1 and 5 stay under a tenth of the worst; for the quad, d and d+4 have the same sign, and paper cases 3 and 7 each stay under a tenth of the worst diagonal case (doc/quad_axial.md). The 1 °C runs and one asymmetric case (device 1 alone) are included.
 - The paper-temperature mode exists only in the study. The sign-off bench has no such mode, so that `adjacent_quad_pair` still tests the placement.
 - For the quad, the study prints the sign-off field case split into the cascode share and the bottom-pair share, and into its first- and second-order parts.
 

@@ -95,7 +95,7 @@ The table comes from `signoff extract signoff/nisot.toml cascode_quad` and `pyth
 | 2 | upper right | 20.48 | 21.08 (`mid`) |
 | 2' | lower left | 20.48 | 32.24 (`mid`) |
 
-A separate ngspice run of the `vss` resistors, with 1 A driven into the source of 1 and the pin grounded, gave 20.667 V, which matches the first row. The sources of 1 and 1' see the same resistance, and so do 2 and 2', as the turned wiring intends. At 10 uA a half, 20.6 ohm is 0.2 mV of source degeneration, and the 0.19 ohm between 1 and 2 is 2 uV. The drain figures differ between the rows only because each net's label node lies in the upper row. A drain resistance moves the drain voltage alone, by 0.2 mV at most. The gates of 1' and 2' sit on the lower bias bar, which is about 0.1 mV below the upper one because the current of 1' flows down the centre column. Both halves of each row share their bar, so the ratio of the mirror is not moved to first order.
+A separate ngspice run of the `vss` resistors, with 1 A driven into the source of 1 and the pin grounded, gave 20.667 V, which matches the first row. The sources of 1 and 1' see the same resistance, and so do 2 and 2', as the turned wiring intends. At 10 uA a half, 20.6 ohm is 0.2 mV of source degeneration, and the 0.19 ohm between 1 and 2 is 2 uV. The drain figures differ between the rows only because each net's label node lies in the upper row. A drain resistance moves the drain voltage alone, by 0.2 mV at most. The gates of 1' and 2' sit on the lower bias bar, which is about 0.1 mV below the upper one because the current of 1' flows down the centre column. Both halves of each row share their bar, so the ratio of the mirror is not moved to first order. The offset does set the sign of paper cases 3 and 7 of the gradient study (doc/quad_axial.md), where an operating point of the extracted quad puts it at 73.8 uV.
 
 ## Faults
 
