@@ -6,10 +6,7 @@ The figures of the study come from `python3 doc/quad_axial.py`, run after `make 
 
 ## Even and odd parts
 
-Going from case d to case d + 4 changes the sign of every half's step. We split the change of Iout into an even part E, which is the same in both cases, and an odd part O, which changes sign:
-
-- case d reads E + O and case d + 4 reads E - O;
-- the two share a sign only if |E| > |O|.
+Going from case d to case d + 4 changes the sign of every half's step. We split the change of Iout into an even part E, which is the same in both cases, and an odd part O, which changes sign. Case d then reads E + O and case d + 4 reads E - O, and the two share a sign only if |E| > |O|.
 
 In the diagonal cases (2, 4, 6 and 8) one pair has a half 5 °C up and a half 5 °C down, and the other pair stays at the run's temperature. That pair's even part shows in full, +3.84e-4 % for 1 and 1' and -3.84e-4 % for 2 and 2' at `tt`. In cases 3 and 7 both pairs are stepped this way at once. A warmer 1 lowers Iout and a warmer 2 raises it, and 1 and 2 sit at the same bias apart from VDS (1.2468 V against 1.2490 V at `tt`), so their even parts cancel to about one part in a thousand. What is left is E = +2.9e-7 % at `tt` and +3.2e-7 % at `sf`.
 
@@ -60,7 +57,7 @@ Note that the gate offset keeps the current of a half right but not its gm. A re
 
 ### 1. The 1 °C span
 
-The study already runs each paper case at a tenth of its steps. There the odd part falls by 10 and the even part by 100 (to +4.9e-9 % at `tt`), so the odd part wins by a wider margin and the signs still differ. A smaller span can only make the pattern harder to meet.
+The study already runs each paper case at a tenth of its steps. There the odd part falls by 10 (to +2.713e-6 % at `tt`) and the even part by about 60 (to +4.9e-9 %), so the odd part wins by a wider margin and the signs still differ. A smaller span can only make the pattern harder to meet.
 
 ### 2. The schematic netlist
 
@@ -109,5 +106,5 @@ At `tt` the margin is small, because the even part of a pair is small there. The
 ## What is left
 
 - The pattern can be met by the layout of 2d44cb7, at the cost of 1.3e-5 % on the mismatch figure, which a 40-sample estimate cannot resolve.
-- With real device temperatures in place of gate offsets, the 41 uV between the drains of 2 and 2' would give an odd part of +2.0e-7 % at `sf` (by hand, with dgds/dT), as large as the even part. A feed of the mid net into the middle of its columns would remove that term. It was not drawn.
+- With real device temperatures in place of gate offsets, the 41 uV between the drains of 2 and 2' would give an odd part of +2.0e-7 % at `sf` on the layout of 2d44cb7 (by hand, with dgds/dT from the tables), as large as the even part. A feed of the mid net into the middle of its columns would remove that term. It was not drawn.
 - At 1 °C the layout of 2d44cb7 still gives opposite signs at `tt` (+1.0e-8 % and -1.2e-9 %), where the even part has fallen to 4.4e-9 %. The study holds the pattern at 10 °C only.
