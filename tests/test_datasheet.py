@@ -97,8 +97,8 @@ def test_datasheet_rows(sheet):
 def test_read_path_section(sheet):
     text = write(sheet).read_text()
     section = text[text.index("## Read path"):]
-    assert "| trip_mismatch | at least -15, at most 15 | 2.8731 | % | tt temp=125 vdd=3.0, 3sigma of 40 samples | " \
-           "-1.7872 | 2.8731 | met on the schematic (stretch) |" in section
+    assert "| trip_mismatch | at least -15, at most 15 | 2.8689 | % | tt temp=125 vdd=3.0, 3sigma of 40 samples | " \
+           "-1.7897 | 2.8689 | met on the schematic (stretch) |" in section
     assert "| trip_resistance |" not in text[:text.index("## Read path")]
     assert "from 16.5 uA to 24 uA (`python3 -m nisot bias-tolerance` on commit 0000000)" in section
     assert "| `ff` | -40 | 3.0 | 24 | -14.90 | bench |" in section

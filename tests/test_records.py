@@ -30,7 +30,7 @@ def write_mc(run, point_name, values):
 def write_trip(run, folder_name, corner, temp, vdd, value, **extra):
     folder = run / "spec" / "readpath" / folder_name
     folder.mkdir(parents=True, exist_ok=True)
-    record = {"corner": corner, "temp": temp, "vdd": vdd, "trip_error_pct": value, **extra}
+    record = {"corner": corner, "temp": temp, "vdd": vdd, "trip_error_pct": value, "iin_ua": 20.0, **extra}
     (folder / "readpath.json").write_text(json.dumps(record))
 
 
@@ -110,7 +110,7 @@ def test_points_with_different_sample_counts(run):
 def test_readpath_records_of_the_fixture(run):
     found = records.readpath_records(run, 20.0)
     trip = found[(RunPoint("ss", 125.0, 5.5, 18.0), None)]
-    assert trip == records.Trip(9.18945, False)
+    assert trip == records.Trip(13.0176)
 
 
 def test_trip_samples(run):
@@ -121,8 +121,8 @@ def test_trip_samples(run):
 
 @pytest.mark.parametrize("record, message", [
     ({"corner": "tt", "temp": 125.0, "vdd": 3.0}, "not a readpath record"),
-    ({"corner": "tt", "temp": 27.0, "vdd": 3.0, "trip_error_pct": 1.0}, "not the point of its folder"),
-    ({"corner": "tt", "temp": 125.0, "vdd": 3.0, "trip_error_pct": "NaN"}, "trip_error_pct is nan"),
+    ({"corner": "tt", "temp": 27.0, "vdd": 3.0, "trip_error_pct": 1.0, "iin_ua": 20.0}, "not the point of its folder"),
+    ({"corner": "tt", "temp": 125.0, "vdd": 3.0, "trip_error_pct": "NaN", "iin_ua": 20.0}, "trip_error_pct is nan"),
     ({"corner": "tt", "temp": 125.0, "vdd": 3.0, "trip_error_pct": 1.0, "iin_ua": 18.0}, "bias of 18 uA in the folder of 20 uA"),
 ])
 def test_garbled_readpath_record(run, record, message):
@@ -135,7 +135,15 @@ def test_garbled_readpath_record(run, record, message):
 
 def test_record_that_names_its_bias(run):
     write_trip(run, "tt_temp_125_vdd_3.0", "tt", 125.0, 3.0, 1.0, iin_ua=20.0)
-    assert records.readpath_records(run, 20.0)[(HOT, None)] == records.Trip(1.0, True)
+    assert records.readpath_records(run, 20.0)[(HOT, None)] == records.Trip(1.0)
+
+
+def test_record_without_its_bias_fails(run):
+    folder = run / "spec" / "readpath" / "tt_temp_125_vdd_3.0"
+    folder.mkdir(parents=True)
+    (folder / "readpath.json").write_text(json.dumps({"corner": "tt", "temp": 125.0, "vdd": 3.0, "trip_error_pct": 1.0}))
+    with pytest.raises(NisotError, match="not a readpath record"):
+        records.readpath_records(run, 20.0)
 
 
 def test_missing_trip_point(run):
