@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from nisot import alpha, centroids, datasheet, design, files, rawfile, records, spice, study, tables  # noqa: E402
+from nisot.mirror import WINDOW_LOW_V  # noqa: E402
 from nisot.errors import NisotError  # noqa: E402
 
 COMMAND = "python3 doc/datasheet_plots.py"
@@ -85,12 +86,12 @@ def iout_vout_figure(found, iin_ua):
         if vdd != SUPPLIES[-1]:
             style.update(linestyle="--", marker="o", markersize=3, markevery=25, markerfacecolor="white")
         panels[0].plot(vout, iout * 1e6, **style)
-        window = vout >= records.SWEEP_FROM_V - 1e-4
+        window = vout >= WINDOW_LOW_V - 1e-4
         panels[1].plot(vout[window], 100 * (iout[window] - iin_ua * 1e-6) / (iin_ua * 1e-6), **style)
     panels[0].set_ylabel("Iout (uA)")
     panels[0].set_title(f"Iin = {iin_ua:g} uA, {ROOM_C:g} °C", fontsize=10)
     panels[1].set_ylabel("(Iout - Iin) / Iin (%)")
-    panels[1].set_title(f"from Vout = {records.SWEEP_FROM_V:g} V, the window of the error row", fontsize=10)
+    panels[1].set_title(f"from Vout = {WINDOW_LOW_V:g} V, the window of the error row", fontsize=10)
     handles = [Line2D([], [], color=COLOURS[corner], label=corner) for corner in CORNERS]
     handles += [Line2D([], [], color="0.4", linestyle="--", marker="o", markersize=3, markerfacecolor="white",
                        label="VDD 3.0 V"),

@@ -21,7 +21,7 @@ PRECHARGE_POINT = {"corner": str, "temp": float, "vdd": float, "low_after_high_n
 HAND_CHECK = {"corner": str, "temp": float, "vdd": float, "simulated_ns": float, "hand_ns": float,
               "resistance_ohm": float, "capacitance_f": float, "drain_ns": float, "preamp_ns": float,
               "preamp_charge_c": float, "tail_current_a": float, "ratio": float}
-RATIO_TOLERANCE = 0.02      # ratio of the hand check against simulated_ns / hand_ns
+RATIO_TOLERANCE = 0.02      # ratio of the hand check against hand_ns / simulated_ns
 
 
 # SIGNOFF'S TABLE AND REPORT
@@ -201,8 +201,8 @@ def read_precharge(path):
     hand = _fields(data.get("hand_check"), HAND_CHECK, f"{path} hand_check")
     if min(hand["simulated_ns"], hand["hand_ns"], hand["resistance_ohm"], hand["capacitance_f"]) <= 0:
         raise NisotError(f"{path} hand_check: a time, resistance or capacitance that is not positive")
-    if abs(hand["ratio"] - hand["simulated_ns"] / hand["hand_ns"]) > RATIO_TOLERANCE * hand["ratio"]:
-        raise NisotError(f"{path} hand_check: ratio {hand['ratio']:g} is not simulated_ns / hand_ns")
+    if abs(hand["ratio"] - hand["hand_ns"] / hand["simulated_ns"]) > RATIO_TOLERANCE * hand["ratio"]:
+        raise NisotError(f"{path} hand_check: ratio {hand['ratio']:g} is not hand_ns / simulated_ns")
     found["hand_check"] = hand
     return found
 
@@ -287,7 +287,7 @@ def _read_section(sheet, rows, target):
               f"through {hand['resistance_ohm'] / 1e3:.4g} kohm and {hand['capacitance_f'] * 1e15:.3g} fF in "
               f"{hand['drain_ns']:.3g} ns, and the preamplifier's tail of {hand['tail_current_a'] * 1e6:.3g} uA slews "
               f"{hand['preamp_charge_c'] * 1e12:.3g} pC off its output in {hand['preamp_ns']:.3g} ns. The sum, "
-              f"{hand['hand_ns']:.3g} ns, stands against {hand['simulated_ns']:.4g} ns simulated, a ratio of "
+              f"{hand['hand_ns']:.3g} ns, stands against {hand['simulated_ns']:.4g} ns simulated, a ratio of hand to simulation of "
               f"{hand['ratio']:.3g}, so the preamplifier and not the drain sets the precharge time."]
     return lines
 

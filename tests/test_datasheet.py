@@ -104,7 +104,7 @@ def test_read_path_section(sheet):
     assert "| `ff` | -40 | 3.0 | 24 | -14.90 | bench |" in section
     assert "It is longest, 42 ns, at `ss` -40 °C 3.0 V (`python3 -m nisot precharge` on commit 0000000)" in section
     assert "| `ff` | 125 | 5.5 | 21 | 24 | 24 | 120 | 131 | 40 |" in section
-    assert "The sum, 40 ns, stands against 42 ns simulated, a ratio of 1.05" in section
+    assert "The sum, 40 ns, stands against 42 ns simulated, a ratio of hand to simulation of 0.952" in section
 
 
 def test_a_record_of_another_bias_fails(sheet):
@@ -200,7 +200,9 @@ def test_missing_data_file(sheet, name):
     ("bias", lambda data: data.update(commit=""), "commit is '', not a word"),
     ("precharge", lambda data: data["points"][0].update(least_precharge_ns=41.9), "shorter than a read"),
     ("precharge", lambda data: data["points"][1].update(period_ns=0.0), "not positive"),
-    ("precharge", lambda data: data["hand_check"].update(ratio=1.1), "ratio 1.1 is not simulated_ns / hand_ns"),
+    ("precharge", lambda data: data["hand_check"].update(ratio=1.1), "ratio 1.1 is not hand_ns / simulated_ns"),
+    ("precharge", lambda data: data["hand_check"].update(ratio=40.0 / 42.0 * 1.0205), "is not hand_ns / simulated_ns"),
+    ("precharge", lambda data: data["hand_check"].update(ratio=42.0 / 40.0), "is not hand_ns / simulated_ns"),
     ("precharge", lambda data: data.pop("hand_check"), "hand_check is not a JSON object"),
     ("precharge", lambda data: data["points"][0].update(static_ua=float("nan")), "not a finite number"),
 ])
@@ -223,7 +225,7 @@ def test_limits_of_the_data_files_hold_just_inside(sheet):
     sheet["bias"].write_text(json.dumps(bias))
     precharge = json.loads(sheet["precharge"].read_text())
     precharge["points"][0]["least_precharge_ns"] = 42.0
-    precharge["hand_check"]["ratio"] = 1.05 * 1.0199
+    precharge["hand_check"]["ratio"] = 40.0 / 42.0 * 1.0203
     sheet["precharge"].write_text(json.dumps(precharge))
     assert write(sheet).exists()
 
