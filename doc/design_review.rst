@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken by reviewers who got only the requirements and the plan. Each row gives the failing case they showed, its severity, the fix taken into the plan (or the reason for none), and the test or run that covers it in this project. The status column says where that test stands today. Rows DR1 to DR16 come from the review of the first release (NISOT design review, DR1 to DR16). Rows R7.1 and R7.2 come from a second reading of the plan against the specification. Rows RC1 to RC15 come from the review of the two changes that followed R7.1 and R7.2, by a reviewer who got only the requirements, the plan and the change. Rows PC1 to PC6 come from a review of four later changes to the plan (the drain axis of the tables, the sizing's search and tie-break, the gradient bench's placement, and the square of the plain mirror), by a reviewer who got only the requirements, the plan and the changes. Rows RP1 to RP5 come from the review of the read path plan after the first layout, by a reviewer who got the requirements, the plan and the step that builds the read path (NISOT design review, section "Review of the read path plan, after the first layout"). Row FD1 comes from a random fault draw on the first landed layout (seed 1225, twelve edits of the built Magic Tcl, each followed by Magic, ``signoff run --only drc,lvs,pex,spec`` and the ring check).
+The plan was broken by reviewers who got only the requirements and the plan. Each row gives the failing case they showed, its severity, the fix taken into the plan (or the reason for none), and the test or run that covers it in this project. The status column says where that test stands today. Rows DR1 to DR16 come from the review of the first release (NISOT design review, DR1 to DR16). Rows R7.1 and R7.2 come from a second reading of the plan against the specification. Rows RC1 to RC15 come from the review of the two changes that followed R7.1 and R7.2, by a reviewer who got only the requirements, the plan and the change. Rows PC1 to PC6 come from a review of four later changes to the plan (the drain axis of the tables, the sizing's search and tie-break, the gradient bench's placement, and the square of the plain mirror), by a reviewer who got only the requirements, the plan and the changes. Rows RP1 to RP5 come from the review of the read path plan after the first layout, by a reviewer who got the requirements, the plan and the step that builds the read path (NISOT design review, section "Review of the read path plan, after the first layout"). Rows PR1 to PR4 come from the review of the plan change for stage 1's read path rows and the PMOS variant, by a reviewer who got the requirements, the whole plan, the change and the locked files (NISOT design review, section "Review of the plan change for stage 1's read path rows and the PMOS variant"). Row FD1 comes from a random fault draw on the first landed layout (seed 1225, twelve edits of the built Magic Tcl, each followed by Magic, ``signoff run --only drc,lvs,pex,spec`` and the ring check).
 
 .. list-table::
    :header-rows: 1
@@ -283,3 +283,27 @@ The plan was broken by reviewers who got only the requirements and the plan. Eac
      - A fine step only up to the sampling instant; ``swapped_sense_inputs`` reads one point with its own command; the README's table of CI step times gains the new lines.
      - the README's table of CI step times
      - clean-clone ``.ci/run`` of commit e099961 on 2 cores passed in 12.7 minutes: the bench took 146 s of CPU over 30 points (4.1 s to 6.0 s a point), and ``swapped_sense_inputs``, timed alone, 5 s
+   * - PR1
+     - A pfet diode stack with the NMOS design's sizes gives V(iin) = -0.30 V at ``sf`` -40 °C 3.0 V against the locked 0.5 V, and reaches 0.5 V only with halves of about 250 um.
+     - high
+     - The PMOS input branch is self-biased: the gates of 3 and 4 sit at ``iin``, and a ``res_high_po`` between ``iin`` and the drain of 3 drives the gates of 1 and 2.
+     - the PMOS dc bench's ``input_headroom`` at all 30 points (``signoff run signoff/nisot_pmos.toml``), and the model's V(iin) in the proof table at ``sf`` -40 °C 3.0 V, within 30 mV (stage 2, step 1)
+     - open: the PMOS variant is not built yet (``nisot_pmos:*`` in signoff/pending)
+   * - PR2
+     - The two-temperature check alters its own gate sources, so a wrong pfet sign in the gradient bench's offset writer passes it; the quad's gradient row cannot see a flipped cascode term; LVS cannot see a missing p+ ring around the PMOS cells.
+     - high
+     - The two-temperature check runs its shifted cases through the bench's writer on a one-device cell of the design's polarity, with the fault ``flipped_pfet_offset`` planted in that writer; a proof row holds each direction of the plain PMOS mirror with its sign; ``missing_guard_ring`` of the PMOS cells must fail the ring check.
+     - the faults ``flipped_pfet_offset`` and ``missing_guard_ring`` of ``signoff/nisot_pmos.toml``, and the signed proof row of the plain PMOS mirror (stage 2, steps 1 to 3)
+     - open: the PMOS variant is not built yet (``nisot_pmos:*`` in signoff/pending)
+   * - PR3
+     - At ``ss`` 125 °C 5.5 V with ``iin_ua`` = 18 the readpath bench drove 20 uA and printed +9.19 %, so ``trip_bias`` printed a false pass; ``make readcheck`` keyed its records on corner, temperature and supply, so the first mismatch sample or bias point stopped it.
+     - medium
+     - The bench takes the bias from ``SIGNOFF_IIN_UA`` and fails on a sign-off parameter it does not use; each record holds corner, temperature, supply, bias and sample; the read check keys on all five, fails a record whose bias is not its row's, and fails a mismatch point whose samples all give the same trip.
+     - ``test_trip_follows_the_bias_as_the_balance_does`` and ``test_bench_takes_the_bias_that_signoff_sets`` in pytest; tests/test_readcheck.py; ``make readcheck`` over the 166 read path points in ``make test``
+     - fixed: ``trip_bias`` reads +13.018 % at ``ss`` 125 °C 5.5 V 18 uA and -11.670 % at ``ff`` -40 °C 3.0 V 22 uA, and ``make readcheck`` passes over 30, 120 and 16 points (``signoff run signoff/nisot.toml --release`` and ``make readcheck`` on commit 0224bf9)
+   * - PR4
+     - The CI budget stopped at stage 2: stage 3 runs the 166 read path points again on the extracted netlist and adds the trip under a gradient, and stage 4 adds a second topology, which together pass 60 minutes on 2 cores.
+     - medium
+     - Budget lines for stages 3 and 4 in the plan; the gradient trip at ``ss`` 125 °C and ``ff`` -40 °C only, with the eight directions in one process; stage 3 times one extracted read path point before it adds its rows.
+     - the README's table of CI step times at each step
+     - the read path rows of stage 1 are in CI (see the README's table); the stage 3 and stage 4 lines stand in the plan until those stages are built

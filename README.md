@@ -10,6 +10,17 @@ The mirror is the cascode mirror of "Quad configuration for improved thermal des
 | `cascode_plain` | the paper's plain cascode mirror from the same design file, with 1, 2, 3 and 4 on a square; schematic, netlist and Magic layout; clean in DRC and LVS (doc/layout.md); held against the quad in doc/gradient_study.md |
 | `otp_read` | schematic and netlist from designs/otp_read.toml, with the mirror's devices; the `readpath` bench (benches/readpath.sp) at every corner, over 40 mismatch samples and with the bias 10 % off (doc/otp_read.md), and the trip study that led to its tracking output (doc/readpath_study.md); its layout is for a later release |
 
+## Stages
+
+The work runs in four stages, and one release is cut when all four stand (doc/releases.md).
+
+| stage | contains | state |
+|---|---|---|
+| 1 | the NMOS quad and plain mirror, the tool, the OTP read path on the schematic | ended (`signoff run signoff/nisot.toml --release` on commit 0224bf9, SIGNOFF PASS) |
+| 2 | the PMOS variant and its plain mirror | under construction |
+| 3 | the laid-out read path | not started |
+| 4 | a second fuse-sense topology | not started |
+
 ## Tools
 
 | tool | used for |
