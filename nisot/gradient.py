@@ -213,15 +213,16 @@ def _tag(label):
     return f"direction_{label}" if isinstance(label, int) else re.sub(r"\W", "_", str(label)).lower()
 
 
-def deck(netlist_text, cell, placed, found, iin_ua, vdd, labels=tuple(DIRECTIONS), rout=False):
+def deck(netlist_text, cell, placed, found, iin_ua, vdd, labels=tuple(DIRECTIONS), rout=False, polarity=None):
     """Every case as gate offsets on the extracted netlist, at Vout = VDD - 0.5 V.
 
-    With rout, each case also runs 50 mV below and above that Vout.
+    Each offset is in its device's own sense, and the writer turns it into a gate shift of the
+    device's polarity. With rout, each case also runs 50 mV below and above that Vout.
     """
     active = [item.instance for item in placed if item.device != "dummy"]
     vout = vdd - mirror.OUTPUT_BELOW_VDD
     lines = ["gradient bench: each case as gate offsets on the extracted netlist", netlist_text.strip(),
-             offset_gates(netlist_text, cell, active, OFFSET_CELL).strip(), TIGHT, "",
+             offset_gates(netlist_text, cell, active, OFFSET_CELL, polarity).strip(), TIGHT, "",
              f"vdd vdd 0 {vdd:g}", f"iin vdd iin {iin_ua:g}u", f"vout iout 0 {vout:g}",
              f"xdut iin iout vdd 0 {OFFSET_CELL}", "", ".control", "option numdgt=12"]
     shifts = (("", 0.0), ("_low", -ROUT_HALF_V), ("_high", ROUT_HALF_V)) if rout else (("", 0.0),)
@@ -272,7 +273,7 @@ def bench(netlist_path, header_path, folder, gds_path, cell, tables_folder, desi
     point = Point(corner, float(temp_c), float(vdd))
     model = mirror.load(mirror_design, tables_folder, [corner])
     found = offsets(model, point, placed, layout_devices)
-    text = deck(netlist_text, cell, placed, found, mirror_design.iin_ua, point.vdd)
+    text = deck(netlist_text, cell, placed, found, mirror_design.iin_ua, point.vdd, polarity=mirror_design.polarity)
     log = spice.run(spice.with_header(text, header_text), folder, name="gradient.sp")
     errors = errors_pct(spice.figures(log), mirror_design.iin_ua)
     _write_detail(folder, point, placed, layout_devices, found, errors)

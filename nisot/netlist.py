@@ -3,6 +3,9 @@ from dataclasses import dataclass
 
 from .errors import NisotError
 
+POLARITIES = {"nfet": "nmos", "pfet": "pmos"}
+
+
 @dataclass(frozen=True)
 class Instance:
     name: str
@@ -64,11 +67,22 @@ def instances(netlist_text, cell):
     return {line.split()[0].lower(): instance(line) for line in body if line[0].lower() in "xm"}
 
 
-def offset_gates(netlist_text, cell, names, new_cell):
+def polarity(model):
+    """nmos or pmos from the model name of a kit transistor."""
+    kind = model.lower().removeprefix("sky130_fd_pr__").split("_")[0]
+    if kind not in POLARITIES:
+        raise NisotError(f"the polarity of model '{model}' can't be told; a kit transistor's model starts with "
+                         f"sky130_fd_pr__nfet_ or sky130_fd_pr__pfet_")
+    return POLARITIES[kind]
+
+
+def offset_gates(netlist_text, cell, names, new_cell, expected=None):
     """A copy of subckt cell named new_cell with the gate of each named instance behind a source.
 
-    The source voffset_NAME runs from the gate net to the new node gate_NAME, so V(gate) = V(net) -
-    offset. It is written at 0 V and set with alter v.XINSTANCE.voffset_NAME.
+    The source voffset_NAME holds the gate offset in the device's own sense, so a positive value
+    lowers VGS of an nfet and VSG of a pfet: V(gate) = V(net) - offset for an nfet and
+    V(net) + offset for a pfet. It is written at 0 V and set with alter v.XINSTANCE.voffset_NAME.
+    With expected given, every named device must have that polarity.
     """
     pins, body = subckt(netlist_text, cell)
     wanted = {name.lower() for name in names}
@@ -77,8 +91,14 @@ def offset_gates(netlist_text, cell, names, new_cell):
         name = line.split()[0].lower()
         if name in wanted:
             device = instance(line)
+            kind = polarity(device.model)
+            if expected is not None and kind != expected:
+                raise NisotError(f"{device.name} of subckt {cell} is {kind} ({device.model}), not {expected}")
             gate = f"gate_{name}"
-            lines.append(f"voffset_{name} {device.nodes[1]} {gate} dc 0")
+            if kind == "pmos":
+                lines.append(f"voffset_{name} {gate} {device.nodes[1]} dc 0")
+            else:
+                lines.append(f"voffset_{name} {device.nodes[1]} {gate} dc 0")
             words = line.split()
             words[2] = gate
             line = " ".join(words)

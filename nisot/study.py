@@ -124,7 +124,7 @@ def bench_run(variant, point, netlist_text, cell, placed, model, study_cases, fo
                     for label, steps in study_cases.items()}
     found = gradient.offsets_of(model, point, placed, per_instance)
     text = gradient.deck(netlist_text, cell, placed, found, model.design.iin_ua, point.vdd,
-                         labels=tuple(study_cases), rout=True)
+                         labels=tuple(study_cases), rout=True, polarity=model.design.polarity)
     log = spice.run(spice.with_header(text, header_text), folder, name="study.sp")
     figures = spice.figures(log)
     return (gradient.changes_pct(figures, model.design.iin_ua, tuple(study_cases)),
