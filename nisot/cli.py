@@ -138,7 +138,7 @@ def main(argv=None):
     check = commands.add_parser("twotemp", help="gate offset of the alpha fit against a device at two global temperatures")
     check.add_argument("--tables", default="build/tables", help="folder written by nisot characterise")
     check.add_argument("--design", default=DEFAULT_DESIGN)
-    check.add_argument("--netlist", default="netlist/cascode_quad.spice")
+    check.add_argument("--netlist", help="the mirror's netlist, by default netlist/CELL.spice of the design")
     check.add_argument("--work", default="build/twotemp", help="run folders, one a corner")
     check.add_argument("--corners", nargs="+", default=["tt", "ff", "ss", "sf", "fs"])
     check.set_defaults(run=_twotemp)

@@ -6,9 +6,13 @@ from nisot.errors import NisotError
 BASE = 10e-6
 
 
-def _case(first_real=2e-8, first_shifted=None, even_real=-2.2e-4, even_shifted=None):
+# A pfet cascode in the tables' mirrored sense: VSG, VSD and the source current
+PFET_BIAS = twotemp.Bias("3", 2.0, 50.0, 5, 1.32, 0.95, 0.0, BASE)
+
+
+def _case(first_real=2e-8, first_shifted=None, even_real=-2.2e-4, even_shifted=None, bias=None):
     """A case whose currents give chosen first-order changes and even parts."""
-    bias = twotemp.Bias("1", 10.0, 10.0, 1, 1.2, 1.2, 0.0, BASE)
+    bias = bias or twotemp.Bias("1", 10.0, 10.0, 1, 1.2, 1.2, 0.0, BASE)
     case = twotemp.Case("tt", 27.0, 5.5, bias, alpha.Alpha(-7e-4, 1e-6, 27.0, 0.0))
     first_shifted = first_real if first_shifted is None else first_shifted
     even_shifted = even_real if even_shifted is None else even_shifted
@@ -79,3 +83,42 @@ def test_no_current_is_an_error():
     case.real[0.0] = 0.0
     with pytest.raises(NisotError, match="no drain current"):
         twotemp.judge(case)
+
+
+# PFET CASES
+@pytest.mark.parametrize("scale, holds", [(1.0199, True), (1.0201, False), (0.9801, True), (0.9799, False)])
+def test_pfet_first_order_limit_is_two_percent(scale, holds):
+    verdicts = _by_kind(_case(first_real=2.3e-7, first_shifted=2.3e-7 * scale, bias=PFET_BIAS))
+    assert verdicts["first order, dT = -1 degC"].passed is holds
+    assert verdicts["first order, dT = 10 degC"].passed is holds
+
+
+@pytest.mark.parametrize("shifted, holds", [(6.6e-4 * 1.199, True), (6.6e-4 * 1.201, False),
+                                            (6.6e-4 * 0.801, True), (6.6e-4 * 0.799, False)])
+def test_pfet_even_part_limit_is_twenty_percent(shifted, holds):
+    assert _by_kind(_case(even_real=6.6e-4, even_shifted=shifted, bias=PFET_BIAS))["even part"].passed is holds
+
+
+def test_offset_of_the_wrong_sign_misses_every_first_order_step():
+    # an nfet's sign on a pfet moves the current against the temperature
+    verdicts = twotemp.judge(_case(first_real=2.3e-7, first_shifted=-2.3e-7, bias=PFET_BIAS))
+    assert [verdict.passed for verdict in verdicts if verdict.kind.startswith("first")] == [False] * 4
+
+
+@pytest.mark.parametrize("order", [(1.0, 1.5), (1.5, 1.0)])
+def test_worst_takes_the_case_nearest_its_limit_in_either_order(order):
+    cases = [_case(first_shifted=2e-8 * (1 + 0.01 * scale)) for scale in order]
+    for case, scale in zip(cases, order):
+        case.corner = "ff" if scale > 1 else "ss"
+    verdicts = twotemp.judge(cases[0]) + twotemp.judge(cases[1])
+    found = twotemp.worst(verdicts, "first order")
+    assert found.case.corner == "ff"
+    assert found.shifted - found.real == pytest.approx(0.015 * found.real)
+    _, text = twotemp.report(verdicts, [])
+    assert "worst first order: ff 27 degC 5.5 V device 1, first order, dT = " in text
+    assert "degC, 0.750 of its limit\n" in text
+
+
+def test_worst_of_no_verdicts_is_an_error():
+    with pytest.raises(NisotError, match="no even part verdicts"):
+        twotemp.worst(twotemp.judge(_case())[:4], "even part")
