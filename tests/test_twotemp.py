@@ -38,7 +38,7 @@ PMOS_NETLIST = ROOT / "tests" / "cases" / "pmos_pr1_quad.spice"
 SLICE = ROOT / "tests" / "cases" / "nfet_g5v0d10v5_tt_slice.npz"
 BOTTOM_REASON = ("at the sizes of PR1, devices 1 and 2 sit at VSG 1.7 V to 1.9 V with VSD 0.65 V to 0.95 V, near the edge "
                  "of saturation; at -40 degC their alpha lies between -0.013 and +0.031 mV/K, so the real first-order "
-                 "change falls to 1e-6 of ID per K and the tables' offset misses it by 2 % to 19 times, and at 125 degC "
+                 "change falls to 1.1e-6 of ID per K and the tables' offset misses it by 2.2 % up to 18.6 times, and at 125 degC "
                  "the offset misses by up to 2.7 %; devices 3 and 4 hold everywhere")
 
 

@@ -42,6 +42,41 @@ The first-order term is dVGS/dT at constant ID. It is negative below the zero-te
 
 For a cascode finger at 4 uA, `tt`, 27 °C and VDS = 3 V, the fit gives first = -0.998 mV/K and second = 2.81 uV/K^2 with a misfit of 7.8 uV, so the secant value is -0.956 mV/K for a step of +15 °C and -1.040 mV/K for -15 °C. The zero-temperature-coefficient VGS is where the centred difference of ID over ±1 °C falls through zero.
 
+### Sign of a pfet's offset
+
+The pfet's tables hold VSG, VSD and the source current, so the same definition reads ID(VSG - offset(dT), T0) = ID(VSG, T0 + dT), and the fit is the same as for the nfet. In the netlist the offset therefore has the opposite sign. A positive offset moves an nfet's gate down and a pfet's gate up. The gradient bench, the gradient study and the two-temperature check all put the offset on a gate through one writer (`offset_gates` in nisot/netlist.py), which reads the polarity from the kit model name (`sky130_fd_pr__nfet_...` or `sky130_fd_pr__pfet_...`) and refuses any other model. It puts a source `voffset_NAME` in front of the gate and turns it by polarity, so one value in the device's own sense serves both.
+
+| device | source | gate node |
+|---|---|---|
+| nfet | from the gate net to the new gate node | V(net) - offset |
+| pfet | from the new gate node to the gate net | V(net) + offset |
+
+tests/test_offset_writer.py holds this in ngspice. For an nfet at VGS = 1.2 V and a pfet at VSG = 1.5 V (`tt`, 27 °C, 2 V across each), +10 mV of offset must lower the current and -10 mV raise it, and +10 mV must give the same current as the gate source itself moved by 10 mV, within 1e-9.
+
+## Two-temperature check
+
+`nisot twotemp` holds the offset of the alpha fit against a single device at real temperatures. Each mirror device (1, 2, 3 and 4) gets a cell holding one transistor of the design's kit device, at its own W, L and finger count, with its gate behind the offset writer. Each case sets the cell to the device's bias in the mirror, at every corner, at -40, 27 and 125 °C and at 3.0 V and 5.5 V. The real cases step the global temperature, and the shifted cases stay at T0 with the writer's source set to the fitted offset. The first order must lie within 2 % of the real change for dT of ±1 and ±10 °C, and the even part within 20 % or 0.005 % of ID. A pfet cell runs with its source at ground and its other terminals below it, and its current is read in the tables' mirrored sense.
+
+The biases are those at which the gradient row is held, Vout = VDD - 0.5 V for the nmos mirror and 0.5 V for the pmos mirror. The nmos biases come from diode solves on the tables. For the pmos mirror the input branch is solved as VSD3 = VSG3 - I R and VSD1 = VSG1 - VSG3 + I R, with R the kit's `res_high_po` of the design, measured at the corner and temperature in its own short ngspice run. The mirror's own operating point runs in the same process as the cases, and every node of the solve (`bias`, `iin` and `mid`, and `gate` for the pmos mirror) must agree with it within 5 mV. The design's netlist is netlist/CELL.spice unless `--netlist` names another.
+
+The figures below are from commit 8786cf5. The pmos design is the stand-in at the sizes of PR1 (tests/cases/pmos_pr1.toml, halves 10/10 um, cascodes 50/2 um, R = 7.75 kOhm at `tt` 27 °C), with the hand-written netlist tests/cases/pmos_pr1_quad.spice.
+
+| design | command | cases held | worst first order | worst even part | time on 2 cores |
+|---|---|---|---|---|---|
+| nmos | `nisot twotemp` | 600 of 600 | 0.390 of its limit (`fs` -40 °C 3.0 V, device 4, dT = 1 °C) | 0.184 of its limit (`fs` -40 °C 3.0 V, device 3) | 6.9 s |
+| pmos | `nisot twotemp --design tests/cases/pmos_pr1.toml --netlist tests/cases/pmos_pr1_quad.spice` | 475 of 600 | 932 of its limit (`ff` -40 °C 3.0 V, device 1, dT = -1 °C) | 0.451 of its limit (`ss` 125 °C 3.0 V, device 2) | 9.1 s |
+| pmos, devices 3 and 4 only | same run | 300 of 300 | 0.089 of its limit (`ss` -40 °C 5.5 V, device 4, dT = 1 °C) | 0.049 of its limit (`ss` -40 °C 3.0 V, device 3) | |
+
+The nmos figures equal those of the check before it ran through the writer, to 1.5e-8 of each current. On the pmos stand-in, V(iin) lies between 0.934 V (`sf` -40 °C) and 1.138 V (`fs` 125 °C) at 3.0 V, and no node is off by more than 5 mV. The resistor reads 6.50 kOhm at `ff` -40 °C and 9.24 kOhm at `ss` 125 °C.
+
+Devices 3 and 4 hold at every point, so the writer gives the pfet its own sign. Devices 1 and 2 miss 125 cases, all of them first-order cases at -40 °C and 125 °C, and they hold at 27 °C. At the sizes of PR1 they sit at VSG 1.7 V to 1.9 V with VSD 0.65 V to 0.95 V, near the edge of saturation, and in the fits of the same run:
+- at -40 °C their first-order alpha lies between -0.013 and +0.031 mV/K, so the real change of 1 °C is as small as 1.1e-6 of ID, and the offset misses it by 2.2 % up to 18.6 times the change;
+- at 125 °C the offset misses by up to 2.7 %.
+
+tests/test_twotemp.py runs the pmos stand-in at `tt` only and keeps both misses as strict xfails. The sizing of the pmos mirror decides where 1 and 2 sit, so the full check is run again on its design.
+
+Under the planted fault `flipped_pfet_offset` (the patch applied to a copy of commit 8786cf5, same command), 11 of the 600 pmos cases hold and every case of devices 3 and 4 misses, for example `tt -40 degC 3 V device 3, first order, dT = 1 degC misses: real 3.0186e-07, offset -2.99733e-07`. The nmos check still holds all 600 cases under the patch.
+
 ## Hand checks
 
 tests/test_handchecks.py compares one point of each kind of figure with a hand calculation or with a second simulation. Every ngspice run of the file is batched into one process at `tt`, and each model parameter is printed by `showmod` from an instance of the same L and W as the table point. All points are at 27 °C and VSB = 0. The test reads the tables from the folder in `NISOT_TABLES` (by default build/tables) and fails when a table is missing. The values below are from a run on the `tt` nfet table that `nisot characterise` wrote on commit 1a1e972.
