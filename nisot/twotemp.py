@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -316,6 +317,22 @@ def judge(case):
     return verdicts
 
 
+def used(verdict):
+    """The share of its limit that a verdict's difference takes."""
+    difference = abs(verdict.shifted - verdict.real)
+    if verdict.limit > 0:
+        return difference / verdict.limit
+    return math.inf if difference > 0 else 0.0
+
+
+def worst(verdicts, kind):
+    """The verdict of a kind ("first order" or "even part") that uses the most of its limit."""
+    mine = [verdict for verdict in verdicts if verdict.kind.startswith(kind)]
+    if not mine:
+        raise NisotError(f"no {kind} verdicts to judge")
+    return max(mine, key=used)
+
+
 def node_misses(corner, table, mirror, figures, temps=TEMPS_C, supplies=SUPPLIES_V, resistances=None):
     """The table solve of the mirror's nodes against its operating point in the same run."""
     misses = []
@@ -358,21 +375,12 @@ def run(tables_folder, design_path, netlist_path, work, corners=spice.PROCESSES,
     return verdicts, misses
 
 
-def worst(verdicts, kind):
-    """The verdict of a kind ("first order" or "even part") that uses the most of its limit."""
-    mine = [verdict for verdict in verdicts if verdict.kind.startswith(kind)]
-    if not mine:
-        raise NisotError(f"no {kind} verdicts to judge")
-    return max(mine, key=lambda verdict: abs(verdict.shifted - verdict.real) / verdict.limit)
-
-
 def report(verdicts, misses):
     failed = [verdict for verdict in verdicts if not verdict.passed]
     lines = [verdict.line() for verdict in failed] + misses
     for kind in ("first order", "even part"):
         found = worst(verdicts, kind)
-        used = abs(found.shifted - found.real) / found.limit
-        lines.append(f"worst {kind}: {found.case.label}, {found.kind}, {used:.3f} of its limit")
+        lines.append(f"worst {kind}: {found.case.label}, {found.kind}, {used(found):.3f} of its limit")
     held = len(verdicts) - len(failed)
     lines.append(f"twotemp: {'PASS' if not failed and not misses else 'FAIL'}, {held} of {len(verdicts)} cases hold, "
                  f"{len(misses)} node misses")

@@ -122,3 +122,10 @@ def test_worst_takes_the_case_nearest_its_limit_in_either_order(order):
 def test_worst_of_no_verdicts_is_an_error():
     with pytest.raises(NisotError, match="no even part verdicts"):
         twotemp.worst(twotemp.judge(_case())[:4], "even part")
+
+
+def test_no_real_change_takes_any_difference_as_past_the_limit():
+    case = _case(first_real=0.0, first_shifted=1e-12)
+    found = twotemp.worst(twotemp.judge(case), "first order")
+    assert twotemp.used(found) == float("inf") and not found.passed
+    assert twotemp.used(twotemp.judge(_case(first_real=0.0))[0]) == 0.0
