@@ -72,21 +72,18 @@ signoff/pending lists every row that is not met yet and every part of the requir
 
 `.ci/run` installs what is missing (make, patch and git from apt, the Python packages from the project's own pyproject.toml), builds every view, layout and device table from source, prints signoff/pending and runs `make test`. It fails when pytest, the ring check, the well check, `signoff run` or the read-decision check fails, and prints the wall time of each step. It passes with an empty HOME.
 
-The times below come from `.ci/run` on a clean clone of commit e099961, held to 2 cores with `taskset -c 0,1` and run with an empty HOME; it passed (exit 0). The run ended with SIGNOFF PASS: every check that sign-off makes passed, while signoff/pending still holds the project's own open rows. The clone lay beside the locked specification, so its lock check compared the copy with the lock and passed.
+The times below come from `.ci/run` on a clean clone of commit 10e1743, held to 2 cores with `taskset -c 6,7` and run with an empty HOME; it passed (exit 0). Another job shared one of the two cores for part of the run. The run ended with SIGNOFF PASS: every check that sign-off makes passed, while signoff/pending still holds the project's own open rows and the parts of the later stages. The clone lay beside the locked specification, so its lock check compared the copy with the lock and passed.
 
 | step | wall time (2 cores) |
 |---|---|
-| install (packages already in pip's cache) | 8 s |
-| views | 0 s |
-| layout | 2 s |
-| tables: `nisot characterise`, ten ngspice processes two at a time | 216 s |
+| install (packages already in pip's cache) | 7 s |
+| views | 1 s |
+| layout | 1 s |
+| tables: `nisot characterise`, ten ngspice processes two at a time | 234 s |
 | pending | 0 s |
-| test: views, layout, pytest (240 s), ring and well checks, `signoff run` (292 s, of which spec 169 s and faults 121 s), `make readcheck` (0.3 s when timed again on the same clone) | 533 s |
-| within the spec check: the `readpath` bench of `otp_read`, 30 points at that commit | 146 s of CPU, about 75 s of wall time |
-| within the faults check: `swapped_sense_inputs` (patch, `make views`, `nisot readpath-point` at one point) | 5 s, timed alone on the same 2 cores |
+| test: views, layout, pytest (261 s, 1041 passed and 2 strict xfails), ring and well checks, `signoff run` (658 s, of which spec 537 s and faults 121 s), `make readcheck` (166 points) | 923 s |
+| within the spec check: the `readpath` bench of `otp_read`, 166 points (30 corner points, 120 mismatch samples, 16 bias points) | 810 s of CPU, the sum of the `cpu_s` of the records |
 
-The whole run took 12.7 minutes. Sign-off prints no time for each fault, so `swapped_sense_inputs` was timed alone on a patched copy of the same clone; the bench's CPU time is the sum of the `cpu_s` of its 30 records in that run. The tables step varies from run to run on this machine: on the same 2 cores it has taken 169 s, 186 s, 216 s, 225 s, 328 s and 334 s. Its limit is 6 minutes on 2 cores.
-
-The read path rows `trip_mismatch` and `trip_bias` have added 136 points to the `readpath` bench since. In `signoff run signoff/nisot.toml` on commit a22f356, held to 2 cores with `taskset -c 0,1` in a working tree and not a clean clone, the whole run took 784 s and the spec check 632 s. The bench's 166 points took 932 s of CPU (the sum of `cpu_s` over their records: 184 s for the 30 corner points, 665 s for the 120 samples and 83 s for the 16 bias points) and about 500 s of wall time, from the first run folder written to the last record. `make readcheck` then took 0.4 s. `.ci/run` has not been timed again on a clean clone since.
+The whole run took 19.4 minutes. The tables step varies from run to run on this machine: on the same 2 cores it has taken 169 s, 186 s, 216 s, 225 s, 234 s, 328 s and 334 s. Its limit is 6 minutes on 2 cores.
 
 Every package that the requirements name is served, so no stand-in is used. The KLayout Python module comes from pip as the package `klayout`.
