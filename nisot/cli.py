@@ -10,19 +10,39 @@ DEFAULT_DESIGN = "designs/cascode_quad.toml"
 READ_DESIGN = "designs/otp_read.toml"
 
 
+def _read_path(arguments, mirrors):
+    """The read path's design, drawn with the one nmos mirror among the designs."""
+    nmos = [mirror for mirror in mirrors if mirror.polarity == "nmos"]
+    if arguments.read is None and len(nmos) != 1:
+        print(f"no read path: otp_read takes its mirror from exactly one nmos design, and {len(nmos)} were given")
+        return None
+    if len(nmos) != 1:
+        raise NisotError(f"the read path {arguments.read} needs exactly one nmos design among those given, "
+                         f"found {len(nmos)}")
+    return design.load_read(arguments.read or READ_DESIGN, nmos[0])
+
+
 def _views(arguments):
-    from . import layout, views
-    mirror = design.load(arguments.design)
-    read = design.load_read(arguments.read, mirror)
+    from . import layout, readcell, views
+    mirrors = [design.load(path) for path in arguments.designs or [DEFAULT_DESIGN]]
+    read = _read_path(arguments, mirrors)
     root = Path(arguments.root)
 
     # A design that either layout cannot draw stops here, before any view is written
-    for variant in design.VARIANTS:
-        layout.draw(mirror, variant)
-    for path in views.write_views(mirror, root, read):
+    drawn = [mirror for mirror in mirrors if mirror.polarity in layout.POLARITIES]
+    for mirror in drawn:
+        for variant in design.VARIANTS:
+            layout.draw(mirror, variant)
+    extra = [readcell.cell(read)] if read is not None else []
+    for path in views.write_views(mirrors, root, extra):
         print(f"wrote {path}")
-    for variant in design.VARIANTS:
-        print(f"wrote {layout.write_layout(mirror, root, variant)}")
+    for mirror in mirrors:
+        for variant in design.VARIANTS:
+            if mirror in drawn:
+                print(f"wrote {layout.write_layout(mirror, root, variant)}")
+            else:
+                print(f"no layout for {mirror.cell_name(variant)}: the layout generator draws "
+                      f"{', '.join(layout.POLARITIES)} mirrors only")
 
 
 def _wiring(arguments):
@@ -92,9 +112,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="nisot", description="NMOS cascode quad mirror on sky130")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    views = commands.add_parser("views", help="xschem schematic, SPICE netlist and Magic Tcl from a design file")
-    views.add_argument("design", nargs="?", default=DEFAULT_DESIGN)
-    views.add_argument("--read", default=READ_DESIGN, help="design file of the read path, drawn with the mirror's devices")
+    views = commands.add_parser("views", help="xschem schematics, SPICE netlists and Magic Tcl from design files")
+    views.add_argument("designs", nargs="*", help=f"design files of the mirrors ({DEFAULT_DESIGN} if none)")
+    views.add_argument("--read", help=f"design file of the read path, drawn with the devices of the nmos mirror "
+                                      f"({READ_DESIGN} if one nmos design is given)")
     views.add_argument("--root", default=".", help="project folder that receives xschem/, netlist/ and layout/")
     views.set_defaults(run=_views)
 

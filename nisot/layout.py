@@ -7,6 +7,7 @@ from .design import MAX_FINGERS, Mirror
 from .errors import NisotError
 
 KIT_DEVICE = "sky130::sky130_fd_pr__nfet_g5v0d10v5"
+POLARITIES = ("nmos",)          # mirrors that this generator draws
 
 # Magic's own names for the thick-oxide taps and their contacts
 P_TAP, P_TAP_CONTACT = "mvpsubstratepdiff", "mvpsubstratepcontact"
@@ -185,6 +186,8 @@ def _plain_shapes(mirror):
 def _check(mirror, variant="quad"):
     if not isinstance(mirror, Mirror):
         raise NisotError(f"the layout needs a loaded design, got {type(mirror).__name__}")
+    if mirror.polarity not in POLARITIES:
+        raise NisotError(f"no layout generator for a {mirror.polarity} mirror ({mirror.cell_name(variant)})")
     if variant not in BOTTOM_ROWS:
         raise NisotError(f"no layout variant {variant!r}, only {', '.join(BOTTOM_ROWS)}")
     if variant == "plain" and mirror.bottom.fingers > MAX_FINGERS:

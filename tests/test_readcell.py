@@ -1,7 +1,7 @@
 import pytest
 
 from conftest import DESIGN, ROOT
-from nisot import design, readcell, views
+from nisot import design, readcell, views, xschem
 from nisot.errors import NisotError
 
 READ_DESIGN = ROOT / "designs" / "otp_read.toml"
@@ -19,7 +19,7 @@ def read(mirror):
 
 
 def test_views_match_committed_copies(mirror, read, xschem_home, tmp_path):
-    written = views.write_views(mirror, tmp_path / "views", read)
+    written = views.write_views(mirror, tmp_path / "views", [readcell.cell(read)])
     names = sorted(path.name for path in written)
     assert {"otp_read.sch", "otp_read.sym", "otp_read.spice"} <= set(names)
     for path in written:
@@ -30,7 +30,7 @@ def test_views_match_committed_copies(mirror, read, xschem_home, tmp_path):
 def test_cell_holds_only_kit_devices(read):
     text = NETLIST.read_text()
     readcell.check_netlist(read, text)
-    cards = [card.split() for card in views._cards(text) if card[0] not in ".*"]
+    cards = [card.split() for card in xschem.cards(text) if card[0] not in ".*"]
     models = {card[4] if card[0].startswith("XR") else card[5] for card in cards}
     expected = {"nfet_g5v0d10v5", "pfet_g5v0d10v5", "res_high_po"}
     if read.tracking is not None:

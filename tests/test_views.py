@@ -1,10 +1,11 @@
+import ast
 import subprocess
 import sys
 
 import pytest
 
-from conftest import DESIGN, ROOT
-from nisot import design, views
+from conftest import DESIGN, PMOS_DESIGN, ROOT
+from nisot import design, layout, views, xschem
 from nisot.errors import NisotError
 
 
@@ -13,9 +14,14 @@ def mirror():
     return design.load(DESIGN)
 
 
-def test_views_match_committed_copies(mirror, xschem_home, tmp_path):
-    written = views.write_views(mirror, tmp_path / "views")
-    assert written
+@pytest.fixture(scope="module")
+def pmos():
+    return design.load(PMOS_DESIGN)
+
+
+def test_views_match_committed_copies(mirror, pmos, xschem_home, tmp_path):
+    written = views.write_views([mirror, pmos], tmp_path / "views")
+    assert len(written) == 12
     for path in written:
         relative = path.relative_to(tmp_path / "views")
         assert path.read_text() == (ROOT / relative).read_text(), f"{relative} differs from a fresh build"
@@ -33,7 +39,7 @@ def test_netlist_has_one_kit_instance_a_half(mirror, xschem_home, tmp_path):
 def test_plain_netlist_has_each_device_whole(mirror):
     text = (ROOT / "netlist" / "cascode_plain.spice").read_text()
     views.check_netlist(mirror, text, "plain")
-    cards = [line.split() for line in views._cards(text) if line.startswith("X")]
+    cards = [line.split() for line in xschem.cards(text) if line.startswith("X")]
     assert [card[:5] for card in cards] == [
         ["XM3", "iin", "iin", "bias", "bias"],
         ["XM4", "iout", "iin", "mid", "mid"],
@@ -71,7 +77,7 @@ def test_failed_netlist_keeps_old_views(mirror, xschem_home, tmp_path, monkeypat
     root = tmp_path / "views"
     views.write_views(mirror, root)
     before = {path: path.read_text() for path in root.rglob("*") if path.is_file()}
-    monkeypatch.setattr(views, "KIT_SYMBOL", "sky130_fd_pr/nokit.sym")
+    monkeypatch.setattr(xschem, "kit_symbol", lambda model: "sky130_fd_pr/nokit.sym")
     with pytest.raises(NisotError):
         views.write_views(mirror, root)
     after = {path: path.read_text() for path in root.rglob("*") if path.is_file()}
@@ -98,3 +104,122 @@ def test_netlist_check_refuses_changes(mirror, old, new, message):
     views.check_netlist(mirror, text)
     with pytest.raises(NisotError, match=message):
         views.check_netlist(mirror, text.replace(old, new, 1))
+
+
+# PMOS CELLS
+PMOS_NETS = {
+    "XM3": ("gate", "iin", "bias", "bias"),
+    "XM4": ("iout", "iin", "mid", "mid"),
+    "XM1": ("bias", "gate", "vdd", "vdd"),
+    "XM1p": ("bias", "gate", "vdd", "vdd"),
+    "XM2": ("mid", "gate", "vdd", "vdd"),
+    "XM2p": ("mid", "gate", "vdd", "vdd"),
+    "XR1": ("iin", "gate", "vss"),
+}
+
+
+@pytest.mark.parametrize("variant, names", [
+    ("quad", ["XM3", "XM4", "XM1", "XM1p", "XM2", "XM2p", "XR1"]),
+    ("plain", ["XM3", "XM4", "XM1", "XM2", "XR1"]),
+])
+def test_pmos_netlist_devices_and_nets(pmos, variant, names):
+    text = (ROOT / "netlist" / f"{pmos.cell_name(variant)}.spice").read_text()
+    views.check_netlist(pmos, text, variant)
+    cards = [card.split() for card in xschem.cards(text) if card.startswith("X")]
+    assert [card[0] for card in cards] == names
+    for card in cards:
+        nets = PMOS_NETS[card[0]]
+        assert tuple(card[1:len(nets) + 1]) == nets
+        model = card[len(nets) + 1]
+        assert model == ("sky130_fd_pr__res_high_po" if card[0] == "XR1" else "sky130_fd_pr__pfet_g5v0d10v5")
+        assert "m=1" in card
+
+
+def test_pmos_sizes(pmos):
+    quad = {card.split()[0]: card.split() for card in
+            xschem.cards((ROOT / "netlist" / "cascode_quad_pmos.spice").read_text()) if card.startswith("X")}
+    plain = {card.split()[0]: card.split() for card in
+             xschem.cards((ROOT / "netlist" / "cascode_plain_pmos.spice").read_text()) if card.startswith("X")}
+    half, bottom, cascode, resistor = pmos.half, pmos.bottom, pmos.cascode, pmos.resistor
+    assert quad["XM1p"][6:9] == [f"L={half.l_um:g}", f"W={half.w_um:g}", f"nf={half.fingers}"]
+    assert plain["XM2"][6:9] == [f"L={bottom.l_um:g}", f"W={bottom.w_um:g}", f"nf={bottom.fingers}"]
+    assert quad["XM4"][6:9] == plain["XM4"][6:9] == [f"L={cascode.l_um:g}", f"W={cascode.w_um:g}", f"nf={cascode.fingers}"]
+    assert quad["XR1"][5:7] == plain["XR1"][5:7] == [f"W={resistor.w_um:g}", f"L={resistor.l_um:g}"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XM3 gate iin bias bias", "XM3 iin iin bias bias", "expected nets"),
+    ("XR1 iin gate vss", "XR1 gate iin vss", "expected nets"),
+    ("XM2p mid gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5", "XM2p mid gate vdd vdd sky130_fd_pr__nfet_g5v0d10v5",
+     "expected nets"),
+    ("XM4 iout iin mid mid", "XM4 iout iin mid vdd", "expected nets"),
+    ("W=1 L=22.69", "W=1 L=11.345", "expected"),
+    ("XR1 iin gate vss sky130_fd_pr__res_high_po W=1 L=22.69 mult=1 m=1\n", "", "devices"),
+    (".subckt cascode_quad_pmos iin iout vdd vss", ".subckt cascode_quad iin iout vdd vss", "expected"),
+])
+def test_pmos_netlist_check_refuses_changes(pmos, old, new, message):
+    text = (ROOT / "netlist" / "cascode_quad_pmos.spice").read_text()
+    assert old in text
+    views.check_netlist(pmos, text)
+    with pytest.raises(NisotError, match=message):
+        views.check_netlist(pmos, text.replace(old, new, 1))
+
+
+def test_nmos_netlist_is_not_a_pmos_one(mirror, pmos):
+    text = (ROOT / "netlist" / "cascode_quad.spice").read_text().replace("cascode_quad ", "cascode_quad_pmos ", 1)
+    with pytest.raises(NisotError, match="devices"):
+        views.check_netlist(pmos, text)
+
+
+def test_same_cell_twice_is_refused(mirror, xschem_home, tmp_path):
+    root = tmp_path / "views"
+    with pytest.raises(NisotError, match="same cell: cascode_plain, cascode_quad"):
+        views.write_views([mirror, mirror], root)
+    assert not root.exists()
+
+
+def test_layout_refuses_pmos(pmos):
+    with pytest.raises(NisotError, match="no layout generator for a pmos mirror"):
+        layout.draw(pmos)
+
+
+def _views_command(*arguments, cwd=ROOT):
+    return subprocess.run([sys.executable, "-m", "nisot", "views", *arguments], capture_output=True, text=True, cwd=cwd)
+
+
+def test_views_command_names_the_pmos_layout_it_leaves_out(xschem_home, tmp_path):
+    root = tmp_path / "out"
+    done = _views_command(str(DESIGN), str(PMOS_DESIGN), "--root", str(root))
+    assert done.returncode == 0, done.stderr
+    assert "no layout for cascode_quad_pmos: the layout generator draws nmos mirrors only" in done.stdout
+    assert "no layout for cascode_plain_pmos" in done.stdout
+    assert sorted(path.name for path in (root / "layout").iterdir()) == ["cascode_plain.tcl", "cascode_quad.tcl"]
+    assert (root / "netlist" / "cascode_quad_pmos.spice").is_file()
+    assert (root / "netlist" / "otp_read.spice").is_file()
+
+
+def test_views_command_without_nmos_design_names_the_read_path(xschem_home, tmp_path):
+    root = tmp_path / "out"
+    done = _views_command(str(PMOS_DESIGN), "--root", str(root))
+    assert done.returncode == 0, done.stderr
+    assert "no read path" in done.stdout
+    assert not (root / "netlist" / "otp_read.spice").exists()
+
+
+def test_views_command_refuses_read_path_on_pmos(xschem_home, tmp_path):
+    root = tmp_path / "out"
+    done = _views_command(str(PMOS_DESIGN), "--read", str(ROOT / "designs" / "otp_read.toml"), "--root", str(root))
+    assert done.returncode == 1
+    assert "needs exactly one nmos design" in done.stderr
+    assert not root.exists()
+
+
+def test_views_and_readcell_do_not_import_each_other():
+    for module, other in (("views", "readcell"), ("readcell", "views")):
+        imported = set()
+        for node in ast.walk(ast.parse((ROOT / "nisot" / f"{module}.py").read_text())):
+            if isinstance(node, (ast.Import, ast.ImportFrom)):
+                imported |= {alias.name.rsplit(".", 1)[-1] for alias in node.names}
+            if isinstance(node, ast.ImportFrom) and node.module:
+                imported.add(node.module.rsplit(".", 1)[-1])
+        assert other not in imported, f"{module}.py imports {other}"
