@@ -24,13 +24,22 @@ def case(name):
     return (CASES / name).read_text()
 
 
-def standin(**values):
+def _shaped(name, values):
     unknown = set(values) - set(STANDIN_DEFAULTS)
     if unknown:
         raise KeyError(f"no stand-in parameter {sorted(unknown)}")
     merged = STANDIN_DEFAULTS | values
-    params = "".join(f".param {name}={value!r}\n" for name, value in merged.items())
-    return params + case("standin_mirror.spice")
+    params = "".join(f".param {key}={value!r}\n" for key, value in merged.items())
+    return params + case(name)
+
+
+def standin(**values):
+    return _shaped("standin_mirror.spice", values)
+
+
+def standin_pmos(**values):
+    """The pmos stand-in, whose output curve is the nmos one in VDD - Vout."""
+    return _shaped("standin_mirror_pmos.spice", values)
 
 
 def run_bench(bench, cell_text, folder, corner=None):
