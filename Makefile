@@ -1,9 +1,11 @@
 SHELL := bash
 PYTHON ?= python3
 DESIGN ?= designs/cascode_quad.toml
+DESIGN_PMOS ?= tests/cases/pmos_pr1.toml
 READ ?= designs/otp_read.toml
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = cascode_quad cascode_plain
+CONFIGS = nisot nisot_pmos
 JOBS ?= 2
 
 build/views/layout/%.tcl: views ;
@@ -14,11 +16,12 @@ all: views layout tables benches summary
 
 # VIEWS
 # CI builds every view into build/views, and sign-off holds the committed copies equal to it.
+# The layout generator draws the nmos cells only, so the pmos cells get no Tcl yet.
 views:
-	$(PYTHON) -m nisot views $(DESIGN) --read $(READ) --root build/views
+	$(PYTHON) -m nisot views $(DESIGN) $(DESIGN_PMOS) --read $(READ) --root build/views
 
 refresh:
-	$(PYTHON) -m nisot views $(DESIGN) --read $(READ) --root .
+	$(PYTHON) -m nisot views $(DESIGN) $(DESIGN_PMOS) --read $(READ) --root .
 
 # LAYOUT
 layout: $(CELLS:%=build/layout/%.gds)
@@ -89,8 +92,16 @@ test: views layout tables pytest ringcheck wellcheck signoff readcheck
 pytest:
 	@start=$$SECONDS; $(PYTHON) -m pytest -q -p no:cacheprovider && echo "pytest took $$((SECONDS - start)) s"
 
+# Both configurations run whole, the second even when the first fails, and the target
+# fails when either does.
 signoff:
-	@start=$$SECONDS; signoff run signoff/nisot.toml && echo "signoff took $$((SECONDS - start)) s"
+	@status=0; \
+	for config in $(CONFIGS); do \
+		start=$$SECONDS; \
+		signoff run signoff/$$config.toml || status=1; \
+		echo "signoff $$config took $$((SECONDS - start)) s"; \
+	done; \
+	exit $$status
 
 # Sign-off keeps only the worst trip, so the read decisions of every point are held here,
 # from the records that the readpath bench left in the run just made.
