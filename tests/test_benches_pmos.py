@@ -4,7 +4,7 @@ import pytest
 
 from benchdeck import ROOT, run_bench, standin, standin_pmos
 from conftest import PMOS_DESIGN
-from nisot import design
+from nisot import design, spice
 from nisot.errors import NisotError
 
 IIN = 20e-6
@@ -171,3 +171,18 @@ def test_missing_cell_fails(tmp_path, bench):
 def test_nmos_cell_is_refused(tmp_path):
     with pytest.raises(NisotError, match="unknown subckt"):
         run_bench("dc_pmos", standin(), tmp_path)
+
+
+# HAND-MADE DESIGN
+def test_handmade_resistor_is_7_75_kohm(tmp_path):
+    # R1 of the hand-made design with 20 uA through it, its lower end at 1 V as iin sits
+    resistor = design.load(PMOS_DESIGN).resistor
+    deck = "\n".join([
+        "R1 of the hand-made pmos design at tt 27 degC",
+        spice.header(spice.corner("tt", vdd=3.0, temp=27)),
+        "vlow low 0 1",
+        "ihigh 0 high 20u",
+        f"xr1 low high 0 sky130_fd_pr__{resistor.model} W={resistor.w_um:g} L={resistor.l_um:g} mult=1 m=1",
+        ".control", "op", "let r1_ohm = (v(high) - v(low)) / 20u", "print r1_ohm", ".endc", ".end", ""])
+    ohms = spice.figure(spice.figures(spice.run(deck, tmp_path)), "r1_ohm", "resistor deck")
+    assert ohms == pytest.approx(7750, rel=2e-3)
