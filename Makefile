@@ -5,7 +5,7 @@ DESIGN_PMOS ?= tests/cases/pmos_pr1.toml
 READ ?= designs/otp_read.toml
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = cascode_quad cascode_plain
-CONFIGS = nisot nisot_pmos
+CONFIGS ?= nisot nisot_pmos
 JOBS ?= 2
 
 build/views/layout/%.tcl: views ;
@@ -67,12 +67,15 @@ twotemp: tables
 	$(PYTHON) -m nisot twotemp
 
 # SHORT BENCHES AT TT
+# The pmos cells have no layout yet, so their benches run on the schematic netlist.
 benches:
 	signoff sim signoff/nisot.toml dc --corner tt
 	signoff sim signoff/nisot.toml mc --corner tt --samples 40
+	signoff sim signoff/nisot_pmos.toml dc --corner tt --schematic
+	signoff sim signoff/nisot_pmos.toml mc --corner tt --samples 40 --schematic
 
 summary:
-	$(PYTHON) -m nisot summary
+	$(PYTHON) -m nisot summary $(foreach config,$(CONFIGS),build/signoff/$(config).sim.dc/spec build/signoff/$(config).sim.mc/spec)
 
 # DATASHEET
 # The datasheet and its figures are made from the last full signoff run, then committed. The
