@@ -15,11 +15,13 @@ signoff lock
 
 designs/cascode_quad.toml is written by `nisot size` (`make size`) from the device tables and the locked limits, together with doc/sizing.md. A test runs the sizing again and compares, so after any change to the model, the sizing or the tables run `make size`, then `make refresh`, and commit all three.
 
+The PMOS views are made from tests/cases/pmos_pr1.toml until `nisot size` writes the PMOS design file. It is a hand-made design with the sizes of finding PR1 of the design review: halves of 10/10 um, cascodes of 50/2 um and R1 of W = 1 um and L = 22.69 um, which is 7.75 kOhm at `tt` 27 °C with 20 uA through it. Once the sized file exists, `DESIGN_PMOS` in the Makefile and `PMOS_DESIGN` in tests/conftest.py name it, and `make refresh` writes the PMOS views again from it. The same holds after any change to the PMOS design file.
+
 designs/otp_read.toml is not written by `nisot size`. It holds the read path's own devices and takes the mirror's devices from designs/cascode_quad.toml. Its `r_nominal_ohm` is the balance of the two drains at `tt` 27 °C and 3.0 V (doc/otp_read.md, section "R_nominal and the current ratio"), and a test holds it to the cell. After a change of the reference, the tracking output or the ratio, run `make views`, then `python3 -m nisot read-nominal`, and write the value that it prints.
 
 ## Generated views
 
-`make views` writes every view into build/views, and `make refresh` writes the committed copies under xschem/, netlist/ and layout/. Sign-off holds the committed copies equal to a fresh build (`[[rebuilt]]` in signoff/nisot.toml), so run `make refresh` and commit after any change to the design file or to a generator.
+`make views` writes every view of the nmos design (`DESIGN`), the pmos design (`DESIGN_PMOS`) and the read path (`READ`) into build/views, and `make refresh` writes the committed copies under xschem/, netlist/ and layout/. Sign-off holds the committed copies equal to a fresh build (`[[rebuilt]]` in signoff/nisot.toml, and for the PMOS cells in signoff/nisot_pmos.toml too), so run `make refresh` and commit after any change to a design file or to a generator. The xschem helpers that the mirror and read path views share live in nisot/xschem.py, below both. The PMOS cells get no Magic Tcl yet, and `nisot views` prints a line for each of them.
 
 ## Runs
 

@@ -4,11 +4,15 @@ NISOT sizes an NMOS cascode current mirror on sky130 with temperature gradients 
 
 The mirror is the cascode mirror of "Quad configuration for improved thermal design of a cascode current mirror". The two bottom devices are each split into two halves on the corners of a square (1 and 2 in the upper row, 2' and 1' below), and the cascodes 3 and 4 each sit in their own isolated p-well over deep n-well with the body on their source. Every device is a `sky130_fd_pr__nfet_g5v0d10v5`, and the block runs from 3.0 V to 5.5 V.
 
+The PMOS variant of stage 2 mirrors the topology for a sourcing output. Its halves are `sky130_fd_pr__pfet_g5v0d10v5` devices with their sources and their shared n-well at `vdd`, and each pfet cascode sits in its own n-well tied to its source. A pfet diode stack leaves no input headroom at 3.0 V, so the input branch is self-biased: the gates of 3 and 4 sit at `iin`, and a `res_high_po` (R1) from `iin` up to the net `gate` drives the gates of 1 and 2. The input current flows out of `iin` into a sink, and Iout flows out of `iout`.
+
 | cell | state |
 |---|---|
 | `cascode_quad` | sized by `nisot size` (doc/sizing.md); schematic, netlist and Magic layout; clean in DRC and LVS, and every row met after extraction, the gradient row included (doc/datasheet.md) |
 | `cascode_plain` | the paper's plain cascode mirror from the same design file, with 1, 2, 3 and 4 on a square; schematic, netlist and Magic layout; clean in DRC and LVS (doc/layout.md); held against the quad in doc/gradient_study.md |
 | `otp_read` | schematic and netlist from designs/otp_read.toml, with the mirror's devices; the `readpath` bench (benches/readpath.sp) at every corner, over 40 mismatch samples and with the bias 10 % off (doc/otp_read.md), and the trip study that led to its tracking output (doc/readpath_study.md); its layout is for a later release |
+| `cascode_quad_pmos` | the PMOS quad; schematic and netlist from tests/cases/pmos_pr1.toml, a hand-made design with the sizes of finding PR1 of the design review, until `nisot size` writes the PMOS design file; the rows of signoff/nisot_pmos.toml held on the schematic (below); no layout yet |
+| `cascode_plain_pmos` | the plain PMOS mirror from the same design file; schematic and netlist; no layout yet |
 
 ## Tools
 
@@ -25,16 +29,40 @@ The mirror is the cascode mirror of "Quad configuration for improved thermal des
 
 The sky130A kit must lie under `$PDK_ROOT`. `signoff run signoff/nisot.toml` runs the kit's DRC, LVS, extraction and the project's benches on the extracted netlists at every corner, and holds each figure against the locked specification table. Its last line is the verdict, and only SIGNOFF PASS means that the block is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
+`signoff run signoff/nisot_pmos.toml` judges the two PMOS cells against their own locked table, signoff/nisot_pmos.limits.toml. Its benches are benches/dc_pmos.sp and benches/mc_pmos.sp. They sink the input current from `iin` with an ideal source, force `iout` with a voltage source and take Iout as the current out of `iout`. The window of the systematic error and Rout is Vout from 0 V to VDD - 1.5 V, the compliance is VDD less the highest Vout up to which Iout stays within 1 % of its value at Vout = V(iin), the input headroom is V(iin), and the mismatch row is taken at Vout = 0.5 V. A point at which V(iin) lies at or below 0 V voids the run, since the mirror can't carry the input current there. The PMOS cells have no layout yet (`layout = ""`), so sign-off holds each row on the schematic netlist as the item ROW/schematic, and the row itself stands in signoff/pending. The gradient row has no PMOS bench yet.
+
+On the hand-made design (tests/cases/pmos_pr1.toml), `signoff sim signoff/nisot_pmos.toml dc --schematic` and `signoff sim signoff/nisot_pmos.toml mc --schematic` on commit 96d5ed9 gave the worst values below over the 30 points (the mismatch row over its 6 points at `tt`). V(iin) is lowest at `sf` -40 °C and 3.0 V, where PR1 of the design review gives 0.93 V.
+
+| row | worst on the schematic | at | limit |
+|---|---|---|---|
+| `systematic_error` | 0.167 % | `ss` 125 °C 5.5 V | at most 1 % |
+| `rout` | 92.6 MOhm | `ff` 125 °C 5.5 V | at least 5 MOhm |
+| `compliance` | 0.894 V | `sf` 125 °C 5.5 V | at most 1.5 V |
+| `input_headroom` | 0.934 V | `sf` -40 °C 3.0 V | at least 0.5 V |
+| `mismatch` | -0.893 % and +1.117 % (mean -/+ 3 sigma) | `tt` -40 °C, 3.0 V for the low end and 5.5 V for the high end | -2 % to 2 % |
+| `gradient` | no bench yet | | at most 0.1 % |
+
 ## Use
 
 On a fresh machine with the tools above, these two commands do all the set-up:
 
 ```
 make          # views, layout, device tables, the short benches at tt, a summary table
-make test     # the same builds, pytest, the ring and well checks, signoff run signoff/nisot.toml, then make readcheck
+make test     # the same builds, pytest, the ring and well checks, signoff run of both configurations, then make readcheck
 ```
 
-`nisot views [DESIGN] --root DIR` writes the xschem schematic, the SPICE netlist and the Magic Tcl of the quad and of the plain mirror from the design file (by default designs/cascode_quad.toml), and the schematic and netlist of `otp_read` from designs/otp_read.toml (`--read`). `make refresh` writes the committed copies, and DEVELOPERS.md says how the locked specification is copied in. `make layout` runs Magic on the Tcl and writes build/layout/cascode_quad.gds and build/layout/cascode_plain.gds, and doc/layout.md describes both layouts.
+`nisot views [DESIGN ...] --root DIR` writes the xschem schematic and the SPICE netlist of the quad and of the plain mirror of each design file (by default designs/cascode_quad.toml), and the schematic and netlist of `otp_read` from designs/otp_read.toml (`--read`), drawn with the devices of the one nmos design given. It writes the Magic Tcl of the nmos cells only, because the layout generator draws no pfet yet, and prints a line for each pmos cell that it leaves without layout. `make refresh` writes the committed copies, and DEVELOPERS.md says how the locked specification is copied in. `make layout` runs Magic on the Tcl and writes build/layout/cascode_quad.gds and build/layout/cascode_plain.gds, and doc/layout.md describes both layouts.
+
+The Makefile takes these variables:
+
+| variable | default | used by |
+|---|---|---|
+| `DESIGN` | designs/cascode_quad.toml | `views`, `refresh` |
+| `DESIGN_PMOS` | tests/cases/pmos_pr1.toml | `views`, `refresh` |
+| `READ` | designs/otp_read.toml | `views`, `refresh`, `readcheck` |
+| `CONFIGS` | `nisot nisot_pmos` | `signoff`, one `signoff run` a configuration |
+| `JOBS` | 2 | `tables` |
+| `RUN_COMMIT` | none | `figures`, `datasheet` |
 
 `nisot characterise` (run by `make tables`) sweeps `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` at the five corners in batch ngspice and writes the device tables to build/tables, which are never committed. `JOBS` sets how many ngspice processes run at a time (2 by default). doc/characterisation.md describes the tables, the alpha fit and their hand checks. `nisot twotemp` (run by `make twotemp`, and by pytest) holds the gate offset of the alpha fit against one device simulated at two global temperatures, at the bias of each device of the design, at every corner.
 
@@ -59,7 +87,7 @@ signoff/pending lists every row that is not met yet and every part of the requir
 
 ## CI
 
-`.ci/run` installs what is missing (make, patch and git from apt, the Python packages from the project's own pyproject.toml), builds every view, layout and device table from source, prints signoff/pending and runs `make test`. It fails when pytest, the ring check, the well check, `signoff run` or the read-decision check fails, and prints the wall time of each step. It passes with an empty HOME.
+`.ci/run` installs what is missing (make, patch and git from apt, the Python packages from the project's own pyproject.toml), builds every view, layout and device table from source, prints signoff/pending and runs `make test`. The `signoff` target of `make test` runs `signoff run signoff/nisot.toml` and then `signoff run signoff/nisot_pmos.toml`, each whole and each followed by its wall time, and runs the second even when the first fails. CI fails when pytest, the ring check, the well check, either `signoff run` or the read-decision check fails, and prints the wall time of each step. It passes with an empty HOME.
 
 The times below come from `.ci/run` on a clean clone of commit e099961, held to 2 cores with `taskset -c 0,1` and run with an empty HOME; it passed (exit 0). The run ended with SIGNOFF PASS: every check that sign-off makes passed, while signoff/pending still holds the project's own open rows. The clone lay beside the locked specification, so its lock check compared the copy with the lock and passed.
 
@@ -77,5 +105,7 @@ The times below come from `.ci/run` on a clean clone of commit e099961, held to 
 The whole run took 12.7 minutes. Sign-off prints no time for each fault, so `swapped_sense_inputs` was timed alone on a patched copy of the same clone; the bench's CPU time is the sum of the `cpu_s` of its 30 records in that run. The tables step varies from run to run on this machine: on the same 2 cores it has taken 169 s, 186 s, 216 s, 225 s, 328 s and 334 s. Its limit is 6 minutes on 2 cores.
 
 The read path rows `trip_mismatch` and `trip_bias` have added 136 points to the `readpath` bench since. In `signoff run signoff/nisot.toml` on commit a22f356, held to 2 cores with `taskset -c 0,1` in a working tree and not a clean clone, the whole run took 784 s and the spec check 632 s. The bench's 166 points took 932 s of CPU (the sum of `cpu_s` over their records: 184 s for the 30 corner points, 665 s for the 120 samples and 83 s for the 16 bias points) and about 500 s of wall time, from the first run folder written to the last record. `make readcheck` then took 0.4 s. `.ci/run` has not been timed again on a clean clone since.
+
+Stage 2 adds the second configuration. In a working tree on commit 5b1a1db, held to 2 cores with `taskset -c 3,4`, `signoff run signoff/nisot_pmos.toml` took 37 s (spec 36 s, on the schematic, with no layout and no fault yet) and `signoff run signoff/nisot.toml` 645 s (spec 524 s, faults 120 s). The whole pytest run took 274 s on the same cores on commit 74af12a, of which the PMOS views and bench tests take about 8 s. That run had 45 failures in tests/test_datasheet.py and tests/test_records.py, whose fixture run predates the readpath records that carry their bias. `.ci/run` has not been timed on a clean clone with both configurations.
 
 Every package that the requirements name is served, so no stand-in is used. The KLayout Python module comes from pip as the package `klayout`.
