@@ -176,7 +176,7 @@ def test_nmos_cell_is_refused(tmp_path):
 # HAND-MADE DESIGN
 def test_handmade_resistor_is_7_75_kohm(tmp_path):
     # R1 of the hand-made design with 20 uA through it, its lower end at 1 V as iin sits
-    resistor = design.load(PMOS_DESIGN).resistor
+    resistor = design.load(ROOT / "tests" / "cases" / "pmos_pr1.toml").resistor
     deck = "\n".join([
         "R1 of the hand-made pmos design at tt 27 degC",
         spice.header(spice.corner("tt", vdd=3.0, temp=27)),

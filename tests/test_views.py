@@ -153,11 +153,13 @@ def test_pmos_sizes(pmos):
     ("XM2p mid gate vdd vdd sky130_fd_pr__pfet_g5v0d10v5", "XM2p mid gate vdd vdd sky130_fd_pr__nfet_g5v0d10v5",
      "expected nets"),
     ("XM4 iout iin mid mid", "XM4 iout iin mid vdd", "expected nets"),
-    ("W=1 L=22.69", "W=1 L=11.345", "expected"),
-    ("XR1 iin gate vss sky130_fd_pr__res_high_po W=1 L=22.69 mult=1 m=1\n", "", "devices"),
+    ("W={w} L={l}", "W={w} L={half_l}", "expected"),
+    ("XR1 iin gate vss sky130_fd_pr__res_high_po W={w} L={l} mult=1 m=1\n", "", "devices"),
     (".subckt cascode_quad_pmos iin iout vdd vss", ".subckt cascode_quad iin iout vdd vss", "expected"),
 ])
 def test_pmos_netlist_check_refuses_changes(pmos, old, new, message):
+    resistor = {"w": f"{pmos.resistor.w_um:g}", "l": f"{pmos.resistor.l_um:g}", "half_l": f"{pmos.resistor.l_um / 2:g}"}
+    old, new = old.format(**resistor), new.format(**resistor)
     text = (ROOT / "netlist" / "cascode_quad_pmos.spice").read_text()
     assert old in text
     views.check_netlist(pmos, text)
