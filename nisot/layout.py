@@ -120,7 +120,7 @@ def placement(variant="quad"):
     return tuple(slots)
 
 
-# GEOMETRY HELPERS
+# GEOMETRY
 def _snap(value):
     return round(round(value / GRID_UM) * GRID_UM, 3)
 
