@@ -1,9 +1,11 @@
 SHELL := bash
 PYTHON ?= python3
 DESIGN ?= designs/cascode_quad.toml
+DESIGN_PMOS ?= tests/cases/pmos_pr1.toml
 READ ?= designs/otp_read.toml
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = cascode_quad cascode_plain
+CONFIGS ?= nisot nisot_pmos
 JOBS ?= 2
 
 build/views/layout/%.tcl: views ;
@@ -14,11 +16,12 @@ all: views layout tables benches summary
 
 # VIEWS
 # CI builds every view into build/views, and sign-off holds the committed copies equal to it.
+# The layout generator draws the nmos cells only, so the pmos cells get no Tcl yet.
 views:
-	$(PYTHON) -m nisot views $(DESIGN) --read $(READ) --root build/views
+	$(PYTHON) -m nisot views $(DESIGN) $(DESIGN_PMOS) --read $(READ) --root build/views
 
 refresh:
-	$(PYTHON) -m nisot views $(DESIGN) --read $(READ) --root .
+	$(PYTHON) -m nisot views $(DESIGN) $(DESIGN_PMOS) --read $(READ) --root .
 
 # LAYOUT
 layout: $(CELLS:%=build/layout/%.gds)
@@ -64,12 +67,15 @@ twotemp: tables
 	$(PYTHON) -m nisot twotemp
 
 # SHORT BENCHES AT TT
+# The pmos cells have no layout yet, so their benches run on the schematic netlist.
 benches:
 	signoff sim signoff/nisot.toml dc --corner tt
 	signoff sim signoff/nisot.toml mc --corner tt --samples 40
+	signoff sim signoff/nisot_pmos.toml dc --corner tt --schematic
+	signoff sim signoff/nisot_pmos.toml mc --corner tt --samples 40 --schematic
 
 summary:
-	$(PYTHON) -m nisot summary
+	$(PYTHON) -m nisot summary $(foreach config,$(CONFIGS),build/signoff/$(config).sim.dc/spec build/signoff/$(config).sim.mc/spec)
 
 # DATASHEET
 # The datasheet and its figures are made from the last full signoff run, then committed. The
@@ -89,8 +95,16 @@ test: views layout tables pytest ringcheck wellcheck signoff readcheck
 pytest:
 	@start=$$SECONDS; $(PYTHON) -m pytest -q -p no:cacheprovider && echo "pytest took $$((SECONDS - start)) s"
 
+# Both configurations run whole, the second even when the first fails, and the target
+# fails when either does.
 signoff:
-	@start=$$SECONDS; signoff run signoff/nisot.toml && echo "signoff took $$((SECONDS - start)) s"
+	@status=0; \
+	for config in $(CONFIGS); do \
+		start=$$SECONDS; \
+		signoff run signoff/$$config.toml || status=1; \
+		echo "signoff $$config took $$((SECONDS - start)) s"; \
+	done; \
+	exit $$status
 
 # Sign-off keeps only the worst trip, so the read decisions of every point are held here,
 # from the records that the readpath bench left in the run just made.
