@@ -38,11 +38,11 @@ wellcheck:
 
 # DEVICE TABLES
 # One ngspice process for each device and corner, JOBS at a time.
-TABLES = $(foreach device,nfet pfet,$(foreach corner,tt ff ss sf fs,build/tables/$(device)_g5v0d10v5_$(corner).npz))
+TABLES = $(foreach device,nfet_g5v0d10v5 pfet_g5v0d10v5 res_high_po,$(foreach corner,tt ff ss sf fs,build/tables/$(device)_$(corner).npz))
 
 tables: $(TABLES)
 
-$(TABLES) &: nisot/characterise.py nisot/spice.py
+$(TABLES) &: nisot/characterise.py nisot/resistor.py nisot/spice.py
 	@start=$$SECONDS; $(PYTHON) -m nisot characterise --out build/tables -j $(JOBS) && echo "characterise took $$((SECONDS - start)) s"
 
 # SIZING

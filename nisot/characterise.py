@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from . import design, rawfile, spice, tables
+from . import design, rawfile, resistor, spice, tables
 from .errors import NisotError
 from .tables import AXES, QUANTITIES
 
@@ -232,9 +232,15 @@ def _say(line):
     print(line, flush=True)
 
 
-def characterise(out, devices=tuple(DEVICES), corners=CORNERS, width_um=WIDTH_UM, temps=TEMPS_C, jobs=2, report=_say):
+def _resistor_table(job, out, temps):
+    start = time.monotonic()
+    return resistor.characterise(out, job.corner, temps), time.monotonic() - start
+
+
+def characterise(out, devices=tuple(DEVICES) + (resistor.SHORT,), corners=CORNERS, width_um=WIDTH_UM, temps=TEMPS_C,
+                 jobs=2, report=_say):
     """Every device and corner in its own ngspice process, jobs at a time; returns the tables written."""
-    devices = _choices(devices, tuple(DEVICES), "device")
+    devices = _choices(devices, tuple(DEVICES) + (resistor.SHORT,), "device")
     corners = _choices(corners, CORNERS, "corner")
     temps = sorted(_choices([float(temp) for temp in temps], TEMPS_C, "temperature"))
     low, high = design.FINGER_BIN_UM
@@ -248,7 +254,8 @@ def characterise(out, devices=tuple(DEVICES), corners=CORNERS, width_um=WIDTH_UM
     work = [Job(short, name) for short in devices for name in corners]
     written, failed = [], []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        runs = {pool.submit(_table, job, out, headers[job.corner], corners, width_um, temps): job for job in work}
+        runs = {(pool.submit(_resistor_table, job, out, temps) if job.short == resistor.SHORT else
+                 pool.submit(_table, job, out, headers[job.corner], corners, width_um, temps)): job for job in work}
         for count, run in enumerate(as_completed(runs), 1):
             job = runs[run]
             try:

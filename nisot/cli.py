@@ -98,10 +98,10 @@ def main(argv=None):
     views.add_argument("--root", default=".", help="project folder that receives xschem/, netlist/ and layout/")
     views.set_defaults(run=_views)
 
-    sweep = commands.add_parser("characterise", help="device tables of both 5 V fets at every corner, from ngspice sweeps")
+    sweep = commands.add_parser("characterise", help="device tables of both 5 V fets and res_high_po at every corner, from ngspice runs")
     sweep.add_argument("--out", default="build/tables", help="folder that receives the tables and the run folders")
     sweep.add_argument("-j", "--jobs", type=int, default=2, help="ngspice processes at a time, one thread each")
-    sweep.add_argument("--devices", nargs="+", default=["nfet_g5v0d10v5", "pfet_g5v0d10v5"])
+    sweep.add_argument("--devices", nargs="+", default=["nfet_g5v0d10v5", "pfet_g5v0d10v5", "res_high_po"])
     sweep.add_argument("--corners", nargs="+", default=["tt", "ff", "ss", "sf", "fs"])
     sweep.add_argument("--width", type=float, default=10.0, help="finger width in um, inside the kit's 7 to 15 um bin")
     sweep.add_argument("--temps", nargs="+", type=float, help="a subset of the temperature grid, for short runs")
