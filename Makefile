@@ -46,12 +46,17 @@ $(TABLES) &: nisot/characterise.py nisot/resistor.py nisot/spice.py
 	@start=$$SECONDS; $(PYTHON) -m nisot characterise --out build/tables -j $(JOBS) && echo "characterise took $$((SECONDS - start)) s"
 
 # SIZING
-# Writes the committed design file and its report; run make refresh after it.
+# Writes the committed design files and their reports; run make refresh after it.
+PMOS_DESIGN = designs/cascode_quad_pmos.toml
+PMOS_NETLIST ?= tests/cases/cascode_quad_pmos.spice
+
 size: tables
 	$(PYTHON) -m nisot size
+	$(PYTHON) -m nisot size --limits signoff/nisot_pmos.limits.toml --out $(PMOS_DESIGN) --report doc/sizing_pmos.md
 
 proof: tables
 	$(PYTHON) -m nisot proof
+	$(PYTHON) -m nisot proof --design $(PMOS_DESIGN) --netlist $(PMOS_NETLIST) --work build/proof_pmos
 
 # GRADIENT STUDY
 # Tables I and II of the paper on both extracted layouts; writes doc/gradient_study.md.

@@ -143,11 +143,13 @@ def main(argv=None):
     check.add_argument("--corners", nargs="+", default=["tt", "ff", "ss", "sf", "fs"])
     check.set_defaults(run=_twotemp)
 
-    size = commands.add_parser("size", help="size the quad mirror on the device tables and write the design file")
+    size = commands.add_parser("size", help="size a quad mirror on the device tables and write the design file")
     size.add_argument("--tables", default="build/tables", help="folder written by nisot characterise")
     size.add_argument("--limits", default="signoff/nisot.limits.toml", help="the specification table")
     size.add_argument("--out", default=DEFAULT_DESIGN, help="design file to write")
     size.add_argument("--report", default="doc/sizing.md", help="report of every prediction beside its limit")
+    size.add_argument("--design", help="design file that gives the cell, polarity, current and finger width; "
+                                       "the one at --out by default")
     size.set_defaults(run=_command("sizing"))
 
     check = commands.add_parser("proof", help="every prediction of the model held against ngspice")

@@ -5,10 +5,11 @@ import numpy as np
 from scipy.interpolate import RectBivariateSpline
 from scipy.optimize import brentq
 
-from . import alpha, tables
+from . import alpha, resistor, tables
+from .design import KIT_DEVICES
 from .errors import NisotError
 
-DEVICE = "sky130_fd_pr__nfet_g5v0d10v5"
+DEVICE = KIT_DEVICES["nmos"]
 HALVES = ("1", "1p", "2", "2p")
 DEVICES = HALVES + ("3", "4")
 BOTTOM = {"1": ("1", "1p"), "2": ("2", "2p")}
@@ -22,6 +23,7 @@ OUTPUT_BELOW_VDD = 0.5      # gradient and mismatch rows
 
 # MISMATCH
 PELGROM_V_UM = 8.2e-3       # the kit's VT coefficient of one nfet_g5v0d10v5
+PELGROM_V_UM_OF = {"nmos": PELGROM_V_UM, "pmos": 12.0e-3}      # pfet_g5v0d10v5 from its own mismatch card
 SAMPLE_FACTOR = 1.22        # on sigma, for an estimate from 40 samples
 
 # GRADIENT FIELD
@@ -30,6 +32,14 @@ DIRECTIONS = {1: 90.0, 2: 45.0, 3: 0.0, 4: -45.0, 5: -90.0, 6: -135.0, 7: 180.0,
 QUAD_CORNERS = HALVES
 
 BISECTIONS = 60
+
+# PMOS
+# The pfet tables are mirrored, so every voltage of a pmos mirror is measured down from VDD and
+# every current flows out of vdd. A gate offset that lowers VSG raises the gate in the netlist,
+# so its source there carries the opposite sign of an nfet's.
+GATE_SIGN = {"nmos": 1.0, "pmos": -1.0}
+SATURATION_SHARE = 0.01     # 1 and 2 count as saturated within 1 % of their saturated current line
+SATURATION_LINE_V = (1.5, 2.5)
 
 
 @dataclass(frozen=True)
@@ -58,22 +68,31 @@ class Surface:
         self.where = f"L = {length_um:g} um, {temp_c:g} degC"
 
     def _check(self, vgs, vds):
-        vgs, vds = np.broadcast_arrays(np.asarray(vgs, float), np.asarray(vds, float))
+        vgs, vds = np.asarray(vgs, float), np.asarray(vds, float)
+        if vgs.shape != vds.shape:
+            vgs, vds = np.broadcast_arrays(vgs, vds)
         for name, values, axis in (("VGS", vgs, self.vgs_axis), ("VDS", vds, self.vds_axis)):
-            if values.size and (np.nanmin(values) < axis[0] - 1e-9 or np.nanmax(values) > axis[-1] + 1e-9):
-                raise NisotError(f"{name} from {np.nanmin(values):.4g} to {np.nanmax(values):.4g} V leaves the "
-                                 f"table's {axis[0]:g} to {axis[-1]:g} V ({self.where})")
+            # fmin and fmax pass over NaN as nanmin and nanmax do, without their copies
+            if values.size:
+                low, high = np.fmin.reduce(values, axis=None), np.fmax.reduce(values, axis=None)
+                if low < axis[0] - 1e-9 or high > axis[-1] + 1e-9:
+                    raise NisotError(f"{name} from {low:.4g} to {high:.4g} V leaves the "
+                                     f"table's {axis[0]:g} to {axis[-1]:g} V ({self.where})")
         return vgs, vds
 
-    def current(self, vgs, vds, vsb=None):
-        vgs, vds = self._check(vgs, vds)
+    def current(self, vgs, vds, vsb=None, checked=True):
+        """Without checked the caller has held the bias inside the tables, as a bisection between two
+        checked ends does."""
+        if checked:
+            vgs, vds = self._check(vgs, vds)
         value = self._current.ev(vds, vgs)
         if vsb is not None:
             value = value - self._body.ev(vds, vgs) * (np.asarray(vsb) - self.vsb)
         return value
 
-    def bulk(self, vgs, vds):
-        vgs, vds = self._check(vgs, vds)
+    def bulk(self, vgs, vds, checked=True):
+        if checked:
+            vgs, vds = self._check(vgs, vds)
         return np.exp(self._log_bulk.ev(vds, vgs))
 
     def conductances(self, vgs, vds):
@@ -92,6 +111,8 @@ class Solution:
     vout: np.ndarray
     mid_v: np.ndarray
     iout: np.ndarray
+    gate_v: float = math.nan    # gate of 1 and 2; the same net as bias in the nmos mirror
+    resistor_ohm: float = math.nan
 
     def at(self, vout):
         index = int(np.argmin(np.abs(self.vout - vout)))
@@ -108,13 +129,35 @@ class Model:
     substrate_bodies: bool = False      # cascodes with their bodies on vss, the variant that DR1 rejected
     surfaces: object = field(default_factory=dict)      # cache keyed by (corner, L, temperature, VSB), may be shared
 
+    resistors: dict = field(default_factory=dict)      # corner -> resistor.Table of the pmos input branch
+
     def __post_init__(self):
+        device = self.design.kit_device
+        if self.pmos and self.substrate_bodies:
+            raise NisotError("the pmos mirror has no variant with its cascode bodies on the substrate")
         for corner, table in self.tables.items():
-            if table.meta["device"] != DEVICE:
-                raise NisotError(f"the {corner} table holds {table.meta['device']}, not {DEVICE}")
+            if table.meta["device"] != device:
+                raise NisotError(f"the {corner} table holds {table.meta['device']}, not {device}")
             if abs(table.meta["width_um"] - self.design.finger_w_um) > 1e-9:
                 raise NisotError(f"the tables hold fingers of {table.meta['width_um']:g} um, "
                                  f"the design {self.design.finger_w_um:g} um")
+
+    @property
+    def pmos(self):
+        return self.design.polarity == "pmos"
+
+    def resistor_ohm(self, corner, temp_c):
+        """The input branch's resistor at the corner's passives and its own temperature."""
+        if corner not in self.resistors:
+            raise NisotError(f"no resistor table for corner '{corner}' (loaded: {', '.join(self.resistors) or 'none'})")
+        size = self.design.resistor
+        return self.resistors[corner].ohms(size.w_um, size.l_um, temp_c)
+
+    def drop_slope(self, point, step_c=1.0):
+        """d(I R)/dT of the pmos mirror's resistor in V/K, a centred difference over the resistor tables."""
+        iin = self.design.iin_ua * 1e-6
+        hot, cold = (self.resistor_ohm(point.corner, point.temp_c + sign * step_c) for sign in (1, -1))
+        return iin * (hot - cold) / (2 * step_c)
 
     def table(self, corner):
         if corner not in self.tables:
@@ -143,6 +186,8 @@ class Model:
         halves, cascodes = self.design.half.fingers, self.design.cascode.fingers
         vout = np.atleast_1d(np.asarray(vout, dtype=float))
         surface = {device: self.surface(point.corner, device, temps[device]) for device in DEVICES}
+        if self.pmos:
+            return self._solve_pmos(point, vout, temps, offsets, surface, partial)
 
         # 3's bulk current leaves to vss in the substrate variant, where 3 also sits at VSB = V(bias)
         into_bias = iin
@@ -157,10 +202,66 @@ class Model:
         iin_v = bias_v + cascode_v
 
         mid_v, iout = self._mid(point, surface, temps, offsets, halves, cascodes, bias_v, iin_v, vout)
+        self._check_reach(point, vout, iout, partial)
+        return Solution(point, bias_v, iin_v, vout, mid_v, iout, bias_v)
+
+    @staticmethod
+    def _check_reach(point, vout, iout, partial):
         if not partial and np.any(np.isnan(iout)):
             bad = vout[np.isnan(iout)]
             raise NisotError(f"{point.label}: no V(mid) inside the tables at Vout = {bad.min():g} to {bad.max():g} V")
-        return Solution(point, bias_v, iin_v, vout, mid_v, iout)
+
+    def _solve_pmos(self, point, vout, temps, offsets, surface, partial):
+        """The self-biased input branch, then the output as in the nmos mirror, all measured down from VDD.
+
+        R carries Iin from gate to iin, so the gates of 3 and 4 sit I R above the gates of 1 and 2,
+        and 1 sees VSD = VSG1 - VSG3 + I R. The resistor takes the temperature of the key "r".
+        """
+        halves, cascodes = self.design.half.fingers, self.design.cascode.fingers
+        gate_v, bias_v, iin_v, ohms = self._input_branch(point, temps, offsets, surface)
+        mid_v, iout = self._mid_plain(surface, offsets, halves, cascodes, gate_v, iin_v, vout, surface["4"], None)
+        self._check_reach(point, vout, iout, partial)
+        return Solution(point, bias_v, iin_v, vout, mid_v, iout, gate_v, ohms)
+
+    def _input_branch(self, point, temps, offsets, surface):
+        """VSG of 1, VSD of 1, the drop from vdd to iin and R of the pmos mirror."""
+        iin = self.design.iin_ua * 1e-6
+        halves, cascodes = self.design.half.fingers, self.design.cascode.fingers
+        ohms = self.resistor_ohm(point.corner, temps.get("r", point.temp_c))
+        drop = iin * ohms
+
+        # VSD of 3 first, which sets VSG3 = VSD3 + I R, then VSG of 1 at VSD1 = VSG1 - VSD3
+        upper = surface["3"]
+
+        def cascode_excess(vsd):
+            return cascodes * float(upper.current(vsd + drop - offsets["3"], vsd)) - iin
+        low = max(upper.vds_axis[0], upper.vgs_axis[0] + offsets["3"] - drop)
+        high = min(upper.vds_axis[-1], upper.vgs_axis[-1] + offsets["3"] - drop)
+        cascode_vsd = _root(cascode_excess, low + 1e-9, high - 1e-9, "VSD of 3")
+
+        def bottom_excess(gate):
+            return sum(halves * float(surface[half].current(gate - offsets[half], gate - cascode_vsd))
+                       for half in BOTTOM["1"]) - iin
+        low = max(max(surface[half].vgs_axis[0] + offsets[half] for half in BOTTOM["1"]),
+                  max(surface[half].vds_axis[0] for half in BOTTOM["1"]) + cascode_vsd)
+        high = min(min(surface[half].vgs_axis[-1] + offsets[half] for half in BOTTOM["1"]),
+                   min(surface[half].vds_axis[-1] for half in BOTTOM["1"]) + cascode_vsd)
+        gate_v = _root(bottom_excess, low + 1e-9, high - 1e-9, "VSG of 1")
+        return gate_v, gate_v - cascode_vsd, gate_v + drop, ohms
+
+    def input_branch(self, point):
+        """VSG of 1, VSD of 1, the drop from vdd to iin and R of the pmos mirror, without its output."""
+        if not self.pmos:
+            raise NisotError("the input branch alone is solved for the pmos mirror only")
+        temps = {device: point.temp_c for device in DEVICES}
+        offsets = {device: 0.0 for device in DEVICES}
+        surface = {device: self.surface(point.corner, device, point.temp_c) for device in ("1", "1p", "3")}
+        return self._input_branch(point, temps, offsets, surface)
+
+    def bottom_saturation(self, point):
+        """VSD of 1 less its saturation voltage in V, from the input branch alone, for the pmos mirror."""
+        gate_v, bias_v, _, _ = self.input_branch(point)
+        return bias_v - saturation_v(self.surface(point.corner, "1", point.temp_c), gate_v)
 
     def _diode_bias(self, surface, offsets, fingers, current):
         def excess(bias):
@@ -192,8 +293,8 @@ class Model:
         return self._mid_plain(surface, offsets, halves, cascodes, bias_v, iin_v, vout, upper, None)
 
     @staticmethod
-    def _mid_plain(surface, offsets, halves, cascodes, bias_v, iin_v, vout, upper, body):
-        """NaN where the solution would need a VDS or VGS outside the tables."""
+    def _mid_plain(surface, offsets, halves, cascodes, gate_v, iin_v, vout, upper, body):
+        """NaN where the solution would need a VDS or VGS outside the tables; gate_v drives 2 and 2'."""
         gate4 = iin_v - offsets["4"]
         floor = upper.vds_axis[0]
         low = np.full_like(vout, max(surface[half].vds_axis[0] for half in BOTTOM["2"]))
@@ -201,17 +302,19 @@ class Model:
         reach = high > low
         low, high = np.where(reach, low, 0.1), np.where(reach, high, 0.2)
 
-        def excess(mid):
-            drain = cascodes * upper.current(gate4 - mid, np.maximum(vout - mid, floor), mid if body else None)
+        def excess(mid, checked=True):
+            drain = cascodes * upper.current(gate4 - mid, np.maximum(vout - mid, floor), mid if body else None, checked)
             if body:
-                drain = drain - cascodes * upper.bulk(gate4 - mid, np.maximum(vout - mid, floor))
-            below = sum(halves * surface[half].current(bias_v - offsets[half], mid) for half in BOTTOM["2"])
+                drain = drain - cascodes * upper.bulk(gate4 - mid, np.maximum(vout - mid, floor), checked)
+            below = sum(halves * surface[half].current(gate_v - offsets[half], mid, checked=checked)
+                        for half in BOTTOM["2"])
             return drain - below
 
+        # Every bias of the bisection lies between those of its two ends, which are checked here
         reach &= (excess(low) >= 0) & (excess(high) <= 0)
         for _ in range(BISECTIONS):
             middle = (low + high) / 2
-            rising = excess(middle) > 0
+            rising = excess(middle, checked=False) > 0
             low = np.where(rising, middle, low)
             high = np.where(rising, high, middle)
         mid = (low + high) / 2
@@ -225,6 +328,9 @@ class Model:
         window = np.round(np.arange(WINDOW_LOW_V, point.vdd + 1e-9, SWEEP_STEP_V), 6)
         solution = self.solve(point, window)
         if solution.iin_v > point.vdd:
+            if self.pmos:
+                raise NisotError(f"{point.label}: V(iin) = {point.vdd - solution.iin_v:.3f} V lies at or below 0 V, "
+                                 "so the mirror cannot carry the input current")
             raise NisotError(f"{point.label}: V(iin) = {solution.iin_v:.3f} V lies above VDD")
         systematic = 100 * float(np.max(np.abs(solution.iout - iin))) / iin
         return {
@@ -232,8 +338,13 @@ class Model:
             "rout_mohm": least_rout(solution.vout, solution.iout),
             "compliance_v": self.compliance(point, solution.iin_v),
             "input_headroom_v": point.vdd - solution.iin_v,
-            "iin_v": solution.iin_v,
+            "iin_v": self.node_v(point, solution.iin_v),
+            "bottom_vds_v": solution.bias_v,
         }
+
+    def node_v(self, point, value):
+        """A node voltage of the netlist from one of the solve, which measures the pmos mirror down from VDD."""
+        return point.vdd - value if self.pmos else value
 
     def compliance(self, point, iin_v):
         """Lowest Vout from which Iout stays within 1 % of its value at Vout = V(iin)."""
@@ -251,6 +362,22 @@ class Model:
             previous_v, previous_deviation = vout, deviation
         return 0.0
 
+    def saturation(self, point, vout=None):
+        """VSD (VDS) of 1 and of 2 less the saturation voltage of each at its own VSG, in V.
+
+        The saturation voltage is the least drain voltage at which the current reaches 99 % of the
+        straight line through the device's currents at 1.5 V and 2.5 V, so channel-length
+        modulation does not count against it.
+        """
+        vout = point.vdd - OUTPUT_BELOW_VDD if vout is None else vout
+        solution = self.solve(point, [vout])
+        drains = {"1": solution.bias_v, "2": float(solution.mid_v[0])}
+        found = {}
+        for name, drain in drains.items():
+            surface = self.surface(point.corner, name, point.temp_c)
+            found[name] = drain - saturation_v(surface, solution.gate_v)
+        return found
+
     # SMALL SIGNAL
     def small_signal(self, point, vout=None, fit_alpha=True):
         """gm, gds, gmbs and alpha of each device at its operating point, all at the run's temperature.
@@ -260,13 +387,22 @@ class Model:
         vout = point.vdd - OUTPUT_BELOW_VDD if vout is None else vout
         solution = self.solve(point, [vout])
         mid = float(solution.mid_v[0])
-        bias = {
-            "1": (solution.bias_v, solution.bias_v, 0.0),
-            "2": (solution.bias_v, mid, 0.0),
-            "3": (solution.iin_v - solution.bias_v, solution.iin_v - solution.bias_v,
-                  solution.bias_v if self.substrate_bodies else 0.0),
-            "4": (solution.iin_v - mid, vout - mid, mid if self.substrate_bodies else 0.0),
-        }
+        if self.pmos:
+            gate, drain, source = solution.gate_v, solution.iin_v, solution.bias_v
+            bias = {
+                "1": (gate, source, 0.0),
+                "2": (gate, mid, 0.0),
+                "3": (drain - source, gate - source, 0.0),
+                "4": (drain - mid, vout - mid, 0.0),
+            }
+        else:
+            bias = {
+                "1": (solution.bias_v, solution.bias_v, 0.0),
+                "2": (solution.bias_v, mid, 0.0),
+                "3": (solution.iin_v - solution.bias_v, solution.iin_v - solution.bias_v,
+                      solution.bias_v if self.substrate_bodies else 0.0),
+                "4": (solution.iin_v - mid, vout - mid, mid if self.substrate_bodies else 0.0),
+            }
         bias["1p"], bias["2p"] = bias["1"], bias["2"]
         table = self.table(point.corner)
         found = {}
@@ -292,6 +428,20 @@ class Device:
     vsb: float
 
 
+def saturation_v(surface, vgs):
+    """The least VDS at which the current reaches 99 % of its saturated line; see Model.saturation."""
+    low_v, high_v = SATURATION_LINE_V
+    low_i, high_i = (float(surface.current(vgs, value)) for value in SATURATION_LINE_V)
+    slope = (high_i - low_i) / (high_v - low_v)
+
+    def excess(vds):
+        return float(surface.current(vgs, vds)) - (1 - SATURATION_SHARE) * (low_i + slope * (vds - low_v))
+    floor = surface.vds_axis[0]
+    if excess(floor) >= 0:
+        return floor
+    return _root(excess, floor, low_v, "saturation voltage")
+
+
 def _root(function, low, high, what):
     if high <= low:
         raise NisotError(f"{what}: the gate range of the tables is empty here")
@@ -313,18 +463,38 @@ def least_rout(vout, iout):
 
 
 # INCREMENTAL NETWORK
-def incremental(devices, steps=None, offsets=None, dvout=0.0, substrate_bodies=False):
+# Drain, gate and source of each device on the unknowns. In the pmos mirror R carries the fixed Iin,
+# so the gates of 3 and 4 move with the gate of 1 and 2, and that net takes the place of iin.
+TERMINALS = {
+    "nmos": {"1": ("bias", "bias", None), "2": ("mid", "bias", None), "3": ("iin", "iin", "bias"),
+             "4": ("vout", "iin", "mid")},
+    "pmos": {"1": ("bias", "gate", None), "2": ("mid", "gate", None), "3": ("gate", "gate", "bias"),
+             "4": ("vout", "gate", "mid")},
+}
+UNKNOWNS = {"bias": 0, "iin": 1, "gate": 1, "mid": 2, "vout": "vout", None: None}
+MAIN = {"1": "1", "1p": "1", "2": "2", "2p": "2", "3": "3", "4": "4"}
+
+
+def incremental(devices, steps=None, offsets=None, dvout=0.0, substrate_bodies=False, polarity="nmos", drop=0.0):
     """Change of Iout in A for temperature steps (K) and extra gate offsets (V) of single devices.
 
     Each device carries gm (vgs - alpha dT - offset) + gds vds + gmbs vbs, with the first-order alpha
-    of its own operating point. The unknowns are V(bias), V(iin), V(mid) and Iout, with Iin held.
+    of its own operating point. The unknowns are V(bias), V(iin), V(mid) and Iout, with Iin held, and
+    in the pmos mirror V(gate) in place of V(iin), every voltage and current in the mirrored sense.
+    drop is a change of I R across the pmos mirror's resistor, which lifts the gates of 3 and 4.
     """
     steps = steps or {}
     offsets = offsets or {}
     unknown = set(steps) | set(offsets)
     if unknown - set(DEVICES):
         raise NisotError(f"no mirror device {sorted(unknown - set(DEVICES))}")
-    bias, iin, mid, out = range(4)
+    if polarity not in TERMINALS:
+        raise NisotError(f"no mirror of polarity {polarity!r}")
+    if drop:
+        if polarity != "pmos":
+            raise NisotError("only the pmos mirror has a resistor in its input branch")
+        offsets = offsets | {name: offsets.get(name, 0.0) - drop for name in ("3", "4")}
+    out = 3
 
     def terminal(name, drain, gate, source):
         """Coefficients of the device current on the unknowns, and its constant part."""
@@ -345,11 +515,8 @@ def incremental(devices, steps=None, offsets=None, dvout=0.0, substrate_bodies=F
             row[source] -= device.gmbs
         return row, constant
 
-    currents = {
-        "1": terminal("1", bias, bias, None), "1p": terminal("1p", bias, bias, None),
-        "2": terminal("2", mid, bias, None), "2p": terminal("2p", mid, bias, None),
-        "3": terminal("3", iin, iin, bias), "4": terminal("4", "vout", iin, mid),
-    }
+    nets = {name: TERMINALS[polarity][MAIN[name]] for name in DEVICES}
+    currents = {name: terminal(name, *(UNKNOWNS[net] for net in nets[name])) for name in DEVICES}
     matrix = np.zeros((4, 4))
     right = np.zeros(4)
     balances = (
@@ -367,14 +534,15 @@ def incremental(devices, steps=None, offsets=None, dvout=0.0, substrate_bodies=F
     return float(np.linalg.solve(matrix, right)[out])
 
 
-def rout(devices, substrate_bodies=False):
-    return 1.0 / incremental(devices, dvout=1.0, substrate_bodies=substrate_bodies)
+def rout(devices, substrate_bodies=False, polarity="nmos"):
+    return 1.0 / incremental(devices, dvout=1.0, substrate_bodies=substrate_bodies, polarity=polarity)
 
 
-def sensitivities(devices, substrate_bodies=False):
+def sensitivities(devices, substrate_bodies=False, polarity="nmos"):
     """dIout/dT in A/K of each of 1, 2, 3 and 4 alone, with both halves of 1 and of 2 stepped together."""
     groups = {"1": ("1", "1p"), "2": ("2", "2p"), "3": ("3",), "4": ("4",)}
-    return {name: incremental(devices, steps={member: 1.0 for member in members}, substrate_bodies=substrate_bodies)
+    return {name: incremental(devices, steps={member: 1.0 for member in members}, substrate_bodies=substrate_bodies,
+                              polarity=polarity)
             for name, members in groups.items()}
 
 
@@ -385,11 +553,12 @@ def mismatch(model, point):
     vout = point.vdd - OUTPUT_BELOW_VDD
     devices = model.small_signal(point, vout, fit_alpha=False)
     mean = 100 * (float(model.solve(point, [vout]).iout[0]) - iin) / iin
+    polarity = model.design.polarity
     variance = 0.0
     for name in DEVICES:
         size = model.size(name)
-        sigma_vt = PELGROM_V_UM / math.sqrt(size.w_um * size.l_um)
-        variance += (incremental(devices, offsets={name: sigma_vt}) / iin * 100) ** 2
+        sigma_vt = PELGROM_V_UM_OF[polarity] / math.sqrt(size.w_um * size.l_um)
+        variance += (incremental(devices, offsets={name: sigma_vt}, polarity=polarity) / iin * 100) ** 2
     sigma = math.sqrt(variance)
     spread = 3 * SAMPLE_FACTOR * sigma
     figure = max((mean - spread, mean + spread), key=abs)
@@ -454,4 +623,8 @@ def gradient_errors(model, point, positions, mode="temperature", span_c=SPAN_C, 
 
 
 def load(design, tables_folder, corners):
-    return Model(design, {corner: tables.load_for(tables_folder, DEVICE, corner) for corner in corners})
+    """The model of a design on its own device's tables, and for a pmos mirror the resistor tables."""
+    fets = {corner: tables.load_for(tables_folder, design.kit_device, corner) for corner in corners}
+    resistors = ({corner: resistor.load_for(tables_folder, corner) for corner in corners}
+                 if design.polarity == "pmos" else {})
+    return Model(design, fets, resistors=resistors)

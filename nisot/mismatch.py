@@ -1,6 +1,8 @@
+import math
 import statistics
 
 from . import spice
+from .design import KIT_DEVICES
 from .errors import NisotError
 
 PAIRS = 40
@@ -48,3 +50,53 @@ def pair_sigma(errors):
     if sigma < 1e-6:
         raise NisotError("every pair gave the same error, so the deck drew no mismatch (a section without _mm?)")
     return sigma
+
+
+# PELGROM COEFFICIENT FROM THE KIT
+VT_SIZES_UM = ((10.0, 10.0), (10.0, 2.0), (30.0, 1.0))     # W and L of one device, one finger
+VT_CURRENT_A_PER_UM = 1e-6
+
+
+def vt_deck(polarity, sizes=VT_SIZES_UM, pairs=PAIRS):
+    """Pairs of diodes of the kit's 5 V fet at each size, each fed the same current on its own."""
+    device = KIT_DEVICES[polarity]
+    lines = [f"VT mismatch of {device}, pairs of diodes at each size", "vdd vdd 0 3.3"]
+    names = []
+    for size, (width, length) in enumerate(sizes):
+        current = f"{VT_CURRENT_A_PER_UM * width:g}"
+        for pair in range(pairs):
+            nodes = [f"g{size}_{pair}{side}" for side in "ab"]
+            for node in nodes:
+                if polarity == "pmos":
+                    lines += [f"x{node} {node} {node} vdd vdd {device} W={width:g} L={length:g} nf=1",
+                              f"i{node} {node} 0 {current}"]
+                else:
+                    lines += [f"x{node} {node} {node} 0 0 {device} W={width:g} L={length:g} nf=1",
+                              f"i{node} vdd {node} {current}"]
+            names.append((f"vt_step_{size}_{pair}", *nodes))
+    lines += [".control", "option numdgt=12", "op"]
+    for name, first, second in names:
+        lines += [f"let {name} = v({first}) - v({second})", f"print {name}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pelgrom(polarity, folder, seed=1, corner="tt", sizes=VT_SIZES_UM, pairs=PAIRS):
+    """The VT coefficient in V um of one device at each size, from the spread of its pairs' gate voltages.
+
+    A pair's gate voltages at the same current differ by the difference of the two thresholds, so
+    sigma of that difference over sqrt(2) times sqrt(W L) is the coefficient of one device.
+    """
+    text = spice.run(spice.with_header(vt_deck(polarity, sizes, pairs), spice.header(spice.corner(corner), seed)),
+                     folder)
+    found = spice.figures(text)
+    coefficients = {}
+    for size, (width, length) in enumerate(sizes):
+        steps = []
+        for pair in range(pairs):
+            name = f"vt_step_{size}_{pair}"
+            if name not in found:
+                raise NisotError(f"the VT deck printed no {name}")
+            steps.append(found[name])
+        coefficients[(width, length)] = pair_sigma(steps) / math.sqrt(2) * math.sqrt(width * length)
+    return coefficients

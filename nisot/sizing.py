@@ -1,11 +1,12 @@
 import hashlib
+import heapq
 import itertools
 import math
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from . import design, files, layout, mirror, tables
+from . import design, files, floorplan, layout, mirror, resistor, tables
 from .cli import DEFAULT_DESIGN
 from .errors import NisotError
 from .mirror import Point
@@ -17,15 +18,21 @@ COMPLIANCE_MARGIN_V = 0.2   # under the limit, since 4 leaves saturation where t
 HEADROOM_MARGIN_V = 0.1     # over the limit, since V(iin) stacks two diode voltages read from the tables
 GRADIENT_SHARE = 0.5        # of the limit, since a real field across the cell is not linear
 MISMATCH_SHARE = 0.9        # of the limit, since the model holds the VT term of the mismatch only
+SATURATION_MARGIN_V = 0.1   # over the saturation voltage of 1 and 2, since VSD1 = VSG1 - VSG3 + I R is the
+                            # difference of two gate voltages read from the tables plus the resistor's drop
 
 # SEARCH GRID
 HALF_FINGERS = range(1, 5)
 HALF_LENGTHS_UM = design.LENGTHS_UM
 CASCODE_FINGERS = range(1, 7)
 CASCODE_LENGTHS_UM = design.LENGTHS_UM
+RESISTOR_W_UM = 0.35        # the kit's least res_high_po, so that R stands beside the cascodes in the least length
+RESISTOR_LENGTHS_UM = tuple(round(1.0 + 0.5 * step, 3) for step in range(79))      # 1 um to 40 um
 
 # ROWS
 ROWS = ("systematic_error", "rout", "compliance", "input_headroom", "gradient", "mismatch")
+SATURATION = "saturation"   # the pmos sizing's own row: VSD of 1 and 2 over their saturation voltage
+CONSTRAINTS = ROWS + (SATURATION,)
 MARGINS = {
     "systematic_error": (None, lambda high: high * SYSTEMATIC_SHARE),
     "rout": (lambda low: low * ROUT_FACTOR, None),
@@ -42,8 +49,9 @@ DC_FIGURES = {          # row -> key of Model.dc_figures, in the order they are 
 }
 # A dc point that the model cannot solve counts against the row whose figure it stopped at.
 # Any other stop lies in the output sweep, which the systematic error reads.
-UNSOLVED_DC = (("above VDD", "input_headroom"),
-               ("V(bias)", "input_headroom"), ("VGS of 3", "input_headroom"))
+UNSOLVED_DC = (("above VDD", "input_headroom"), ("at or below 0 V", "input_headroom"),
+               ("V(bias)", "input_headroom"), ("VGS of 3", "input_headroom"),
+               ("VSD of 3", "input_headroom"), ("VSG of 1", "input_headroom"))
 OFF_THE_TABLES = ("the lowest that the tables reach", "lies outside the table", "leaves the table")
 ROOM_STEP = 0.001           # rooms closer than this, in units of the limit, count as equal
 MISMATCH_CORNER = "tt"
@@ -51,9 +59,11 @@ MISMATCH_SAMPLES = 40       # the sample count that mirror.SAMPLE_FACTOR stands 
 AREA_ROW = "area"
 
 # CHECK ORDER
-# Points are visited hardest first: fs at -40 degC and 3.0 V has the least input headroom,
-# and a gradient field at -40 degC is the first to leave the tables.
+# Points are visited hardest first: the slowest corner at -40 degC and 3.0 V has the least input
+# headroom, and a gradient field at -40 degC is the first to leave the tables. The kit's fs is the
+# slowest nfet and its sf the slowest pfet, as the tables show (doc/sizing_pmos.md).
 CORNER_ORDER = ("fs", "ss", "tt", "sf", "ff")
+CORNER_ORDERS = {"nmos": CORNER_ORDER, "pmos": ("sf", "ss", "tt", "fs", "ff")}
 TEMP_ORDER = (-40.0, 125.0, 27.0)
 SUPPLY_ORDER = (3.0, 5.5)
 
@@ -71,6 +81,7 @@ class Row:
     floor: float | None         # the same limits moved inward by the sizing's margin
     ceiling: float | None
     points: tuple
+    cell: str | None = None     # the cell the row names in the limits file
 
     def slack(self, value):
         """Distance inside the margined band in units of the limit, negative outside it."""
@@ -150,8 +161,9 @@ def _row(path, spec, corners):
         corners = (MISMATCH_CORNER,)
     points = tuple(Point(corner, temp, vdd) for corner in corners for temp in temps for vdd in supplies)
     unit = spec.get("unit", "")
+    cell = spec.get("cell")
     return Row(name, unit if isinstance(unit, str) else "", limits["min"], limits["max"],
-               margined["min"], margined["max"], points)
+               margined["min"], margined["max"], points, cell if isinstance(cell, str) else None)
 
 
 def read_limits(path):
@@ -180,6 +192,16 @@ def read_limits(path):
     return rows, area
 
 
+def with_saturation(rows):
+    """The rows and the pmos sizing's own saturation row, held at every point of the dc rows."""
+    points = tuple(dict.fromkeys(point for name in DC_FIGURES for point in rows[name].points))
+    return rows | {SATURATION: Row(SATURATION, "V", 0.0, None, SATURATION_MARGIN_V, None, points)}
+
+
+def names_of(rows):
+    return tuple(name for name in CONSTRAINTS if name in rows)
+
+
 # CANDIDATES
 @dataclass(frozen=True)
 class Candidate:
@@ -187,35 +209,50 @@ class Candidate:
     half_l_um: float
     cascode_fingers: int
     cascode_l_um: float
+    resistor_l_um: float | None = None      # the pmos input branch's res_high_po, RESISTOR_W_UM wide
 
     def mirror(self, base):
         width = base.finger_w_um
         half = design.Device(self.half_fingers * width, self.half_l_um, self.half_fingers)
         cascode = design.Device(self.cascode_fingers * width, self.cascode_l_um, self.cascode_fingers)
-        return design.Mirror(base.cell, base.iin_ua, width, half, cascode, base.source, base.polarity, base.resistor)
+        bias = base.resistor
+        if base.polarity == "pmos":
+            if self.resistor_l_um is None:
+                raise NisotError("a pmos candidate needs the length of its resistor")
+            bias = design.Resistor(RESISTOR_W_UM, self.resistor_l_um)
+        return design.Mirror(base.cell, base.iin_ua, width, half, cascode, base.source, base.polarity, bias)
 
     def label(self, finger_w_um):
-        return (f"halves {self.half_fingers * finger_w_um:g}/{self.half_l_um:g} um, "
+        text = (f"halves {self.half_fingers * finger_w_um:g}/{self.half_l_um:g} um, "
                 f"cascodes {self.cascode_fingers * finger_w_um:g}/{self.cascode_l_um:g} um")
+        if self.resistor_l_um is not None:
+            text += f", R {RESISTOR_W_UM:g}/{self.resistor_l_um:g} um"
+        return text
 
 
 def rank(area_um2, candidate):
     """Smaller area first; at equal area fewer and shorter fingers first, the halves before the cascodes."""
-    return (round(area_um2, 6), candidate.half_fingers, candidate.half_l_um,
-            candidate.cascode_fingers, candidate.cascode_l_um)
+    key = (round(area_um2, 6), candidate.half_fingers, candidate.half_l_um,
+           candidate.cascode_fingers, candidate.cascode_l_um)
+    return key if candidate.resistor_l_um is None else key + (candidate.resistor_l_um,)
 
 
 def area(mirror_design):
-    x0, y0, x1, y1 = layout.bounding_box(mirror_design)
+    x0, y0, x1, y1 = floorplan.bounding_box(mirror_design)
     return (x1 - x0) * (y1 - y0)
 
 
 def candidates(base):
-    """Every candidate of the grid with its area, in search order; a design the layout cannot draw is left out."""
+    """Every candidate of the grid with its area, in search order; a design the layout cannot draw is left out.
+
+    A pmos candidate carries the shortest resistor of the grid here, so its area is the least it can
+    take; the search gives it its own resistor when it comes to it.
+    """
     found, undrawable = [], []
+    shortest = RESISTOR_LENGTHS_UM[0] if base.polarity == "pmos" else None
     grid = itertools.product(HALF_FINGERS, HALF_LENGTHS_UM, CASCODE_FINGERS, CASCODE_LENGTHS_UM)
     for half_fingers, half_l, cascode_fingers, cascode_l in grid:
-        candidate = Candidate(half_fingers, half_l, cascode_fingers, cascode_l)
+        candidate = Candidate(half_fingers, half_l, cascode_fingers, cascode_l, shortest)
         try:
             found.append((area(candidate.mirror(base)), candidate))
         except NisotError as error:
@@ -243,17 +280,22 @@ def _gradient(model, point, positions):
     return {"gradient": max(mirror.gradient_errors(model, point, positions, mode="temperature").values())}
 
 
+def _saturation(model, point, positions):
+    return {SATURATION: min(model.saturation(point).values())}
+
+
 CHECKS = {             # kind -> function, rows, and whether its figures are kept for the report
     "headroom": (_headroom, ("input_headroom",), False),
+    "saturation": (_saturation, (SATURATION,), True),
     "dc": (_dc, tuple(DC_FIGURES), True),
     "mismatch": (_mismatch, ("mismatch",), True),
     "gradient": (_gradient, ("gradient",), True),
 }
 
 
-def _order(points):
+def _order(points, polarity="nmos"):
     def key(point):
-        return (_place(CORNER_ORDER, point.corner), _place(TEMP_ORDER, point.temp_c),
+        return (_place(CORNER_ORDERS[polarity], point.corner), _place(TEMP_ORDER, point.temp_c),
                 _place(SUPPLY_ORDER, point.vdd), point.corner, point.temp_c, point.vdd)
     return sorted(points, key=key)
 
@@ -262,12 +304,16 @@ def _place(order, value):
     return order.index(value) if value in order else len(order)
 
 
-def steps(rows):
-    """The checks of one candidate: headroom at its hardest point, mismatch, gradient, then the dc figures."""
-    dc = _order(set().union(*(rows[name].points for name in DC_FIGURES)))
-    return ([("headroom", _order(rows["input_headroom"].points)[0])]
-            + [("mismatch", point) for point in _order(rows["mismatch"].points)]
-            + [("gradient", point) for point in _order(rows["gradient"].points)]
+def steps(rows, polarity="nmos"):
+    """The checks of one candidate: headroom at its hardest point, saturation, mismatch, gradient, then the
+    dc figures."""
+    def order(points):
+        return _order(points, polarity)
+    dc = order(set().union(*(rows[name].points for name in DC_FIGURES)))
+    saturation = [("saturation", point) for point in order(rows[SATURATION].points)] if SATURATION in rows else []
+    return ([("headroom", order(rows["input_headroom"].points)[0])] + saturation
+            + [("mismatch", point) for point in order(rows["mismatch"].points)]
+            + [("gradient", point) for point in order(rows["gradient"].points)]
             + [("dc", point) for point in dc])
 
 
@@ -294,7 +340,7 @@ class Verdict:
 
     @property
     def failed_rows(self):
-        return tuple(name for name in ROWS if any(miss.row == name for miss in self.misses))
+        return tuple(name for name in CONSTRAINTS if any(miss.row == name for miss in self.misses))
 
 
 def _unsolved_row(kind, message):
@@ -309,8 +355,8 @@ def _unsolved_row(kind, message):
 
 def evaluate(candidate, area_um2, model, rows, sequence, thorough=False):
     """Checks one candidate and stops at its first miss; thorough checks every row to its own first miss."""
-    verdict = Verdict(candidate, area_um2, {name: [] for name in ROWS})
-    positions = layout.centroids(model.design)
+    verdict = Verdict(candidate, area_um2, {name: [] for name in CONSTRAINTS})
+    positions = _positions(model.design)
     for kind, point in sequence:
         compute, names, kept = CHECKS[kind]
         failed = verdict.failed_rows
@@ -341,6 +387,12 @@ def evaluate(candidate, area_um2, model, rows, sequence, thorough=False):
     return verdict
 
 
+def _positions(mirror_design):
+    if getattr(mirror_design, "polarity", "nmos") == "pmos":
+        return floorplan.centroids(mirror_design)
+    return layout.centroids(mirror_design)
+
+
 def worst(row, figures):
     """The figure with the least slack and its point; the first such point wins a tie."""
     found = None
@@ -364,6 +416,7 @@ class Result:
     count: int                  # candidates on the grid
     peers: list = field(default_factory=list)      # passing candidates of the chosen area, in search order
     unevaluated: list = field(default_factory=list)    # candidates the tables could not judge, in search order
+    model_for: object = None    # the model of a design on the tables that the search read
 
     def rejections(self):
         counts = {}
@@ -402,17 +455,20 @@ class _Surfaces:
         self._home(key)[key] = value
 
 
-def _models(tables_folder, rows):
+def _models(tables_folder, rows, base):
     corners = sorted({point.corner for row in rows.values() for point in row.points})
     temps = {round(point.temp_c, 9) for row in rows.values() for point in row.points}
-    loaded = {corner: tables.load_for(tables_folder, mirror.DEVICE, corner) for corner in corners}
+    loaded = {corner: tables.load_for(tables_folder, base.kit_device, corner) for corner in corners}
+    resistors = ({corner: resistor.load_for(tables_folder, corner) for corner in corners}
+                 if base.polarity == "pmos" else {})
     shared = {}
-    return lambda mirror_design: mirror.Model(mirror_design, loaded, surfaces=_Surfaces(shared, temps))
+    return lambda mirror_design: mirror.Model(mirror_design, loaded, surfaces=_Surfaces(shared, temps),
+                                              resistors=resistors)
 
 
 def rooms(rows, verdict):
     """The least slack of a passing candidate in each row, in units of the limit, least first."""
-    return sorted(min(rows[name].slack(value) for _, value in verdict.figures[name]) for name in ROWS
+    return sorted(min(rows[name].slack(value) for _, value in verdict.figures[name]) for name in CONSTRAINTS
                   if name in rows and verdict.figures[name])
 
 
@@ -426,17 +482,133 @@ def preference(rows, verdict):
     return tuple(round(value / ROOM_STEP) for value in rooms(rows, verdict))
 
 
+def choose_resistor(model_for, base, candidate, rows):
+    """The resistor of a pmos candidate, as the candidate with it, or a Verdict that misses a row.
+
+    A longer resistor holds 1 and 2 deeper in saturation, which lowers their gds and with it the share
+    of the cascodes' temperatures in Iout, and costs only input headroom. So the candidate takes the
+    longest resistor of the grid that keeps V(iin) inside the headroom row's margin at every corner and
+    temperature and does not make the floorplan larger, or the shortest one that keeps VSD of 1 inside
+    the saturation row's margin where that is longer. V(iin) and VSD of 1 depend on neither VDD nor Vout
+    in the sense of the tables, so they are solved at the lowest supply only.
+    """
+    headroom, saturation = rows["input_headroom"], rows[SATURATION]
+    lowest = min(point.vdd for point in headroom.points)
+    points = [point for point in headroom.points if point.vdd == lowest]
+    lengths = RESISTOR_LENGTHS_UM
+
+    def with_length(index):
+        return replace(candidate, resistor_l_um=lengths[index])
+
+    def least(index, figure):
+        """The least figure over the points, its point, and the model's error where it gives none."""
+        model = model_for(with_length(index).mirror(base))
+        found = None
+        for point in points:
+            try:
+                value = figure(model, point)
+            except NisotError as error:
+                return -math.inf, point, str(error)
+            if found is None or value < found[0]:
+                found = (value, point, "")
+        return found
+
+    def headroom_v(model, point):
+        return point.vdd - model.input_branch(point)[2]
+
+    def saturation_margin(model, point):
+        return model.bottom_saturation(point)
+
+    def first(passes):
+        """The least index at which passes holds, for a test that holds from some index on, or None."""
+        low, high = 0, len(lengths) - 1
+        if not passes(high):
+            return None
+        while low < high:
+            middle = (low + high) // 2
+            low, high = (low, middle) if passes(middle) else (middle + 1, high)
+        return low
+
+    def miss(index, figure, row):
+        value, point, reason = least(index, figure)
+        found = with_length(index)
+        verdict_miss = Miss(row.name, point, None, reason, math.inf) if reason else \
+            Miss(row.name, point, value, "", -row.slack(value))
+        return Verdict(found, area(found.mirror(base)), {name: [] for name in CONSTRAINTS}, [verdict_miss])
+
+    # V(iin) falls as the resistor grows, so the longest that holds the headroom is one below the first that misses
+    missing = first(lambda index: least(index, headroom_v)[0] < headroom.floor)
+    if missing == 0:
+        return miss(0, headroom_v, headroom)
+    longest = len(lengths) - 1 if missing is None else missing - 1
+    smallest = area(with_length(0).mirror(base))
+    larger = first(lambda index: round(area(with_length(index).mirror(base)), 6) > round(smallest, 6))
+    index = longest if larger is None else min(longest, larger - 1)
+    if least(index, saturation_margin)[0] >= saturation.floor:
+        return with_length(index)
+    needed = first(lambda index: least(index, saturation_margin)[0] >= saturation.floor)
+    if needed is None or needed > longest:
+        return miss(longest, saturation_margin, saturation)
+    return with_length(needed)
+
+
+class _Queue:
+    """Candidates in search order. A pmos candidate first enters at the area of its shortest resistor,
+    and goes back in at its own area once its resistor is chosen."""
+
+    def __init__(self, ordered, resolved):
+        self.heap = [(rank(area_um2, candidate), not resolved, index, area_um2, candidate)
+                     for index, (area_um2, candidate) in enumerate(ordered)]
+        heapq.heapify(self.heap)
+        self.count = len(self.heap)
+
+    def __bool__(self):
+        return bool(self.heap)
+
+    def peek_area(self):
+        return self.heap[0][3]
+
+    def pop(self):
+        _, pending, _, area_um2, candidate = heapq.heappop(self.heap)
+        return pending, area_um2, candidate
+
+    def push(self, area_um2, candidate):
+        heapq.heappush(self.heap, (rank(area_um2, candidate), False, self.count, area_um2, candidate))
+        self.count += 1
+
+
 def size(tables_folder, limits_path, base_path):
     rows, area_limit = read_limits(limits_path)
     base = design.load(base_path)
-    model_for = _models(tables_folder, rows)
-    sequence = steps(rows)
+    others = sorted({row.cell for row in rows.values() if row.cell not in (None, base.cell)})
+    if others:
+        raise NisotError(f"{limits_path} holds rows of {', '.join(others)}, and {base.source_name} sizes {base.cell}")
+    pmos = base.polarity == "pmos"
+    if pmos:
+        rows = with_saturation(rows)
+    model_for = _models(tables_folder, rows, base)
+    sequence = steps(rows, base.polarity)
     ordered, undrawable = candidates(base)
     count = len(ordered) + len(undrawable)
+    queue = _Queue(ordered, resolved=not pmos)
+
+    def next_verdict(at_area=None):
+        """The next candidate in search order with its verdict, or a Verdict of a resistor that cannot serve;
+        with at_area, only while the queue holds candidates of that area."""
+        while queue:
+            if at_area is not None and round(queue.peek_area(), 6) != round(at_area, 6):
+                return None
+            pending, area_um2, candidate = queue.pop()
+            if not pending:
+                return evaluate(candidate, area_um2, model_for(candidate.mirror(base)), rows, sequence)
+            chosen = choose_resistor(model_for, base, candidate, rows)
+            if isinstance(chosen, Verdict):
+                return chosen
+            queue.push(area(chosen.mirror(base)), chosen)
+        return None
 
     rejected, unevaluated = [], []
-    for index, (area_um2, candidate) in enumerate(ordered):
-        verdict = evaluate(candidate, area_um2, model_for(candidate.mirror(base)), rows, sequence)
+    while (verdict := next_verdict()) is not None:
         if verdict.unevaluated:
             unevaluated.append(verdict)
             continue
@@ -447,16 +619,13 @@ def size(tables_folder, limits_path, base_path):
         # Candidates of the same area cost nothing more in silicon, so the one with the most room to
         # its margins is taken; the search order breaks a tie in room.
         peers = [verdict]
-        for other_area, other in ordered[index + 1:]:
-            if round(other_area, 6) != round(area_um2, 6):
-                break
-            other_verdict = evaluate(other, other_area, model_for(other.mirror(base)), rows, sequence)
-            if other_verdict.unevaluated:
-                unevaluated.append(other_verdict)
-            elif other_verdict.passed:
-                peers.append(other_verdict)
+        while (other := next_verdict(verdict.area_um2)) is not None:
+            if other.unevaluated:
+                unevaluated.append(other)
+            elif other.passed:
+                peers.append(other)
         chosen = max(peers, key=lambda peer: preference(rows, peer))
-        return Result(base, rows, area_limit, chosen, rejected, undrawable, count, peers, unevaluated)
+        return Result(base, rows, area_limit, chosen, rejected, undrawable, count, peers, unevaluated, model_for)
     raise NisotError(_infeasible(base, rows, rejected, model_for, sequence))
 
 
@@ -495,10 +664,20 @@ def _figure(value):
     return float(f"{value:.4g}")
 
 
+# Comments of the design file's sections for each polarity
+SECTIONS = {
+    "nmos": ("[bottom]               # devices 1 and 2, each split into two halves",
+             "[cascode]              # devices 3 and 4, each in its own isolated p-well"),
+    "pmos": ("[bottom]               # devices 1 and 2, each split into two halves, sources and shared n-well at vdd",
+             "[cascode]              # devices 3 and 4, each in its own n-well tied to its source"),
+}
+
+
 def design_text(result):
     base, chosen = result.base, result.chosen
     candidate = chosen.candidate
     width = base.finger_w_um
+    bottom, cascode = SECTIONS[base.polarity]
     lines = [
         GENERATED_DESIGN,
         "",
@@ -508,19 +687,28 @@ def design_text(result):
         f"iin_ua = {base.iin_ua!r}",
         f"finger_w_um = {width!r}     # one finger width for every device, inside one W bin of the kit",
         "",
-        "[bottom]               # devices 1 and 2, each split into two halves",
+        bottom,
         f"w_um = {2 * candidate.half_fingers * width!r}            # whole device, so each half is "
         f"{candidate.half_fingers * width:g} um",
         f"l_um = {candidate.half_l_um!r}",
         "",
-        "[cascode]              # devices 3 and 4, each in its own isolated p-well",
+        cascode,
         f"w_um = {candidate.cascode_fingers * width!r}",
         f"l_um = {candidate.cascode_l_um!r}",
         "",
+    ]
+    if candidate.resistor_l_um is not None:
+        lines += [
+            f"[resistor]             # {design.BIAS_RESISTOR} from gate to iin",
+            f"w_um = {RESISTOR_W_UM!r}",
+            f"l_um = {candidate.resistor_l_um!r}",
+            "",
+        ]
+    lines += [
         "[predicted]            # worst over the points of each row, from the model on the device tables",
         f"area_um2 = {round(chosen.area_um2, 4)!r}",
     ]
-    for name in ROWS:
+    for name in names_of(result.rows):
         row = result.rows[name]
         point, value = worst(row, chosen.figures[name])
         lines.append(f'{name} = {{ worst = {_figure(value)!r}, unit = "{row.unit}", corner = "{point.corner}", '
@@ -550,28 +738,145 @@ def _span(values):
     return f"{min(values)} to {max(values)}" if len(values) > 1 else f"{values[0]}"
 
 
-def report_text(result, command_line, tables_folder, base_path):
+# EXTREME CORNERS
+# The slowest and the fastest corner of each polarity's device, as the tables show them at the design's
+# bias. The check order above and the proof's points take these; the pmos report holds them to the tables.
+EXTREMES = {"nmos": ("fs", "sf"), "pmos": ("sf", "fs")}
+EXTREMES_TEMP_C = 27.0
+
+
+def corner_moves(model, corners, temp_c=EXTREMES_TEMP_C, vdd=3.0):
+    """VSG (VGS) of 1 and 3 at their own currents at each corner, and the current each carries there at the
+    bias it has at tt, as a share of its current at tt."""
+    if "tt" not in corners:
+        raise NisotError("the corner moves are taken against tt, which is not loaded")
+    biases = {corner: model.small_signal(Point(corner, temp_c, vdd), fit_alpha=False) for corner in corners}
+    found = {}
+    for corner in corners:
+        moves = {}
+        for name in ("1", "3"):
+            own, reference = biases[corner][name], biases["tt"][name]
+            current = float(model.surface(corner, name, temp_c).current(reference.vgs, reference.vds))
+            at_tt = float(model.surface("tt", name, temp_c).current(reference.vgs, reference.vds))
+            moves[name] = (own.vgs, own.vgs - reference.vgs, current / at_tt)
+        found[corner] = moves
+    return found
+
+
+def extremes(moves):
+    """The slowest and the fastest corner by the gate voltage of 1; the cascode 3 must agree."""
+    order = {name: sorted(moves, key=lambda corner: moves[corner][name][1]) for name in ("1", "3")}
+    if (order["1"][-1], order["1"][0]) != (order["3"][-1], order["3"][0]):
+        raise NisotError(f"1 and 3 disagree on the extreme corners ({order['1'][-1]}, {order['1'][0]} against "
+                         f"{order['3'][-1]}, {order['3'][0]})")
+    return order["1"][-1], order["1"][0]
+
+
+def _extremes_lines(model, polarity):
+    corners = tuple(name for name in CORNER_ORDERS[polarity] if name in model.tables)
+    moves = corner_moves(model, corners)
+    found = extremes(moves)
+    if found != EXTREMES[polarity]:
+        raise NisotError(f"the tables make {found[0]} the slowest and {found[1]} the fastest corner, and the sizing "
+                         f"and the proof take {EXTREMES[polarity][0]} and {EXTREMES[polarity][1]}")
+    lines = [
+        "## Extreme corners",
+        "",
+        f"Each corner moves the gate voltage of 1 and 3 at their own currents, and the current of each at the bias it "
+        f"has at tt, by the figures below, from the tables at {EXTREMES_TEMP_C:g} degC with the chosen design.",
+        "",
+        "| corner | VSG of 1 (V) | move (mV) | current of 1 at tt's bias | VSG of 3 (V) | move (mV) | "
+        "current of 3 at tt's bias |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for corner in corners:
+        first, third = moves[corner]["1"], moves[corner]["3"]
+        lines.append(f"| {corner} | {first[0]:.4f} | {1e3 * first[1]:+.1f} | {100 * first[2]:.1f} % | "
+                     f"{third[0]:.4f} | {1e3 * third[1]:+.1f} | {100 * third[2]:.1f} % |")
+    lines += ["", f"So {found[0]} is the slowest corner of the pfet and {found[1]} the fastest. The check order of the "
+              f"sizing and the proof's points take these, with ss and ff.", ""]
+    return lines
+
+
+def _floorplan_lines(mirror_design):
+    plan = floorplan.pmos(mirror_design)
+    lines = [
+        "## Floorplan",
+        "",
+        "The area is the bounding box of this floorplan, guard ring included, which the layout follows and must "
+        "match within 5 %. It takes the rules of the nmos generator (nisot/layout.py) and the kit's well rules:",
+        "",
+        "- The quad 1, 2 over 2', 1' with a dummy at each end of each row sits as in the nmos quad, in one n-well at "
+        "`vdd` with a thick-oxide n-tap ring at `vdd` 0.41 um outside the diffusion. The gates of 1 and 2 take the "
+        "bar that carries bias in the nmos quad, and a track for `bias` runs between it and the `mid` track.",
+        "- 3 and 4, each with a dummy on both sides at 0.82 um, sit in n-wells of their own, each with an n-tap ring "
+        "on its source (`bias` or `mid`) laid out as the p-tap rings of the nmos cascodes. Their dummies tie to that "
+        "well's net.",
+        f"- Every n-well reaches {floorplan.NWELL_OVER_TAP:g} um beyond its n-tap ring, and n-wells on different nets "
+        f"stand {floorplan.NWELL_SPACING:g} um apart or more. No deep n-well is drawn.",
+        f"- The resistor ({RESISTOR_W_UM:g} um wide, with a dummy of the same size {floorplan.RESISTOR_GAP:g} um "
+        "on each side) stands upright on the substrate at the right of the cell, beside the cascodes and the quad, "
+        f"{floorplan.RESISTOR_TO_TAP:g} um from the p+ ring and bar around it. The kit's generator draws it "
+        f"{floorplan.RESISTOR_HEADS:g} um longer than L with its contact heads. A resistor longer than the ring is "
+        "tall lifts the top of the ring.",
+        f"- A thick-oxide p+ tap ring at `vss`, {layout.TAP:g} um wide and {layout.PTAP_TO_NWELL:g} um from every "
+        "n-well, runs round the cell, with a bar between the quad and the cascode row, one between the two cascode "
+        "wells and one between the wells and the resistor, so that it encloses every n-well on its own.",
+        "",
+        "| part | x0 (um) | y0 (um) | x1 (um) | y1 (um) |",
+        "|---|---|---|---|---|",
+    ]
+    lines += [f"| {name} | {x0:g} | {y0:g} | {x1:g} | {y1:g} |" for name, (x0, y0, x1, y1) in plan.parts.items()]
+    lines += ["", f"The guard ring's outer edge is {plan.width:.3f} um by {plan.height:.3f} um, {plan.area_um2:.1f} um^2. "
+              "The channel centres that the gradient row of the sizing takes are:", "",
+              "| device | x (um) | y (um) |", "|---|---|---|"]
+    lines += [f"| {name} | {x:g} | {y:g} |" for name, (x, y) in plan.centroids.items()]
+    return lines + [""]
+
+
+def report_text(result, command_line, tables_folder, base_path, model=None):
     base, chosen, rows = result.base, result.chosen, result.rows
     candidate = chosen.candidate
     width = base.finger_w_um
+    pmos = base.polarity == "pmos"
+    if pmos:
+        intro = ("The pmos quad mirror is sized for the smallest layout that meets every binding row of the "
+                 "specification with a margin of its own, at every corner, temperature and supply of the row. The "
+                 "figures are predicted by the model of doc/model.md on the device tables and the resistor tables, "
+                 "and the area is the bounding box of the floorplan below.")
+        devices = [
+            f"| each half of 1 and 2 (1, 1', 2, 2'), in one n-well at vdd | {candidate.half_fingers * width:g} | "
+            f"{candidate.half_l_um:g} | {candidate.half_fingers} |",
+            f"| 3 and 4, each in its own n-well tied to its source | {candidate.cascode_fingers * width:g} | "
+            f"{candidate.cascode_l_um:g} | {candidate.cascode_fingers} |",
+            f"| R, {design.BIAS_RESISTOR} from gate to iin | {RESISTOR_W_UM:g} | {candidate.resistor_l_um:g} | 1 |",
+        ]
+        taken = "The floorplan takes"
+    else:
+        intro = ("The quad mirror is sized for the smallest layout that meets every binding row of the specification "
+                 "with a margin of its own, at every corner, temperature and supply of the row. The figures are "
+                 "predicted by the model of doc/model.md on the device tables, and the area is the bounding box that "
+                 "nisot/layout.py draws.")
+        devices = [
+            f"| each half of 1 and 2 (1, 1', 2, 2') | {candidate.half_fingers * width:g} | {candidate.half_l_um:g} | "
+            f"{candidate.half_fingers} |",
+            f"| 3 and 4, each in an isolated p-well | {candidate.cascode_fingers * width:g} | "
+            f"{candidate.cascode_l_um:g} | {candidate.cascode_fingers} |",
+        ]
+        taken = "The layout takes"
     lines = [
         GENERATED_REPORT,
         f"# Sizing of {base.cell}",
         "",
-        "The quad mirror is sized for the smallest layout that meets every binding row of the specification with a "
-        "margin of its own, at every corner, temperature and supply of the row. The figures are predicted by the "
-        "model of doc/model.md on the device tables, and the area is the bounding box that nisot/layout.py draws.",
+        intro,
         "",
         "## Devices",
         "",
         "| device | W (um) | L (um) | fingers |",
         "|---|---|---|---|",
-        f"| each half of 1 and 2 (1, 1', 2, 2') | {candidate.half_fingers * width:g} | {candidate.half_l_um:g} | "
-        f"{candidate.half_fingers} |",
-        f"| 3 and 4, each in an isolated p-well | {candidate.cascode_fingers * width:g} | {candidate.cascode_l_um:g} | "
-        f"{candidate.cascode_fingers} |",
+        *devices,
         "",
-        f"The layout takes {chosen.area_um2:.1f} um^2"
+        f"{taken} {chosen.area_um2:.1f} um^2"
         + (f" against the stretch limit of {result.area_limit:g} um^2." if result.area_limit is not None else "."),
         "",
         "## Predicted figures",
@@ -582,26 +887,39 @@ def report_text(result, command_line, tables_folder, base_path):
         "| row | limit | sizing holds | worst predicted | where |",
         "|---|---|---|---|---|",
     ]
-    for name in ROWS:
+    for name in names_of(rows):
         row = rows[name]
         point, value = worst(row, chosen.figures[name])
-        lines.append(f"| {name} | {row.limit_text} | {row.margin_text} | {value:.4g} {row.unit} | {point.label} |")
+        label = f"{name} (the sizing's own)" if name == SATURATION else name
+        lines.append(f"| {label} | {row.limit_text} | {row.margin_text} | {value:.4g} {row.unit} | {point.label} |")
+    if pmos:
+        lines += ["", "The saturation row is no row of the specification. It holds VSD of 1 and of 2 at Vout = 0.5 V "
+                  "above the saturation voltage of each, the least VSD at which its current reaches "
+                  f"{100 * (1 - mirror.SATURATION_SHARE):g} % of the straight line through its currents at "
+                  f"{mirror.SATURATION_LINE_V[0]:g} V and {mirror.SATURATION_LINE_V[1]:g} V."]
 
-    lines += [
-        "",
-        "## Binding constraint",
-        "",
-        f"The grid holds {result.count} candidates: {_span(HALF_FINGERS)} fingers of {width:g} um for each half at "
-        f"L = {_lengths(HALF_LENGTHS_UM)} um, and {_span(CASCODE_FINGERS)} fingers for each cascode at "
-        f"L = {_lengths(CASCODE_LENGTHS_UM)} um. They are taken in order of area, and at equal area with fewer and "
-        "shorter fingers first, the halves before the cascodes. Each is checked until its first miss, in this order: "
-        "input headroom at the point where it is least, mismatch, gradient, then the dc figures at every point. "
-        "A candidate is counted against the row of its first miss. Of the candidates of the least area that meet "
-        "every row, the one with the most room to its margins is taken. The room of a row is the least distance "
-        "inside its margined band over every point, in units of the limit. Candidates are compared on their least "
-        f"room first and on the next least when those agree within {ROOM_STEP:g}, and so on.",
-        "",
-    ]
+    grid = (f"The grid holds {result.count} candidates: {_span(HALF_FINGERS)} fingers of {width:g} um for each half at "
+            f"L = {_lengths(HALF_LENGTHS_UM)} um, and {_span(CASCODE_FINGERS)} fingers for each cascode at "
+            f"L = {_lengths(CASCODE_LENGTHS_UM)} um. They are taken in order of area, and at equal area with fewer and "
+            "shorter fingers first, the halves before the cascodes. ")
+    if pmos:
+        grid += (f"The resistor is {RESISTOR_W_UM:g} um wide and {RESISTOR_LENGTHS_UM[0]:g} um to "
+                 f"{RESISTOR_LENGTHS_UM[-1]:g} um long in steps of {RESISTOR_LENGTHS_UM[1] - RESISTOR_LENGTHS_UM[0]:g} um. "
+                 "Each candidate takes the longest one that keeps V(iin) inside the headroom row's margin at every "
+                 "corner and temperature and leaves the floorplan as small as with the shortest, because a longer "
+                 "resistor holds 1 and 2 deeper in saturation, which lowers the share of the cascodes' temperatures "
+                 "in Iout. Where the saturation row's margin needs a longer one, it takes the shortest that keeps "
+                 "it, and its area is that of its floorplan with that resistor. Each candidate is checked until its "
+                 "first miss, in this order: input headroom at the point where it is least, saturation, mismatch, "
+                 "gradient, then the dc figures at every point. ")
+    else:
+        grid += ("Each is checked until its first miss, in this order: input headroom at the point where it is least, "
+                 "mismatch, gradient, then the dc figures at every point. ")
+    grid += ("A candidate is counted against the row of its first miss. Of the candidates of the least area that meet "
+             "every row, the one with the most room to its margins is taken. The room of a row is the least distance "
+             "inside its margined band over every point, in units of the limit. Candidates are compared on their "
+             f"least room first and on the next least when those agree within {ROOM_STEP:g}, and so on.")
+    lines += ["", "## Binding constraint", "", grid, ""]
     if len(result.peers) > 1:
         lines += ["| candidate of the same area | rooms, least first |", "|---|---|"]
         lines += [f"| {peer.candidate.label(width)} | {', '.join(f'{value:.3f}' for value in rooms(rows, peer))} |"
@@ -621,7 +939,7 @@ def report_text(result, command_line, tables_folder, base_path):
             "| row | candidates rejected |",
             "|---|---|",
         ]
-        lines += [f"| {name} | {counts[name]} |" for name in ROWS if counts.get(name)]
+        lines += [f"| {name} | {counts[name]} |" for name in names_of(rows) if counts.get(name)]
     if result.undrawable:
         lines += ["", f"The layout cannot draw {len(result.undrawable)} candidates of the grid, so they were left out."]
     if result.unevaluated:
@@ -631,8 +949,10 @@ def report_text(result, command_line, tables_folder, base_path):
         lines += [f"| {verdict.candidate.label(width)} | {verdict.area_um2:.1f} | {verdict.unevaluated} |"
                   for verdict in result.unevaluated]
 
+    lines.append("")
+    if pmos:
+        lines += _floorplan_lines(chosen.candidate.mirror(base)) + _extremes_lines(model, base.polarity)
     lines += [
-        "",
         "## Run",
         "",
         "```",
@@ -647,8 +967,12 @@ def report_text(result, command_line, tables_folder, base_path):
     ]
     corners = sorted({point.corner for row in rows.values() for point in row.points})
     for corner in corners:
-        path = Path(tables_folder, tables.file_name(mirror.DEVICE, corner))
+        path = Path(tables_folder, tables.file_name(base.kit_device, corner))
         lines.append(f"| {path.name} | {_digest(path)} |")
+    if pmos:
+        for corner in corners:
+            path = Path(tables_folder, resistor.file_name(corner))
+            lines.append(f"| {path.name} | {_digest(path)} |")
 
     if result.rejected:
         lines += [
@@ -670,13 +994,16 @@ def command(arguments):
     started = time.monotonic()
     out = Path(arguments.out)
 
-    # The cell, current and finger width come from the design being replaced, or the committed one for a new file
-    base_path = out if out.is_file() else Path(DEFAULT_DESIGN)
+    # The cell, polarity, current and finger width come from the design given, else from the design being
+    # replaced, or the committed nmos design for a new file
+    given = getattr(arguments, "design", None)
+    base_path = Path(given) if given else out if out.is_file() else Path(DEFAULT_DESIGN)
     result = size(arguments.tables, arguments.limits, base_path)
     command_line = (f"nisot size --tables {_relative(arguments.tables)} --limits {_relative(arguments.limits)} "
                     f"--out {_relative(out)} --report {_relative(arguments.report)}")
     design_body = design_text(result)
-    report_body = report_text(result, command_line, arguments.tables, base_path)
+    model = result.model_for(result.chosen.candidate.mirror(result.base)) if result.model_for else None
+    report_body = report_text(result, command_line, arguments.tables, base_path, model)
     elapsed = time.monotonic() - started
 
     chosen = result.chosen

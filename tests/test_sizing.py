@@ -227,3 +227,94 @@ def test_a_larger_least_room_wins_over_the_next(rows, order):
     peers = peers if order == 0 else peers[::-1]
     chosen = max(peers, key=lambda peer: sizing.preference(rows, peer))
     assert sizing.room(rows, chosen) == pytest.approx(0.130)
+
+
+# PMOS
+PMOS_LIMITS = ROOT / "signoff" / "nisot_pmos.limits.toml"
+PMOS_DESIGN = ROOT / "designs" / "cascode_quad_pmos.toml"
+PMOS_REPORT = ROOT / "doc" / "sizing_pmos.md"
+
+
+@pytest.fixture(scope="module")
+def pmos_rows():
+    return sizing.with_saturation(sizing.read_limits(PMOS_LIMITS)[0])
+
+
+@pytest.mark.parametrize("value, holds", [(0.1001, True), (0.0999, False)])
+def test_saturation_margin_edges(pmos_rows, value, holds):
+    assert pmos_rows["saturation"].holds(value) is holds
+    assert len(pmos_rows["saturation"].points) == 30
+
+
+def test_a_pmos_input_at_zero_counts_against_the_headroom():
+    assert sizing._unsolved_row("dc", "sf -40 degC 3 V: V(iin) = -0.010 V lies at or below 0 V") == "input_headroom"
+
+
+def test_limits_of_another_cell_are_refused(tmp_path):
+    arguments = argparse.Namespace(tables=str(TABLES), limits=str(LIMITS), out=str(tmp_path / "out.toml"),
+                                   report=str(tmp_path / "out.md"), design=str(PMOS_DESIGN))
+    with pytest.raises(NisotError, match="holds rows of cascode_quad, and .* sizes cascode_quad_pmos"):
+        sizing.command(arguments)
+    assert not list(tmp_path.iterdir())
+
+
+class _Branch:
+    """A stand-in model whose V(iin) and saturation margin are straight lines in the resistor's length."""
+
+    def __init__(self, mirror_design, headroom, saturation):
+        self.length = mirror_design.resistor.l_um
+        self.headroom, self.saturation = headroom, saturation
+
+    def input_branch(self, point):
+        return 0.0, 0.0, point.vdd - self.headroom(self.length), 0.0
+
+    def bottom_saturation(self, point):
+        return self.saturation(self.length)
+
+
+@pytest.mark.parametrize("headroom, saturation, length, row", [
+    (lambda length: 1.2 - 0.02 * length, lambda length: 0.01 * length, 30.0, None),       # the longest with headroom
+    (lambda length: 1.2 - 0.01 * length, lambda length: 0.01 * length, 39.5, None),       # the longest that fits
+    (lambda length: 1.2 - 0.01 * length, lambda length: 0.1 if length >= 39.9 else 0.0, 40.0, None),
+    (lambda length: 1.2 - 0.02 * length, lambda length: 0.003 * length, 30.0, "saturation"),
+    (lambda length: 0.59 - 0.001 * length, lambda length: 1.0, 1.0, "input_headroom"),
+])
+def test_resistor_choice(pmos_rows, headroom, saturation, length, row):
+    base = design.load(PMOS_DESIGN)
+    candidate = sizing.Candidate(1, 10.0, 3, 1.0, sizing.RESISTOR_LENGTHS_UM[0])
+    chosen = sizing.choose_resistor(lambda mirror_design: _Branch(mirror_design, headroom, saturation), base,
+                                    candidate, pmos_rows)
+    if row is None:
+        assert chosen == sizing.Candidate(1, 10.0, 3, 1.0, length)
+    else:
+        assert chosen.misses[0].row == row and chosen.candidate.resistor_l_um == length
+
+
+@pytest.fixture(scope="module")
+def sized_pmos(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("size_pmos")
+    arguments = argparse.Namespace(tables=str(TABLES), limits=str(PMOS_LIMITS), out=str(folder / "cascode_quad_pmos.toml"),
+                                   report=str(folder / "sizing_pmos.md"), design=str(PMOS_DESIGN))
+    with pytest.MonkeyPatch.context() as patch:
+        patch.chdir(ROOT)
+        assert sizing.command(arguments) == 0
+    return folder
+
+
+def test_pmos_sizing_reproduces_the_committed_design(sized_pmos):
+    assert (sized_pmos / "cascode_quad_pmos.toml").read_text() == PMOS_DESIGN.read_text()
+
+
+def test_pmos_report_equals_the_committed_one_up_to_its_run(sized_pmos):
+    def body(text):
+        return text.split("\n## Run\n")[0]
+    assert body((sized_pmos / "sizing_pmos.md").read_text()) == body(PMOS_REPORT.read_text())
+
+
+def test_every_pmos_row_is_predicted_met():
+    predicted = design.files.read_toml(PMOS_DESIGN, "design file")["predicted"]
+    rows, area = sizing.read_limits(PMOS_LIMITS)
+    for name, row in rows.items():
+        value = predicted[name]["worst"]
+        assert (row.low is None or value >= row.low) and (row.high is None or value <= row.high), name
+    assert predicted["area_um2"] <= area
