@@ -155,7 +155,7 @@ def main(argv=None):
     check = commands.add_parser("proof", help="every prediction of the model held against ngspice")
     check.add_argument("--tables", default="build/tables", help="folder written by nisot characterise")
     check.add_argument("--design", default=DEFAULT_DESIGN)
-    check.add_argument("--netlist", default="netlist/cascode_quad.spice")
+    check.add_argument("--netlist", help="schematic netlist of the design's cell, netlist/CELL.spice by default")
     check.add_argument("--work", default="build/proof", help="run folders, one a corner")
     check.add_argument("--only", nargs="+", help="kinds of prediction to hold, all of them by default")
     check.set_defaults(run=_command("proof"))

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import design, files, mirror, mismatch, rawfile, spice
-from .netlist import instances, offset_gates, renamed
+from . import design, files, mirror, mismatch, rawfile, sizing, spice
+from .netlist import instance, instances, offset_gates, renamed, subckt
 from .errors import NisotError
 from .mirror import DEVICES, Point
 
@@ -14,12 +14,32 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "dc.sp"
 SUBSTRATE_CASE = ROOT / "tests" / "cases" / "cascode_quad_substrate_body.spice"
 
-KINDS = ("rout", "compliance", "iin", "systematic", "substrate_rout", "sigma", "sensitivity", "uniform")
+KINDS = ("rout", "compliance", "iin", "vsd", "systematic", "substrate_rout", "sigma", "sensitivity", "uniform")
 SWEPT = {"rout", "compliance", "systematic"}
-SPICED = SWEPT | {"iin", "sensitivity", "uniform"}
+SPICED = SWEPT | {"iin", "vsd", "sensitivity", "uniform"}
 SUPPLIES_V = (3.0, 5.5)
-POINTS = tuple(Point(corner, temp, vdd) for corner, temp in
-               (("tt", 27.0), ("fs", -40.0), ("sf", 125.0), ("ss", -40.0), ("ff", 125.0)) for vdd in SUPPLIES_V)
+
+
+def _points(places):
+    return tuple(Point(corner, temp, vdd) for corner, temp in places for vdd in SUPPLIES_V)
+
+
+# Each polarity is held at tt 27 degC and at its device's extremes, the slowest cold and the fastest hot.
+# The pmos mirror is also held at the resistor's low corner and the coldest point, where 1 and 2 sit
+# nearest to triode, for its input branch only.
+SLOWEST, FASTEST = sizing.EXTREMES["nmos"]
+POINTS = _points((("tt", 27.0), (SLOWEST, -40.0), (FASTEST, 125.0), ("ss", -40.0), ("ff", 125.0)))
+SLOWEST_PFET, FASTEST_PFET = sizing.EXTREMES["pmos"]
+PMOS_POINTS = _points((("tt", 27.0), (SLOWEST_PFET, -40.0), (FASTEST_PFET, 125.0), ("ss", -40.0), ("ff", 125.0),
+                       ("ff", -40.0)))
+POINTS_OF = {"nmos": POINTS, "pmos": PMOS_POINTS}
+KINDS_OF = {"nmos": set(KINDS) - {"vsd"}, "pmos": set(KINDS) - {"substrate_rout"}}
+
+# The pmos mirror's response to a uniform step is what is left of +-10 nA/K of 1 and 2 after they
+# cancel, a few pA/K in 20 uA, which the single-precision currents of the tables do not resolve.
+# Its row runs when asked for, and the tests hold its misses.
+DEFAULT_KINDS = {"nmos": KINDS_OF["nmos"], "pmos": KINDS_OF["pmos"] - {"uniform"}}
+INPUT_ONLY = {Point("ff", -40.0, vdd) for vdd in SUPPLIES_V}     # pmos points held for iin and vsd alone
 SUBSTRATE_POINT = Point("sf", 125.0, 5.5)
 SIGMA_POINT = Point("tt", -40.0, 5.5)
 SEED = 1
@@ -28,6 +48,7 @@ SEED = 1
 ROUT_TOLERANCE = 0.25
 COMPLIANCE_TOLERANCE_V = 0.15
 IIN_TOLERANCE_V = 0.030
+VSD_TOLERANCE_V = 0.030
 SYSTEMATIC_TOLERANCE = 0.25
 SUBSTRATE_ROUT_TOLERANCE = 0.10
 SIGMA_TOLERANCE = 0.30
@@ -42,6 +63,8 @@ STEP_C = 5.0                # sensitivity rows
 UNIFORM_STEP_C = 1.0
 
 INSTANCES = {name: f"xm{name}" for name in DEVICES}
+PINS = ("iin", "iout", "vdd", "vss")
+RESISTOR_INSTANCE = "xr1"
 GROUPS = {"1": ("1", "1p"), "2": ("2", "2p"), "3": ("3",), "4": ("4",)}
 OFFSET_CELL = "proof_offsets"
 SUBSTRATE_CELL = "proof_substrate"
@@ -120,6 +143,37 @@ def report(rows):
     return "\n".join(lines)
 
 
+def check_sizes(netlist_text, mirror_design):
+    """The netlist's devices must have the design's sizes, so that a netlist of another sizing is not held."""
+    _, body = subckt(netlist_text, mirror_design.cell)
+    half, cascode = mirror_design.half, mirror_design.cascode
+    expected = {INSTANCES[name]: (size.w_um, size.l_um, size.fingers)
+                for name, size in (("1", half), ("1p", half), ("2", half), ("2p", half), ("3", cascode), ("4", cascode))}
+    found = {}
+    for line in body:
+        name = line.split()[0].lower()
+        if name in expected:
+            params = instance(line).params
+            try:
+                found[name] = tuple(float(params[key]) for key in ("w", "l", "nf"))
+            except (KeyError, ValueError):
+                raise NisotError(f"{name} of {mirror_design.cell} gives no plain W, L and nf") from None
+        elif name == RESISTOR_INSTANCE and mirror_design.resistor is not None:
+            params = dict((key.lower(), value) for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line))
+            try:
+                found[name] = (float(params["w"]), float(params["l"]))
+            except (KeyError, ValueError):
+                raise NisotError(f"{name} of {mirror_design.cell} gives no plain W and L") from None
+    if mirror_design.resistor is not None:
+        expected[RESISTOR_INSTANCE] = (mirror_design.resistor.w_um, mirror_design.resistor.l_um)
+    for name, size in expected.items():
+        if name not in found:
+            raise NisotError(f"the netlist of {mirror_design.cell} has no {name}")
+        if any(abs(a - b) > 1e-9 for a, b in zip(found[name], size)):
+            raise NisotError(f"{name} of the netlist is {found[name]} (W, L{', nf' if len(size) == 3 else ''}), "
+                             f"and {mirror_design.source_name} gives {size}")
+
+
 def substrate_mirror(netlist_text, cell, like):
     """A design with the sizes of the substrate-body case, at the current and finger width of like."""
     found = instances(netlist_text, cell)
@@ -165,24 +219,50 @@ def bench_code(bench_text, tag):
     return code
 
 
+# Input source and output current of each polarity: the nmos mirror sinks both currents, the pmos
+# mirror sources them, so its input is a sink from iin and its Iout flows into the output source.
+INPUT_SOURCE = {"nmos": "{name} vdd {node} {current}", "pmos": "{name} {node} 0 {current}"}
+OUTPUT_CURRENT = {"nmos": "-i({source})", "pmos": "i({source})"}
+
+
+def output_v(polarity, vdd, vout):
+    """The output voltage in the netlist for a Vout of the model, which measures the pmos mirror down from VDD."""
+    return vdd - vout if polarity == "pmos" else vout
+
+
+def instance_line(name, netlist_text, cell, nets, subckt_name=None):
+    """An instance of the cell with its pins on the named nets, in the pin order of the netlist."""
+    pins, _ = subckt(netlist_text, cell)
+    lowered = [pin.lower() for pin in pins]
+    if sorted(lowered) != sorted(PINS):
+        raise NisotError(f"subckt {cell} has pins {' '.join(pins)}, expected {' '.join(PINS)}")
+    return f"{name} {' '.join(nets[pin] for pin in lowered)} {subckt_name or cell}"
+
+
 def corner_deck(netlist_text, mirror_design, temp_c, kinds, bench_text, substrate_text=None, supplies=SUPPLIES_V):
     """Every run of one corner: the operating point, sweeps with the bench's figures and the offset runs.
 
-    The gate offsets are left as {offset_DEVICE_plus_TAG} placeholders for fill_offsets.
+    The gate offsets are left as {offset_DEVICE_plus_TAG} placeholders for fill_offsets. The pmos
+    mirror's sweeps carry no bench code; its compliance is taken from the sweep in Python.
     """
     cell = mirror_design.cell
+    polarity = mirror_design.polarity
     iin = f"{mirror_design.iin_ua:g}u"
     below = mirror.OUTPUT_BELOW_VDD
+    source = INPUT_SOURCE[polarity]
+    current = OUTPUT_CURRENT[polarity]
     lines = [f"proof of the mirror model at {temp_c:g} degC", netlist_text.strip()]
     if "sensitivity" in kinds:
         lines.append(offset_gates(netlist_text, cell, INSTANCES.values(), OFFSET_CELL))
     if substrate_text:
         lines.append(renamed(substrate_text, cell, SUBSTRATE_CELL))
     lines += [f".param iin_ua={mirror_design.iin_ua:g}", ".csparam iin_ua={iin_ua}", "",
-              f"vdd vdd 0 {supplies[0]:g}", f"iin vdd iin {iin}", "vout iout 0 0", f"xdut iin iout vdd 0 {cell}"]
+              f"vdd vdd 0 {supplies[0]:g}", source.format(name="iin", node="iin", current=iin), "vout iout 0 0",
+              instance_line("xdut", netlist_text, cell, {"iin": "iin", "iout": "iout", "vdd": "vdd", "vss": "0"})]
     if "sensitivity" in kinds:
-        lines += [f"iinoffset vdd offset_iin {iin}", "voutoffset offset_iout 0 0",
-                  f"xoffset offset_iin offset_iout vdd 0 {OFFSET_CELL}"]
+        lines += [source.format(name="iinoffset", node="offset_iin", current=iin), "voutoffset offset_iout 0 0",
+                  instance_line("xoffset", netlist_text, cell,
+                                {"iin": "offset_iin", "iout": "offset_iout", "vdd": "vdd", "vss": "0"}, OFFSET_CELL)]
     if substrate_text:
         lines += [f"iinsubstrate vdd substrate_iin {iin}", "voutsubstrate substrate_iout 0 0",
                   f"xsubstrate substrate_iin substrate_iout vdd 0 {SUBSTRATE_CELL}"]
@@ -190,26 +270,33 @@ def corner_deck(netlist_text, mirror_design, temp_c, kinds, bench_text, substrat
 
     for vdd in supplies:
         tag = _tag(vdd)
-        lines += ["", f"* VDD = {vdd:g} V", f"alter vdd dc = {vdd:g}", f"alter vout dc = {vdd - below:g}"]
+        held = output_v(polarity, vdd, vdd - below)
+        lines += ["", f"* VDD = {vdd:g} V", f"alter vdd dc = {vdd:g}", f"alter vout dc = {held:g}"]
+        if kinds & {"iin", "vsd"}:
+            lines.append("op")
         if "iin" in kinds:
-            lines += ["op", f"let iin_v_{tag} = v(iin)", f"print iin_v_{tag}"]
+            lines += [f"let iin_v_{tag} = v(iin)", f"print iin_v_{tag}"]
+        if "vsd" in kinds:
+            lines += [f"let vsd_v_{tag} = v(vdd) - v(xdut.bias)", f"print vsd_v_{tag}"]
         if kinds & SWEPT:
             lines += [f"dc vout 0 {vdd:g} {mirror.SWEEP_STEP_V:g}", f"write sweep_{tag}.raw v(iout) i(vout)"]
-            lines += bench_code(bench_text, tag)
+            if polarity == "nmos":
+                lines += bench_code(bench_text, tag)
         if "uniform" in kinds:
             lines.append(TIGHT)
             for sign, word in ((1, "plus"), (-1, "minus")):
                 name = f"uniform_iout_{word}_{tag}"
-                lines += [f"option temp={temp_c + sign * UNIFORM_STEP_C:g}", "op", f"let {name} = -i(vout)", f"print {name}"]
+                lines += [f"option temp={temp_c + sign * UNIFORM_STEP_C:g}", "op",
+                          f"let {name} = {current.format(source='vout')}", f"print {name}"]
             lines += [f"option temp={temp_c:g}", DEFAULT]
         if "sensitivity" in kinds:
-            lines += [f"alter voutoffset dc = {vdd - below:g}", TIGHT]
+            lines += [f"alter voutoffset dc = {held:g}", TIGHT]
             for group, members in GROUPS.items():
                 for sign in ("plus", "minus"):
                     for device in members:
                         lines.append(f"alter v.xoffset.voffset_{INSTANCES[device]} dc = {{offset_{device}_{sign}_{tag}}}")
                     name = f"offset_iout_{group}_{sign}_{tag}"
-                    lines += ["op", f"let {name} = -i(voutoffset)", f"print {name}"]
+                    lines += ["op", f"let {name} = {current.format(source='voutoffset')}", f"print {name}"]
                 for device in members:
                     lines.append(f"alter v.xoffset.voffset_{INSTANCES[device]} dc = 0")
             lines.append(DEFAULT)
@@ -232,16 +319,20 @@ def fill_offsets(deck_text, offsets):
 
 
 def mismatch_deck(netlist_text, mirror_design, vout, samples=mismatch.PAIRS):
-    """Instances of the cell, each with its own input source and its output held at vout."""
+    """Instances of the cell, each with its own input source and its output held at vout (in the netlist)."""
     cell = mirror_design.cell
+    polarity = mirror_design.polarity
     iin = mirror_design.iin_ua * 1e-6
     lines = ["mismatch of the mirror error, one instance a sample", netlist_text.strip(), "", "vdd vdd 0 {vdd}"]
     for sample in range(samples):
-        lines += [f"iin{sample} vdd in{sample} {iin:g}", f"vout{sample} out{sample} 0 {vout:g}",
-                  f"x{sample} in{sample} out{sample} vdd 0 {cell}"]
+        lines += [INPUT_SOURCE[polarity].format(name=f"iin{sample}", node=f"in{sample}", current=f"{iin:g}"),
+                  f"vout{sample} out{sample} 0 {vout:g}",
+                  instance_line(f"x{sample}", netlist_text, cell,
+                                {"iin": f"in{sample}", "iout": f"out{sample}", "vdd": "vdd", "vss": "0"})]
     lines += [".control", "option numdgt=12", "op"]
     for sample in range(samples):
-        lines += [f"let sample_error_{sample} = 100 * (-i(vout{sample}) - {iin:g}) / {iin:g}",
+        current = OUTPUT_CURRENT[polarity].format(source=f"vout{sample}")
+        lines += [f"let sample_error_{sample} = 100 * ({current} - {iin:g}) / {iin:g}",
                   f"print sample_error_{sample}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -281,7 +372,8 @@ class Sweep:
         return (high - low) / change / 1e6
 
 
-def read_sweep(path, node, source, vdd):
+def read_sweep(path, node, source, vdd, polarity="nmos"):
+    """The sweep in the sense of the model, so the pmos mirror's runs from VDD down to 0 V."""
     path = Path(path)
     if not path.is_file():
         raise NisotError(f"ngspice wrote no {path}")
@@ -293,7 +385,30 @@ def read_sweep(path, node, source, vdd):
                          f"expected {expected} from 0 V to {vdd:g} V")
     if not np.isfinite(iout).all():
         raise NisotError(f"{path}: Iout is not a finite number everywhere")
+    if polarity == "pmos":
+        return Sweep(np.round(vdd - vout[::-1], 9), -iout[::-1])
     return Sweep(vout, iout)
+
+
+def sweep_compliance(sweep, in_v, band=mirror.COMPLIANCE_BAND):
+    """The compliance of a sweep in the sense of the model, as the code of the dc bench takes it."""
+    out_v, out_i = np.asarray(sweep.vout), np.asarray(sweep.iout)
+    below = np.flatnonzero(out_v <= in_v)
+    if len(below) == 0:
+        raise NisotError(f"the sweep has no point at or below V(iin) = {in_v:g} V")
+    step = int(below.max())
+    reference = out_i[step]
+    if step < len(out_v) - 1:
+        reference += (out_i[step + 1] - out_i[step]) * (in_v - out_v[step]) / (out_v[step + 1] - out_v[step])
+    deviation = np.abs(out_i - reference) / reference - band
+    outside = np.flatnonzero((out_v <= in_v) & (deviation > 0))
+    if len(outside) == 0:
+        return float(out_v[0])
+    last = int(outside.max())
+    if last < step:
+        return float(out_v[last] + (out_v[last + 1] - out_v[last]) * deviation[last]
+                     / (deviation[last] - deviation[last + 1]))
+    return float(out_v[last] + (in_v - out_v[last]) * deviation[last] / (deviation[last] + band))
 
 
 # ROWS OF ONE POINT
@@ -315,8 +430,19 @@ class Predictions:
             raise self._found[key]
         return self._found[key]
 
+    @property
+    def polarity(self):
+        return getattr(self.model.design, "polarity", "nmos")
+
     def dc(self):
         return self._once("dc", lambda: self.model.dc_figures(self.point))
+
+    def input(self):
+        """V(iin) and VSD of 1 of the pmos mirror from its input branch alone."""
+        def compute():
+            _, bias_v, iin_v, _ = self.model.input_branch(self.point)
+            return {"iin_v": self.point.vdd - iin_v, "bottom_vds_v": bias_v}
+        return self._once("input", compute)
 
     def devices(self, vout=None):
         vout = round(self.point.vdd - mirror.OUTPUT_BELOW_VDD if vout is None else vout, 9)
@@ -343,45 +469,67 @@ def worst_error_pct(vout, iout, iin, window_low=mirror.WINDOW_LOW_V):
 
 
 def point_rows(predictions, kinds, sweep=None, figures=None):
+    """The rows of one point. Voltages and currents are those of the model, and each label gives Vout as
+    the netlist has it."""
     point = predictions.point
+    polarity = predictions.polarity
     iin = predictions.model.design.iin_ua * 1e-6
     tag = _tag(point.vdd)
+
+    def shown(vout):
+        return f"{output_v(polarity, point.vdd, vout):g} V"
+
+    def node(key):
+        return (predictions.input() if polarity == "pmos" else predictions.dc())[key]
+
     rows = []
     if "rout" in kinds:
         for vout in (point.vdd - mirror.OUTPUT_BELOW_VDD, point.vdd):
             high = min(vout + SECANT_V / 2, point.vdd)
             low, centre = high - SECANT_V, high - SECANT_V / 2
-            rows.append(held("rout", point, f"at {vout:g} V",
-                             lambda centre=centre: mirror.rout(predictions.devices(centre)) / 1e6,
+            rows.append(held("rout", point, f"at {shown(vout)}",
+                             lambda centre=centre: mirror.rout(predictions.devices(centre), polarity=polarity) / 1e6,
                              sweep.secant_mohm(low, high), "MOhm", ROUT_TOLERANCE))
-        # The least Rout of the window lies at its bottom, where 4 leaves triode
+        # The least Rout of the window lies at its edge by the compliance, where 4 leaves triode
         low, high = mirror.WINDOW_LOW_V, mirror.WINDOW_LOW_V + SECANT_V
-        rows.append(held("rout", point, f"from {low:g} V to {high:g} V",
+        rows.append(held("rout", point, f"from {shown(low)} to {shown(high)}",
                          lambda: SECANT_V / (predictions.iout(high) - predictions.iout(low)) / 1e6,
                          sweep.secant_mohm(low, high), "MOhm", ROUT_TOLERANCE))
     if "compliance" in kinds:
+        if polarity == "pmos":
+            reference = sweep_compliance(sweep, point.vdd - figure(figures, f"iin_v_{tag}"))
+        else:
+            reference = figure(figures, f"compliance_v_{tag}")
         rows.append(held("compliance", point, "", lambda: predictions.dc()["compliance_v"],
-                         figure(figures, f"compliance_v_{tag}"), "V", COMPLIANCE_TOLERANCE_V, absolute=True))
+                         reference, "V", COMPLIANCE_TOLERANCE_V, absolute=True))
     if "iin" in kinds:
-        rows.append(held("iin", point, "", lambda: predictions.dc()["iin_v"],
+        rows.append(held("iin", point, "", lambda: node("iin_v"),
                          figure(figures, f"iin_v_{tag}"), "V", IIN_TOLERANCE_V, absolute=True))
+    if "vsd" in kinds:
+        rows.append(held("vsd", point, "of 1", lambda: node("bottom_vds_v"),
+                         figure(figures, f"vsd_v_{tag}"), "V", VSD_TOLERANCE_V, absolute=True))
     if "systematic" in kinds:
         vout = entry_vout(sweep, iin)
-        rows.append(held("systematic", point, f"at {vout:.2f} V", lambda: 100 * (predictions.iout(vout) - iin) / iin,
+        rows.append(held("systematic", point, f"at {output_v(polarity, point.vdd, vout):.2f} V",
+                         lambda: 100 * (predictions.iout(vout) - iin) / iin,
                          100 * (sweep.at(vout) - iin) / iin, "%", SYSTEMATIC_TOLERANCE))
     if "sensitivity" in kinds:
         for group in GROUPS:
             plus = figure(figures, f"offset_iout_{group}_plus_{tag}")
             minus = figure(figures, f"offset_iout_{group}_minus_{tag}")
             rows.append(held("sensitivity", point, f"of device {group}",
-                             lambda group=group: 1e9 * mirror.sensitivities(predictions.devices())[group],
+                             lambda group=group: 1e9 * mirror.sensitivities(predictions.devices(),
+                                                                            polarity=polarity)[group],
                              1e9 * (plus - minus) / (2 * STEP_C), "nA/K", SENSITIVITY_TOLERANCE, signed=True))
     if "uniform" in kinds:
         plus = figure(figures, f"uniform_iout_plus_{tag}")
         minus = figure(figures, f"uniform_iout_minus_{tag}")
-        rows.append(held("uniform", point, "dIout/dT, every device stepped",
-                         lambda: 1e12 * mirror.incremental(predictions.devices(),
-                                                           steps={name: 1.0 for name in DEVICES}),
+        # The pmos mirror's resistor warms with the devices, and its drop moves the gates of 3 and 4
+        def uniform():
+            drop = predictions.model.drop_slope(point) if polarity == "pmos" else 0.0
+            return 1e12 * mirror.incremental(predictions.devices(), steps={name: 1.0 for name in DEVICES},
+                                             polarity=polarity, drop=drop)
+        rows.append(held("uniform", point, "dIout/dT, every device stepped and the resistor with them", uniform,
                          1e12 * (plus - minus) / (2 * UNIFORM_STEP_C), "pA/K", UNIFORM_TOLERANCE, signed=True))
     return rows
 
@@ -397,10 +545,11 @@ def offsets_of(predictions):
         devices = predictions.devices()
     except NisotError:
         devices = None
+    gate = mirror.GATE_SIGN[predictions.polarity]
     found = {}
     for name in DEVICES:
         for sign, word in ((1, "plus"), (-1, "minus")):
-            found[f"offset_{name}_{word}_{tag}"] = devices[name].alpha.offset(sign * STEP_C) if devices else 0.0
+            found[f"offset_{name}_{word}_{tag}"] = gate * devices[name].alpha.offset(sign * STEP_C) if devices else 0.0
     return found
 
 
@@ -426,7 +575,7 @@ def substrate_rows(model, sweep, kinds, point=SUBSTRATE_POINT):
 
 
 def sigma_row(model, mirror_design, netlist_text, folder, seed=SEED, point=SIGMA_POINT):
-    vout = point.vdd - mirror.OUTPUT_BELOW_VDD
+    vout = output_v(mirror_design.polarity, point.vdd, point.vdd - mirror.OUTPUT_BELOW_VDD)
     header = spice.header(spice.corner(point.corner, vdd=point.vdd, temp=point.temp_c), seed=seed)
     log = spice.run(spice.with_header(mismatch_deck(netlist_text, mirror_design, vout), header), folder)
     check_temps(log, point.temp_c, "the mismatch deck")
@@ -437,36 +586,47 @@ def sigma_row(model, mirror_design, netlist_text, folder, seed=SEED, point=SIGMA
 
 
 # RUN
-def kinds_of(only):
+def kinds_of(only, polarity="nmos"):
     if not only:
-        return set(KINDS)
+        return set(DEFAULT_KINDS[polarity])
     unknown = sorted(set(only) - set(KINDS))
     if unknown:
         raise NisotError(f"no proof row of kind {', '.join(unknown)} (kinds: {', '.join(KINDS)})")
+    foreign = sorted(set(only) - KINDS_OF[polarity])
+    if foreign:
+        raise NisotError(f"no proof row of kind {', '.join(foreign)} for the {polarity} mirror")
     return set(only)
 
 
+def default_netlist(mirror_design):
+    return Path("netlist") / f"{mirror_design.cell}.spice"
+
+
 def run(tables_folder, design_path, netlist_path, work, only=None, substrate_path=SUBSTRATE_CASE, bench_path=BENCH):
-    """Every row of the proof; one ngspice process a corner, and one for the mismatch samples."""
-    kinds = kinds_of(only)
+    """Every row of the proof; one ngspice process a corner and temperature, and one for the mismatch samples."""
     mirror_design = design.load(design_path)
-    netlist_text = files.read_text(netlist_path, "netlist")
-    instances(netlist_text, mirror_design.cell)
-    bench_text = files.read_text(bench_path, "dc bench") if kinds & SWEPT else ""
-    variant = kinds & {"systematic", "substrate_rout"}
+    polarity = mirror_design.polarity
+    kinds = kinds_of(only, polarity)
+    netlist_text = files.read_text(netlist_path or default_netlist(mirror_design), "netlist")
+    check_sizes(netlist_text, mirror_design)
+    bench_text = files.read_text(bench_path, "dc bench") if kinds & SWEPT and polarity == "nmos" else ""
+    variant = kinds & {"systematic", "substrate_rout"} if polarity == "nmos" else set()
     substrate_text = files.read_text(substrate_path, "substrate-body case") if variant else None
     work = Path(work)
 
-    corners = list(dict.fromkeys(point.corner for point in POINTS))
+    points_all = POINTS_OF[polarity]
+    places = list(dict.fromkeys((point.corner, point.temp_c) for point in points_all))
+    corners = list(dict.fromkeys(corner for corner, _ in places))
     if not kinds - {"sigma"}:
-        corners = [SIGMA_POINT.corner]
+        places, corners = [], [SIGMA_POINT.corner]
     model = mirror.load(mirror_design, tables_folder, corners)
     rows = []
-    for corner in corners:
-        points = [point for point in POINTS if point.corner == corner]
-        temp_c = points[0].temp_c
+    for corner, temp_c in places:
+        points = [point for point in points_all if (point.corner, point.temp_c) == (corner, temp_c)]
         predictions = {point: Predictions(model, point) for point in points}
         spiced = kinds & SPICED
+        if polarity == "pmos" and points[0] in INPUT_ONLY:
+            spiced &= {"iin", "vsd"}
         with_variant = substrate_text if variant and corner == SUBSTRATE_POINT.corner else None
         figures, sweeps = {}, {}
         if spiced or with_variant:
@@ -476,7 +636,7 @@ def run(tables_folder, design_path, netlist_path, work, only=None, substrate_pat
                 for point in points:
                     offsets |= offsets_of(predictions[point])
                 deck = fill_offsets(deck, offsets)
-            folder = work / corner
+            folder = work / (corner if [name for name, _ in places].count(corner) == 1 else f"{corner}_{temp_c:g}")
 
             # A sweep left by an earlier run must not stand in for one that this run failed to write
             for stale in folder.glob("*.raw"):
@@ -487,9 +647,10 @@ def run(tables_folder, design_path, netlist_path, work, only=None, substrate_pat
             figures = spice.figures(log)
             if spiced & SWEPT:
                 for point in points:
-                    sweeps[point.vdd] = read_sweep(folder / f"sweep_{_tag(point.vdd)}.raw", "iout", "vout", point.vdd)
+                    sweeps[point.vdd] = read_sweep(folder / f"sweep_{_tag(point.vdd)}.raw", "iout", "vout", point.vdd,
+                                                   polarity)
         for point in points:
-            rows += point_rows(predictions[point], kinds - {"substrate_rout", "sigma"}, sweeps.get(point.vdd), figures)
+            rows += point_rows(predictions[point], spiced, sweeps.get(point.vdd), figures)
         if with_variant:
             sweep = read_sweep(work / corner / "substrate.raw", "substrate_iout", "voutsubstrate", SUBSTRATE_POINT.vdd)
             sizes = substrate_mirror(with_variant, mirror_design.cell, mirror_design)
