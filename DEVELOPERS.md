@@ -13,7 +13,9 @@ signoff lock
 
 ## The design file
 
-designs/cascode_quad.toml is written by `nisot size` (`make size`) from the device tables and the locked limits, together with doc/sizing.md. A test runs the sizing again and compares, so after any change to the model, the sizing or the tables run `make size`, then `make refresh`, and commit all three.
+designs/cascode_quad.toml is written by `nisot size` (`make size`) from the device tables and the locked limits, together with doc/sizing.md, and designs/cascode_quad_pmos.toml from the pfet and resistor tables and signoff/nisot_pmos.limits.toml, together with doc/sizing_pmos.md. `make size` writes both. Tests run both sizings again and compare (about 57 s and 75 s on one core), so after any change to the model, the sizing or the tables run `make size`, then `make refresh`, and commit the design files, the reports and the views.
+
+A design file that `nisot size` has not written yet takes its cell, polarity, input current and finger width from the file given with `--design`. The pmos design was first written that way and then sized again from itself, so its report names designs/cascode_quad_pmos.toml.
 
 designs/otp_read.toml is not written by `nisot size`. It holds the read path's own devices and takes the mirror's devices from designs/cascode_quad.toml. Its `r_nominal_ohm` is the balance of the two drains at `tt` 27 °C and 3.0 V (doc/otp_read.md, section "R_nominal and the current ratio"), and a test holds it to the cell. After a change of the reference, the tracking output or the ratio, run `make views`, then `python3 -m nisot read-nominal`, and write the value that it prints.
 

@@ -36,9 +36,9 @@ make test     # the same builds, pytest, the ring and well checks, signoff run s
 
 `nisot views [DESIGN] --root DIR` writes the xschem schematic, the SPICE netlist and the Magic Tcl of the quad and of the plain mirror from the design file (by default designs/cascode_quad.toml), and the schematic and netlist of `otp_read` from designs/otp_read.toml (`--read`). `make refresh` writes the committed copies, and DEVELOPERS.md says how the locked specification is copied in. `make layout` runs Magic on the Tcl and writes build/layout/cascode_quad.gds and build/layout/cascode_plain.gds, and doc/layout.md describes both layouts.
 
-`nisot characterise` (run by `make tables`) sweeps `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` at the five corners in batch ngspice and writes the device tables to build/tables, which are never committed. `JOBS` sets how many ngspice processes run at a time (2 by default). doc/characterisation.md describes the tables, the alpha fit and their hand checks. `nisot twotemp` (run by `make twotemp`, and by pytest) holds the gate offset of the alpha fit against one device simulated at two global temperatures, at the bias of each device of the design, at every corner.
+`nisot characterise` (run by `make tables`) sweeps `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` at the five corners in batch ngspice, measures `sky130_fd_pr__res_high_po` at the same corners and temperatures, and writes the tables to build/tables, which are never committed. `JOBS` sets how many ngspice processes run at a time (2 by default). doc/characterisation.md describes the tables, the alpha fit and their hand checks. `nisot twotemp` (run by `make twotemp`, and by pytest) holds the gate offset of the alpha fit against one device simulated at two global temperatures, at the bias of each device of the design, at every corner.
 
-`nisot size` (run by `make size`) sizes the mirror on the device tables: it takes the smallest layout on the finger grid that meets every binding row of the specification with a margin of its own, at every corner, temperature and supply, and writes designs/cascode_quad.toml and the report doc/sizing.md. The model behind it is described in doc/model.md, and `nisot proof` holds each of its predictions against ngspice on the schematic netlist at five corners. The committed design is the output of `nisot size`, and pytest runs the sizing again and compares.
+`nisot size` (run by `make size`) sizes the mirror on the device tables: it takes the smallest layout on the finger grid that meets every binding row of the specification with a margin of its own, at every corner, temperature and supply, and writes designs/cascode_quad.toml and the report doc/sizing.md, and with the pmos limits designs/cascode_quad_pmos.toml and doc/sizing_pmos.md. The model behind it is described in doc/model.md, and `nisot proof` holds each of its predictions against ngspice on the schematic netlist at five corners. The committed design is the output of `nisot size`, and pytest runs the sizing again and compares.
 
 The gradient row of sign-off is measured by `nisot gradient-bench`, which `signoff run` calls on the extracted quad at every corner, temperature and supply. It reads each transistor's position from the layout, gives it the temperature of a linear field that spans 10 °C across the four halves, applies that as a gate offset from the tables, and prints the worst change of Iout over eight directions. `make study` (`nisot gradient`) runs the same machinery on both extracted layouts for Tables I and II of the paper, at 10 °C and 1 °C, and writes doc/gradient_study.md.
 

@@ -1,6 +1,6 @@
 # Device tables
 
-Every transistor of `cascode_quad` is a `sky130_fd_pr__nfet_g5v0d10v5` built from fingers of 10 um, so the tables hold one finger of W = 10 um, and the sizing tool (`nisot size`) will scale by the finger count. The bottom halves are L = 10 um at 10 uA a finger and sit close to the zero-temperature-coefficient point. The cascodes are L = 2 um at 4 uA a finger (five fingers of 50/2 um from `nisot size`). `nisot characterise` (`make tables`) writes one table for each device (the nfet and the pfet of the g5v0d10v5 family) and each of the corners `tt`, `ff`, `ss`, `sf` and `fs` into build/tables.
+Every transistor of `cascode_quad` is a `sky130_fd_pr__nfet_g5v0d10v5` built from fingers of 10 um, so the tables hold one finger of W = 10 um, and the sizing tool (`nisot size`) will scale by the finger count. The bottom halves are L = 10 um at 10 uA a finger and sit close to the zero-temperature-coefficient point. The cascodes are L = 2 um at 4 uA a finger (five fingers of 50/2 um from `nisot size`). `nisot characterise` (`make tables`) writes one table for each device (the nfet and the pfet of the g5v0d10v5 family) and each of the corners `tt`, `ff`, `ss`, `sf` and `fs` into build/tables. It also writes a table of `res_high_po` for each corner, which the pmos mirror's input branch reads (doc/model.md, section "Resistor").
 
 ## Sweep
 

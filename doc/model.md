@@ -198,3 +198,205 @@ The table below is the report of `python3 -m nisot proof` on commit 003b38f, the
 The uniform row replaces the closed-form case of DR14 on the real devices. With equal devices the network leaves only the shift of V(iin) over Rout (tests/test_mirror_network.py holds that case), but 3 sits at VDS = VGS and 4 at VDD - 0.5 V - V(mid), so their gm/gds and alpha differ, and that difference, multiplied by gm4 r04, sets the response to a uniform step. The network and ngspice agree on it within 11 %, at 0.12 pA/K to 2.5 pA/K.
 
 The planted fault `swapped_dt_term` moves the temperature step of device 1 to device 3 and the reverse in the network. Its sensitivity rows of devices 1 and 3 then miss at every point, and `signoff run` holds that as a fault of its own.
+
+## PMOS mirror
+
+The same module models `cascode_quad_pmos`, and the polarity comes from the design file. Its pfet tables are stored in the mirrored sense, so the pmos mirror is solved with every voltage measured down from VDD and every current flowing out of `vdd`. In that sense the pmos mirror is the nmos one with another input branch, and the dc figures of its rows come out of the same code: Vout from 0 V to VDD - 1.5 V is the nmos window from 1.5 V to VDD, the compliance is VDD less the highest good Vout, the input headroom is V(iin), and the gradient and mismatch rows sit at Vout = 0.5 V. A point at which V(iin) is at or below 0 V is an error, not a figure.
+
+### Input branch
+
+The gates of 3 and 4 sit at `iin`, and R (a `res_high_po` from `gate` to `iin`) carries Iin, so V(gate) = V(iin) + Iin R. The large-signal solve takes two one-dimensional roots:
+1. VSD of 3, with VSG3 = VSD3 + Iin R, makes 3 carry Iin.
+2. VSG of 1 makes the two halves of 1 carry Iin at VSD1 = VSG1 - VSD3.
+
+So V(iin) = VDD - VSG1 - Iin R, and VSD1 = VSG1 - VSG3 + Iin R. The output is then solved as in the nmos mirror, with the gate of 2 at V(gate) and the gate of 4 at V(iin).
+
+### Resistor
+
+`nisot characterise` also writes a table of `res_high_po` for each corner (build/tables/res_high_po_CORNER.npz). One ngspice run a corner holds the widths that Magic's generator draws (0.35, 0.69, 1.41, 2.85 and 5.73 um) and 1 um, at lengths of 1 um to 200 um, each fed 20 uA, at the temperatures of the device tables (-60 °C to 150 °C in steps of 15 °C). The corner header is the one sign-off builds, so `ff` carries the low passives and `ss` the high ones. The kit's model is a body of (L + 0.247 um) / Weff squares with a quadratic temperature coefficient and a head of fixed value, so R is read with a cubic in temperature through the four nearest grid points and a straight line in L. A request outside the table is an error. tests/test_resistor.py holds the table against a direct ngspice run at `ff`, -40 °C and 125 °C, within 0.02 %.
+
+For the design's resistor (0.35/23 um):
+
+| corner | -40 °C | 27 °C | 125 °C |
+|---|---|---|---|
+| `tt`, `sf`, `fs` (typical passives) | 23.19 kOhm | 23.85 kOhm | 25.27 kOhm |
+| `ff` (low passives) | 20.46 kOhm | 21.04 kOhm | 22.30 kOhm |
+| `ss` (high passives) | 25.54 kOhm | 26.26 kOhm | 27.83 kOhm |
+
+R rises with temperature (11.7 Ohm/K at `tt` 27 °C), so its lowest value is at `ff` and -40 °C.
+
+### Saturation of 1 and 2
+
+The sizing holds VSD of 1 and of 2 above their saturation voltage, which we take from the tables as the least VSD at which the current at the device's own VSG reaches 99 % of the straight line through its currents at 1.5 V and 2.5 V. The line takes channel-length modulation out of the comparison. For a half of 10/10 um at 10 uA this knee lies at about 0.6 V at -40 °C and 0.8 V at 125 °C, where 2 ID/gm reads 0.73 V and 1.05 V. VSD1 = VSG1 - VSG3 + Iin R grows with R, and for the design its margin is least at `ff` -40 °C (0.374 V), at the resistor's low corner and the coldest point.
+
+A longer resistor holds 1 and 2 deeper in saturation, which lowers their gds. That matters for the gradient row. A field across the cell gives 3 and 4 different temperatures, so their VSG differ, and VSD1 and VSD2 differ by the same amount, which moves Iout through gds of 1 and 2. With the design's fets (halves of 10/10 um, cascodes of 30/1 um) at `sf` -40 °C and 3.0 V, the model's worst direction gives 0.043 % with a resistor of 11.5 um, 0.028 % with 16 um and 0.022 % with the chosen 23 um. So the sizing takes the longest resistor that keeps the input headroom (doc/sizing_pmos.md).
+
+### Network, offsets and mismatch
+
+The incremental network keeps its four unknowns and balances. In the pmos mirror V(gate) takes the place of V(iin), because R carries the fixed Iin and the gates of 3 and 4 move with the gates of 1 and 2. So 1 is no diode, and 3 looks like one:
+
+| device | drain | gate | source |
+|---|---|---|---|
+| 1, 1' | `bias` | `gate` | vdd |
+| 2, 2' | `mid` | `gate` | vdd |
+| 3 | `gate` | `gate` | `bias` |
+| 4 | output | `gate` | `mid` |
+
+A change of Iin R (the resistor's own temperature) enters as an equal gate offset on 3 and 4. The alpha fit on the mirrored tables is the same fit as for the nfet, ID(VSG - offset, T0) = ID(VSG, T0 + dT). In the netlist a lower VSG is a higher gate, so a pfet's offset source carries the opposite sign of an nfet's (`mirror.GATE_SIGN`), and the proof's offset runs write it so.
+
+Mismatch follows Pelgrom with the pfet's own coefficient, 12.0 mV um for one `pfet_g5v0d10v5`. That is `sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5` of the kit's models_global.spice, which the pfet's card divides by sqrt(W L mult) in its `delvto` (the kit marks it as estimated). We measured it on the kit's `tt_mm` section with `mismatch.pelgrom`: 40 pairs of diode-connected pfets at each of 10/10, 10/2 and 30/1 um, 1 uA/um each, one ngspice run a seed. sigma of the difference of a pair's VSG over sqrt(2), times sqrt(W L), gave 13.0, 14.0 and 13.4 mV um with seed 1 and 12.4 mV um on average over seeds 1 to 8 (24 estimates of 40 pairs each). That mean lies 3.5 % above the card, 1.5 times its own standard error of 2.3 %. tests/test_mismatch.py runs seed 1 and holds the mean of the three sizes within 20 %. The resistor's own mismatch (2.06 % / sqrt(W L) of its body and 6.3 % / sqrt(W) of its head in the kit) gives sigma(Iin R) of about 3.7 mV, and the network turns that into 1e-4 % of Iout, against 0.33 % from the fets, so the model leaves it out.
+
+The gradient row takes the channel centres of the floorplan in doc/sizing_pmos.md, and the resistor stays at the run's temperature.
+
+### Extreme corners
+
+The tables, read at the design's bias at 27 °C, make `sf` the slowest pfet (VSG of 1 +89 mV, of 3 +89 mV) and `fs` the fastest (-90 mV and -89 mV), with `ss` and `ff` at about ±47 mV (doc/sizing_pmos.md, section "Extreme corners"). This is the mirror image of the nfet. The pmos sizing visits `sf` first, and the pmos proof takes `sf` -40 °C and `fs` 125 °C in place of the nmos proof's `fs` -40 °C and `sf` 125 °C. The sizing fails if the tables ever name other corners.
+
+### Proof of the pmos mirror
+
+`python3 -m nisot proof --design designs/cascode_quad_pmos.toml --netlist tests/cases/cascode_quad_pmos.spice` holds the pmos predictions against ngspice at `tt` 27 °C, `sf` -40 °C, `fs` 125 °C, `ss` -40 °C and `ff` 125 °C, each at 3.0 V and 5.5 V, and holds V(iin) and VSD of 1 also at `ff` -40 °C. The kinds and tolerances are those of the nmos proof, with these differences:
+- The netlist is written by hand in tests/cases/ with the nets of the pmos cell, until `nisot views` draws it. The proof holds the W, L and fingers of every device and the resistor's W and L to the design file, so that a netlist of another sizing fails. By default it reads netlist/CELL.spice.
+- The input is a sink from `iin`, and Iout is the current that flows into the output source.
+- The compliance reference is taken from the ngspice sweep in Python, with the steps of the nmos dc bench's code in the sense of the tables, since the pmos dc bench is not part of this step.
+- The row `vsd` holds VSD of 1 against v(vdd) - v(xdut.bias) of the operating point, within 30 mV.
+- Each gate offset source carries the pfet's sign.
+- There is no substrate-body variant.
+
+The response to a uniform step is not a row of the pmos proof's default set. In the pmos mirror it is what is left of the bottom pair's ±10 nA/K (at `tt` 27 °C) after 1 and 2 cancel, a few pA/K in 20 uA, about the resolution to which the single-precision currents of the tables give alpha. The rows run with `--only uniform iin`, and on commit fd7def2 nine of the ten miss, with the resistor's temperature coefficient in the network:
+
+| point | model | ngspice | verdict |
+|---|---|---|---|
+| tt 27 degC 3 V | 3.061 pA/K | 2.35 pA/K | misses |
+| tt 27 degC 5.5 V | 3.715 pA/K | 2.571 pA/K | misses |
+| sf -40 degC 3 V | 2.784 pA/K | 0.781 pA/K | misses |
+| sf -40 degC 5.5 V | 6.454 pA/K | -0.2985 pA/K | misses |
+| fs 125 degC 3 V | -0.4191 pA/K | 8.949 pA/K | misses |
+| fs 125 degC 5.5 V | -9.719 pA/K | 12.29 pA/K | misses |
+| ss -40 degC 3 V | 2.589 pA/K | 0.9004 pA/K | misses |
+| ss -40 degC 5.5 V | 4.956 pA/K | -0.2296 pA/K | misses |
+| ff 125 degC 3 V | 7.033 pA/K | 7.598 pA/K | holds |
+| ff 125 degC 5.5 V | 7.736 pA/K | 11.54 pA/K | misses |
+
+The large-signal solve on the tables at T0 ± 1 K misses ngspice there as well (3.45 pA/K against 0.78 pA/K at `sf` -40 °C and 3.0 V, and the opposite sign at 5.5 V), which points at the tables' resolution rather than at the network. tests/test_proof_pmos.py keeps these rows as strict xfails, and signoff/pending lists them.
+
+The planted fault `swapped_dt_term`, applied to a copy at commit fd7def2, makes all 20 sensitivity rows of devices 1 and 3 miss (`--only sensitivity`, 20 of 40 rows hold). At `sf` -40 °C device 1 gives only -0.12 nA/K, because the halves sit near their zero-temperature-coefficient point there, against -0.34 nA/K of device 3, and the moved term still misses both rows.
+
+The table below is the report of `python3 -m nisot proof --design designs/cascode_quad_pmos.toml --netlist tests/cases/cascode_quad_pmos.spice` on commit fd7def2, the design from `nisot size` (halves 10/10 um, cascodes 30/1 um, R 0.35/23 um). It reads PASS, 115 of 115 rows hold.
+
+| kind | point | figure | model | reference | tolerance | verdict |
+|---|---|---|---|---|---|---|
+| rout | tt 27 degC 3 V | at 0.5 V | 725.3 MOhm | 785.4 MOhm | 25 % | holds |
+| rout | tt 27 degC 3 V | at 0 V | 913.7 MOhm | 991.3 MOhm | 25 % | holds |
+| rout | tt 27 degC 3 V | from 1.5 V to 1.4 V | 228.7 MOhm | 251.1 MOhm | 25 % | holds |
+| compliance | tt 27 degC 3 V |  | 0.7501 V | 0.7505 V | 0.15 V | holds |
+| iin | tt 27 degC 3 V |  | 0.7075 V | 0.7072 V | 0.03 V | holds |
+| vsd | tt 27 degC 3 V | of 1 | 1.126 V | 1.126 V | 0.03 V | holds |
+| systematic | tt 27 degC 3 V | at 2.16 V | -0.5127 % | -0.5222 % | 25 % | holds |
+| sensitivity | tt 27 degC 3 V | of device 1 | -9.975 nA/K | -9.961 nA/K | 20 %, same sign | holds |
+| sensitivity | tt 27 degC 3 V | of device 2 | 9.979 nA/K | 9.964 nA/K | 20 %, same sign | holds |
+| sensitivity | tt 27 degC 3 V | of device 3 | -0.3249 nA/K | -0.2972 nA/K | 20 %, same sign | holds |
+| sensitivity | tt 27 degC 3 V | of device 4 | 0.3247 nA/K | 0.2986 nA/K | 20 %, same sign | holds |
+| rout | tt 27 degC 5.5 V | at 0.5 V | 1480 MOhm | 1646 MOhm | 25 % | holds |
+| rout | tt 27 degC 5.5 V | at 0 V | 1404 MOhm | 1509 MOhm | 25 % | holds |
+| rout | tt 27 degC 5.5 V | from 4 V to 3.9 V | 228.7 MOhm | 251.1 MOhm | 25 % | holds |
+| compliance | tt 27 degC 5.5 V |  | 0.7501 V | 0.7505 V | 0.15 V | holds |
+| iin | tt 27 degC 5.5 V |  | 3.208 V | 3.207 V | 0.03 V | holds |
+| vsd | tt 27 degC 5.5 V | of 1 | 1.126 V | 1.126 V | 0.03 V | holds |
+| systematic | tt 27 degC 5.5 V | at 4.66 V | -0.5127 % | -0.5222 % | 25 % | holds |
+| sensitivity | tt 27 degC 5.5 V | of device 1 | -9.976 nA/K | -9.962 nA/K | 20 %, same sign | holds |
+| sensitivity | tt 27 degC 5.5 V | of device 2 | 9.985 nA/K | 9.97 nA/K | 20 %, same sign | holds |
+| sensitivity | tt 27 degC 5.5 V | of device 3 | -0.3249 nA/K | -0.2972 nA/K | 20 %, same sign | holds |
+| sensitivity | tt 27 degC 5.5 V | of device 4 | 0.3211 nA/K | 0.2983 nA/K | 20 %, same sign | holds |
+| rout | sf -40 degC 3 V | at 0.5 V | 859.2 MOhm | 813.8 MOhm | 25 % | holds |
+| rout | sf -40 degC 3 V | at 0 V | 1047 MOhm | 997.3 MOhm | 25 % | holds |
+| rout | sf -40 degC 3 V | from 1.5 V to 1.4 V | 340.1 MOhm | 320.3 MOhm | 25 % | holds |
+| compliance | sf -40 degC 3 V |  | 0.6495 V | 0.6591 V | 0.15 V | holds |
+| iin | sf -40 degC 3 V |  | 0.6236 V | 0.6233 V | 0.03 V | holds |
+| vsd | sf -40 degC 3 V | of 1 | 1.019 V | 1.02 V | 0.03 V | holds |
+| systematic | sf -40 degC 3 V | at 2.25 V | -0.5263 % | -0.5142 % | 25 % | holds |
+| sensitivity | sf -40 degC 3 V | of device 1 | -0.1157 nA/K | -0.1155 nA/K | 20 %, same sign | holds |
+| sensitivity | sf -40 degC 3 V | of device 2 | 0.1165 nA/K | 0.1164 nA/K | 20 %, same sign | holds |
+| sensitivity | sf -40 degC 3 V | of device 3 | -0.3228 nA/K | -0.3405 nA/K | 20 %, same sign | holds |
+| sensitivity | sf -40 degC 3 V | of device 4 | 0.3246 nA/K | 0.3415 nA/K | 20 %, same sign | holds |
+| rout | sf -40 degC 5.5 V | at 0.5 V | 1548 MOhm | 1480 MOhm | 25 % | holds |
+| rout | sf -40 degC 5.5 V | at 0 V | 1417 MOhm | 1357 MOhm | 25 % | holds |
+| rout | sf -40 degC 5.5 V | from 4 V to 3.9 V | 340.1 MOhm | 320.3 MOhm | 25 % | holds |
+| compliance | sf -40 degC 5.5 V |  | 0.6495 V | 0.6591 V | 0.15 V | holds |
+| iin | sf -40 degC 5.5 V |  | 3.124 V | 3.123 V | 0.03 V | holds |
+| vsd | sf -40 degC 5.5 V | of 1 | 1.019 V | 1.02 V | 0.03 V | holds |
+| systematic | sf -40 degC 5.5 V | at 4.75 V | -0.5263 % | -0.5142 % | 25 % | holds |
+| sensitivity | sf -40 degC 5.5 V | of device 1 | -0.1157 nA/K | -0.1156 nA/K | 20 %, same sign | holds |
+| sensitivity | sf -40 degC 5.5 V | of device 2 | 0.1184 nA/K | 0.1183 nA/K | 20 %, same sign | holds |
+| sensitivity | sf -40 degC 5.5 V | of device 3 | -0.3228 nA/K | -0.3406 nA/K | 20 %, same sign | holds |
+| sensitivity | sf -40 degC 5.5 V | of device 4 | 0.3266 nA/K | 0.3412 nA/K | 20 %, same sign | holds |
+| rout | fs 125 degC 3 V | at 0.5 V | 705.6 MOhm | 688.2 MOhm | 25 % | holds |
+| rout | fs 125 degC 3 V | at 0 V | 935.2 MOhm | 908.4 MOhm | 25 % | holds |
+| rout | fs 125 degC 3 V | from 1.5 V to 1.4 V | 111.1 MOhm | 110.4 MOhm | 25 % | holds |
+| compliance | fs 125 degC 3 V |  | 0.8782 V | 0.8764 V | 0.15 V | holds |
+| iin | fs 125 degC 3 V |  | 0.8009 V | 0.8004 V | 0.03 V | holds |
+| vsd | fs 125 degC 3 V | of 1 | 1.268 V | 1.268 V | 0.03 V | holds |
+| systematic | fs 125 degC 3 V | at 2.03 V | -0.5302 % | -0.5256 % | 25 % | holds |
+| sensitivity | fs 125 degC 3 V | of device 1 | -14.55 nA/K | -14.54 nA/K | 20 %, same sign | holds |
+| sensitivity | fs 125 degC 3 V | of device 2 | 14.55 nA/K | 14.54 nA/K | 20 %, same sign | holds |
+| sensitivity | fs 125 degC 3 V | of device 3 | -0.261 nA/K | -0.2642 nA/K | 20 %, same sign | holds |
+| sensitivity | fs 125 degC 3 V | of device 4 | 0.2614 nA/K | 0.2681 nA/K | 20 %, same sign | holds |
+| rout | fs 125 degC 5.5 V | at 0.5 V | 1687 MOhm | 1621 MOhm | 25 % | holds |
+| rout | fs 125 degC 5.5 V | at 0 V | 1673 MOhm | 1602 MOhm | 25 % | holds |
+| rout | fs 125 degC 5.5 V | from 4 V to 3.9 V | 111.1 MOhm | 110.4 MOhm | 25 % | holds |
+| compliance | fs 125 degC 5.5 V |  | 0.8782 V | 0.8764 V | 0.15 V | holds |
+| iin | fs 125 degC 5.5 V |  | 3.301 V | 3.3 V | 0.03 V | holds |
+| vsd | fs 125 degC 5.5 V | of 1 | 1.268 V | 1.268 V | 0.03 V | holds |
+| systematic | fs 125 degC 5.5 V | at 4.53 V | -0.5302 % | -0.5256 % | 25 % | holds |
+| sensitivity | fs 125 degC 5.5 V | of device 1 | -14.55 nA/K | -14.54 nA/K | 20 %, same sign | holds |
+| sensitivity | fs 125 degC 5.5 V | of device 2 | 14.55 nA/K | 14.54 nA/K | 20 %, same sign | holds |
+| sensitivity | fs 125 degC 5.5 V | of device 3 | -0.261 nA/K | -0.2642 nA/K | 20 %, same sign | holds |
+| sensitivity | fs 125 degC 5.5 V | of device 4 | 0.2571 nA/K | 0.2679 nA/K | 20 %, same sign | holds |
+| rout | ss -40 degC 3 V | at 0.5 V | 868.8 MOhm | 855.7 MOhm | 25 % | holds |
+| rout | ss -40 degC 3 V | at 0 V | 1067 MOhm | 1043 MOhm | 25 % | holds |
+| rout | ss -40 degC 3 V | from 1.5 V to 1.4 V | 320.9 MOhm | 311.6 MOhm | 25 % | holds |
+| compliance | ss -40 degC 3 V |  | 0.6517 V | 0.6621 V | 0.15 V | holds |
+| iin | ss -40 degC 3 V |  | 0.6189 V | 0.6186 V | 0.03 V | holds |
+| vsd | ss -40 degC 3 V | of 1 | 1.066 V | 1.066 V | 0.03 V | holds |
+| systematic | ss -40 degC 3 V | at 2.24 V | -0.5369 % | -0.5221 % | 25 % | holds |
+| sensitivity | ss -40 degC 3 V | of device 1 | -0.2826 nA/K | -0.2823 nA/K | 20 %, same sign | holds |
+| sensitivity | ss -40 degC 3 V | of device 2 | 0.2829 nA/K | 0.2826 nA/K | 20 %, same sign | holds |
+| sensitivity | ss -40 degC 3 V | of device 3 | -0.3148 nA/K | -0.323 nA/K | 20 %, same sign | holds |
+| sensitivity | ss -40 degC 3 V | of device 4 | 0.317 nA/K | 0.3246 nA/K | 20 %, same sign | holds |
+| rout | ss -40 degC 5.5 V | at 0.5 V | 1588 MOhm | 1556 MOhm | 25 % | holds |
+| rout | ss -40 degC 5.5 V | at 0 V | 1439 MOhm | 1411 MOhm | 25 % | holds |
+| rout | ss -40 degC 5.5 V | from 4 V to 3.9 V | 320.9 MOhm | 311.6 MOhm | 25 % | holds |
+| compliance | ss -40 degC 5.5 V |  | 0.6517 V | 0.6621 V | 0.15 V | holds |
+| iin | ss -40 degC 5.5 V |  | 3.119 V | 3.119 V | 0.03 V | holds |
+| vsd | ss -40 degC 5.5 V | of 1 | 1.066 V | 1.066 V | 0.03 V | holds |
+| systematic | ss -40 degC 5.5 V | at 4.74 V | -0.5369 % | -0.5221 % | 25 % | holds |
+| sensitivity | ss -40 degC 5.5 V | of device 1 | -0.2826 nA/K | -0.2823 nA/K | 20 %, same sign | holds |
+| sensitivity | ss -40 degC 5.5 V | of device 2 | 0.2833 nA/K | 0.283 nA/K | 20 %, same sign | holds |
+| sensitivity | ss -40 degC 5.5 V | of device 3 | -0.3148 nA/K | -0.323 nA/K | 20 %, same sign | holds |
+| sensitivity | ss -40 degC 5.5 V | of device 4 | 0.3191 nA/K | 0.3252 nA/K | 20 %, same sign | holds |
+| rout | ff 125 degC 3 V | at 0.5 V | 614.8 MOhm | 643.3 MOhm | 25 % | holds |
+| rout | ff 125 degC 3 V | at 0 V | 801.8 MOhm | 837.9 MOhm | 25 % | holds |
+| rout | ff 125 degC 3 V | from 1.5 V to 1.4 V | 139.4 MOhm | 148 MOhm | 25 % | holds |
+| compliance | ff 125 degC 3 V |  | 0.8768 V | 0.8751 V | 0.15 V | holds |
+| iin | ff 125 degC 3 V |  | 0.8175 V | 0.817 V | 0.03 V | holds |
+| vsd | ff 125 degC 3 V | of 1 | 1.211 V | 1.211 V | 0.03 V | holds |
+| systematic | ff 125 degC 3 V | at 2.04 V | -0.5316 % | -0.5295 % | 25 % | holds |
+| sensitivity | ff 125 degC 3 V | of device 1 | -14.43 nA/K | -14.42 nA/K | 20 %, same sign | holds |
+| sensitivity | ff 125 degC 3 V | of device 2 | 14.44 nA/K | 14.43 nA/K | 20 %, same sign | holds |
+| sensitivity | ff 125 degC 3 V | of device 3 | -0.3099 nA/K | -0.2928 nA/K | 20 %, same sign | holds |
+| sensitivity | ff 125 degC 3 V | of device 4 | 0.3085 nA/K | 0.2943 nA/K | 20 %, same sign | holds |
+| rout | ff 125 degC 5.5 V | at 0.5 V | 1418 MOhm | 1466 MOhm | 25 % | holds |
+| rout | ff 125 degC 5.5 V | at 0 V | 1411 MOhm | 1455 MOhm | 25 % | holds |
+| rout | ff 125 degC 5.5 V | from 4 V to 3.9 V | 139.4 MOhm | 148 MOhm | 25 % | holds |
+| compliance | ff 125 degC 5.5 V |  | 0.8768 V | 0.8751 V | 0.15 V | holds |
+| iin | ff 125 degC 5.5 V |  | 3.317 V | 3.317 V | 0.03 V | holds |
+| vsd | ff 125 degC 5.5 V | of 1 | 1.211 V | 1.211 V | 0.03 V | holds |
+| systematic | ff 125 degC 5.5 V | at 4.54 V | -0.5316 % | -0.5295 % | 25 % | holds |
+| sensitivity | ff 125 degC 5.5 V | of device 1 | -14.43 nA/K | -14.42 nA/K | 20 %, same sign | holds |
+| sensitivity | ff 125 degC 5.5 V | of device 2 | 14.45 nA/K | 14.44 nA/K | 20 %, same sign | holds |
+| sensitivity | ff 125 degC 5.5 V | of device 3 | -0.31 nA/K | -0.2929 nA/K | 20 %, same sign | holds |
+| sensitivity | ff 125 degC 5.5 V | of device 4 | 0.302 nA/K | 0.2922 nA/K | 20 %, same sign | holds |
+| iin | ff -40 degC 3 V |  | 0.8125 V | 0.8121 V | 0.03 V | holds |
+| vsd | ff -40 degC 3 V | of 1 | 0.9653 V | 0.9652 V | 0.03 V | holds |
+| iin | ff -40 degC 5.5 V |  | 3.312 V | 3.312 V | 0.03 V | holds |
+| vsd | ff -40 degC 5.5 V | of 1 | 0.9653 V | 0.9652 V | 0.03 V | holds |
+| sigma | tt -40 degC 5.5 V | of 40 samples | 0.3266 % | 0.3211 % | 30 % | holds |
