@@ -185,3 +185,14 @@ def test_only_a_resistor_longer_than_the_ring_grows_the_cell(length, grows):
 def test_floorplan_of_an_nmos_design_fails():
     with pytest.raises(NisotError, match="not a pmos mirror"):
         floorplan.pmos(design.load(ROOT / "designs" / "cascode_quad.toml"))
+
+
+# GRADIENT
+def test_device_temperatures_and_gate_offsets_agree(model):
+    point = Point("tt", 27.0, 3.0)
+    positions = floorplan.centroids(DESIGN)
+    real = mirror.gradient_changes(model, point, positions, mode="temperature")
+    offset = mirror.gradient_changes(model, point, positions, mode="offset")
+    worst = max(abs(value) for value in real.values())
+    assert 0.005 < worst < 0.05
+    assert all(abs(real[direction] - offset[direction]) < 0.05 * worst for direction in real)
