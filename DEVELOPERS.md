@@ -13,7 +13,9 @@ signoff lock
 
 ## The design file
 
-designs/cascode_quad.toml is written by `nisot size` (`make size`) from the device tables and the locked limits, together with doc/sizing.md. A test runs the sizing again and compares, so after any change to the model, the sizing or the tables run `make size`, then `make refresh`, and commit all three.
+designs/cascode_quad.toml is written by `nisot size` (`make size`) from the device tables and the locked limits, together with doc/sizing.md, and designs/cascode_quad_pmos.toml from the pfet and resistor tables and signoff/nisot_pmos.limits.toml, together with doc/sizing_pmos.md. `make size` writes both. Tests run both sizings again and compare (about 57 s and 75 s on one core), so after any change to the model, the sizing or the tables run `make size`, then `make refresh`, and commit the design files, the reports and the views.
+
+A design file that `nisot size` has not written yet takes its cell, polarity, input current and finger width from the file given with `--design`. The pmos design was first written that way and then sized again from itself, so its report names designs/cascode_quad_pmos.toml.
 
 The PMOS views are made from tests/cases/pmos_pr1.toml until `nisot size` writes the PMOS design file. It is a hand-made design with the sizes of finding PR1 of the design review: halves of 10/10 um, cascodes of 50/2 um and R1 of W = 1 um and L = 22.69 um, which is 7.75 kOhm at `tt` 27 °C with 20 uA through it. Once the sized file exists, `DESIGN_PMOS` in the Makefile and `PMOS_DESIGN` in tests/conftest.py name it, and `make refresh` writes the PMOS views again from it. The same holds after any change to the PMOS design file.
 
