@@ -1,7 +1,7 @@
 SHELL := bash
 PYTHON ?= python3
 DESIGN ?= designs/cascode_quad.toml
-DESIGN_PMOS ?= tests/cases/pmos_pr1.toml
+DESIGN_PMOS ?= designs/cascode_quad_pmos.toml
 READ ?= designs/otp_read.toml
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = cascode_quad cascode_plain
@@ -50,16 +50,15 @@ $(TABLES) &: nisot/characterise.py nisot/resistor.py nisot/spice.py
 
 # SIZING
 # Writes the committed design files and their reports; run make refresh after it.
-PMOS_DESIGN = designs/cascode_quad_pmos.toml
-PMOS_NETLIST ?= tests/cases/cascode_quad_pmos.spice
+PMOS_NETLIST ?= build/views/netlist/cascode_quad_pmos.spice
 
 size: tables
 	$(PYTHON) -m nisot size
-	$(PYTHON) -m nisot size --limits signoff/nisot_pmos.limits.toml --out $(PMOS_DESIGN) --report doc/sizing_pmos.md
+	$(PYTHON) -m nisot size --limits signoff/nisot_pmos.limits.toml --out $(DESIGN_PMOS) --report doc/sizing_pmos.md
 
 proof: tables
 	$(PYTHON) -m nisot proof
-	$(PYTHON) -m nisot proof --design $(PMOS_DESIGN) --netlist $(PMOS_NETLIST) --work build/proof_pmos
+	$(PYTHON) -m nisot proof --design $(DESIGN_PMOS) --netlist $(PMOS_NETLIST) --work build/proof_pmos
 
 # GRADIENT STUDY
 # Tables I and II of the paper on both extracted layouts; writes doc/gradient_study.md.

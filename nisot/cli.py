@@ -72,7 +72,7 @@ def _wellcheck(arguments):
 def _twotemp(arguments):
     from . import twotemp
     verdicts, misses = twotemp.run(arguments.tables, arguments.design, arguments.netlist, arguments.work, arguments.corners)
-    passed, text = twotemp.report(verdicts, misses)
+    passed, text = twotemp.report(twotemp.of_devices(verdicts, arguments.devices), misses)
     print(text)
     return 0 if passed else 1
 
@@ -162,6 +162,8 @@ def main(argv=None):
     check.add_argument("--netlist", help="the mirror's netlist, by default netlist/CELL.spice of the design")
     check.add_argument("--work", default="build/twotemp", help="run folders, one a corner")
     check.add_argument("--corners", nargs="+", default=["tt", "ff", "ss", "sf", "fs"])
+    check.add_argument("--devices", nargs="+", choices=("1", "2", "3", "4"), default=["1", "2", "3", "4"],
+                       help="mirror devices whose cases are judged, all four by default")
     check.set_defaults(run=_twotemp)
 
     size = commands.add_parser("size", help="size a quad mirror on the device tables and write the design file")

@@ -35,9 +35,8 @@ BISECTIONS = 60
 
 # PMOS
 # The pfet tables are mirrored, so every voltage of a pmos mirror is measured down from VDD and
-# every current flows out of vdd. A gate offset that lowers VSG raises the gate in the netlist,
-# so its source there carries the opposite sign of an nfet's.
-GATE_SIGN = {"nmos": 1.0, "pmos": -1.0}
+# every current flows out of vdd. A gate offset is given in the device's own sense, and the
+# offset writer (netlist.offset_gates) turns it round for a pfet in the netlist.
 SATURATION_SHARE = 0.01     # 1 and 2 count as saturated within 1 % of their saturated current line
 SATURATION_LINE_V = (1.5, 2.5)
 

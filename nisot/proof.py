@@ -545,11 +545,10 @@ def offsets_of(predictions):
         devices = predictions.devices()
     except NisotError:
         devices = None
-    gate = mirror.GATE_SIGN[predictions.polarity]
     found = {}
     for name in DEVICES:
         for sign, word in ((1, "plus"), (-1, "minus")):
-            found[f"offset_{name}_{word}_{tag}"] = gate * devices[name].alpha.offset(sign * STEP_C) if devices else 0.0
+            found[f"offset_{name}_{word}_{tag}"] = devices[name].alpha.offset(sign * STEP_C) if devices else 0.0
     return found
 
 

@@ -375,6 +375,15 @@ def run(tables_folder, design_path, netlist_path, work, corners=spice.PROCESSES,
     return verdicts, misses
 
 
+def of_devices(verdicts, devices):
+    """The verdicts of the named mirror devices; a name that no case carries is an error."""
+    names = {verdict.case.bias.name for verdict in verdicts}
+    unknown = sorted(set(devices) - names)
+    if unknown or not devices:
+        raise NisotError(f"no two-temperature case of device {', '.join(unknown) or '(none named)'}")
+    return [verdict for verdict in verdicts if verdict.case.bias.name in devices]
+
+
 def report(verdicts, misses):
     failed = [verdict for verdict in verdicts if not verdict.passed]
     lines = [verdict.line() for verdict in failed] + misses

@@ -6,7 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "cascode_quad.toml"
-PMOS_DESIGN = ROOT / "tests" / "cases" / "pmos_pr1.toml"
+PMOS_DESIGN = ROOT / "designs" / "cascode_quad_pmos.toml"
 
 
 @pytest.fixture

@@ -116,10 +116,6 @@ def test_unknown_polarity_fails():
         mirror.incremental(_devices(), polarity="nokit")
 
 
-def test_pfet_offset_takes_the_opposite_sign_in_the_netlist():
-    assert mirror.GATE_SIGN == {"nmos": 1.0, "pmos": -1.0}
-
-
 def test_pelgrom_coefficient_of_the_pfet_is_the_kit_one():
     assert mirror.PELGROM_V_UM_OF["pmos"] == pytest.approx(12.0e-3)
 

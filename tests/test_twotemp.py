@@ -34,18 +34,19 @@ def test_table_biases_match_the_mirror(outcome):
 
 # PMOS
 PMOS = ROOT / "tests" / "cases" / "pmos_pr1.toml"
-PMOS_NETLIST = ROOT / "tests" / "cases" / "pmos_pr1_quad.spice"
+SIZED_PMOS = ROOT / "designs" / "cascode_quad_pmos.toml"
+SIZED_PMOS_NETLIST = ROOT / "netlist" / "cascode_quad_pmos.spice"
 SLICE = ROOT / "tests" / "cases" / "nfet_g5v0d10v5_tt_slice.npz"
-BOTTOM_REASON = ("at the sizes of PR1, devices 1 and 2 sit at VSG 1.7 V to 1.9 V with VSD 0.65 V to 0.95 V, near the edge "
-                 "of saturation; at -40 degC their alpha lies between -0.013 and +0.031 mV/K, so the real first-order "
-                 "change falls to 1.1e-6 of ID per K and the tables' offset misses it by 2.2 % up to 18.6 times, and at 125 degC "
-                 "the offset misses by up to 2.7 %; devices 3 and 4 hold everywhere")
+BOTTOM_REASON = ("devices 1 and 2 of the pmos quad sit close to their zero-temperature-coefficient point at -40 degC, "
+                 "where the real first-order change falls to about 1e-6 of ID per K and the tables' offset misses it by up "
+                 "to 39 times the 2 % limit (sf -40 degC 3 V), and at 125 degC a quadratic offset misses the 10 degC step by "
+                 "up to 2.05 %; devices 3 and 4 hold everywhere (nisot twotemp on designs/cascode_quad_pmos.toml)")
 
 
 @pytest.fixture(scope="module")
 def pmos_outcome(tmp_path_factory):
-    """The pmos mirror at tt only; the full check runs in sign-off."""
-    return twotemp.run(TABLES, PMOS, PMOS_NETLIST, tmp_path_factory.mktemp("twotemp_pmos"), corners=("tt",))
+    """The sized pmos mirror at tt only; the fault flipped_pfet_offset runs devices 3 and 4 at every corner."""
+    return twotemp.run(TABLES, SIZED_PMOS, SIZED_PMOS_NETLIST, tmp_path_factory.mktemp("twotemp_pmos"), corners=("tt",))
 
 
 def _bottom_miss(temp):

@@ -129,3 +129,19 @@ def test_no_real_change_takes_any_difference_as_past_the_limit():
     found = twotemp.worst(twotemp.judge(case), "first order")
     assert twotemp.used(found) == float("inf") and not found.passed
     assert twotemp.used(twotemp.judge(_case(first_real=0.0))[0]) == 0.0
+
+
+# DEVICES JUDGED
+def test_devices_keep_only_their_own_cases():
+    held = twotemp.judge(_case())
+    missed = twotemp.judge(_case(first_shifted=3e-8, bias=PFET_BIAS))
+    for verdicts in (held + missed, missed + held):
+        assert twotemp.report(twotemp.of_devices(verdicts, ["1"]), [])[0]
+        assert not twotemp.report(twotemp.of_devices(verdicts, ["3"]), [])[0]
+        assert not twotemp.report(twotemp.of_devices(verdicts, ["1", "3"]), [])[0]
+
+
+@pytest.mark.parametrize("devices", [["4"], []])
+def test_devices_that_no_case_carries_fail(devices):
+    with pytest.raises(NisotError, match="no two-temperature case"):
+        twotemp.of_devices(twotemp.judge(_case()), devices)
