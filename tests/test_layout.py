@@ -7,8 +7,12 @@ from pathlib import Path
 
 import pytest
 
-from nisot import cli, design, layout
+from nisot import cli, design, layout, nmos_layout
+from nisot.drawing import (GATE_STRIP_INSET, GRID_UM, LI_PAST_CONTACT, P_TAP, P_TAP_CONTACT, SLOT_GAP, STRIP_JOIN, TAP,
+                           TAP_CONTACT, Drawing, Shape, tcl_text)
 from nisot.errors import NisotError
+
+from conftest import PMOS_DESIGN
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "cascode_quad.toml"
@@ -58,7 +62,7 @@ def test_dummy_nets_follow_their_well():
             continue
         if slot.row == 0:
             assert slot.device in ("M3", "M4")
-            assert set(slot.nets) == {layout.WELLS[slot.device]}
+            assert set(slot.nets) == {nmos_layout.WELLS[slot.device]}
         else:
             assert set(slot.nets) == {"vss"}
 
@@ -81,7 +85,7 @@ def test_cascode_row_keeps_dummies_beside_their_device():
 def _diffusion_gaps(mirror):
     """Diffusion spacing between neighbours in each row of the drawing, left to right."""
     drawing, _ = layout.draw(mirror)
-    shapes = layout._shapes(mirror)
+    shapes = nmos_layout.quad_shapes(mirror)
     rows = {}
     for kind, _, _, x, y in drawing.cells:
         span = shapes[kind].half_span
@@ -98,11 +102,11 @@ def test_every_dummy_sits_at_the_quad_spacing(mirror):
     assert len(gaps) == 3
     quad = [row for row in gaps.values() if len(row) == 3]
     cascode = [row for row in gaps.values() if len(row) == 5]
-    assert quad == [[layout.SLOT_GAP] * 3] * 2
+    assert quad == [[SLOT_GAP] * 3] * 2
     # dummy, 3, dummy, then the n-well stripe, then dummy, 4, dummy
     row = cascode[0]
-    assert row[:2] == row[3:] == [layout.SLOT_GAP] * 2
-    assert row[2] > 2 * layout.SLOT_GAP
+    assert row[:2] == row[3:] == [SLOT_GAP] * 2
+    assert row[2] > 2 * SLOT_GAP
 
 
 @pytest.mark.parametrize("half_fingers, cascode_fingers", [(2, 1), (1, 5)])
@@ -112,14 +116,14 @@ def test_spacing_holds_for_other_finger_counts(mirror, half_fingers, cascode_fin
                                 cascode=design.Device(cascode_fingers * width, mirror.cascode.l_um, cascode_fingers))
     for row in _diffusion_gaps(other).values():
         if len(row) == 3:
-            assert row == [layout.SLOT_GAP] * 3
+            assert row == [SLOT_GAP] * 3
         else:
-            assert row[:2] == row[3:] == [layout.SLOT_GAP] * 2
+            assert row[:2] == row[3:] == [SLOT_GAP] * 2
 
 
 def test_cascode_row_is_narrower_than_the_quad(mirror):
     drawing, bound = layout.draw(mirror)
-    guard = next(ring for ring in drawing.rings if set(ring[3]) == set("nsew") and ring[0] == layout.P_TAP)
+    guard = next(ring for ring in drawing.rings if set(ring[3]) == set("nsew") and ring[0] == P_TAP)
     nwell = max(x1 for layer, _, _, x1, _ in drawing.paint if layer == "nwell")
     assert nwell < guard[2][2] == bound[2]
 
@@ -132,9 +136,9 @@ def test_tcl_says_it_is_generated(tcl):
 def test_every_net_is_labelled_and_pins_are_on_metal2(tcl):
     pins = [line.split() for line in tcl.splitlines() if line.strip().startswith("pin ")]
     labels = {words[1] for words in pins}
-    assert labels == set(layout.LABELS)
+    assert labels == set(nmos_layout.LABELS)
     ports = {words[1]: words[2] for words in pins if words[-1] == "1"}
-    assert ports == {name: "metal2" for name in layout.PINS}
+    assert ports == {name: "metal2" for name in nmos_layout.PINS}
 
 
 def test_tcl_uses_the_kit_generator_for_every_device(tcl, mirror):
@@ -242,7 +246,7 @@ def test_plain_placement():
     assert slots["M1"].column < slots["M2"].column
     for slot in layout.placement("plain"):
         if slot.kind in ("dummy", "fill"):
-            assert set(slot.nets) == {layout.WELLS[slot.device] if slot.row == 0 else "vss"}
+            assert set(slot.nets) == {nmos_layout.WELLS[slot.device] if slot.row == 0 else "vss"}
 
 
 @pytest.mark.parametrize("widths", [None, (10.0, 60.0), (10.0, 120.0)])
@@ -253,23 +257,23 @@ def test_plain_devices_sit_on_a_square(mirror, widths):
     pitch = centre["2"][0] - centre["1"][0]
     assert pitch > 0
     sides = (centre["4"][0] - centre["3"][0], centre["3"][1] - centre["1"][1], centre["4"][1] - centre["2"][1])
-    assert sides == pytest.approx((pitch,) * 3, abs=layout.GRID_UM / 2)
-    assert centre["3"][0] == pytest.approx(centre["1"][0], abs=layout.GRID_UM / 2)
-    assert centre["4"][0] == pytest.approx(centre["2"][0], abs=layout.GRID_UM / 2)
+    assert sides == pytest.approx((pitch,) * 3, abs=GRID_UM / 2)
+    assert centre["3"][0] == pytest.approx(centre["1"][0], abs=GRID_UM / 2)
+    assert centre["4"][0] == pytest.approx(centre["2"][0], abs=GRID_UM / 2)
 
 
 @pytest.mark.parametrize("widths", [None, (10.0, 60.0), (10.0, 120.0)])
 def test_plain_devices_keep_the_quad_spacing(mirror, widths):
     case = _plain_case(mirror, *widths) if widths else mirror
     drawing, _ = layout.draw(case, "plain")
-    shapes = layout._plain_shapes(case)
+    shapes = nmos_layout.plain_shapes(case)
     spans = {name: (x - shapes[kind].half_span, x + shapes[kind].half_span, y)
              for kind, name, _, x, y in drawing.cells}
     for name in ("M1", "M2", "M3", "M4"):
         low, high, y = spans[name]
         left = max(other[1] for other in spans.values() if other[1] < low and abs(other[2] - y) < 1)
         right = min(other[0] for other in spans.values() if other[0] > high and abs(other[2] - y) < 1)
-        assert (round(low - left, 3), round(right - high, 3)) == (layout.SLOT_GAP, layout.SLOT_GAP)
+        assert (round(low - left, 3), round(right - high, 3)) == (SLOT_GAP, SLOT_GAP)
 
 
 def test_plain_layout_has_every_label_and_pin(mirror):
@@ -277,8 +281,8 @@ def test_plain_layout_has_every_label_and_pin(mirror):
     assert text.splitlines()[0] == "# Generated by nisot views from designs/cascode_quad.toml"
     assert "load cascode_plain -silent" in text
     pins = [line.split() for line in text.splitlines() if line.strip().startswith("pin ")]
-    assert {words[1] for words in pins} == set(layout.LABELS)
-    assert {words[1]: words[2] for words in pins if words[-1] == "1"} == {name: "metal2" for name in layout.PINS}
+    assert {words[1] for words in pins} == set(nmos_layout.LABELS)
+    assert {words[1]: words[2] for words in pins if words[-1] == "1"} == {name: "metal2" for name in nmos_layout.PINS}
     assert f"w {mirror.finger_w_um:g} l {mirror.half.l_um:g} nf {2 * mirror.half.fingers} " in text
 
 
@@ -288,7 +292,7 @@ def test_plain_guard_ring_and_wells(plain):
     bottom = [(x, y) for kind, _, _, x, y in plain.cells if kind.startswith("bottom")]
     around = [ring for ring in plain.rings
               if all(ring[1][0] < x < ring[1][2] and ring[1][1] < y < ring[1][3] for x, y in bottom)]
-    assert len(around) == 1 and around[0][0] == layout.P_TAP and set(around[0][3]) == set("nsew")
+    assert len(around) == 1 and around[0][0] == P_TAP and set(around[0][3]) == set("nsew")
 
 
 def test_plain_refuses_a_device_past_the_finger_limit(design_text, tmp_path, capsys):
@@ -299,3 +303,52 @@ def test_plain_refuses_a_device_past_the_finger_limit(design_text, tmp_path, cap
     assert cli.main(["views", str(wide), "--root", str(root)]) == 1
     assert "22 fingers" in capsys.readouterr().err
     assert not root.exists()
+
+
+# DRAWING LAYER
+def test_tap_ring_keeps_the_contact_and_li_rules():
+    sketch = Drawing()
+    outer = sketch.ring((0.0, 0.0, 10.0, 4.0), P_TAP, P_TAP_CONTACT, metal_sides="s")
+    assert outer == pytest.approx((-TAP, -TAP, 10.0 + TAP, 4.0 + TAP))
+    cuts = [shape[1:] for shape in sketch.paint if shape[0] == P_TAP_CONTACT]
+    lis = [shape[1:] for shape in sketch.paint if shape[0] == "locali"]
+    assert len(cuts) == len(lis) == 4
+    for cut, li in zip(cuts, lis):
+        assert min(cut[2] - cut[0], cut[3] - cut[1]) == pytest.approx(TAP_CONTACT)
+        grown = (cut[0] - LI_PAST_CONTACT, cut[1] - LI_PAST_CONTACT, cut[2] + LI_PAST_CONTACT, cut[3] + LI_PAST_CONTACT)
+        assert li == pytest.approx(grown)
+    assert [shape[0] for shape in sketch.paint].count("viali") == 1
+
+
+def test_dummy_tie_overlaps_its_drain_and_gate_strips():
+    shape = Shape(1, 2.0, 10.0)
+    sketch = Drawing()
+    sketch.tie_dummy(shape, 0.0, 0.0, -3.0)
+    _, _, bottom, right, top = sketch.paint[-1]
+    gate_start = shape.gates()[0] - shape.length / 2 + GATE_STRIP_INSET
+    assert right - gate_start == pytest.approx(STRIP_JOIN)
+    assert shape.diff_high - bottom == pytest.approx(STRIP_JOIN)
+    assert top == pytest.approx(shape.gate_high)
+
+
+def test_tcl_refuses_a_cell_with_no_generator_device():
+    sketch = Drawing()
+    sketch.place("narrow", "M1", 0, 0.0, 0.0)
+    with pytest.raises(NisotError, match="M1 as narrow"):
+        tcl_text(sketch, "cascode_quad", "designs/cascode_quad.toml", {"half": ("sky130::nokit", "w 10")})
+
+
+def test_tcl_refuses_a_layer_with_no_paint_order():
+    sketch = Drawing()
+    sketch.rect("metal5", 0.0, 0.0, 1.0, 1.0)
+    with pytest.raises(NisotError, match="metal5"):
+        tcl_text(sketch, "cascode_quad", "designs/cascode_quad.toml", {})
+
+
+@pytest.mark.parametrize("entry", ["draw", "layout_text", "bounding_box", "centroids"])
+def test_every_entry_point_refuses_a_polarity_with_no_generator(entry):
+    pmos = design.load(PMOS_DESIGN)
+    with pytest.raises(NisotError, match="no layout generator for a pmos mirror"):
+        getattr(layout, entry)(pmos)
+    with pytest.raises(NisotError, match="no layout generator for a pmos mirror"):
+        layout.placement(polarity="pmos")
