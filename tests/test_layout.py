@@ -350,5 +350,13 @@ def test_every_entry_point_refuses_a_polarity_with_no_generator(entry):
     pmos = design.load(PMOS_DESIGN)
     with pytest.raises(NisotError, match="no layout generator for a pmos mirror"):
         getattr(layout, entry)(pmos)
+
+
+def test_placement_refuses_a_polarity_with_no_generator():
     with pytest.raises(NisotError, match="no layout generator for a pmos mirror"):
         layout.placement(polarity="pmos")
+
+
+def test_nmos_generator_refuses_a_pmos_design_called_directly():
+    with pytest.raises(NisotError, match="no layout generator for a pmos mirror"):
+        nmos_layout.draw(design.load(PMOS_DESIGN))

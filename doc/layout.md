@@ -1,10 +1,12 @@
 # Layout of cascode_quad
 
-The layout is written by `nisot views` as Magic Tcl (layout/cascode_quad.tcl) from the design file, and `make layout` runs it in Magic to give build/layout/cascode_quad.gds. Magic's own sky130 generator draws every transistor (`sky130_fd_pr__nfet_g5v0d10v5`, no guard ring, gate contact on one side only). The generator in nisot/layout.py draws the wells, rings, dummies, wiring and labels, and the cell is flattened before the GDS is written.
+The layout is written by `nisot views` as Magic Tcl (layout/cascode_quad.tcl) from the design file, and `make layout` runs it in Magic to give build/layout/cascode_quad.gds. Magic's own sky130 generator draws every transistor (`sky130_fd_pr__nfet_g5v0d10v5`, no guard ring, gate contact on one side only). Our generator draws the wells, rings, dummies, wiring and labels, and the cell is flattened before the GDS is written.
+
+The generator has two layers. nisot/drawing.py holds what every cell shares: the kit's layer names, the geometry of the kit's transistor cell, the widths and spacings of the wiring, the shapes built from them (tracks, columns, vias, tap rings, dummy ties) and the Tcl writer. Where a width or spacing comes from a rule of the Magic sky130A tech file, a comment beside it names the rule. nisot/nmos_layout.py is the generator of the NMOS mirror family, the quad and the plain mirror, with their placement table, floorplan and wiring. nisot/layout.py picks the generator by the design's polarity and refuses a polarity that has none, so a new polarity or cell family adds a generator module and leaves the others alone.
 
 ## Placement
 
-The four quad halves sit in equal slots of 11.4 um, set by a half (L = 10 um, one finger of 10 um) plus 0.82 um between diffusions. Every dummy, in the quad and in the cascode row, sits 0.82 um from the diffusion of the device it flanks, so it sees the same neighbourhood as a half inside the quad. The cascode row has its own pitch, set by its own devices: each p-well holds a dummy, its cascode and a dummy, and its tap ring lies 0.41 um outside their diffusion. The generator takes every size from the design file, so a new sizing needs no new layout rule. The placement table in nisot/layout.py holds the rows below, from the top of the cell down.
+The four quad halves sit in equal slots of 11.4 um, set by a half (L = 10 um, one finger of 10 um) plus 0.82 um between diffusions. Every dummy, in the quad and in the cascode row, sits 0.82 um from the diffusion of the device it flanks, so it sees the same neighbourhood as a half inside the quad. The cascode row has its own pitch, set by its own devices: each p-well holds a dummy, its cascode and a dummy, and its tap ring lies 0.41 um outside their diffusion. The generator takes every size from the design file, so a new sizing needs no new layout rule. The placement table in nisot/nmos_layout.py holds the rows below, from the top of the cell down.
 
 | row | slots | well |
 |---|---|---|
