@@ -1,5 +1,6 @@
 from dataclasses import dataclass
 
+from .design import MAX_FINGERS
 from .errors import NisotError
 
 GRID_UM = 0.005
@@ -259,3 +260,20 @@ def tcl_text(drawing, cell, source, devices):
     if unknown:
         raise NisotError(f"layout uses layers with no paint order: {sorted(unknown)}")
     return "\n".join(lines) + "\n"
+
+
+# DESIGN CHECKS
+def check_devices(mirror, variant="quad"):
+    """Finger counts, widths and grid of a design's devices, whatever its polarity."""
+    if variant == "plain" and mirror.bottom.fingers > MAX_FINGERS:
+        raise NisotError(f"plain mirror: device 1 drawn whole is {mirror.bottom.fingers} fingers, "
+                         f"more than the {MAX_FINGERS} that any device of a design may have")
+    for label, device in (("bottom half", mirror.half), ("cascode", mirror.cascode)):
+        count = device.w_um / mirror.finger_w_um
+        if device.fingers < 1 or abs(count - device.fingers) > 1e-9:
+            raise NisotError(f"{label}: W = {device.w_um:g} um is not {device.fingers} fingers of {mirror.finger_w_um:g} um")
+        if abs(device.finger_w_um - mirror.finger_w_um) > 1e-9:
+            raise NisotError(f"{label}: finger width {device.finger_w_um:g} um differs from the design's {mirror.finger_w_um:g} um")
+        for value in (device.l_um, device.finger_w_um):
+            if abs(value / GRID_UM - round(value / GRID_UM)) > 1e-6:
+                raise NisotError(f"{label}: {value:g} um is off the {GRID_UM:g} um grid")

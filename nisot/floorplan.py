@@ -1,9 +1,10 @@
 from dataclasses import dataclass
 
 from . import layout
+from .drawing import NWELL_RING, PTAP_TO_NWELL, RING_INSIDE, SLOT_GAP, TAP, WIRE, Shape, check_devices, dummy_offset
+from .drawing import snap as _snap
 from .errors import NisotError
-from .layout import (BIAS_BAR, NWELL_RING, PTAP_TO_NWELL, RING_CLEARANCE, RING_INSIDE, ROW_CLEARANCE, SLOT_GAP, TAP,
-                     TRACK_GAP, WIRE, Shape, _snap)
+from .nmos_layout import BIAS_BAR, RING_CLEARANCE, ROW_CLEARANCE, TRACK_GAP
 
 # PFET GENERATOR
 # Offsets of the kit generator's pfet_g5v0d10v5 cell (guard 0, gate contact on top only), read from
@@ -79,7 +80,7 @@ def pmos(mirror):
     """
     if mirror.polarity != "pmos" or mirror.resistor is None:
         raise NisotError(f"{mirror.source_name} is not a pmos mirror with a resistor")
-    layout._check(mirror)
+    check_devices(mirror)
     half = PfetShape(mirror.half.fingers, mirror.half.l_um, mirror.half.finger_w_um)
     quad_dummy = PfetShape(1, mirror.half.l_um, mirror.half.finger_w_um)
     cascode = PfetShape(mirror.cascode.fingers, mirror.cascode.l_um, mirror.cascode.finger_w_um)
@@ -88,7 +89,7 @@ def pmos(mirror):
     # QUAD
     # As in the nmos quad, with a track for bias between the gate bar and mid, since 1 is no diode here
     pitch = _snap(2 * half.half_span + SLOT_GAP)
-    beside = layout._dummy_offset(half, quad_dummy)
+    beside = dummy_offset(half, quad_dummy)
     columns = [-pitch / 2 - beside, -pitch / 2, pitch / 2, pitch / 2 + beside]
     row_y = _snap(-half.diff_low + ROW_CLEARANCE)
     gate_low = row_y + half.gate_low
@@ -99,7 +100,7 @@ def pmos(mirror):
 
     # CASCODE WELLS
     # Each cascode row is laid out as in the nmos generator, its ring now an n-tap ring in an n-well
-    cascode_beside = layout._dummy_offset(cascode, cascode_dummy)
+    cascode_beside = dummy_offset(cascode, cascode_dummy)
     inner_width = _snap(2 * (cascode_beside + cascode_dummy.half_span + RING_INSIDE))
     cascode_row_y = CASCODE_DIFF_TO_TAP - cascode.diff_low
     inner_height = cascode_row_y + cascode.gate_low + 0.6 - CASCODE_TAP_TO_TRACK

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from .design import MAX_FINGERS, Mirror
 from .drawing import (COLUMN, DIFF_TO_PTAP, DRAIN_VIA_DROP, GATE_STRIP_INSET, GRID_UM, N_TAP, N_TAP_CONTACT,
                       NWELL_OUTSIDE_DNW, NWELL_RING, P_TAP, P_TAP_CONTACT, PIN_OFFSET, PTAP_TO_NWELL, RING_INSIDE,
-                      SLOT_GAP, STRIP_HALF, STRIP_JOIN, STRIP_OVERLAP, TAP, VIA_PAD, WIRE, Drawing, Shape, dummy_offset,
+                      SLOT_GAP, STRIP_HALF, STRIP_JOIN, STRIP_OVERLAP, TAP, VIA_PAD, WIRE, Drawing, Shape, check_devices, dummy_offset,
                       snap, tcl_text)
 from .errors import NisotError
 
@@ -128,18 +128,7 @@ def _check(mirror, variant="quad"):
         raise NisotError(f"no layout generator for a {mirror.polarity} mirror ({mirror.cell_name(variant)})")
     if variant not in BOTTOM_ROWS:
         raise NisotError(f"no layout variant {variant!r}, only {', '.join(BOTTOM_ROWS)}")
-    if variant == "plain" and mirror.bottom.fingers > MAX_FINGERS:
-        raise NisotError(f"plain mirror: device 1 drawn whole is {mirror.bottom.fingers} fingers, "
-                         f"more than the {MAX_FINGERS} that any device of a design may have")
-    for label, device in (("bottom half", mirror.half), ("cascode", mirror.cascode)):
-        count = device.w_um / mirror.finger_w_um
-        if device.fingers < 1 or abs(count - device.fingers) > 1e-9:
-            raise NisotError(f"{label}: W = {device.w_um:g} um is not {device.fingers} fingers of {mirror.finger_w_um:g} um")
-        if abs(device.finger_w_um - mirror.finger_w_um) > 1e-9:
-            raise NisotError(f"{label}: finger width {device.finger_w_um:g} um differs from the design's {mirror.finger_w_um:g} um")
-        for value in (device.l_um, device.finger_w_um):
-            if abs(value / GRID_UM - round(value / GRID_UM)) > 1e-6:
-                raise NisotError(f"{label}: {value:g} um is off the {GRID_UM:g} um grid")
+    check_devices(mirror, variant)
 
 
 # QUAD

@@ -6,7 +6,7 @@ import time
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from . import design, files, floorplan, layout, mirror, resistor, tables
+from . import design, drawing, files, floorplan, layout, mirror, resistor, tables
 from .cli import DEFAULT_DESIGN
 from .errors import NisotError
 from .mirror import Point
@@ -804,7 +804,7 @@ def _floorplan_lines(mirror_design):
         "## Floorplan",
         "",
         "The area is the bounding box of this floorplan, guard ring included, which the layout follows and must "
-        "match within 5 %. It takes the rules of the nmos generator (nisot/layout.py) and the kit's well rules:",
+        "match within 5 %. It takes the rules of the nmos generator (nisot/drawing.py and nisot/nmos_layout.py) and the kit's well rules:",
         "",
         "- The quad 1, 2 over 2', 1' with a dummy at each end of each row sits as in the nmos quad, in one n-well at "
         "`vdd` with a thick-oxide n-tap ring at `vdd` 0.41 um outside the diffusion. The gates of 1 and 2 take the "
@@ -819,7 +819,7 @@ def _floorplan_lines(mirror_design):
         f"{floorplan.RESISTOR_TO_TAP:g} um from the p+ ring and bar around it. The kit's generator draws it "
         f"{floorplan.RESISTOR_HEADS:g} um longer than L with its contact heads. A resistor longer than the ring is "
         "tall lifts the top of the ring.",
-        f"- A thick-oxide p+ tap ring at `vss`, {layout.TAP:g} um wide and {layout.PTAP_TO_NWELL:g} um from every "
+        f"- A thick-oxide p+ tap ring at `vss`, {drawing.TAP:g} um wide and {drawing.PTAP_TO_NWELL:g} um from every "
         "n-well, runs round the cell, with a bar between the quad and the cascode row, one between the two cascode "
         "wells and one between the wells and the resistor, so that it encloses every n-well on its own.",
         "",

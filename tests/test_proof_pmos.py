@@ -144,12 +144,14 @@ def test_pmos_deck_sinks_the_input_and_sources_the_output():
     assert "alter vout dc = 0.5\n" in deck
 
 
-def test_pmos_offsets_carry_the_pfets_sign():
+def test_pmos_offsets_are_given_in_the_devices_own_sense():
+    """The offset writer turns a pfet's offset round in the netlist (tests/test_offset_writer.py), so the proof must not."""
     model = mirror.load(design.load(DESIGN), TABLES, ["tt"])
     predictions = proof.Predictions(model, Point("tt", 27.0, 3.0))
     found = proof.offsets_of(predictions)
     devices = predictions.devices()
-    assert found["offset_3_plus_3v0"] == pytest.approx(-devices["3"].alpha.offset(proof.STEP_C), rel=1e-12)
+    assert found["offset_3_plus_3v0"] == pytest.approx(devices["3"].alpha.offset(proof.STEP_C), rel=1e-12)
+    assert found["offset_3_minus_3v0"] == pytest.approx(devices["3"].alpha.offset(-proof.STEP_C), rel=1e-12)
 
 
 def test_netlist_with_other_pins_fails():

@@ -55,7 +55,7 @@ The grid holds 600 candidates: 1 to 4 fingers of 10 um for each half at L = 1, 2
 
 ## Floorplan
 
-The area is the bounding box of this floorplan, guard ring included, which the layout follows and must match within 5 %. It takes the rules of the nmos generator (nisot/layout.py) and the kit's well rules:
+The area is the bounding box of this floorplan, guard ring included, which the layout follows and must match within 5 %. It takes the rules of the nmos generator (nisot/drawing.py and nisot/nmos_layout.py) and the kit's well rules:
 
 - The quad 1, 2 over 2', 1' with a dummy at each end of each row sits as in the nmos quad, in one n-well at `vdd` with a thick-oxide n-tap ring at `vdd` 0.41 um outside the diffusion. The gates of 1 and 2 take the bar that carries bias in the nmos quad, and a track for `bias` runs between it and the `mid` track.
 - 3 and 4, each with a dummy on both sides at 0.82 um, sit in n-wells of their own, each with an n-tap ring on its source (`bias` or `mid`) laid out as the p-tap rings of the nmos cascodes. Their dummies tie to that well's net.
