@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken by reviewers who got only the requirements and the plan. Each row gives the failing case they showed, its severity, the fix taken into the plan (or the reason for none), and the test or run that covers it in this project. The status column says where that test stands today. Rows DR1 to DR16 come from the review of the first release (NISOT design review, DR1 to DR16). Rows R7.1 and R7.2 come from a second reading of the plan against the specification. Rows RC1 to RC15 come from the review of the two changes that followed R7.1 and R7.2, by a reviewer who got only the requirements, the plan and the change. Rows PC1 to PC6 come from a review of four later changes to the plan (the drain axis of the tables, the sizing's search and tie-break, the gradient bench's placement, and the square of the plain mirror), by a reviewer who got only the requirements, the plan and the changes. Rows RP1 to RP5 come from the review of the read path plan after the first layout, by a reviewer who got the requirements, the plan and the step that builds the read path (NISOT design review, section "Review of the read path plan, after the first layout"). Rows PR1 to PR4 come from the review of the plan change for stage 1's read path rows and the PMOS variant, by a reviewer who got the requirements, the whole plan, the change and the locked files (NISOT design review, section "Review of the plan change for stage 1's read path rows and the PMOS variant"). Row FD1 comes from a random fault draw on the first landed layout (seed 1225, twelve edits of the built Magic Tcl, each followed by Magic, ``signoff run --only drc,lvs,pex,spec`` and the ring check).
+The plan was broken by reviewers who got only the requirements and the plan. Each row gives the failing case they showed, its severity, the fix taken into the plan (or the reason for none), and the test or run that covers it in this project. The status column says where that test stands today. Rows DR1 to DR16 come from the review of the first release (NISOT design review, DR1 to DR16). Rows R7.1 and R7.2 come from a second reading of the plan against the specification. Rows RC1 to RC15 come from the review of the two changes that followed R7.1 and R7.2, by a reviewer who got only the requirements, the plan and the change. Rows PC1 to PC6 come from a review of four later changes to the plan (the drain axis of the tables, the sizing's search and tie-break, the gradient bench's placement, and the square of the plain mirror), by a reviewer who got only the requirements, the plan and the changes. Rows RP1 to RP5 come from the review of the read path plan after the first layout, by a reviewer who got the requirements, the plan and the step that builds the read path (NISOT design review, section "Review of the read path plan, after the first layout"). Rows PR1 to PR4 come from the review of the plan change for stage 1's read path rows and the PMOS variant, by a reviewer who got the requirements, the whole plan, the change and the locked files (NISOT design review, section "Review of the plan change for stage 1's read path rows and the PMOS variant"). Rows PV1 to PV4 are faults found while the PMOS variant's model, sizing, views and benches were built (stage 2, step 1), each shown by the run it names. Row FD1 comes from a random fault draw on the first landed layout (seed 1225, twelve edits of the built Magic Tcl, each followed by Magic, ``signoff run --only drc,lvs,pex,spec`` and the ring check).
 
 .. list-table::
    :header-rows: 1
@@ -288,13 +288,13 @@ The plan was broken by reviewers who got only the requirements and the plan. Eac
      - high
      - The PMOS input branch is self-biased: the gates of 3 and 4 sit at ``iin``, and a ``res_high_po`` between ``iin`` and the drain of 3 drives the gates of 1 and 2.
      - the PMOS dc bench's ``input_headroom`` at all 30 points (``signoff run signoff/nisot_pmos.toml``), and the model's V(iin) in the proof table at ``sf`` -40 °C 3.0 V, within 30 mV (stage 2, step 1)
-     - open: the PMOS variant is not built yet (``nisot_pmos:*`` in signoff/pending)
+     - met on the schematic: V(iin) is at least 0.610 V at all 30 points (``ss`` 125 °C 3.0 V, ``signoff sim signoff/nisot_pmos.toml dc --schematic`` on commit f6932ed); the proof reads 0.6236 V against 0.6233 V at ``sf`` -40 °C 3.0 V; after extraction in stage 2, step 2
    * - PR2
      - The two-temperature check alters its own gate sources, so a wrong pfet sign in the gradient bench's offset writer passes it; the quad's gradient row cannot see a flipped cascode term; LVS cannot see a missing p+ ring around the PMOS cells.
      - high
      - The two-temperature check runs its shifted cases through the bench's writer on a one-device cell of the design's polarity, with the fault ``flipped_pfet_offset`` planted in that writer; a proof row holds each direction of the plain PMOS mirror with its sign; ``missing_guard_ring`` of the PMOS cells must fail the ring check.
      - the faults ``flipped_pfet_offset`` and ``missing_guard_ring`` of ``signoff/nisot_pmos.toml``, and the signed proof row of the plain PMOS mirror (stage 2, steps 1 to 3)
-     - open: the PMOS variant is not built yet (``nisot_pmos:*`` in signoff/pending)
+     - in part: the two-temperature check runs through the writer (tests/test_offset_writer.py, tests/test_twotemp.py), and ``flipped_pfet_offset`` is caught on the cascodes 3 and 4 in ``signoff run signoff/nisot_pmos.toml`` (row PV1); ``missing_guard_ring`` and the signed proof row wait for the pmos layout
    * - PR3
      - At ``ss`` 125 °C 5.5 V with ``iin_ua`` = 18 the readpath bench drove 20 uA and printed +9.19 %, so ``trip_bias`` printed a false pass; ``make readcheck`` keyed its records on corner, temperature and supply, so the first mismatch sample or bias point stopped it.
      - medium
@@ -307,3 +307,28 @@ The plan was broken by reviewers who got only the requirements and the plan. Eac
      - Budget lines for stages 3 and 4 in the plan; the gradient trip at ``ss`` 125 °C and ``ff`` -40 °C only, with the eight directions in one process; stage 3 times one extracted read path point before it adds its rows.
      - the README's table of CI step times at each step
      - the read path rows of stage 1 are in CI (see the README's table); the stage 3 and stage 4 lines stand in the plan until those stages are built
+
+   * - PV1
+     - At -40 °C the pfet halves 1 and 2 of the sized pmos quad sit close to their zero-temperature-coefficient point, where the real first-order change falls to about 1e-6 of ID per K, so the gate offset misses the two-temperature check's 2 % by up to 39 times (``sf`` -40 °C 3 V); at 125 °C a quadratic offset misses the 10 °C step by up to 2.05 %. 517 of 600 cases hold.
+     - medium
+     - None in this step: the check's limit stays, and the misses stand in signoff/pending as ``own:twotemp:pmos``. The fault ``flipped_pfet_offset`` is judged with ``--devices 3 4``, whose 300 cases hold on a clean copy and all miss under the fault.
+     - ``nisot twotemp --design designs/cascode_quad_pmos.toml``; the strict xfails of tests/test_twotemp.py; the fault in ``signoff run signoff/nisot_pmos.toml``
+     - open
+   * - PV2
+     - With every pmos device stepped together, devices 1 and 2 cancel to a few pA/K out of ±10 nA/K, below what the tables resolve, so the proof's uniform-step rows miss ngspice at 9 of 10 points, one in sign.
+     - low
+     - None: the rows stay out of the default pmos proof and stand in signoff/pending as ``own:proof_pmos:uniform``.
+     - ``nisot proof --design designs/cascode_quad_pmos.toml --only uniform iin``; the strict xfails of tests/test_proof_pmos.py
+     - open
+   * - PV3
+     - After the offset writer learned the pfet's sign, the proof still turned each pfet offset itself, so every pmos sensitivity row took the wrong sign and the clean proof failed 40 of 40 rows.
+     - high
+     - The proof gives every offset in the device's own sense, and only the writer turns it for a pfet.
+     - ``test_pmos_offsets_are_given_in_the_devices_own_sense`` in tests/test_proof_pmos.py; tests/test_offset_writer.py; the fault ``swapped_dt_term`` of ``signoff/nisot_pmos.toml``
+     - fixed: the pmos proof holds 115 of 115 rows, and ``swapped_dt_term`` is caught (``signoff run signoff/nisot_pmos.toml`` on commit f6932ed)
+   * - PV4
+     - Magic draws ``res_high_po`` only at the widths 0.35, 0.69, 1.41, 2.85 and 5.73 um, so the 1 um resistors RREF, RDUM and RT of ``otp_read`` cannot be laid out as the design file gives them.
+     - medium
+     - The pmos sizing takes the 0.35 um width. The read path's resistors must move to a drawable width, with R_nominal made again, before its layout in stage 3.
+     - the LVS of the read path's layout in stage 3
+     - open (``own:otp_read_layout``)

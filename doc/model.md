@@ -254,12 +254,12 @@ The tables, read at the design's bias at 27 °C, make `sf` the slowest pfet (VSG
 
 ### Proof of the pmos mirror
 
-`python3 -m nisot proof --design designs/cascode_quad_pmos.toml --netlist tests/cases/cascode_quad_pmos.spice` holds the pmos predictions against ngspice at `tt` 27 °C, `sf` -40 °C, `fs` 125 °C, `ss` -40 °C and `ff` 125 °C, each at 3.0 V and 5.5 V, and holds V(iin) and VSD of 1 also at `ff` -40 °C. The kinds and tolerances are those of the nmos proof, with these differences:
-- The netlist is written by hand in tests/cases/ with the nets of the pmos cell, until `nisot views` draws it. The proof holds the W, L and fingers of every device and the resistor's W and L to the design file, so that a netlist of another sizing fails. By default it reads netlist/CELL.spice.
+`python3 -m nisot proof --design designs/cascode_quad_pmos.toml --netlist build/views/netlist/cascode_quad_pmos.spice` (`make proof`) holds the pmos predictions against ngspice at `tt` 27 °C, `sf` -40 °C, `fs` 125 °C, `ss` -40 °C and `ff` 125 °C, each at 3.0 V and 5.5 V, and holds V(iin) and VSD of 1 also at `ff` -40 °C. The kinds and tolerances are those of the nmos proof, with these differences:
+- The netlist is the one that `nisot views` writes through xschem. The proof holds the W, L and fingers of every device and the resistor's W and L to the design file, so that a netlist of another sizing fails. By default it reads netlist/CELL.spice. tests/test_proof_pmos.py runs on a netlist written by hand in tests/cases/ with the same nets.
 - The input is a sink from `iin`, and Iout is the current that flows into the output source.
-- The compliance reference is taken from the ngspice sweep in Python, with the steps of the nmos dc bench's code in the sense of the tables, since the pmos dc bench is not part of this step.
+- The compliance reference is taken from the ngspice sweep in Python, with the steps of the nmos dc bench's code in the sense of the tables. The pmos dc bench (benches/dc_pmos.sp) computes the same figure in its own control script.
 - The row `vsd` holds VSD of 1 against v(vdd) - v(xdut.bias) of the operating point, within 30 mV.
-- Each gate offset source carries the pfet's sign.
+- Each gate offset is given in the device's own sense, and the offset writer (netlist.offset_gates) turns the source round for a pfet, as it does for the gradient bench and the two-temperature check.
 - There is no substrate-body variant.
 
 The response to a uniform step is not a row of the pmos proof's default set. In the pmos mirror it is what is left of the bottom pair's ±10 nA/K (at `tt` 27 °C) after 1 and 2 cancel, a few pA/K in 20 uA, about the resolution to which the single-precision currents of the tables give alpha. The rows run with `--only uniform iin`, and on commit fd7def2 nine of the ten miss, with the resistor's temperature coefficient in the network:
@@ -281,7 +281,7 @@ The large-signal solve on the tables at T0 ± 1 K misses ngspice there as well (
 
 The planted fault `swapped_dt_term`, applied to a copy at commit fd7def2, makes all 20 sensitivity rows of devices 1 and 3 miss (`--only sensitivity`, 20 of 40 rows hold). At `sf` -40 °C device 1 gives only -0.12 nA/K, because the halves sit near their zero-temperature-coefficient point there, against -0.34 nA/K of device 3, and the moved term still misses both rows.
 
-The table below is the report of `python3 -m nisot proof --design designs/cascode_quad_pmos.toml --netlist tests/cases/cascode_quad_pmos.spice` on commit fd7def2, the design from `nisot size` (halves 10/10 um, cascodes 30/1 um, R 0.35/23 um). It reads PASS, 115 of 115 rows hold.
+The table below is the report of `python3 -m nisot proof --design designs/cascode_quad_pmos.toml --netlist build/views/netlist/cascode_quad_pmos.spice` on commit f6932ed (the same rows and figures as on commit fd7def2 with the netlist written by hand), the design from `nisot size` (halves 10/10 um, cascodes 30/1 um, R 0.35/23 um). It reads PASS, 115 of 115 rows hold.
 
 | kind | point | figure | model | reference | tolerance | verdict |
 |---|---|---|---|---|---|---|
@@ -400,3 +400,17 @@ The table below is the report of `python3 -m nisot proof --design designs/cascod
 | iin | ff -40 degC 5.5 V |  | 3.312 V | 3.312 V | 0.03 V | holds |
 | vsd | ff -40 degC 5.5 V | of 1 | 0.9653 V | 0.9652 V | 0.03 V | holds |
 | sigma | tt -40 degC 5.5 V | of 40 samples | 0.3266 % | 0.3211 % | 30 % | holds |
+
+### Rows on the schematic
+
+Until the pmos layout exists, sign-off holds each row of the pmos table on the schematic netlist only. `signoff sim signoff/nisot_pmos.toml dc --schematic` and `signoff sim signoff/nisot_pmos.toml mc --schematic` (signoff 1.6c) on commit f6932ed, at the 30 points of each row (40 samples a point for mismatch, at `tt`), gave:
+
+| row | limit | worst | where | range over the points |
+|---|---|---|---|---|
+| systematic_error | at most 1 % | 0.0224 % | `ff` 125 °C 5.5 V | 0.0071 % to 0.0224 % |
+| rout | at least 5 MOhm | 60.0 MOhm | `ss` 125 °C 3.0 V | 60.0 to 345 MOhm |
+| compliance | at most 1.5 V | 0.893 V | `ss` 125 °C 5.5 V | 0.645 to 0.893 V |
+| input_headroom | at least 0.5 V | 0.610 V | `ss` 125 °C 3.0 V | 0.610 to 3.317 V |
+| mismatch | -2 % to 2 % | 1.090 % | `tt` -40 °C 5.5 V, mean + 3 sigma of 40 samples | -0.929 % to 1.090 % |
+
+V(iin) is least at `ss` and 125 °C, where `res_high_po` is at its high corner and hottest, and not at the slowest pfet corner `sf`, because the resistor's drop I R enters V(iin) = VDD - VSG1 - I R beside VSG1. Every figure lies within its sizing prediction's margin (doc/sizing_pmos.md).
