@@ -11,7 +11,7 @@ The PMOS variant of stage 2 mirrors the topology for a sourcing output. Its halv
 | `cascode_quad` | sized by `nisot size` (doc/sizing.md); schematic, netlist and Magic layout; clean in DRC and LVS, and every row met after extraction, the gradient row included (doc/datasheet.md) |
 | `cascode_plain` | the paper's plain cascode mirror from the same design file, with 1, 2, 3 and 4 on a square; schematic, netlist and Magic layout; clean in DRC and LVS (doc/layout.md); held against the quad in doc/gradient_study.md |
 | `otp_read` | schematic and netlist from designs/otp_read.toml, with the mirror's devices; the `readpath` bench (benches/readpath.sp) at every corner, over 40 mismatch samples and with the bias 10 % off (doc/otp_read.md), and the trip study that led to its tracking output (doc/readpath_study.md); its layout is for a later release |
-| `cascode_quad_pmos` | the PMOS quad; schematic and netlist from tests/cases/pmos_pr1.toml, a hand-made design with the sizes of finding PR1 of the design review, until `nisot size` writes the PMOS design file; the rows of signoff/nisot_pmos.toml held on the schematic (below); no layout yet |
+| `cascode_quad_pmos` | the PMOS quad, sized by `nisot size` (doc/sizing_pmos.md); schematic and netlist from designs/cascode_quad_pmos.toml; the rows of signoff/nisot_pmos.toml held on the schematic (doc/model.md); no layout yet |
 | `cascode_plain_pmos` | the plain PMOS mirror from the same design file; schematic and netlist; no layout yet |
 
 ## Stages
@@ -42,16 +42,7 @@ The sky130A kit must lie under `$PDK_ROOT`. `signoff run signoff/nisot.toml` run
 
 `signoff run signoff/nisot_pmos.toml` judges the two PMOS cells against their own locked table, signoff/nisot_pmos.limits.toml. Its benches are benches/dc_pmos.sp and benches/mc_pmos.sp. They sink the input current from `iin` with an ideal source, force `iout` with a voltage source and take Iout as the current out of `iout`. The window of the systematic error and Rout is Vout from 0 V to VDD - 1.5 V, the compliance is VDD less the highest Vout up to which Iout stays within 1 % of its value at Vout = V(iin), the input headroom is V(iin), and the mismatch row is taken at Vout = 0.5 V. A point at which V(iin) lies at or below 0 V voids the run, since the mirror can't carry the input current there. The PMOS cells have no layout yet (`layout = ""`), so sign-off holds each row on the schematic netlist as the item ROW/schematic, and the row itself stands in signoff/pending. The gradient row has no PMOS bench yet.
 
-On the hand-made design (tests/cases/pmos_pr1.toml), `signoff sim signoff/nisot_pmos.toml dc --schematic` and `signoff sim signoff/nisot_pmos.toml mc --schematic` on commit 96d5ed9 gave the worst values below over the 30 points (the mismatch row over its 6 points at `tt`). V(iin) is lowest at `sf` -40 °C and 3.0 V, where PR1 of the design review gives 0.93 V.
-
-| row | worst on the schematic | at | limit |
-|---|---|---|---|
-| `systematic_error` | 0.167 % | `ss` 125 °C 5.5 V | at most 1 % |
-| `rout` | 92.6 MOhm | `ff` 125 °C 5.5 V | at least 5 MOhm |
-| `compliance` | 0.894 V | `sf` 125 °C 5.5 V | at most 1.5 V |
-| `input_headroom` | 0.934 V | `sf` -40 °C 3.0 V | at least 0.5 V |
-| `mismatch` | -0.893 % and +1.117 % (mean -/+ 3 sigma) | `tt` -40 °C, 3.0 V for the low end and 5.5 V for the high end | -2 % to 2 % |
-| `gradient` | no bench yet | | at most 0.1 % |
+The PMOS design is sized by `nisot size` (designs/cascode_quad_pmos.toml, doc/sizing_pmos.md), and doc/model.md gives its rows on the schematic from `signoff sim --schematic` and its proof. The design of finding PR1 of the design review stays in tests/cases/pmos_pr1.toml for the tests that need its figures.
 
 ## Use
 
