@@ -53,7 +53,12 @@ def _wiring(arguments):
 def _layout_check(module, paths, **options):
     failed = False
     for path in paths:
-        passed, text = module.report(path, **options)
+        try:
+            passed, text = module.report(path, **options)
+        except NisotError as error:
+            print(f"nisot: error: {error}", file=sys.stderr)
+            failed = True
+            continue
         print(f"{path}:\n{text}")
         failed |= not passed
     return 1 if failed else 0
@@ -147,13 +152,13 @@ def main(argv=None):
     wiring.add_argument("netlist", help="flat netlist extracted with parasitics = \"rc\"")
     wiring.set_defaults(run=_wiring)
 
-    ring = commands.add_parser("ringcheck", help="every substrate transistor inside a closed p+ tap ring")
+    ring = commands.add_parser("ringcheck", help="every substrate transistor and every n-well inside a closed p+ tap ring")
     ring.add_argument("gds", nargs="+")
     ring.set_defaults(run=_ringcheck)
 
-    well = commands.add_parser("wellcheck", help="every deep n-well and its n-tap ring on the net of the vdd pin")
+    well = commands.add_parser("wellcheck", help="every deep n-well on the net of the vdd pin, every other n-well on the sources of its pfets")
     well.add_argument("gds", nargs="+")
-    well.add_argument("--pin", default="vdd", help="label of the pin that must bias the deep n-well")
+    well.add_argument("--pin", default="vdd", help="label of the pin that must bias the deep n-well and that pfet sources are traced from")
     well.set_defaults(run=_wellcheck)
 
     check = commands.add_parser("twotemp", help="gate offset of the alpha fit against a device at two global temperatures")

@@ -3,6 +3,7 @@ import pytest
 
 from nisot import cli, ringcheck
 from nisot.errors import NisotError
+from smallcells import BARS, RING, RING_WIDTH, STEP, WELLS, Sketch, centre, mirror
 
 UM = 1000       # database units per micron at a 1 nm grid
 
@@ -11,7 +12,7 @@ def _box(x0, y0, x1, y1):
     return db.Box(round(x0 * UM), round(y0 * UM), round(x1 * UM), round(y1 * UM))
 
 
-def _write(path, gates=((0, 0),), ring=(-5, -5, 5, 5), gap=0.0, well=None):
+def _write(path, gates=((0, 0),), ring=(-5, -5, 5, 5), gap=0.0, well=None, nwells=()):
     layout = db.Layout()
     layout.dbu = 1 / UM
     top = layout.create_cell("top")
@@ -30,6 +31,8 @@ def _write(path, gates=((0, 0),), ring=(-5, -5, 5, 5), gap=0.0, well=None):
                 top.shapes(layers[ringcheck.PSDM]).insert(_box(*side))
     if well:
         top.shapes(layers[ringcheck.DNWELL]).insert(_box(*well))
+    for box in nwells:
+        top.shapes(layers[ringcheck.NWELL]).insert(_box(*box))
     layout.write(str(path))
     return path
 
@@ -81,3 +84,88 @@ def test_garbled_gds_fails(tmp_path):
 def test_command_exit_codes(tmp_path):
     assert cli.main(["ringcheck", str(_write(tmp_path / "closed.gds"))]) == 0
     assert cli.main(["ringcheck", str(_write(tmp_path / "open.gds", gap=1.0))]) == 1
+
+
+# PMOS CELLS
+def _pmos(path, gap=None, ring=True, **options):
+    sketch = mirror(Sketch(), **options)
+    if ring:
+        sketch.ring(gap=gap)
+    return sketch.write(path)
+
+
+def test_pmos_wells_inside_the_ring_pass(tmp_path):
+    passed, text = ringcheck.report(_pmos(tmp_path / "pmos.gds"))
+    assert passed, text
+    assert "ringcheck: PASS, 3 n-wells and 0 substrate gates inside a closed p+ tap ring" in text
+
+
+@pytest.mark.parametrize("side, well", [("west", "quad"), ("south", "3"), ("east", "4")])
+def test_ring_gap_of_one_step_fails_the_well_behind_it(tmp_path, side, well):
+    passed, text = ringcheck.report(_pmos(tmp_path / "gap.gds", gap=(side, STEP)))
+    assert not passed
+    assert f"n-well at {centre(*WELLS[well])} is not enclosed by a closed p+ tap ring" in text
+    assert "1 of 3 n-wells and 0 of 0 substrate gates" in text
+
+
+# Each well reaches the inner edge of the ring or a bar, and one step further
+@pytest.mark.parametrize("well, edges", [("quad", (RING[0] + RING_WIDTH, 14.0)),
+                                         ("3", (18.0, BARS[1] - RING_WIDTH / 2)),
+                                         ("4", (34.0, RING[2] - RING_WIDTH))])
+@pytest.mark.parametrize("past", [0, 1])
+def test_well_edge_at_and_one_step_past_the_ring(tmp_path, well, edges, past):
+    left, right = edges
+    if well == "quad":
+        left -= past * STEP
+    else:
+        right += past * STEP
+    passed, text = ringcheck.report(_pmos(tmp_path / "edge.gds", wells={well: (left, right)}))
+    assert passed == (not past), text
+    if past:
+        assert f"n-well at {centre(left, right)} is not enclosed" in text
+
+
+@pytest.mark.parametrize("outside", [-12.0, 56.0])
+def test_well_outside_the_ring_fails(tmp_path, outside):
+    path = _pmos(tmp_path / "outside.gds", wells={"spare": (outside - 3, outside + 3)},
+                 devices={"spare": [(outside, "vdd", "vdd")]}, taps={"spare": None})
+    passed, text = ringcheck.report(path)
+    assert not passed
+    assert f"n-well at {centre(outside - 3, outside + 3)} is not enclosed" in text
+    assert "1 of 4 n-wells" in text
+
+
+def test_pmos_cell_without_a_ring_fails(tmp_path):
+    passed, text = ringcheck.report(_pmos(tmp_path / "bare.gds", ring=False))
+    assert not passed
+    assert "no closed p+ tap ring in the cell" in text
+    assert all(f"n-well at {centre(*WELLS[well])} is not enclosed" in text for well in WELLS)
+
+
+def test_substrate_transistor_outside_a_pmos_ring_fails(tmp_path):
+    sketch = mirror(Sketch())
+    sketch.ring()
+    sketch.nfet(52.0)
+    passed, text = ringcheck.report(sketch.write(tmp_path / "nfet.gds"))
+    assert not passed
+    assert "transistor at (52.000, 0.000) um is not enclosed" in text
+    assert "0 of 3 n-wells and 1 of 1 substrate gates" in text
+
+
+def test_nwell_on_a_deep_nwell_is_left_to_the_well_check(tmp_path):
+    path = _write(tmp_path / "isolated.gds", well=(15, -5, 25, 5), nwells=((14, -6, 26, 6),))
+    passed, text = ringcheck.report(path)
+    assert passed and text == "ringcheck: PASS, 1 substrate gates inside a closed p+ tap ring"
+
+
+def test_nwell_beside_a_deep_nwell_fails(tmp_path):
+    path = _write(tmp_path / "beside.gds", well=(15, -5, 25, 5), nwells=((14, -6, 26, 6), (30, -2, 34, 2)))
+    passed, text = ringcheck.report(path)
+    assert not passed and "n-well at (32.000, 0.000) um is not enclosed" in text
+
+
+def test_every_layout_is_checked_when_one_is_missing(tmp_path, capsys):
+    present = _pmos(tmp_path / "pmos.gds")
+    assert cli.main(["ringcheck", str(tmp_path / "absent.gds"), str(present)]) == 1
+    out, err = capsys.readouterr()
+    assert "absent.gds not found" in err and "ringcheck: PASS, 3 n-wells" in out
