@@ -156,9 +156,11 @@ def main(argv=None):
     ring.add_argument("gds", nargs="+")
     ring.set_defaults(run=_ringcheck)
 
-    well = commands.add_parser("wellcheck", help="every deep n-well on the net of the vdd pin, every other n-well on the sources of its pfets")
+    well = commands.add_parser("wellcheck", help="every deep n-well on the net of the vdd pin, "
+                                                 "every other n-well on the net of its pfets' sources")
     well.add_argument("gds", nargs="+")
-    well.add_argument("--pin", default="vdd", help="label of the pin that must bias the deep n-well and that pfet sources are traced from")
+    well.add_argument("--pin", default="vdd", help="label of the pin that must bias the deep n-well, "
+                                                   "and from which the pfets' sources are traced")
     well.set_defaults(run=_wellcheck)
 
     check = commands.add_parser("twotemp", help="gate offset of the alpha fit against a device at two global temperatures")

@@ -122,7 +122,8 @@ def check(path, pin="vdd"):
     channels = []
     for gate in gates.each():
         touching = db.Region(gate)
-        channels.append((gate, set().union(*[clusters for end, clusters in ends if not end.interacting(touching).is_empty()])))
+        nets_at_gate = [clusters for end, clusters in ends if not end.interacting(touching).is_empty()]
+        channels.append((gate, set().union(*nets_at_gate)))
     distance = _distances(pin_nets, [clusters for _, clusters in channels])
 
     # N-WELLS ON THE SUBSTRATE

@@ -79,8 +79,8 @@ Sign-off keeps only the worst trip of the `readpath` bench, so `make readcheck` 
 `nisot read-nominal` prints R_nominal of `otp_read`, the balance of its two drains at `tt` 27 °C and 3.0 V, and `nisot read-balance` the balance at any corner, temperature, supply and bias current. `nisot trip-resistors` runs the kit's resistors at the corners and prints the windows that a current ratio must keep (doc/readpath_study.md). The `readpath` bench is the deck benches/readpath.sp, which runs by hand in ngspice in a folder that holds the corner header, the cell netlist and a short parameter file (doc/otp_read.md, section "The readpath bench"). `nisot readpath-point` prepares such a folder and runs the bench at one point outside sign-off, its `--iin` sets the bias current and its `--passive` takes the resistors and capacitors of another passive corner. `nisot bias-tolerance` finds the bias window over which the trip holds the row `trip_bias`, outside CI, and writes doc/data/bias_tolerance.json. `nisot precharge` runs benches/precharge.sp at four crossings of the corners outside CI, and writes the least precharge time between reads of opposite bits and the supply current to doc/data/precharge.json (doc/otp_read.md, section "Least precharge time"). doc/crossings.py runs it and the dc bench once at the crossings of the corners, outside CI, for doc/crossings.md.
 
 Three commands of the tool read the layout and extraction products:
-- `nisot ringcheck GDS` (run by `make ringcheck`) fails when a transistor on the substrate lies outside a closed p+ tap ring, which the kit's DRC and LVS do not see.
-- `nisot wellcheck GDS` (run by `make wellcheck`) fails unless every deep n-well and the n-taps over it are on the net of the `vdd` pin. No device terminal lies on `vdd`, so LVS passes a floating deep n-well.
+- `nisot ringcheck GDS` (run by `make ringcheck`) fails when a transistor on the substrate, or an n-well that touches no deep n-well, lies outside a closed p+ tap ring, which the kit's DRC and LVS do not see.
+- `nisot wellcheck GDS` (run by `make wellcheck`) fails unless every deep n-well and the n-taps over it are on the net of the `vdd` pin, and every other n-well is on the net of the sources of its pfets. No device terminal lies on `vdd` in the NMOS cells, so LVS passes a floating deep n-well.
 - `nisot wiring NETLIST` lists the wiring resistance from both channel ends of every transistor to its net's named node, from a netlist extracted with `parasitics = "rc"` (for example build/extracted/cascode_quad.spice from `signoff extract signoff/nisot.toml cascode_quad`).
 
 ## Open items

@@ -109,9 +109,17 @@ A separate ngspice run of the `vss` resistors, with 1 A driven into the source o
 | `unpaired_source_strap` | the source of 1 reaches the `vss` track through a li strap instead of metal 1, and 1', 2 and 2' keep their metal 1 | the row `spec:systematic_error` on the extracted netlist. DRC, LVS and extraction pass, because the schematic is unchanged and li makes no device. |
 | `floating_deep_nwell` | the via under the `vdd` pin keeps its pads but loses its cut | `make wellcheck`. DRC, LVS and every row pass, because no device terminal lies on `vdd` and Magic extracts no well junction. |
 
-`nisot ringcheck` reads the GDS with KLayout, takes every gate (poly over diffusion) outside n-well and deep n-well, and fails unless each lies inside a hole of a p+ tap polygon, that is, inside a closed ring.
+`nisot ringcheck` reads the GDS with KLayout, takes every gate (poly over diffusion) outside n-well and deep n-well, and fails unless each lies inside a hole of a p+ tap polygon, that is, inside a closed ring. A p+ tap over a deep n-well is the tap of an isolated p-well and does not count as a ring.
 
-`nisot wellcheck` reads the GDS with KLayout's connectivity extraction. It joins the deep n-well, the n-well, the n-taps, li, metal 1 to 3 and their contacts and vias, attaches the label texts to their metal, and fails unless every deep n-well and every n-tap over it lie on the net that carries the `vdd` text on metal 2. A deep n-well whose net carries no label fails too.
+`nisot wellcheck` reads the GDS with KLayout's connectivity extraction. It joins the deep n-well, the n-well, the n-taps, the pfet diffusions, li, metal 1 to 3 and their contacts and vias, attaches the label texts to their metal, and fails unless every deep n-well and every n-tap over it lie on the net that carries the `vdd` text on metal 2. A deep n-well whose net carries no label fails too.
+
+### The ring and well checks on the PMOS cells
+
+No pfet body lies on the substrate, so the ring check takes each n-well as what the p+ ring must enclose. Every n-well that touches no deep n-well must lie wholly inside one hole of the substrate's p+ tap, that is, inside the closed ring or between two of its bars. The taps are taken as drawn and are not cut by the n-wells, so an n-well that reaches one grid step into the ring fails, as does an opening of one grid step in the ring or a cell with no ring. The check names each n-well left out by its centre. An n-well that touches a deep n-well belongs to that isolation and is held by the well check instead, which keeps the NMOS cells' results as they were. The ring check does not hold the ring to `vss`.
+
+The well check holds every n-well that touches no deep n-well to the net of the sources of the pfets inside it, traced through its n-taps, li and metals. The source of a pfet is taken to be the end of its channel that lies fewer pfet channels away from the `vdd` pin. In the PMOS quad that puts the quad's well on `vdd`, the well of 3 on `bias` and the well of 4 on `mid`. We chose this rule over a table of wells for each cell because it follows the drawn wiring and needs no edit when a cell is added or changed. A well fails, named by its centre, when it floats, when it lies on another net (the drain of its cascode, the other cascode's source or `vdd`), when it joins two labelled nets, when its pfets have their sources on two nets, or when one of its pfets has no chain of pfet channels to `vdd`, so that its source is unknown. A well with no pfet must be on `vdd`. A dummy at `vdd` inside a cascode's well makes `vdd` that well's source net, so the forward-biased p+ region of the PMOS variant fails as well. The rule needs every pfet to hang from `vdd` through other pfets, which holds for both PMOS cells.
+
+tests/test_ringcheck.py and tests/test_wellcheck.py draw small cells with KLayout for these rules (tests/smallcells.py). They are three n-wells in a p+ ring with two bars, a pfet stack from `vdd` through the quad's well to each cascode, and one labelled metal 2 track a net. They are not DRC clean and hold only the geometry and connectivity that the checks read.
 
 ### The source strap
 
