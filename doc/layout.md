@@ -115,7 +115,7 @@ A separate ngspice run of the `vss` resistors, with 1 A driven into the source o
 
 ### The ring and well checks on the PMOS cells
 
-No pfet body lies on the substrate, so the ring check takes each n-well as what the p+ ring must enclose. Every n-well that touches no deep n-well must lie wholly inside one hole of the substrate's p+ tap, that is, inside the closed ring or between two of its bars. The taps are taken as drawn and are not cut by the n-wells, so an n-well that reaches one grid step into the ring fails, as does an opening of one grid step in the ring or a cell with no ring. The check names each n-well left out by its centre. An n-well that touches a deep n-well belongs to that isolation and is held by the well check instead, which keeps the NMOS cells' results as they were. The ring check does not hold the ring to `vss`.
+No pfet body lies on the substrate, so the ring check takes each n-well as what the p+ ring must enclose. Every n-well that touches no deep n-well must lie wholly inside one hole of the substrate's p+ tap, that is, inside the closed ring or between two of its bars. The taps are taken as drawn and are not cut by the n-wells, so an n-well that reaches one grid step into the ring fails, as does an opening of one grid step in the ring or a cell with no ring. The check names each n-well left out by its centre. An opening that frees only a compartment with no n-well and no substrate transistor in it, such as one that holds only the resistor, passes. An n-well that touches a deep n-well belongs to that isolation and is held by the well check instead, which keeps the NMOS cells' results as they were. The ring check does not hold the ring to `vss`.
 
 The well check holds every n-well that touches no deep n-well to the net of the sources of the pfets inside it, traced through its n-taps, li and metals. The source of a pfet is taken to be the end of its channel that lies fewer pfet channels away from the `vdd` pin. In the PMOS quad that puts the quad's well on `vdd`, the well of 3 on `bias` and the well of 4 on `mid`. We chose this rule over a table of wells for each cell because it follows the drawn wiring and needs no edit when a cell is added or changed. A well fails, named by its centre, when it floats, when it lies on another net (the drain of its cascode, the other cascode's source or `vdd`), when it joins two labelled nets, when its pfets have their sources on two nets, or when one of its pfets has no chain of pfet channels to `vdd`, so that its source is unknown. A well with no pfet must be on `vdd`. A dummy at `vdd` inside a cascode's well makes `vdd` that well's source net, so the forward-biased p+ region of the PMOS variant fails as well. The rule needs every pfet to hang from `vdd` through other pfets, which holds for both PMOS cells.
 
