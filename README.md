@@ -91,20 +91,17 @@ signoff/pending lists every row that is not met yet and every part of the requir
 
 `.ci/run` installs what is missing (make, patch and git from apt, the Python packages from the project's own pyproject.toml), builds every view, layout and device table from source, prints signoff/pending and runs `make test`. The `signoff` target of `make test` runs `signoff run signoff/nisot.toml` and then `signoff run signoff/nisot_pmos.toml`, each whole and each followed by its wall time, and runs the second even when the first fails. CI fails when pytest, the ring check, the well check, either `signoff run` or the read-decision check fails, and prints the wall time of each step. It passes with an empty HOME.
 
-The times below come from `.ci/run` on a clean clone of commit 10e1743, held to 2 cores with `taskset -c 6,7` and run with an empty HOME; it passed (exit 0). Another job shared one of the two cores for part of the run. The run ended with SIGNOFF PASS: every check that sign-off makes passed, while signoff/pending still holds the project's own open rows and the parts of the later stages. The clone lay beside the locked specification, so its lock check compared the copy with the lock and passed.
+The times below come from `.ci/run` on a clean clone of commit 4de70f5, held to 2 cores with `taskset -c 6,7` and run with an empty HOME; it passed (exit 0). Other jobs ran on the machine's other cores meanwhile. `signoff run signoff/nisot.toml` ended with SIGNOFF PASS and `signoff run signoff/nisot_pmos.toml` with SIGNOFF OPEN, whose open items all stand in signoff/pending. The clone lay beside the locked specification, so its lock check compared the copy with the lock and passed.
 
 | step | wall time (2 cores) |
 |---|---|
 | install (packages already in pip's cache) | 7 s |
-| views | 1 s |
-| layout | 1 s |
-| tables: `nisot characterise`, ten ngspice processes two at a time | 234 s |
+| views | 0 s |
+| layout | 2 s |
+| tables: `nisot characterise`, fifteen ngspice processes two at a time (the two fets and `res_high_po` at five corners) | 206 s |
 | pending | 0 s |
-| test: views, layout, pytest (261 s, 1041 passed and 2 strict xfails), ring and well checks, `signoff run` (658 s, of which spec 537 s and faults 121 s), `make readcheck` (166 points) | 923 s |
-| within the spec check: the `readpath` bench of `otp_read`, 166 points (30 corner points, 120 mismatch samples, 16 bias points) | 810 s of CPU, the sum of the `cpu_s` of the records |
+| test: views, layout, pytest (241 s, 1335 passed and 13 strict xfails), ring and well checks, `signoff run signoff/nisot.toml` (605 s, of which spec 495 s and faults 109 s), `signoff run signoff/nisot_pmos.toml` (55 s, on the schematic, with two faults), `make readcheck` (166 points) | 903 s |
 
-The whole run took 19.4 minutes. The tables step varies from run to run on this machine: on the same 2 cores it has taken 169 s, 186 s, 216 s, 225 s, 234 s, 328 s and 334 s. Its limit is 6 minutes on 2 cores.
-
-Stage 2 adds the second configuration. In a working tree on commit 5b1a1db, held to 2 cores with `taskset -c 3,4`, `signoff run signoff/nisot_pmos.toml` took 37 s (spec 36 s, on the schematic, with no layout and no fault yet) and `signoff run signoff/nisot.toml` 645 s (spec 524 s, faults 120 s). The whole pytest run took 274 s on the same cores on commit 74af12a, of which the PMOS views and bench tests take about 8 s. That run had 45 failures in tests/test_datasheet.py and tests/test_records.py, whose fixture run predates the readpath records that carry their bias. `.ci/run` has not been timed on a clean clone with both configurations.
+The whole run took 18.6 minutes. The tables step varies from run to run on this machine: on the same 2 cores it has taken 169 s to 334 s. Its limit is 6 minutes on 2 cores. Within the spec check of the first configuration, the `readpath` bench's 166 points took 810 s of CPU on commit 10e1743 (the sum of the `cpu_s` of the records).
 
 Every package that the requirements name is served, so no stand-in is used. The KLayout Python module comes from pip as the package `klayout`.
