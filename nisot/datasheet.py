@@ -375,17 +375,10 @@ def write_datasheet(design_path, run_folder, limits_path, target, commit, figure
     table = read_table(run_folder / "spec" / "table.md")
     names = row_names(limits_path)
 
-    values = records.run_values(run_folder)
-    found = records.readpath_records(run_folder, mirror.iin_ua)
-    bias_points = records.row_points(values, "trip_bias")
-    nominal_points = sorted({records.RunPoint(point.corner, point.temp, point.vdd) for point in bias_points},
-                            key=lambda point: point.key)
     _, figures = read_figures(figures_path, report, full)
     sheet = {
         "mirror": mirror, "version": version, "verdict": verdict, "checks": checks, "commit": full,
         "figures": figures,
-        "bias_trips": records.trips_at(found, bias_points),
-        "nominal_trips": records.trips_at(found, nominal_points),
         "bias": read_bias_tolerance(bias_path, mirror.iin_ua),
         "precharge": read_precharge(precharge_path),
     }

@@ -13,7 +13,6 @@ from nisot.errors import NisotError
 FIXTURE = ROOT / "tests" / "fixtures" / "signoff_run"
 CASES = ROOT / "tests" / "cases"
 LIMITS = ROOT / "signoff" / "nisot.limits.toml"
-BIAS_FOLDER = "ss_iin_ua_18.0_temp_125_vdd_5.5"
 
 
 def git(repo, *arguments):
@@ -105,19 +104,6 @@ def test_read_path_section(sheet):
     assert "It is longest, 42 ns, at `ss` -40 °C 3.0 V (`python3 -m nisot precharge` on commit 0000000)" in section
     assert "| `ff` | 125 | 5.5 | 21 | 24 | 24 | 120 | 131 | 40 |" in section
     assert "The sum, 40 ns, stands against 42 ns simulated, a ratio of hand to simulation of 0.952" in section
-
-
-def test_a_record_of_another_bias_fails(sheet):
-    path = sheet["run"] / "spec" / "readpath" / BIAS_FOLDER / "readpath.json"
-    record = json.loads(path.read_text())
-    record["iin_ua"] = 20.0
-    path.write_text(json.dumps(record))
-    fails(sheet, "records a bias of 20 uA in the folder of 18 uA")
-
-
-def test_a_missing_bias_record_fails(sheet):
-    shutil.rmtree(sheet["run"] / "spec" / "readpath" / BIAS_FOLDER)
-    fails(sheet, "no readpath record at ss 125 °C 5.5 V 18 uA")
 
 
 # COMMIT OF THE RUN
