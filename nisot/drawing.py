@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 
 from .design import MAX_FINGERS
@@ -22,6 +23,22 @@ STRIP_HALF = 0.115              # half width of the generator's source and drain
 GATE_STRIP = (0.16, 0.39)       # gate metal 1 above the top of the diffusion
 GATE_STRIP_INSET = 0.02
 
+# The pfet_g5v0d10v5 cell of the same generator has the same finger pitch and strips, but its
+# diffusion sits 0.18 um below the origin and its gate metal runs 0.205 um to 0.435 um above it.
+PFET_DIFF_DROP = 0.18
+PFET_GATE_STRIP = (0.205, 0.435)
+
+# The kit generator's res_high_po cells (guard 0) are centred on the origin. The poly runs 2.08 um
+# past each end of the drawn length, and each head holds its contacts and li over the last 2.16 um
+# and metal 1, 0.1 um narrower than the resistor, from 0.03 um to 2.135 um in from the end.
+RESISTOR_GENERATORS = {0.35: "sky130::sky130_fd_pr__res_high_po_0p35", 0.69: "sky130::sky130_fd_pr__res_high_po_0p69",
+                       1.41: "sky130::sky130_fd_pr__res_high_po_1p41", 2.85: "sky130::sky130_fd_pr__res_high_po_2p85",
+                       5.73: "sky130::sky130_fd_pr__res_high_po_5p73"}
+RESISTOR_HEADS = 4.16
+RESISTOR_HEAD = 2.16
+RESISTOR_HEAD_METAL = (0.03, 2.135)
+RESISTOR_HEAD_METAL_INSET = 0.05
+
 # RULES USED BY THE WIRING
 SLOT_GAP = 0.82                 # diffusion to diffusion across a slot edge
 RING_INSIDE = 0.41              # device diffusion to the inner edge of a p+ tap ring
@@ -42,6 +59,22 @@ NWELL_OUTSIDE_DNW = 0.45        # nwell.5a asks 0.4
 DIFF_TO_PTAP = 0.4
 PTAP_TO_NWELL = 0.25
 PIN_OFFSET = 0.17               # a label on a via pad, clear of the cut
+METAL1_SPACE = 0.14             # m1.2
+METAL2_SPACE = 0.14             # m2.2
+RESISTOR_GAP = 0.21             # between precision resistors (poly.2)
+RESISTOR_TO_TAP = 0.48          # precision resistor to diffusion (poly.9)
+NWELL_SPACING = 2.0             # between thick-oxide n-wells on different nets
+
+# ROWS OF A MIRROR
+ROW_CLEARANCE = 0.845           # quad diffusion to the source track on the centre line
+SOURCE_TRACK = 0.8              # metal 1 on the centre line that takes the sources of the quad
+GATE_BAR = 0.43                 # metal 1 over the gate strips of a row
+TRACK_GAP = 0.3
+RING_CLEARANCE = 0.4            # top metal 1 track of the quad to the ring around it
+IIN_RISE = 0.6                  # iin track above the lower edge of the cascodes' gate strip
+TAP_BELOW_IIN = 0.05            # cascode tap ring's inner edge below the iin track, so its north side runs under the track
+IOUT_BAR = 0.5                  # metal 2 bar that joins the drains of 4 under the iout pin
+PIN_INSET = 0.1                 # pins end just inside the well's edge
 
 
 def snap(value):
@@ -53,6 +86,8 @@ class Shape:
     fingers: int
     length: float
     width: float          # one finger
+    drop = DIFF_DROP
+    gate_strip = GATE_STRIP
 
     @property
     def pitch(self):
@@ -70,19 +105,19 @@ class Shape:
 
     @property
     def diff_low(self):
-        return -self.width / 2 - DIFF_DROP
+        return -self.width / 2 - self.drop
 
     @property
     def diff_high(self):
-        return self.width / 2 - DIFF_DROP
+        return self.width / 2 - self.drop
 
     @property
     def gate_low(self):
-        return self.diff_high + GATE_STRIP[0]
+        return self.diff_high + self.gate_strip[0]
 
     @property
     def gate_high(self):
-        return self.diff_high + GATE_STRIP[1]
+        return self.diff_high + self.gate_strip[1]
 
     @property
     def parameters(self):
@@ -91,9 +126,130 @@ class Shape:
                 "viasrc 100 viadrn 100 viagate 100")
 
 
+class PfetShape(Shape):
+    drop = PFET_DIFF_DROP
+    gate_strip = PFET_GATE_STRIP
+
+
+@dataclass(frozen=True)
+class ResistorShape:
+    width: float
+    length: float
+
+    @property
+    def poly(self):
+        return self.length + RESISTOR_HEADS
+
+    @property
+    def generator(self):
+        for width, name in RESISTOR_GENERATORS.items():
+            if abs(width - self.width) < GRID_UM / 2:
+                return name
+        raise NisotError(f"Magic draws res_high_po only at W = {', '.join(f'{width:g}' for width in RESISTOR_GENERATORS)} um, "
+                         f"not at {self.width:g} um")
+
+    @property
+    def parameters(self):
+        return f"w {self.width:g} l {self.length:g} m 1 nx 1 guard 0"
+
+    def head_metal(self, end):
+        """Metal 1 of the head at the upper (end = 1) or lower (end = -1) end, relative to the origin."""
+        outer = end * self.poly / 2
+        near, far = (outer - end * inset for inset in RESISTOR_HEAD_METAL)
+        half = self.width / 2 - RESISTOR_HEAD_METAL_INSET
+        return (-half, min(near, far), half, max(near, far))
+
+
 def dummy_offset(main, dummy):
     """Centre to centre of a device and the dummy beside it, at the quad's diffusion spacing."""
     return snap(main.half_span + SLOT_GAP + dummy.half_span)
+
+
+def quad_columns(half, dummy):
+    """Equal slots for the four halves, and a dummy at the quad's diffusion spacing on each side."""
+    pitch = snap(2 * half.half_span + SLOT_GAP)
+    beside = dummy_offset(half, dummy)
+    return [-pitch / 2 - beside, -pitch / 2, pitch / 2, pitch / 2 + beside]
+
+
+# PLACEMENT
+@dataclass(frozen=True)
+class Slot:
+    name: str             # instance name in the layout
+    device: str           # main device this slot holds or flanks
+    kind: str             # "half", "bottom", "cascode", "dummy" or "fill"
+    row: int              # 0 is the cascode row, 1 and 2 the quad rows or 1 the plain row
+    column: int
+    drain: str
+    gate: str
+    source: str
+    body: str
+
+    @property
+    def nets(self):
+        return (self.drain, self.gate, self.source, self.body)
+
+
+def table_slots(cascode_row, bottom_rows, nets, wells, main, rail):
+    """The slots of a placement table. Each cascode's dummies take its well's net, and the bottom
+    rows' dummies and bodies take rail."""
+    found = []
+    for group, names in enumerate(cascode_row):
+        device = next(name for name in names if name in nets)
+        well = wells[device]
+        for index, name in enumerate(names):
+            column = group * len(names) + index
+            if name in nets:
+                found.append(Slot(name, name, "cascode", 0, column, *nets[name], well))
+            else:
+                found.append(Slot(f"{name}{'ab'[index // 2]}", device, "dummy", 0, column, well, well, well, well))
+
+    for row, names in enumerate(bottom_rows, start=1):
+        for column, name in enumerate(names):
+            if name in nets:
+                found.append(Slot(name, name, main, row, column, *nets[name], rail))
+            elif name == "F":
+                found.append(Slot("F", "", "fill", row, column, rail, rail, rail, rail))
+            else:
+                side = "l" if column == 0 else "r"
+                neighbour = names[1] if column == 0 else names[-2]
+                found.append(Slot(f"D{row}{side}", neighbour, "dummy", row, column, rail, rail, rail, rail))
+    return tuple(found)
+
+
+# THE PLAIN MIRROR'S SQUARE
+# 1 and 2 drawn whole sit pitch apart in one row, and dummies of one finger fill the gap between
+# them when the square is wider than the two devices side by side.
+def abutting(bottom):
+    return snap(2 * bottom.half_span + SLOT_GAP)
+
+
+def plain_pitch(bottom, dummy, least):
+    """Smallest pitch of at least `least` at which the gap between 1 and 2 holds a whole number of dummies."""
+    side_by_side = abutting(bottom)
+    width = 2 * dummy.half_span
+    for pitch in (side_by_side, snap(side_by_side + width + SLOT_GAP)):
+        if least <= pitch + GRID_UM / 2:
+            return pitch
+    step = 2 * GRID_UM      # so that 1 and 2 sit on the grid either side of the centre line
+    least = max(least, side_by_side + 2 * (width + SLOT_GAP))
+    return snap(step * math.ceil(least / step - 1e-6))
+
+
+def fill(bottom, dummy, pitch):
+    """Centres of the dummies between 1 and 2, the outer two at the quad's spacing from 1 and 2."""
+    width = 2 * dummy.half_span
+    gap = pitch - 2 * bottom.half_span
+    if abs(gap - SLOT_GAP) < GRID_UM / 2:
+        return []
+    if abs(gap - 2 * SLOT_GAP - width) < GRID_UM / 2:
+        return [0.0]
+    count = 2 + math.floor((gap - 3 * SLOT_GAP - 2 * width) / (width + SLOT_GAP) + 1e-6)
+    if count < 2:
+        raise NisotError(f"plain mirror: a gap of {gap:g} um between 1 and 2 takes no whole number of dummies")
+    first = -pitch / 2 + bottom.half_span + SLOT_GAP + dummy.half_span
+    step = -2 * first / (count - 1)
+    return [snap(first + index * step) for index in range(count)]
 
 
 class Drawing:
@@ -138,22 +294,26 @@ class Drawing:
             "w": (outer[0], outer[1], x0, outer[3]),
             "e": (x1, outer[1], outer[2], outer[3]),
         }
-        for side, (a, b, c, d) in sides.items():
-            self.rect(diff, a, b, c, d)
-            horizontal = side in "ns"
-            middle = (b + d) / 2 if horizontal else (a + c) / 2
-            if horizontal:
-                li = (a + TAP_INSET - LI_PAST_CONTACT, middle - LI / 2, c - TAP_INSET + LI_PAST_CONTACT, middle + LI / 2)
-                cut = (a + TAP_INSET, middle - TAP_CONTACT / 2, c - TAP_INSET, middle + TAP_CONTACT / 2)
-            else:
-                li = (middle - LI / 2, b + TAP_INSET - LI_PAST_CONTACT, middle + LI / 2, d - TAP_INSET + LI_PAST_CONTACT)
-                cut = (middle - TAP_CONTACT / 2, b + TAP_INSET, middle + TAP_CONTACT / 2, d - TAP_INSET)
-            self.rect("locali", *li)
-            if side in metal_sides:
-                self.rect("metal1", a, b, c, d)
-                self.rect("viali", *cut)
-            self.rect(contact, *cut)
+        for side, box in sides.items():
+            self.tap_strip(box, diff, contact, horizontal=side in "ns", metal=side in metal_sides)
         return outer
+
+    def tap_strip(self, box, diff, contact, horizontal, metal=False):
+        """One straight tap, with a row of contacts and li along its middle, and metal 1 over it if asked."""
+        a, b, c, d = box
+        self.rect(diff, a, b, c, d)
+        middle = (b + d) / 2 if horizontal else (a + c) / 2
+        if horizontal:
+            li = (a + TAP_INSET - LI_PAST_CONTACT, middle - LI / 2, c - TAP_INSET + LI_PAST_CONTACT, middle + LI / 2)
+            cut = (a + TAP_INSET, middle - TAP_CONTACT / 2, c - TAP_INSET, middle + TAP_CONTACT / 2)
+        else:
+            li = (middle - LI / 2, b + TAP_INSET - LI_PAST_CONTACT, middle + LI / 2, d - TAP_INSET + LI_PAST_CONTACT)
+            cut = (middle - TAP_CONTACT / 2, b + TAP_INSET, middle + TAP_CONTACT / 2, d - TAP_INSET)
+        self.rect("locali", *li)
+        if metal:
+            self.rect("metal1", a, b, c, d)
+            self.rect("viali", *cut)
+        self.rect(contact, *cut)
 
     def label(self, text, layer, x, y, port=False):
         self.labels.append((text, layer, snap(x), snap(y), port))
@@ -172,12 +332,11 @@ class Drawing:
         strips = [x - offset for offset in shape.strips()]
         self.rect("metal1", min(strips) - STRIP_HALF, rail_y, max(strips) + STRIP_HALF, y - shape.diff_high + STRIP_JOIN)
 
-    def channels(self):
-        """Channel centre of every placed device by instance name."""
+    def channels(self, drop=DIFF_DROP):
+        """Channel centre of every placed device by instance name, for devices whose diffusion sits drop below the origin."""
         found = {}
         for _, name, orientation, x, y in self.cells:
-            drop = DIFF_DROP if orientation == 0 else -DIFF_DROP
-            found[name] = (x, y - drop)
+            found[name] = (x, y - (drop if orientation == 0 else -drop))
         return found
 
 

@@ -1,11 +1,9 @@
-import math
-from dataclasses import dataclass
-
-from .design import MAX_FINGERS, Mirror
-from .drawing import (COLUMN, DIFF_TO_PTAP, DRAIN_VIA_DROP, GATE_STRIP_INSET, GRID_UM, N_TAP, N_TAP_CONTACT,
-                      NWELL_OUTSIDE_DNW, NWELL_RING, P_TAP, P_TAP_CONTACT, PIN_OFFSET, PTAP_TO_NWELL, RING_INSIDE,
-                      SLOT_GAP, STRIP_HALF, STRIP_JOIN, STRIP_OVERLAP, TAP, VIA_PAD, WIRE, Drawing, Shape, check_devices, dummy_offset,
-                      snap, tcl_text)
+from .design import Mirror
+from .drawing import (COLUMN, DIFF_TO_PTAP, DRAIN_VIA_DROP, GATE_BAR, GATE_STRIP_INSET, GRID_UM, IIN_RISE, IOUT_BAR,
+                      N_TAP, N_TAP_CONTACT, NWELL_OUTSIDE_DNW, NWELL_RING, P_TAP, P_TAP_CONTACT, PIN_INSET, PIN_OFFSET,
+                      PTAP_TO_NWELL, RING_CLEARANCE, RING_INSIDE, ROW_CLEARANCE, SOURCE_TRACK, STRIP_HALF,
+                      STRIP_JOIN, STRIP_OVERLAP, TAP, TAP_BELOW_IIN, TRACK_GAP, VIA_PAD, WIRE, Drawing, Shape,
+                      abutting, check_devices, dummy_offset, fill, quad_columns, plain_pitch, snap, table_slots, tcl_text)
 from .errors import NisotError
 
 KIT_DEVICE = "sky130::sky130_fd_pr__nfet_g5v0d10v5"
@@ -36,63 +34,16 @@ LABELS = ("iin", "iout", "vdd", "vss", "bias", "mid")
 PINS = ("iin", "iout", "vdd", "vss")
 
 # FLOORPLAN
-ROW_CLEARANCE = 0.845           # quad diffusion to the vss track on the centre line
-VSS_TRACK = 0.8                 # metal 1 on the centre line that takes the sources of the quad
-BIAS_BAR = 0.43
+VSS_TRACK = SOURCE_TRACK
+BIAS_BAR = GATE_BAR             # the gate bar of the quad rows carries bias, since 1 is the diode
 BIAS_LABEL_SHIFT = 1.0          # bias label along the bar from the diode's drain strip
-TRACK_GAP = 0.3
-RING_CLEARANCE = 0.4            # top metal 1 track of the quad to the guard ring
-IIN_RISE = 0.6                  # iin track above the lower edge of the cascodes' gate strip
-TAP_BELOW_IIN = 0.05            # p-well tap ring's inner edge below the iin track, so its north side runs under the track
-IOUT_BAR = 0.5                  # metal 2 bar that joins the drains of 4 under the iout pin
 STRIPE = 1.0
-PIN_INSET = 0.1                 # pins end just inside the n-well ring
-
-
-@dataclass(frozen=True)
-class Slot:
-    name: str             # instance name in the layout
-    device: str           # main device this slot holds or flanks
-    kind: str             # "half", "bottom", "cascode", "dummy" or "fill"
-    row: int              # 0 is the cascode row, 1 and 2 the quad rows or 1 the plain row
-    column: int
-    drain: str
-    gate: str
-    source: str
-    body: str
-
-    @property
-    def nets(self):
-        return (self.drain, self.gate, self.source, self.body)
 
 
 def placement(variant="quad"):
     if variant not in BOTTOM_ROWS:
         raise NisotError(f"no layout variant {variant!r}, only {', '.join(BOTTOM_ROWS)}")
-    slots = []
-    for group, names in enumerate(CASCODE_ROW):
-        main = next(name for name in names if name in NETS)
-        well = WELLS[main]
-        for index, name in enumerate(names):
-            column = group * len(names) + index
-            if name in NETS:
-                slots.append(Slot(name, name, "cascode", 0, column, *NETS[name], well))
-            else:
-                slots.append(Slot(f"{name}{'ab'[index // 2]}", main, "dummy", 0, column, well, well, well, well))
-
-    main = "half" if variant == "quad" else "bottom"
-    for row, names in enumerate(BOTTOM_ROWS[variant], start=1):
-        for column, name in enumerate(names):
-            if name in NETS:
-                slots.append(Slot(name, name, main, row, column, *NETS[name], "vss"))
-            elif name == "F":
-                slots.append(Slot("F", "", "fill", row, column, "vss", "vss", "vss", "vss"))
-            else:
-                side = "l" if column == 0 else "r"
-                neighbour = names[1] if column == 0 else names[-2]
-                slots.append(Slot(f"D{row}{side}", neighbour, "dummy", row, column, "vss", "vss", "vss", "vss"))
-    return tuple(slots)
-
+    return table_slots(CASCODE_ROW, BOTTOM_ROWS[variant], NETS, WELLS, "half" if variant == "quad" else "bottom", "vss")
 
 
 # SHAPES
@@ -132,14 +83,6 @@ def _check(mirror, variant="quad"):
 
 
 # QUAD
-def _quad_columns(shapes):
-    """Equal slots for the four halves, and a dummy at the quad's diffusion spacing on each side."""
-    half = shapes["half"]
-    pitch = snap(2 * half.half_span + SLOT_GAP)
-    beside = dummy_offset(half, shapes["quad_dummy"])
-    return [-pitch / 2 - beside, -pitch / 2, pitch / 2, pitch / 2 + beside]
-
-
 def _device(drawing, shapes, slot, x, y, rotated):
     """Places one generator device and returns its shape."""
     if slot.kind == "dummy":
@@ -157,7 +100,7 @@ def _quad(drawing, shapes, slots):
     half = shapes["half"]
     dummy = shapes["quad_dummy"]
     row_y = snap(-half.diff_low + ROW_CLEARANCE)
-    columns = _quad_columns(shapes)
+    columns = quad_columns(half, shapes["quad_dummy"])
 
     gate_low = row_y + half.gate_low
     bias_bar = (gate_low, gate_low + BIAS_BAR)
@@ -335,39 +278,6 @@ def _cascodes(drawing, shapes, slots, quad, stripe=STRIPE, lift=0.0):
 
 
 # PLAIN MIRROR
-def _abutting(shapes):
-    return snap(2 * shapes["bottom"].half_span + SLOT_GAP)
-
-
-def _plain_pitch(shapes, least):
-    """Smallest pitch of at least `least` at which the gap between 1 and 2 holds a whole number of dummies."""
-    abutting = _abutting(shapes)
-    width = 2 * shapes["bottom_dummy"].half_span
-    for pitch in (abutting, snap(abutting + width + SLOT_GAP)):
-        if least <= pitch + GRID_UM / 2:
-            return pitch
-    step = 2 * GRID_UM      # so that 1 and 2 sit on the grid either side of the centre line
-    least = max(least, abutting + 2 * (width + SLOT_GAP))
-    return snap(step * math.ceil(least / step - 1e-6))
-
-
-def _fill(shapes, pitch):
-    """Centres of the dummies between 1 and 2, the outer two at the quad's spacing from 1 and 2."""
-    bottom, dummy = shapes["bottom"], shapes["bottom_dummy"]
-    width = 2 * dummy.half_span
-    gap = pitch - 2 * bottom.half_span
-    if abs(gap - SLOT_GAP) < GRID_UM / 2:
-        return []
-    if abs(gap - 2 * SLOT_GAP - width) < GRID_UM / 2:
-        return [0.0]
-    count = 2 + math.floor((gap - 3 * SLOT_GAP - 2 * width) / (width + SLOT_GAP) + 1e-6)
-    if count < 2:
-        raise NisotError(f"plain mirror: a gap of {gap:g} um between 1 and 2 takes no whole number of dummies")
-    first = -pitch / 2 + bottom.half_span + SLOT_GAP + dummy.half_span
-    step = -2 * first / (count - 1)
-    return [snap(first + index * step) for index in range(count)]
-
-
 def _plain_row(drawing, shapes, slots, pitch):
     """1 and 2 whole in one row on the substrate, pitch apart about the centre line, vss on the track at y = 0."""
     bottom, dummy = shapes["bottom"], shapes["bottom_dummy"]
@@ -390,7 +300,7 @@ def _plain_row(drawing, shapes, slots, pitch):
         if slot.kind == "fill":
             # Turned so that their gate contacts sit below the row, clear of the bias bar above
             y = row_y + dummy.diff_low + dummy.diff_high
-            for index, x in enumerate(_fill(shapes, pitch), start=1):
+            for index, x in enumerate(fill(bottom, dummy, pitch), start=1):
                 drawing.place("bottom_dummy", f"F{index}", 180, x, y)
                 drawing.tie_turned_dummy(dummy, x, y, 0.0)
             continue
@@ -442,12 +352,12 @@ def _plain(drawing, mirror):
 
     # A trial at the least spacings gives the widths and the rise that the square must cover
     trial = Drawing()
-    abutting = _abutting(shapes)
-    _cascodes(trial, shapes, slots, _plain_row(trial, shapes, slots, abutting))
+    side_by_side = abutting(shapes["bottom"])
+    _cascodes(trial, shapes, slots, _plain_row(trial, shapes, slots, side_by_side))
     least = trial.channels()
     cascode_pitch = least["M4"][0] - least["M3"][0]
     rise = least["M3"][1] - least["M1"][1]
-    pitch = _plain_pitch(shapes, max(abutting, cascode_pitch, rise))
+    pitch = plain_pitch(shapes["bottom"], shapes["bottom_dummy"], max(side_by_side, cascode_pitch, rise))
 
     row = _plain_row(drawing, shapes, slots, pitch)
     bound = _cascodes(drawing, shapes, slots, row, stripe=STRIPE + pitch - cascode_pitch, lift=pitch - rise)
