@@ -5,6 +5,7 @@ DESIGN_PMOS ?= designs/cascode_quad_pmos.toml
 READ ?= designs/otp_read.toml
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = cascode_quad cascode_plain
+PMOS_CELLS = cascode_quad_pmos cascode_plain_pmos
 CONFIGS ?= nisot nisot_pmos
 JOBS ?= 2
 
@@ -16,7 +17,6 @@ all: views layout tables benches summary
 
 # VIEWS
 # CI builds every view into build/views, and sign-off holds the committed copies equal to it.
-# The layout generator draws the nmos cells only, so the pmos cells get no Tcl yet.
 views:
 	$(PYTHON) -m nisot views $(DESIGN) $(DESIGN_PMOS) --read $(READ) --root build/views
 
@@ -24,7 +24,7 @@ refresh:
 	$(PYTHON) -m nisot views $(DESIGN) $(DESIGN_PMOS) --read $(READ) --root .
 
 # LAYOUT
-layout: $(CELLS:%=build/layout/%.gds)
+layout: $(CELLS:%=build/layout/%.gds) $(PMOS_CELLS:%=build/layout/%.gds)
 
 build/layout/%.gds: build/views/layout/%.tcl
 	@mkdir -p build/layout

@@ -1,11 +1,11 @@
 from pathlib import Path
 
-from . import files, nmos_layout
+from . import files, nmos_layout, pmos_layout
 from .design import Mirror
 from .errors import NisotError
 
 # One generator for each cell family, chosen by the design's polarity
-GENERATORS = {"nmos": nmos_layout}
+GENERATORS = {"nmos": nmos_layout, "pmos": pmos_layout}
 POLARITIES = tuple(GENERATORS)
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from nisot import cli, design, layout, nmos_layout
+from nisot import cli, design, layout, nmos_layout, pmos_layout
 from nisot.drawing import (GATE_STRIP_INSET, GRID_UM, LI_PAST_CONTACT, P_TAP, P_TAP_CONTACT, SLOT_GAP, STRIP_JOIN, TAP,
                            TAP_CONTACT, Drawing, Shape, tcl_text)
 from nisot.errors import NisotError
@@ -347,14 +347,19 @@ def test_tcl_refuses_a_layer_with_no_paint_order():
 
 @pytest.mark.parametrize("entry", ["draw", "layout_text", "bounding_box", "centroids"])
 def test_every_entry_point_refuses_a_polarity_with_no_generator(entry):
-    pmos = design.load(PMOS_DESIGN)
-    with pytest.raises(NisotError, match="no layout generator for a pmos mirror"):
-        getattr(layout, entry)(pmos)
+    other = dataclasses.replace(design.load(PMOS_DESIGN), polarity="depletion")
+    with pytest.raises(NisotError, match="no layout generator for a depletion mirror"):
+        getattr(layout, entry)(other)
 
 
 def test_placement_refuses_a_polarity_with_no_generator():
-    with pytest.raises(NisotError, match="no layout generator for a pmos mirror"):
-        layout.placement(polarity="pmos")
+    with pytest.raises(NisotError, match="no layout generator for a depletion mirror"):
+        layout.placement(polarity="depletion")
+
+
+def test_each_polarity_has_its_generator():
+    assert layout.GENERATORS == {"nmos": nmos_layout, "pmos": pmos_layout}
+    assert layout.placement(polarity="pmos") == pmos_layout.placement()
 
 
 def test_nmos_generator_refuses_a_pmos_design_called_directly():
