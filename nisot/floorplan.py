@@ -1,48 +1,12 @@
 from dataclasses import dataclass
 
 from . import layout
-from .drawing import NWELL_RING, PTAP_TO_NWELL, RING_INSIDE, SLOT_GAP, TAP, WIRE, Shape, check_devices, dummy_offset
+from .drawing import (GATE_BAR, IIN_RISE, NWELL_SPACING, PTAP_TO_NWELL, RESISTOR_GAP, RESISTOR_HEADS, RESISTOR_TO_TAP,
+                      RING_CLEARANCE, RING_INSIDE, ROW_CLEARANCE, TAP, TAP_BELOW_IIN, TRACK_GAP, WIRE, PfetShape,
+                      check_devices, dummy_offset, quad_columns)
 from .drawing import snap as _snap
 from .errors import NisotError
-from .nmos_layout import BIAS_BAR, RING_CLEARANCE, ROW_CLEARANCE, TRACK_GAP
-
-# PFET GENERATOR
-# Offsets of the kit generator's pfet_g5v0d10v5 cell (guard 0, gate contact on top only), read from
-# the cell it draws: its diffusion sits 0.18 um below the cell origin and its gate metal ends
-# 0.435 um above the diffusion, 0.025 um and 0.045 um more than the nfet's.
-PFET_DIFF_DROP = 0.18
-PFET_GATE_STRIP = (0.205, 0.435)
-
-# WELL RULES
-NWELL_OVER_TAP = (NWELL_RING - TAP) / 2     # n-well beyond an n-tap ring, as around the nmos cascodes
-NWELL_SPACING = 2.0                         # between thick-oxide n-wells on different nets (nwell.8)
-CASCODE_TAP_TO_TRACK = 0.05                 # top side of a cascode's tap ring under its iin track
-CASCODE_DIFF_TO_TAP = 0.4
-
-# RESISTOR COLUMN
-# res_high_po as the kit generator draws it: the poly contact heads add 2.08 um at each end of the
-# drawn length, so the body is L - 0.16 um and the device L + 4.16 um long.
-RESISTOR_HEADS = 4.16
-RESISTOR_GAP = 0.21         # between the resistor and each of its dummies (poly.2)
-RESISTOR_TO_TAP = 0.48      # poly resistor to diffusion (poly.9)
-
-
-class PfetShape(Shape):
-    @property
-    def diff_low(self):
-        return -self.width / 2 - PFET_DIFF_DROP
-
-    @property
-    def diff_high(self):
-        return self.width / 2 - PFET_DIFF_DROP
-
-    @property
-    def gate_low(self):
-        return self.diff_high + PFET_GATE_STRIP[0]
-
-    @property
-    def gate_high(self):
-        return self.diff_high + PFET_GATE_STRIP[1]
+from .pmos_layout import DIFF_TO_NTAP, NWELL_OVER_TAP
 
 
 @dataclass(frozen=True)
@@ -70,7 +34,7 @@ def _grown(box, by):
 
 
 def pmos(mirror):
-    """The floorplan of cascode_quad_pmos that the layout follows, from the rules of the nmos generator.
+    """The floorplan of cascode_quad_pmos, from the rules of the pmos layout generator.
 
     The quad and its dummies sit in one n-well at vdd with an n-tap ring, each cascode with its
     dummies in an n-well of its own with an n-tap ring on its source, and the resistor with a dummy
@@ -88,12 +52,10 @@ def pmos(mirror):
 
     # QUAD
     # As in the nmos quad, with a track for bias between the gate bar and mid, since 1 is no diode here
-    pitch = _snap(2 * half.half_span + SLOT_GAP)
-    beside = dummy_offset(half, quad_dummy)
-    columns = [-pitch / 2 - beside, -pitch / 2, pitch / 2, pitch / 2 + beside]
+    columns = quad_columns(half, quad_dummy)
     row_y = _snap(-half.diff_low + ROW_CLEARANCE)
     gate_low = row_y + half.gate_low
-    top_track = gate_low + BIAS_BAR + 2 * (TRACK_GAP + WIRE)
+    top_track = gate_low + GATE_BAR + 2 * (TRACK_GAP + WIRE)
     tap_inner = (-(columns[-1] + quad_dummy.half_span + RING_INSIDE), -(top_track + RING_CLEARANCE),
                  columns[-1] + quad_dummy.half_span + RING_INSIDE, top_track + RING_CLEARANCE)
     quad_well = _grown(tap_inner, TAP + NWELL_OVER_TAP)
@@ -102,8 +64,8 @@ def pmos(mirror):
     # Each cascode row is laid out as in the nmos generator, its ring now an n-tap ring in an n-well
     cascode_beside = dummy_offset(cascode, cascode_dummy)
     inner_width = _snap(2 * (cascode_beside + cascode_dummy.half_span + RING_INSIDE))
-    cascode_row_y = CASCODE_DIFF_TO_TAP - cascode.diff_low
-    inner_height = cascode_row_y + cascode.gate_low + 0.6 - CASCODE_TAP_TO_TRACK
+    cascode_row_y = DIFF_TO_NTAP - cascode.diff_low
+    inner_height = cascode_row_y + cascode.gate_low + IIN_RISE - TAP_BELOW_IIN
     well_width = inner_width + 2 * (TAP + NWELL_OVER_TAP)
     well_height = inner_height + 2 * (TAP + NWELL_OVER_TAP)
 
@@ -119,23 +81,23 @@ def pmos(mirror):
     wells_right = max(quad_well[2], right_well[2])
 
     # RESISTOR COLUMN
-    # Upright at the right of the wells, behind a p+ bar, from the bottom of the ring to its top; a
-    # resistor longer than that lifts the top of the ring.
+    # Upright at the right of the wells, behind a p+ bar, its top under the top of the ring, where its
+    # upper end meets the cascodes' iin track. A resistor longer than the ring is tall lifts the top of the ring.
     size = mirror.resistor
     column = 3 * size.w_um + 2 * RESISTOR_GAP
     resistor_length = size.l_um + RESISTOR_HEADS
     inner_high = max(inner_high, inner_low + 2 * RESISTOR_TO_TAP + resistor_length)
     column_low = wells_right + PTAP_TO_NWELL + TAP + RESISTOR_TO_TAP
     resistor_x = column_low + column / 2
-    resistor_low = inner_low + RESISTOR_TO_TAP
-    resistor_box = (resistor_x - size.w_um / 2, resistor_low, resistor_x + size.w_um / 2, resistor_low + resistor_length)
+    resistor_high = inner_high - RESISTOR_TO_TAP
+    resistor_box = (resistor_x - size.w_um / 2, resistor_high - resistor_length, resistor_x + size.w_um / 2, resistor_high)
     inner = (-(wells_right + PTAP_TO_NWELL), inner_low, column_low + column + RESISTOR_TO_TAP, inner_high)
     box = _grown(inner, TAP)
 
-    cascode_y = cascode_low + NWELL_OVER_TAP + TAP + cascode_row_y - PFET_DIFF_DROP
+    cascode_y = cascode_low + NWELL_OVER_TAP + TAP + cascode_row_y - cascode.drop
     centroids = {
-        "1": (columns[1], row_y - PFET_DIFF_DROP), "2": (columns[2], row_y - PFET_DIFF_DROP),
-        "2p": (columns[1], -(row_y - PFET_DIFF_DROP)), "1p": (columns[2], -(row_y - PFET_DIFF_DROP)),
+        "1": (columns[1], row_y - half.drop), "2": (columns[2], row_y - half.drop),
+        "2p": (columns[1], -(row_y - half.drop)), "1p": (columns[2], -(row_y - half.drop)),
         "3": ((left_well[0] + left_well[2]) / 2, cascode_y), "4": ((right_well[0] + right_well[2]) / 2, cascode_y),
         "r": (resistor_x, (resistor_box[1] + resistor_box[3]) / 2),
     }

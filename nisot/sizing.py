@@ -804,7 +804,8 @@ def _floorplan_lines(mirror_design):
         "## Floorplan",
         "",
         "The area is the bounding box of this floorplan, guard ring included, which the layout follows and must "
-        "match within 5 %. It takes the rules of the nmos generator (nisot/drawing.py and nisot/nmos_layout.py) and the kit's well rules:",
+        "match within 5 %. It takes the rules of the pmos layout generator (nisot/drawing.py and nisot/pmos_layout.py) "
+        "and the kit's well rules:",
         "",
         "- The quad 1, 2 over 2', 1' with a dummy at each end of each row sits as in the nmos quad, in one n-well at "
         "`vdd` with a thick-oxide n-tap ring at `vdd` 0.41 um outside the diffusion. The gates of 1 and 2 take the "
@@ -816,7 +817,8 @@ def _floorplan_lines(mirror_design):
         f"stand {floorplan.NWELL_SPACING:g} um apart or more. No deep n-well is drawn.",
         f"- The resistor ({RESISTOR_W_UM:g} um wide, with a dummy of the same size {floorplan.RESISTOR_GAP:g} um "
         "on each side) stands upright on the substrate at the right of the cell, beside the cascodes and the quad, "
-        f"{floorplan.RESISTOR_TO_TAP:g} um from the p+ ring and bar around it. The kit's generator draws it "
+        f"{floorplan.RESISTOR_TO_TAP:g} um from the p+ ring and bar around it, with its top under the top of the ring, "
+        f"where its upper end meets the cascodes' iin track. The kit's generator draws it "
         f"{floorplan.RESISTOR_HEADS:g} um longer than L with its contact heads. A resistor longer than the ring is "
         "tall lifts the top of the ring.",
         f"- A thick-oxide p+ tap ring at `vss`, {drawing.TAP:g} um wide and {drawing.PTAP_TO_NWELL:g} um from every "

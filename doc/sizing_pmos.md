@@ -55,12 +55,12 @@ The grid holds 600 candidates: 1 to 4 fingers of 10 um for each half at L = 1, 2
 
 ## Floorplan
 
-The area is the bounding box of this floorplan, guard ring included, which the layout follows and must match within 5 %. It takes the rules of the nmos generator (nisot/drawing.py and nisot/nmos_layout.py) and the kit's well rules:
+The area is the bounding box of this floorplan, guard ring included, which the layout follows and must match within 5 %. It takes the rules of the pmos layout generator (nisot/drawing.py and nisot/pmos_layout.py) and the kit's well rules:
 
 - The quad 1, 2 over 2', 1' with a dummy at each end of each row sits as in the nmos quad, in one n-well at `vdd` with a thick-oxide n-tap ring at `vdd` 0.41 um outside the diffusion. The gates of 1 and 2 take the bar that carries bias in the nmos quad, and a track for `bias` runs between it and the `mid` track.
 - 3 and 4, each with a dummy on both sides at 0.82 um, sit in n-wells of their own, each with an n-tap ring on its source (`bias` or `mid`) laid out as the p-tap rings of the nmos cascodes. Their dummies tie to that well's net.
 - Every n-well reaches 0.535 um beyond its n-tap ring, and n-wells on different nets stand 2 um apart or more. No deep n-well is drawn.
-- The resistor (0.35 um wide, with a dummy of the same size 0.21 um on each side) stands upright on the substrate at the right of the cell, beside the cascodes and the quad, 0.48 um from the p+ ring and bar around it. The kit's generator draws it 4.16 um longer than L with its contact heads. A resistor longer than the ring is tall lifts the top of the ring.
+- The resistor (0.35 um wide, with a dummy of the same size 0.21 um on each side) stands upright on the substrate at the right of the cell, beside the cascodes and the quad, 0.48 um from the p+ ring and bar around it, with its top under the top of the ring, where its upper end meets the cascodes' iin track. The kit's generator draws it 4.16 um longer than L with its contact heads. A resistor longer than the ring is tall lifts the top of the ring.
 - A thick-oxide p+ tap ring at `vss`, 0.53 um wide and 0.25 um from every n-well, runs round the cell, with a bar between the quad and the cascode row, one between the two cascode wells and one between the wells and the resistor, so that it encloses every n-well on its own.
 
 | part | x0 (um) | y0 (um) | x1 (um) | y1 (um) |
@@ -68,7 +68,7 @@ The area is the bounding box of this floorplan, guard ring included, which the l
 | quad n-well | -23.865 | -14.545 | 23.865 | 14.545 |
 | n-well of 3 | -12.91 | 16.545 | -1 | 29.83 |
 | n-well of 4 | 1 | 16.545 | 12.91 | 29.83 |
-| resistor | 25.685 | -14.315 | 26.035 | 12.845 |
+| resistor | 25.685 | 2.44 | 26.035 | 29.6 |
 | guard ring | -24.645 | -15.325 | 27.605 | 30.61 |
 
 The guard ring's outer edge is 52.250 um by 45.935 um, 2400.1 um^2. The channel centres that the gradient row of the sizing takes are:
@@ -81,7 +81,7 @@ The guard ring's outer edge is 52.250 um by 45.935 um, 2400.1 um^2. The channel 
 | 1p | 5.7 | -5.845 |
 | 3 | -6.955 | 23.01 |
 | 4 | 6.955 | 23.01 |
-| r | 25.86 | -0.735 |
+| r | 25.86 | 16.02 |
 
 ## Extreme corners
 
