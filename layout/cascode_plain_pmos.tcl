@@ -76,8 +76,8 @@ proc draw {} {
     rect mvpsubstratepdiff -34.935 34.605 37.895 35.135
     rect mvpsubstratepdiff -34.935 -2.645 -34.405 35.135
     rect mvpsubstratepdiff 37.365 -2.645 37.895 35.135
-    rect mvpsubstratepdiff -34.935 17.54 34.935 18.075
-    rect mvpsubstratepdiff -0.265 17.54 0.265 35.135
+    rect mvpsubstratepdiff -34.935 17.545 34.935 18.075
+    rect mvpsubstratepdiff -0.265 17.545 0.265 35.135
     rect mvpsubstratepdiff 34.405 -2.645 34.935 35.135
     rect mvnsubstratendiff -33.62 -1.33 33.62 -0.8
     rect mvnsubstratendiff -33.62 13.48 33.62 14.01
@@ -107,7 +107,7 @@ proc draw {} {
     rect locali -34.835 34.705 37.795 35.035
     rect locali -34.835 -2.545 -34.505 35.035
     rect locali 37.465 -2.545 37.795 35.035
-    rect locali -34.835 17.645 34.835 17.97
+    rect locali -34.835 17.645 34.835 17.975
     rect locali -0.165 17.645 0.165 35.035
     rect locali 34.505 -2.545 34.835 35.035
     rect locali 34.67 32.88 35.59 33.21
@@ -229,8 +229,8 @@ proc draw {} {
     rect mvpsubstratepcontact -34.755 34.785 37.715 34.955
     rect mvpsubstratepcontact -34.755 -2.465 -34.585 34.955
     rect mvpsubstratepcontact 37.545 -2.465 37.715 34.955
-    rect mvpsubstratepcontact -34.755 17.72 34.755 17.895
-    rect mvpsubstratepcontact -0.085 17.72 0.085 34.955
+    rect mvpsubstratepcontact -34.755 17.725 34.755 17.895
+    rect mvpsubstratepcontact -0.085 17.725 0.085 34.955
     rect mvpsubstratepcontact 34.585 -2.465 34.755 34.955
     rect mvnsubstratencontact -33.44 -1.15 33.44 -0.98
     rect mvnsubstratencontact -33.44 13.66 33.44 13.83

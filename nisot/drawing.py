@@ -268,6 +268,8 @@ class Drawing:
         self.cells.append((kind, name, orientation, snap(x), snap(y)))
 
     def via(self, x, y):
+        # The centre goes on the grid first, since Magic writes no cut for a via narrower than VIA
+        x, y = snap(x), snap(y)
         pad, cut = VIA_PAD / 2, VIA / 2
         self.rect("metal1", x - pad, y - pad, x + pad, y + pad)
         self.rect("metal2", x - pad, y - pad, x + pad, y + pad)

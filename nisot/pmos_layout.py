@@ -120,7 +120,9 @@ def _quad(drawing, shapes, slots):
     gate_y, bias_y, mid_y = (sum(wire) / 2 for wire in (gate_bar, bias_track, mid_track))
     ring_inner_x = columns[-1] + dummy.half_span + RING_INSIDE
     ring_inner_y = mid_track[1] + RING_CLEARANCE
-    crossings = {"bias": columns[-1] - CROSSING, "mid": columns[-1] + CROSSING}
+    # The crossing columns stand over the outer dummies, clear of the ring for a short dummy
+    offset = min(CROSSING, dummy.half_span + RING_INSIDE - VIA_PAD / 2 - METAL1_SPACE)
+    crossings = {"bias": columns[-1] - offset, "mid": columns[-1] + offset}
     upper = [slot for slot in slots if slot.row == 1]
     lower = [slot for slot in slots if slot.row == 2]
 
@@ -139,7 +141,7 @@ def _quad(drawing, shapes, slots):
     left_gate = columns[1] + half.gates()[0] - half.length / 2 + GATE_STRIP_INSET
     right_gate = columns[2] + half.gates()[-1] + half.length / 2 - GATE_STRIP_INSET
     drawing.track(*gate_bar, left_gate, right_gate)
-    reach = columns[-1] + CROSSING + VIA_PAD / 2
+    reach = crossings["mid"] + VIA_PAD / 2
     for track in (bias_track, mid_track):
         drawing.track(*track, -reach, reach)
     drawing.via(0.0, gate_y)
@@ -166,7 +168,8 @@ def _quad(drawing, shapes, slots):
     drawing.label("gate", "metal1", left_gate + GATE_LABEL_SHIFT, gate_y)
     drawing.label("bias", "metal1", -crossings["bias"], bias_y + PIN_OFFSET)
     drawing.label("mid", "metal1", crossings["mid"], mid_y + PIN_OFFSET)
-    return {"well": well, "ring": ring, "gate_y": gate_y, "bias_y": bias_y, "mid_y": mid_y}
+    return {"well": well, "ring": ring, "gate_y": gate_y, "bias_y": bias_y, "mid_y": mid_y,
+            "bias_x": (-crossings["bias"], 0.0), "mid_x": (0.0, crossings["mid"])}
 
 
 def _device(drawing, shapes, slot, x, y, rotated):
@@ -240,7 +243,8 @@ def _plain_row(drawing, shapes, slots, pitch):
     drawing.label("gate", "metal1", left_gate + GATE_LABEL_SHIFT, gate_y)
     drawing.label("bias", "metal1", centre[left], bias_y + PIN_OFFSET)
     drawing.label("mid", "metal1", centre[right], mid_y + PIN_OFFSET)
-    return {"well": well, "ring": ring, "gate_y": gate_y, "bias_y": bias_y, "mid_y": mid_y}
+    return {"well": well, "ring": ring, "gate_y": gate_y, "bias_y": bias_y, "mid_y": mid_y,
+            "bias_x": (centre[left], centre[left]), "mid_x": (centre[right], centre[right])}
 
 
 # CASCODE ROW
@@ -307,14 +311,25 @@ def _cascodes(drawing, shapes, slots, bottom, gap=NWELL_SPACING, lift=0.0):
     drawing.rect("metal2", min(drains["iout"]) - COLUMN / 2, top - IOUT_BAR, max(drains["iout"]) + COLUMN / 2, top)
     drawing.label("iout", "metal2", (min(drains["iout"]) + max(drains["iout"])) / 2, top - IOUT_BAR / 2, port=True)
 
-    # bias and mid straight up from the bottom rows to the rails of 3 and 4
+    # bias and mid up from their tracks in the bottom rows to the rails of 3 and 4, each jogging in
+    # metal 2 between the bottom well's ring and the band where its rail lies past the end of its track
+    band = snap((bottom["well"][3] + well_low) / 2)
+    jog = snap((bottom["ring"][3] + band - WIRE / 2) / 2)
     for net, rail, (x0, x1) in (("bias", rails[0], inners[0]), ("mid", rails[1], inners[1])):
         x = (x0 + x1) / 2
-        drawing.column(x, bottom[f"{net}_y"], rail)
-        drawing.via(x, bottom[f"{net}_y"])
+        low, high = bottom[f"{net}_x"]
+        start = min(max(x, low), high)
+        if abs(start - x) < GRID_UM / 2:
+            drawing.column(x, bottom[f"{net}_y"], rail)
+        else:
+            drawing.column(start, bottom[f"{net}_y"], jog + COLUMN / 2)
+            drawing.rect("metal2", start, jog - COLUMN / 2, x, jog + COLUMN / 2)
+            drawing.column(x, jog - COLUMN / 2, rail)
+        drawing.via(start, bottom[f"{net}_y"])
         drawing.via(x, rail)
         drawing.label(net, "metal1", x, rail + PIN_OFFSET)
-    return {"wells": wells, "iin_track": iin_track, "iin_left": min(bars), "iin_right": max(bars), "top": top}
+    return {"wells": wells, "band": band, "iin_track": iin_track, "iin_left": min(bars), "iin_right": max(bars),
+            "top": top}
 
 
 # RESISTOR COLUMN AND RING
@@ -337,7 +352,7 @@ def _ring_and_resistor(drawing, mirror, bottom, cascodes):
 
     # Ring and bars, with metal 1 only on the lower side of the ring, which takes the vss pin
     outer = drawing.ring(inner, P_TAP, P_TAP_CONTACT, metal_sides="s")
-    band = (bottom["well"][3] + min(well[1] for well in cascodes["wells"])) / 2
+    band = cascodes["band"]
     drawing.tap_strip((outer[0], band - TAP / 2, bar_x[1], band + TAP / 2), P_TAP, P_TAP_CONTACT, horizontal=True)
     middle = (cascodes["wells"][0][2] + cascodes["wells"][1][0]) / 2
     drawing.tap_strip((middle - TAP / 2, band - TAP / 2, middle + TAP / 2, outer[3]), P_TAP, P_TAP_CONTACT, horizontal=False)

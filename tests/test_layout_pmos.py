@@ -10,7 +10,7 @@ import pytest
 
 from nisot import cli, design, floorplan, gds, layout, pmos_layout
 from nisot.drawing import (GRID_UM, N_TAP, NWELL_SPACING, P_TAP, PFET_DIFF_DROP, PFET_GATE_STRIP, PTAP_TO_NWELL,
-                           RESISTOR_GAP, RESISTOR_HEAD, RESISTOR_HEAD_METAL, RESISTOR_HEADS, RESISTOR_TO_TAP, SLOT_GAP,
+                           RESISTOR_GAP, RESISTOR_HEAD, RESISTOR_HEAD_METAL, RESISTOR_HEADS, RESISTOR_TO_TAP, SLOT_GAP, VIA,
                            ResistorShape)
 from nisot.errors import NisotError
 
@@ -215,6 +215,51 @@ def test_resistor_column(mirror, quad):
     taps = _region(drawing, P_TAP).decompose_trapezoids_to_region()
     distance = min(_gap(polygon.bbox(), tap.bbox()) for polygon in poly.each() for tap in taps.each())
     assert distance == pytest.approx(RESISTOR_TO_TAP, abs=GRID_UM / 2)
+
+
+@pytest.mark.parametrize("case", [{}] + OTHER_DESIGNS)
+@pytest.mark.parametrize("variant", ["quad", "plain"])
+def test_every_via_is_whole_and_on_the_grid(mirror, case, variant):
+    """Magic writes no cut for a via that rounding has left narrower than VIA."""
+    drawing, _ = pmos_layout.draw(_resized(mirror, **case), variant)
+    cuts = [shape[1:] for shape in drawing.paint if shape[0] == "m2contact"]
+    assert cuts
+    for x0, y0, x1, y1 in cuts:
+        assert (round(x1 - x0, 3), round(y1 - y0, 3)) == (VIA, VIA)
+
+
+def _nets_of_labels(drawing):
+    """The labels that each metal net of the drawing carries, joined through via 1 only."""
+    layout_ = db.Layout()
+    layout_.dbu = 1 / UM
+    top = layout_.create_cell("top")
+    keys = {"metal1": (68, 20), "m2contact": (68, 44), "metal2": (69, 20)}
+    for name, x0, y0, x1, y1 in drawing.paint:
+        if name in keys:
+            top.shapes(layout_.layer(*keys[name])).insert(db.Box(round(x0 * UM), round(y0 * UM), round(x1 * UM), round(y1 * UM)))
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout_, top, []))
+    layers = {name: extractor.make_layer(layout_.layer(*key), name) for name, key in keys.items()}
+    for region in layers.values():
+        extractor.connect(region)
+    extractor.connect(layers["metal1"], layers["m2contact"])
+    extractor.connect(layers["m2contact"], layers["metal2"])
+    extractor.extract_netlist()
+    carried = {}
+    for text, layer, x, y, _ in drawing.labels:
+        net = extractor.probe_net(layers[layer], db.DPoint(x, y))
+        assert net is not None, f"label {text} at ({x:g}, {y:g}) is on no {layer}"
+        carried.setdefault(text, set()).add(net.cluster_id)
+    return carried
+
+
+@pytest.mark.parametrize("case", [{}] + OTHER_DESIGNS)
+@pytest.mark.parametrize("variant", ["quad", "plain"])
+def test_labels_of_one_net_are_joined_in_metal(mirror, case, variant):
+    drawing, _ = pmos_layout.draw(_resized(mirror, **case), variant)
+    carried = _nets_of_labels(drawing)
+    assert set(carried) == set(pmos_layout.LABELS)
+    assert all(len(nets) == 1 for nets in carried.values()), carried
+    assert len({next(iter(nets)) for nets in carried.values()}) == len(carried)
 
 
 # AREA
