@@ -9,7 +9,7 @@ import klayout.db as db
 import pytest
 
 from nisot import cli, design, floorplan, gds, layout, pmos_layout
-from nisot.drawing import (GRID_UM, N_TAP, NWELL_SPACING, P_TAP, PFET_DIFF_DROP, PFET_GATE_STRIP, PTAP_TO_NWELL,
+from nisot.drawing import (GRID_UM, METAL1_SPACE, N_TAP, NWELL_SPACING, P_TAP, PFET_DIFF_DROP, PFET_GATE_STRIP, PTAP_TO_NWELL,
                            RESISTOR_GAP, RESISTOR_HEAD, RESISTOR_HEAD_METAL, RESISTOR_HEADS, RESISTOR_TO_TAP, SLOT_GAP, VIA,
                            ResistorShape)
 from nisot.errors import NisotError
@@ -184,6 +184,21 @@ def test_each_n_well_holds_its_devices_and_its_own_n_tap_ring(mirror, quad):
     assert held["s"] == ["D3a", "D3b", "M3"] or held["s"] == ["D4a", "D4b", "M4"]
     cascode_rings = [ring for ring in rings if ring[3] == "s"]
     assert len(cascode_rings) == 2
+
+
+@pytest.mark.parametrize("case", [{}] + OTHER_DESIGNS)
+def test_metal_inside_the_quads_ring_keeps_clear_of_it(mirror, case):
+    """Only the vdd track meets the n-tap ring; every other metal 1 inside it keeps the m1.2 spacing."""
+    drawing, _ = pmos_layout.draw(_resized(mirror, **case))
+    (x0, y0, x1, y1), = [ring[1] for ring in drawing.rings if ring[0] == N_TAP and ring[3] == "nsew"]
+    edge = 1e-6
+    inside = [shape[1:] for shape in drawing.paint if shape[0] == "metal1" and x0 + edge < shape[3]
+              and shape[1] < x1 - edge and y0 + edge < shape[4] and shape[2] < y1 - edge]
+    vdd_track = [(a, b, c, d) for a, b, c, d in inside if b < 0 < d and a < x0 and c > x1]
+    assert len(vdd_track) == 1
+    for a, b, c, d in inside:
+        if (a, b, c, d) not in vdd_track:
+            assert min(a - x0, x1 - c, b - y0, y1 - d) >= METAL1_SPACE - 1e-9, (a, b, c, d)
 
 
 def test_p_ring_encloses_every_n_well_on_its_own(quad):
