@@ -71,12 +71,11 @@ twotemp: tables
 	$(PYTHON) -m nisot twotemp
 
 # SHORT BENCHES AT TT
-# The pmos cells have no layout yet, so their benches run on the schematic netlist.
 benches:
 	signoff sim signoff/nisot.toml dc --corner tt
 	signoff sim signoff/nisot.toml mc --corner tt --samples 40
-	signoff sim signoff/nisot_pmos.toml dc --corner tt --schematic
-	signoff sim signoff/nisot_pmos.toml mc --corner tt --samples 40 --schematic
+	signoff sim signoff/nisot_pmos.toml dc --corner tt
+	signoff sim signoff/nisot_pmos.toml mc --corner tt --samples 40
 
 summary:
 	$(PYTHON) -m nisot summary $(foreach config,$(CONFIGS),build/signoff/$(config).sim.dc/spec build/signoff/$(config).sim.mc/spec)

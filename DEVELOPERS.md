@@ -23,7 +23,7 @@ designs/otp_read.toml is not written by `nisot size`. It holds the read path's o
 
 ## Generated views
 
-`make views` writes every view of the nmos design (`DESIGN`), the pmos design (`DESIGN_PMOS`) and the read path (`READ`) into build/views, and `make refresh` writes the committed copies under xschem/, netlist/ and layout/. Sign-off holds the committed copies equal to a fresh build (`[[rebuilt]]` in signoff/nisot.toml, and for the PMOS cells in signoff/nisot_pmos.toml too), so run `make refresh` and commit after any change to a design file or to a generator. The xschem code that the mirror and read path views share lives in nisot/xschem.py, below both. The PMOS cells get no Magic Tcl yet, and `nisot views` prints a line for each of them.
+`make views` writes every view of the nmos design (`DESIGN`), the pmos design (`DESIGN_PMOS`) and the read path (`READ`) into build/views, and `make refresh` writes the committed copies under xschem/, netlist/ and layout/. Sign-off holds the committed copies equal to a fresh build (`[[rebuilt]]` in signoff/nisot.toml, and for the PMOS cells in signoff/nisot_pmos.toml too), so run `make refresh` and commit after any change to a design file or to a generator. The xschem code that the mirror and read path views share lives in nisot/xschem.py, below both. The PMOS cells get their Magic Tcl from nisot/pmos_layout.py, and `make layout` builds all four mirror cells. The pictures of the PMOS layouts in doc/figures are made by `python3 doc/layout_pmos_plots.py` from build/layout after `make views layout`, and the caption in doc/layout.md names the commit.
 
 ## Runs
 

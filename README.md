@@ -11,8 +11,8 @@ The PMOS variant of stage 2 mirrors the topology for a sourcing output. Its halv
 | `cascode_quad` | sized by `nisot size` (doc/sizing.md); schematic, netlist and Magic layout; clean in DRC and LVS, and every row met after extraction, the gradient row included (doc/datasheet.md) |
 | `cascode_plain` | the paper's plain cascode mirror from the same design file, with 1, 2, 3 and 4 on a square; schematic, netlist and Magic layout; clean in DRC and LVS (doc/layout.md); held against the quad in doc/gradient_study.md |
 | `otp_read` | schematic and netlist from designs/otp_read.toml, with the mirror's devices; the `readpath` bench (benches/readpath.sp) at every corner, over 40 mismatch samples and with the bias 10 % off (doc/otp_read.md), and the trip study that led to its tracking output (doc/readpath_study.md); its layout is for a later release |
-| `cascode_quad_pmos` | the PMOS quad, sized by `nisot size` (doc/sizing_pmos.md); schematic and netlist from designs/cascode_quad_pmos.toml; the rows of signoff/nisot_pmos.toml held on the schematic (doc/model.md); no layout yet |
-| `cascode_plain_pmos` | the plain PMOS mirror from the same design file; schematic and netlist; no layout yet |
+| `cascode_quad_pmos` | the PMOS quad, sized by `nisot size` (doc/sizing_pmos.md); schematic, netlist and Magic layout from designs/cascode_quad_pmos.toml; clean in DRC and LVS, and every row of signoff/nisot_pmos.toml but the gradient row met after extraction (doc/layout.md) |
+| `cascode_plain_pmos` | the plain PMOS mirror from the same design file, with 1, 2, 3 and 4 on a square; schematic, netlist and Magic layout; clean in DRC and LVS (doc/layout.md) |
 
 ## Stages
 
@@ -40,9 +40,9 @@ The work runs in four stages, and one release is cut when all four stand (doc/re
 
 The sky130A kit must lie under `$PDK_ROOT`. `signoff run signoff/nisot.toml` runs the kit's DRC, LVS, extraction and the project's benches on the extracted netlists at every corner, and holds each figure against the locked specification table. Its last line is the verdict, and only SIGNOFF PASS means that the block is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
-`signoff run signoff/nisot_pmos.toml` judges the two PMOS cells against their own locked table, signoff/nisot_pmos.limits.toml. Its benches are benches/dc_pmos.sp and benches/mc_pmos.sp. They sink the input current from `iin` with an ideal source, force `iout` with a voltage source and take Iout as the current out of `iout`. The window of the systematic error and Rout is Vout from 0 V to VDD - 1.5 V, the compliance is VDD less the highest Vout up to which Iout stays within 1 % of its value at Vout = V(iin), the input headroom is V(iin), and the mismatch row is taken at Vout = 0.5 V. A point at which V(iin) lies at or below 0 V voids the run, since the mirror can't carry the input current there. The PMOS cells have no layout yet (`layout = ""`), so sign-off holds each row on the schematic netlist as the item ROW/schematic, and the row itself stands in signoff/pending. The gradient row has no PMOS bench yet.
+`signoff run signoff/nisot_pmos.toml` judges the two PMOS cells against their own locked table, signoff/nisot_pmos.limits.toml. Its benches are benches/dc_pmos.sp and benches/mc_pmos.sp. They sink the input current from `iin` with an ideal source, force `iout` with a voltage source and take Iout as the current out of `iout`. The window of the systematic error and Rout is Vout from 0 V to VDD - 1.5 V, the compliance is VDD less the highest Vout up to which Iout stays within 1 % of its value at Vout = V(iin), the input headroom is V(iin), and the mismatch row is taken at Vout = 0.5 V. A point at which V(iin) lies at or below 0 V voids the run, since the mirror can't carry the input current there. Both PMOS cells are laid out by nisot/pmos_layout.py and extracted with `parasitics = "rc"`, and the rows are held on the extracted netlist of the quad. The gradient row has no PMOS bench yet.
 
-The PMOS design is sized by `nisot size` (designs/cascode_quad_pmos.toml, doc/sizing_pmos.md), and doc/model.md gives its rows on the schematic from `signoff sim --schematic` and its proof. The design of finding PR1 of the design review stays in tests/cases/pmos_pr1.toml for the tests that need its figures.
+The PMOS design is sized by `nisot size` (designs/cascode_quad_pmos.toml, doc/sizing_pmos.md), doc/model.md gives its rows on the schematic from `signoff sim --schematic` and its proof, and doc/layout.md its layouts and the rows after extraction. The design of finding PR1 of the design review stays in tests/cases/pmos_pr1.toml for the tests that need its figures.
 
 ## Use
 

@@ -1,8 +1,8 @@
-# Layout of cascode_quad
+# Layouts of the mirrors
 
-The layout is written by `nisot views` as Magic Tcl (layout/cascode_quad.tcl) from the design file, and `make layout` runs it in Magic to give build/layout/cascode_quad.gds. Magic's own sky130 generator draws every transistor (`sky130_fd_pr__nfet_g5v0d10v5`, no guard ring, gate contact on one side only). Our generator draws the wells, rings, dummies, wiring and labels, and the cell is flattened before the GDS is written.
+The layout of `cascode_quad` is written by `nisot views` as Magic Tcl (layout/cascode_quad.tcl) from the design file, and `make layout` runs it in Magic to give build/layout/cascode_quad.gds. Magic's own sky130 generator draws every transistor (`sky130_fd_pr__nfet_g5v0d10v5`, no guard ring, gate contact on one side only). Our generator draws the wells, rings, dummies, wiring and labels, and the cell is flattened before the GDS is written.
 
-The generator has two layers. nisot/drawing.py holds what every cell shares: the kit's layer names, the geometry of the kit's transistor cell, the widths and spacings of the wiring, the shapes built from them (tracks, columns, vias, tap rings, dummy ties) and the Tcl writer. Where a width or spacing comes from a rule of the Magic sky130A tech file, a comment beside it names the rule. nisot/nmos_layout.py is the generator of the NMOS mirror family, the quad and the plain mirror, with their placement table, floorplan and wiring. nisot/layout.py picks the generator by the design's polarity and refuses a polarity that has none, so a new polarity or cell family adds a generator module and leaves the others alone.
+The generator has two layers. nisot/drawing.py holds what every cell shares: the kit's layer names, the geometry of the kit's transistor cell, the widths and spacings of the wiring, the shapes built from them (tracks, columns, vias, tap rings, dummy ties) and the Tcl writer. Where a width or spacing comes from a rule of the Magic sky130A tech file, a comment beside it names the rule. nisot/nmos_layout.py is the generator of the NMOS mirror family, the quad and the plain mirror, with their placement table, floorplan and wiring, and nisot/pmos_layout.py that of the PMOS mirror family (section "The PMOS mirrors"). nisot/layout.py picks the generator by the design's polarity and refuses a polarity that has none, so a new polarity or cell family adds a generator module and leaves the others alone.
 
 ## Placement
 
@@ -180,3 +180,122 @@ The figures come from `signoff run signoff/nisot.toml` on commit 003b38f, after 
 | `make wellcheck` | 1 deep n-well on the `vdd` pin |
 
 When the plain cell was added with the cascodes of 40/2 um, the quad's committed views did not change. The same checks (`--only drc,lvs`, `make ringcheck` and `make wellcheck`) were clean on both cells in copies of the project with four other designs, which put 1, 4, 1 and 27 dummies between 1 and 2: halves 10/10 um with cascodes 60/2, 20/2 with 20/5, 10/5 with 10/1, and 40/1 with 50/10.
+
+## The PMOS mirrors
+
+`cascode_quad_pmos` and `cascode_plain_pmos` are drawn by nisot/pmos_layout.py from designs/cascode_quad_pmos.toml. `nisot views` writes layout/cascode_quad_pmos.tcl and layout/cascode_plain_pmos.tcl, and `make layout` builds their GDS beside the NMOS cells. Magic's generators draw the transistors (`sky130_fd_pr__pfet_g5v0d10v5`, no guard ring, gate contact on top) and the resistor (`sky130_fd_pr__res_high_po_0p35`, no guard ring). Our generator draws the wells, taps, ring, dummies, wiring and labels on the same drawing layer as the NMOS cells.
+
+The kit's pfet cell has the nfet's finger pitch and strips, but its diffusion sits 0.18 um below the cell's origin (0.155 um for the nfet), and its gate metal runs from 0.205 um to 0.435 um above the diffusion (0.16 um to 0.39 um for the nfet). The drawing layer places a pfet by these offsets. tests/test_layout_pmos.py reads them back from a pfet and a resistor that Magic draws, together with the resistor's heads: the poly runs 2.08 um past each end of L, and each head holds its contacts and li over its last 2.16 um.
+
+![cascode_quad_pmos](figures/layout_cascode_quad_pmos.png)
+
+The picture was made by `python3 doc/layout_pmos_plots.py` from build/layout/cascode_quad_pmos.gds after `make views layout` on commit 3888914. The devices are named from the generator's placement, and the script stops if any of them lies on no channel of the GDS. doc/figures/layout_cascode_plain_pmos.png shows the plain mirror from the same run.
+
+### Placement
+
+The quad, its dummies and the cascode blocks keep the NMOS placement: halves of 10/10 um in equal slots of 11.4 um, every dummy 0.82 um from the diffusion beside it, and each cascode (30/1 um, three fingers) between two dummies of one finger. The resistor stands upright in a column of its own at the right of the wells, with a dummy of its own size 0.21 um from it on each side. The placement table in nisot/pmos_layout.py holds the rows below, from the top of the cell down.
+
+| row | slots | well |
+|---|---|---|
+| cascodes | D3, 3, D3, p+ bar, D4, 4, D4 | an n-well for each cascode |
+| quad, upper | D, 1, 2, D | one n-well for the quad |
+| quad, lower | D, 2', 1', D | the same n-well |
+| resistor column | DR, R1, DR | substrate, right of the wells |
+
+1 and 1' share one diagonal and 2 and 2' the other, with 1 and 2 in the upper row.
+
+| dummy | terminals and body |
+|---|---|
+| D (quad) | `vdd` |
+| D3 | `bias`, the source and well of 3 |
+| D4 | `mid`, the source and well of 4 |
+| DR | both ends at `vss`, body on the substrate |
+
+A p+ region at `vdd` inside a cascode's n-well near V(bias) would be forward biased, so the cascode dummies take their well's net. LVS drops every dummy as shorted, the resistor dummies too.
+
+### Wells and their ties
+
+- The quad and its dummies sit in one n-well. A thick-oxide n-tap ring at `vdd`, 0.41 um outside their diffusion, holds the well. The ring has metal 1 on all four sides. The `vdd` track between the rows ends on its east and west sides, and the `vdd` pin sits on a via over its lower side.
+- 3 and 4 each sit in an n-well of their own, laid out as the p-well blocks of the NMOS cascodes. Each n-tap ring has metal 1 only on its lower side, which is the source rail (`bias` for 3, `mid` for 4). Its other sides are li, so the `iin` track runs over the north side.
+- Every n-well reaches 0.535 um beyond its n-tap ring, and the three wells stand 2 um apart. No deep n-well is drawn.
+
+Unlike the NMOS cell, every well is a device body here. Each pfet's body is its n-well, so LVS holds each well to its net. The netlist extracted by `signoff run` puts the bodies of 1, 1', 2, 2' and the quad dummies on `vdd`, those of 3 and D3 on `bias`, and those of 4 and D4 on `mid`, as in the schematic. A cascode well left untied would come out as a body net of its own and fail LVS.
+
+### The ring
+
+A thick-oxide p+ tap ring at `vss`, 0.53 um wide and 0.25 um from every n-well, runs round the cell. Three bars of the same tap join it: one between the quad's well and the cascode wells, one between the two cascode wells, and one between the wells and the resistor column. The p+ tap is therefore one polygon with four holes, which hold the quad's well, each cascode's well and the resistor column. The ring has metal 1 only on its lower side, under the `vss` pin. Its other sides and the bars are li over their contacts, so the `iin` track and the gate track cross them in metal 1.
+
+No pfet has its body on the substrate. Only the bodies of the resistor and its dummies and the dummies' ends lie on `vss`, and no current of the mirror flows in the ring. For that reason LVS can't see a missing ring (section "Faults of the PMOS cells").
+
+### Wiring
+
+Metal 1 runs across the rows and metal 2 up the columns, as in the NMOS quad. The lower quad row is the upper row turned by 180 degrees about the centre of the quad, wiring included.
+
+- The sources of the quad run in metal 1 to the `vdd` track on the centre line.
+- The gates of 1 and 2 are joined by a gate bar. Above it lie a `bias` track and a `mid` track. The drains of 1 go up in metal 2 to the `bias` track, and those of 2 to the `mid` track.
+- A metal 2 column on the centre line joins the gate bars of both rows and runs on up between the cascode wells to a metal 2 bar that joins the drains of 3.
+- On each side, two metal 2 columns over the outer dummies join the rows' tracks, `bias` 1 um inside the dummy's centre and `mid` 1 um outside it, or nearer the centre where a short dummy leaves less room to the ring.
+- `bias` and `mid` go up in metal 2 from the upper tracks to the rails of 3 and 4. When a cascode well lies past the end of its track, as with wide cascodes, the column jogs between the quad's ring and the band.
+- In the cascode row the drains of 3 and 4 go up in metal 2, those of 4 to the bar under the `iout` pin. The `iin` track joins the gate bars of 3 and 4 and runs on to the resistor column, where it steps up to metal 2 and onto the upper head of R1.
+- The input current leaves the drains of 3, runs down the centre column to the band between the quad and the cascodes, along a metal 1 track over the band's bar, and down the resistor column in metal 2 to the lower head of R1. No current flows in the centre column below the band, so both gate bars sit at the band's voltage.
+- Each head of a resistor dummy is tied in li to the bar or the ring beside it.
+
+| net | label | pin |
+|---|---|---|
+| `iin` | metal 2, on the step to the upper head of R1 | yes |
+| `iout` | metal 2, on the bar joining the drains of 4 | yes |
+| `vdd` | metal 2, on a via pad over the lower side of the n-tap ring | yes |
+| `vss` | metal 2, on a via pad over the lower side of the p+ ring | yes |
+| `gate` | metal 1, on the upper gate bar | no |
+| `bias` | metal 1, on the upper `bias` track and on the rail of 3 | no |
+| `mid` | metal 1, on the upper `mid` track and on the rail of 4 | no |
+
+### Area
+
+The generator's box, ring included, is 52.25 um by 45.935 um (2400.1 um^2). That is the area of the floorplan of doc/sizing_pmos.md (`[predicted] area_um2` = 2400.1038 in designs/cascode_quad_pmos.toml), because the floorplan takes its rules from the drawing layer and the PMOS generator. Sign-off reports `cascode_quad_pmos.area_um2` = 2436.6 um^2 (52.62 um by 46.30 um) from Magic's box, which includes the implant and marker layers. That is 1.5 % over the prediction, and the stretch row of at most 2500 um^2 is met. tests/test_layout_pmos.py holds the box of build/layout/cascode_quad_pmos.gds within 5 % of the prediction, and the generator's box and channel centres equal to the floorplan's for the sized design and four others.
+
+The floorplan first put the resistor at the bottom of its column. The layout draws it with its top 0.48 um under the ring, where its upper end meets the `iin` track, so the floorplan now does the same. `make size` then gave the same design file, and in doc/sizing_pmos.md only the resistor's row of the floorplan table and the centroid `r` moved (from y = -0.735 um to 16.02 um). The sizing takes no temperature from `r`.
+
+The channel centres read from the GDS with KLayout (poly over diffusion, weighted by area) are those of the floorplan: 1 and 2 at (-5.7, 5.845) and (5.7, 5.845) um, 2' and 1' at (-5.7, -5.845) and (5.7, -5.845) um, and 3 and 4 at (-6.955, 23.01) and (6.955, 23.01) um. The diffusion spacing is 0.82 um between every pair of neighbours in each row.
+
+### The plain mirror
+
+`cascode_plain_pmos` holds the same devices with 1 and 2 whole (20/10 um, two fingers each) in one row of the n-well at `vdd`, D, 1, F, 2, D, under the cascode row, with the resistor column at the right. The generator sets the square as for the NMOS plain mirror. With the sized design, 1 to 2 with the devices 0.82 um apart (21.69 um) sets the pitch, against 13.91 um for 3 to 4 with their wells 2 um apart and a rise of 17.165 um from the row to the cascodes. So no dummy fills the gap between 1 and 2, the cascode wells stand 9.78 um apart, and the cascode row is lifted by 4.525 um. The channel centres read from build/layout/cascode_plain_pmos.gds are (-10.845, 5.845), (10.845, 5.845), (-10.845, 27.535) and (10.845, 27.535) um for 1, 2, 3 and 4, a square of 21.69 um. The drawn box is 72.83 um by 37.78 um, and sign-off reports 2792.6 um^2 from Magic's box. The plain cell has no area row.
+
+### Results
+
+The figures below come from `signoff run signoff/nisot_pmos.toml` on commit 3888914, after `make views layout`.
+
+| check | result |
+|---|---|
+| Magic DRC, full rules | no error in either cell |
+| KLayout DRC, the kit's deck | no error in either cell |
+| LVS | quad: 7 devices and 4 ports match, port order as configured; the 21 extracted devices are the four halves, three fingers each of 3 and 4, 8 pfet dummies, R1 and its two dummies. Plain: 5 devices and 4 ports match |
+| extraction, `parasitics = "rc"` | quad 290.2 fF and 752 resistors of wiring; plain 241.7 fF and 737 |
+| rebuilt | the committed layout/*_pmos.tcl equal a fresh build |
+| `make ringcheck`, `make wellcheck` | not run on the PMOS cells: both checks take the NMOS structure (a gate on the substrate, a deep n-well) and stop with an error on a PMOS cell |
+
+Every row of signoff/nisot_pmos.limits.toml but the gradient row is met on the extracted netlist of the quad at all of its points. The gradient row has no PMOS bench yet. The schematic figures are those of doc/model.md, from `signoff sim --schematic` on commit f6932ed.
+
+| row | limit | worst after extraction | where | on the schematic |
+|---|---|---|---|---|
+| systematic_error | at most 1 % | 0.0266 % | `ff` 125 °C 5.5 V | 0.0224 % |
+| rout | at least 5 MOhm | 58.7 MOhm | `ss` 125 °C 5.5 V | 60.0 MOhm |
+| compliance | at most 1.5 V | 0.894 V | `ss` 125 °C 3.0 V | 0.893 V |
+| input_headroom | at least 0.5 V | 0.609 V | `ss` 125 °C 3.0 V | 0.610 V |
+| mismatch | -2 % to 2 % | 1.246 % | `tt` -40 °C 5.5 V, mean + 3 sigma of 40 samples | 1.090 % |
+
+The mismatch figure moved by more than the others. The extracted netlist lists its devices in another order than the schematic, so each fixed seed falls on other devices, and a 40-sample estimate of sigma carries about 11 % of standard error. `signoff sim signoff/nisot_pmos.toml mc --corner tt --samples 200`, with and without `--schematic`, on commit 3888914, gave sigma = 0.375 % on the extracted netlist and 0.368 % on the schematic at -40 °C, and mean + 3 sigma of 1.160 % and 1.139 %. The layout adds no mismatch of its own that 200 samples resolve. Where the 0.004 % of added systematic error comes from was not looked into, since it is 250 times under the limit.
+
+The generator draws other designs of the sizing's grid from the design file alone. Five besides the sized one were drawn and run through `signoff run signoff/nisot_pmos.toml --only drc,lvs,pex`, each with both cells clean: halves 20/5 um with the sized cascodes, 10/10 with cascodes 60/20, 40/1 with 10/2 and a resistor of 1 um, the sized fets with a resistor of 40 um (which lifts the ring), and 30/2 with 20/5 and a resistor of 10 um (W of one half, then of one cascode). The first run of these found three faults of the generator, since mended: a band off the 5 nm grid that left a via without its cut (LVS), the crossing columns too near the ring beside a dummy of L = 1 um (DRC), and `bias` and `mid` columns that missed their tracks when the centre of a cascode's well lay past the end of its track (LVS). tests/test_layout_pmos.py holds each of them for these designs.
+
+### Faults of the PMOS cells
+
+| fault | patch | caught by |
+|---|---|---|
+| `halved_quad_width` | tests/faults/pmos_halved_quad_width.patch: 1' drawn and netlisted at W = 5 um, its gate strip where a full 1' has it | the row `spec:systematic_error`, 33.4 % to 34.2 % at all 30 points. DRC, LVS (W = 5 um on both sides) and extraction pass. |
+| `missing_guard_ring` | tests/faults/pmos_missing_guard_ring.patch: the p+ tap of the ring and its bars is not drawn, nor its contacts. The li and metal 1 over it stay, so the netlist is unchanged. | not yet in signoff/nisot_pmos.toml. DRC, LVS and extraction all pass this layout, so only a ring check that takes each n-well as what the ring must enclose can catch it. |
+
+The first is a `[[fault]]` of signoff/nisot_pmos.toml. By hand, with 1' at half width, 1 and 1' together are 15 um wide against 20 um for 2 and 2', so Iout = 20/15 Iin, an error of 33.3 %, against 33.4 % to 34.2 % from the bench.
+
+The copy with `missing_guard_ring` applied was built with `make views layout` and passed `signoff run signoff/nisot_pmos.toml --only drc,lvs,pex`. A KLayout reading of both GDS (p+ tap outside n-well, and the holes of its polygons) found every n-well of the clean cells inside a hole of one p+ tap polygon, and no p+ tap at all in the patched cells.

@@ -403,7 +403,7 @@ The table below is the report of `python3 -m nisot proof --design designs/cascod
 
 ### Rows on the schematic
 
-Until the pmos layout exists, sign-off holds each row of the pmos table on the schematic netlist only. `signoff sim signoff/nisot_pmos.toml dc --schematic` and `signoff sim signoff/nisot_pmos.toml mc --schematic` (signoff 1.6c) on commit f6932ed, at the 30 points of each row (40 samples a point for mismatch, at `tt`), gave:
+Before the pmos layout was drawn, sign-off held each row of the pmos table on the schematic netlist only. `signoff sim signoff/nisot_pmos.toml dc --schematic` and `signoff sim signoff/nisot_pmos.toml mc --schematic` (signoff 1.6c) on commit f6932ed, at the 30 points of each row (40 samples a point for mismatch, at `tt`), gave:
 
 | row | limit | worst | where | range over the points |
 |---|---|---|---|---|
@@ -413,4 +413,4 @@ Until the pmos layout exists, sign-off holds each row of the pmos table on the s
 | input_headroom | at least 0.5 V | 0.610 V | `ss` 125 °C 3.0 V | 0.610 to 3.317 V |
 | mismatch | -2 % to 2 % | 1.090 % | `tt` -40 °C 5.5 V, mean + 3 sigma of 40 samples | -0.929 % to 1.090 % |
 
-V(iin) is least at `ss` and 125 °C, where `res_high_po` is at its high corner and hottest, and not at the slowest pfet corner `sf`, because the resistor's drop I R enters V(iin) = VDD - VSG1 - I R beside VSG1. Every figure lies within its sizing prediction's margin (doc/sizing_pmos.md).
+V(iin) is least at `ss` and 125 °C, where `res_high_po` is at its high corner and hottest, and not at the slowest pfet corner `sf`, because the resistor's drop I R enters V(iin) = VDD - VSG1 - I R beside VSG1. Every figure lies within its sizing prediction's margin (doc/sizing_pmos.md). The same rows after extraction are in doc/layout.md.
