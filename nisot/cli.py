@@ -29,8 +29,7 @@ def _views(arguments):
     root = Path(arguments.root)
 
     # A design that either layout cannot draw stops here, before any view is written
-    drawn = [mirror for mirror in mirrors if mirror.polarity in layout.POLARITIES]
-    for mirror in drawn:
+    for mirror in mirrors:
         for variant in design.VARIANTS:
             layout.draw(mirror, variant)
     extra = [readcell.cell(read)] if read is not None else []
@@ -38,11 +37,7 @@ def _views(arguments):
         print(f"wrote {path}")
     for mirror in mirrors:
         for variant in design.VARIANTS:
-            if mirror in drawn:
-                print(f"wrote {layout.write_layout(mirror, root, variant)}")
-            else:
-                print(f"no layout for {mirror.cell_name(variant)}: the layout generator draws "
-                      f"{', '.join(layout.POLARITIES)} mirrors only")
+            print(f"wrote {layout.write_layout(mirror, root, variant)}")
 
 
 def _wiring(arguments):

@@ -6,7 +6,6 @@ from .errors import NisotError
 
 # One generator for each cell family, chosen by the design's polarity
 GENERATORS = {"nmos": nmos_layout, "pmos": pmos_layout}
-POLARITIES = tuple(GENERATORS)
 
 
 def generator(mirror, variant="quad"):

@@ -5,7 +5,7 @@ import sys
 import pytest
 
 from conftest import DESIGN, PMOS_DESIGN, ROOT
-from nisot import design, layout, views, xschem
+from nisot import design, layout, pmos_layout, views, xschem
 from nisot.errors import NisotError
 
 
@@ -180,22 +180,20 @@ def test_same_cell_twice_is_refused(mirror, xschem_home, tmp_path):
     assert not root.exists()
 
 
-def test_layout_refuses_pmos(pmos):
-    with pytest.raises(NisotError, match="no layout generator for a pmos mirror"):
-        layout.draw(pmos)
+def test_layout_draws_pmos_with_its_own_generator(pmos):
+    assert layout.draw(pmos)[1] == pmos_layout.draw(pmos)[1]
 
 
 def _views_command(*arguments, cwd=ROOT):
     return subprocess.run([sys.executable, "-m", "nisot", "views", *arguments], capture_output=True, text=True, cwd=cwd)
 
 
-def test_views_command_names_the_pmos_layout_it_leaves_out(xschem_home, tmp_path):
+def test_views_command_writes_the_layouts_of_both_polarities(xschem_home, tmp_path):
     root = tmp_path / "out"
     done = _views_command(str(DESIGN), str(PMOS_DESIGN), "--root", str(root))
     assert done.returncode == 0, done.stderr
-    assert "no layout for cascode_quad_pmos: the layout generator draws nmos mirrors only" in done.stdout
-    assert "no layout for cascode_plain_pmos" in done.stdout
-    assert sorted(path.name for path in (root / "layout").iterdir()) == ["cascode_plain.tcl", "cascode_quad.tcl"]
+    assert sorted(path.name for path in (root / "layout").iterdir()) == [
+        "cascode_plain.tcl", "cascode_plain_pmos.tcl", "cascode_quad.tcl", "cascode_quad_pmos.tcl"]
     assert (root / "netlist" / "cascode_quad_pmos.spice").is_file()
     assert (root / "netlist" / "otp_read.spice").is_file()
 
