@@ -42,7 +42,7 @@ def _views(arguments):
 
 def _wiring(arguments):
     from . import wiring
-    print(wiring.report(arguments.netlist))
+    print(wiring.report(arguments.netlist, arguments.model))
 
 
 def _layout_check(module, paths, **options):
@@ -140,6 +140,7 @@ def main(argv=None):
 
     wiring = commands.add_parser("wiring", help="resistance from each transistor's channel ends to its net's named node")
     wiring.add_argument("netlist", help="flat netlist extracted with parasitics = \"rc\"")
+    wiring.add_argument("--model", default="sky130_fd_pr__nfet_g5v0d10v5", help="kit model of the transistors to report")
     wiring.set_defaults(run=_wiring)
 
     ring = commands.add_parser("ringcheck", help="every substrate transistor inside a closed p+ tap ring")

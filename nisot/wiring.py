@@ -9,6 +9,7 @@ from .errors import NisotError
 # Magic names the pieces of a split net NET__labelKxtN (device terminals) and NET__labelKxnN.
 PIECE = re.compile(r"^(?P<net>.+?)__label\d+x[tn]\d+$")
 VALUE = re.compile(r"^[+-]?(\d+(\.\d*)?|\.\d+)([eE][+-]?\d+)?$")
+KIT_RESISTOR = "sky130_fd_pr__res_"
 
 
 @dataclass(frozen=True)
@@ -63,6 +64,8 @@ def parse(text):
             resistors.append((words[1], words[2], ohms))
         elif head[0] == "x":
             nodes = [word for word in words[1:] if "=" not in word]
+            if len(nodes) == 4 and nodes[3].startswith(KIT_RESISTOR):
+                continue        # a kit resistor is a device, not wiring
             if len(nodes) != 5:
                 raise NisotError(f"line {number}: expected four terminals and a model: {card}")
             devices.append((words[0], nodes[:4], nodes[4]))
@@ -135,11 +138,13 @@ def terminals(text, model="sky130_fd_pr__nfet_g5v0d10v5"):
     return result
 
 
-def report(path):
+def report(path, model="sky130_fd_pr__nfet_g5v0d10v5"):
     path = Path(path)
     if not path.is_file():
         raise NisotError(f"extracted netlist {path} not found")
-    rows = terminals(path.read_text())
+    rows = terminals(path.read_text(), model)
+    if not rows:
+        raise NisotError(f"{path} holds no transistor of the model {model}")
     lines = ["| device | node | net | ohm |", "|---|---|---|---|"]
     lines += [f"| {row.device} | {row.node} | {row.net} | {row.ohms:.2f} |" for row in rows]
     return "\n".join(lines)

@@ -78,6 +78,27 @@ def test_netlist_without_transistors_fails():
         wiring.parse(text)
 
 
+def test_kit_resistor_is_a_device_and_not_wiring():
+    text = SMALL.replace("C0 a vss 1f", "C0 a vss 1f\nX1 a__label0xt1 vss__label1xt0 vss sky130_fd_pr__res_high_po_0p35 l=23")
+    resistors, devices = wiring.parse(text)
+    assert resistors == wiring.parse(SMALL)[0]
+    assert [name for name, _, _ in devices] == ["X0"]
+
+
+def test_three_terminal_card_of_another_model_fails():
+    with pytest.raises(NisotError, match="expected four terminals"):
+        wiring.parse(SMALL.replace("C0 a vss 1f", "C0 a vss 1f\nX1 a vss vss nokit_diode area=1"))
+
+
+def test_report_takes_the_model_it_is_given(tmp_path, capsys):
+    pfet = tmp_path / "pfet.spice"
+    pfet.write_text(SMALL.replace("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"))
+    assert cli.main(["wiring", str(pfet), "--model", "sky130_fd_pr__pfet_g5v0d10v5"]) == 0
+    assert "| X0 | vss__label1xt0 | vss | 15.00 |" in capsys.readouterr().out.splitlines()
+    assert cli.main(["wiring", str(pfet)]) == 1
+    assert "no transistor of the model sky130_fd_pr__nfet_g5v0d10v5" in capsys.readouterr().err
+
+
 def test_missing_netlist_fails(tmp_path, capsys):
     assert cli.main(["wiring", str(tmp_path / "absent.spice")]) == 1
     assert "not found" in capsys.readouterr().err
