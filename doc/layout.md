@@ -287,7 +287,7 @@ Every row of signoff/nisot_pmos.limits.toml but the gradient row is met on the e
 
 The mismatch figure moved by more than the others. The extracted netlist lists its devices in another order than the schematic, so each fixed seed falls on other devices, and a 40-sample estimate of sigma carries about 11 % of standard error. `signoff sim signoff/nisot_pmos.toml mc --corner tt --samples 200`, with and without `--schematic`, on commit 3888914, gave sigma = 0.375 % on the extracted netlist and 0.368 % on the schematic at -40 °C, and mean + 3 sigma of 1.160 % and 1.139 %. The layout adds no mismatch of its own that 200 samples resolve.
 
-`signoff extract signoff/nisot_pmos.toml cascode_quad_pmos` and `python3 -m nisot wiring build/extracted/cascode_quad_pmos.spice --model sky130_fd_pr__pfet_g5v0d10v5` on commit 3888914 give the resistance from each half's source to the `vdd` pin through the wiring: 35.23 ohm for 1 and for 1', and 35.04 ohm for 2 and for 2'. A separate ngspice run of the `vdd` resistors, with 1 A driven into each of the two source nodes and the pin grounded, gave 35.227 V and 35.043 V. The turned lower row gives 1 and 1' (and 2 and 2') the same source resistance, as in the NMOS quad. The 0.19 ohm between 1 and 2 is 1.9 uV at 10 uA a half, or about 0.001 % of Iout with gm/ID near 5 /V. That is about a quarter of the 0.004 % that extraction adds to the systematic error at `ff` 125 °C 5.5 V. The rest was not traced, since the row stays 37 times under its limit.
+`signoff extract signoff/nisot_pmos.toml cascode_quad_pmos` and `python3 -m nisot wiring build/extracted/cascode_quad_pmos.spice --model sky130_fd_pr__pfet_g5v0d10v5` on commit 3888914 give the resistance from each half's source to the `vdd` pin through the wiring: 35.23 ohm for 1 and for 1', and 35.04 ohm for 2 and for 2'. A separate ngspice run of the `vdd` resistors, with 1 A driven into each of the two source nodes and the pin grounded, gave 35.227 V and 35.043 V. The turned lower row gives 1 and 1' (and 2 and 2') the same source resistance, as in the NMOS quad. The 0.19 ohm between 1 and 2 is 1.9 uV at 10 uA a half. With gm/ID = 1.93 /V for a half at `ff` 125 °C (the pfet table at 10 uA and VSD = 1 V), that is 0.0004 % of Iout, about a tenth of the 0.004 % that extraction adds to the systematic error there. The rest was not traced, since the row stays 37 times under its limit.
 
 The generator draws other designs of the sizing's grid from the design file alone. Five besides the sized one were drawn and run through `signoff run signoff/nisot_pmos.toml --only drc,lvs,pex`, each with both cells clean: halves 20/5 um with the sized cascodes, 10/10 with cascodes 60/20, 40/1 with 10/2 and a resistor of 1 um, the sized fets with a resistor of 40 um (which lifts the ring), and 30/2 with 20/5 and a resistor of 10 um (W of one half, then of one cascode). The first run of these found three faults of the generator, since mended: a band off the 5 nm grid that left a via without its cut (LVS), the crossing columns too near the ring beside a dummy of L = 1 um (DRC), and `bias` and `mid` columns that missed their tracks when the centre of a cascode's well lay past the end of its track (LVS). tests/test_layout_pmos.py holds each of them for these designs.
 
