@@ -236,6 +236,14 @@ def plain_pitch(bottom, dummy, least):
     return snap(step * math.ceil(least / step - 1e-6))
 
 
+def check_square(found, pitch):
+    """1, 2, 3 and 4 of found (channel centres by instance name) must sit on a square of side pitch."""
+    (x1, y1), (x2, y2), (x3, y3), (x4, y4) = (found[name] for name in ("M1", "M2", "M3", "M4"))
+    sides = {"1 to 2": x2 - x1, "3 to 4": x4 - x3, "1 to 3": y3 - y1, "2 to 4": y4 - y2}
+    if any(abs(side - pitch) > GRID_UM / 2 for side in sides.values()) or abs(x3 - x1) > GRID_UM / 2:
+        raise NisotError(f"plain mirror: 1, 2, 3 and 4 miss the square of {pitch:g} um ({sides})")
+
+
 def fill(bottom, dummy, pitch):
     """Centres of the dummies between 1 and 2, the outer two at the quad's spacing from 1 and 2."""
     width = 2 * dummy.half_span

@@ -1,9 +1,10 @@
 from .design import Mirror
 from .drawing import (COLUMN, DIFF_TO_PTAP, DRAIN_VIA_DROP, GATE_BAR, GATE_STRIP_INSET, GRID_UM, IIN_RISE, IOUT_BAR,
                       N_TAP, N_TAP_CONTACT, NWELL_OUTSIDE_DNW, NWELL_RING, P_TAP, P_TAP_CONTACT, PIN_INSET, PIN_OFFSET,
-                      PTAP_TO_NWELL, RING_CLEARANCE, RING_INSIDE, ROW_CLEARANCE, SOURCE_TRACK, STRIP_HALF,
-                      STRIP_JOIN, STRIP_OVERLAP, TAP, TAP_BELOW_IIN, TRACK_GAP, VIA_PAD, WIRE, Drawing, Shape,
-                      abutting, check_devices, dummy_offset, fill, quad_columns, plain_pitch, snap, table_slots, tcl_text)
+                      PTAP_TO_NWELL, RING_CLEARANCE, RING_INSIDE, ROW_CLEARANCE, SOURCE_TRACK, STRIP_HALF, STRIP_JOIN,
+                      STRIP_OVERLAP, TAP, TAP_BELOW_IIN, TRACK_GAP, VIA_PAD, WIRE, Drawing, Shape, abutting,
+                      check_devices, check_square, dummy_offset, fill, plain_pitch, quad_columns, snap, table_slots,
+                      tcl_text)
 from .errors import NisotError
 
 KIT_DEVICE = "sky130::sky130_fd_pr__nfet_g5v0d10v5"
@@ -362,11 +363,7 @@ def _plain(drawing, mirror):
     row = _plain_row(drawing, shapes, slots, pitch)
     bound = _cascodes(drawing, shapes, slots, row, stripe=STRIPE + pitch - cascode_pitch, lift=pitch - rise)
 
-    found = drawing.channels()
-    (x1, y1), (x2, y2), (x3, y3), (x4, y4) = (found[name] for name in ("M1", "M2", "M3", "M4"))
-    sides = {"1 to 2": x2 - x1, "3 to 4": x4 - x3, "1 to 3": y3 - y1, "2 to 4": y4 - y2}
-    if any(abs(side - pitch) > GRID_UM / 2 for side in sides.values()) or abs(x3 - x1) > GRID_UM / 2:
-        raise NisotError(f"plain mirror: 1, 2, 3 and 4 miss the square of {pitch:g} um ({sides})")
+    check_square(drawing.channels(), pitch)
     return row, bound
 
 
