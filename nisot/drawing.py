@@ -60,7 +60,6 @@ DIFF_TO_PTAP = 0.4
 PTAP_TO_NWELL = 0.25
 PIN_OFFSET = 0.17               # a label on a via pad, clear of the cut
 METAL1_SPACE = 0.14             # m1.2
-METAL2_SPACE = 0.14             # m2.2
 RESISTOR_GAP = 0.21             # between precision resistors (poly.2)
 RESISTOR_TO_TAP = 0.48          # precision resistor to diffusion (poly.9)
 NWELL_SPACING = 2.0             # between thick-oxide n-wells on different nets
@@ -136,17 +135,18 @@ class ResistorShape:
     width: float
     length: float
 
+    def __post_init__(self):
+        if not any(abs(width - self.width) < GRID_UM / 2 for width in RESISTOR_GENERATORS):
+            raise NisotError(f"Magic draws res_high_po only at W = {', '.join(f'{width:g}' for width in RESISTOR_GENERATORS)} "
+                             f"um, not at {self.width:g} um")
+
     @property
     def poly(self):
         return self.length + RESISTOR_HEADS
 
     @property
     def generator(self):
-        for width, name in RESISTOR_GENERATORS.items():
-            if abs(width - self.width) < GRID_UM / 2:
-                return name
-        raise NisotError(f"Magic draws res_high_po only at W = {', '.join(f'{width:g}' for width in RESISTOR_GENERATORS)} um, "
-                         f"not at {self.width:g} um")
+        return next(name for width, name in RESISTOR_GENERATORS.items() if abs(width - self.width) < GRID_UM / 2)
 
     @property
     def parameters(self):

@@ -1,6 +1,6 @@
 from .design import Mirror
 from .drawing import (COLUMN, DRAIN_VIA_DROP, GATE_BAR, GATE_STRIP_INSET, GRID_UM, IIN_RISE, IOUT_BAR, LI,
-                      METAL1_SPACE, METAL2_SPACE, N_TAP, N_TAP_CONTACT, NWELL_RING, NWELL_SPACING, P_TAP, P_TAP_CONTACT,
+                      METAL1_SPACE, N_TAP, N_TAP_CONTACT, NWELL_RING, NWELL_SPACING, P_TAP, P_TAP_CONTACT,
                       PIN_INSET, PIN_OFFSET, PTAP_TO_NWELL, RESISTOR_GAP, RESISTOR_HEAD, RESISTOR_HEAD_METAL_INSET,
                       RESISTOR_TO_TAP, RING_CLEARANCE, RING_INSIDE, ROW_CLEARANCE, SOURCE_TRACK, STRIP_OVERLAP, TAP,
                       TAP_BELOW_IIN, TRACK_GAP, VIA_PAD, WIRE, Drawing, PfetShape, ResistorShape, abutting,
@@ -90,8 +90,7 @@ def _check(mirror, variant="quad"):
     if mirror.resistor is None:
         raise NisotError(f"{mirror.source_name}: a pmos mirror needs the resistor of its input branch")
     check_devices(mirror, variant)
-    if resistor_shape(mirror).generator is None:
-        raise NisotError(f"{mirror.source_name}: no generator for the resistor")
+    resistor_shape(mirror)      # refuses a width that Magic does not draw
 
 
 # ROWS IN THE N-WELL AT VDD
@@ -122,8 +121,8 @@ def _quad(drawing, shapes, slots):
     ring_inner_x = columns[-1] + dummy.half_span + RING_INSIDE
     ring_inner_y = mid_track[1] + RING_CLEARANCE
     # The crossing columns stand over the outer dummies, clear of the ring for a short dummy
-    offset = min(CROSSING, dummy.half_span + RING_INSIDE - VIA_PAD / 2 - METAL1_SPACE)
-    crossings = {"bias": columns[-1] - offset, "mid": columns[-1] + offset}
+    crossing = min(CROSSING, dummy.half_span + RING_INSIDE - VIA_PAD / 2 - METAL1_SPACE)
+    crossings = {"bias": columns[-1] - crossing, "mid": columns[-1] + crossing}
     upper = [slot for slot in slots if slot.row == 1]
     lower = [slot for slot in slots if slot.row == 2]
 
@@ -329,8 +328,7 @@ def _cascodes(drawing, shapes, slots, bottom, gap=NWELL_SPACING, lift=0.0):
         drawing.via(start, bottom[f"{net}_y"])
         drawing.via(x, rail)
         drawing.label(net, "metal1", x, rail + PIN_OFFSET)
-    return {"wells": wells, "band": band, "iin_track": iin_track, "iin_left": min(bars), "iin_right": max(bars),
-            "top": top}
+    return {"wells": wells, "band": band, "iin_track": iin_track, "iin_left": min(bars), "top": top}
 
 
 # RESISTOR COLUMN AND RING
@@ -379,17 +377,13 @@ def _ring_and_resistor(drawing, mirror, bottom, cascodes):
     drawing.track(band - WIRE / 2, band + WIRE / 2, 0.0, step_x)
     drawing.via(0.0, band)
     drawing.column(0.0, bottom["gate_y"], cascodes["top"])
-    runs = []
     for from_y, end in ((iin_y, 1), (band, -1)):
         _, low, _, high = resistor.head_metal(end)
         head_y = min(max(from_y, y + low + VIA_PAD / 2), y + high - VIA_PAD / 2)
         drawing.via(step_x, from_y)
         drawing.rect("metal2", step_x, from_y - COLUMN / 2, xs[1], from_y + COLUMN / 2)
-        runs.append((min(from_y, head_y) - COLUMN / 2, max(from_y, head_y) + COLUMN / 2))
-        drawing.column(xs[1], *runs[-1])
+        drawing.column(xs[1], min(from_y, head_y) - COLUMN / 2, max(from_y, head_y) + COLUMN / 2)
         drawing.via(xs[1], head_y)
-    if runs[1][1] + METAL2_SPACE > runs[0][0]:
-        raise NisotError(f"the metal 2 runs to the resistor's heads overlap ({runs[1]} for gate, {runs[0]} for iin)")
     drawing.label("iin", "metal2", step_x, iin_y + PIN_OFFSET, port=True)
     return outer
 
