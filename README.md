@@ -33,10 +33,10 @@ The work runs in four stages, and one release is cut when all four stand (doc/re
 | xschem | schematics, and the netlists made from them |
 | Magic | the layout, its DRC and its extraction |
 | netgen | LVS |
-| KLayout | the kit's DRC deck, and the picture of the layout in doc/datasheet.md |
+| KLayout | the kit's DRC deck, and the pictures of the layouts in doc/datasheet.md and doc/layout.md |
 | `signoff` | the project's sign-off |
 | Python 3.11 with numpy and scipy | the tool itself |
-| matplotlib (the optional extra `plot`) | the figures of doc/characterisation.md and doc/datasheet.md, made by doc/characterisation_plots.py and doc/datasheet_plots.py |
+| matplotlib (the optional extra `plot`) | the figures of doc/characterisation.md, doc/datasheet.md and doc/layout.md, made by doc/characterisation_plots.py, doc/datasheet_plots.py and doc/layout_pmos_plots.py |
 
 The sky130A kit must lie under `$PDK_ROOT`. `signoff run signoff/nisot.toml` runs the kit's DRC, LVS, extraction and the project's benches on the extracted netlists at every corner, and holds each figure against the locked specification table. Its last line is the verdict, and only SIGNOFF PASS means that the block is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
