@@ -29,8 +29,7 @@ def _views(arguments):
     root = Path(arguments.root)
 
     # A design that either layout cannot draw stops here, before any view is written
-    drawn = [mirror for mirror in mirrors if mirror.polarity in layout.POLARITIES]
-    for mirror in drawn:
+    for mirror in mirrors:
         for variant in design.VARIANTS:
             layout.draw(mirror, variant)
     extra = [readcell.cell(read)] if read is not None else []
@@ -38,16 +37,12 @@ def _views(arguments):
         print(f"wrote {path}")
     for mirror in mirrors:
         for variant in design.VARIANTS:
-            if mirror in drawn:
-                print(f"wrote {layout.write_layout(mirror, root, variant)}")
-            else:
-                print(f"no layout for {mirror.cell_name(variant)}: the layout generator draws "
-                      f"{', '.join(layout.POLARITIES)} mirrors only")
+            print(f"wrote {layout.write_layout(mirror, root, variant)}")
 
 
 def _wiring(arguments):
     from . import wiring
-    print(wiring.report(arguments.netlist))
+    print(wiring.report(arguments.netlist, arguments.model))
 
 
 def _layout_check(module, paths, **options):
@@ -150,6 +145,7 @@ def main(argv=None):
 
     wiring = commands.add_parser("wiring", help="resistance from each transistor's channel ends to its net's named node")
     wiring.add_argument("netlist", help="flat netlist extracted with parasitics = \"rc\"")
+    wiring.add_argument("--model", default="sky130_fd_pr__nfet_g5v0d10v5", help="kit model of the transistors to report")
     wiring.set_defaults(run=_wiring)
 
     ring = commands.add_parser("ringcheck", help="every substrate transistor and every n-well inside a closed p+ tap ring")
