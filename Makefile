@@ -31,13 +31,18 @@ build/layout/%.gds: build/views/layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.magic.log 2>&1 || (tail -20 $*.magic.log; exit 1)
 	@test -s $@ || (echo "magic wrote no $@"; exit 1)
 
-# The kit's DRC and LVS do not see a guard ring that is open on one side.
+# The pmos cells are named here whether or not the layout target draws them, so a pmos GDS
+# that is missing fails both checks instead of being left out.
+CHECKED_CELLS = $(sort $(CELLS) cascode_quad_pmos cascode_plain_pmos)
+
+# The kit's DRC and LVS do not see a guard ring that is open on one side, nor a missing
+# ring around the pmos cells, whose pfet bodies are all in n-wells.
 ringcheck:
-	$(PYTHON) -m nisot ringcheck $(CELLS:%=build/layout/%.gds)
+	$(PYTHON) -m nisot ringcheck $(CHECKED_CELLS:%=build/layout/%.gds)
 
 # The kit's DRC and LVS still pass with the deep n-well floating off the vdd pin.
 wellcheck:
-	$(PYTHON) -m nisot wellcheck $(CELLS:%=build/layout/%.gds)
+	$(PYTHON) -m nisot wellcheck $(CHECKED_CELLS:%=build/layout/%.gds)
 
 # DEVICE TABLES
 # One ngspice process for each device and corner, JOBS at a time.
