@@ -33,7 +33,7 @@ build/layout/%.gds: build/views/layout/%.tcl
 
 # The pmos cells are named here whether or not the layout target draws them, so a pmos GDS
 # that is missing fails both checks instead of being left out.
-CHECKED_CELLS = $(sort $(CELLS) cascode_quad_pmos cascode_plain_pmos)
+CHECKED_CELLS = $(CELLS) $(PMOS_CELLS)
 
 # The kit's DRC and LVS do not see a guard ring that is open on one side, nor a missing
 # ring around the pmos cells, whose pfet bodies are all in n-wells.
