@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken by reviewers who got only the requirements and the plan. Each row gives the failing case they showed, its severity, the fix taken into the plan (or the reason for none), and the test or run that covers it in this project. The status column says where that test stands today. Rows DR1 to DR16 come from the review of the first release (NISOT design review, DR1 to DR16). Rows R7.1 and R7.2 come from a second reading of the plan against the specification. Rows RC1 to RC15 come from the review of the two changes that followed R7.1 and R7.2, by a reviewer who got only the requirements, the plan and the change. Rows PC1 to PC6 come from a review of four later changes to the plan (the drain axis of the tables, the sizing's search and tie-break, the gradient bench's placement, and the square of the plain mirror), by a reviewer who got only the requirements, the plan and the changes. Rows RP1 to RP5 come from the review of the read path plan after the first layout, by a reviewer who got the requirements, the plan and the step that builds the read path (NISOT design review, section "Review of the read path plan, after the first layout"). Rows PR1 to PR4 come from the review of the plan change for stage 1's read path rows and the PMOS variant, by a reviewer who got the requirements, the whole plan, the change and the locked files (NISOT design review, section "Review of the plan change for stage 1's read path rows and the PMOS variant"). Rows PV1 to PV4 are faults found while the PMOS variant's model, sizing, views and benches were built (stage 2, step 1), each shown by the run it names. Row FD1 comes from a random fault draw on the first landed layout (seed 1225, twelve edits of the built Magic Tcl, each followed by Magic, ``signoff run --only drc,lvs,pex,spec`` and the ring check).
+The plan was broken by reviewers who got only the requirements and the plan. Each row gives the failing case they showed, its severity, the fix taken into the plan (or the reason for none), and the test or run that covers it in this project. The status column says where that test stands today. Rows DR1 to DR16 come from the review of the first release (NISOT design review, DR1 to DR16). Rows R7.1 and R7.2 come from a second reading of the plan against the specification. Rows RC1 to RC15 come from the review of the two changes that followed R7.1 and R7.2, by a reviewer who got only the requirements, the plan and the change. Rows PC1 to PC6 come from a review of four later changes to the plan (the drain axis of the tables, the sizing's search and tie-break, the gradient bench's placement, and the square of the plain mirror), by a reviewer who got only the requirements, the plan and the changes. Rows RP1 to RP5 come from the review of the read path plan after the first layout, by a reviewer who got the requirements, the plan and the step that builds the read path (NISOT design review, section "Review of the read path plan, after the first layout"). Rows PR1 to PR4 come from the review of the plan change for stage 1's read path rows and the PMOS variant, by a reviewer who got the requirements, the whole plan, the change and the locked files (NISOT design review, section "Review of the plan change for stage 1's read path rows and the PMOS variant"). Rows PV1 to PV4 are faults found while the PMOS variant's model, sizing, views and benches were built (stage 2, step 1), and rows PL1 to PL5 while its layouts were drawn and checked (stage 2, step 2), each shown by the run or test it names. Row FD1 comes from a random fault draw on the first landed layout (seed 1225, twelve edits of the built Magic Tcl, each followed by Magic, ``signoff run --only drc,lvs,pex,spec`` and the ring check).
 
 .. list-table::
    :header-rows: 1
@@ -294,7 +294,7 @@ The plan was broken by reviewers who got only the requirements and the plan. Eac
      - high
      - The two-temperature check runs its shifted cases through the bench's writer on a one-device cell of the design's polarity, with the fault ``flipped_pfet_offset`` planted in that writer; a proof row holds each direction of the plain PMOS mirror with its sign; ``missing_guard_ring`` of the PMOS cells must fail the ring check.
      - the faults ``flipped_pfet_offset`` and ``missing_guard_ring`` of ``signoff/nisot_pmos.toml``, and the signed proof row of the plain PMOS mirror (stage 2, steps 1 to 3)
-     - in part: the two-temperature check runs through the writer (tests/test_offset_writer.py, tests/test_twotemp.py), and ``flipped_pfet_offset`` is caught on the cascodes 3 and 4 in ``signoff run signoff/nisot_pmos.toml`` (row PV1); ``missing_guard_ring`` and the signed proof row wait for the pmos layout
+     - in part: the two-temperature check runs through the writer (tests/test_offset_writer.py, tests/test_twotemp.py), and ``flipped_pfet_offset`` is caught on the cascodes 3 and 4 (row PV1); the pmos ``missing_guard_ring`` fails the ring check, which now holds every n-well inside the ring (``signoff run signoff/nisot_pmos.toml``, faults 5 of 5); the signed proof row waits for the pmos gradient bench
    * - PR3
      - At ``ss`` 125 °C 5.5 V with ``iin_ua`` = 18 the readpath bench drove 20 uA and printed +9.19 %, so ``trip_bias`` printed a false pass; ``make readcheck`` keyed its records on corner, temperature and supply, so the first mismatch sample or bias point stopped it.
      - medium
@@ -332,3 +332,33 @@ The plan was broken by reviewers who got only the requirements and the plan. Eac
      - The pmos sizing takes the 0.35 um width. The read path's resistors must move to a drawable width, with R_nominal made again, before its layout in stage 3.
      - the LVS of the read path's layout in stage 3
      - open (``own:otp_read_layout``)
+   * - PL1
+     - A pmos design whose via centres fall off the 5 nm grid lost the via's cut in Magic's GDS, which only LVS saw; the crossing metal 2 columns came too close to the ring beside a 1 um dummy (DRC); cascodes wider than the quad left the ``bias`` and ``mid`` columns without their track (LVS). Each showed on one of five other designs run through ``signoff run --only drc,lvs,pex``.
+     - medium
+     - Via centres and the wiring band on the grid, the columns kept clear of the ring, and ``bias`` and ``mid`` jogging in metal 2 to their cascode's well.
+     - tests/test_pmos_layout.py (every via whole and every net's labels joined in metal, for the sized design and four others)
+     - fixed; the five designs are clean in DRC and LVS
+   * - PL2
+     - In the pmos cells no pfet body lies on the substrate, so a guard ring that is missing or open passes DRC, LVS and extraction.
+     - high
+     - The ring check holds every n-well that touches no deep n-well inside one hole of the p+ tap at ``vss``.
+     - the fault ``missing_guard_ring`` of ``signoff/nisot_pmos.toml`` (``make ringcheck``); the cases of tests/test_ringcheck.py, a gap of one grid step and a well one step into the ring among them
+     - caught (``signoff run signoff/nisot_pmos.toml``, faults 5 of 5)
+   * - PL3
+     - A cascode's n-well whose n-tap contacts are left out floats off its source net, and the well check of stage 1 held only deep n-wells to ``vdd``.
+     - high
+     - The well check holds every other n-well to the net of the sources of the pfets inside it, found by counting pfet channels from the ``vdd`` pin through the drawn wiring.
+     - the fault ``floating_cascode_well`` of ``signoff/nisot_pmos.toml`` (``make wellcheck``); tests/test_wellcheck.py (a tie removed, a tie to the wrong net)
+     - caught (``signoff run signoff/nisot_pmos.toml``, faults 5 of 5)
+   * - PL4
+     - The ring check does not hold the ring to ``vss``, and an opening that frees only the resistor's compartment, where no n-well lies, passes it.
+     - low
+     - None in this step: every n-well stays enclosed, and LVS holds the ring's net through the dummies that tie to it.
+     - doc/layout.md, section on the pmos checks
+     - open
+   * - PL5
+     - The pmos quad's area must follow the floorplan that the sizing assumed, or the sizing chooses on a wrong area.
+     - medium
+     - The floorplan model takes its rules from the drawing layer and the pmos generator, and a test holds the built GDS within 5 % of the prediction.
+     - tests/test_pmos_layout.py; the stretch row ``area`` of ``signoff/nisot_pmos.toml``
+     - holds: 2436.6 um^2 in sign-off against 2400.1 um^2 predicted (+1.5 %)
