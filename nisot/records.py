@@ -5,13 +5,21 @@ import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from . import spice, summary
 from .errors import NisotError
+from .mirror import DIRECTIONS, OUTPUT_BELOW_VDD, WINDOW_LOW_V
 
 MC_FIGURE = "mirror_error_pct"
 TRIP_FIGURE = "trip_error_pct"
 FOLDER = re.compile(r"(?P<corner>[a-z]+)(?:_iin_ua_(?P<iin>[-+0-9.e]+))?_temp_(?P<temp>[-+0-9.e]+)"
                     r"_vdd_(?P<vdd>[-+0-9.e]+)(?:_sample_(?P<sample>[0-9]+))?")
+# i(vout) is the current into the output source's + node. The nmos mirror draws Iout out of that
+# node and the pmos mirror drives it in.
+OUTPUT_SENSE = {"nmos": -1.0, "pmos": 1.0}
+INPUT_SOURCE = {"nmos": "iin vdd iin", "pmos": "iin iin 0"}     # the input current source and its nodes
+SWEEP_TOLERANCE = 0.05          # Iout against Iin at the rows' output point
 WHERE = re.compile(r"(?P<corner>[a-z]+)(?: iin_ua=(?P<iin>\S+))? temp=(?P<temp>\S+) vdd=(?P<vdd>\S+)(?:, .*)?")
 
 
@@ -265,3 +273,85 @@ def same_geometry(first, second):
             differ.append(f"{layer}/{datatype}")
     if differ:
         raise NisotError(f"{first} and {second} differ on the layers {', '.join(differ)}")
+
+
+# OWN SWEEPS OF THE FIGURES
+def _polarity(polarity):
+    if polarity not in OUTPUT_SENSE:
+        raise NisotError(f"no mirror of polarity {polarity!r}")
+    return polarity
+
+
+def row_vout(polarity, vdd):
+    """Vout of the gradient and mismatch rows, 0.5 V from the rail that the output drives towards."""
+    return vdd - OUTPUT_BELOW_VDD if _polarity(polarity) == "nmos" else OUTPUT_BELOW_VDD
+
+
+def error_window(polarity, vdd):
+    """Lowest and highest Vout of the systematic error and Rout rows."""
+    return (WINDOW_LOW_V, vdd) if _polarity(polarity) == "nmos" else (0.0, vdd - WINDOW_LOW_V)
+
+
+def sweep_curve(plot, polarity, vdd, step_v, where):
+    """Vout and Iout of a dc sweep of Vout from 0 V to VDD, with Iout in the mirror's own sense."""
+    sense = OUTPUT_SENSE[_polarity(polarity)]
+    try:
+        vout, current = (np.asarray(plot[name], dtype=float) for name in ("v(iout)", "i(vout)"))
+    except (KeyError, NisotError) as error:
+        raise NisotError(f"{where}: the sweep lacks a vector ({error})") from None
+    expected = round(vdd / step_v) + 1
+    if len(vout) != expected or len(current) != expected or abs(vout[0]) > 1e-6 or abs(vout[-1] - vdd) > 1e-6:
+        raise NisotError(f"{where}: {len(vout)} points from {vout[0]:g} V to {vout[-1]:g} V, expected {expected} "
+                         f"from 0 V to {vdd:g} V")
+    if not np.all(np.isfinite(current)):
+        raise NisotError(f"{where}: Iout is not finite at every point")
+    return vout, sense * current
+
+
+def hold_sweep(vout, iout, iin_a, vdd, polarity, where, tolerance=SWEEP_TOLERANCE):
+    """Hand check of a sweep's sense and ends.
+
+    At the rows' output point Iout must equal Iin, since the mirror's ratio is 1. Where Vout reaches
+    the rail of the mirror's sources the output device has no voltage left, so Iout must be under
+    half of Iin there.
+    """
+    point = row_vout(polarity, vdd)
+    hold_close(float(np.interp(point, vout, iout)), iin_a, tolerance, f"{where}, Iout at Vout = {point:g} V against Iin")
+    edge, starved = (0.0, iout[0]) if polarity == "nmos" else (vdd, iout[-1])
+    if abs(starved) >= iin_a / 2:
+        raise NisotError(f"{where}: Iout is {starved * 1e6:.4g} uA at Vout = {edge:g} V, where the output device has "
+                         f"no voltage left; it must be under half of Iin")
+
+
+# GRADIENT STUDY
+def study_run(runs, variant, corner, temp_c):
+    """The one run of the study of a variant at a corner and temperature."""
+    chosen = [run for run in runs if run.variant == variant and run.point.corner == corner and run.point.temp_c == temp_c]
+    if len(chosen) != 1:
+        raise NisotError(f"the gradient study holds {len(chosen)} runs of the {variant} mirror at {corner} "
+                         f"{temp_c:g} degC, expected 1")
+    return chosen[0]
+
+
+def direction_changes(bench, span_c, where):
+    """Signed change of Iout in % of Iin in each direction of the field, from a study run's bench figures."""
+    found = {}
+    for direction in DIRECTIONS:
+        value = bench.get(f"field {span_c:g} C {direction}")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise NisotError(f"{where}: the gradient study holds no figure for direction {direction} at {span_c:g} C")
+        found[direction] = float(value)
+    return found
+
+
+def worst_direction(changes):
+    """The direction of the largest change of Iout, either sign, and its change; the lower direction on a tie."""
+    if not changes:
+        raise NisotError("no direction to choose from")
+    direction = max(sorted(changes), key=lambda item: abs(changes[item]))
+    return direction, changes[direction]
+
+
+def row_recorded(values, row):
+    """Whether sign-off recorded any value of the row."""
+    return any(name == row for name, _, _, _ in values)

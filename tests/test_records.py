@@ -1,11 +1,14 @@
 import json
 import shutil
+from dataclasses import dataclass
 
+import numpy as np
 import pytest
 
 from conftest import ROOT
-from nisot import records
+from nisot import rawfile, records
 from nisot.errors import NisotError
+from nisot.mirror import Point
 from nisot.records import RunPoint
 
 FIXTURE = ROOT / "tests" / "fixtures" / "signoff_run"
@@ -231,3 +234,155 @@ def test_geometry_of_a_file_that_is_not_gds(tmp_path):
     (tmp_path / "b.gds").write_text("not a layout\n")
     with pytest.raises(NisotError, match="not readable as GDS"):
         records.same_geometry(first, tmp_path / "b.gds")
+
+
+# OWN SWEEPS
+IIN = 20e-6
+STEP = 0.01
+
+
+def sweep_plot(polarity, vdd=3.0, reverse=False, scale=1.0):
+    """A sweep of Vout from 0 V to VDD as ngspice writes it, i(vout) in its own sense."""
+    vout = np.round(np.arange(0.0, vdd + STEP / 2, STEP), 6)
+    if polarity == "pmos":
+        iout = IIN * np.clip((vdd - vout) / 0.5, 0.0, 1.0)
+    else:
+        iout = IIN * np.clip(vout / 0.3, 0.0, 1.0)
+    if reverse:
+        vout = vout[::-1]
+    sense = -1.0 if polarity == "nmos" else 1.0
+    values = np.column_stack([vout, sense * scale * iout, vout * 0.0])
+    return rawfile.Plot("sweep", "DC transfer characteristic", ("v(iout)", "i(vout)", "v(iin)"), ("voltage",) * 3, values)
+
+
+@pytest.mark.parametrize("polarity, vdd, point, window", [
+    ("nmos", 3.0, 2.5, (1.5, 3.0)), ("nmos", 5.5, 5.0, (1.5, 5.5)),
+    ("pmos", 3.0, 0.5, (0.0, 1.5)), ("pmos", 5.5, 0.5, (0.0, 4.0)),
+])
+def test_row_point_and_window_of_each_polarity(polarity, vdd, point, window):
+    assert records.row_vout(polarity, vdd) == point
+    assert records.error_window(polarity, vdd) == window
+
+
+def test_unknown_polarity():
+    with pytest.raises(NisotError, match="no mirror of polarity 'cmos'"):
+        records.error_window("cmos", 3.0)
+
+
+@pytest.mark.parametrize("polarity", ["nmos", "pmos"])
+def test_sweep_in_the_mirror_sense(polarity):
+    vout, iout = records.sweep_curve(sweep_plot(polarity), polarity, 3.0, STEP, "sweep")
+    assert len(vout) == 301 and vout[-1] == 3.0
+    assert iout[150] == pytest.approx(IIN)
+    records.hold_sweep(vout, iout, IIN, 3.0, polarity, "sweep")
+
+
+@pytest.mark.parametrize("plot, message", [
+    (sweep_plot("pmos", vdd=5.5), "551 points from 0 V to 5.5 V, expected 301"),
+    (sweep_plot("pmos", reverse=True), "from 3 V to 0 V, expected 301 from 0 V to 3 V"),
+    (rawfile.Plot("sweep", "dc", ("v(iout)",), ("voltage",), np.zeros((301, 1))), "lacks a vector .*no vector i\\(vout\\)"),
+])
+def test_sweep_that_is_not_the_one_asked_for(plot, message):
+    with pytest.raises(NisotError, match=message):
+        records.sweep_curve(plot, "pmos", 3.0, STEP, "sweep")
+
+
+def test_sweep_with_a_current_that_is_not_finite():
+    plot = sweep_plot("pmos")
+    plot.values[7, 1] = np.nan
+    with pytest.raises(NisotError, match="not finite"):
+        records.sweep_curve(plot, "pmos", 3.0, STEP, "sweep")
+
+
+@pytest.mark.parametrize("scale, held", [(1.049, True), (1.051, False), (0.951, True), (0.949, False), (2.0, False),
+                                         (0.5, False)])
+def test_sweep_against_iin_at_its_limit(scale, held):
+    vout, iout = records.sweep_curve(sweep_plot("pmos", scale=scale), "pmos", 3.0, STEP, "sweep")
+    if held:
+        records.hold_sweep(vout, iout, IIN, 3.0, "pmos", "sweep")
+    else:
+        with pytest.raises(NisotError, match="Iout at Vout = 0.5 V against Iin: .* more than 5% apart"):
+            records.hold_sweep(vout, iout, IIN, 3.0, "pmos", "sweep")
+
+
+@pytest.mark.parametrize("taken, drawn", [("pmos", "nmos"), ("nmos", "pmos")])
+def test_sweep_taken_in_the_other_sense(taken, drawn):
+    vout, iout = records.sweep_curve(sweep_plot(drawn), taken, 3.0, STEP, "sweep")
+    with pytest.raises(NisotError, match="against Iin"):
+        records.hold_sweep(vout, iout, IIN, 3.0, taken, "sweep")
+
+
+@pytest.mark.parametrize("polarity, edge", [("pmos", "3"), ("nmos", "0")])
+def test_sweep_with_its_ends_swapped(polarity, edge):
+    """Iout of a curve turned end to end still equals Iin at the rows' point, so its starved end must catch it."""
+    plot = sweep_plot(polarity)
+    if polarity == "nmos":
+        plot.values[:, 1] = -IIN * np.clip((3.0 - plot.values[:, 0]) / 0.3, 0.0, 1.0)
+    else:
+        plot.values[:, 1] = IIN * np.clip(plot.values[:, 0] / 0.3, 0.0, 1.0)
+    vout, iout = records.sweep_curve(plot, polarity, 3.0, STEP, "sweep")
+    with pytest.raises(NisotError, match=f"at Vout = {edge} V, where the output device has no voltage left"):
+        records.hold_sweep(vout, iout, IIN, 3.0, polarity, "sweep")
+
+
+# GRADIENT STUDY
+@dataclass
+class StudyRun:
+    variant: str
+    point: Point
+    bench: dict
+
+
+def bench_of(changes, span_c=10.0):
+    return {f"field {span_c:g} C {direction}": value for direction, value in changes.items()}
+
+
+CHANGES = {direction: 0.001 * direction for direction in range(1, 9)}
+
+
+def test_study_run_at_its_point():
+    runs = [StudyRun(variant, Point(corner, temp, 5.5), {}) for variant in ("plain", "quad")
+            for corner, temp in (("tt", 27.0), ("ff", 27.0), ("tt", 125.0))]
+    chosen = records.study_run(runs, "quad", "tt", 27.0)
+    assert (chosen.variant, chosen.point) == ("quad", Point("tt", 27.0, 5.5))
+
+
+@pytest.mark.parametrize("count", [0, 2])
+def test_study_run_that_is_missing_or_twice(count):
+    runs = [StudyRun("quad", Point("tt", 27.0, vdd), {}) for vdd in (3.0, 5.5)[:count]]
+    with pytest.raises(NisotError, match=f"holds {count} runs of the quad mirror at tt 27 degC, expected 1"):
+        records.study_run(runs + [StudyRun("plain", Point("tt", 27.0, 5.5), {})], "quad", "tt", 27.0)
+
+
+def test_direction_changes():
+    bench = bench_of(CHANGES) | bench_of({direction: 1.0 for direction in range(1, 9)}, 1.0) | {"paper 1": 2.0}
+    assert records.direction_changes(bench, 10.0, "quad") == CHANGES
+
+
+@pytest.mark.parametrize("edit", [lambda bench: bench.pop("field 10 C 8"), lambda bench: bench.update({"field 10 C 3": float("nan")}),
+                                  lambda bench: bench.update({"field 10 C 3": True}),
+                                  lambda bench: bench.update({"field 10 C 3": "0.1"})])
+def test_direction_changes_of_a_garbled_study(edit):
+    bench = bench_of(CHANGES)
+    edit(bench)
+    with pytest.raises(NisotError, match="quad at tt: the gradient study holds no figure for direction [38] at 10 C"):
+        records.direction_changes(bench, 10.0, "quad at tt")
+
+
+@pytest.mark.parametrize("order", [(2, 6), (6, 2)])
+def test_worst_direction_in_both_orders(order):
+    for values, worst in (({2: 0.004, 6: -0.005}, (6, -0.005)), ({2: -0.005, 6: 0.004}, (2, -0.005))):
+        assert records.worst_direction({direction: values[direction] for direction in order}) == worst
+
+
+def test_worst_direction_on_a_tie_and_of_nothing():
+    assert records.worst_direction({7: 0.002, 3: -0.002}) == (3, -0.002)
+    with pytest.raises(NisotError, match="no direction"):
+        records.worst_direction({})
+
+
+def test_row_recorded_in_the_pmos_run():
+    values = records.run_values(ROOT / "tests" / "fixtures" / "signoff_run_pmos")
+    assert not records.row_recorded(values, "gradient")
+    assert records.row_recorded(values, "mismatch") and records.row_recorded(values, "area")
+    assert records.row_recorded(records.run_values(FIXTURE), "gradient")
