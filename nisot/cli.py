@@ -8,6 +8,7 @@ from .errors import NisotError
 
 DEFAULT_DESIGN = "designs/cascode_quad.toml"
 READ_DESIGN = "designs/otp_read.toml"
+PMOS_DESIGN = "designs/cascode_quad_pmos.toml"
 
 
 def _read_path(arguments, mirrors):
@@ -98,8 +99,10 @@ def _summary(arguments):
 
 def _datasheet(arguments):
     from . import datasheet
-    target = datasheet.write_datasheet(arguments.design, arguments.run_folder, arguments.limits, arguments.output,
-                                       arguments.commit, arguments.figures, arguments.bias_tolerance, arguments.precharge)
+    nmos = datasheet.SheetRun(arguments.design, arguments.run_folder, arguments.limits, arguments.commit)
+    pmos = datasheet.SheetRun(arguments.design_pmos, arguments.run_pmos, arguments.limits_pmos, arguments.commit_pmos)
+    target = datasheet.write_datasheet(nmos, pmos, arguments.output, arguments.figures, arguments.bias_tolerance,
+                                       arguments.precharge)
     print(f"wrote {target}")
 
 
@@ -132,12 +135,16 @@ def main(argv=None):
     summary.add_argument("folders", nargs="*", default=["build/signoff/nisot.sim.dc/spec", "build/signoff/nisot.sim.mc/spec"])
     summary.set_defaults(run=_summary)
 
-    sheet = commands.add_parser("datasheet", help="datasheet of the block from the last signoff run")
+    sheet = commands.add_parser("datasheet", help="datasheet of both quads from the last signoff run of each configuration")
     sheet.add_argument("design", nargs="?", default=DEFAULT_DESIGN)
     sheet.add_argument("--run", dest="run_folder", default="build/signoff/nisot", help="folder of the signoff run")
     sheet.add_argument("--limits", default="signoff/nisot.limits.toml")
-    sheet.add_argument("--output", default="doc/datasheet.md")
     sheet.add_argument("--commit", required=True, help="commit that the signoff run was made on; its report names none")
+    sheet.add_argument("--design-pmos", default=PMOS_DESIGN)
+    sheet.add_argument("--run-pmos", default="build/signoff/nisot_pmos", help="folder of the pmos signoff run")
+    sheet.add_argument("--limits-pmos", default="signoff/nisot_pmos.limits.toml")
+    sheet.add_argument("--commit-pmos", required=True, help="commit that the pmos signoff run was made on")
+    sheet.add_argument("--output", default="doc/datasheet.md")
     sheet.add_argument("--figures", default="doc/data/figures.json", help="figure list of doc/datasheet_plots.py")
     sheet.add_argument("--bias-tolerance", default="doc/data/bias_tolerance.json")
     sheet.add_argument("--precharge", default="doc/data/precharge.json")

@@ -2,6 +2,7 @@ import hashlib
 import json
 import math
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import design, files, records
@@ -15,6 +16,9 @@ VERDICTS = {
 TABLE_HEAD = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 READ_ROWS = ("trip_resistance", "trip_mismatch", "trip_bias")
 FIGURES = ("iout_vout", "gradient", "mismatch", "layout", "trip_temperature", "trip_mismatch")
+PMOS_FIGURES = ("iout_vout_pmos", "gradient_pmos", "mismatch_pmos", "layout_pmos")
+# A figure that may be left out, with the row of the pmos run that must then be unmeasured
+LEFT_OUT_ROWS = {"gradient_pmos": "gradient"}
 BIAS_POINT = {"corner": str, "temp": float, "vdd": float, "iin_ua": float, "trip_error_pct": float, "method": str}
 PRECHARGE_POINT = {"corner": str, "temp": float, "vdd": float, "low_after_high_ns": float, "high_after_low_ns": float,
                    "least_precharge_ns": float, "static_ua": float, "mean_ua": float, "period_ns": float}
@@ -37,7 +41,7 @@ def _cells(line):
 def read_table(path):
     path = Path(path)
     if not path.is_file():
-        raise NisotError(f"{path} not found; run signoff run signoff/nisot.toml first")
+        raise NisotError(f"{path} not found; make the signoff run first")
     lines = [line for line in path.read_text().splitlines() if line.strip()]
     if len(lines) < 3 or _cells(lines[0]) != TABLE_HEAD:
         raise NisotError(f"{path}: expected signoff's spec table with the columns {', '.join(TABLE_HEAD)}")
@@ -59,7 +63,7 @@ def row_names(limits_path):
 def read_report(path):
     path = Path(path)
     if not path.is_file():
-        raise NisotError(f"{path} not found; run signoff run signoff/nisot.toml first")
+        raise NisotError(f"{path} not found; make the signoff run first")
     try:
         report = json.loads(path.read_text())
         return report["version"], report["verdict"], report["checks"]
@@ -207,26 +211,49 @@ def read_precharge(path):
     return found
 
 
-def read_figures(path, report_path, run_commit):
-    """Captions of the datasheet figures, from the list that doc/datasheet_plots.py writes beside them."""
+def read_figures(path, runs):
+    """Captions of the datasheet figures, from the list that doc/datasheet_plots.py writes beside them.
+
+    runs maps each configuration to its report and the full commit that the run was held to.
+    """
     data = _json(path, "figure list")
-    found = _fields(data, {"generated_by": str, "commit": str, "run_commit": str, "run_report_sha256": str}, str(path))
-    if found["run_report_sha256"] != sha256(report_path):
-        raise NisotError(f"the figures of {path} were made from another signoff run than {report_path}; "
-                         "run make figures again")
-    if found["run_commit"] != run_commit:
-        raise NisotError(f"the figures of {path} name the run's commit {short(found['run_commit'])}, "
-                         f"not {short(run_commit)}")
+    found = _fields(data, {"generated_by": str, "commit": str}, str(path))
+    listed = data.get("runs")
+    if not isinstance(listed, dict):
+        raise NisotError(f"{path} names no signoff runs")
+    for config, (report_path, run_commit) in runs.items():
+        entry = _fields(listed.get(config), {"commit": str, "report_sha256": str}, f"{path} run {config}")
+        if entry["report_sha256"] != sha256(report_path):
+            raise NisotError(f"the figures of {path} were made from another signoff run than {report_path}; "
+                             "run make figures again")
+        if entry["commit"] != run_commit:
+            raise NisotError(f"the figures of {path} name the commit {short(entry['commit'])} for the run of "
+                             f"{config}, not {short(run_commit)}")
     entries = data.get("figures")
     if not isinstance(entries, dict):
         raise NisotError(f"{path} lists no figures")
+    left_out = data.get("left_out", {})
+    if not isinstance(left_out, dict):
+        raise NisotError(f"{path}: left_out is not a JSON object")
     figures = {}
-    for name in FIGURES:
+    for name in FIGURES + PMOS_FIGURES:
+        if name in left_out:
+            if name not in LEFT_OUT_ROWS:
+                raise NisotError(f"{path} leaves out the figure {name}, which the datasheet must show")
+            if name in entries:
+                raise NisotError(f"{path} both lists and leaves out the figure {name}")
+            reason = left_out[name]
+            if not isinstance(reason, str) or not reason.strip() or "\n" in reason:
+                raise NisotError(f"{path} leaves out the figure {name} without a reason of one line")
+            continue
         entry = _fields(entries.get(name), {"file": str, "caption": str}, f"{path} figure {name}")
         if "\n" in entry["caption"]:
             raise NisotError(f"{path} figure {name}: the caption is more than one line")
         figures[name] = entry
-    return found, figures
+    unknown = sorted(set(entries) - set(FIGURES + PMOS_FIGURES)) + sorted(set(left_out) - set(FIGURES + PMOS_FIGURES))
+    if unknown:
+        raise NisotError(f"{path} names figures that the datasheet does not show: {', '.join(unknown)}")
+    return found, figures, left_out
 
 
 # RENDERING
@@ -292,24 +319,46 @@ def _read_section(sheet, rows, target):
     return lines
 
 
-def render(sheet, table, names, target):
-    mirror, version, verdict, checks = sheet["mirror"], sheet["version"], sheet["verdict"], sheet["checks"]
+def _rows_by_name(table, names):
     rows = {}
     for row in table:
         if row["Row"] not in names:
             raise NisotError(f"signoff's table has a row that the limits file does not describe: {row['Row']!r}")
         rows[names[row["Row"]][0]] = row
+    return rows
+
+
+def _checks_table(checks):
+    lines = ["| check | status | result |", "|---|---|---|"]
+    for check in ("drc", "lvs", "pex"):
+        if check not in checks:
+            raise NisotError(f"the signoff report has no {check} check")
+        try:
+            items = checks[check].get("items", [])
+            text = "; ".join(f"{item['name']}: {item['text']}" for item in items) or "no item"
+            lines.append(f"| {check} | {checks[check]['status']} | {text} |")
+        except (KeyError, TypeError, AttributeError) as error:
+            raise NisotError(f"the {check} check of the signoff report is garbled ({error!r})") from None
+    return lines
+
+
+def _verdict(verdict):
+    return VERDICTS.get(verdict, "The run ended with SIGNOFF " + verdict + ".")
+
+
+def render(sheet, table, names, target):
+    mirror, version, verdict, checks = sheet["mirror"], sheet["version"], sheet["verdict"], sheet["checks"]
+    rows = _rows_by_name(table, names)
     missing = [name for name in READ_ROWS if name not in rows]
     if missing:
         raise NisotError(f"signoff's table has no row {', '.join(missing)}")
 
     lines = [
-        "<!-- Generated by nisot datasheet from the last signoff run; do not edit. -->",
-        f"# {mirror.cell} datasheet",
+        "<!-- Generated by nisot datasheet from the last signoff runs; do not edit. -->",
+        f"# {mirror.cell} and {sheet['pmos']['mirror'].cell} datasheet",
         "",
         f"The specification rows below were printed by `signoff run signoff/nisot.toml` (signoff {version}) on commit "
-        f"{short(sheet['commit'])}, on the netlist extracted from the layout. "
-        f"{VERDICTS.get(verdict, 'The run ended with SIGNOFF ' + verdict + '.')} "
+        f"{short(sheet['commit'])}, on the netlist extracted from the layout. {_verdict(verdict)} "
         "The where column names the corner, temperature and supply of each worst value. The run's report names "
         "no commit, so the commit is given to `nisot datasheet` and held to the hashes of the run's committed inputs.",
         "",
@@ -349,37 +398,104 @@ def render(sheet, table, names, target):
     lines += ["## Temperature gradients", ""] + _figure(sheet, "gradient", target)
     lines += ["## Mismatch", ""] + _figure(sheet, "mismatch", target)
     lines += ["## Layout", ""] + _figure(sheet, "layout", target)
-    lines += ["The kit's DRC, LVS and extraction in the same signoff run:", "",
-              "| check | status | result |", "|---|---|---|"]
-    for check in ("drc", "lvs", "pex"):
-        if check not in checks:
-            raise NisotError(f"the signoff report has no {check} check")
-        try:
-            items = checks[check].get("items", [])
-            text = "; ".join(f"{item['name']}: {item['text']}" for item in items) or "no item"
-            lines.append(f"| {check} | {checks[check]['status']} | {text} |")
-        except (KeyError, TypeError, AttributeError) as error:
-            raise NisotError(f"the {check} check of the signoff report is garbled ({error!r})") from None
+    lines += ["The kit's DRC, LVS and extraction in the same signoff run:", ""] + _checks_table(checks)
     lines.append("")
     lines += _read_section(sheet, rows, target)
+    lines += [""] + _pmos_section(sheet, target)
     return "\n".join(lines) + "\n"
 
 
-def write_datasheet(design_path, run_folder, limits_path, target, commit, figures_path, bias_path, precharge_path,
-                    repo="."):
-    mirror = design.load(design_path)
-    run_folder = Path(run_folder)
-    report = run_folder / "report.json"
-    version, verdict, checks = read_report(report)
-    full = held_commit(report_inputs(report), commit, repo)
-    table = read_table(run_folder / "spec" / "table.md")
-    names = row_names(limits_path)
+def _pmos_section(sheet, target):
+    pmos = sheet["pmos"]
+    mirror, resistor = pmos["mirror"], pmos["mirror"].resistor
+    rows = _rows_by_name(pmos["table"], pmos["names"])
+    lines = [
+        f"## {mirror.cell}",
+        "",
+        f"The rows of the PMOS quad were printed by `signoff run signoff/nisot_pmos.toml` (signoff {pmos['version']}) "
+        f"on commit {short(pmos['commit'])}, on the netlist extracted from its layout. {_verdict(pmos['verdict'])} "
+        "Its commit is given and held in the same way.",
+        "",
+        "### Devices",
+        "",
+        "| device | W (um) | L (um) | fingers |",
+        "|---|---|---|---|",
+        f"| each half of 1 and 2 (1, 1', 2, 2'), in one n-well at `vdd` | {mirror.half.w_um:g} | {mirror.half.l_um:g} | "
+        f"{mirror.half.fingers} |",
+        f"| 3 and 4, each in an n-well on its own source | {mirror.cascode.w_um:g} | {mirror.cascode.l_um:g} | "
+        f"{mirror.cascode.fingers} |",
+        f"| R1, `sky130_fd_pr__{resistor.model}`, from `iin` to `gate` | {resistor.w_um:g} | {resistor.l_um:g} | - |",
+        "",
+        f"Input current {mirror.iin_ua:g} uA, supply 3.0 V to 5.5 V, -40 °C to 125 °C. The gates of 3 and 4 sit at "
+        "`iin`, and the gates of 1 and 2 sit higher by the drop of the input current across R1, so the input branch "
+        "biases itself.",
+        "",
+        "### Ports",
+        "",
+        "| pin | meaning | drawn |",
+        "|---|---|---|",
+        "| `iin` | input, which the input current leaves into a sink; gates of 3 and 4, one end of R1 | "
+        "metal 2, on the step to the upper head of R1 |",
+        "| `iout` | output, drain of 4, which Iout leaves | metal 2, on the bar joining the drains of 4 |",
+        "| `vdd` | sources of 1, 1', 2 and 2' and their n-well | metal 2, over the lower side of the n-tap ring |",
+        "| `vss` | substrate, guard ring and the body of R1, no current in normal operation | "
+        "metal 2, over the lower side of the p+ ring |",
+        "",
+        "### Specification rows",
+        "",
+        "The systematic error and Rout hold for Vout from 0 V to VDD - 1.5 V, and the gradient and mismatch rows are "
+        "taken at Vout = 0.5 V.",
+        "",
+        "| row | limit | worst | unit | where | status |",
+        "|---|---|---|---|---|---|",
+    ]
+    lines += [_row_line(row, pmos["names"][row["Row"]][0]) for row in pmos["table"]]
+    lines.append("")
+    lines += ["### Output characteristic", ""] + _figure(sheet, "iout_vout_pmos", target)
+    lines += ["### Temperature gradients", ""]
+    if "gradient_pmos" in sheet["left_out"]:
+        row = LEFT_OUT_ROWS["gradient_pmos"]
+        if row not in rows:
+            raise NisotError(f"signoff's table of the pmos run has no row {row}")
+        if rows[row]["Worst"]:
+            raise NisotError(f"the figure list leaves out gradient_pmos, but the run of nisot_pmos measured its {row} "
+                             "row; run make figures again")
+        lines += [f"No figure of the gradient directions is given, because {sheet['left_out']['gradient_pmos']}.", ""]
+    else:
+        lines += _figure(sheet, "gradient_pmos", target)
+    lines += ["### Mismatch", ""] + _figure(sheet, "mismatch_pmos", target)
+    lines += ["### Layout", ""] + _figure(sheet, "layout_pmos", target)
+    lines += ["The kit's DRC, LVS and extraction in the same signoff run:", ""] + _checks_table(pmos["checks"])
+    return lines
 
-    _, figures = read_figures(figures_path, report, full)
-    sheet = {
-        "mirror": mirror, "version": version, "verdict": verdict, "checks": checks, "commit": full,
-        "figures": figures,
-        "bias": read_bias_tolerance(bias_path, mirror.iin_ua),
-        "precharge": read_precharge(precharge_path),
+
+@dataclass(frozen=True)
+class SheetRun:
+    """A finished signoff run and the files that describe it."""
+    design: Path
+    folder: Path
+    limits: Path
+    commit: str                 # as given; held to the run's hashed inputs
+
+
+def _load_run(run, repo):
+    report = Path(run.folder) / "report.json"
+    version, verdict, checks = read_report(report)
+    return {
+        "mirror": design.load(run.design), "version": version, "verdict": verdict, "checks": checks,
+        "commit": held_commit(report_inputs(report), run.commit, repo), "report": report,
+        "table": read_table(Path(run.folder) / "spec" / "table.md"), "names": row_names(run.limits),
     }
-    return files.write_text(target, render(sheet, table, names, target))
+
+
+def write_datasheet(nmos, pmos, target, figures_path, bias_path, precharge_path, repo="."):
+    """nmos and pmos: the SheetRun of signoff/nisot.toml and of signoff/nisot_pmos.toml."""
+    first, second = _load_run(nmos, repo), _load_run(pmos, repo)
+    if second["mirror"].polarity != "pmos":
+        raise NisotError(f"{pmos.design} is not a pmos design")
+    runs = {"nisot": (first["report"], first["commit"]), "nisot_pmos": (second["report"], second["commit"])}
+    _, figures, left_out = read_figures(figures_path, runs)
+    sheet = dict(first, figures=figures, left_out=left_out, pmos=second,
+                 bias=read_bias_tolerance(bias_path, first["mirror"].iin_ua),
+                 precharge=read_precharge(precharge_path))
+    return files.write_text(target, render(sheet, first["table"], first["names"], target))

@@ -6,13 +6,16 @@ import sys
 
 import pytest
 
-from conftest import DESIGN, ROOT
+from conftest import DESIGN, PMOS_DESIGN, ROOT
 from nisot import datasheet
 from nisot.errors import NisotError
 
 FIXTURE = ROOT / "tests" / "fixtures" / "signoff_run"
+PMOS_FIXTURE = ROOT / "tests" / "fixtures" / "signoff_run_pmos"
 CASES = ROOT / "tests" / "cases"
 LIMITS = ROOT / "signoff" / "nisot.limits.toml"
+PMOS_LIMITS = ROOT / "signoff" / "nisot_pmos.limits.toml"
+FIRST_DECK, SECOND_DECK = b"first deck\n", b"second deck\n"
 
 
 def git(repo, *arguments):
@@ -38,48 +41,74 @@ def repo(tmp_path):
     return folder, first, git(folder, "rev-parse", "HEAD")
 
 
-def write_figure_list(run, sheet_folder, commit):
+def write_figure_list(sheet_folder, runs, left_out=None):
+    """runs: configuration -> (run folder, full commit); gradient_pmos is left out when left_out names it."""
+    left_out = {} if left_out is None else left_out
     figures = {}
-    for name in datasheet.FIGURES:
+    for name in datasheet.FIGURES + datasheet.PMOS_FIGURES:
+        if name in left_out:
+            continue
         path = sheet_folder / "figures" / f"{name}.png"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_bytes(b"png")
-        figures[name] = {"file": f"figures/{name}.png", "caption": f"Caption of {name}, from the run on {commit[:7]}."}
-    listing = {"generated_by": "python3 doc/datasheet_plots.py", "commit": "abcdef0", "run_commit": commit,
-               "run_report_sha256": datasheet.sha256(run / "report.json"), "figures": figures}
+        figures[name] = {"file": f"figures/{name}.png", "caption": f"Caption of {name}."}
+    listing = {"generated_by": "python3 doc/datasheet_plots.py", "commit": "abcdef0",
+               "runs": {config: {"commit": commit, "report_sha256": datasheet.sha256(run / "report.json")}
+                        for config, (run, commit) in runs.items()},
+               "figures": figures, "left_out": left_out}
     target = sheet_folder / "data" / "figures.json"
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(json.dumps(listing))
     return target
 
 
+def copy_run(source, target, deck):
+    """A copy of a fixture run whose report hashes one bench deck of the checkout."""
+    shutil.copytree(source, target)
+    report = json.loads((target / "report.json").read_text())
+    report["inputs"] = {"benches/dc.sp": hashlib.sha256(deck).hexdigest(), "build/layout/x.gds": "0" * 64}
+    (target / "report.json").write_text(json.dumps(report))
+    return target
+
+
+LEFT_OUT = {"gradient_pmos": "the pmos signoff run recorded no value of the gradient row"}
+
+
 @pytest.fixture
 def sheet(tmp_path, repo):
-    """A run folder whose report hashes the second deck, with its figures, data files and target."""
-    folder, _, second = repo
-    run = tmp_path / "run"
-    shutil.copytree(FIXTURE, run)
-    report = json.loads((run / "report.json").read_text())
-    report["inputs"] = {"benches/dc.sp": hashlib.sha256(b"second deck\n").hexdigest(), "build/layout/x.gds": "0" * 64}
-    (run / "report.json").write_text(json.dumps(report))
+    """An nmos run on the second commit and a pmos run on the first, with their figures, data files and target."""
+    folder, first, second = repo
+    run = copy_run(FIXTURE, tmp_path / "run", SECOND_DECK)
+    pmos = copy_run(PMOS_FIXTURE, tmp_path / "run_pmos", FIRST_DECK)
     doc = tmp_path / "doc"
-    figures = write_figure_list(run, doc, second)
+    runs = {"nisot": (run, second), "nisot_pmos": (pmos, first)}
+    figures = write_figure_list(doc, runs, LEFT_OUT)
     bias, precharge = doc / "data" / "bias_tolerance.json", doc / "data" / "precharge.json"
     shutil.copy(CASES / "bias_tolerance.json", bias)
     shutil.copy(CASES / "precharge.json", precharge)
-    return {"run": run, "target": doc / "datasheet.md", "commit": second, "figures": figures, "bias": bias,
-            "precharge": precharge, "repo": folder}
+    return {"run": run, "pmos": pmos, "target": doc / "datasheet.md", "commit": second, "pmos_commit": first,
+            "figures": figures, "bias": bias, "precharge": precharge, "repo": folder, "runs": runs}
 
 
-def write(sheet, commit=None):
-    return datasheet.write_datasheet(DESIGN, sheet["run"], LIMITS, sheet["target"], commit or sheet["commit"],
-                                     sheet["figures"], sheet["bias"], sheet["precharge"], repo=sheet["repo"])
+def write(sheet, commit=None, pmos_commit=None):
+    nmos = datasheet.SheetRun(DESIGN, sheet["run"], LIMITS, commit or sheet["commit"])
+    pmos = datasheet.SheetRun(PMOS_DESIGN, sheet["pmos"], PMOS_LIMITS, pmos_commit or sheet["pmos_commit"])
+    return datasheet.write_datasheet(nmos, pmos, sheet["target"], sheet["figures"], sheet["bias"], sheet["precharge"],
+                                     repo=sheet["repo"])
 
 
-def fails(sheet, message, commit=None):
+def fails(sheet, message, commit=None, pmos_commit=None):
     with pytest.raises(NisotError, match=message):
-        write(sheet, commit)
+        write(sheet, commit, pmos_commit)
     assert not sheet["target"].exists()
+
+
+def relist(sheet, left_out=LEFT_OUT):
+    write_figure_list(sheet["target"].parent, sheet["runs"], left_out)
+
+
+def pmos_part(text):
+    return text[text.index("## cascode_quad_pmos"):]
 
 
 def test_datasheet_rows(sheet):
@@ -89,28 +118,34 @@ def test_datasheet_rows(sheet):
     assert "| systematic_error | at most 1 | 0.021814 | % | sf temp=-40 vdd=5.5 | met |" in text
     assert "| gradient | at most 0.1 | 0.014215 | % | sf temp=125 vdd=3.0 | met |" in text
     assert "SIGNOFF PASS" in text and "| lvs | pass |" in text
-    for name in datasheet.FIGURES:
-        assert f"](figures/{name}.png)\n\nCaption of {name}," in text
+    for name in datasheet.FIGURES + ("iout_vout_pmos", "mismatch_pmos", "layout_pmos"):
+        assert f"](figures/{name}.png)\n\nCaption of {name}.\n" in text
 
 
-def test_read_path_section(sheet):
+def test_pmos_part(sheet):
     text = write(sheet).read_text()
-    section = text[text.index("## Read path"):]
-    assert "| trip_mismatch | at least -15, at most 15 | 2.8689 | % | tt temp=125 vdd=3.0, 3sigma of 40 samples | " \
-           "-1.7897 | 2.8689 | met on the schematic (stretch) |" in section
-    assert "| trip_resistance |" not in text[:text.index("## Read path")]
-    assert "from 16.5 uA to 24 uA (`python3 -m nisot bias-tolerance` on commit 0000000)" in section
-    assert "| `ff` | -40 | 3.0 | 24 | -14.90 | bench |" in section
-    assert "It is longest, 42 ns, at `ss` -40 °C 3.0 V (`python3 -m nisot precharge` on commit 0000000)" in section
-    assert "| `ff` | 125 | 5.5 | 21 | 24 | 24 | 120 | 131 | 40 |" in section
-    assert "The sum, 40 ns, stands against 42 ns simulated, a ratio of hand to simulation of 0.952" in section
+    part = pmos_part(text)
+    assert "## Read path" not in part and "## cascode_quad_pmos" not in text[:text.index("## Read path")]
+    assert f"`signoff run signoff/nisot_pmos.toml` (signoff 1.6c) on commit {sheet['pmos_commit'][:7]}," in part
+    assert "SIGNOFF OPEN" in part
+    assert "| each half of 1 and 2 (1, 1', 2, 2'), in one n-well at `vdd` | 10 | 10 | 1 |" in part
+    assert "| 3 and 4, each in an n-well on its own source | 30 | 1 | 3 |" in part
+    assert "| R1, `sky130_fd_pr__res_high_po`, from `iin` to `gate` | 0.35 | 23 | - |" in part
+    assert "| systematic_error | at most 1 | 0.026584 | % | ff temp=125 vdd=5.5 | met |" in part
+    assert "| mismatch | at least -2, at most 2 | 1.2459 | % | tt temp=-40 vdd=5.5, 3sigma of 40 samples | met |" in part
+    assert "| gradient | at most 0.1 | not measured | % | - | not measured |" in part
+    assert "| area | at most 2500 | 2436.6 | um^2 | the bounding box of cascode_quad_pmos | met (stretch) |" in part
+    assert "| lvs | pass | cascode_plain_pmos: 5 devices and 4 ports match;" in part
+    assert "| pex | pass | cascode_plain_pmos: 241.7 fF" in part
 
 
 # COMMIT OF THE RUN
-def test_command_needs_the_commit_of_the_run(tmp_path):
-    done = subprocess.run([sys.executable, "-m", "nisot", "datasheet", "--output", str(tmp_path / "sheet.md")],
+@pytest.mark.parametrize("given, missing", [([], "--commit"), (["--commit", "abc1234"], "--commit-pmos"),
+                                            (["--commit-pmos", "abc1234"], "--commit")])
+def test_command_needs_the_commit_of_each_run(tmp_path, given, missing):
+    done = subprocess.run([sys.executable, "-m", "nisot", "datasheet", "--output", str(tmp_path / "sheet.md"), *given],
                           capture_output=True, text=True, cwd=ROOT)
-    assert done.returncode == 2 and "--commit" in done.stderr
+    assert done.returncode == 2 and missing in done.stderr
     assert not (tmp_path / "sheet.md").exists()
 
 
@@ -118,15 +153,40 @@ def test_commit_of_another_deck_fails(sheet, repo):
     fails(sheet, "not made on commit .*benches/dc.sp", commit=repo[1])
 
 
+def test_each_run_is_held_to_its_own_commit(sheet, repo):
+    fails(sheet, f"not made on commit {repo[2][:7]}: 1 of its inputs", pmos_commit=repo[2])
+    fails(sheet, f"not made on commit {repo[1][:7]}: 1 of its inputs", commit=repo[1], pmos_commit=repo[1])
+    text = write(sheet).read_text()
+    assert f"on commit {repo[2][:7]}, on the netlist extracted from the layout" in text
+    assert f"on commit {repo[1][:7]}, on the netlist extracted from its layout" in text
+
+
+@pytest.mark.parametrize("variables, commits", [
+    ("RUN_COMMIT=abc1234", ("abc1234", "abc1234")),
+    ("RUN_COMMIT=abc1234 RUN_COMMIT_PMOS=def5678", ("abc1234", "def5678")),
+])
+def test_make_gives_the_commit_of_each_run(variables, commits):
+    for target in ("datasheet", "figures"):
+        done = subprocess.run(["make", "-n", target, *variables.split()], capture_output=True, text=True, cwd=ROOT)
+        assert done.returncode == 0, done.stderr
+        assert f"--commit {commits[0]} --commit-pmos {commits[1]}" in done.stdout
+
+
+def test_make_refuses_a_datasheet_without_the_commit():
+    done = subprocess.run(["make", "datasheet", "RUN_COMMIT_PMOS=abc1234"], capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode != 0 and "set RUN_COMMIT" in done.stdout
+
+
 def test_unknown_commit_fails(sheet):
     fails(sheet, "is not a commit", commit="nokit")
 
 
-def test_report_without_committed_inputs_fails(sheet):
-    report = json.loads((sheet["run"] / "report.json").read_text())
+@pytest.mark.parametrize("run", ["run", "pmos"])
+def test_report_without_committed_inputs_fails(sheet, run):
+    report = json.loads((sheet[run] / "report.json").read_text())
     report["inputs"] = {"build/layout/x.gds": "0" * 64}
-    (sheet["run"] / "report.json").write_text(json.dumps(report))
-    write_figure_list(sheet["run"], sheet["target"].parent, sheet["commit"])
+    (sheet[run] / "report.json").write_text(json.dumps(report))
+    relist(sheet)
     fails(sheet, "none of the run's hashed inputs")
 
 
@@ -135,22 +195,31 @@ def test_short_commit_is_accepted(sheet):
 
 
 # FIGURE LIST
-def test_figures_of_another_run_fail(sheet):
-    report = sheet["run"] / "report.json"
+@pytest.mark.parametrize("run", ["run", "pmos"])
+def test_figures_of_another_run_fail(sheet, run):
+    report = sheet[run] / "report.json"
     report.write_text(report.read_text() + " ")
     fails(sheet, "made from another signoff run")
 
 
-def test_figures_naming_another_commit_fail(sheet, repo):
-    write_figure_list(sheet["run"], sheet["target"].parent, repo[1])
-    fails(sheet, "name the run's commit")
+@pytest.mark.parametrize("config", ["nisot", "nisot_pmos"])
+def test_figures_naming_another_commit_fail(sheet, config):
+    run, commit = sheet["runs"][config]
+    other = sheet["pmos_commit"] if commit == sheet["commit"] else sheet["commit"]
+    relist(dict(sheet, runs=dict(sheet["runs"], **{config: (run, other)})))
+    fails(sheet, f"name the commit {other[:7]} for the run of {config},")
 
 
 @pytest.mark.parametrize("edit, message", [
     (lambda data: data["figures"].pop("gradient"), "figure gradient is not a JSON object"),
+    (lambda data: data["figures"].pop("mismatch_pmos"), "figure mismatch_pmos is not a JSON object"),
     (lambda data: data["figures"]["layout"].update(caption="one\ntwo"), "more than one line"),
     (lambda data: data["figures"]["mismatch"].pop("file"), "figure mismatch has no file"),
-    (lambda data: data.pop("run_commit"), "has no run_commit"),
+    (lambda data: data.pop("runs"), "names no signoff runs"),
+    (lambda data: data["runs"].pop("nisot_pmos"), "run nisot_pmos is not a JSON object"),
+    (lambda data: data["runs"]["nisot"].pop("commit"), "run nisot has no commit"),
+    (lambda data: data["figures"].update(gradient_nmos={"file": "x.png", "caption": "x"}),
+     "names figures that the datasheet does not show: gradient_nmos"),
 ])
 def test_garbled_figure_list(sheet, edit, message):
     data = json.loads(sheet["figures"].read_text())
@@ -159,9 +228,69 @@ def test_garbled_figure_list(sheet, edit, message):
     fails(sheet, message)
 
 
-def test_missing_figure_file(sheet):
-    (sheet["target"].parent / "figures" / "layout.png").unlink()
-    fails(sheet, "figures/layout.png not found")
+@pytest.mark.parametrize("name", ["layout", "layout_pmos"])
+def test_missing_figure_file(sheet, name):
+    (sheet["target"].parent / "figures" / f"{name}.png").unlink()
+    fails(sheet, f"figures/{name}.png not found")
+
+
+# A FIGURE LEFT OUT
+def test_gradient_figure_left_out_while_the_run_has_no_gradient_row(sheet):
+    part = pmos_part(write(sheet).read_text())
+    section = part[part.index("### Temperature gradients"):part.index("### Mismatch")]
+    assert "No figure of the gradient directions is given, because the pmos signoff run recorded no value" in section
+    assert "![" not in section
+
+
+def test_gradient_figure_shown_when_listed(sheet):
+    relist(sheet, left_out={})
+    part = pmos_part(write(sheet).read_text())
+    assert "](figures/gradient_pmos.png)\n\nCaption of gradient_pmos.\n" in part
+    assert "No figure of the gradient directions" not in part
+
+
+def test_gradient_figure_left_out_of_a_run_that_measured_the_row(sheet):
+    table = sheet["pmos"] / "spec" / "table.md"
+    text = table.read_text()
+    assert "| at most 0.1 |  | % |  |  |  | not measured |" in text
+    table.write_text(text.replace("| at most 0.1 |  | % |  |  |  | not measured |",
+                                  "| at most 0.1 | 0.02 | % | ff temp=27 vdd=3.0 | 0.01 | 0.02 | met |"))
+    relist(sheet)
+    fails(sheet, "leaves out gradient_pmos, but the run of nisot_pmos measured its gradient row")
+
+
+def test_gradient_figure_left_out_of_a_run_without_the_row(sheet):
+    table = sheet["pmos"] / "spec" / "table.md"
+    table.write_text("\n".join(line for line in table.read_text().splitlines() if "over eight directions" not in line))
+    fails(sheet, "table of the pmos run has no row gradient")
+
+
+@pytest.mark.parametrize("left_out, message", [
+    ({"mismatch_pmos": "no samples"}, "leaves out the figure mismatch_pmos, which the datasheet must show"),
+    ({"gradient": "no study"}, "leaves out the figure gradient, which the datasheet must show"),
+    ({"gradient_pmos": ""}, "without a reason of one line"),
+    ({"gradient_pmos": "one\ntwo"}, "without a reason of one line"),
+    ({"gradient_pmos": 3}, "without a reason of one line"),
+    ({"gradient_pmos": "no row", "vout_pmos": "no sweep"}, "does not show: vout_pmos"),
+])
+def test_figure_left_out_without_leave(sheet, left_out, message):
+    relist(sheet, left_out=left_out)
+    fails(sheet, message)
+
+
+def test_figure_both_listed_and_left_out(sheet):
+    relist(sheet, left_out={})
+    data = json.loads(sheet["figures"].read_text())
+    data["left_out"] = LEFT_OUT
+    sheet["figures"].write_text(json.dumps(data))
+    fails(sheet, "both lists and leaves out the figure gradient_pmos")
+
+
+def test_left_out_that_is_not_an_object(sheet):
+    data = json.loads(sheet["figures"].read_text())
+    data["left_out"] = ["gradient_pmos"]
+    sheet["figures"].write_text(json.dumps(data))
+    fails(sheet, "left_out is not a JSON object")
 
 
 def test_missing_figure_list(sheet):
@@ -221,9 +350,30 @@ def test_escaped_bar_stays_in_its_cell():
     assert datasheet._cells(r"| a \| b | c |") == ["a | b", "c"]
 
 
-def test_missing_report(sheet):
-    (sheet["run"] / "report.json").unlink()
-    fails(sheet, "not found")
+@pytest.mark.parametrize("run", ["run", "pmos"])
+def test_missing_report(sheet, run):
+    (sheet[run] / "report.json").unlink()
+    fails(sheet, "report.json not found; make the signoff run first")
+
+
+def test_missing_pmos_table(sheet):
+    (sheet["pmos"] / "spec" / "table.md").unlink()
+    fails(sheet, "table.md not found")
+
+
+def test_pmos_table_with_a_row_of_the_nmos_limits(sheet):
+    table = sheet["pmos"] / "spec" / "table.md"
+    table.write_text(table.read_text() + (sheet["run"] / "spec" / "table.md").read_text().splitlines()[-1] + "\n")
+    fails(sheet, "a row that the limits file does not describe")
+
+
+def test_pmos_design_that_is_not_pmos(sheet):
+    pmos = datasheet.SheetRun(DESIGN, sheet["pmos"], PMOS_LIMITS, sheet["pmos_commit"])
+    nmos = datasheet.SheetRun(DESIGN, sheet["run"], LIMITS, sheet["commit"])
+    with pytest.raises(NisotError, match="is not a pmos design"):
+        datasheet.write_datasheet(nmos, pmos, sheet["target"], sheet["figures"], sheet["bias"], sheet["precharge"],
+                                  repo=sheet["repo"])
+    assert not sheet["target"].exists()
 
 
 @pytest.mark.parametrize("edit, message", [
@@ -245,25 +395,30 @@ def test_garbled_report(sheet, text, message):
     fails(sheet, message)
 
 
-def edit_report(sheet, change):
-    report = json.loads((sheet["run"] / "report.json").read_text())
+def edit_report(sheet, change, run="run"):
+    report = json.loads((sheet[run] / "report.json").read_text())
     change(report)
-    (sheet["run"] / "report.json").write_text(json.dumps(report))
-    write_figure_list(sheet["run"], sheet["target"].parent, sheet["commit"])
+    (sheet[run] / "report.json").write_text(json.dumps(report))
+    relist(sheet)
 
 
-def test_report_without_lvs(sheet):
-    edit_report(sheet, lambda report: report["checks"].pop("lvs"))
+@pytest.mark.parametrize("run", ["run", "pmos"])
+def test_report_without_lvs(sheet, run):
+    edit_report(sheet, lambda report: report["checks"].pop("lvs"), run)
     fails(sheet, "no lvs check")
 
 
 @pytest.mark.parametrize("verdict, words", [("PASS", "is signed off"), ("OPEN", "not signed off yet"), ("FAIL", "does not hold")])
 def test_verdict_sentence(sheet, verdict, words):
     edit_report(sheet, lambda report: report.update(verdict=verdict))
+    edit_report(sheet, lambda report: report.update(verdict=verdict), "pmos")
     text = write(sheet).read_text()
-    assert f"SIGNOFF {verdict}" in text and words in text
+    for part in (text[:text.index("## cascode_quad_pmos")], pmos_part(text)):
+        assert f"SIGNOFF {verdict}" in part and words in part
 
 
-def test_garbled_check_item(sheet):
-    edit_report(sheet, lambda report: report["checks"]["drc"]["items"][0].pop("text"))
+@pytest.mark.parametrize("run", ["run", "pmos"])
+def test_garbled_check_item(sheet, run):
+    edit_report(sheet, lambda report: report["checks"]["drc"]["items"][0].pop("text"), run)
     fails(sheet, "drc check of the signoff report is garbled")
+
