@@ -86,15 +86,19 @@ summary:
 	$(PYTHON) -m nisot summary $(foreach config,$(CONFIGS),build/signoff/$(config).sim.dc/spec build/signoff/$(config).sim.mc/spec)
 
 # DATASHEET
-# The datasheet and its figures are made from the last full signoff run, then committed. The
-# run's report names no commit, so it is given: make figures datasheet RUN_COMMIT=abc1234
+# The datasheet and its figures are made from the last full signoff run of each configuration,
+# then committed. The runs' reports name no commit, so each is given:
+# make figures datasheet RUN_COMMIT=abc1234 RUN_COMMIT_PMOS=abc1234
+# RUN_COMMIT_PMOS defaults to RUN_COMMIT, as after make test, and each is held to its own run.
+RUN_COMMIT_PMOS ?= $(RUN_COMMIT)
+
 figures:
 	@test -n "$(RUN_COMMIT)" || (echo "set RUN_COMMIT to the commit that the last signoff run was made on"; exit 1)
-	@start=$$SECONDS; $(PYTHON) doc/datasheet_plots.py --commit $(RUN_COMMIT) && echo "figures took $$((SECONDS - start)) s"
+	@start=$$SECONDS; $(PYTHON) doc/datasheet_plots.py --commit $(RUN_COMMIT) --commit-pmos $(RUN_COMMIT_PMOS) && echo "figures took $$((SECONDS - start)) s"
 
 datasheet:
 	@test -n "$(RUN_COMMIT)" || (echo "set RUN_COMMIT to the commit that the last signoff run was made on"; exit 1)
-	$(PYTHON) -m nisot datasheet --commit $(RUN_COMMIT)
+	$(PYTHON) -m nisot datasheet --commit $(RUN_COMMIT) --commit-pmos $(RUN_COMMIT_PMOS)
 
 # TESTS AND SIGN-OFF
 test: views layout tables pytest ringcheck wellcheck signoff readcheck

@@ -19,8 +19,9 @@ from nisot import alpha, centroids, datasheet, design, files, rawfile, records, 
 from nisot.mirror import WINDOW_LOW_V  # noqa: E402
 from nisot.errors import NisotError  # noqa: E402
 
+import layout_pmos_plots  # noqa: E402
+
 COMMAND = "python3 doc/datasheet_plots.py"
-CELLS = ("cascode_quad", "cascode_plain")
 CORNERS = ("tt", "ff", "ss", "sf", "fs")
 COLOURS = {"tt": "black", "ff": "tab:red", "ss": "tab:blue", "sf": "tab:orange", "fs": "tab:green"}
 SUPPLIES = (3.0, 5.5)
@@ -32,6 +33,8 @@ DPI = 100
 LARGEST_BYTES = 200 * 1024
 GRADIENT_FLOOR_PCT = 1e-7       # a change of exactly zero is drawn here
 LAYOUT_PIXELS = 640
+SPAN_C = 10.0
+VOUT_WORDS = {"nmos": "VDD - 0.5 V", "pmos": "0.5 V"}      # output point of the gradient and mismatch rows
 
 # HAND CHECKS
 GRADIENT_TOLERANCE = 0.02       # the study's worst quad direction against sign-off's gradient row
@@ -39,14 +42,14 @@ HAND_TOLERANCE = 0.15           # plain mirror direction 3 against gm/ID x alpha
 
 
 # IOUT AGAINST VOUT
-def sweep_deck(netlist, iin_ua):
+def sweep_deck(netlist, mirror):
     return "\n".join([
-        "cascode_quad Iout against Vout for the datasheet",
+        f"{mirror.cell} Iout against Vout for the datasheet",
         f".include {Path(netlist).resolve()}",
         "vdd vdd 0 {vdd}",
-        f"iin vdd iin {iin_ua:g}u",
+        f"{records.INPUT_SOURCE[mirror.polarity]} {mirror.iin_ua:g}u",
         "vout iout 0 0",
-        "xdut iin iout vdd 0 cascode_quad",
+        f"xdut iin iout vdd 0 {mirror.cell}",
         f".dc vout 0 {{vdd}} {SWEEP_STEP_V:g}",
         ".control",
         "run",
@@ -56,29 +59,26 @@ def sweep_deck(netlist, iin_ua):
     ]) + "\n"
 
 
-def sweeps(netlist, iin_ua, work):
+def sweeps(netlist, mirror, work):
     found = {}
     for corner in CORNERS:
         for vdd in SUPPLIES:
-            folder = work / f"sweep_{corner}_{vdd:g}"
+            folder = work / mirror.cell / f"sweep_{corner}_{vdd:g}"
             for stale in folder.glob("*.raw"):
                 stale.unlink()
             header = spice.header(spice.corner(corner, vdd=vdd, temp=ROOM_C))
-            spice.run(spice.with_header(sweep_deck(netlist, iin_ua), header), folder, name="sweep.sp")
+            spice.run(spice.with_header(sweep_deck(netlist, mirror), header), folder, name="sweep.sp")
             raw = folder / "sweep.raw"
             if not raw.is_file():
                 raise NisotError(f"ngspice wrote no {raw}")
-            plot = rawfile.read(raw)[0]
-            vout, iout = plot["v(iout)"], -plot["i(vout)"]
-            expected = round(vdd / SWEEP_STEP_V) + 1
-            if len(vout) != expected or abs(vout[-1] - vdd) > 1e-6:
-                raise NisotError(f"{raw}: {len(vout)} points up to {vout[-1]:g} V, expected {expected} up to {vdd:g} V")
-
+            vout, iout = records.sweep_curve(rawfile.read(raw)[0], mirror.polarity, vdd, SWEEP_STEP_V, raw)
+            records.hold_sweep(vout, iout, mirror.iin_ua * 1e-6, vdd, mirror.polarity,
+                               f"{mirror.cell} at {corner} {ROOM_C:g} degC {vdd:g} V")
             found[(corner, vdd)] = (vout, iout)
     return found
 
 
-def iout_vout_figure(found, iin_ua):
+def iout_vout_figure(found, iin_ua, polarity):
     figure, panels = plt.subplots(1, 2, figsize=(9.5, 3.8))
     # The 3.0 V curves lie on the 5.5 V ones up to 3.0 V, so they are drawn last and carry markers
     for (corner, vdd), (vout, iout) in sorted(found.items(), key=lambda item: -item[0][1]):
@@ -86,17 +86,27 @@ def iout_vout_figure(found, iin_ua):
         if vdd != SUPPLIES[-1]:
             style.update(linestyle="--", marker="o", markersize=3, markevery=25, markerfacecolor="white")
         panels[0].plot(vout, iout * 1e6, **style)
-        window = vout >= WINDOW_LOW_V - 1e-4
+        low, high = records.error_window(polarity, vdd)
+        window = (vout >= low - 1e-4) & (vout <= high + 1e-4)
         panels[1].plot(vout[window], 100 * (iout[window] - iin_ua * 1e-6) / (iin_ua * 1e-6), **style)
     panels[0].set_ylabel("Iout (uA)")
     panels[0].set_title(f"Iin = {iin_ua:g} uA, {ROOM_C:g} °C", fontsize=10)
     panels[1].set_ylabel("(Iout - Iin) / Iin (%)")
-    panels[1].set_title(f"from Vout = {WINDOW_LOW_V:g} V, the window of the error row", fontsize=10)
+    if polarity == "nmos":
+        panels[1].set_title(f"from Vout = {WINDOW_LOW_V:g} V, the window of the error row", fontsize=10)
+    else:
+        panels[1].set_title(f"Vout from 0 V to VDD - {WINDOW_LOW_V:g} V, the window of the error row", fontsize=10)
+        for vdd, style in zip(SUPPLIES, ("--", "-")):
+            end = records.error_window(polarity, vdd)[1]
+            for panel in panels:
+                panel.axvline(end, color="0.3", linestyle=style, linewidth=0.8)
+            panels[0].annotate(f"window end, {vdd:.1f} V", (end, 0), xycoords=("data", "axes fraction"),
+                               textcoords="offset points", xytext=(-3, 4), ha="right", fontsize=8, color="0.3")
     handles = [Line2D([], [], color=COLOURS[corner], label=corner) for corner in CORNERS]
     handles += [Line2D([], [], color="0.4", linestyle="--", marker="o", markersize=3, markerfacecolor="white",
                        label="VDD 3.0 V"),
                 Line2D([], [], color="0.4", linestyle="-", label="VDD 5.5 V")]
-    panels[0].legend(handles=handles, fontsize=8, loc="lower right")
+    panels[0].legend(handles=handles, fontsize=8, loc="lower right" if polarity == "nmos" else "center left")
     for panel in panels:
         panel.set_xlabel("Vout (V)")
         panel.grid(True, alpha=0.3)
@@ -104,16 +114,14 @@ def iout_vout_figure(found, iin_ua):
 
 
 # GRADIENT DIRECTIONS
-def gradient_runs(arguments, paths, work):
-    extracted = {variant: (paths[f"{cell} netlist"], paths[f"{cell} extraction"], ROOT / "build" / "layout" / f"{cell}.gds")
-                 for variant, cell in (("quad", "cascode_quad"), ("plain", "cascode_plain"))}
-    runs = study.run(arguments.tables, arguments.design, extracted, work / "study")
-    found = {}
-    for variant in ("plain", "quad"):
-        chosen = [run for run in runs if run.variant == variant and run.point.corner == "tt" and run.point.temp_c == ROOM_C]
-        if len(chosen) != 1:
-            raise NisotError(f"the gradient study holds {len(chosen)} runs of the {variant} mirror at tt {ROOM_C:g} degC")
-        found[variant] = chosen[0]
+def gradient_runs(tables_folder, design_path, paths, work):
+    mirror = design.load(design_path)
+    extracted = {}
+    for variant in design.VARIANTS:
+        cell = mirror.cell_name(variant)
+        extracted[variant] = (paths[f"{cell} netlist"], paths[f"{cell} extraction"], ROOT / "build" / "layout" / f"{cell}.gds")
+    runs = study.run(tables_folder, design_path, extracted, work / mirror.cell / "study")
+    found = {variant: records.study_run(runs, variant, "tt", ROOM_C) for variant in ("plain", "quad")}
     missed = [check for check in study.checks(list(found.values())) if not check.passed]
     for check in missed:
         print(f"gradient study check misses: {check.name}: {check.detail}")
@@ -125,37 +133,33 @@ def study_label(found):
     return records.RunPoint(point.corner, point.temp_c, point.vdd).label
 
 
-def directions(run, span_c=10.0):
-    try:
-        return {direction: run.bench[f"field {span_c:g} C {direction}"] for direction in ARROWS}
-    except KeyError as error:
-        raise NisotError(f"the gradient study's run holds no case {error}") from None
+def directions(run):
+    return records.direction_changes(run.bench, SPAN_C, f"{run.variant} at {run.point.label}")
 
 
-def hold_gradient(found, values, arguments, iin_ua):
-    quad = directions(found["quad"])
+def hold_gradient(found, values, tables_folder, mirror):
     point = found["quad"].point
-    worst = max(abs(value) for value in quad.values())
-    records.hold_value(values, "gradient", records.RunPoint(point.corner, point.temp_c, point.vdd), worst,
+    _, worst = records.worst_direction(directions(found["quad"]))
+    records.hold_value(values, "gradient", records.RunPoint(point.corner, point.temp_c, point.vdd), abs(worst),
                        GRADIENT_TOLERANCE)
-    print(f"gradient: worst quad direction {worst:.5f} % at {point.label}, as in the run")
+    print(f"gradient: worst direction of {mirror.cell} {abs(worst):.5f} % at {point.label}, as in the run")
 
     # Hand check of the plain mirror: 2 runs 10 degC hotter than 1 in direction 3, and a bottom
-    # device's current follows -gm/ID x alpha x its step.
-    mirror = design.load(arguments.design)
-    table = tables.load_for(arguments.tables, "nfet_g5v0d10v5", point.corner)
+    # device's current follows -gm/ID x alpha x its step. The pfet tables are mirrored, so the
+    # same lines take VSG and VSD for a pmos mirror.
+    table = tables.load_for(tables_folder, mirror.kit_device, point.corner)
     current = mirror.iin_ua * 1e-6 / 2 / mirror.half.fingers
     gate = table.vgs_at(current, mirror.half.l_um, point.temp_c, 0.0, 3.0)
     gain = table.gm_over_id(current, mirror.half.l_um, point.temp_c, 0.0, gate)
     slope = alpha.at_current(table, current, mirror.half.l_um, point.temp_c, 0.0, gate).first
-    hand = -100 * gain * slope * 10.0
+    hand = -100 * gain * slope * SPAN_C
     bench = directions(found["plain"])[3]
-    records.hold_close(bench, hand, HAND_TOLERANCE, f"plain mirror, direction 3, bench against hand (gm/ID {gain:.3f} /V, "
-                       f"alpha {slope * 1e3:+.4f} mV/K)")
-    print(f"gradient: plain direction 3 {bench:+.4f} % against {hand:+.4f} % by hand")
+    records.hold_close(bench, hand, HAND_TOLERANCE, f"{mirror.plain_cell}, direction 3, bench against hand "
+                       f"(gm/ID {gain:.3f} /V, alpha {slope * 1e3:+.4f} mV/K)")
+    print(f"gradient: {mirror.plain_cell} direction 3 {bench:+.4f} % against {hand:+.4f} % by hand")
 
 
-def gradient_figure(found):
+def gradient_figure(found, polarity):
     figure, panel = plt.subplots(figsize=(6.8, 4.2))
     for variant, colour, shift in (("plain", "tab:blue", -0.12), ("quad", "tab:red", 0.12)):
         changes = directions(found[variant])
@@ -172,7 +176,7 @@ def gradient_figure(found):
     panel.set_xticks(list(ARROWS), [f"{direction} {arrow}" for direction, arrow in ARROWS.items()])
     panel.set_xlabel("direction, arrow to the hot side")
     panel.set_ylabel("|Iout(gradient) - Iout(uniform)| / Iin (%)")
-    panel.set_title(f"10 °C field, {study_label(found)}, Vout = VDD - 0.5 V", fontsize=10)
+    panel.set_title(f"10 °C field, {study_label(found)}, Vout = {VOUT_WORDS[polarity]}", fontsize=10)
     handles = [Line2D([], [], color="tab:blue", label="plain"), Line2D([], [], color="tab:red", label="quad"),
                Line2D([], [], color="0.3", marker="^", linestyle="", label="Iout rises"),
                Line2D([], [], color="0.3", marker="v", linestyle="", label="Iout falls")]
@@ -280,11 +284,15 @@ def png(figure, fitted=True):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Figures of doc/datasheet.md from the last signoff run")
+    parser = argparse.ArgumentParser(description="Figures of doc/datasheet.md from the last signoff run of each configuration")
     parser.add_argument("--commit", required=True, help="commit that the signoff run was made on; its report names none")
+    parser.add_argument("--commit-pmos", required=True, help="commit that the pmos signoff run was made on")
     parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "nisot"), help="folder of the signoff run")
+    parser.add_argument("--run-pmos", default=str(ROOT / "build" / "signoff" / "nisot_pmos"),
+                        help="folder of the pmos signoff run")
     parser.add_argument("--tables", default=str(ROOT / "build" / "tables"), help="folder of nisot characterise")
     parser.add_argument("--design", default=str(ROOT / "designs" / "cascode_quad.toml"))
+    parser.add_argument("--design-pmos", default=str(ROOT / "designs" / "cascode_quad_pmos.toml"))
     parser.add_argument("--work", default=str(ROOT / "build" / "datasheet_plots"), help="run folders of the own simulations")
     parser.add_argument("--out", default=str(ROOT / "doc" / "figures"), help="folder for the PNG files")
     parser.add_argument("--list", default=str(ROOT / "doc" / "data" / "figures.json"), help="figure list for nisot datasheet")
@@ -297,47 +305,70 @@ def main():
     print(f"datasheet_plots took {time.monotonic() - started:.0f} s")
 
 
-def write_figures(arguments):
-    run_folder, work, out = Path(arguments.run), Path(arguments.work), Path(arguments.out)
-    mirror = design.load(arguments.design)
-
-    # Every record of the run is read before any simulation
-    paths = records.run_paths(run_folder, CELLS)
-    run_commit = datasheet.held_commit(datasheet.report_inputs(paths["report"]), arguments.commit, ROOT)
-    own_commit = datasheet.script_commit(ROOT)
-    for cell in CELLS:
+def read_run(folder, commit, mirror):
+    """The records of a finished signoff run, each held to the run before any simulation."""
+    cells = [mirror.cell_name(variant) for variant in design.VARIANTS]
+    paths = records.run_paths(folder, cells)
+    full = datasheet.held_commit(datasheet.report_inputs(paths["report"]), commit, ROOT)
+    for cell in cells:
         records.same_geometry(ROOT / "build" / "layout" / f"{cell}.gds", paths[f"{cell} flat"])
-    values = records.run_values(run_folder)
-    mc = records.mc_samples(run_folder)
-    mc_point, mc_spread = records.worst_spread(mc)
-    found = records.readpath_records(run_folder, mirror.iin_ua)
-    trip_points = records.row_points(values, "trip_resistance")
+    values = records.run_values(folder)
+    mc = records.mc_samples(folder)
+    point, spread = records.worst_spread(mc)
+    return {"paths": paths, "commit": full, "values": values, "mc": mc[point], "mc_point": point, "mc_spread": spread}
+
+
+def write_figures(arguments):
+    work, out = Path(arguments.work), Path(arguments.out)
+    mirror, mirror_pmos = design.load(arguments.design), design.load(arguments.design_pmos)
+    if mirror.polarity != "nmos" or mirror_pmos.polarity != "pmos":
+        raise NisotError(f"{arguments.design} must be an nmos design and {arguments.design_pmos} a pmos design")
+
+    # Every record of both runs is read before any simulation
+    nmos = read_run(Path(arguments.run), arguments.commit, mirror)
+    pmos = read_run(Path(arguments.run_pmos), arguments.commit_pmos, mirror_pmos)
+    own_commit = datasheet.script_commit(ROOT)
+    found = records.readpath_records(arguments.run, mirror.iin_ua)
+    trip_points = records.row_points(nmos["values"], "trip_resistance")
     trips = records.trips_at(found, trip_points)
     for point, trip in trips.items():
-        records.hold_value(values, "trip_resistance", point, trip.value, 1e-6)
+        records.hold_value(nmos["values"], "trip_resistance", point, trip.value, 1e-6)
     samples = records.trip_samples(found)
     trip_point, trip_spread = records.worst_spread(samples)
+    pmos_places = layout_pmos_plots.places(mirror_pmos, "quad")
+    pmos_gds = ROOT / "build" / "layout" / f"{mirror_pmos.cell}.gds"
+    layout_pmos_plots.check_places(pmos_gds, pmos_places)
 
-    # Own runs: the dc sweeps and the gradient study on the extraction of the run
-    sweep = sweeps(paths["cascode_quad netlist"], mirror.iin_ua, work)
-    gradient = gradient_runs(arguments, paths, work)
-    hold_gradient(gradient, values, arguments, mirror.iin_ua)
-
-    run_words = f"the signoff run on commit {datasheet.short(run_commit)}"
+    run_words = f"the signoff run on commit {datasheet.short(nmos['commit'])}"
+    pmos_words = f"the pmos signoff run on commit {datasheet.short(pmos['commit'])}"
     own_words = f"`{COMMAND}` on commit {own_commit}"
+
+    # Own runs: the dc sweeps and the gradient study on the extraction of each run
+    sweep = sweeps(nmos["paths"]["cascode_quad netlist"], mirror, work)
+    sweep_pmos = sweeps(pmos["paths"][f"{mirror_pmos.cell} netlist"], mirror_pmos, work)
+    gradient = gradient_runs(arguments.tables, arguments.design, nmos["paths"], work)
+    hold_gradient(gradient, nmos["values"], arguments.tables, mirror)
+    left_out = {}
+    if records.row_recorded(pmos["values"], "gradient"):
+        gradient_pmos = gradient_runs(arguments.tables, arguments.design_pmos, pmos["paths"], work)
+        hold_gradient(gradient_pmos, pmos["values"], arguments.tables, mirror_pmos)
+    else:
+        left_out["gradient_pmos"] = (f"{pmos_words} recorded no value of the gradient row, so the study's figure "
+                                     "has no row to be held to")
+
     limits = (-2.0, 2.0)
     nominal = trips.get(trip_point)
     made = {
-        "iout_vout": (iout_vout_figure(sweep, mirror.iin_ua),
+        "iout_vout": (iout_vout_figure(sweep, mirror.iin_ua, mirror.polarity),
                       f"Iout against Vout of the extracted `cascode_quad` at the five corners, {ROOM_C:g} °C, 3.0 V "
                       f"(dashed) and 5.5 V (solid), from the dc sweeps of {own_words}, on the netlist extracted by {run_words}."),
-        "gradient": (gradient_figure(gradient),
+        "gradient": (gradient_figure(gradient, mirror.polarity),
                      f"Change of Iout in each of the eight directions of the 10 °C field, plain mirror and quad at "
                      f"{study_label(gradient)}, from the gradient study (`nisot.study`) of {own_words}, on the "
                      f"layouts extracted by {run_words}; an upward marker is a rise of Iout."),
-        "mismatch": (histogram(mc[mc_point], mc_spread, mc_point, limits, "(Iout - Iin) / Iin (%)"),
-                     f"Mirror error of the {mc_spread.count} mismatch samples at {mc_point.label}, the point of the "
-                     f"worst 3 sigma, from the mc bench of {run_words}."),
+        "mismatch": (histogram(nmos["mc"], nmos["mc_spread"], nmos["mc_point"], limits, "(Iout - Iin) / Iin (%)"),
+                     f"Mirror error of the {nmos['mc_spread'].count} mismatch samples at {nmos['mc_point'].label}, the "
+                     f"point of the worst 3 sigma, from the mc bench of {run_words}."),
         "layout": (layout_figure(ROOT / "build" / "layout" / "cascode_quad.gds"),
                    f"`cascode_quad` as drawn, with the devices named from the layout's own nets and rows, by "
                    f"{own_words}; its geometry is the one that {run_words} extracted."),
@@ -348,17 +379,41 @@ def write_figures(arguments):
                                     "(R_trip - R_nominal) / R_nominal (%)", None if nominal is None else nominal.value),
                           f"Trip of the {trip_spread.count} samples of `trip_mismatch` at {trip_point.label}, the point "
                           f"of the worst 3 sigma (row limits ±15 %), from the readpath bench of {run_words}."),
+        "iout_vout_pmos": (iout_vout_figure(sweep_pmos, mirror_pmos.iin_ua, mirror_pmos.polarity),
+                           f"Iout against Vout of the extracted `{mirror_pmos.cell}` at the five corners, {ROOM_C:g} °C, "
+                           f"3.0 V (dashed) and 5.5 V (solid), with the end of the rows' window (Vout from 0 V to VDD - "
+                           f"{WINDOW_LOW_V:g} V) marked at each supply, from the dc sweeps of {own_words}, on the netlist "
+                           f"extracted by {pmos_words}."),
+        "mismatch_pmos": (histogram(pmos["mc"], pmos["mc_spread"], pmos["mc_point"], limits, "(Iout - Iin) / Iin (%)"),
+                          f"Mirror error of the {pmos['mc_spread'].count} mismatch samples of `{mirror_pmos.cell}` at "
+                          f"{pmos['mc_point'].label}, Vout = {VOUT_WORDS['pmos']}, the point of the worst 3 sigma, from the mc bench "
+                          f"of {pmos_words}."),
+        "layout_pmos": (layout_pmos_plots.figure(pmos_gds, pmos_places),
+                        f"`{mirror_pmos.cell}` as drawn, with the devices named from the generator's placement, by "
+                        f"{own_words}; its geometry is the one that {pmos_words} extracted."),
     }
+    if "gradient_pmos" not in left_out:
+        made["gradient_pmos"] = (gradient_figure(gradient_pmos, mirror_pmos.polarity),
+                                 f"Change of Iout in each of the eight directions of the 10 °C field, plain mirror and "
+                                 f"quad of the PMOS variant at {study_label(gradient_pmos)}, from the gradient study "
+                                 f"(`nisot.study`) of {own_words}, on the layouts extracted by {pmos_words}; an upward "
+                                 f"marker is a rise of Iout.")
 
-    # Every figure is rendered before the first is written, so a failure leaves the old set whole
-    rendered = {name: (png(figure, fitted=name != "layout"), caption) for name, (figure, caption) in made.items()}
-    listing = {"generated_by": COMMAND, "commit": own_commit, "run_commit": run_commit,
-               "run_report_sha256": datasheet.sha256(paths["report"]), "figures": {}}
+    # Every figure is rendered before the first is written, so a failure leaves the old set whole.
+    # The pmos layout comes rendered from doc/layout_pmos_plots.py.
+    rendered = {name: (figure if isinstance(figure, bytes) else png(figure, fitted=name != "layout"), caption)
+                for name, (figure, caption) in made.items()}
+    listing = {"generated_by": COMMAND, "commit": own_commit,
+               "runs": {config: {"commit": run["commit"], "report_sha256": datasheet.sha256(run["paths"]["report"])}
+                        for config, run in (("nisot", nmos), ("nisot_pmos", pmos))},
+               "figures": {}, "left_out": left_out}
     for name, (data, caption) in rendered.items():
         target = files.write_bytes(out / f"{name}.png", data)
         listing["figures"][name] = {"file": os.path.relpath(target.resolve(), ROOT / "doc"), "caption": caption}
         print(f"wrote {target} ({len(data) // 1024} kB)")
     print(f"wrote {files.write_text(arguments.list, json.dumps(listing, indent=1, ensure_ascii=False) + chr(10))}")
+    for name, reason in left_out.items():
+        print(f"datasheet_plots: the figure {name} is left out, because {reason}")
 
 
 if __name__ == "__main__":

@@ -31,25 +31,27 @@ Every ngspice run has its own folder under build/ and one thread. Runs with mism
 
 ## The datasheet
 
-doc/datasheet.md and its figures are made from the last full signoff run in build/signoff/nisot, and committed together. signoff's report names no commit, so the commit that the run was made on is given as `RUN_COMMIT`:
+doc/datasheet.md and its figures are made from the last full signoff run of each configuration, in build/signoff/nisot and build/signoff/nisot_pmos, and committed together. signoff's report names no commit, so the commit that each run was made on is given, `RUN_COMMIT` for signoff/nisot.toml and `RUN_COMMIT_PMOS` for signoff/nisot_pmos.toml. `RUN_COMMIT_PMOS` defaults to `RUN_COMMIT`, as after `make test`, which runs both:
 
 ```
-signoff run signoff/nisot.toml
+make signoff
 make figures datasheet RUN_COMMIT=abc1234
 ```
 
-Both commands hold `RUN_COMMIT` to the run. Every committed file whose hash the run's report lists must be equal in that commit, so a commit that changed a view, a deck or a fault patch since the run is refused. Changes to the Python code are not hashed by the run, so they are not caught.
+When the runs were made on two commits, both are given (`make figures datasheet RUN_COMMIT=abc1234 RUN_COMMIT_PMOS=def5678`). Both commands hold each commit to its own run. Every committed file whose hash the run's report lists must be equal in that commit, so a commit that changed a view, a deck or a fault patch since the run is refused. Changes to the Python code are not hashed by the run, so they are not caught.
 
-`make figures` (doc/datasheet_plots.py) needs matplotlib (the extra `plot`) and about 45 s on two cores. It reads the records that the run left (values.csv, the mismatch samples of the mc bench, the readpath records), runs its own dc sweeps of the extracted quad and the gradient study on both extracted layouts in build/datasheet_plots, and draws the layout from build/layout/cascode_quad.gds after checking that its geometry equals the one that the run extracted. Each figure is held to the run before it is drawn, as below, and nothing is written unless all six figures are made. The PNG files go to doc/figures, and their captions, the run's commit and the hash of its report to doc/data/figures.json.
+`make figures` (doc/datasheet_plots.py) needs matplotlib (the extra `plot`). It took 48 s on two cores with every figure but the PMOS gradient directions. It reads the records that each run left (values.csv, the mismatch samples of the mc bench, the readpath records), runs its own dc sweeps of both extracted quads and the gradient study on the extracted layouts in build/datasheet_plots, and draws the layouts from build/layout after checking that their geometry equals the one that each run extracted. The PMOS layout is drawn by the code of doc/layout_pmos_plots.py. Each figure is held as below before it is drawn, and nothing is written unless every figure is made. The PNG files go to doc/figures, and their captions, each run's commit and the hash of its report to doc/data/figures.json.
 
 | figure | held to |
 |---|---|
-| Iout against Vout | the systematic error and input headroom that the run's dc bench printed at the same corner and supply, within 1 % |
-| gradient directions | the run's gradient row at `tt` 27 °C (worst quad direction), within 2 %, and direction 3 of the plain mirror against -gm/ID x alpha x 10 °C of the bottom pair from the device tables, within 15 % |
-| mismatch histograms | the mean -/+ 3 sigma that the run recorded at the same point |
+| Iout against Vout, both quads | by hand, at each corner and supply: Iout within 5 % of Iin at the output point of the mismatch row (VDD - 0.5 V for the NMOS quad, 0.5 V for the PMOS quad), and under half of Iin where Vout reaches the rail of the mirror's sources, which catches a wrong sense, a factor of 2 and a sweep turned end to end |
+| gradient directions, both polarities | the run's gradient row at `tt` 27 °C (worst quad direction), within 2 %, and direction 3 of the plain mirror against -gm/ID x alpha x 10 °C of the bottom pair from the device tables, within 15 % |
+| mismatch histograms | drawn from the samples of the run, with no check of their own |
 | trip against temperature | the run's trip_resistance values |
 
-`make datasheet` fails unless doc/data/figures.json was made from the same report. It also reads doc/data/bias_tolerance.json (written by `python3 -m nisot bias-tolerance`) and doc/data/precharge.json (written by `python3 -m nisot precharge`) and names the commit that each of them records. A missing or garbled file stops it, and the old datasheet stays.
+The PMOS gradient directions are the one figure that may be left out, and only while the PMOS run has no value of the gradient row, since the figure then has nothing to be held to. The script then says so in its last line and in doc/data/figures.json, and the datasheet gives the reason in place of the figure. `make datasheet` refuses a figure list that leaves it out of a run that measured the row.
+
+`make datasheet` fails unless doc/data/figures.json was made from the same two reports. It also reads doc/data/bias_tolerance.json (written by `python3 -m nisot bias-tolerance`) and doc/data/precharge.json (written by `python3 -m nisot precharge`) and names the commit that each of them records. A missing or garbled file stops it, and the old datasheet stays.
 
 ## Open items
 

@@ -64,7 +64,8 @@ The Makefile takes these variables:
 | `READ` | designs/otp_read.toml | `views`, `refresh`, `readcheck` |
 | `CONFIGS` | `nisot nisot_pmos` | `signoff`, one `signoff run` a configuration |
 | `JOBS` | 2 | `tables` |
-| `RUN_COMMIT` | none | `figures`, `datasheet` |
+| `RUN_COMMIT` | none | `figures`, `datasheet` (the commit of the last `signoff run signoff/nisot.toml`) |
+| `RUN_COMMIT_PMOS` | `RUN_COMMIT` | `figures`, `datasheet` (the commit of the last `signoff run signoff/nisot_pmos.toml`) |
 
 `nisot characterise` (run by `make tables`) sweeps `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` at the five corners in batch ngspice, measures `sky130_fd_pr__res_high_po` at the same corners and temperatures, and writes the tables to build/tables, which are never committed. `JOBS` sets how many ngspice processes run at a time (2 by default). doc/characterisation.md describes the tables, the alpha fit and their hand checks. `nisot twotemp` (run by `make twotemp`, and by pytest) holds the gate offset of the alpha fit against one device simulated at two global temperatures, at the bias of each device of the design, at every corner. Its shifted cases go through the gradient bench's offset writer, on a one-transistor cell of the design's polarity.
 
@@ -72,7 +73,7 @@ The Makefile takes these variables:
 
 The gradient row of sign-off is measured by `nisot gradient-bench`, which `signoff run` calls on the extracted quad at every corner, temperature and supply. It reads each transistor's position from the layout, gives it the temperature of a linear field that spans 10 °C across the four halves, applies that as a gate offset from the tables, and prints the worst change of Iout over eight directions. `make study` (`nisot gradient`) runs the same machinery on both extracted layouts for Tables I and II of the paper, at 10 °C and 1 °C, and writes doc/gradient_study.md.
 
-doc/datasheet.md is written by `nisot datasheet` from the last signoff run, with figures made by doc/datasheet_plots.py from the same run (`make figures datasheet RUN_COMMIT=...`, DEVELOPERS.md).
+doc/datasheet.md is written by `nisot datasheet` from the last signoff run of each configuration, with figures made by doc/datasheet_plots.py from the same runs (`make figures datasheet RUN_COMMIT=... RUN_COMMIT_PMOS=...`, DEVELOPERS.md).
 
 Sign-off keeps only the worst trip of the `readpath` bench, so `make readcheck` (`nisot readcheck`) holds the read decisions of `otp_read` at every point of the run just made: the 30 corner points of `trip_resistance`, the 120 samples of `trip_mismatch` and the 16 bias points of `trip_bias`. It keys each record on corner, temperature, supply, bias and sample, so a bench that ignores the bias or a mismatch row whose samples all agree fails it. It is the project's own check rather than a `[[goal]]`, because a goal bounds only the figures of the whole run, and for a bench those are the worst value of each specification row (doc/otp_read.md, section "Checks in CI").
 
