@@ -40,7 +40,7 @@ make figures datasheet RUN_COMMIT=abc1234
 
 When the runs were made on two commits, both are given (`make figures datasheet RUN_COMMIT=abc1234 RUN_COMMIT_PMOS=def5678`). Both commands hold each commit to its own run. Every committed file whose hash the run's report lists must be equal in that commit, so a commit that changed a view, a deck or a fault patch since the run is refused. Changes to the Python code are not hashed by the run, so they are not caught.
 
-`make figures` (doc/datasheet_plots.py) needs matplotlib (the extra `plot`). It took 48 s on two cores with every figure but the PMOS gradient directions. It reads the records that each run left (values.csv, the mismatch samples of the mc bench, the readpath records), runs its own dc sweeps of both extracted quads and the gradient study on the extracted layouts in build/datasheet_plots, and draws the layouts from build/layout after checking that their geometry equals the one that each run extracted. The PMOS layout is drawn by the code of doc/layout_pmos_plots.py. Each figure is held as below before it is drawn, and nothing is written unless every figure is made. The PNG files go to doc/figures, and their captions, each run's commit and the hash of its report to doc/data/figures.json.
+`make figures` (doc/datasheet_plots.py) needs matplotlib (the extra `plot`). On commit fc37d59 it took 42 s on two cores, with every figure but the PMOS gradient directions, on the runs of commits f6932ed and baa8f4e. It reads the records that each run left (values.csv, the mismatch samples of the mc bench, the readpath records), runs its own dc sweeps of both extracted quads and the gradient study on the extracted layouts in build/datasheet_plots, and draws the layouts from build/layout after checking that their geometry equals the one that each run extracted. The PMOS layout is drawn by the code of doc/layout_pmos_plots.py. Each figure is held as below before it is drawn, and nothing is written unless every figure is made, save the one figure that may be left out. The PNG files go to doc/figures, and their captions, each run's commit and the hash of its report to doc/data/figures.json.
 
 | figure | held to |
 |---|---|
