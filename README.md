@@ -53,7 +53,7 @@ make          # views, layout, device tables, the short benches at tt, a summary
 make test     # the same builds, pytest, the ring and well checks, signoff run of both configurations, then make readcheck
 ```
 
-`nisot views [DESIGN ...] --root DIR` writes the xschem schematic and the SPICE netlist of the quad and of the plain mirror of each design file (by default designs/cascode_quad.toml), and the schematic and netlist of `otp_read` from designs/otp_read.toml (`--read`), drawn with the devices of the one nmos design given. It writes the Magic Tcl of the nmos cells only, because the layout generator draws no pfet yet, and prints a line for each pmos cell that it leaves without layout. `make refresh` writes the committed copies, and DEVELOPERS.md says how the locked specification is copied in. `make layout` runs Magic on the Tcl and writes build/layout/cascode_quad.gds and build/layout/cascode_plain.gds, and doc/layout.md describes both layouts.
+`nisot views [DESIGN ...] --root DIR` writes the xschem schematic and the SPICE netlist of the quad and of the plain mirror of each design file (by default designs/cascode_quad.toml), and the schematic and netlist of `otp_read` from designs/otp_read.toml (`--read`), drawn with the devices of the one nmos design given. It writes the Magic Tcl of every mirror cell, from the nmos generator (nisot/nmos_layout.py) or the pmos one (nisot/pmos_layout.py) on the drawing layer (nisot/drawing.py). `make refresh` writes the committed copies, and DEVELOPERS.md says how the locked specification is copied in. `make layout` runs Magic on the Tcl and writes build/layout/CELL.gds for the four mirror cells, and doc/layout.md describes the layouts.
 
 The Makefile takes these variables:
 
