@@ -92,17 +92,17 @@ signoff/pending lists every row that is not met yet and every part of the requir
 
 `.ci/run` installs what is missing (make, patch and git from apt, the Python packages from the project's own pyproject.toml), builds every view, layout and device table from source, prints signoff/pending and runs `make test`. The `signoff` target of `make test` runs `signoff run signoff/nisot.toml` and then `signoff run signoff/nisot_pmos.toml`, each whole and each followed by its wall time, and runs the second even when the first fails. CI fails when pytest, the ring check, the well check, either `signoff run` or the read-decision check fails, and prints the wall time of each step. It passes with an empty HOME.
 
-The times below come from `.ci/run` on a clean clone of commit 4de70f5, held to 2 cores with `taskset -c 6,7` and run with an empty HOME; it passed (exit 0). Other jobs ran on the machine's other cores meanwhile. `signoff run signoff/nisot.toml` ended with SIGNOFF PASS and `signoff run signoff/nisot_pmos.toml` with SIGNOFF OPEN, whose open items all stand in signoff/pending. The clone lay beside the locked specification, so its lock check compared the copy with the lock and passed.
+The times below come from `.ci/run` on a clean clone of commit baa8f4e, held to 2 cores with `taskset -c 6,7` and run with an empty HOME; it passed (exit 0). Other jobs ran on the machine's other cores meanwhile. `signoff run signoff/nisot.toml` ended with SIGNOFF PASS and `signoff run signoff/nisot_pmos.toml` with SIGNOFF OPEN, whose one open item (the pmos gradient row) stands in signoff/pending. The clone lay beside the locked specification, so its lock check compared the copy with the lock and passed.
 
 | step | wall time (2 cores) |
 |---|---|
-| install (packages already in pip's cache) | 7 s |
-| views | 0 s |
-| layout | 2 s |
-| tables: `nisot characterise`, fifteen ngspice processes two at a time (the two fets and `res_high_po` at five corners) | 206 s |
+| install (packages already in pip's cache) | 6 s |
+| views | 1 s |
+| layout (four cells) | 3 s |
+| tables: `nisot characterise`, fifteen ngspice processes two at a time (the two fets and `res_high_po` at five corners) | 204 s |
 | pending | 0 s |
-| test: views, layout, pytest (241 s, 1335 passed and 13 strict xfails), ring and well checks, `signoff run signoff/nisot.toml` (605 s, of which spec 495 s and faults 109 s), `signoff run signoff/nisot_pmos.toml` (55 s, on the schematic, with two faults), `make readcheck` (166 points) | 903 s |
+| test: views, layout, pytest (269 s, 1439 passed and 13 strict xfails), ring and well checks over four cells, `signoff run signoff/nisot.toml` (623 s, of which spec 509 s and faults 114 s), `signoff run signoff/nisot_pmos.toml` (105 s, with the pmos layouts and five faults), `make readcheck` (166 points) | 1002 s |
 
-The whole run took 18.6 minutes. The tables step varies from run to run on this machine: on the same 2 cores it has taken 169 s to 334 s. Its limit is 6 minutes on 2 cores. Within the spec check of the first configuration, the `readpath` bench's 166 points took 810 s of CPU on commit 10e1743 (the sum of the `cpu_s` of the records).
+The whole run took 20.3 minutes. The tables step varies from run to run on this machine: on the same 2 cores it has taken 169 s to 334 s. Its limit is 6 minutes on 2 cores. Within the spec check of the first configuration, the `readpath` bench's 166 points took 810 s of CPU on commit 10e1743 (the sum of the `cpu_s` of the records).
 
 Every package that the requirements name is served, so no stand-in is used. The KLayout Python module comes from pip as the package `klayout`.
