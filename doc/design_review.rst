@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was broken by reviewers who got only the requirements and the plan. Each row gives the failing case they showed, its severity, the fix taken into the plan (or the reason for none), and the test or run that covers it in this project. The status column says where that test stands today. Rows DR1 to DR16 come from the review of the first release (NISOT design review, DR1 to DR16). Rows R7.1 and R7.2 come from a second reading of the plan against the specification. Rows RC1 to RC15 come from the review of the two changes that followed R7.1 and R7.2, by a reviewer who got only the requirements, the plan and the change. Rows PC1 to PC6 come from a review of four later changes to the plan (the drain axis of the tables, the sizing's search and tie-break, the gradient bench's placement, and the square of the plain mirror), by a reviewer who got only the requirements, the plan and the changes. Rows RP1 to RP5 come from the review of the read path plan after the first layout, by a reviewer who got the requirements, the plan and the step that builds the read path (NISOT design review, section "Review of the read path plan, after the first layout"). Rows PR1 to PR4 come from the review of the plan change for stage 1's read path rows and the PMOS variant, by a reviewer who got the requirements, the whole plan, the change and the locked files (NISOT design review, section "Review of the plan change for stage 1's read path rows and the PMOS variant"). Rows PV1 to PV4 are faults found while the PMOS variant's model, sizing, views and benches were built (stage 2, step 1), and rows PL1 to PL5 while its layouts were drawn and checked (stage 2, step 2), each shown by the run or test it names. Row FD1 comes from a random fault draw on the first landed layout (seed 1225, twelve edits of the built Magic Tcl, each followed by Magic, ``signoff run --only drc,lvs,pex,spec`` and the ring check).
+The plan was broken by reviewers who got only the requirements and the plan. Each row gives the failing case they showed, its severity, the fix taken into the plan (or the reason for none), and the test or run that covers it in this project. The status column says where that test stands today. Rows DR1 to DR16 come from the review of the first release (NISOT design review, DR1 to DR16). Rows R7.1 and R7.2 come from a second reading of the plan against the specification. Rows RC1 to RC15 come from the review of the two changes that followed R7.1 and R7.2, by a reviewer who got only the requirements, the plan and the change. Rows PC1 to PC6 come from a review of four later changes to the plan (the drain axis of the tables, the sizing's search and tie-break, the gradient bench's placement, and the square of the plain mirror), by a reviewer who got only the requirements, the plan and the changes. Rows RP1 to RP5 come from the review of the read path plan after the first layout, by a reviewer who got the requirements, the plan and the step that builds the read path (NISOT design review, section "Review of the read path plan, after the first layout"). Rows PR1 to PR4 come from the review of the plan change for stage 1's read path rows and the PMOS variant, by a reviewer who got the requirements, the whole plan, the change and the locked files (NISOT design review, section "Review of the plan change for stage 1's read path rows and the PMOS variant"). Rows PV1 to PV4 are faults found while the PMOS variant's model, sizing, views and benches were built (stage 2, step 1), and rows PL1 to PL5 while its layouts were drawn and checked (stage 2, step 2), each shown by the run or test it names. Row FD1 comes from a random fault draw on the first landed layout (seed 1225, twelve edits of the built Magic Tcl, each followed by Magic, ``signoff run --only drc,lvs,pex,spec`` and the ring check). Row RD1 is a read path claim found wider than its runs.
 
 .. list-table::
    :header-rows: 1
@@ -362,3 +362,9 @@ The plan was broken by reviewers who got only the requirements and the plan. Eac
      - The floorplan model takes its rules from the drawing layer and the pmos generator, and a test holds the built GDS within 5 % of the prediction.
      - tests/test_pmos_layout.py; the stretch row ``area`` of ``signoff/nisot_pmos.toml``
      - holds: 2436.6 um^2 in sign-off against 2400.1 um^2 predicted (+1.5 %)
+   * - RD1
+     - Near-trip bits read after the opposite extreme read wrong at the least precharge time, and one inverter with 20 fF holds ``dout`` past 1 ns.
+     - medium
+     - Both statements name their conditions.
+     - runs by hand on commit f251fdf
+     - documented

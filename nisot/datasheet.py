@@ -5,7 +5,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import design, files, records
+from . import design, files, readpath, records
 from .errors import NisotError
 
 VERDICTS = {
@@ -302,7 +302,10 @@ def _read_section(sheet, rows, target):
     lines += ["", "### Precharge time and supply current", "",
               f"The least precharge time is the time from a read of the opposite bit to a right read. It is longest, "
               f"{longest['least_precharge_ns']:g} ns, at `{longest['corner']}` {longest['temp']:g} °C "
-              f"{longest['vdd']:.1f} V (`{precharge['generated_by']}` on commit {precharge['commit']}).", "",
+              f"{longest['vdd']:.1f} V (`{precharge['generated_by']}` on commit {precharge['commit']}). It holds for "
+              f"reads of {readpath.READS['low']:g} and {readpath.READS['high']:g} R_nominal. A bit 10 % either side of "
+              f"the trip, read after a bit of the opposite extreme, reads wrong at these times, and a bit nearer the "
+              f"trip needs longer still.", "",
               "| corner | temperature (°C) | VDD (V) | low after high (ns) | high after low (ns) | least precharge (ns) | "
               "static current (uA) | mean current (uA) | period (ns) |",
               "|---|---|---|---|---|---|---|---|---|"]

@@ -122,6 +122,12 @@ def test_datasheet_rows(sheet):
         assert f"](figures/{name}.png)\n\nCaption of {name}.\n" in text
 
 
+def test_precharge_time_names_the_bits_it_holds_for(sheet):
+    text = write(sheet).read_text()
+    assert ("It holds for reads of 0.5 and 2 R_nominal. A bit 10 % either side of the trip, read after a bit of the "
+            "opposite extreme, reads wrong at these times, and a bit nearer the trip needs longer still.") in text
+
+
 def test_pmos_part(sheet):
     text = write(sheet).read_text()
     part = pmos_part(text)

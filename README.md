@@ -77,7 +77,7 @@ doc/datasheet.md is written by `nisot datasheet` from the last signoff run of ea
 
 Sign-off keeps only the worst trip of the `readpath` bench, so `make readcheck` (`nisot readcheck`) holds the read decisions of `otp_read` at every point of the run just made: the 30 corner points of `trip_resistance`, the 120 samples of `trip_mismatch` and the 16 bias points of `trip_bias`. It keys each record on corner, temperature, supply, bias and sample, so a bench that ignores the bias or a mismatch row whose samples all agree fails it. It is the project's own check rather than a `[[goal]]`, because a goal bounds only the figures of the whole run, and for a bench those are the worst value of each specification row (doc/otp_read.md, section "Checks in CI").
 
-`nisot read-nominal` prints R_nominal of `otp_read`, the balance of its two drains at `tt` 27 °C and 3.0 V, and `nisot read-balance` the balance at any corner, temperature, supply and bias current. `nisot trip-resistors` runs the kit's resistors at the corners and prints the windows that a current ratio must keep (doc/readpath_study.md). The `readpath` bench is the deck benches/readpath.sp, which runs by hand in ngspice in a folder that holds the corner header, the cell netlist and a short parameter file (doc/otp_read.md, section "The readpath bench"). `nisot readpath-point` prepares such a folder and runs the bench at one point outside sign-off, its `--iin` sets the bias current and its `--passive` takes the resistors and capacitors of another passive corner. `nisot bias-tolerance` finds the bias window over which the trip holds the row `trip_bias`, outside CI, and writes doc/data/bias_tolerance.json. `nisot precharge` runs benches/precharge.sp at four crossings of the corners outside CI, and writes the least precharge time between reads of opposite bits and the supply current to doc/data/precharge.json (doc/otp_read.md, section "Least precharge time"). doc/crossings.py runs it and the dc bench once at the crossings of the corners, outside CI, for doc/crossings.md.
+`nisot read-nominal` prints R_nominal of `otp_read`, the balance of its two drains at `tt` 27 °C and 3.0 V, and `nisot read-balance` the balance at any corner, temperature, supply and bias current. `nisot trip-resistors` runs the kit's resistors at the corners and prints the windows that a current ratio must keep (doc/readpath_study.md). The `readpath` bench is the deck benches/readpath.sp, which runs by hand in ngspice in a folder that holds the corner header, the cell netlist and a short parameter file (doc/otp_read.md, section "The readpath bench"). `nisot readpath-point` prepares such a folder and runs the bench at one point outside sign-off, its `--iin` sets the bias current and its `--passive` takes the resistors and capacitors of another passive corner. `nisot bias-tolerance` finds the bias window over which the trip holds the row `trip_bias`, outside CI, and writes doc/data/bias_tolerance.json. `nisot precharge` runs benches/precharge.sp at four crossings of the corners outside CI, and writes the least precharge time between reads of 0.5 and 2 R_nominal and the supply current to doc/data/precharge.json (doc/otp_read.md, section "Least precharge time"). doc/crossings.py runs it and the dc bench once at the crossings of the corners, outside CI, for doc/crossings.md.
 
 Three commands of the tool read the layout and extraction products:
 - `nisot ringcheck GDS` (run by `make ringcheck`) fails when a transistor on the substrate, or an n-well that touches no deep n-well, lies outside a closed p+ tap ring, which the kit's DRC and LVS do not see.

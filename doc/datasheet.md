@@ -112,7 +112,7 @@ With the trip held within ±15 %, the bias current may lie from 17.168 uA to 24.
 
 ### Precharge time and supply current
 
-The least precharge time is the time from a read of the opposite bit to a right read. It is longest, 71.8756 ns, at `sf` 125 °C 3.0 V (`python3 -m nisot precharge` on commit ca72164).
+The least precharge time is the time from a read of the opposite bit to a right read. It is longest, 71.8756 ns, at `sf` 125 °C 3.0 V (`python3 -m nisot precharge` on commit ca72164). It holds for reads of 0.5 and 2 R_nominal. A bit 10 % either side of the trip, read after a bit of the opposite extreme, reads wrong at these times, and a bit nearer the trip needs longer still.
 
 | corner | temperature (°C) | VDD (V) | low after high (ns) | high after low (ns) | least precharge (ns) | static current (uA) | mean current (uA) | period (ns) |
 |---|---|---|---|---|---|---|---|---|

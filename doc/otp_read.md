@@ -10,7 +10,9 @@
 | static supply current | about 92 uA: 20 uA into `iin`, 20 uA in the bit output, about 42 uA in the reference branch, about 10 uA in the preamplifier |
 | R_nominal | 34590.86 ohm |
 | decision time, from the 50 % point of the rising `clk` to either latch output through half the supply | at most 1 ns |
-| `dout` and `doutb` valid, full swing and opposite | 1 ns after the rising `clk` |
+| `dout` and `doutb` valid, full swing and opposite | 1 ns after the rising `clk`, with no load on `dout` and `doutb` |
+
+One inverter of 5 V devices (pfet 2/0.5 um, nfet 1/0.5 um) and 20 fF on each output was seen to miss 1 ns at 3.0 V. The later output reached 90 % or 10 % of the supply up to 1.61 ns after the 50 % point of `clk` (`ss` 125 °C), and 14 of the 15 points at 3.0 V missed 1 ns, against 0.87 ns unloaded at the same point. These were transient runs by hand in copies of the readpath bench's run folders on commit f251fdf, one read of each bit, with the passives paired as sign-off pairs them.
 
 ## Operation
 
@@ -277,7 +279,7 @@ The read path holds ±15 % with the bias within ±10 % and 3 sigma of mismatch, 
 
 ## Least precharge time
 
-A read that follows a read of the opposite bit must wait until the cell has forgotten the old bit. While `clk` is low, `bit` must move from the old bit's voltage to the new one through the bit resistor and the drain capacitance, the preamplifier's outputs must follow, and the latch pulls `one_n`, `zero_n`, `x_bit` and `x_ref` back to `vdd`. The least precharge time is the shortest low time of `clk` after which the new bit is read right. We find it for a read of 0.5 R_nominal after one of 2 R_nominal (low after high) and the reverse (high after low).
+A read that follows a read of the opposite bit must wait until the cell has forgotten the old bit. While `clk` is low, `bit` must move from the old bit's voltage to the new one through the bit resistor and the drain capacitance, the preamplifier's outputs must follow, and the latch pulls `one_n`, `zero_n`, `x_bit` and `x_ref` back to `vdd`. The least precharge time is the shortest low time of `clk` after which the new bit is read right. We find it for a read of 0.5 R_nominal after one of 2 R_nominal (low after high) and the reverse (high after low), and it holds for reads of 0.5 and 2 R_nominal only. A bit 10 % either side of the trip, read after a bit of the opposite extreme, reads wrong at these times, and a bit nearer the trip needs longer still.
 
 ### The precharge bench
 
@@ -337,5 +339,5 @@ tests/test_precharge.py takes about 8 s of CPU. It runs the bench's own deck on 
 
 - Mismatch is simulated at `tt` only, as the row `trip_mismatch` asks. At `ss` and `ff`, where the corner trip is largest, the quoted trip assumes the same sigma.
 - The bias source is ideal. The bias window above holds only for a source that does not follow `res_high_po` (doc/readpath_study.md, section "Bias current").
-- The least precharge time is found for reads of 0.5 and 2 R_nominal at four points at 3.0 V. A bit near the trip gives the preamplifier less overdrive and will need longer, and 5.5 V and the other points of the corners are not run.
+- The least precharge time is found for reads of 0.5 and 2 R_nominal at four points at 3.0 V, and 5.5 V and the other points of the corners are not run. A bit near the trip gives the preamplifier less overdrive. At each of the four points, with `clk` low for 72.3756 ns (the longest least precharge time plus 0.5 ns) and high for 2 ns, a bit at 0.9 times the trip read after 2 R_nominal and a bit at 1.1 times the trip read after 0.5 R_nominal both returned the old bit. These bits needed 99 ns to 166 ns of precharge, and bits at 0.97 and 1.03 times the trip needed 191 ns to 460 ns (`sf` 125 °C the longest). These were runs by hand of the precharge bench in copies of its run folders on commit f251fdf, with the two bits and the bracket changed and the trip of the readpath bench at each point.
 - The layout, and with it the wiring capacitance on the latch nodes and the drains.

@@ -16,7 +16,7 @@ Stage 1 ended with `signoff run signoff/nisot.toml --release` on commit 0224bf9,
 What the stage contains:
 - `cascode_quad`: sized by `nisot size` (halves of 10/10 um, cascodes of 50/2 um in isolated p-wells over one deep n-well), laid out by the Magic Tcl that `nisot views` writes, clean in the kit's DRC and in LVS, and every binding row of the specification met after extraction at all 30 points, the gradient row included. The area stretch row reads 2007.5 um^2 against 2500 um^2.
 - `cascode_plain`: the paper's plain mirror from the same design file, clean in DRC and LVS, held against the quad in doc/gradient_study.md.
-- `otp_read`: the read path on the schematic, with the stretch rows `trip_resistance` (-8.49 % to +9.19 %), `trip_mismatch` (3 sigma within -1.79 % to +2.87 %) and `trip_bias` (-11.67 % to +13.02 %) met, the bias window of 17.17 uA to 24.12 uA (doc/data/bias_tolerance.json) and the least precharge time of 60 ns to 72 ns at four crossings of the corners at 3.0 V (doc/data/precharge.json).
+- `otp_read`: the read path on the schematic, with the stretch rows `trip_resistance` (-8.49 % to +9.19 %), `trip_mismatch` (3 sigma within -1.79 % to +2.87 %) and `trip_bias` (-11.67 % to +13.02 %) met, the bias window of 17.17 uA to 24.12 uA (doc/data/bias_tolerance.json) and the least precharge time of 60 ns to 72 ns between bits of 0.5 and 2 R_nominal at four crossings of the corners at 3.0 V (doc/data/precharge.json).
 - The nine planted faults of signoff/nisot.toml, each caught.
 
 Rows of signoff/pending that stand at the end of stage 1:
