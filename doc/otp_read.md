@@ -279,7 +279,7 @@ The read path holds ±15 % with the bias within ±10 % and 3 sigma of mismatch, 
 
 ## Least precharge time
 
-A read that follows a read of the opposite bit must wait until the cell has forgotten the old bit. While `clk` is low, `bit` must move from the old bit's voltage to the new one through the bit resistor and the drain capacitance, the preamplifier's outputs must follow, and the latch pulls `one_n`, `zero_n`, `x_bit` and `x_ref` back to `vdd`. The least precharge time is the shortest low time of `clk` after which the new bit is read right. We find it for a read of 0.5 R_nominal after one of 2 R_nominal (low after high) and the reverse (high after low), and it holds for reads of 0.5 and 2 R_nominal only. A bit 10 % either side of the trip, read after a bit of the opposite extreme, reads wrong at these times, and a bit nearer the trip needs longer still.
+A read that follows a read of the opposite bit must wait until the cell has forgotten the old bit. While `clk` is low, `bit` must move from the old bit's voltage to the new one through the bit resistor and the drain capacitance, the preamplifier's outputs must follow, and the latch pulls `one_n`, `zero_n`, `x_bit` and `x_ref` back to `vdd`. The least precharge time is the shortest low time of `clk` after which the new bit is read right. We find it for a read of 0.5 R_nominal after one of 2 R_nominal (low after high) and the reverse (high after low), and it holds for those two bits only. A bit 10 % either side of the trip, read after a bit of the opposite extreme, reads wrong at these times, and a bit nearer the trip needs longer still.
 
 ### The precharge bench
 
